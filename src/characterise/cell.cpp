@@ -1,0 +1,395 @@
+#include "characterise/cell.h"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "core/error.h"
+#include "core/toml_util.h"
+
+namespace fs = std::filesystem;
+
+namespace overdrive::characterise {
+
+namespace {
+
+std::map<std::string, int> read_levels(const toml::table& table, const std::string& where) {
+  std::map<std::string, int> levels;
+  for (auto& [key, node] : table) {
+    auto value = node.value<int64_t>();
+    if (!value || (*value != 0 && *value != 1)) fail(where + ": level of " + std::string(key.str()) + " must be 0 or 1");
+    levels[std::string(key.str())] = static_cast<int>(*value);
+  }
+  return levels;
+}
+
+Step parse_step(const std::string& text, const std::string& where) {
+  Step step;
+  std::stringstream stream(text);
+  std::string item;
+  while (std::getline(stream, item, ',')) {
+    item.erase(std::remove_if(item.begin(), item.end(), [](unsigned char c) { return std::isspace(c); }), item.end());
+    auto equals = item.find('=');
+    if (equals == std::string::npos || equals == 0 || equals + 2 != item.size() || (item.back() != '0' && item.back() != '1'))
+      fail(where + ": step \"" + text + "\" must read PIN=0 or PIN=1, separated by commas");
+    step.levels[item.substr(0, equals)] = item.back() - '0';
+  }
+  if (step.levels.empty()) fail(where + ": empty step");
+  return step;
+}
+
+Sequence read_sequence(const toml::table& table, const std::string& where, const CellDescription& cell, bool timed) {
+  reject_unknown_keys(table, {"start", "steps", "expect"}, where);
+  Sequence sequence;
+  sequence.start = read_levels(get_table(table, "start", where), where + " start");
+  for (auto& input : cell.inputs)
+    if (!sequence.start.count(input)) fail(where + ": start gives no level for input " + input);
+  for (auto& [pin, level] : sequence.start)
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+      fail(where + ": start names " + pin + ", which is no input of " + cell.name);
+  for (auto& text : get_strings(table, "steps", where)) {
+    auto step = parse_step(text, where);
+    for (auto& [pin, level] : step.levels)
+      if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end())
+        fail(where + ": step names " + pin + ", which is no input of " + cell.name);
+    sequence.steps.push_back(step);
+  }
+  if (timed) {
+    if (sequence.steps.empty()) fail(where + ": a sequence needs at least the timed step");
+    if (sequence.steps.back().levels.size() != 1) fail(where + ": the timed step must move exactly one pin");
+    if (!table.contains("expect")) fail(where + ": missing expect");
+    for (auto& [key, node] : get_table(table, "expect", where)) {
+      auto text = node.value<std::string>();
+      std::string pin(key.str());
+      if (std::find(cell.outputs.begin(), cell.outputs.end(), pin) == cell.outputs.end())
+        fail(where + ": expect names " + pin + ", which is no output of " + cell.name);
+      if (!text || (*text != "rise" && *text != "fall")) fail(where + ": expect." + pin + " must be rise or fall");
+      sequence.expect[pin] = *text == "rise";
+    }
+    if (sequence.expect.empty()) fail(where + ": expect names no output");
+    // the timed pin must really move
+    std::map<std::string, int> levels = sequence.start;
+    for (size_t k = 0; k + 1 < sequence.steps.size(); ++k)
+      for (auto& [pin, level] : sequence.steps[k].levels) levels[pin] = level;
+    auto& last = *sequence.steps.back().levels.begin();
+    if (levels[last.first] == last.second) fail(where + ": the timed step leaves " + last.first + " where it was");
+  }
+  return sequence;
+}
+
+}  // namespace
+
+std::string Sequence::timed_pin() const { return steps.back().levels.begin()->first; }
+
+bool Sequence::timed_rising() const { return steps.back().levels.begin()->second == 1; }
+
+const PinInfo& CellDescription::pin(const std::string& name) const {
+  for (auto& item : pins)
+    if (item.name == name) return item;
+  fail(source + ": no pin " + name);
+}
+
+CellDescription read_cell(const fs::path& path) {
+  auto table = read_toml(path);
+  auto where = path.string();
+  reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance"}, where);
+  CellDescription cell;
+  cell.source = where;
+  cell.name = get_string(table, "name", where);
+  if (path.stem().string() != cell.name) fail(where + ": file name and cell name " + cell.name + " differ");
+  cell.inputs = get_strings(table, "inputs", where);
+  cell.outputs = get_strings(table, "outputs", where);
+  if (cell.inputs.empty() || cell.outputs.empty()) fail(where + ": a cell needs inputs and outputs");
+  std::vector<std::string> all = cell.inputs;
+  all.insert(all.end(), cell.outputs.begin(), cell.outputs.end());
+  if (std::set<std::string>(all.begin(), all.end()).size() != all.size()) fail(where + ": a pin is listed twice");
+
+  // pins
+  auto& pins = get_table(table, "pin", where);
+  for (auto& name : all) {
+    PinInfo info;
+    info.name = name;
+    bool output = std::find(cell.outputs.begin(), cell.outputs.end(), name) != cell.outputs.end();
+    info.direction = output ? "output" : "input";
+    if (auto entry = pins[name].as_table()) {
+      auto at = where + " pin." + name;
+      reject_unknown_keys(*entry, {"function", "clock", "nextstate_type"}, at);
+      if (entry->contains("function")) info.function = get_string(*entry, "function", at);
+      if (entry->contains("clock")) info.clock = entry->get("clock")->value<bool>().value_or(false);
+      if (entry->contains("nextstate_type")) info.nextstate_type = get_string(*entry, "nextstate_type", at);
+    }
+    if (output && info.function.empty()) fail(where + ": output " + name + " has no function");
+    cell.pins.push_back(info);
+  }
+  for (auto& [key, node] : pins)
+    if (std::find(all.begin(), all.end(), std::string(key.str())) == all.end())
+      fail(where + ": pin." + std::string(key.str()) + " is no input or output");
+
+  // state group
+  auto& group = get_table(table, "group", where);
+  cell.group.kind = get_string(group, "kind", where + " group");
+  if (cell.group.kind != "ff" && cell.group.kind != "latch") fail(where + ": group kind must be ff or latch");
+  cell.group.variables = get_strings(group, "variables", where + " group");
+  if (cell.group.variables.size() != 2) fail(where + ": group needs two state variables");
+  std::vector<std::string> names = cell.inputs;
+  names.insert(names.end(), cell.group.variables.begin(), cell.group.variables.end());
+  for (auto& [key, node] : group) {
+    std::string name(key.str());
+    if (name == "kind" || name == "variables") continue;
+    static const std::set<std::string> known = {"clocked_on", "next_state", "clear", "preset", "enable", "data_in",
+                                                "clear_preset_var1", "clear_preset_var2"};
+    if (!known.count(name)) fail(where + ": unknown group attribute " + name);
+    auto value = get_string(group, name, where + " group");
+    if (name.rfind("clear_preset", 0) != 0) check_expression(value, names, where + " group." + name);
+    cell.group.attributes[name] = value;
+  }
+  for (auto& pin : cell.pins)
+    if (pin.direction == "output") check_expression(pin.function, names, where + " pin." + pin.name + ".function");
+
+  // arcs
+  auto arcs = table["arc"].as_array();
+  if (!arcs || arcs->empty()) fail(where + ": no [[arc]]");
+  int count = 0;
+  for (auto& node : *arcs) {
+    auto entry = node.as_table();
+    auto at = where + " arc " + std::to_string(++count);
+    if (!entry) fail(at + " must be a table");
+    reject_unknown_keys(*entry, {"related_pin", "timing_type", "sense", "when", "sequence"}, at);
+    Arc arc;
+    arc.related_pin = get_string(*entry, "related_pin", at);
+    at += " (" + arc.related_pin + ")";
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), arc.related_pin) == cell.inputs.end())
+      fail(at + ": related_pin is no input");
+    arc.timing_type = get_string(*entry, "timing_type", at);
+    static const std::set<std::string> types = {"combinational", "rising_edge", "falling_edge", "clear", "preset"};
+    if (!types.count(arc.timing_type)) fail(at + ": unknown timing_type " + arc.timing_type);
+    for (auto& [key, value] : get_table(*entry, "sense", at)) {
+      std::string output(key.str());
+      auto text = value.value<std::string>();
+      if (std::find(cell.outputs.begin(), cell.outputs.end(), output) == cell.outputs.end())
+        fail(at + ": sense names " + output + ", which is no output");
+      if (!text || (*text != "positive_unate" && *text != "negative_unate" && *text != "non_unate"))
+        fail(at + ": sense of " + output + " must be positive_unate, negative_unate or non_unate");
+      arc.sense[output] = *text;
+    }
+    if (entry->contains("when")) {
+      arc.when = get_string(*entry, "when", at);
+      check_expression(arc.when, cell.inputs, at + " when");
+    }
+    auto sequences = (*entry)["sequence"].as_array();
+    if (!sequences || sequences->empty()) fail(at + ": no [[arc.sequence]]");
+    int index = 0;
+    for (auto& item : *sequences) {
+      auto sequence_table = item.as_table();
+      auto here = at + " sequence " + std::to_string(++index);
+      if (!sequence_table) fail(here + " must be a table");
+      auto sequence = read_sequence(*sequence_table, here, cell, true);
+      if (sequence.timed_pin() != arc.related_pin) fail(here + ": the timed step must move " + arc.related_pin);
+      for (auto& [output, rising] : sequence.expect)
+        if (!arc.sense.count(output)) fail(here + ": expects " + output + ", which the arc gives no sense");
+      if (!arc.when.empty()) {
+        std::map<std::string, int> levels = sequence.start;
+        for (auto& step : sequence.steps)
+          for (auto& [pin, level] : step.levels) levels[pin] = level;
+        if (!evaluate(arc.when, levels, here)) fail(here + ": the timed edge happens outside when \"" + arc.when + "\"");
+      }
+      arc.sequences.push_back(sequence);
+    }
+    for (auto& [output, sense] : arc.sense)
+      for (bool rising : {true, false}) {
+        bool found = false;
+        for (auto& sequence : arc.sequences) {
+          auto it = sequence.expect.find(output);
+          found = found || (it != sequence.expect.end() && it->second == rising);
+        }
+        bool needed = !(arc.timing_type == "clear" && rising) && !(arc.timing_type == "preset" && !rising);
+        if (needed && !found) fail(at + ": no sequence makes " + output + (rising ? " rise" : " fall"));
+      }
+    cell.arcs.push_back(arc);
+  }
+
+  // capacitance benches
+  auto benches = table["capacitance"].as_array();
+  if (!benches) fail(where + ": no [[capacitance]]");
+  for (auto& node : *benches) {
+    auto entry = node.as_table();
+    if (!entry) fail(where + ": [[capacitance]] must be a table");
+    CapacitanceBench bench;
+    bench.pin = get_string(*entry, "pin", where + " capacitance");
+    auto at = where + " capacitance " + bench.pin;
+    reject_unknown_keys(*entry, {"pin", "rise", "fall"}, at);
+    if (std::find(cell.inputs.begin(), cell.inputs.end(), bench.pin) == cell.inputs.end()) fail(at + ": not an input");
+    bench.rise = read_sequence(get_table(*entry, "rise", at), at + " rise", cell, false);
+    bench.fall = read_sequence(get_table(*entry, "fall", at), at + " fall", cell, false);
+    for (auto* sequence : {&bench.rise, &bench.fall}) {
+      int level = sequence->start.at(bench.pin);
+      for (auto& step : sequence->steps)
+        if (step.levels.count(bench.pin)) level = step.levels.at(bench.pin);
+      if (level != (sequence == &bench.rise ? 0 : 1))
+        fail(at + ": the rise bench must leave the pin low and the fall bench high before the ramp");
+    }
+    cell.capacitance.push_back(bench);
+  }
+  for (auto& input : cell.inputs) {
+    int found = 0;
+    for (auto& bench : cell.capacitance) found += bench.pin == input;
+    if (found != 1) fail(where + ": input " + input + " needs exactly one [[capacitance]] bench");
+  }
+  return cell;
+}
+
+std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string& cell) {
+  std::ifstream stream(netlist);
+  if (!stream) fail("missing file " + netlist.string());
+  std::string line;
+  while (std::getline(stream, line)) {
+    std::stringstream words(line);
+    std::string card, name;
+    words >> card >> name;
+    std::string low = card;
+    for (auto& c : low) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    if (low != ".subckt" || name != cell) continue;
+    std::vector<std::string> ports;
+    std::string port;
+    while (words >> port) ports.push_back(port);
+    return ports;
+  }
+  fail("unknown cell " + cell + ": the kit's netlist " + netlist.string() + " has no such subcircuit");
+}
+
+double lef_area(const fs::path& lef, const std::string& cell) {
+  std::ifstream stream(lef);
+  if (!stream) fail("missing file " + lef.string());
+  std::string line;
+  bool inside = false;
+  while (std::getline(stream, line)) {
+    std::stringstream words(line);
+    std::string first;
+    words >> first;
+    if (first == "MACRO") {
+      std::string name;
+      words >> name;
+      inside = name == cell;
+    } else if (inside && first == "SIZE") {
+      double width = 0, height = 0;
+      std::string by;
+      if (!(words >> width >> by >> height) || by != "BY" || width <= 0 || height <= 0)
+        fail(lef.string() + ": garbled SIZE of " + cell);
+      return width * height;
+    }
+  }
+  fail(lef.string() + " has no MACRO " + cell + " with a SIZE");
+}
+
+namespace {
+
+// Liberty Boolean syntax: ! and ' for not, * & and juxtaposition for and, + | for or, ^ for xor
+class Expression {
+ public:
+  Expression(const std::string& text, const std::map<std::string, int>* levels, const std::vector<std::string>* names,
+             std::string where)
+      : text_(text), levels_(levels), names_(names), where_(std::move(where)) {}
+
+  bool run() {
+    bool value = disjunction();
+    skip();
+    if (at_ != text_.size()) error("unexpected '" + text_.substr(at_, 1) + "'");
+    return value;
+  }
+
+ private:
+  void skip() {
+    while (at_ < text_.size() && text_[at_] == ' ') ++at_;
+  }
+  bool peek(char c) {
+    skip();
+    return at_ < text_.size() && text_[at_] == c;
+  }
+  [[noreturn]] void error(const std::string& message) {
+    fail(where_ + ": garbled expression \"" + text_ + "\": " + message);
+  }
+  bool disjunction() {
+    bool value = exclusive();
+    while (peek('+') || peek('|')) {
+      ++at_;
+      value = exclusive() || value;
+    }
+    return value;
+  }
+  bool exclusive() {
+    bool value = conjunction();
+    while (peek('^')) {
+      ++at_;
+      value = conjunction() != value;
+    }
+    return value;
+  }
+  bool conjunction() {
+    bool value = factor();
+    while (true) {
+      if (peek('*') || peek('&')) {
+        ++at_;
+        value = factor() && value;
+      } else if (peek('!') || peek('(') || (at_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[at_])) ||
+                                                                   text_[at_] == '_'))) {
+        value = factor() && value;
+      } else {
+        return value;
+      }
+    }
+  }
+  bool factor() {
+    bool value;
+    if (peek('!')) {
+      ++at_;
+      value = !factor();
+    } else if (peek('(')) {
+      ++at_;
+      value = disjunction();
+      if (!peek(')')) error("missing )");
+      ++at_;
+    } else {
+      skip();
+      size_t start = at_;
+      while (at_ < text_.size() && (std::isalnum(static_cast<unsigned char>(text_[at_])) || text_[at_] == '_')) ++at_;
+      if (start == at_) error(at_ < text_.size() ? "unexpected '" + text_.substr(at_, 1) + "'" : "ends early");
+      auto name = text_.substr(start, at_ - start);
+      if (name == "0" || name == "1") {
+        value = name == "1";
+      } else if (levels_) {
+        auto found = levels_->find(name);
+        if (found == levels_->end()) error("no level for " + name);
+        value = found->second != 0;
+      } else {
+        if (std::find(names_->begin(), names_->end(), name) == names_->end()) error(name + " is no pin or state");
+        value = false;
+      }
+    }
+    while (peek('\'')) {
+      ++at_;
+      value = !value;
+    }
+    return value;
+  }
+
+  std::string text_;
+  const std::map<std::string, int>* levels_;
+  const std::vector<std::string>* names_;
+  std::string where_;
+  size_t at_ = 0;
+};
+
+}  // namespace
+
+bool evaluate(const std::string& expression, const std::map<std::string, int>& levels, const std::string& where) {
+  return Expression(expression, &levels, nullptr, where).run();
+}
+
+void check_expression(const std::string& expression, const std::vector<std::string>& names, const std::string& where) {
+  if (expression.empty()) fail(where + ": empty expression");
+  Expression(expression, nullptr, &names, where).run();
+}
+
+}  // namespace overdrive::characterise

@@ -1,0 +1,516 @@
+#include "characterise/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <memory>
+#include <set>
+#include <sstream>
+
+#include "characterise/refine.h"
+#include "core/error.h"
+#include "liberty/parser.h"
+#include "spice/cache.h"
+
+namespace fs = std::filesystem;
+
+namespace overdrive::characterise {
+
+namespace {
+
+std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
+std::string ff(double farads) { return format_number(farads * 1e15, 4) + " fF"; }
+
+struct SequenceWork {
+  size_t arc = 0;
+  size_t index = 0;
+  std::string deck;
+  BenchTiming timing;
+  std::unique_ptr<Refinement> refinement;
+  std::string failure;
+};
+
+struct CellWork {
+  const CellDescription* cell = nullptr;
+  DeckContext context;
+  TimeAxis axis;
+  std::string failure;
+  // chosen[arc][(output, rising)] = sequence index
+  std::vector<std::map<std::pair<std::string, bool>, size_t>> chosen;
+  std::vector<SequenceWork> sequences;
+  std::map<std::string, std::pair<double, double>> capacitance;
+  std::vector<std::string> misses;
+  std::vector<std::string> decks;
+};
+
+std::vector<double> quantities_or_throw(const spice::Outcome& outcome, const Sequence& sequence, const DeckContext& context) {
+  if (!outcome.ok) fail(outcome.error);
+  measure::Levels levels{context.corner->vdd, context.header->thresholds};
+  return sequence_quantities(outcome.observations, sequence, levels, context.header->slew_derate);
+}
+
+std::string describe(const CellDescription& cell, const Arc& arc, const std::string& output) {
+  return cell.name + " " + arc.related_pin + " to " + output + " (" + arc.timing_type + ")";
+}
+
+// Time unit of each cell: its reference delay, found by widening a guess tenfold until the probe edge shows
+void probe(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
+  std::vector<double> guess(work.size(), limits.first_guess);
+  std::vector<std::string> last_error(work.size());
+  std::vector<bool> settled(work.size(), false);
+  for (long attempt = 0; attempt < limits.probe_tries; ++attempt) {
+    std::vector<spice::Batch> batches;
+    std::vector<size_t> owners;
+    for (size_t c = 0; c < work.size(); ++c) {
+      if (settled[c] || !work[c].failure.empty()) continue;
+      auto& context = work[c].context;
+      auto& sequence = work[c].cell->arcs.front().sequences.front();
+      auto slews = context.header->delay_slews();
+      auto loads = context.header->delay_loads();
+      TimeAxis axis;
+      axis.unit = guess[c];
+      axis.quick = std::max(measure::full_ramp(slews.front(), context.header->thresholds, true, context.header->slew_derate),
+                            0.1 * guess[c]);
+      // generous until the load slope is known: one time unit for every 10 fF
+      axis.load_slope = guess[c] / 10e-15;
+      auto timing = bench_timing(sequence, axis, limits, loads.back());
+      double ramp = measure::full_ramp(slews.front(), context.header->thresholds, sequence.timed_rising(),
+                                       context.header->slew_derate);
+      spice::Batch batch;
+      batch.deck = delay_deck(context, sequence, timing, axis, ramp, loads.front());
+      batch.points.push_back(delay_point(context, sequence, timing, axis, slews.front(), loads.front()));
+      batch.points.push_back(delay_point(context, sequence, timing, axis, slews.front(), loads.back()));
+      batches.push_back(batch);
+      owners.push_back(c);
+    }
+    if (batches.empty()) break;
+    auto outcomes = simulator.run(batches);
+    for (size_t b = 0; b < batches.size(); ++b) {
+      size_t c = owners[b];
+      auto& sequence = work[c].cell->arcs.front().sequences.front();
+      try {
+        auto light = quantities_or_throw(outcomes[b][0], sequence, work[c].context);
+        auto heavy = quantities_or_throw(outcomes[b][1], sequence, work[c].context);
+        auto loads = work[c].context.header->delay_loads();
+        if (!(light[0] > 0)) fail("reference delay is not positive: " + ps(light[0]));
+        work[c].axis.unit = light[0];
+        work[c].axis.load_slope = std::max(0.0, (heavy[0] - light[0]) / (loads.back() - loads.front()));
+        auto slews = work[c].context.header->delay_slews();
+        work[c].axis.quick = std::max(
+            measure::full_ramp(slews.front(), work[c].context.header->thresholds, true, work[c].context.header->slew_derate),
+            0.1 * light[0]);
+        settled[c] = true;
+      } catch (const Error& error) {
+        last_error[c] = error.what();
+        std::cerr << "probe " << guess[c] << ": " << error.what() << "\n";
+        guess[c] *= 10;
+      }
+    }
+  }
+  for (size_t c = 0; c < work.size(); ++c)
+    if (!settled[c] && work[c].failure.empty())
+      work[c].failure = "the probe run found no reference delay after " + std::to_string(limits.probe_tries) +
+                        " time units, the last " + ps(guess[c] / 10) + ": " + last_error[c];
+}
+
+// Of several sequences that give one output edge, the slowest at the middle of the grid stands for the table
+void choose_side_states(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
+  std::vector<spice::Batch> batches;
+  struct Owner {
+    size_t cell, arc, sequence;
+  };
+  std::vector<Owner> owners;
+  for (size_t c = 0; c < work.size(); ++c) {
+    auto& cell = *work[c].cell;
+    work[c].chosen.assign(cell.arcs.size(), {});
+    if (!work[c].failure.empty()) continue;
+    auto slews = work[c].context.header->delay_slews();
+    auto loads = work[c].context.header->delay_loads();
+    for (size_t a = 0; a < cell.arcs.size(); ++a) {
+      std::map<std::pair<std::string, bool>, int> count;
+      for (auto& sequence : cell.arcs[a].sequences)
+        for (auto& [output, rising] : sequence.expect) ++count[{output, rising}];
+      bool alternatives = false;
+      for (auto& [key, n] : count) alternatives = alternatives || n > 1;
+      if (!alternatives) continue;
+      for (size_t s = 0; s < cell.arcs[a].sequences.size(); ++s) {
+        auto& sequence = cell.arcs[a].sequences[s];
+        auto timing = bench_timing(sequence, work[c].axis, limits, loads.back());
+        double slew = slews[slews.size() / 2], load = loads[loads.size() / 2];
+        double ramp = measure::full_ramp(slew, work[c].context.header->thresholds, sequence.timed_rising(),
+                                         work[c].context.header->slew_derate);
+        spice::Batch batch;
+        batch.deck = delay_deck(work[c].context, sequence, timing, work[c].axis, ramp, load);
+        batch.points.push_back(delay_point(work[c].context, sequence, timing, work[c].axis, slew, load));
+        batches.push_back(batch);
+        owners.push_back({c, a, s});
+      }
+    }
+  }
+  auto outcomes = batches.empty() ? std::vector<std::vector<spice::Outcome>>{} : simulator.run(batches);
+
+  // delays of every candidate, by output edge
+  std::map<std::tuple<size_t, size_t, std::string, bool>, std::vector<std::pair<size_t, double>>> candidates;
+  for (size_t b = 0; b < batches.size(); ++b) {
+    auto [c, a, s] = owners[b];
+    auto& sequence = work[c].cell->arcs[a].sequences[s];
+    try {
+      auto values = quantities_or_throw(outcomes[b][0], sequence, work[c].context);
+      size_t q = 0;
+      for (auto& [output, rising] : sequence.expect) {
+        candidates[{c, a, output, rising}].push_back({s, values[q]});
+        q += 2;
+      }
+    } catch (const Error& error) {
+      work[c].misses.push_back(describe(*work[c].cell, work[c].cell->arcs[a], "outputs") + ": side state " +
+                               std::to_string(s + 1) + " failed to measure: " + error.what());
+    }
+  }
+  for (size_t c = 0; c < work.size(); ++c) {
+    if (!work[c].failure.empty()) continue;
+    auto& cell = *work[c].cell;
+    for (size_t a = 0; a < cell.arcs.size(); ++a)
+      for (size_t s = 0; s < cell.arcs[a].sequences.size(); ++s)
+        for (auto& [output, rising] : cell.arcs[a].sequences[s].expect) {
+          auto key = std::make_pair(output, rising);
+          auto found = candidates.find({c, a, output, rising});
+          if (found == candidates.end()) {
+            if (!work[c].chosen[a].count(key)) work[c].chosen[a][key] = s;
+            continue;
+          }
+          std::vector<double> delays;
+          for (auto& item : found->second) delays.push_back(item.second);
+          work[c].chosen[a][key] = found->second[slowest(delays)].first;
+        }
+  }
+}
+
+void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
+  Tolerance tolerance{limits.refine_pct, limits.refine_seconds};
+  for (auto& item : work) {
+    if (!item.failure.empty()) continue;
+    std::set<std::pair<size_t, size_t>> used;
+    for (size_t a = 0; a < item.chosen.size(); ++a)
+      for (auto& [key, s] : item.chosen[a]) used.insert({a, s});
+    auto slews = item.context.header->delay_slews();
+    auto loads = item.context.header->delay_loads();
+    for (auto [a, s] : used) {
+      auto& sequence = item.cell->arcs[a].sequences[s];
+      SequenceWork sequence_work;
+      sequence_work.arc = a;
+      sequence_work.index = s;
+      sequence_work.timing = bench_timing(sequence, item.axis, limits, loads.back());
+      double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, sequence.timed_rising(),
+                                       item.context.header->slew_derate);
+      sequence_work.deck = delay_deck(item.context, sequence, sequence_work.timing, item.axis, ramp, loads.front());
+      item.decks.push_back(sequence_work.deck);
+      sequence_work.refinement =
+          std::make_unique<Refinement>(slews, loads, 2 * sequence.expect.size(), tolerance, limits.refine_rounds);
+      item.sequences.push_back(std::move(sequence_work));
+    }
+  }
+
+  while (true) {
+    std::vector<spice::Batch> batches;
+    struct Owner {
+      CellWork* cell;
+      SequenceWork* sequence;
+      std::vector<Coordinate> points;
+    };
+    std::vector<Owner> owners;
+    for (auto& item : work)
+      for (auto& sequence_work : item.sequences) {
+        if (!sequence_work.failure.empty()) continue;
+        auto wanted = sequence_work.refinement->wanted();
+        if (wanted.empty()) continue;
+        auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.index];
+        spice::Batch batch;
+        batch.deck = sequence_work.deck;
+        for (auto& [slew, load] : wanted)
+          batch.points.push_back(delay_point(item.context, sequence, sequence_work.timing, item.axis, slew, load));
+        batches.push_back(batch);
+        owners.push_back({&item, &sequence_work, wanted});
+      }
+    if (batches.empty()) break;
+    auto outcomes = simulator.run(batches);
+    for (size_t b = 0; b < batches.size(); ++b) {
+      auto& owner = owners[b];
+      auto& sequence = owner.cell->cell->arcs[owner.sequence->arc].sequences[owner.sequence->index];
+      for (size_t p = 0; p < owner.points.size(); ++p) {
+        try {
+          owner.sequence->refinement->supply(owner.points[p],
+                                             quantities_or_throw(outcomes[b][p], sequence, owner.cell->context));
+        } catch (const Error& error) {
+          owner.sequence->failure = "at slew " + ps(owner.points[p].first) + ", load " + ff(owner.points[p].second) + ": " +
+                                    error.what();
+          break;
+        }
+      }
+    }
+  }
+}
+
+void characterise_capacitance(spice::Simulator& simulator, std::vector<CellWork>& work) {
+  std::vector<spice::Batch> batches;
+  struct Owner {
+    CellWork* cell;
+    const CapacitanceBench* bench;
+    bool rising;
+    double current;
+  };
+  std::vector<Owner> owners;
+  for (auto& item : work) {
+    if (!item.failure.empty()) continue;
+    for (auto& bench : item.cell->capacitance)
+      for (bool rising : {true, false}) {
+        auto setup = capacitance_setup(item.context, rising ? bench.rise : bench.fall, item.axis);
+        spice::Batch batch;
+        batch.deck = capacitance_deck(item.context, bench, rising, setup, item.axis);
+        item.decks.push_back(batch.deck);
+        batch.points.push_back(capacitance_point(item.context, bench, rising, setup, item.axis));
+        batches.push_back(batch);
+        owners.push_back({&item, &bench, rising, setup.current});
+      }
+  }
+  if (batches.empty()) return;
+  auto outcomes = simulator.run(batches);
+  for (size_t b = 0; b < batches.size(); ++b) {
+    auto& owner = owners[b];
+    auto& item = *owner.cell;
+    try {
+      if (!outcomes[b][0].ok) fail(outcomes[b][0].error);
+      measure::Levels levels{item.context.corner->vdd, item.context.header->thresholds};
+      double farads = capacitance_of(outcomes[b][0].observations, node_name(owner.bench->pin), owner.rising, owner.current, levels);
+      auto& pair = item.capacitance[owner.bench->pin];
+      (owner.rising ? pair.first : pair.second) = farads;
+    } catch (const Error& error) {
+      item.failure = "capacitance of " + owner.bench->pin + (owner.rising ? " (rise)" : " (fall)") + ": " + error.what();
+    }
+  }
+}
+
+liberty::Table table_of(const Refinement& refinement, size_t quantity) {
+  liberty::Table table;
+  table.index1 = refinement.slews();
+  table.index2 = refinement.loads();
+  table.values = refinement.table(quantity);
+  return table;
+}
+
+liberty::CellModel model_of(CellWork& item, double area) {
+  auto& cell = *item.cell;
+  liberty::CellModel model;
+  model.name = cell.name;
+  model.area = area;
+  model.state.kind = cell.group.kind;
+  model.state.variables = cell.group.variables;
+  for (auto& [key, value] : cell.group.attributes) model.state.attributes.push_back({key, value});
+  auto slews = item.context.header->delay_slews();
+  auto loads = item.context.header->delay_loads();
+
+  for (auto& info : cell.pins) {
+    liberty::PinModel pin;
+    pin.name = info.name;
+    pin.direction = info.direction;
+    pin.function = info.function;
+    pin.clock = info.clock;
+    pin.nextstate_type = info.nextstate_type;
+    if (info.direction == "input") {
+      auto& pair = item.capacitance.at(info.name);
+      pin.rise_capacitance = pair.first;
+      pin.fall_capacitance = pair.second;
+      pin.max_transition = slews.back();
+    } else {
+      pin.max_capacitance = loads.back();
+      for (size_t a = 0; a < cell.arcs.size(); ++a) {
+        auto& arc = cell.arcs[a];
+        auto sense = arc.sense.find(info.name);
+        if (sense == arc.sense.end()) continue;
+        liberty::TimingGroup group;
+        group.related_pin = arc.related_pin;
+        group.timing_type = arc.timing_type;
+        group.timing_sense = sense->second;
+        group.when = arc.when;
+        std::string problem;
+        for (bool rising : {true, false}) {
+          auto chosen = item.chosen[a].find({info.name, rising});
+          if (chosen == item.chosen[a].end()) continue;
+          SequenceWork* found = nullptr;
+          for (auto& sequence_work : item.sequences)
+            if (sequence_work.arc == a && sequence_work.index == chosen->second) found = &sequence_work;
+          if (!found) fail("internal: no work for a chosen sequence");
+          if (!found->failure.empty()) {
+            problem = found->failure;
+            break;
+          }
+          if (!found->refinement->misses().empty()) {
+            problem = "interpolation still misses after refinement, " + found->refinement->misses().front();
+            break;
+          }
+          auto& sequence = arc.sequences[chosen->second];
+          size_t q = 0;
+          for (auto& [output, edge] : sequence.expect) {
+            if (output == info.name) break;
+            q += 2;
+          }
+          (rising ? group.cell_rise : group.cell_fall) = table_of(*found->refinement, q);
+          (rising ? group.rise_transition : group.fall_transition) = table_of(*found->refinement, q + 1);
+        }
+        if (!problem.empty()) {
+          item.misses.push_back(describe(cell, arc, info.name) + " left out: " + problem);
+          continue;
+        }
+        pin.timing.push_back(group);
+      }
+    }
+    model.pins.push_back(pin);
+  }
+  return model;
+}
+
+std::string run_id(spice::Simulator& simulator, const CellWork& item) {
+  std::vector<std::string> digests;
+  for (auto& deck : item.decks) digests.push_back(simulator.digest(deck));
+  std::sort(digests.begin(), digests.end());
+  std::string joined;
+  for (auto& digest : digests) joined += digest + "\n";
+  return spice::sha256_hex(joined).substr(0, 12);
+}
+
+void write_file(const fs::path& path, const std::string& text) {
+  fs::create_directories(path.parent_path());
+  auto temporary = path;
+  temporary += ".part";
+  {
+    std::ofstream stream(temporary);
+    if (!stream) fail("cannot write " + temporary.string());
+    stream << text;
+    if (!stream.flush()) fail("cannot write " + temporary.string());
+  }
+  fs::rename(temporary, path);
+}
+
+}  // namespace
+
+size_t slowest(const std::vector<double>& delays) {
+  if (delays.empty()) fail("no side state to choose from");
+  size_t best = 0;
+  for (size_t k = 0; k < delays.size(); ++k) {
+    if (!std::isfinite(delays[k])) fail("a side state has no finite delay");
+    if (delays[k] > delays[best]) best = k;
+  }
+  return best;
+}
+
+std::vector<double> sequence_quantities(const measure::Observations& run, const Sequence& sequence,
+                                        const measure::Levels& levels, double slew_derate) {
+  std::vector<double> values;
+  for (auto& [output, rising] : sequence.expect) {
+    auto& node = run.node(node_name(output));
+    double from = rising ? 0 : levels.vdd, to = rising ? levels.vdd : 0;
+    double bound = 0.1 * levels.vdd;
+    if (std::abs(node.start_value - from) > bound)
+      fail(output + " was at " + format_number(node.start_value, 4) + " V when the timed edge began, not at " +
+           format_number(from, 3) + " V, so the state before it was not the one written");
+    if (std::abs(node.final_value - to) > bound)
+      fail(output + " ended at " + format_number(node.final_value, 4) + " V, not within 10 percent of " +
+           format_number(to, 3) + " V");
+    auto timing = measure::measure_edge(run, {node_name(sequence.timed_pin()), sequence.timed_rising(), node_name(output), rising},
+                                        levels, slew_derate);
+    if (!(timing.transition > 0)) fail(output + " has no positive transition time");
+    values.push_back(timing.delay);
+    values.push_back(timing.transition);
+  }
+  return values;
+}
+
+double capacitance_of(const measure::Observations& run, const std::string& node, bool rising, double current,
+                      const measure::Levels& levels) {
+  double lower = measure::first_crossing(run, node, levels.slew_lower(rising), rising);
+  double upper = measure::first_crossing(run, node, levels.slew_upper(rising), rising);
+  if (rising) return measure::ramp_capacitance(current, lower, upper, levels.slew_lower(true), levels.slew_upper(true));
+  return measure::ramp_capacitance(current, upper, lower, levels.slew_lower(false), levels.slew_upper(false));
+}
+
+AuditInputs prepare(const AuditOptions& options) {
+  auto kit = spice::Kit::open(options.kit);
+  auto corners = read_corners(options.root / "grids/corners.toml");
+  auto corner = corners.find(options.corner);
+  auto header = liberty::read_header(kit.liberty(corners.header_liberty));
+  auto limits = read_limits(options.root / "grids/limits.toml");
+  for (auto* deck : {"arc_delay.sp", "pin_cap.sp"}) spice::DeckTemplate::read(options.root / "decks" / deck);
+  AuditInputs inputs{kit, corner, header, limits, {}, {}, {}};
+  if (options.cells.empty()) fail("no cell to characterise");
+  for (auto& name : options.cells) {
+    auto path = options.root / "cells" / (name + ".toml");
+    if (!fs::exists(path)) fail("unknown cell " + name + ": there is no cell description " + path.string());
+    auto cell = read_cell(path);
+    auto ports = subckt_ports(kit.cell_netlist, name);
+    std::set<std::string> expected(cell.inputs.begin(), cell.inputs.end());
+    expected.insert(cell.outputs.begin(), cell.outputs.end());
+    expected.insert("VDD");
+    expected.insert("VSS");
+    if (std::set<std::string>(ports.begin(), ports.end()) != expected)
+      fail(path.string() + ": pins differ from the ports of " + name + " in " + kit.cell_netlist.string());
+    inputs.areas.push_back(lef_area(kit.cell_lef, name));
+    inputs.cells.push_back(cell);
+    inputs.ports.push_back(ports);
+  }
+  return inputs;
+}
+
+std::vector<CellResult> audit(const AuditOptions& options) {
+  auto inputs = prepare(options);
+  spice::Simulator simulator(inputs.kit, options.build, options.jobs, inputs.limits.max_points);
+
+  std::vector<CellWork> work(inputs.cells.size());
+  for (size_t c = 0; c < work.size(); ++c) {
+    work[c].cell = &inputs.cells[c];
+    work[c].context = DeckContext{&inputs.cells[c], inputs.ports[c], &inputs.corner, &inputs.header, &inputs.limits,
+                                  options.root / "decks"};
+  }
+  probe(simulator, work, inputs.limits);
+  choose_side_states(simulator, work, inputs.limits);
+  characterise_tables(simulator, work, inputs.limits);
+  characterise_capacitance(simulator, work);
+
+  std::vector<CellResult> results;
+  std::vector<std::pair<fs::path, std::string>> files;
+  for (size_t c = 0; c < work.size(); ++c) {
+    auto& item = work[c];
+    CellResult result;
+    result.cell = item.cell->name;
+    if (!item.failure.empty()) {
+      result.misses.push_back(item.cell->name + " left out: " + item.failure);
+      results.push_back(result);
+      continue;
+    }
+    auto model = model_of(item, inputs.areas[c]);
+    result.misses = item.misses;
+    result.run_id = run_id(simulator, item);
+    liberty::LibraryModel library;
+    library.name = "overdrive_" + inputs.corner.name + "_" + item.cell->name;
+    library.comments = {
+        "Generated by overdrive-audit " OVERDRIVE_VERSION " from the kit's netlist with " + simulator.ngspice_version() +
+            "; every number is from our own runs. Do not edit.",
+        "Command: " + options.command_line,
+        "Run " + result.run_id + " (SHA-256 of its decks, model files and ngspice version); corner " + inputs.corner.name +
+            ", " + inputs.corner.section + ", " + format_number(inputs.corner.vdd) + " V, " +
+            format_number(inputs.corner.temperature) + " C.",
+        "Reference delay " + ps(item.axis.unit) + "; tables refined to " + format_number(inputs.limits.refine_pct) +
+            " percent or " + ps(inputs.limits.refine_seconds) + " between index points."};
+    for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
+    library.conditions = {inputs.corner.name, 1.0, inputs.corner.vdd, inputs.corner.temperature};
+    library.cells.push_back(model);
+    result.library = options.out / inputs.corner.name / (item.cell->name + ".lib");
+    files.push_back({result.library, liberty::write_library(library, inputs.header)});
+    results.push_back(result);
+  }
+  for (auto& [path, text] : files) write_file(path, text);
+  std::cerr << "overdrive-audit: " << simulator.simulated() << " runs simulated, " << simulator.cached()
+            << " taken from the cache\n";
+  return results;
+}
+
+}  // namespace overdrive::characterise

@@ -1,0 +1,73 @@
+#include "characterise/corner.h"
+
+#include "core/error.h"
+#include "core/toml_util.h"
+
+namespace overdrive::characterise {
+
+const Corner& Corners::find(const std::string& name) const {
+  for (auto& corner : corners)
+    if (corner.name == name) return corner;
+  std::string known;
+  for (auto& corner : corners) known += " " + corner.name;
+  fail("unknown corner " + name + "; the corners are" + known);
+}
+
+Corners read_corners(const std::filesystem::path& path) {
+  auto table = read_toml(path);
+  auto where = path.string();
+  reject_unknown_keys(table, {"header_liberty", "corner"}, where);
+  Corners result;
+  result.header_liberty = get_string(table, "header_liberty", where);
+  auto list = table["corner"].as_array();
+  if (!list || list->empty()) fail(where + ": no [[corner]]");
+  for (auto& node : *list) {
+    auto entry = node.as_table();
+    if (!entry) fail(where + ": [[corner]] must be a table");
+    Corner corner;
+    corner.name = get_string(*entry, "name", where);
+    auto at = where + " corner " + corner.name;
+    reject_unknown_keys(*entry, {"name", "section", "process", "vdd", "temperature", "kit_tables"}, at);
+    corner.section = get_string(*entry, "section", at);
+    corner.process = get_string(*entry, "process", at);
+    corner.vdd = get_number(*entry, "vdd", at);
+    corner.temperature = get_number(*entry, "temperature", at);
+    if (entry->contains("kit_tables")) corner.kit_tables = get_string(*entry, "kit_tables", at);
+    if (!(corner.vdd > 0 && corner.vdd < 2)) fail(at + ": vdd out of range");
+    if (corner.section.rfind("mos_", 0) != 0) fail(at + ": section must be a cornerMOSlv.lib section such as mos_tt");
+    result.corners.push_back(corner);
+  }
+  return result;
+}
+
+Limits read_limits(const std::filesystem::path& path) {
+  auto table = read_toml(path);
+  auto where = path.string();
+  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator"}, where);
+  Limits limits;
+  auto& transient = get_table(table, "transient", where);
+  limits.max_points = get_integer(transient, "max_points", where + " [transient]");
+  auto& probe = get_table(table, "probe", where);
+  limits.probe_tries = get_integer(probe, "tries", where + " [probe]");
+  limits.first_guess = get_number(probe, "first_guess_ps", where + " [probe]") * 1e-12;
+  auto& refine = get_table(table, "refine", where);
+  limits.refine_rounds = get_integer(refine, "rounds", where + " [refine]");
+  limits.refine_pct = get_number(refine, "tolerance_pct", where + " [refine]");
+  limits.refine_seconds = get_number(refine, "tolerance_ps", where + " [refine]") * 1e-12;
+  auto& bench = get_table(table, "bench", where);
+  limits.settle_units = get_number(bench, "settle_units", where + " [bench]");
+  limits.settle_rc = get_number(bench, "settle_load_constants", where + " [bench]");
+  limits.step_units = get_number(bench, "max_step_units", where + " [bench]");
+  auto& capacitance = get_table(table, "capacitance", where);
+  limits.cap_ramp_units = get_number(capacitance, "ramp_units", where + " [capacitance]");
+  limits.cap_guess = get_number(capacitance, "guess_ff", where + " [capacitance]") * 1e-15;
+  auto& simulator = get_table(table, "simulator", where);
+  limits.options = get_string(simulator, "options", where + " [simulator]");
+  if (limits.max_points < 100 || limits.probe_tries < 1 || limits.refine_rounds < 0 || limits.first_guess <= 0 ||
+      limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_ramp_units <= 0 ||
+      limits.cap_guess <= 0)
+    fail(where + ": a limit is out of range");
+  return limits;
+}
+
+}  // namespace overdrive::characterise

@@ -1,0 +1,43 @@
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+namespace overdrive::characterise {
+
+struct Corner {
+  std::string name;
+  std::string section;  // cornerMOSlv.lib section
+  std::string process;
+  double vdd = 0;
+  double temperature = 0;
+  std::string kit_tables;  // the kit's Liberty of the same corner, or empty
+};
+
+struct Corners {
+  std::string header_liberty;  // the kit's typical Liberty, whose header we copy
+  std::vector<Corner> corners;
+  const Corner& find(const std::string& name) const;
+};
+
+Corners read_corners(const std::filesystem::path& path);
+
+struct Limits {
+  long max_points = 0;       // accepted time points in one transient
+  long probe_tries = 0;      // time unit guesses, each ten times the last
+  double first_guess = 0;    // seconds
+  long refine_rounds = 0;
+  double refine_pct = 0;
+  double refine_seconds = 0;
+  double settle_units = 0;   // time units an output gets to settle after an edge
+  double settle_rc = 0;      // load time constants on top of that
+  double step_units = 0;     // maximum time step, as a share of the time unit
+  double cap_ramp_units = 0; // time units the capacitance ramp should take between thresholds
+  double cap_guess = 0;      // farads, to size the ramp current
+  std::string options;       // .option line of every deck
+};
+
+Limits read_limits(const std::filesystem::path& path);
+
+}  // namespace overdrive::characterise

@@ -1,0 +1,18 @@
+#pragma once
+
+#include <stdexcept>
+#include <string>
+
+namespace overdrive {
+
+// Every bad input, failed run or failed measurement ends up here; nothing falls back to a default.
+class Error : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+[[noreturn]] void fail(const std::string& message);
+
+std::string format_number(double value, int digits = 6);
+
+}  // namespace overdrive

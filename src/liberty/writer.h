@@ -1,0 +1,69 @@
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include <filesystem>
+
+#include "liberty/header.h"
+#include "liberty/parser.h"
+#include "liberty/table.h"
+
+namespace overdrive::liberty {
+
+// Tables hold seconds and farads; the writer converts to the library's units
+struct TimingGroup {
+  std::string related_pin;
+  std::string timing_type;
+  std::string timing_sense;
+  std::string when;
+  std::optional<Table> cell_rise, rise_transition, cell_fall, fall_transition;
+};
+
+struct PinModel {
+  std::string name;
+  std::string direction;
+  std::string function;
+  bool clock = false;
+  std::string nextstate_type;
+  std::optional<double> rise_capacitance, fall_capacitance;  // farads
+  std::optional<double> max_transition;                      // seconds
+  std::optional<double> max_capacitance;                     // farads
+  std::vector<TimingGroup> timing;
+};
+
+struct StateModel {
+  std::string kind;
+  std::vector<std::string> variables;
+  std::vector<std::pair<std::string, std::string>> attributes;
+};
+
+struct CellModel {
+  std::string name;
+  double area = 0;
+  std::vector<PinModel> pins;
+  StateModel state;
+};
+
+struct OperatingPoint {
+  std::string name;
+  double process = 1;
+  double voltage = 0;
+  double temperature = 0;
+};
+
+struct LibraryModel {
+  std::string name;
+  std::vector<std::string> comments;
+  OperatingPoint conditions;
+  std::vector<CellModel> cells;
+};
+
+std::string write_library(const LibraryModel& library, const KitHeader& header);
+
+// Per-cell libraries of one corner under one header; their headers must agree
+std::string merge_libraries(const std::vector<std::filesystem::path>& files, const std::string& name);
+std::string write_group(const Group& group, int depth = 0);
+
+}  // namespace overdrive::liberty

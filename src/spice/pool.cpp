@@ -1,0 +1,262 @@
+#include "spice/pool.h"
+
+#include <cerrno>
+#include <csignal>
+#include <cstdlib>
+#include <cstring>
+#include <deque>
+#include <fstream>
+
+#include <fcntl.h>
+#include <poll.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include "core/error.h"
+#include "spice/session.h"
+
+namespace fs = std::filesystem;
+
+namespace overdrive::spice {
+
+namespace {
+
+void write_all(int fd, const std::string& text) {
+  size_t done = 0;
+  while (done < text.size()) {
+    ssize_t count = ::write(fd, text.data() + done, text.size() - done);
+    if (count < 0) {
+      if (errno == EINTR) continue;
+      fail(std::string("pipe write failed: ") + std::strerror(errno));
+    }
+    done += static_cast<size_t>(count);
+  }
+}
+
+bool read_line_blocking(int fd, std::string& buffer, std::string& line) {
+  while (true) {
+    auto end = buffer.find('\n');
+    if (end != std::string::npos) {
+      line = buffer.substr(0, end);
+      buffer.erase(0, end + 1);
+      return true;
+    }
+    char chunk[65536];
+    ssize_t count = ::read(fd, chunk, sizeof chunk);
+    if (count < 0 && errno == EINTR) continue;
+    if (count <= 0) return false;
+    buffer.append(chunk, static_cast<size_t>(count));
+  }
+}
+
+[[noreturn]] void worker_main(int input, int output, const fs::path& folder, const Kit& kit) {
+  int status = 0;
+  try {
+    fs::create_directories(folder);
+    fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
+    if (::chdir(folder.c_str()) != 0) fail("cannot enter run folder " + folder.string());
+    ::setenv("PDK", kit.name.c_str(), 1);
+    ::setenv("OMP_NUM_THREADS", "1", 1);
+    ::setenv("HOME", folder.c_str(), 1);
+    int log = ::open("ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (log >= 0) {
+      ::dup2(log, 1);
+      ::dup2(log, 2);
+      ::close(log);
+    }
+    Session session;
+    write_all(output, nlohmann::json{{"hello", session.version()}}.dump() + "\n");
+    std::string buffer, line, loaded;
+    while (read_line_blocking(input, buffer, line)) {
+      auto job = nlohmann::json::parse(line);
+      auto reply = run_job(job, session, loaded);
+      write_all(output, reply.dump() + "\n");
+      // ngspice can't be used after it asked to exit, so this worker ends and the pool starts another
+      if (session.broken()) break;
+    }
+  } catch (const std::exception& error) {
+    try {
+      write_all(output, nlohmann::json{{"fatal", error.what()}}.dump() + "\n");
+    } catch (...) {
+    }
+    status = 3;
+  }
+  ::_exit(status);
+}
+
+}  // namespace
+
+nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string& loaded_deck) {
+  nlohmann::json results = nlohmann::json::array();
+  const auto& points = job.at("points");
+  std::string deck = job.at("deck").get<std::string>();
+  std::string load_error;
+  if (deck != loaded_deck) {
+    try {
+      loaded_deck.clear();
+      // the run folder keeps the deck last loaded, so a failed run can be repeated by hand
+      std::ofstream("deck.sp") << deck;
+      session.load(deck);
+      loaded_deck = deck;
+    } catch (const Error& error) {
+      load_error = error.what();
+    }
+  }
+  for (auto& point : points) {
+    nlohmann::json outcome;
+    if (!load_error.empty()) {
+      outcome = {{"ok", false}, {"error", load_error}};
+    } else {
+      try {
+        session.alter(point.at("params").get<std::map<std::string, double>>());
+        TransientRequest request;
+        auto& tran = point.at("tran");
+        request.step = tran.at("step").get<double>();
+        request.stop = tran.at("stop").get<double>();
+        request.max_step = tran.at("max_step").get<double>();
+        request.max_points = point.at("max_points").get<long>();
+        auto& observe = point.at("observe");
+        request.observe.window_start = observe.at("window_start").get<double>();
+        request.observe.nodes = observe.at("nodes").get<std::vector<std::string>>();
+        request.observe.supplies = observe.at("supplies").get<std::vector<std::string>>();
+        request.observe.levels = observe.at("levels").get<std::vector<double>>();
+        auto run = session.transient(request);
+        if (run.ok)
+          outcome = {{"ok", true}, {"observations", measure::to_json(run.observations)}};
+        else
+          outcome = {{"ok", false}, {"error", run.error}};
+      } catch (const std::exception& error) {
+        outcome = {{"ok", false}, {"error", error.what()}};
+        loaded_deck.clear();
+      }
+    }
+    results.push_back(outcome);
+    if (session.broken()) loaded_deck.clear();
+  }
+  return {{"id", job.at("id")}, {"results", results}, {"broken", session.broken()}};
+}
+
+Pool::Pool(int workers, fs::path run_root, Kit kit) : run_root_(std::move(run_root)), kit_(std::move(kit)) {
+  if (workers < 1) fail("--jobs must be at least 1");
+  std::signal(SIGPIPE, SIG_IGN);
+  workers_.resize(static_cast<size_t>(workers));
+  for (size_t slot = 0; slot < workers_.size(); ++slot) start(slot);
+}
+
+Pool::~Pool() {
+  for (size_t slot = 0; slot < workers_.size(); ++slot) stop(slot);
+}
+
+void Pool::start(size_t slot) {
+  int down[2], up[2];
+  if (::pipe(down) != 0 || ::pipe(up) != 0) fail("cannot make worker pipes");
+  char name[16];
+  std::snprintf(name, sizeof name, "w%02zu", slot);
+  auto folder = run_root_ / name;
+  std::fflush(nullptr);
+  int pid = ::fork();
+  if (pid < 0) fail("cannot fork a worker");
+  if (pid == 0) {
+    ::close(down[1]);
+    ::close(up[0]);
+    for (auto& other : workers_) {
+      if (other.to_worker >= 0) ::close(other.to_worker);
+      if (other.from_worker >= 0) ::close(other.from_worker);
+    }
+    worker_main(down[0], up[1], folder, kit_);
+  }
+  ::close(down[0]);
+  ::close(up[1]);
+  auto& worker = workers_[slot];
+  worker = Worker{};
+  worker.pid = pid;
+  worker.to_worker = down[1];
+  worker.from_worker = up[0];
+  std::string line;
+  if (!read_line(worker, line)) fail("worker " + std::string(name) + " ended before it started ngspice; see " + (folder / "ngspice.log").string());
+  auto hello = nlohmann::json::parse(line);
+  if (hello.contains("fatal")) fail("worker " + std::string(name) + " could not start: " + hello["fatal"].get<std::string>());
+  auto version = hello.at("hello").get<std::string>();
+  if (!version_.empty() && version != version_) fail("workers report different ngspice versions");
+  version_ = version;
+}
+
+void Pool::stop(size_t slot) {
+  auto& worker = workers_[slot];
+  if (worker.to_worker >= 0) ::close(worker.to_worker);
+  if (worker.from_worker >= 0) ::close(worker.from_worker);
+  if (worker.pid > 0) {
+    int status = 0;
+    ::waitpid(worker.pid, &status, 0);
+  }
+  worker = Worker{};
+}
+
+bool Pool::read_line(Worker& worker, std::string& line) {
+  return read_line_blocking(worker.from_worker, worker.buffer, line);
+}
+
+std::vector<nlohmann::json> Pool::run(const std::vector<nlohmann::json>& jobs) {
+  std::vector<nlohmann::json> replies(jobs.size());
+  std::deque<size_t> waiting;
+  for (size_t k = 0; k < jobs.size(); ++k) waiting.push_back(k);
+  size_t done = 0;
+
+  auto failed_reply = [&](size_t k, const std::string& text) {
+    nlohmann::json results = nlohmann::json::array();
+    for (size_t p = 0; p < jobs[k].at("points").size(); ++p) results.push_back({{"ok", false}, {"error", text}});
+    return nlohmann::json{{"id", k}, {"results", results}};
+  };
+
+  while (done < jobs.size()) {
+    for (auto& worker : workers_) {
+      if (worker.job >= 0 || waiting.empty()) continue;
+      size_t k = waiting.front();
+      waiting.pop_front();
+      auto job = jobs[k];
+      job["id"] = k;
+      worker.job = static_cast<long>(k);
+      write_all(worker.to_worker, job.dump() + "\n");
+    }
+    std::vector<pollfd> watched;
+    std::vector<size_t> slots;
+    for (size_t slot = 0; slot < workers_.size(); ++slot) {
+      if (workers_[slot].job < 0) continue;
+      watched.push_back({workers_[slot].from_worker, POLLIN, 0});
+      slots.push_back(slot);
+    }
+    if (watched.empty()) fail("worker pool has jobs but no busy worker");
+    if (::poll(watched.data(), watched.size(), -1) < 0) {
+      if (errno == EINTR) continue;
+      fail("poll on workers failed");
+    }
+    for (size_t w = 0; w < watched.size(); ++w) {
+      if (!(watched[w].revents & (POLLIN | POLLHUP | POLLERR))) continue;
+      size_t slot = slots[w];
+      auto& worker = workers_[slot];
+      size_t k = static_cast<size_t>(worker.job);
+      std::string line;
+      if (read_line(worker, line)) {
+        auto reply = nlohmann::json::parse(line);
+        bool restart = reply.contains("fatal") || reply.value("broken", false);
+        if (reply.contains("fatal")) reply = failed_reply(k, "worker failed: " + reply["fatal"].get<std::string>());
+        replies[k] = reply;
+        worker.job = -1;
+        ++done;
+        // a worker whose ngspice exited ends after replying
+        if (restart) {
+          stop(slot);
+          start(slot);
+        }
+      } else {
+        replies[k] = failed_reply(k, "worker w" + std::to_string(slot) + " ended while running a job");
+        ++done;
+        stop(slot);
+        start(slot);
+      }
+    }
+  }
+  return replies;
+}
+
+}  // namespace overdrive::spice

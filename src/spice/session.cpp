@@ -1,0 +1,273 @@
+#include "spice/session.h"
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <cmath>
+#include <condition_variable>
+#include <memory>
+#include <mutex>
+#include <sstream>
+
+#include <ngspice/sharedspice.h>
+
+#include "core/error.h"
+#include "spice/deck.h"
+
+namespace overdrive::spice {
+
+namespace {
+
+// Callback state; one Session a process
+struct State {
+  std::mutex mutex;
+  std::condition_variable changed;
+  std::vector<std::string> text;
+  bool error_seen = false;
+  std::string error_text;
+  std::atomic<bool> exited{false};
+  bool idle = true;
+  bool over_limit = false;
+  long max_points = 0;
+  std::unique_ptr<measure::Recorder> recorder;
+  std::vector<int> node_index;
+  std::vector<int> supply_index;
+  bool mapped = false;
+  std::string map_error;
+};
+
+State* state = nullptr;
+
+std::string lower(std::string text) {
+  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+bool marks_failure(const std::string& line) {
+  auto text = line;
+  for (const char* prefix : {"stderr ", "stdout "})
+    if (text.rfind(prefix, 0) == 0) text = text.substr(7);
+  auto low = lower(text);
+  return low.rfind("error", 0) == 0 || low.find("timestep too small") != std::string::npos ||
+         low.find("simulation(s) aborted") != std::string::npos || low.find("cannot recover") != std::string::npos;
+}
+
+int on_char(char* line, int, void*) {
+  std::lock_guard<std::mutex> lock(state->mutex);
+  std::string text = line ? line : "";
+  state->text.push_back(text);
+  if (marks_failure(text)) {
+    state->error_seen = true;
+    if (!state->error_text.empty()) state->error_text += "\n";
+    state->error_text += text;
+  }
+  return 0;
+}
+
+int on_stat(char*, int, void*) { return 0; }
+
+int on_exit(int status, NG_BOOL, NG_BOOL, int, void*) {
+  std::lock_guard<std::mutex> lock(state->mutex);
+  state->exited = true;
+  state->error_seen = true;
+  state->error_text += (state->error_text.empty() ? "" : "\n") + std::string("ngspice asked to exit with status ") +
+                       std::to_string(status);
+  state->changed.notify_all();
+  return 0;
+}
+
+int on_init(pvecinfoall info, int, void*) {
+  std::lock_guard<std::mutex> lock(state->mutex);
+  if (!state->recorder) return 0;
+  auto& request = state->recorder->request();
+  state->node_index.assign(request.nodes.size(), -1);
+  state->supply_index.assign(request.supplies.size(), -1);
+  for (int k = 0; k < info->veccount; ++k) {
+    auto name = lower(info->vecs[k]->vecname);
+    for (size_t n = 0; n < request.nodes.size(); ++n)
+      if (name == lower(request.nodes[n]) || name == "v(" + lower(request.nodes[n]) + ")") state->node_index[n] = k;
+    for (size_t s = 0; s < request.supplies.size(); ++s)
+      if (name == lower(request.supplies[s]) + "#branch" || name == "i(" + lower(request.supplies[s]) + ")")
+        state->supply_index[s] = k;
+  }
+  state->mapped = true;
+  state->map_error.clear();
+  for (size_t n = 0; n < request.nodes.size(); ++n)
+    if (state->node_index[n] < 0) state->map_error += " " + request.nodes[n];
+  for (size_t s = 0; s < request.supplies.size(); ++s)
+    if (state->supply_index[s] < 0) state->map_error += " i(" + request.supplies[s] + ")";
+  return 0;
+}
+
+int on_data(pvecvaluesall values, int, int, void*) {
+  std::lock_guard<std::mutex> lock(state->mutex);
+  if (!state->recorder || !state->mapped || !state->map_error.empty() || state->over_limit) return 0;
+  int time_index = -1;
+  for (int k = 0; k < values->veccount; ++k)
+    if (values->vecsa[k]->is_scale) time_index = k;
+  if (time_index < 0) return 0;
+  std::vector<double> nodes, currents;
+  for (int index : state->node_index) nodes.push_back(values->vecsa[index]->creal);
+  for (int index : state->supply_index) currents.push_back(values->vecsa[index]->creal);
+  state->recorder->add(values->vecsa[time_index]->creal, nodes, currents);
+  if (state->recorder->points() > state->max_points) {
+    state->over_limit = true;
+    state->changed.notify_all();
+  }
+  return 0;
+}
+
+int on_thread(NG_BOOL not_running, int, void*) {
+  std::lock_guard<std::mutex> lock(state->mutex);
+  state->idle = not_running;
+  state->changed.notify_all();
+  return 0;
+}
+
+}  // namespace
+
+Session::Session() {
+  if (state) fail("a process holds one ngspice session only");
+  state = new State;
+  if (ngSpice_Init(on_char, on_stat, on_exit, on_data, on_init, on_thread, nullptr) != 0) fail("ngSpice_Init failed");
+  // ngspice starts more than one OpenMP thread for device evaluation unless told, whatever OMP_NUM_THREADS says
+  command("set num_threads=1");
+  auto text = command("version");
+  std::stringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) {
+    auto at = line.find("ngspice-");
+    if (at != std::string::npos) {
+      auto end = line.find_first_of(" :", at);
+      version_ = line.substr(at, end == std::string::npos ? std::string::npos : end - at);
+      break;
+    }
+  }
+  if (version_.empty()) fail("ngspice printed no version");
+}
+
+Session::~Session() = default;
+
+bool Session::broken() const { return state->exited; }
+
+std::string Session::command(const std::string& line) {
+  {
+    std::lock_guard<std::mutex> lock(state->mutex);
+    state->text.clear();
+  }
+  std::vector<char> buffer(line.begin(), line.end());
+  buffer.push_back('\0');
+  int status = ngSpice_Command(buffer.data());
+  std::lock_guard<std::mutex> lock(state->mutex);
+  std::string joined;
+  for (auto& text : state->text) joined += text + "\n";
+  if (status != 0) fail("ngspice command '" + line + "' failed:\n" + joined);
+  return joined;
+}
+
+void Session::load(const std::string& deck) {
+  if (broken()) fail("ngspice session has exited");
+  {
+    std::lock_guard<std::mutex> lock(state->mutex);
+    state->error_seen = false;
+    state->error_text.clear();
+  }
+  // Remove the last circuit first: ngspice keeps the old one current when a new deck fails to parse
+  command("remcirc");
+  {
+    std::lock_guard<std::mutex> lock(state->mutex);
+    state->error_seen = false;
+    state->error_text.clear();
+  }
+  auto lines = split_lines(deck);
+  std::vector<std::vector<char>> storage;
+  std::vector<char*> pointers;
+  for (auto& line : lines) {
+    storage.emplace_back(line.begin(), line.end());
+    storage.back().push_back('\0');
+  }
+  for (auto& item : storage) pointers.push_back(item.data());
+  pointers.push_back(nullptr);
+  int status = ngSpice_Circ(pointers.data());
+  std::lock_guard<std::mutex> lock(state->mutex);
+  if (status != 0 || state->error_seen || state->exited) {
+    auto text = state->error_text.empty() ? std::string("ngSpice_Circ returned ") + std::to_string(status) : state->error_text;
+    fail("ngspice rejected the deck: " + text);
+  }
+}
+
+void Session::alter(const std::map<std::string, double>& parameters) {
+  for (auto& [name, value] : parameters) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    command("alterparam " + name + "=" + text);
+  }
+  command("reset");
+  std::lock_guard<std::mutex> lock(state->mutex);
+  if (state->error_seen) fail("ngspice failed to apply parameters: " + state->error_text);
+}
+
+RunResult Session::transient(const TransientRequest& request) {
+  RunResult result;
+  if (broken()) {
+    result.error = "ngspice session has exited";
+    return result;
+  }
+  if (!(request.stop > 0 && request.step > 0 && request.max_step > 0 && request.max_points > 0))
+    fail("transient needs a positive step, stop, maximum step and point limit");
+  command("destroy all");
+  command("delete all");
+  std::string saves = "save";
+  for (auto& node : request.observe.nodes) saves += " v(" + node + ")";
+  for (auto& supply : request.observe.supplies) saves += " i(" + supply + ")";
+  command(saves);
+  {
+    std::lock_guard<std::mutex> lock(state->mutex);
+    state->recorder = std::make_unique<measure::Recorder>(request.observe);
+    state->mapped = false;
+    state->map_error.clear();
+    state->over_limit = false;
+    state->max_points = request.max_points;
+    state->error_seen = false;
+    state->error_text.clear();
+    state->idle = false;
+  }
+  char line[160];
+  std::snprintf(line, sizeof line, "bg_tran %.9g %.12g 0 %.9g", request.step, request.stop, request.max_step);
+  command(line);
+  bool halted = false;
+  {
+    std::unique_lock<std::mutex> lock(state->mutex);
+    state->changed.wait(lock, [] { return state->idle || state->over_limit || state->exited; });
+    halted = state->over_limit && !state->idle;
+  }
+  if (halted) command("bg_halt");
+  {
+    std::unique_lock<std::mutex> lock(state->mutex);
+    state->changed.wait(lock, [] { return state->idle || state->exited; });
+  }
+
+  std::lock_guard<std::mutex> lock(state->mutex);
+  auto recorder = std::move(state->recorder);
+  if (!state->mapped) {
+    result.error = "ngspice ran no transient: " + state->error_text;
+  } else if (!state->map_error.empty()) {
+    result.error = "ngspice has no vector for" + state->map_error;
+  } else if (state->over_limit) {
+    result.error = "transient passed " + std::to_string(request.max_points) + " accepted time points before " +
+                   format_number(request.stop) + " s";
+  } else if (state->error_seen) {
+    result.error = state->error_text;
+  } else {
+    result.observations = recorder->finish();
+    if (result.observations.end_time < request.stop * (1 - 1e-9)) {
+      result.error = "transient ended at " + format_number(result.observations.end_time) + " s, short of " +
+                     format_number(request.stop) + " s";
+    } else {
+      result.ok = true;
+    }
+  }
+  return result;
+}
+
+}  // namespace overdrive::spice

@@ -1,0 +1,88 @@
+#include <cmath>
+#include <functional>
+#include <limits>
+
+#include <gtest/gtest.h>
+
+#include "characterise/characterise.h"
+#include "characterise/refine.h"
+#include "core/error.h"
+
+using namespace overdrive;
+using namespace overdrive::characterise;
+
+namespace {
+
+// Runs a refinement to its end on a known function
+Refinement run(std::function<double(double, double)> value, long rounds, long* asked = nullptr) {
+  Refinement refinement({0, 1, 2}, {0, 1, 2}, 1, Tolerance{2.5, 1e-12}, rounds);
+  long count = 0;
+  while (true) {
+    auto wanted = refinement.wanted();
+    if (wanted.empty()) break;
+    for (auto& [x, y] : wanted) {
+      refinement.supply({x, y}, {value(x, y)});
+      ++count;
+    }
+  }
+  if (asked) *asked = count;
+  return refinement;
+}
+
+}  // namespace
+
+TEST(Tolerance, JustPastEachLimit) {
+  Tolerance tolerance{2.5, 1e-12};
+  EXPECT_FALSE(tolerance.misses(100e-12, 102.49e-12));
+  EXPECT_TRUE(tolerance.misses(100e-12, 102.51e-12));
+  EXPECT_TRUE(tolerance.misses(100e-12, 97.49e-12));
+  EXPECT_FALSE(tolerance.misses(10e-12, 10.99e-12));
+  EXPECT_TRUE(tolerance.misses(10e-12, 11.01e-12));
+  EXPECT_TRUE(tolerance.misses(std::nan(""), 1e-12));
+}
+
+TEST(Refinement, PlaneNeedsNoPoints) {
+  long asked = 0;
+  auto refinement = run([](double x, double y) { return 1e-10 * (1 + x + 2 * y); }, 4, &asked);
+  EXPECT_EQ(refinement.slews().size(), 3u);
+  EXPECT_EQ(refinement.loads().size(), 3u);
+  EXPECT_TRUE(refinement.misses().empty());
+  EXPECT_EQ(asked, 9 + 4);
+}
+
+TEST(Refinement, CurvatureInSlewSplitsTheSlewAxisOnly) {
+  auto refinement = run([](double x, double y) { return 1e-10 * (1 + x * x + y); }, 6);
+  EXPECT_GT(refinement.slews().size(), 3u);
+  EXPECT_EQ(refinement.loads().size(), 3u);
+  EXPECT_TRUE(refinement.misses().empty());
+  auto table = refinement.table(0);
+  EXPECT_DOUBLE_EQ(table(table.rows() - 1, 2), 1e-10 * (1 + 4 + 2));
+}
+
+TEST(Refinement, CurvatureInLoadSplitsTheLoadAxisOnly) {
+  auto refinement = run([](double x, double y) { return 1e-10 * (1 + x + y * y); }, 6);
+  EXPECT_EQ(refinement.slews().size(), 3u);
+  EXPECT_GT(refinement.loads().size(), 3u);
+  EXPECT_TRUE(refinement.misses().empty());
+}
+
+TEST(Refinement, MissesStayListedWhenTheRoundsRunOut) {
+  auto refinement = run([](double x, double y) { return 1e-10 * (1 + x * x * x + y); }, 0);
+  EXPECT_EQ(refinement.slews().size(), 3u);
+  EXPECT_FALSE(refinement.misses().empty());
+}
+
+TEST(Refinement, WrongNumberOfQuantitiesFails) {
+  Refinement refinement({0, 1}, {0, 1}, 2, Tolerance{2.5, 1e-12}, 1);
+  EXPECT_THROW(refinement.supply({0, 0}, {1.0}), Error);
+  EXPECT_THROW(Refinement({0}, {0, 1}, 1, Tolerance{2.5, 1e-12}, 1), Error);
+}
+
+TEST(SideState, SlowestOfUnequalValuesInBothOrders) {
+  EXPECT_EQ(slowest({1e-10, 3e-10, 2e-10}), 1u);
+  EXPECT_EQ(slowest({3e-10, 1e-10, 2e-10}), 0u);
+  EXPECT_EQ(slowest({1e-10, 2e-10, 3e-10}), 2u);
+  EXPECT_EQ(slowest({2e-10, 2e-10}), 0u);
+  EXPECT_THROW(slowest({}), Error);
+  EXPECT_THROW(slowest({1e-10, std::numeric_limits<double>::quiet_NaN()}), Error);
+}
