@@ -23,12 +23,12 @@ test: build
 
 # The committed fragments under lib/, then each corner merged into build/lib
 audit: build
-	$(BINARY) audit --sample $(SAMPLE) --out lib --jobs $(JOBS)
+	$(BINARY) audit --sample $(SAMPLE) --out lib
 	$(MAKE) libs
 
 # The same sample rebuilt under build/lib, which signoff's rebuilt check compares with lib/
 sample: build
-	$(BINARY) audit --sample $(SAMPLE) --out $(BUILD)/lib --jobs $(JOBS)
+	$(BINARY) audit --sample $(SAMPLE) --out $(BUILD)/lib
 
 libs: build
 	@for corner in $(CORNERS); do \

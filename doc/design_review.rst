@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and again by a second review of the plan. Each row below is a
-failing case that held, with its severity, the fix the design now carries, and the test or run that covers it.
+Two sets of failing cases were raised against the plan before it was built: those of the first design review,
+and a second set found by reading the plan and the specification. Each row below is a failing case that held,
+with its severity, the fix the design now carries, and the test or run that covers it.
 Where the part is not built yet, the row says so, and the part stands in ``signoff/pending`` until it is.
 
 Severity is *major* where the library or a study would ship a wrong number without any check noticing, and

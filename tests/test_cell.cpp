@@ -7,6 +7,7 @@
 #include "characterise/cell.h"
 #include "characterise/corner.h"
 #include "core/error.h"
+#include "support.h"
 #include "spice/kit.h"
 
 namespace fs = std::filesystem;
@@ -16,15 +17,6 @@ using namespace overdrive::characterise;
 namespace {
 
 fs::path root() { return fs::path(PROJECT_ROOT); }
-
-std::string message_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const Error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 }  // namespace
 

@@ -4,6 +4,7 @@
 #include <gtest/gtest.h>
 
 #include "core/error.h"
+#include "support.h"
 #include "liberty/header.h"
 #include "liberty/parser.h"
 #include "liberty/writer.h"
@@ -18,15 +19,6 @@ fs::path cases() { return fs::path(PROJECT_ROOT) / "tests/cases"; }
 
 fs::path kit_liberty() {
   return spice::Kit::open("ihp-sg13g2").liberty("sg13g2_stdcell_typ_1p20V_25C.lib");
-}
-
-std::string message_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const Error& error) {
-    return error.what();
-  }
-  return "";
 }
 
 }  // namespace

@@ -162,7 +162,7 @@ TEST(Characterise, PinCapacitanceAgainstIntegratedCharge) {
   spice::Simulator simulator(bench.kit, folder, 1, bench.limits.max_points);
   spice::Batch batch;
   batch.deck = capacitance_deck(bench.context, *pin, true, setup, bench.axis);
-  batch.points.push_back(capacitance_point(bench.context, *pin, true, setup, bench.axis));
+  batch.points.push_back(capacitance_point(bench.context, *pin, setup, bench.axis));
   auto outcome = simulator.run(batch).front();
   ASSERT_TRUE(outcome.ok) << outcome.error;
   measure::Levels levels{bench.corner.vdd, bench.header.thresholds};

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "core/text.h"
 #include "core/toml_util.h"
 
 namespace fs = std::filesystem;
@@ -248,9 +249,7 @@ std::vector<std::string> subckt_ports(const fs::path& netlist, const std::string
     std::stringstream words(line);
     std::string card, name;
     words >> card >> name;
-    std::string low = card;
-    for (auto& c : low) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    if (low != ".subckt" || name != cell) continue;
+    if (lower(card) != ".subckt" || name != cell) continue;
     std::vector<std::string> ports;
     std::string port;
     while (words >> port) ports.push_back(port);

@@ -41,6 +41,7 @@ struct CellWork {
   std::vector<SequenceWork> sequences;
   std::map<std::string, std::pair<double, double>> capacitance;
   std::vector<std::string> misses;
+  std::set<size_t> failed_arcs;
   std::vector<std::string> decks;
 };
 
@@ -103,7 +104,6 @@ void probe(spice::Simulator& simulator, std::vector<CellWork>& work, const Limit
         settled[c] = true;
       } catch (const Error& error) {
         last_error[c] = error.what();
-        std::cerr << "probe " << guess[c] << ": " << error.what() << "\n";
         guess[c] *= 10;
       }
     }
@@ -163,8 +163,10 @@ void choose_side_states(spice::Simulator& simulator, std::vector<CellWork>& work
         q += 2;
       }
     } catch (const Error& error) {
-      work[c].misses.push_back(describe(*work[c].cell, work[c].cell->arcs[a], "outputs") + ": side state " +
+      // the slowest state can't be named while one of them has no value, so the arc is left out
+      work[c].misses.push_back(describe(*work[c].cell, work[c].cell->arcs[a], "its outputs") + " left out: side state " +
                                std::to_string(s + 1) + " failed to measure: " + error.what());
+      work[c].failed_arcs.insert(a);
     }
   }
   for (size_t c = 0; c < work.size(); ++c) {
@@ -192,7 +194,8 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
     if (!item.failure.empty()) continue;
     std::set<std::pair<size_t, size_t>> used;
     for (size_t a = 0; a < item.chosen.size(); ++a)
-      for (auto& [key, s] : item.chosen[a]) used.insert({a, s});
+      if (!item.failed_arcs.count(a))
+        for (auto& [key, s] : item.chosen[a]) used.insert({a, s});
     auto slews = item.context.header->delay_slews();
     auto loads = item.context.header->delay_loads();
     for (auto [a, s] : used) {
@@ -268,7 +271,7 @@ void characterise_capacitance(spice::Simulator& simulator, std::vector<CellWork>
         spice::Batch batch;
         batch.deck = capacitance_deck(item.context, bench, rising, setup, item.axis);
         item.decks.push_back(batch.deck);
-        batch.points.push_back(capacitance_point(item.context, bench, rising, setup, item.axis));
+        batch.points.push_back(capacitance_point(item.context, bench, setup, item.axis));
         batches.push_back(batch);
         owners.push_back({&item, &bench, rising, setup.current});
       }
@@ -326,7 +329,7 @@ liberty::CellModel model_of(CellWork& item, double area) {
       for (size_t a = 0; a < cell.arcs.size(); ++a) {
         auto& arc = cell.arcs[a];
         auto sense = arc.sense.find(info.name);
-        if (sense == arc.sense.end()) continue;
+        if (sense == arc.sense.end() || item.failed_arcs.count(a)) continue;
         liberty::TimingGroup group;
         group.related_pin = arc.related_pin;
         group.timing_type = arc.timing_type;

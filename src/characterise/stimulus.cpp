@@ -6,6 +6,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "core/text.h"
 #include "measure/timing.h"
 
 namespace overdrive::characterise {
@@ -15,11 +16,6 @@ namespace {
 std::string number(double value) {
   char text[48];
   std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
-std::string lower(std::string text) {
-  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
   return text;
 }
 
@@ -157,8 +153,8 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
   return deck.fill(fields);
 }
 
-spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, bool rising,
-                               const CapacitanceSetup& setup, const TimeAxis& axis) {
+spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, const CapacitanceSetup& setup,
+                               const TimeAxis& axis) {
   spice::Point point;
   point.params = {{"iramp", setup.current}};
   point.stop = setup.stop;
@@ -168,7 +164,6 @@ spice::Point capacitance_point(const DeckContext& context, const CapacitanceBenc
   point.observe.nodes = {node_name(bench.pin)};
   point.observe.supplies = {"vdd_supply"};
   point.observe.levels = levels_of(context);
-  (void)rising;
   return point;
 }
 

@@ -60,7 +60,7 @@ struct CapacitanceSetup {
 CapacitanceSetup capacitance_setup(const DeckContext& context, const Sequence& sequence, const TimeAxis& axis);
 std::string capacitance_deck(const DeckContext& context, const CapacitanceBench& bench, bool rising,
                              const CapacitanceSetup& setup, const TimeAxis& axis);
-spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, bool rising,
-                               const CapacitanceSetup& setup, const TimeAxis& axis);
+spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, const CapacitanceSetup& setup,
+                               const TimeAxis& axis);
 
 }  // namespace overdrive::characterise

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "core/text.h"
 
 namespace fs = std::filesystem;
 
@@ -20,19 +21,6 @@ std::string read_text(const fs::path& path) {
   std::stringstream buffer;
   buffer << stream.rdbuf();
   return buffer.str();
-}
-
-std::string lower(std::string text) {
-  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-std::vector<std::string> words_of(const std::string& line) {
-  std::vector<std::string> words;
-  std::stringstream stream(line);
-  std::string word;
-  while (stream >> word) words.push_back(word);
-  return words;
 }
 
 void follow(const std::string& text, const fs::path& folder, const Kit& kit, std::vector<fs::path>& found,

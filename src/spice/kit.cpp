@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "core/error.h"
+#include "core/text.h"
 
 namespace fs = std::filesystem;
 
@@ -20,14 +21,6 @@ std::string pdk_root() {
   const char* root = std::getenv("PDK_ROOT");
   if (!root || !*root) fail("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2");
   return root;
-}
-
-std::vector<std::string> words_of(const std::string& line) {
-  std::vector<std::string> words;
-  std::stringstream stream(line);
-  std::string word;
-  while (stream >> word) words.push_back(word);
-  return words;
 }
 
 std::string unquote(std::string text) {

@@ -94,7 +94,7 @@ nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string&
   if (deck != loaded_deck) {
     try {
       loaded_deck.clear();
-      // the run folder keeps the deck last loaded, so a failed run can be repeated by hand
+      // the run folder keeps the deck last loaded, so a failed run can be repeated in the ngspice program
       std::ofstream("deck.sp") << deck;
       session.load(deck);
       loaded_deck = deck;

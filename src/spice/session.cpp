@@ -12,6 +12,7 @@
 #include <ngspice/sharedspice.h>
 
 #include "core/error.h"
+#include "core/text.h"
 #include "spice/deck.h"
 
 namespace overdrive::spice {
@@ -34,14 +35,10 @@ struct State {
   std::vector<int> supply_index;
   bool mapped = false;
   std::string map_error;
+  std::string status;
 };
 
 State* state = nullptr;
-
-std::string lower(std::string text) {
-  for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
 
 bool marks_failure(const std::string& line) {
   auto text = line;
@@ -64,7 +61,11 @@ int on_char(char* line, int, void*) {
   return 0;
 }
 
-int on_stat(char*, int, void*) { return 0; }
+int on_stat(char* text, int, void*) {
+  std::lock_guard<std::mutex> lock(state->mutex);
+  state->status = text ? text : "";
+  return 0;
+}
 
 int on_exit(int status, NG_BOOL, NG_BOOL, int, void*) {
   std::lock_guard<std::mutex> lock(state->mutex);
@@ -231,6 +232,7 @@ RunResult Session::transient(const TransientRequest& request) {
     state->error_seen = false;
     state->error_text.clear();
     state->idle = false;
+    state->status.clear();
   }
   char line[160];
   std::snprintf(line, sizeof line, "bg_tran %.9g %.12g 0 %.9g", request.step, request.stop, request.max_step);
@@ -258,6 +260,8 @@ RunResult Session::transient(const TransientRequest& request) {
                    format_number(request.stop) + " s";
   } else if (state->error_seen) {
     result.error = state->error_text;
+  } else if (state->status.find("--ready--") == std::string::npos) {
+    result.error = "ngspice did not report the run complete; its last status was '" + state->status + "'";
   } else {
     result.observations = recorder->finish();
     if (result.observations.end_time < request.stop * (1 - 1e-9)) {
