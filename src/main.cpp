@@ -5,6 +5,7 @@
 #include <thread>
 
 #include <CLI/CLI.hpp>
+#include <sched.h>
 
 #include "characterise/characterise.h"
 #include "core/error.h"
@@ -39,6 +40,13 @@ std::vector<SampleEntry> read_sample(const fs::path& path) {
   return entries;
 }
 
+// the cores this process may run on, which is fewer than the machine's under taskset or a CI quota
+int available_cores() {
+  cpu_set_t set;
+  if (sched_getaffinity(0, sizeof set, &set) == 0) return std::max(1, CPU_COUNT(&set));
+  return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
+
 std::vector<std::string> split(const std::string& text) {
   std::vector<std::string> items;
   std::stringstream stream(text);
@@ -55,7 +63,7 @@ int main(int argc, char** argv) {
   app.require_subcommand(1);
 
   std::string kit = "ihp-sg13g2", corner, cells, sample, root = ".", out = "lib", build = "build";
-  int jobs = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+  int jobs = available_cores();
   auto audit = app.add_subcommand("audit", "characterise cells at a corner and write one Liberty file per cell");
   audit->add_option("--kit", kit, "process kit (only ihp-sg13g2)");
   audit->add_option("--corner", corner, "corner from grids/corners.toml");
