@@ -4,7 +4,6 @@
 #include <cstdlib>
 #include <fstream>
 #include <regex>
-#include <sstream>
 
 #include "core/error.h"
 #include "core/text.h"
