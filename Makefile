@@ -5,6 +5,7 @@ CMAKE_BUILD := $(BUILD)/cmake
 BINARY := $(CMAKE_BUILD)/overdrive-audit
 JOBS ?= $(shell nproc)
 SAMPLE ?= ci/sample.toml
+COMMITTED ?= ci/committed.toml
 CORNERS := $(notdir $(wildcard lib/*))
 
 .PHONY: all deps build test audit libs sample clean
@@ -21,14 +22,17 @@ build: deps
 test: build
 	cd $(CMAKE_BUILD) && ctest -j $(JOBS) --output-on-failure
 
-# The committed fragments under lib/, then each corner merged into build/lib
+# The committed fragments under lib/, every table afresh, then each corner merged into build/lib. The gate reports
+# go to doc/ beside the libraries they describe; the status is the audit's, so a table left out shows.
 audit: build
-	$(BINARY) audit --sample $(SAMPLE) --out lib
-	$(MAKE) libs
+	$(BINARY) audit --sample $(COMMITTED) --out lib; status=$$?; \
+	  for report in $(BUILD)/reports/constraint_gate_*.md; do cp $$report doc/; done; \
+	  $(MAKE) libs && exit $$status
 
-# The same sample rebuilt under build/lib, which signoff's rebuilt check compares with lib/
+# The CI sample rebuilt under build/lib, which signoff's rebuilt check compares with lib/; constraint tables
+# that the sample does not name are kept from lib/
 sample: build
-	$(BINARY) audit --sample $(SAMPLE) --out $(BUILD)/lib
+	$(BINARY) audit --sample $(SAMPLE) --out $(BUILD)/lib --keep-from lib
 
 libs: build
 	@for corner in $(CORNERS); do \

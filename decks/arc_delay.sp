@@ -3,16 +3,16 @@
 .include sg13g2_stdcell.spice
 .temp {temperature}
 .option {options}
-.param vdd={vdd} ramp={ramp} cload={cload}
+.param vdd={vdd}
 
 * supplies
 vdd_supply VDD 0 'vdd'
 vss_supply VSS 0 0
 
-* inputs; the last edge of the timed pin lasts 'ramp'
+* inputs; each point alters the waveform of {timed}, whose last edge is the timed one
 {sources}
 xdut {ports} {cell}
 
-* loads
+* loads; each point alters them
 {loads}
 .end

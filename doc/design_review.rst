@@ -27,9 +27,10 @@ First review
        the clock gate cases never pulse GCLK.
      - major
      - A pass rule for each kind of constraint on its expected end state, with a glitch bound of 10 % of VDD. No
-       crossing is normal where the rule expects the output to stay.
-     - Not built yet (constraints are not characterised). Planned: one test per rule with a separation just inside
-       and just outside.
+       crossing is normal where the rule expects the output to stay. Latch setup measures D-to-Q from the D edge.
+     - ``PassRule.*``: each rule on recorded waveforms with one case just inside and one just outside, and a missing
+       crossing where the rule expects none. Removal, latch setup and latch hold tables are in
+       ``lib/tt_1p20V_25C``. The clock gate rules are not built yet (sg13g2_slgcp_1 is not characterised).
    * - DR-2
      - Log interpolation of ID and gm fails near VDS = 0 (NaN at 0, 5.7 % low at 75 mV), so the playback gate would
        fail every landing.
@@ -46,20 +47,24 @@ First review
      - Not built yet (device tables). Run ``tests/cases/review2/case4_cgg_vs_l.sp`` found cgg + cgsol + cgdol
        equal to the AC terminal capacitance of sg13_lv_nmos at every printed digit.
    * - DR-4
-     - Yosys ``dfflibmap`` cannot map a flop with a library that holds only latches, scan flops or the clock gate, so
-       a mapping check per per-cell library fails for four of six cells.
+     - Yosys ``dfflibmap`` cannot map a flop with a library that holds only latches, scan flops or the clock gate,
+       so a mapping check per per-cell library fails for four of six cells.
      - minor
      - Map one design per corner with the corner's merged library. ``make libs`` writes the merged
        ``build/lib/overdrive_CORNER.lib``.
-     - Not built yet (``yosys/map.ys``); the merge is covered by ``LibertyMerge.MergesCellsAndRefusesDifferentHeaders``.
+     - Not built yet (``yosys/map.ys``); the merge is covered by
+       ``LibertyMerge.MergesCellsAndRefusesDifferentHeaders``.
    * - DR-5
      - Relative bands break near zero: refinement of a table that crosses zero never ends, and findings bands call
        plain-netlist delays 5 to 11 % below the kit "shipped pessimistic".
      - major
-     - Refine only delay and slew tables, at 2.5 % or 1 ps, whichever is larger, for a bounded number of rounds.
-       Findings bands are lopsided with absolute floors.
-     - ``Tolerance.JustPastEachLimit`` and the ``Refinement`` tests; ``make audit`` on sg13g2_dfrbp_2 and sg13g2_dlhq_1
-       ends with every table within the bound. Findings are not built yet.
+     - Delay and slew tables are refined at 2.5 % or 1 ps, whichever is larger, for a bounded number of rounds.
+       Constraint tables have a band with a 2 ps floor and at most 3 probe rounds (R2-1, R3-7). Findings bands are
+       lopsided with absolute floors.
+     - ``Tolerance.JustPastEachLimit``, ``Band.JustPastEachLimit`` and the ``Refinement`` and ``ConstraintGrid``
+       tests; ``make audit`` on sg13g2_dfrbp_2 and sg13g2_dlhq_1 ends for every table
+       (``doc/constraint_gate_tt_1p20V_25C.md``).
+       Findings are not built yet.
    * - DR-6
      - Budgets were undercounted, and low-voltage runs were costed at 16 times the nominal cost.
      - minor
@@ -76,9 +81,10 @@ First review
        planted formula fault would read a clean cached value.
      - major
      - The cache holds raw observations only; the key covers the recursive include closure, the OSDI binaries,
-       ``.spiceinit``, the parameters and the ngspice version.
+       ``.spiceinit``, the parameters, every altered source and load, and the ngspice version.
      - ``CacheKey.ChangesWhenAnIncludedModelFileChanges``; the Cin fault (``tests/faults/cin_ns_read_as_s.patch``)
-       caught by signoff on a warm cache.
+       and the pushout fault (``tests/faults/pushout_inverted.patch``) caught by signoff on the cache that the CI
+       sample leaves.
    * - DR-9
      - A DC operating point cannot choose a stored state, so two leakage states with the same inputs get one value.
      - major
@@ -112,10 +118,10 @@ row here.
        tt_1p20V_25C (D slew 0.0186 ns) is +5.71 ps and -35.89 ps at CLK slews 1.263 and 2.5074 ns, and -17.43 ps
        at 1.8852 ns, where interpolation gives -15.09 ps: 2.34 ps off against 2 ps.
      - major
-     - Our own check searches every constraint table directly at unseen midpoints and in the last interval of each
-       axis, held to 5 % or 2 ps, and adds index points where it misses.
-     - Not built yet (constraints). Runs ``tests/cases/review2/case1_dfrbp_setup_*.sp``. The case stands in
-       ``signoff/pending`` under ``miss:``.
+     - Every constraint table is refined by verdicts at interval midpoints on the index lines and then gated at
+       points that no table run used (R3-5, R3-6). A table that misses is left out of the library and listed.
+     - ``ConstraintGrid.*`` unit cases; the gate runs in CI on the sample's hold_rising tables of sg13g2_dfrbp_2 and
+       fails CI when missed; the full gate of both cells is in ``doc/constraint_gate_tt_1p20V_25C.md``.
    * - R2-3
      - The capture search is timed by the prediction under test. At -40 C and 0.30 V the measured CLK-to-Q of
        sg13g2_dfrbp_2 is 4.9 us, 10 times the 27 C value, so a prediction ten times low would read as no capture
@@ -133,3 +139,130 @@ row here.
        the full delivered grid with unseen points in every L interval.
      - Not built yet (device tables). Run ``tests/cases/review2/case4_cgg_vs_l.sp`` with ``case4_interp.py``. The
        case stands in ``signoff/pending`` under ``miss:``.
+
+Later review of the constraint plan
+-----------------------------------
+
+These rows of the later review cover the constraint tables, which are built now. R3-1 (a timed path through
+sg13g2_dfrbp_2 with Q_N open), R3-2, R3-3, R3-8 and R3-9 (device tables) wait for their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-4
+     - A bisection to 0.5 ps depends on the maximum time step: a hold search of sg13g2_dfrbp_2 moved by 1.0 ps
+       between 10 ps and 2 ps maximum steps.
+     - major
+     - Constraint runs take a maximum step of half a time unit, at which halving it moves no search by its
+       resolution.
+     - ``ConstraintBench.*``: at the first index point of each kind (setup, hold, recovery, removal, clock pulse,
+       latch setup, latch hold) the search with half the step moves by less than its resolution.
+   * - R3-5
+     - A probe at a cell's centre sees the sum of both axes' curvatures, and setup is concave in one slew and convex
+       in the other, so they cancel there while an edge midpoint misses.
+     - major
+     - Probes sit at the midpoint of every interval on the index lines; gate points sit on the index lines at one
+       third and two thirds and inside every cell at unequal fractions.
+     - ``ConstraintGrid.ConcaveAndConvexAxesCancelAtTheCentreButNotOnTheEdge``.
+   * - R3-6
+     - Full searches at probe and gate points would cost 61 searches for a 4x4 table.
+     - minor
+     - Probe and gate points are verdicts of two runs. The constraint budget is measured and printed.
+     - Every audit prints the gate table with its run counts; ``doc/constraint_gate_tt_1p20V_25C.md`` gives them for
+       the full
+       run of both cells.
+   * - R3-7
+     - A search resolution scaled by the time unit (7.8 ps at tt_0p60V_m40C) can never resolve the 2 ps band.
+     - major
+     - Every search ends at a quarter of the band at its estimate, unscaled.
+     - ``Search.NearZeroEndsAtAQuarterOfTheFloor``, ``Search.LargeValueEndsAtAQuarterOfFivePercent`` and
+       ``Search.NegativeValuesUseTheirMagnitude``. The low-voltage corner is not built yet.
+
+Review of the constraint build
+------------------------------
+
+One reviewer was given the specification, the plan and the changes that the constraint work made to it (device
+parameters altered in place instead of ``alterparam`` and ``reset``, workers that keep their deck, the details of
+the constraint benches, and a CI sample that rebuilds only some constraint tables), and asked to break them. The
+changes were already built when the review ran.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R4-1
+     - A maximum step of half a time unit gave a hold of sg13g2_dfrbp_2 (D falling, both slews 18.6 ps) of 0.00 ps
+       against -22.74 ps at 0.01 units, and a CLK-to-Q reference 5.8 % low.
+     - none
+     - The case did not hold for our benches. The reviewer's deck ran with ngspice's default tolerances; ours run
+       gear integration with reltol 1e-4 and trtol 0.15. Our search at that point gives -17.25 ps at 0.5, 0.1 and
+       0.02 time units, with a reference of 220.3 ps at each (Q and Q_N both judged), and at slews 1263 and 516 ps
+       -191.2 ps at 0.5 units against -193.2 ps at 0.05, within the 2.4 ps resolution.
+     - ``ConstraintBench.*`` (half step at one point per kind); the runs above were made with the product's
+       ``search_point``.
+   * - R4-2
+     - A CI sample that copies the committed constraint tables it does not rebuild leaves them unchecked, so a
+       change
+       of bench or model would ship stale tables while the rebuilt check passes by construction.
+     - major
+     - A kept table is checked by a fresh search at each of the kit's index points, warm from the kept value. A
+       point
+       that lands further from it than one search resolution leaves the table out of the rebuilt file and fails the
+       sample.
+     - ``KeptCheck.*``; ``make sample`` in CI.
+   * - R4-3
+     - The cache key would not cover the analysis command of a point (stop time, maximum step).
+     - none
+     - The case did not hold. The key of a point holds its step, stop time, maximum step, saved nodes, levels and
+       point limit as well as its altered sources and loads (``Simulator::point_json``).
+     - Read in ``src/spice/simulator.cpp``.
+
+The reviewer could not show three further concerns: which index point signoff's hold item uses (it is CLK 18.6 ps
+and D 516.4 ps, where the hold is -136.1 ps, so the hold fault fails on a value), whether triangle pulses match
+signoff's pulse shape (signoff's pulse items pass at the points it checks), and the placement of latch recovery and
+removal edges, which waits for sg13g2_dllrq_1. The reviewer also noted that the pushout fault is planted where a
+search result becomes a Liberty value rather than in the pass rule, so no planted fault sits in the rule itself.
+
+Found by the runs of this landing
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F-1
+     - The slowest side state of a reset arc changes across the grid. Chosen at the middle of the grid, RESET_B to
+       Q_N of sg13g2_dfrbp_2 read 390.3 ps at slew 640.8 ps and 6.6 fF where signoff found 431.7 ps from CLK=1, D=0.
+     - major
+     - Every point runs all side states of the output edge. The delay is the slowest state's and the transition the
+       largest of any state's, because the slowest state's own transition steps where the slowest state changes and
+       refinement could not meet its band there (RESET_B to Q at slew 368 ps, 3.8 fF: 22.95 ps interpolated against
+       21.33 ps). A state more than 10 % or 5 ps below both at every grid point is not run between grid points.
+     - ``SideState.*``; signoff's arcs items of RESET_B to Q and Q_N.
+   * - F-2
+     - ngspice 45 drops its ``--ready--`` status when the last progress report of a run repeats the percentage it
+       sent before, so a complete run at a 4 ps maximum step ended on ``tran: 99.4%`` and was counted as failed.
+     - minor
+     - A transient's own progress report is accepted as its status, and the stop time decides completion.
+     - ``RunFailure.ProgressWithoutReadyDependsOnTheStopTime``.
+   * - F-3
+     - ``reset`` after ``alterparam`` reparses the kit's model files, about 0.35 s a point against the plan's 50 ms.
+     - minor
+     - Points alter their sources and loads in place; only the capacitance bench still resets.
+     - ``Session.AlteredWaveformsRepeatWithoutReset``.

@@ -20,6 +20,7 @@ namespace {
 struct SampleEntry {
   std::string corner;
   std::vector<std::string> cells;
+  std::vector<std::string> constraints;  // empty: every constraint table
 };
 
 std::vector<SampleEntry> read_sample(const fs::path& path) {
@@ -32,9 +33,13 @@ std::vector<SampleEntry> read_sample(const fs::path& path) {
   for (auto& node : *list) {
     auto entry = node.as_table();
     if (!entry) fail(where + ": [[fragment]] must be a table");
-    reject_unknown_keys(*entry, {"corner", "cells"}, where + " fragment");
-    SampleEntry sample{get_string(*entry, "corner", where), get_strings(*entry, "cells", where)};
+    reject_unknown_keys(*entry, {"corner", "cells", "constraints"}, where + " fragment");
+    SampleEntry sample{get_string(*entry, "corner", where), get_strings(*entry, "cells", where), {}};
     if (sample.cells.empty()) fail(where + ": a fragment names no cell");
+    if (entry->contains("constraints")) {
+      sample.constraints = get_strings(*entry, "constraints", where);
+      if (sample.constraints.empty()) fail(where + ": constraints, where given, must name a constraint type");
+    }
     entries.push_back(sample);
   }
   return entries;
@@ -62,7 +67,7 @@ int main(int argc, char** argv) {
   CLI::App app{"overdrive-audit: characterise IHP SG13G2 sequential cells with ngspice into Liberty"};
   app.require_subcommand(1);
 
-  std::string kit = "ihp-sg13g2", corner, cells, sample, root = ".", out = "lib", build = "build";
+  std::string kit = "ihp-sg13g2", corner, cells, sample, root = ".", out = "lib", build = "build", constraints, keep_from;
   int jobs = available_cores();
   auto audit = app.add_subcommand("audit", "characterise cells at a corner and write one Liberty file per cell");
   audit->add_option("--kit", kit, "process kit (only ihp-sg13g2)");
@@ -73,6 +78,10 @@ int main(int argc, char** argv) {
   audit->add_option("--out", out, "CORNER/CELL.lib are written below this folder");
   audit->add_option("--build", build, "cache and run folders");
   audit->add_option("--jobs", jobs, "ngspice workers");
+  audit->add_option("--constraints", constraints,
+                    "characterise only these constraint types, comma separated (such as hold_rising); the cell's other "
+                    "constraint tables are kept from the library under --keep-from");
+  audit->add_option("--keep-from", keep_from, "folder whose CORNER/CELL.lib gives the kept constraint tables (default: --out)");
 
   std::string merged, name;
   std::vector<std::string> inputs;
@@ -81,17 +90,34 @@ int main(int argc, char** argv) {
   merge->add_option("--name", name, "library name")->required();
   merge->add_option("files", inputs, "per-cell libraries")->required();
 
-  CLI11_PARSE(app, argc, argv);
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError& error) {
+    if (error.get_exit_code() == 0) return app.exit(error);
+    std::string message = error.what();
+    // CLI11 reports a missing subcommand ahead of an unknown first argument, so we name that argument instead
+    if (app.get_subcommands().empty()) {
+      auto stray = app.remaining();
+      if (stray.empty())
+        message = "give a subcommand, audit or merge";
+      else
+        message = (stray.front().rfind("-", 0) == 0 ? "unknown option " : "unknown subcommand ") + stray.front();
+    }
+    std::cerr << "overdrive-audit: error: " << message << "\n";
+    return 2;
+  }
 
   try {
     if (*audit) {
+      if (jobs < 1) fail("--jobs must be at least 1, not " + std::to_string(jobs));
       std::vector<SampleEntry> plan;
       if (!sample.empty()) {
-        if (!corner.empty() || !cells.empty()) fail("give either --sample or --corner with --cells");
+        if (!corner.empty() || !cells.empty() || !constraints.empty())
+          fail("give either --sample or --corner with --cells and --constraints");
         plan = read_sample(sample);
       } else {
         if (corner.empty() || cells.empty()) fail("audit needs --corner and --cells, or --sample");
-        plan.push_back({corner, split(cells)});
+        plan.push_back({corner, split(cells), split(constraints)});
       }
       std::string command_line = "overdrive-audit";
       for (int k = 1; k < argc; ++k) command_line += std::string(" ") + argv[k];
@@ -108,6 +134,8 @@ int main(int argc, char** argv) {
         options.build = build;
         options.jobs = jobs;
         options.command_line = command_line;
+        options.constraints = entry.constraints;
+        options.keep_from = keep_from;
         characterise::prepare(options);
         runs.push_back(options);
       }
@@ -121,6 +149,11 @@ int main(int argc, char** argv) {
             std::cout << "wrote " << result.library.string() << " (run " << result.run_id << ")\n";
           }
           for (auto& miss : result.misses) std::cerr << "overdrive-audit: miss: " << miss << "\n";
+          if (result.gate_missed) {
+            complete = false;
+            std::cerr << "overdrive-audit: " << result.cell << " at " << options.corner
+                      << " has a constraint table that missed its gate or no longer reproduces\n";
+          }
         }
       }
       return complete ? 0 : 1;

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Bad inputs to overdrive-audit: each must end with a clear error naming it, a non-zero exit and nothing written
 set -u
-binary=$1
+binary=$(realpath "$1")
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -25,6 +25,44 @@ expect_error() {
   fi
 }
 
+# Command-line mistakes, run from an empty folder. Each pattern before -- must match the one error line.
+expect_usage_error() {
+  local name=$1
+  shift
+  local patterns=()
+  while [ "$1" != "--" ]; do patterns+=("$1"); shift; done
+  shift
+  local folder="$work/$name"
+  mkdir -p "$folder/run"
+  (cd "$folder/run" && "$@" >"$folder/stdout" 2>"$folder/stderr")
+  local status=$? line
+  line=$(head -n 1 "$folder/stderr")
+  if [ "$status" -ne 2 ]; then
+    echo "FAIL $name: exit status $status, not 2"; cat "$folder/stderr"; failures=$((failures + 1)); return
+  fi
+  if [ "$(wc -l <"$folder/stderr")" -ne 1 ] || [[ $line != "overdrive-audit: error: "* ]]; then
+    echo "FAIL $name: not one error line:"; cat "$folder/stderr"; failures=$((failures + 1)); return
+  fi
+  for pattern in "${patterns[@]}"; do
+    if ! grep -q -- "$pattern" <<<"$line"; then
+      echo "FAIL $name: no '$pattern' in: $line"; failures=$((failures + 1)); return
+    fi
+  done
+  if [ -n "$(find "$folder/run" -mindepth 1)" ]; then
+    echo "FAIL $name: wrote $(find "$folder/run" -mindepth 1)"; failures=$((failures + 1))
+  else
+    echo "ok   $name: $line"
+  fi
+}
+
+expect_usage_error unknown_option "--no-such-option" -- "$binary" --no-such-option
+expect_usage_error unknown_subcommand "frob" -- "$binary" frob
+expect_usage_error no_subcommand "subcommand" -- "$binary"
+expect_usage_error jobs_not_a_number "--jobs" "\<x\>" -- "$binary" audit --jobs x
+expect_usage_error jobs_zero "--jobs" "\<0\>" -- "$binary" audit --jobs 0
+expect_usage_error audit_unknown_option "--no-such-option" -- "$binary" audit --no-such-option --corner tt_1p20V_25C
+expect_usage_error merge_without_name "--name" -- "$binary" merge --out merged.lib a.lib
+
 expect_error nokit "unknown kit nokit" \
   "$binary" audit --kit nokit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --root "$root"
 expect_error unknown_cell "unknown cell sg13g2_nosuchcell_1" \
@@ -44,5 +82,12 @@ mkdir -p "$work/pdk/ihp-sg13g2/libs.tech/ngspice"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/pdk/ihp-sg13g2/libs.tech/ngspice/"
 expect_error missing_kit_file "sg13g2_stdcell.spice" \
   env PDK_ROOT="$work/pdk" "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --root "$root"
+
+# constraint types that no Liberty timing_type names, and a partial rebuild with no library to keep the rest from
+expect_error unknown_constraint_type "unknown constraint type setup_sideways" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --constraints setup_sideways --root "$root"
+mkdir -p "$work/empty"
+expect_error nothing_to_keep "does not exist" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --constraints hold_rising --keep-from "$work/empty" --root "$root"
 
 [ "$failures" -eq 0 ] || { echo "$failures bad-input cases failed"; exit 1; }

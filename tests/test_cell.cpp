@@ -24,13 +24,74 @@ TEST(CellDescription, ReadsTheCommittedCells) {
   auto flop = read_cell(root() / "cells/sg13g2_dfrbp_2.toml");
   EXPECT_EQ(flop.group.kind, "ff");
   EXPECT_EQ(flop.group.attributes.at("clear"), "!RESET_B");
-  ASSERT_EQ(flop.arcs.size(), 1u);
+  ASSERT_EQ(flop.arcs.size(), 3u);
   EXPECT_EQ(flop.arcs[0].sequences[1].timed_pin(), "CLK");
   EXPECT_TRUE(flop.arcs[0].sequences[1].timed_rising());
   EXPECT_FALSE(flop.arcs[0].sequences[1].expect.at("Q"));
   auto latch = read_cell(root() / "cells/sg13g2_dlhq_1.toml");
   EXPECT_EQ(latch.group.attributes.at("enable"), "GATE");
   EXPECT_EQ(latch.capacitance.size(), 2u);
+}
+
+TEST(CellDescription, ReadsConstraintsAndPulses) {
+  auto flop = read_cell(root() / "cells/sg13g2_dfrbp_2.toml");
+  ASSERT_EQ(flop.constraints.size(), 4u);
+  auto& setup = flop.constraints[0];
+  EXPECT_EQ(setup.name(), "setup_rising D to CLK");
+  EXPECT_EQ(setup.rule, measure::Rule::flop_setup);
+  EXPECT_TRUE(setup.related_rising);
+  ASSERT_TRUE(setup.rise && setup.fall);
+  EXPECT_EQ(setup.rise->outputs.size(), 2u);
+  EXPECT_EQ(flop.constraints[3].rule, measure::Rule::flop_removal);
+  EXPECT_FALSE(flop.constraints[3].fall.has_value());
+  ASSERT_EQ(flop.pulses.size(), 2u);
+  EXPECT_TRUE(flop.pulses[0].high && flop.pulses[0].low);
+  EXPECT_FALSE(flop.pulses[1].high.has_value());
+  EXPECT_FALSE(flop.pulses[1].low->from_rising);
+  auto latch = read_cell(root() / "cells/sg13g2_dlhq_1.toml");
+  EXPECT_EQ(latch.constraints[0].rule, measure::Rule::latch_setup);
+  EXPECT_FALSE(latch.constraints[0].related_rising);
+}
+
+// Each garbled constraint or pulse, written into a copy of the flop's description, ends with an error that names
+// the file and the entry
+TEST(CellDescription, GarbledConstraintIsAClearError) {
+  std::ifstream stream(root() / "cells/sg13g2_dfrbp_2.toml");
+  std::string original((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
+  auto folder = fs::temp_directory_path() / ("overdrive_cells_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  auto garbled = [&](const std::string& from, const std::string& to) {
+    auto text = original;
+    auto at = text.find(from);
+    if (at == std::string::npos) return std::string("the case's text is not in the description: ") + from;
+    text.replace(at, from.size(), to);
+    std::ofstream(folder / "sg13g2_dfrbp_2.toml") << text;
+    return message_of([&] { read_cell(folder / "sg13g2_dfrbp_2.toml"); });
+  };
+  struct Case {
+    std::string from, to, says;
+  };
+  std::vector<Case> cases = {
+      {"timing_type = \"hold_rising\"\nrule = \"flop_hold\"", "timing_type = \"hold_rising\"\nrule = \"flop_setup\"",
+       "does not judge a hold"},
+      {"timing_type = \"setup_rising\"", "timing_type = \"setup_sideways\"", "unknown timing_type"},
+      {"timing_type = \"removal_rising\"\nrule = \"flop_removal\"", "timing_type = \"removal_rising\"", "rule"},
+      {"rule = \"flop_removal\"\nrise = { start = { CLK = 0, D = 1, RESET_B = 0 }, steps = [], expect = { Q = \"low\"",
+       "rule = \"flop_removal\"\nrise = { start = { CLK = 0, D = 1, RESET_B = 0 }, steps = [], expect = { Q = \"rise\"",
+       "must stay low or high"},
+      {"rise = { start = { CLK = 0, D = 0, RESET_B = 0 }, steps = [\"RESET_B=1\"], expect = { Q = \"rise\"",
+       "rise = { start = { CLK = 0, D = 1, RESET_B = 0 }, steps = [\"RESET_B=1\"], expect = { Q = \"rise\"", "cannot rise"},
+      {"from = \"fall\"", "from = \"sideways\"", "from must be rise or fall"},
+      {"timing_type = \"recovery_rising\"", "timing_type = \"recovery_rising\"\nwhen = \"D &\"", "garbled expression"},
+      {"pin = \"RESET_B\"\nrelated_pin = \"CLK\"\ntiming_type = \"removal_rising\"",
+       "pin = \"CLK\"\nrelated_pin = \"CLK\"\ntiming_type = \"removal_rising\"", "must differ"},
+  };
+  for (auto& item : cases) {
+    auto text = garbled(item.from, item.to);
+    EXPECT_NE(text.find(item.says), std::string::npos) << item.says << ": " << text;
+    EXPECT_NE(text.find("sg13g2_dfrbp_2.toml"), std::string::npos) << text;
+  }
+  fs::remove_all(folder);
 }
 
 TEST(CellDescription, GarbledDescriptionNamesTheFile) {

@@ -125,6 +125,138 @@ TEST(LibertyWriter, WritesWhatTheParserReadsBack) {
   EXPECT_EQ(rise[0]->attribute("index_1")->values[0], "0.01, 0.1, 1");
 }
 
+namespace {
+
+liberty::LibraryModel unit_library(const std::vector<liberty::PinModel>& pins) {
+  liberty::LibraryModel library;
+  library.name = "unit";
+  library.conditions = {"tt", 1, 1.2, 25};
+  liberty::CellModel cell;
+  cell.name = "c";
+  cell.state = {"ff", {"IQ", "IQN"}, {{"clocked_on", "CLK"}, {"next_state", "D"}}};
+  cell.pins = pins;
+  library.cells.push_back(cell);
+  return library;
+}
+
+liberty::PinModel input(const std::string& name) {
+  liberty::PinModel pin;
+  pin.name = name;
+  pin.direction = "input";
+  pin.rise_capacitance = pin.fall_capacitance = 1e-15;
+  return pin;
+}
+
+}  // namespace
+
+// Constraint tables take a slew on both axes, so both indices are in time units; a one-axis min_pulse_width table has
+// index_1 only; the kit's template name is used where the index is the kit's own
+TEST(LibertyWriter, WritesConstraintAndPulseTables) {
+  auto header = liberty::read_header(kit_liberty());
+  auto data = input("D");
+  liberty::TimingGroup setup;
+  setup.related_pin = "CLK";
+  setup.timing_type = "setup_rising";
+  liberty::Table own;
+  own.index1 = {2e-11, 3e-10};
+  own.index2 = {2e-11, 1e-10, 4e-10};
+  own.values.resize(2, 3);
+  own.values << 1e-11, -2e-11, 3e-11, 4e-11, 5e-11, 6e-11;
+  setup.rise_constraint = own;
+  auto kit_index = header.constraint_slews(0);
+  liberty::Table kit = own;
+  kit.index1 = kit_index;
+  kit.index2 = header.constraint_slews(1);
+  kit.values = Eigen::MatrixXd::Constant(4, 4, 5e-11);
+  setup.fall_constraint = kit;
+  data.timing.push_back(setup);
+  auto clock = input("CLK");
+  clock.clock = true;
+  liberty::TimingGroup pulse;
+  pulse.related_pin = "CLK";
+  pulse.timing_type = "min_pulse_width";
+  liberty::Table width;
+  width.index1 = {2e-11, 5e-10, 1.3e-9};
+  width.index2 = {0};
+  width.values.resize(3, 1);
+  width.values << 1.4e-10, 8.5e-10, 2.1e-9;
+  pulse.rise_constraint = width;
+  clock.timing.push_back(pulse);
+
+  auto text = liberty::write_library(unit_library({clock, data}), header);
+  auto parsed = liberty::parse(text, "written");
+  auto written = parsed.find("cell", "c");
+  ASSERT_NE(written, nullptr);
+  auto groups = written->find("pin", "D")->all("timing");
+  ASSERT_EQ(groups.size(), 1u);
+  EXPECT_EQ(groups[0]->attribute("timing_sense"), nullptr);
+  auto rise = groups[0]->all("rise_constraint");
+  ASSERT_EQ(rise.size(), 1u);
+  EXPECT_EQ(rise[0]->names[0], "overdrive_constraint_2x3");
+  EXPECT_EQ(rise[0]->attribute("index_2")->values[0], "0.02, 0.1, 0.4");
+  EXPECT_EQ(rise[0]->attribute("values")->values[0], "0.01, -0.02, 0.03");
+  EXPECT_EQ(groups[0]->all("fall_constraint")[0]->names[0], header.constraint_template().name);
+  auto own_template = parsed.find("lu_table_template", "overdrive_constraint_2x3");
+  ASSERT_NE(own_template, nullptr);
+  EXPECT_EQ(own_template->text("variable_2"), "related_pin_transition");
+
+  auto widths = written->find("pin", "CLK")->all("timing")[0]->all("rise_constraint");
+  ASSERT_EQ(widths.size(), 1u);
+  EXPECT_EQ(widths[0]->names[0], "overdrive_mpw_3");
+  EXPECT_EQ(widths[0]->attribute("index_2"), nullptr);
+  EXPECT_EQ(widths[0]->attribute("values")->values[0], "0.14, 0.85, 2.1");
+  auto mpw = parsed.find("lu_table_template", "overdrive_mpw_3");
+  ASSERT_NE(mpw, nullptr);
+  EXPECT_EQ(mpw->attribute("variable_2"), nullptr);
+}
+
+// The groups a partial rebuild keeps come back in seconds, exactly as written
+TEST(LibertyWriter, ConstraintGroupsReadBack) {
+  auto header = liberty::read_header(kit_liberty());
+  auto data = input("D");
+  liberty::TimingGroup hold;
+  hold.related_pin = "CLK";
+  hold.timing_type = "hold_rising";
+  hold.when = "RESET_B";
+  liberty::Table table;
+  table.index1 = {2e-11, 3e-10};
+  table.index2 = {2e-11, 1e-10, 4e-10};
+  table.values.resize(2, 3);
+  table.values << -1e-11, 2e-11, 3e-11, 4e-11, 5e-11, 6e-11;
+  hold.fall_constraint = table;
+  data.timing.push_back(hold);
+  liberty::TimingGroup pulse;
+  pulse.related_pin = "D";
+  pulse.timing_type = "min_pulse_width";
+  liberty::Table width;
+  width.index1 = {2e-11, 5e-10, 1.3e-9};
+  width.index2 = {0};
+  width.values.resize(3, 1);
+  width.values << 1.4e-10, 8.5e-10, 2.1e-9;
+  pulse.rise_constraint = width;
+  data.timing.push_back(pulse);
+
+  auto parsed = liberty::parse(liberty::write_library(unit_library({data}), header), "written");
+  auto groups = liberty::constraint_groups(*parsed.find("cell", "c")->find("pin", "D"), header.time_unit);
+  ASSERT_EQ(groups.size(), 2u);
+  EXPECT_EQ(groups[0].timing_type, "hold_rising");
+  EXPECT_EQ(groups[0].when, "RESET_B");
+  EXPECT_FALSE(groups[0].rise_constraint.has_value());
+  ASSERT_TRUE(groups[0].fall_constraint.has_value());
+  EXPECT_NEAR(groups[0].fall_constraint->values(1, 2), 6e-11, 1e-18);
+  EXPECT_NEAR(groups[0].fall_constraint->index2[2], 4e-10, 1e-18);
+  ASSERT_TRUE(groups[1].rise_constraint.has_value());
+  EXPECT_NEAR(groups[1].rise_constraint->values(2, 0), 2.1e-9, 1e-18);
+  EXPECT_EQ(groups[1].rise_constraint->values.cols(), 1);
+
+  // values that do not fit their index are refused
+  auto garbled = liberty::parse(
+      "library (x) { cell (c) { pin (D) { timing () { related_pin : \"CLK\"; timing_type : setup_rising; "
+      "rise_constraint (t) { index_1 (\"0.1, 0.2\"); index_2 (\"0.1, 0.2\"); values (\"1, 2\"); } } } } }",
+      "garbled");
+  EXPECT_THROW(liberty::constraint_groups(*garbled.find("cell", "c")->find("pin", "D"), 1e-9), Error);
+}
+
 TEST(LibertyWriter, InputWithoutCapacitanceFails) {
   auto header = liberty::read_header(kit_liberty());
   liberty::LibraryModel library;

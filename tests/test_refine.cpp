@@ -7,6 +7,7 @@
 #include "characterise/characterise.h"
 #include "characterise/refine.h"
 #include "core/error.h"
+#include "support.h"
 
 using namespace overdrive;
 using namespace overdrive::characterise;
@@ -85,4 +86,18 @@ TEST(SideState, SlowestOfUnequalValuesInBothOrders) {
   EXPECT_EQ(slowest({2e-10, 2e-10}), 0u);
   EXPECT_THROW(slowest({}), Error);
   EXPECT_THROW(slowest({1e-10, std::numeric_limits<double>::quiet_NaN()}), Error);
+}
+
+TEST(SideState, SlowestCandidateNamesItsSequence) {
+  std::vector<SideCandidate> candidates = {{0, true, 2e-10, ""}, {2, true, 3e-10, ""}, {3, true, 1e-10, ""}};
+  EXPECT_EQ(slowest_side_state(candidates), 2u);
+  std::swap(candidates[0], candidates[1]);
+  EXPECT_EQ(slowest_side_state(candidates), 2u);
+}
+
+TEST(SideState, FailedCandidateLeavesTheArcOut) {
+  std::vector<SideCandidate> candidates = {{0, true, 2e-10, ""}, {1, false, 0, "Q ended at 0.6 V"}, {2, true, 9e-10, ""}};
+  auto text = message_of([&] { slowest_side_state(candidates); });
+  EXPECT_NE(text.find("side state 2 failed to measure: Q ended at 0.6 V"), std::string::npos) << text;
+  EXPECT_THROW(slowest_side_state({}), Error);
 }

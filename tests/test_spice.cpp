@@ -14,22 +14,16 @@
 #include "core/error.h"
 #include "liberty/header.h"
 #include "spice/pool.h"
+#include "spice/session.h"
 #include "spice/simulator.h"
+#include "spice_support.h"
 
 namespace fs = std::filesystem;
 using namespace overdrive;
 using namespace overdrive::characterise;
+using namespace test_support;
 
 namespace {
-
-fs::path root() { return fs::path(PROJECT_ROOT); }
-
-fs::path fresh(const std::string& name) {
-  auto path = root() / "build/tests" / name;
-  fs::remove_all(path);
-  fs::create_directories(path);
-  return path;
-}
 
 nlohmann::json point(const std::map<std::string, double>& params, double stop, double max_step, long max_points,
                      std::vector<std::string> nodes, std::vector<double> levels, double window = 0) {
@@ -37,23 +31,6 @@ nlohmann::json point(const std::map<std::string, double>& params, double stop, d
           {"tran", {{"step", max_step / 10}, {"stop", stop}, {"max_step", max_step}}},
           {"observe", {{"window_start", window}, {"nodes", nodes}, {"supplies", {"vdd_supply"}}, {"levels", levels}}},
           {"max_points", max_points}};
-}
-
-// Runs a hand-written deck in the ngspice program and returns one .meas value
-double direct_measure(const fs::path& deck, const std::string& name, const fs::path& folder) {
-  auto kit = spice::Kit::open("ihp-sg13g2");
-  fs::copy_file(kit.spiceinit, folder / ".spiceinit", fs::copy_options::overwrite_existing);
-  auto command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '" + deck.string() + "' 2>&1";
-  std::string output;
-  FILE* pipe = ::popen(command.c_str(), "r");
-  if (!pipe) fail("cannot run ngspice");
-  std::array<char, 4096> buffer;
-  while (std::fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
-  if (::pclose(pipe) != 0) fail("ngspice failed on " + deck.string() + ":\n" + output);
-  std::smatch match;
-  std::regex pattern("\\n" + name + "\\s*=\\s*([-+0-9.eE]+)");
-  if (!std::regex_search(output, match, pattern)) fail("ngspice printed no " + name + ":\n" + output);
-  return std::stod(match[1].str());
 }
 
 struct Bench {
@@ -69,7 +46,65 @@ struct Bench {
   TimeAxis axis{200e-12, 2e-9 / 1e-12, 31e-12};
 };
 
+// a run that passes every check, for the failure cases to spoil one at a time
+spice::RunEnd good_end() {
+  spice::RunEnd end;
+  end.mapped = true;
+  end.status = "--ready--";
+  end.end_time = 10e-9;
+  end.stop = 10e-9;
+  end.max_points = 1000;
+  return end;
+}
+
 }  // namespace
+
+TEST(RunFailure, GoodRunPasses) { EXPECT_EQ(spice::run_failure(good_end()), ""); }
+
+TEST(RunFailure, StatusMustReportTheTransient) {
+  auto end = good_end();
+  end.status = "op";
+  auto text = spice::run_failure(end);
+  EXPECT_NE(text.find("did not report the transient"), std::string::npos) << text;
+  EXPECT_NE(text.find("'op'"), std::string::npos) << text;
+  end.status.clear();
+  EXPECT_NE(spice::run_failure(end), "");
+}
+
+TEST(RunFailure, ProgressWithoutReadyDependsOnTheStopTime) {
+  // ngspice can end a complete run on its last progress report instead of --ready--
+  auto end = good_end();
+  end.status = "tran: 99.4%";
+  EXPECT_EQ(spice::run_failure(end), "");
+  end.end_time = end.stop * 0.994;
+  auto text = spice::run_failure(end);
+  EXPECT_NE(text.find("short of"), std::string::npos) << text;
+}
+
+TEST(RunFailure, OverThePointLimitFails) {
+  auto end = good_end();
+  end.over_limit = true;
+  auto text = spice::run_failure(end);
+  EXPECT_NE(text.find("passed 1000 accepted time points"), std::string::npos) << text;
+}
+
+TEST(RunFailure, ErrorTextFails) {
+  auto end = good_end();
+  end.error_seen = true;
+  end.error_text = "stderr Error: timestep too small";
+  EXPECT_EQ(spice::run_failure(end), "stderr Error: timestep too small");
+}
+
+TEST(RunFailure, EndShortOfStopFails) {
+  auto end = good_end();
+  end.end_time = 4e-9;
+  auto text = spice::run_failure(end);
+  EXPECT_NE(text.find("short of"), std::string::npos) << text;
+
+  // a last time point a rounding step below the stop time still counts as complete
+  end.end_time = end.stop * (1 - 1e-12);
+  EXPECT_EQ(spice::run_failure(end), "");
+}
 
 TEST(Session, DeckWithAnErrorFailsWithNgspiceText) {
   auto folder = fresh("error_deck");
@@ -129,6 +164,34 @@ TEST(Session, TransientStopsAtItsPointLimit) {
   EXPECT_TRUE(replies[0]["results"][0]["ok"].get<bool>());
   EXPECT_FALSE(replies[0]["results"][1]["ok"].get<bool>());
   EXPECT_NE(replies[0]["results"][1]["error"].get<std::string>().find("accepted time points"), std::string::npos);
+}
+
+// Waveforms and loads altered in place, with no reset, must give each point its own run: A, B, then A again
+TEST(Session, AlteredWaveformsRepeatWithoutReset) {
+  auto folder = fresh("alter_in_place");
+  spice::Pool pool(1, folder, spice::Kit::open("ihp-sg13g2"));
+  std::string deck = "* rc\nvdd_supply s 0 1\nv_a a 0 pwl(0 0 1n 0 1.1n 1)\nr1 a b 1k\nc_b b 0 1p\n.end\n";
+  auto at = [](double edge, double load) {
+    auto value = point({}, 10e-9, 5e-11, 100000, {"b"}, {0.5});
+    value["alters"] = {{"@v_a[pwl]", {0.0, 0.0, edge, 0.0, edge + 1e-10, 1.0}}, {"@c_b[capacitance]", {load}}};
+    return value;
+  };
+  auto replies = pool.run({{{"deck", deck}, {"points", {at(2e-9, 1e-12), at(3e-9, 2e-12), at(2e-9, 1e-12)}}}});
+  auto crossing = [&](int k) {
+    auto& result = replies[0]["results"][k];
+    if (!result["ok"].get<bool>()) fail(result["error"].get<std::string>());
+    return result["observations"]["nodes"][0]["crossings"][0][0][0].get<double>();
+  };
+  // an RC of 1 ns crosses half way 0.69 ns after the edge's middle, and 2 ns of RC takes twice as long
+  EXPECT_NEAR(crossing(0) - 2.05e-9, 0.693e-9, 0.02e-9);
+  EXPECT_NEAR(crossing(1) - 3.05e-9, 1.386e-9, 0.04e-9);
+  EXPECT_DOUBLE_EQ(crossing(2), crossing(0));
+
+  // a device that the deck does not hold is an error, not a silent run
+  auto wrong = at(2e-9, 1e-12);
+  wrong["alters"] = {{"@v_nosuch[pwl]", {0.0, 0.0, 1e-9, 1.0}}};
+  replies = pool.run({{{"deck", deck}, {"points", {wrong}}}});
+  EXPECT_FALSE(replies[0]["results"][0]["ok"].get<bool>()) << replies[0].dump();
 }
 
 TEST(Characterise, ClockToQAgainstADirectDeck) {

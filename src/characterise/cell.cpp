@@ -80,7 +80,122 @@ Sequence read_sequence(const toml::table& table, const std::string& where, const
   return sequence;
 }
 
+std::vector<measure::Watch> read_watches(const toml::table& bench, const std::string& where, const CellDescription& cell,
+                                        bool stay) {
+  if (!bench.contains("expect")) fail(where + ": missing expect");
+  std::vector<measure::Watch> watches;
+  for (auto& [key, node] : get_table(bench, "expect", where)) {
+    std::string pin(key.str());
+    if (std::find(cell.outputs.begin(), cell.outputs.end(), pin) == cell.outputs.end())
+      fail(where + ": expect names " + pin + ", which is no output of " + cell.name);
+    auto text = node.value<std::string>();
+    if (!text) fail(where + ": expect." + pin + " must be a string");
+    auto expect = measure::expect_named(*text, where + " expect." + pin);
+    bool steady = expect == measure::Expect::low || expect == measure::Expect::high;
+    if (steady != stay)
+      fail(where + ": expect." + pin + " must " + (stay ? "stay low or high" : "rise or fall") + " under this rule");
+    watches.push_back({pin, expect});
+  }
+  if (watches.empty()) fail(where + ": expect names no output");
+  return watches;
+}
+
+void require_input(const CellDescription& cell, const std::string& pin, const std::string& where) {
+  if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end()) fail(where + ": " + pin + " is no input");
+}
+
+ConstraintArc read_constraint(const toml::table& entry, const std::string& at, const CellDescription& cell) {
+  reject_unknown_keys(entry, {"pin", "related_pin", "timing_type", "rule", "when", "rise", "fall"}, at);
+  ConstraintArc arc;
+  arc.pin = get_string(entry, "pin", at);
+  arc.related_pin = get_string(entry, "related_pin", at);
+  arc.timing_type = get_string(entry, "timing_type", at);
+  auto where = at + " (" + arc.timing_type + " " + arc.pin + " to " + arc.related_pin + ")";
+  require_input(cell, arc.pin, where);
+  require_input(cell, arc.related_pin, where);
+  if (arc.pin == arc.related_pin) fail(where + ": the constrained and related pins must differ");
+
+  // timing_type and rule must agree
+  auto underscore = arc.timing_type.rfind('_');
+  std::string kind = underscore == std::string::npos ? "" : arc.timing_type.substr(0, underscore);
+  std::string edge = underscore == std::string::npos ? "" : arc.timing_type.substr(underscore + 1);
+  static const std::map<std::string, std::set<measure::Rule>> allowed = {
+      {"setup", {measure::Rule::flop_setup, measure::Rule::latch_setup}},
+      {"recovery", {measure::Rule::flop_setup, measure::Rule::latch_setup}},
+      {"hold", {measure::Rule::flop_hold, measure::Rule::latch_hold}},
+      {"removal", {measure::Rule::flop_removal, measure::Rule::latch_hold}}};
+  auto rules = allowed.find(kind);
+  if (rules == allowed.end() || (edge != "rising" && edge != "falling"))
+    fail(where + ": unknown timing_type " + arc.timing_type + " (setup, hold, recovery or removal, then _rising or _falling)");
+  arc.related_rising = edge == "rising";
+  arc.rule = measure::rule_named(get_string(entry, "rule", where), where);
+  if (!rules->second.count(arc.rule))
+    fail(where + ": rule " + measure::rule_name(arc.rule) + " does not judge a " + kind + " constraint");
+  if (entry.contains("when")) {
+    arc.when = get_string(entry, "when", where);
+    check_expression(arc.when, cell.inputs, where + " when");
+  }
+
+  for (bool rising : {true, false}) {
+    auto key = rising ? "rise" : "fall";
+    if (!entry.contains(key)) continue;
+    auto here = where + " " + key;
+    auto& bench_table = get_table(entry, key, here);
+    ConstraintBench bench;
+    bench.sequence = read_sequence(bench_table, here, cell, false);
+    bench.outputs = read_watches(bench_table, here, cell, measure::stays(arc.rule));
+    auto levels = levels_after(bench.sequence);
+    if (levels.at(arc.pin) == (rising ? 1 : 0))
+      fail(here + ": the steps leave " + arc.pin + " " + (rising ? "high" : "low") + ", so it cannot " + key);
+    if (levels.at(arc.related_pin) == (arc.related_rising ? 1 : 0))
+      fail(here + ": the steps leave " + arc.related_pin + " where its " + edge + " edge would take it");
+    if (!arc.when.empty()) {
+      levels[arc.pin] = rising;
+      levels[arc.related_pin] = arc.related_rising;
+      if (!evaluate(arc.when, levels, here)) fail(here + ": the timed edges happen outside when \"" + arc.when + "\"");
+    }
+    (rising ? arc.rise : arc.fall) = bench;
+  }
+  if (!arc.rise && !arc.fall) fail(where + ": needs a rise or a fall bench");
+  return arc;
+}
+
+PulseArc read_pulse(const toml::table& entry, const std::string& at, const CellDescription& cell) {
+  reject_unknown_keys(entry, {"pin", "high", "low"}, at);
+  PulseArc arc;
+  arc.pin = get_string(entry, "pin", at);
+  auto where = at + " (" + arc.pin + ")";
+  require_input(cell, arc.pin, where);
+  for (bool high : {true, false}) {
+    auto key = high ? "high" : "low";
+    if (!entry.contains(key)) continue;
+    auto here = where + " " + key;
+    auto bench_table = get_table(entry, key, here);
+    PulseBench bench;
+    auto from = get_string(bench_table, "from", here);
+    if (from != "rise" && from != "fall") fail(here + ": from must be rise or fall, the pulse edge the outputs follow");
+    bench.from_rising = from == "rise";
+    bench_table.erase("from");
+    bench.sequence = read_sequence(bench_table, here, cell, false);
+    bench.outputs = read_watches(bench_table, here, cell, false);
+    if (levels_after(bench.sequence).at(arc.pin) == (high ? 1 : 0))
+      fail(here + ": the steps must leave " + arc.pin + (high ? " low" : " high") + " before the pulse");
+    (high ? arc.high : arc.low) = bench;
+  }
+  if (!arc.high && !arc.low) fail(where + ": needs a high or a low pulse");
+  return arc;
+}
+
 }  // namespace
+
+std::map<std::string, int> levels_after(const Sequence& sequence) {
+  auto levels = sequence.start;
+  for (auto& step : sequence.steps)
+    for (auto& [pin, level] : step.levels) levels[pin] = level;
+  return levels;
+}
+
+std::string ConstraintArc::name() const { return timing_type + " " + pin + " to " + related_pin; }
 
 std::string Sequence::timed_pin() const { return steps.back().levels.begin()->first; }
 
@@ -95,7 +210,7 @@ const PinInfo& CellDescription::pin(const std::string& name) const {
 CellDescription read_cell(const fs::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
-  reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance"}, where);
+  reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance", "constraint", "pulse"}, where);
   CellDescription cell;
   cell.source = where;
   cell.name = get_string(table, "name", where);
@@ -237,6 +352,30 @@ CellDescription read_cell(const fs::path& path) {
     int found = 0;
     for (auto& bench : cell.capacitance) found += bench.pin == input;
     if (found != 1) fail(where + ": input " + input + " needs exactly one [[capacitance]] bench");
+  }
+
+  // constraints and pulse widths
+  if (table.contains("constraint")) {
+    auto list = table["constraint"].as_array();
+    if (!list) fail(where + ": constraint must be an array of tables");
+    int index = 0;
+    for (auto& node : *list) {
+      auto entry = node.as_table();
+      auto at = where + " constraint " + std::to_string(++index);
+      if (!entry) fail(at + " must be a table");
+      cell.constraints.push_back(read_constraint(*entry, at, cell));
+    }
+  }
+  if (table.contains("pulse")) {
+    auto list = table["pulse"].as_array();
+    if (!list) fail(where + ": pulse must be an array of tables");
+    int index = 0;
+    for (auto& node : *list) {
+      auto entry = node.as_table();
+      auto at = where + " pulse " + std::to_string(++index);
+      if (!entry) fail(at + " must be a table");
+      cell.pulses.push_back(read_pulse(*entry, at, cell));
+    }
   }
   return cell;
 }

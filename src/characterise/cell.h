@@ -2,8 +2,11 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
+
+#include "measure/constraint.h"
 
 namespace overdrive::characterise {
 
@@ -35,6 +38,36 @@ struct CapacitanceBench {
   Sequence fall;
 };
 
+// One direction of a constrained pin: the sequence writes the state, then the constrained and related edges
+// follow at a set margin, and the rule judges the watched outputs
+struct ConstraintBench {
+  Sequence sequence;
+  std::vector<measure::Watch> outputs;
+};
+
+struct ConstraintArc {
+  std::string pin;
+  std::string related_pin;
+  std::string timing_type;  // setup_rising, hold_falling, recovery_rising, removal_rising and so on
+  std::string when;
+  measure::Rule rule = measure::Rule::flop_setup;
+  bool related_rising = true;
+  std::optional<ConstraintBench> rise, fall;  // the constrained pin rising or falling
+  std::string name() const;                   // such as setup_rising D to CLK
+};
+
+// A pulse of set width on one pin; the watched outputs follow the pulse edge 'from_rising'
+struct PulseBench {
+  Sequence sequence;
+  std::vector<measure::Watch> outputs;
+  bool from_rising = true;
+};
+
+struct PulseArc {
+  std::string pin;
+  std::optional<PulseBench> high, low;  // Liberty's rise_constraint and fall_constraint of min_pulse_width
+};
+
 struct PinInfo {
   std::string name;
   std::string direction;
@@ -58,11 +91,16 @@ struct CellDescription {
   StateGroup group;
   std::vector<Arc> arcs;
   std::vector<CapacitanceBench> capacitance;
+  std::vector<ConstraintArc> constraints;
+  std::vector<PulseArc> pulses;
 
   const PinInfo& pin(const std::string& name) const;
 };
 
 CellDescription read_cell(const std::filesystem::path& path);
+
+// Levels of every input once the sequence's start and steps are applied
+std::map<std::string, int> levels_after(const Sequence& sequence);
 
 // The .subckt port order of a cell in the kit's netlist
 std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell);

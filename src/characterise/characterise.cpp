@@ -8,6 +8,7 @@
 #include <set>
 #include <sstream>
 
+#include "characterise/constraints.h"
 #include "characterise/refine.h"
 #include "core/error.h"
 #include "liberty/parser.h"
@@ -22,13 +23,17 @@ namespace {
 std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
 std::string ff(double farads) { return format_number(farads * 1e15, 4) + " fF"; }
 
+// One table set of an arc: the side states that give the same output edges, run at every point, of which the slowest
+// stands for each output at that point
 struct SequenceWork {
   size_t arc = 0;
-  size_t index = 0;
-  std::string deck;
-  BenchTiming timing;
+  std::vector<size_t> indices;
+  std::vector<std::string> decks;
+  std::vector<BenchTiming> timings;
   std::unique_ptr<Refinement> refinement;
   std::string failure;
+  std::vector<bool> active;  // side states still run
+  bool pruned = false;
 };
 
 struct CellWork {
@@ -36,12 +41,9 @@ struct CellWork {
   DeckContext context;
   TimeAxis axis;
   std::string failure;
-  // chosen[arc][(output, rising)] = sequence index
-  std::vector<std::map<std::pair<std::string, bool>, size_t>> chosen;
   std::vector<SequenceWork> sequences;
   std::map<std::string, std::pair<double, double>> capacitance;
   std::vector<std::string> misses;
-  std::set<size_t> failed_arcs;
   std::vector<std::string> decks;
 };
 
@@ -114,103 +116,35 @@ void probe(spice::Simulator& simulator, std::vector<CellWork>& work, const Limit
                         " time units, the last " + ps(guess[c] / 10) + ": " + last_error[c];
 }
 
-// Of several sequences that give one output edge, the slowest at the middle of the grid stands for the table
-void choose_side_states(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
-  std::vector<spice::Batch> batches;
-  struct Owner {
-    size_t cell, arc, sequence;
-  };
-  std::vector<Owner> owners;
-  for (size_t c = 0; c < work.size(); ++c) {
-    auto& cell = *work[c].cell;
-    work[c].chosen.assign(cell.arcs.size(), {});
-    if (!work[c].failure.empty()) continue;
-    auto slews = work[c].context.header->delay_slews();
-    auto loads = work[c].context.header->delay_loads();
-    for (size_t a = 0; a < cell.arcs.size(); ++a) {
-      std::map<std::pair<std::string, bool>, int> count;
-      for (auto& sequence : cell.arcs[a].sequences)
-        for (auto& [output, rising] : sequence.expect) ++count[{output, rising}];
-      bool alternatives = false;
-      for (auto& [key, n] : count) alternatives = alternatives || n > 1;
-      if (!alternatives) continue;
-      for (size_t s = 0; s < cell.arcs[a].sequences.size(); ++s) {
-        auto& sequence = cell.arcs[a].sequences[s];
-        auto timing = bench_timing(sequence, work[c].axis, limits, loads.back());
-        double slew = slews[slews.size() / 2], load = loads[loads.size() / 2];
-        double ramp = measure::full_ramp(slew, work[c].context.header->thresholds, sequence.timed_rising(),
-                                         work[c].context.header->slew_derate);
-        spice::Batch batch;
-        batch.deck = delay_deck(work[c].context, sequence, timing, work[c].axis, ramp, load);
-        batch.points.push_back(delay_point(work[c].context, sequence, timing, work[c].axis, slew, load));
-        batches.push_back(batch);
-        owners.push_back({c, a, s});
-      }
-    }
-  }
-  auto outcomes = batches.empty() ? std::vector<std::vector<spice::Outcome>>{} : simulator.run(batches);
-
-  // delays of every candidate, by output edge
-  std::map<std::tuple<size_t, size_t, std::string, bool>, std::vector<std::pair<size_t, double>>> candidates;
-  for (size_t b = 0; b < batches.size(); ++b) {
-    auto [c, a, s] = owners[b];
-    auto& sequence = work[c].cell->arcs[a].sequences[s];
-    try {
-      auto values = quantities_or_throw(outcomes[b][0], sequence, work[c].context);
-      size_t q = 0;
-      for (auto& [output, rising] : sequence.expect) {
-        candidates[{c, a, output, rising}].push_back({s, values[q]});
-        q += 2;
-      }
-    } catch (const Error& error) {
-      // the slowest state can't be named while one of them has no value, so the arc is left out
-      work[c].misses.push_back(describe(*work[c].cell, work[c].cell->arcs[a], "its outputs") + " left out: side state " +
-                               std::to_string(s + 1) + " failed to measure: " + error.what());
-      work[c].failed_arcs.insert(a);
-    }
-  }
-  for (size_t c = 0; c < work.size(); ++c) {
-    if (!work[c].failure.empty()) continue;
-    auto& cell = *work[c].cell;
-    for (size_t a = 0; a < cell.arcs.size(); ++a)
-      for (size_t s = 0; s < cell.arcs[a].sequences.size(); ++s)
-        for (auto& [output, rising] : cell.arcs[a].sequences[s].expect) {
-          auto key = std::make_pair(output, rising);
-          auto found = candidates.find({c, a, output, rising});
-          if (found == candidates.end()) {
-            if (!work[c].chosen[a].count(key)) work[c].chosen[a][key] = s;
-            continue;
-          }
-          std::vector<double> delays;
-          for (auto& item : found->second) delays.push_back(item.second);
-          work[c].chosen[a][key] = found->second[slowest(delays)].first;
-        }
-  }
-}
-
 void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
   Tolerance tolerance{limits.refine_pct, limits.refine_seconds};
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
-    std::set<std::pair<size_t, size_t>> used;
-    for (size_t a = 0; a < item.chosen.size(); ++a)
-      if (!item.failed_arcs.count(a))
-        for (auto& [key, s] : item.chosen[a]) used.insert({a, s});
     auto slews = item.context.header->delay_slews();
     auto loads = item.context.header->delay_loads();
-    for (auto [a, s] : used) {
-      auto& sequence = item.cell->arcs[a].sequences[s];
-      SequenceWork sequence_work;
-      sequence_work.arc = a;
-      sequence_work.index = s;
-      sequence_work.timing = bench_timing(sequence, item.axis, limits, loads.back());
-      double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, sequence.timed_rising(),
-                                       item.context.header->slew_derate);
-      sequence_work.deck = delay_deck(item.context, sequence, sequence_work.timing, item.axis, ramp, loads.front());
-      item.decks.push_back(sequence_work.deck);
-      sequence_work.refinement =
-          std::make_unique<Refinement>(slews, loads, 2 * sequence.expect.size(), tolerance, limits.refine_rounds);
-      item.sequences.push_back(std::move(sequence_work));
+    for (size_t a = 0; a < item.cell->arcs.size(); ++a) {
+      // side states of one arc give the same output edges
+      std::map<std::map<std::string, bool>, std::vector<size_t>> groups;
+      auto& arc = item.cell->arcs[a];
+      for (size_t s = 0; s < arc.sequences.size(); ++s) groups[arc.sequences[s].expect].push_back(s);
+      for (auto& [expect, indices] : groups) {
+        SequenceWork sequence_work;
+        sequence_work.arc = a;
+        sequence_work.indices = indices;
+        for (size_t s : indices) {
+          auto& sequence = arc.sequences[s];
+          auto timing = bench_timing(sequence, item.axis, limits, loads.back());
+          double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, sequence.timed_rising(),
+                                           item.context.header->slew_derate);
+          sequence_work.timings.push_back(timing);
+          sequence_work.decks.push_back(delay_deck(item.context, sequence, timing, item.axis, ramp, loads.front()));
+          item.decks.push_back(sequence_work.decks.back());
+        }
+        sequence_work.refinement =
+            std::make_unique<Refinement>(slews, loads, 2 * expect.size(), tolerance, limits.refine_rounds);
+        sequence_work.active.assign(indices.size(), true);
+        item.sequences.push_back(std::move(sequence_work));
+      }
     }
   }
 
@@ -220,6 +154,7 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
       CellWork* cell;
       SequenceWork* sequence;
       std::vector<Coordinate> points;
+      size_t first_batch;
     };
     std::vector<Owner> owners;
     for (auto& item : work)
@@ -227,28 +162,74 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
         if (!sequence_work.failure.empty()) continue;
         auto wanted = sequence_work.refinement->wanted();
         if (wanted.empty()) continue;
-        auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.index];
-        spice::Batch batch;
-        batch.deck = sequence_work.deck;
-        for (auto& [slew, load] : wanted)
-          batch.points.push_back(delay_point(item.context, sequence, sequence_work.timing, item.axis, slew, load));
-        batches.push_back(batch);
-        owners.push_back({&item, &sequence_work, wanted});
+        owners.push_back({&item, &sequence_work, wanted, batches.size()});
+        for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
+          auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
+          spice::Batch batch;
+          batch.deck = sequence_work.decks[k];
+          if (sequence_work.active[k])
+            for (auto& [slew, load] : wanted)
+              batch.points.push_back(delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load));
+          batches.push_back(batch);
+        }
       }
     if (batches.empty()) break;
     auto outcomes = simulator.run(batches);
-    for (size_t b = 0; b < batches.size(); ++b) {
-      auto& owner = owners[b];
-      auto& sequence = owner.cell->cell->arcs[owner.sequence->arc].sequences[owner.sequence->index];
+    for (auto& owner : owners) {
+      auto& sequence_work = *owner.sequence;
+      auto& arc = owner.cell->cell->arcs[sequence_work.arc];
+      size_t outputs = arc.sequences[sequence_work.indices.front()].expect.size();
+      std::vector<std::vector<std::vector<double>>> round(owner.points.size());  // point, side state, quantity
       for (size_t p = 0; p < owner.points.size(); ++p) {
         try {
-          owner.sequence->refinement->supply(owner.points[p],
-                                             quantities_or_throw(outcomes[b][p], sequence, owner.cell->context));
+          // every side state still run at this point, then the slowest of them for each output
+          std::vector<SideCandidate> failed;
+          for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
+            round[p].push_back({});
+            if (!sequence_work.active[k]) continue;
+            auto& sequence = arc.sequences[sequence_work.indices[k]];
+            try {
+              round[p][k] = quantities_or_throw(outcomes[owner.first_batch + k][p], sequence, owner.cell->context);
+            } catch (const Error& error) {
+              failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
+            }
+          }
+          // The delay is the slowest state's, and the transition the largest of any state's. Taking the slowest
+          // state's transition instead would step where the slowest state changes, which no index can interpolate.
+          Quantities chosen(2 * outputs);
+          for (size_t q = 0; q < 2 * outputs; ++q) {
+            std::vector<SideCandidate> edge = failed;
+            std::vector<size_t> states;
+            if (edge.empty())
+              for (size_t k = 0; k < round[p].size(); ++k)
+                if (!round[p][k].empty()) {
+                  edge.push_back({states.size(), true, round[p][k][q], ""});
+                  states.push_back(k);
+                }
+            chosen[q] = round[p][states.at(slowest_side_state(edge))][q];
+          }
+          sequence_work.refinement->supply(owner.points[p], chosen);
         } catch (const Error& error) {
-          owner.sequence->failure = "at slew " + ps(owner.points[p].first) + ", load " + ff(owner.points[p].second) + ": " +
-                                    error.what();
+          sequence_work.failure = "at slew " + ps(owner.points[p].first) + ", load " + ff(owner.points[p].second) + ": " +
+                                  error.what();
           break;
         }
+      }
+
+      // After the grid, a side state well below the largest delay and transition at every point (by 10 percent or 5
+      // ps, four times the refinement's band) is not run between the points, to save runs. We take it that curvature between points does
+      // not close a gap that wide; signoff's check of the slowest side state would show it if it did.
+      if (sequence_work.pruned || !sequence_work.failure.empty()) continue;
+      sequence_work.pruned = true;
+      for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
+        bool below = true;
+        for (size_t p = 0; p < round.size() && below; ++p)
+          for (size_t q = 0; q < 2 * outputs && below; ++q) {
+            double largest = 0;
+            for (auto& state : round[p]) largest = std::max(largest, state[q]);
+            below = largest - round[p][k][q] > std::max(0.10 * largest, 5e-12);
+          }
+        if (below) sequence_work.active[k] = false;
       }
     }
   }
@@ -301,7 +282,7 @@ liberty::Table table_of(const Refinement& refinement, size_t quantity) {
   return table;
 }
 
-liberty::CellModel model_of(CellWork& item, double area) {
+liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, double area) {
   auto& cell = *item.cell;
   liberty::CellModel model;
   model.name = cell.name;
@@ -324,12 +305,37 @@ liberty::CellModel model_of(CellWork& item, double area) {
       pin.rise_capacitance = pair.first;
       pin.fall_capacitance = pair.second;
       pin.max_transition = slews.back();
+      if (constraints)
+        for (auto& result : constraints->results) {
+          if (result.pin != info.name) continue;
+          if (!result.table) {
+            auto why = !result.failure.empty() ? result.failure
+                                               : "between grid points, " + std::to_string(result.misses.size()) +
+                                                     " gate points miss the band; the worst is " + ps(result.worst_miss) +
+                                                     ", " + result.misses.front();
+            item.misses.push_back(cell.name + " " + result.name() + " left out: " + why);
+            continue;
+          }
+          auto group = std::find_if(pin.timing.begin(), pin.timing.end(), [&](const liberty::TimingGroup& candidate) {
+            return candidate.related_pin == result.related_pin && candidate.timing_type == result.timing_type &&
+                   candidate.when == result.when;
+          });
+          if (group == pin.timing.end()) {
+            liberty::TimingGroup fresh;
+            fresh.related_pin = result.related_pin;
+            fresh.timing_type = result.timing_type;
+            fresh.when = result.when;
+            pin.timing.push_back(fresh);
+            group = pin.timing.end() - 1;
+          }
+          (result.rising ? group->rise_constraint : group->fall_constraint) = result.table;
+        }
     } else {
       pin.max_capacitance = loads.back();
       for (size_t a = 0; a < cell.arcs.size(); ++a) {
         auto& arc = cell.arcs[a];
         auto sense = arc.sense.find(info.name);
-        if (sense == arc.sense.end() || item.failed_arcs.count(a)) continue;
+        if (sense == arc.sense.end()) continue;
         liberty::TimingGroup group;
         group.related_pin = arc.related_pin;
         group.timing_type = arc.timing_type;
@@ -337,12 +343,14 @@ liberty::CellModel model_of(CellWork& item, double area) {
         group.when = arc.when;
         std::string problem;
         for (bool rising : {true, false}) {
-          auto chosen = item.chosen[a].find({info.name, rising});
-          if (chosen == item.chosen[a].end()) continue;
           SequenceWork* found = nullptr;
-          for (auto& sequence_work : item.sequences)
-            if (sequence_work.arc == a && sequence_work.index == chosen->second) found = &sequence_work;
-          if (!found) fail("internal: no work for a chosen sequence");
+          for (auto& sequence_work : item.sequences) {
+            if (sequence_work.arc != a) continue;
+            auto& expect = arc.sequences[sequence_work.indices.front()].expect;
+            auto edge = expect.find(info.name);
+            if (edge != expect.end() && edge->second == rising) found = &sequence_work;
+          }
+          if (!found) continue;
           if (!found->failure.empty()) {
             problem = found->failure;
             break;
@@ -351,7 +359,7 @@ liberty::CellModel model_of(CellWork& item, double area) {
             problem = "interpolation still misses after refinement, " + found->refinement->misses().front();
             break;
           }
-          auto& sequence = arc.sequences[chosen->second];
+          auto& sequence = arc.sequences[found->indices.front()];
           size_t q = 0;
           for (auto& [output, edge] : sequence.expect) {
             if (output == info.name) break;
@@ -394,7 +402,29 @@ void write_file(const fs::path& path, const std::string& text) {
   fs::rename(temporary, path);
 }
 
+// The pass rules of every constraint, stated once in each library
+std::string constraint_criterion(const Limits& limits) {
+  auto pushout = format_number((limits.pushout - 1) * 100, 3) + " percent";
+  return "Constraints are the least passing margin, found by bisection to a quarter of " + format_number(limits.band_pct) +
+         " percent or " + ps(limits.band_seconds) + ". Setup and recovery pass when the clock edge captures the new level "
+         "with CLK-to-Q at most " + pushout + " over its value with the data far ahead; hold passes when Q takes the old "
+         "level within the same pushout and never turns back across the glitch bound (10 percent of VDD from the rail); "
+         "removal and latch hold pass when Q stays within the glitch bound; latch setup passes when Q takes the new D with "
+         "D-to-Q at most " + pushout + " over its transparent value; a pulse passes when the output changes within the "
+         "same pushout and stays changed. Setup is searched with hold generous and hold with setup generous.";
+}
+
 }  // namespace
+
+size_t slowest_side_state(const std::vector<SideCandidate>& candidates) {
+  // the slowest state can't be named while one of them has no value, so the arc is left out
+  for (auto& candidate : candidates)
+    if (!candidate.measured)
+      fail("side state " + std::to_string(candidate.sequence + 1) + " failed to measure: " + candidate.error);
+  std::vector<double> delays;
+  for (auto& candidate : candidates) delays.push_back(candidate.delay);
+  return candidates.at(slowest(delays)).sequence;
+}
 
 size_t slowest(const std::vector<double>& delays) {
   if (delays.empty()) fail("no side state to choose from");
@@ -442,9 +472,20 @@ AuditInputs prepare(const AuditOptions& options) {
   auto corner = corners.find(options.corner);
   auto header = liberty::read_header(kit.liberty(corners.header_liberty));
   auto limits = read_limits(options.root / "grids/limits.toml");
-  for (auto* deck : {"arc_delay.sp", "pin_cap.sp"}) spice::DeckTemplate::read(options.root / "decks" / deck);
-  AuditInputs inputs{kit, corner, header, limits, {}, {}, {}};
+  for (auto* deck : {"arc_delay.sp", "pin_cap.sp", "constraint.sp", "pulse_width.sp"})
+    spice::DeckTemplate::read(options.root / "decks" / deck);
+  AuditInputs inputs{kit, corner, header, limits, {}, {}, {}, {}};
   if (options.cells.empty()) fail("no cell to characterise");
+  static const std::set<std::string> constraint_types = {
+      "setup_rising",   "setup_falling",   "hold_rising",   "hold_falling",  "recovery_rising",
+      "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width"};
+  for (auto& entry : options.constraints) {
+    auto slash = entry.find('/');
+    auto type = entry.substr(0, slash);
+    auto direction = slash == std::string::npos ? std::string("rise") : entry.substr(slash + 1);
+    if (!constraint_types.count(type) || (direction != "rise" && direction != "fall"))
+      fail("unknown constraint type " + entry + " (such as setup_rising, or hold_rising/rise for its rise_constraint alone)");
+  }
   for (auto& name : options.cells) {
     auto path = options.root / "cells" / (name + ".toml");
     if (!fs::exists(path)) fail("unknown cell " + name + ": there is no cell description " + path.string());
@@ -459,6 +500,18 @@ AuditInputs prepare(const AuditOptions& options) {
     inputs.areas.push_back(lef_area(kit.cell_lef, name));
     inputs.cells.push_back(cell);
     inputs.ports.push_back(ports);
+    if (!options.constraints.empty()) {
+      auto kept = (options.keep_from.empty() ? options.out : options.keep_from) / corner.name / (name + ".lib");
+      if (!fs::exists(kept))
+        fail("only some constraint tables are to be characterised, so the others must come from " + kept.string() +
+             ", which does not exist");
+      auto library = liberty::read(kept);
+      auto kept_header = liberty::header_of(library);
+      if (std::abs(kept_header.time_unit - header.time_unit) > 1e-6 * header.time_unit)
+        fail(kept.string() + " has another time_unit than the kit's header");
+      if (!library.find("cell", name)) fail(kept.string() + " holds no cell " + name);
+      inputs.kept.push_back(library);
+    }
   }
   return inputs;
 }
@@ -474,9 +527,22 @@ std::vector<CellResult> audit(const AuditOptions& options) {
                                   options.root / "decks"};
   }
   probe(simulator, work, inputs.limits);
-  choose_side_states(simulator, work, inputs.limits);
   characterise_tables(simulator, work, inputs.limits);
   characterise_capacitance(simulator, work);
+
+  std::vector<ConstraintCell> constraints;
+  std::vector<long> constraint_of(work.size(), -1);
+  for (size_t c = 0; c < work.size(); ++c) {
+    if (!work[c].failure.empty()) continue;
+    constraint_of[c] = static_cast<long>(constraints.size());
+    const liberty::Group* kept = options.constraints.empty() ? nullptr : inputs.kept[c].find("cell", work[c].cell->name);
+    constraints.push_back({work[c].cell, &work[c].context, &work[c].axis, options.constraints, kept, {}, {}});
+  }
+  characterise_constraints(simulator, constraints);
+  auto report = gate_report(constraints, inputs.corner.name) + "\nGenerated by `" + options.command_line + "` with " +
+                simulator.ngspice_version() + "; each library's header gives its run.\n";
+  write_file(options.build / "reports" / ("constraint_gate_" + inputs.corner.name + ".md"), report);
+  std::cout << report << std::flush;
 
   std::vector<CellResult> results;
   std::vector<std::pair<fs::path, std::string>> files;
@@ -489,7 +555,16 @@ std::vector<CellResult> audit(const AuditOptions& options) {
       results.push_back(result);
       continue;
     }
-    auto model = model_of(item, inputs.areas[c]);
+    const ConstraintCell* cell_constraints = constraint_of[c] < 0 ? nullptr : &constraints[static_cast<size_t>(constraint_of[c])];
+    if (cell_constraints) {
+      item.decks.insert(item.decks.end(), cell_constraints->decks.begin(), cell_constraints->decks.end());
+      for (auto& constraint : cell_constraints->results) result.gate_missed = result.gate_missed || !constraint.misses.empty();
+    }
+    auto model = model_of(item, cell_constraints, inputs.areas[c]);
+    std::vector<std::string> kept_names;
+    if (cell_constraints)
+      for (auto& constraint : cell_constraints->results)
+        if (constraint.kept && constraint.table) kept_names.push_back(constraint.name());
     result.misses = item.misses;
     result.run_id = run_id(simulator, item);
     liberty::LibraryModel library;
@@ -502,8 +577,15 @@ std::vector<CellResult> audit(const AuditOptions& options) {
             ", " + inputs.corner.section + ", " + format_number(inputs.corner.vdd) + " V, " +
             format_number(inputs.corner.temperature) + " C.",
         "Reference delay " + ps(item.axis.unit) + "; tables refined to " + format_number(inputs.limits.refine_pct) +
-            " percent or " + ps(inputs.limits.refine_seconds) + " between index points."};
+            " percent or " + ps(inputs.limits.refine_seconds) + " between index points.",
+        constraint_criterion(inputs.limits)};
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
+    if (!kept_names.empty()) {
+      std::string list;
+      for (auto& name : kept_names) list += (list.empty() ? "" : ", ") + name;
+      library.comments.push_back("Kept from " + inputs.kept[c].source + " after a search at each of the kit's index points "
+                                 "reproduced it within the search resolution, without refinement or gate: " + list + ".");
+    }
     library.conditions = {inputs.corner.name, 1.0, inputs.corner.vdd, inputs.corner.temperature};
     library.cells.push_back(model);
     result.library = options.out / inputs.corner.name / (item.cell->name + ".lib");

@@ -23,6 +23,11 @@ struct AuditOptions {
   std::filesystem::path build;  // cache and run folders
   int jobs = 1;
   std::string command_line;
+  // Only these constraint timing types (such as hold_rising, or hold_rising/rise for its rise_constraint alone) are
+  // characterised afresh; the cell's other constraint and pulse-width tables are kept from the library of the same
+  // corner and cell under keep_from, once checked at the kit's index points. Empty: all.
+  std::vector<std::string> constraints;
+  std::filesystem::path keep_from;
 };
 
 struct CellResult {
@@ -30,6 +35,7 @@ struct CellResult {
   std::filesystem::path library;
   std::vector<std::string> misses;
   std::string run_id;
+  bool gate_missed = false;  // a constraint table missed the band between grid points
 };
 
 // Reads and checks every input before the first run, so that a bad input ends with nothing written
@@ -41,6 +47,7 @@ struct AuditInputs {
   std::vector<CellDescription> cells;
   std::vector<std::vector<std::string>> ports;
   std::vector<double> areas;
+  std::vector<liberty::Group> kept;  // per cell, the library whose other constraint groups are kept
 };
 AuditInputs prepare(const AuditOptions& options);
 
@@ -48,6 +55,17 @@ std::vector<CellResult> audit(const AuditOptions& options);
 
 // Of several side states, the one whose delay is largest; ties keep the first
 size_t slowest(const std::vector<double>& delays);
+
+// One side state of an output edge at the middle of the grid
+struct SideCandidate {
+  size_t sequence = 0;
+  bool measured = false;
+  double delay = 0;
+  std::string error;
+};
+
+// The sequence of the slowest candidate. One that failed to measure throws, so that its arc is left out and listed.
+size_t slowest_side_state(const std::vector<SideCandidate>& candidates);
 
 // Delay and transition of every expected output of one run, after checking it started and ended where expected
 std::vector<double> sequence_quantities(const measure::Observations& run, const Sequence& sequence,

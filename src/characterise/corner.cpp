@@ -43,7 +43,7 @@ Corners read_corners(const std::filesystem::path& path) {
 Limits read_limits(const std::filesystem::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
-  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator"}, where);
+  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator", "constraint"}, where);
   Limits limits;
   auto& transient = get_table(table, "transient", where);
   limits.max_points = get_integer(transient, "max_points", where + " [transient]");
@@ -63,6 +63,23 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.cap_guess = get_number(capacitance, "guess_ff", where + " [capacitance]") * 1e-15;
   auto& simulator = get_table(table, "simulator", where);
   limits.options = get_string(simulator, "options", where + " [simulator]");
+  auto& constraint = get_table(table, "constraint", where);
+  auto at = where + " [constraint]";
+  reject_unknown_keys(constraint, {"pushout", "band_pct", "band_ps", "resolution", "search_runs", "reach_units", "probe_rounds",
+                                   "max_step_units"},
+                      at);
+  limits.pushout = get_number(constraint, "pushout", at);
+  limits.band_pct = get_number(constraint, "band_pct", at);
+  limits.band_seconds = get_number(constraint, "band_ps", at) * 1e-12;
+  limits.resolution = get_number(constraint, "resolution", at);
+  limits.search_runs = get_integer(constraint, "search_runs", at);
+  limits.reach_units = get_number(constraint, "reach_units", at);
+  limits.probe_rounds = get_integer(constraint, "probe_rounds", at);
+  limits.constraint_step_units = get_number(constraint, "max_step_units", at);
+  if (!(limits.pushout > 1) || !(limits.band_pct > 0) || !(limits.band_seconds > 0) || !(limits.resolution > 0) ||
+      !(limits.resolution < 1) || limits.search_runs < 3 || !(limits.reach_units > 0) || limits.probe_rounds < 0 ||
+      !(limits.constraint_step_units > 0))
+    fail(at + ": a limit is out of range");
   if (limits.max_points < 100 || limits.probe_tries < 1 || limits.refine_rounds < 0 || limits.first_guess <= 0 ||
       limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_ramp_units <= 0 ||
       limits.cap_guess <= 0)

@@ -36,6 +36,16 @@ struct Limits {
   double cap_ramp_units = 0; // time units the capacitance ramp should take between thresholds
   double cap_guess = 0;      // farads, to size the ramp current
   std::string options;       // .option line of every deck
+
+  // constraints and pulse widths
+  double pushout = 0;                // CLK-to-Q (or D-to-Q) may grow to this multiple of its reference
+  double band_pct = 0;               // worst error between grid points
+  double band_seconds = 0;
+  double resolution = 0;             // a search ends at this share of the band at its estimate
+  long search_runs = 0;              // every run of one search
+  double reach_units = 0;            // the cold bracket reaches this far past both ramps
+  long probe_rounds = 0;
+  double constraint_step_units = 0;  // maximum time step of a constraint run
 };
 
 Limits read_limits(const std::filesystem::path& path);

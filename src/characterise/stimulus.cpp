@@ -25,10 +25,21 @@ std::string ports_line(const DeckContext& context) {
   return line;
 }
 
-std::string loads_of(const CellDescription& cell) {
+std::string load_name(const std::string& output) { return "c_" + lower(output); }
+
+// Every output into the same load: a number that points alter, or the deck parameter 'cload'
+std::string loads_of(const CellDescription& cell, const std::string& value) {
   std::string lines;
-  for (auto& output : cell.outputs) lines += "c_" + lower(output) + " " + output + " 0 'cload'\n";
+  for (auto& output : cell.outputs) lines += load_name(output) + " " + output + " 0 " + value + "\n";
   return lines;
+}
+
+void alter_loads(spice::Point& point, const CellDescription& cell, double load) {
+  for (auto& output : cell.outputs) point.alters["@" + load_name(output) + "[capacitance]"].assign(1, load);
+}
+
+void add_edge(Waveform& wave, double start, double ramp, bool rising, double vdd) {
+  wave.insert(wave.end(), {start, rising ? 0 : vdd, start + ramp, rising ? vdd : 0});
 }
 
 std::map<std::string, std::string> common_fields(const DeckContext& context) {
@@ -57,39 +68,62 @@ BenchTiming bench_timing(const Sequence& sequence, const TimeAxis& axis, const L
   return timing;
 }
 
-std::string input_sources(const CellDescription& cell, const Sequence& sequence, const BenchTiming& timing,
-                          const TimeAxis& axis, bool last_edge_is_param, const std::string& held_pin) {
-  std::string lines;
+std::map<std::string, Waveform> setup_waveforms(const CellDescription& cell, const Sequence& sequence, size_t steps,
+                                                const BenchTiming& timing, const TimeAxis& axis, double vdd) {
+  if (steps > sequence.steps.size()) fail("internal: more set-up steps than the sequence has");
+  std::map<std::string, Waveform> waves;
   for (auto& pin : cell.inputs) {
     int level = sequence.start.at(pin);
-    std::string points = "0 " + std::string(level ? "'vdd'" : "0");
-    for (size_t k = 0; k < sequence.steps.size(); ++k) {
+    Waveform wave = {0, level ? vdd : 0};
+    for (size_t k = 0; k < steps; ++k) {
       auto found = sequence.steps[k].levels.find(pin);
       if (found == sequence.steps[k].levels.end() || found->second == level) continue;
-      double start = timing.settle * static_cast<double>(k + 1);
-      std::string from = level ? "'vdd'" : "0";
-      std::string to = found->second ? "'vdd'" : "0";
-      bool timed = last_edge_is_param && k + 1 == sequence.steps.size();
-      std::string end = timed ? "'" + number(start) + "+ramp'" : number(start + axis.quick);
-      points += " " + number(start) + " " + from + " " + end + " " + to;
+      add_edge(wave, timing.settle * static_cast<double>(k + 1), axis.quick, found->second == 1, vdd);
       level = found->second;
     }
-    if (pin == held_pin)
-      lines += "v_target target 0 pwl(" + points + ")\n";
-    else
-      lines += source_name(pin) + " " + pin + " 0 pwl(" + points + ")\n";
+    waves[pin] = wave;
+  }
+  return waves;
+}
+
+std::string source_lines(const CellDescription& cell, const std::map<std::string, Waveform>& waves, const std::string& held_pin) {
+  std::string lines;
+  for (auto& pin : cell.inputs) {
+    auto& wave = waves.at(pin);
+    for (size_t k = 2; k < wave.size(); k += 2)
+      if (!(wave[k] > wave[k - 2])) fail("internal: the waveform of " + pin + " does not move forward in time");
+    std::string points;
+    for (double value : wave) points += (points.empty() ? "" : " ") + number(value);
+    lines += (pin == held_pin ? std::string("v_target target") : source_name(pin) + " " + pin) + " 0 pwl(" + points + ")\n";
   }
   return lines;
 }
+
+std::string waveform_parameter(const std::string& pin) { return "@" + source_name(pin) + "[pwl]"; }
+
+namespace {
+
+// The timed pin's waveform in a delay bench: the set-up steps, then the timed edge lasting 'ramp'
+Waveform timed_waveform(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing, const TimeAxis& axis,
+                        double ramp) {
+  double vdd = context.corner->vdd;
+  auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size() - 1, timing, axis, vdd);
+  auto wave = waves.at(sequence.timed_pin());
+  add_edge(wave, timing.timed_start, ramp, sequence.timed_rising(), vdd);
+  return wave;
+}
+
+}  // namespace
 
 std::string delay_deck(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                        const TimeAxis& axis, double first_ramp, double first_load) {
   auto deck = spice::DeckTemplate::read(context.decks / "arc_delay.sp");
   auto fields = common_fields(context);
-  fields["ramp"] = number(first_ramp);
-  fields["cload"] = number(first_load);
-  fields["sources"] = input_sources(*context.cell, sequence, timing, axis, true);
-  fields["loads"] = loads_of(*context.cell);
+  auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size() - 1, timing, axis, context.corner->vdd);
+  waves[sequence.timed_pin()] = timed_waveform(context, sequence, timing, axis, first_ramp);
+  fields["sources"] = source_lines(*context.cell, waves);
+  fields["loads"] = loads_of(*context.cell, number(first_load));
+  fields["timed"] = source_name(sequence.timed_pin());
   return deck.fill(fields);
 }
 
@@ -98,7 +132,8 @@ spice::Point delay_point(const DeckContext& context, const Sequence& sequence, c
   auto& header = *context.header;
   double ramp = measure::full_ramp(slew, header.thresholds, sequence.timed_rising(), header.slew_derate);
   spice::Point point;
-  point.params = {{"ramp", ramp}, {"cload", load}};
+  point.alters[waveform_parameter(sequence.timed_pin())] = timed_waveform(context, sequence, timing, axis, ramp);
+  alter_loads(point, *context.cell, load);
   auto& limits = *context.limits;
   double tail = limits.settle_units * axis.unit + limits.settle_rc * axis.load_slope * load;
   point.stop = timing.timed_start + ramp + tail;
@@ -132,8 +167,9 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
   auto fields = common_fields(context);
   BenchTiming timing;
   timing.settle = context.limits->settle_units * axis.unit + axis.quick;
-  fields["sources"] = input_sources(*context.cell, sequence, timing, axis, false, bench.pin);
-  fields["loads"] = loads_of(*context.cell);
+  auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size(), timing, axis, context.corner->vdd);
+  fields["sources"] = source_lines(*context.cell, waves, bench.pin);
+  fields["loads"] = loads_of(*context.cell, "'cload'");
   fields["cload"] = number(context.header->delay_loads().front());
   fields["iramp"] = number(setup.current);
   fields["pin"] = bench.pin;
@@ -165,6 +201,147 @@ spice::Point capacitance_point(const DeckContext& context, const CapacitanceBenc
   point.observe.supplies = {"vdd_supply"};
   point.observe.levels = levels_of(context);
   return point;
+}
+
+namespace {
+
+// Share of a full ramp after which an edge crosses the input threshold
+double crossing_share(const liberty::Thresholds& pct, bool rising) {
+  return rising ? pct.input_rise / 100 : 1 - pct.input_fall / 100;
+}
+
+// Every input of a constraint bench at one point: the set-up steps, then the constrained and related edges with
+// the earliest of them starting at timed_start. Returns the time the later edge ends.
+double constraint_waves(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
+                        const TimeAxis& axis, double constrained_slew, double related_slew, double margin,
+                        std::map<std::string, Waveform>& waves) {
+  auto& bench = rising ? *arc.rise : *arc.fall;
+  auto& header = *context.header;
+  auto& pct = header.thresholds;
+  double vdd = context.corner->vdd;
+  double constrained_ramp = measure::full_ramp(constrained_slew, pct, rising, header.slew_derate);
+  double related_ramp = measure::full_ramp(related_slew, pct, arc.related_rising, header.slew_derate);
+  double constrained_share = crossing_share(pct, rising), related_share = crossing_share(pct, arc.related_rising);
+  double lead = measure::constrained_edge_leads(arc.rule) ? margin : -margin;
+
+  double related_at = timing.timing.timed_start + std::max(related_share * related_ramp, lead + constrained_share * constrained_ramp);
+  double constrained_at = related_at - lead;
+  waves = setup_waveforms(*context.cell, bench.sequence, bench.sequence.steps.size(), timing.timing, axis, vdd);
+  add_edge(waves.at(arc.pin), constrained_at - constrained_share * constrained_ramp, constrained_ramp, rising, vdd);
+  add_edge(waves.at(arc.related_pin), related_at - related_share * related_ramp, related_ramp, arc.related_rising, vdd);
+  return std::max(related_at + (1 - related_share) * related_ramp, constrained_at + (1 - constrained_share) * constrained_ramp);
+}
+
+// The pulsed pin at one point. A pulse narrower than its ramp is a triangle whose peak lies where the two ramps
+// meet. Returns the time the pulse ends.
+double pulse_wave(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing, const TimeAxis& axis,
+                  double slew, double width, std::map<std::string, Waveform>& waves) {
+  auto& bench = high ? *arc.high : *arc.low;
+  auto& header = *context.header;
+  auto& pct = header.thresholds;
+  double vdd = context.corner->vdd;
+  double ramp = measure::full_ramp(slew, pct, high, header.slew_derate);
+  if (!(width > 0)) fail("a pulse needs a positive width");
+
+  double first = timing.timing.timed_start;
+  double second = first + crossing_share(pct, high) * ramp + width - crossing_share(pct, !high) * ramp;
+  double meet = (first + second + ramp) / 2;
+  double swing = vdd * std::min(1.0, (second - first + ramp) / (2 * ramp));
+  double rest = high ? 0 : vdd, peak = high ? swing : vdd - swing;
+  double top_start = std::min(first + ramp, meet), top_end = std::max(second, top_start + 1e-3 * ramp);
+  waves = setup_waveforms(*context.cell, bench.sequence, bench.sequence.steps.size(), timing.timing, axis, vdd);
+  waves.at(arc.pin).insert(waves.at(arc.pin).end(), {first, rest, top_start, peak, top_end, peak, top_end + (top_start - first), rest});
+  return top_end + (top_start - first);
+}
+
+spice::Point pair_point(const DeckContext& context, const PairTiming& timing, double end,
+                        const std::map<std::string, Waveform>& waves, const std::vector<std::string>& moving,
+                        std::vector<std::string> nodes) {
+  spice::Point point;
+  for (auto& pin : moving) point.alters[waveform_parameter(pin)] = waves.at(pin);
+  alter_loads(point, *context.cell, timing.load);
+  point.stop = end + timing.timing.settle;
+  point.max_step = timing.max_step;
+  point.step = point.max_step / 10;
+  point.observe.window_start = timing.timing.timed_start;
+  point.observe.nodes = std::move(nodes);
+  point.observe.supplies = {"vdd_supply"};
+  point.observe.levels = levels_of(context);
+  return point;
+}
+
+}  // namespace
+
+PairTiming pair_timing(const Sequence& sequence, const TimeAxis& axis, const Limits& limits, double load) {
+  PairTiming timing;
+  timing.load = load;
+  timing.timing = bench_timing(sequence, axis, limits, load);
+  timing.timing.timed_start = timing.timing.settle * static_cast<double>(sequence.steps.size() + 1);
+  timing.max_step = axis.unit * limits.constraint_step_units;
+  return timing;
+}
+
+std::string constraint_deck(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
+                            const TimeAxis& axis, double constrained_slew, double related_slew, double margin) {
+  std::map<std::string, Waveform> waves;
+  constraint_waves(context, arc, rising, timing, axis, constrained_slew, related_slew, margin, waves);
+  auto deck = spice::DeckTemplate::read(context.decks / "constraint.sp");
+  auto fields = common_fields(context);
+  fields["sources"] = source_lines(*context.cell, waves);
+  fields["loads"] = loads_of(*context.cell, number(timing.load));
+  fields["pin"] = arc.pin;
+  fields["related_pin"] = arc.related_pin;
+  return deck.fill(fields);
+}
+
+spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
+                              const TimeAxis& axis, double constrained_slew, double related_slew, double margin) {
+  std::map<std::string, Waveform> waves;
+  double end = constraint_waves(context, arc, rising, timing, axis, constrained_slew, related_slew, margin, waves);
+  std::vector<std::string> nodes = {node_name(arc.pin), node_name(arc.related_pin)};
+  for (auto& watch : (rising ? *arc.rise : *arc.fall).outputs) nodes.push_back(node_name(watch.node));
+  return pair_point(context, timing, end, waves, {arc.pin, arc.related_pin}, nodes);
+}
+
+std::string pulse_deck(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
+                       const TimeAxis& axis, double slew, double width) {
+  std::map<std::string, Waveform> waves;
+  pulse_wave(context, arc, high, timing, axis, slew, width, waves);
+  auto deck = spice::DeckTemplate::read(context.decks / "pulse_width.sp");
+  auto fields = common_fields(context);
+  fields["sources"] = source_lines(*context.cell, waves);
+  fields["loads"] = loads_of(*context.cell, number(timing.load));
+  fields["pin"] = arc.pin;
+  return deck.fill(fields);
+}
+
+spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
+                         const TimeAxis& axis, double slew, double width) {
+  std::map<std::string, Waveform> waves;
+  double end = pulse_wave(context, arc, high, timing, axis, slew, width, waves);
+  std::vector<std::string> nodes = {node_name(arc.pin)};
+  for (auto& watch : (high ? *arc.high : *arc.low).outputs) nodes.push_back(node_name(watch.node));
+  return pair_point(context, timing, end, waves, {arc.pin}, nodes);
+}
+
+measure::RuleBench rule_bench(const ConstraintArc& arc, bool rising) {
+  measure::RuleBench bench;
+  bench.rule = arc.rule;
+  bool from_constrained = arc.rule == measure::Rule::latch_setup;
+  bench.from_node = node_name(from_constrained ? arc.pin : arc.related_pin);
+  bench.from_rising = from_constrained ? rising : arc.related_rising;
+  for (auto& watch : (rising ? *arc.rise : *arc.fall).outputs) bench.outputs.push_back({node_name(watch.node), watch.expect});
+  return bench;
+}
+
+measure::RuleBench rule_bench(const PulseArc& arc, bool high) {
+  auto& pulse = high ? *arc.high : *arc.low;
+  measure::RuleBench bench;
+  bench.rule = measure::Rule::pulse;
+  bench.from_node = node_name(arc.pin);
+  bench.from_rising = pulse.from_rising;
+  for (auto& watch : pulse.outputs) bench.outputs.push_back({node_name(watch.node), watch.expect});
+  return bench;
 }
 
 }  // namespace overdrive::characterise

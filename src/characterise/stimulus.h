@@ -26,10 +26,20 @@ struct BenchTiming {
 
 BenchTiming bench_timing(const Sequence& sequence, const TimeAxis& axis, const Limits& limits, double heaviest_load);
 
-// PWL sources of every input; the timed pin's last edge lasts 'ramp', a deck parameter. A held pin's source
-// drives the node 'target' instead, which the capacitance bench follows until its ramp begins.
-std::string input_sources(const CellDescription& cell, const Sequence& sequence, const BenchTiming& timing,
-                          const TimeAxis& axis, bool last_edge_is_param, const std::string& held_pin = "");
+using Waveform = std::vector<double>;  // PWL time and value pairs
+
+// Every input's waveform through the first 'steps' set-up steps, each edge 'axis.quick' long and 'timing.settle'
+// after the last
+std::map<std::string, Waveform> setup_waveforms(const CellDescription& cell, const Sequence& sequence, size_t steps,
+                                                const BenchTiming& timing, const TimeAxis& axis, double vdd);
+
+// PWL lines of every input. A held pin's source drives the node 'target' instead, which the capacitance bench
+// follows until its ramp begins.
+std::string source_lines(const CellDescription& cell, const std::map<std::string, Waveform>& waves,
+                         const std::string& held_pin = "");
+
+// The device parameter a point alters to give a pin a new waveform without reloading the deck
+std::string waveform_parameter(const std::string& pin);
 
 std::string node_name(const std::string& pin);
 std::string source_name(const std::string& pin);
@@ -43,7 +53,7 @@ struct DeckContext {
   std::filesystem::path decks;
 };
 
-// arc_delay.sp filled for one sequence; ramp and cload are parameters
+// arc_delay.sp filled for one sequence; each point alters the timed pin's waveform and the loads
 std::string delay_deck(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                        const TimeAxis& axis, double first_ramp, double first_load);
 
@@ -62,5 +72,32 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
                              const CapacitanceSetup& setup, const TimeAxis& axis);
 spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, const CapacitanceSetup& setup,
                                const TimeAxis& axis);
+
+// Times of a constraint or pulse deck. The set-up steps end by 'timing.timed_start'. Each point then places the
+// related edge, or a pulse's first edge, so that the earliest timed edge starts there, and stops once the outputs
+// have had 'timing.settle' after the last one, so a run is no longer than its own slews and margin need.
+struct PairTiming {
+  BenchTiming timing;
+  double load = 0;
+  double max_step = 0;
+};
+PairTiming pair_timing(const Sequence& sequence, const TimeAxis& axis, const Limits& limits, double load);
+
+// constraint.sp filled for one direction of a constrained pin, first at the given point; each point alters the
+// waveforms of the constrained and related pins
+std::string constraint_deck(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
+                            const TimeAxis& axis, double constrained_slew, double related_slew, double margin);
+spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
+                              const TimeAxis& axis, double constrained_slew, double related_slew, double margin);
+
+// pulse_width.sp filled for one pulse, first at the given slew and width; each point alters the pulsed pin
+std::string pulse_deck(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
+                       const TimeAxis& axis, double slew, double width);
+spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
+                         const TimeAxis& axis, double slew, double width);
+
+// The edge a pushout is measured from and the watched outputs, as node names
+measure::RuleBench rule_bench(const ConstraintArc& arc, bool rising);
+measure::RuleBench rule_bench(const PulseArc& arc, bool high);
 
 }  // namespace overdrive::characterise

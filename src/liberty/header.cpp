@@ -61,6 +61,25 @@ const Template& KitHeader::constraint_template() const {
   fail(source + ": no lu_table_template of constrained_pin_transition and related_pin_transition");
 }
 
+const Template& KitHeader::pulse_template() const {
+  for (auto& item : templates)
+    if (item.kind == "lu_table_template" && item.variables.size() == 1 && item.variables[0] == "constrained_pin_transition")
+      return item;
+  fail(source + ": no lu_table_template of constrained_pin_transition alone");
+}
+
+std::vector<double> KitHeader::constraint_slews(size_t axis) const {
+  auto values = constraint_template().indices.at(axis);
+  for (auto& value : values) value *= time_unit;
+  return values;
+}
+
+std::vector<double> KitHeader::pulse_slews() const {
+  auto values = pulse_template().indices.at(0);
+  for (auto& value : values) value *= time_unit;
+  return values;
+}
+
 std::vector<double> KitHeader::delay_slews() const {
   auto values = delay_template().indices.at(0);
   for (auto& value : values) value *= time_unit;

@@ -43,6 +43,9 @@ struct KitHeader {
   const Template& find(const std::string& name) const;
   const Template& delay_template() const;
   const Template& constraint_template() const;
+  const Template& pulse_template() const;  // one axis, constrained_pin_transition
+  std::vector<double> constraint_slews(size_t axis) const;  // seconds
+  std::vector<double> pulse_slews() const;                  // seconds
   std::vector<double> delay_slews() const;  // seconds
   std::vector<double> delay_loads() const;  // farads
 };

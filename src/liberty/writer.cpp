@@ -6,6 +6,7 @@
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 #include "core/error.h"
 
@@ -76,15 +77,20 @@ class Writer {
     line(1, "}");
     line(1, "default_operating_conditions : " + c.name + ";");
     for (auto& item : header_.templates) {
-      if (item.kind != "lu_table_template" || item.variables.size() != 2 || !used_kit_.count(item.name)) continue;
-      write_template(item.name, item.variables, item.indices[0], item.indices[1]);
+      if (item.kind != "lu_table_template" || !used_kit_.count(item.name)) continue;
+      write_template(item.name, item.variables, item.indices);
     }
     for (auto& [shape, name] : own_) {
-      auto& variables = header_.delay_template().variables;
-      std::vector<double> first(shape.first), second(shape.second);
-      for (size_t k = 0; k < first.size(); ++k) first[k] = static_cast<double>(k + 1);
-      for (size_t k = 0; k < second.size(); ++k) second[k] = static_cast<double>(k + 1);
-      write_template(name, variables, first, second);
+      auto kind = static_cast<Kind>(std::get<0>(shape));
+      auto variables = kit_template(kind).variables;
+      std::vector<std::vector<double>> indices;
+      for (size_t size : {std::get<1>(shape), std::get<2>(shape)}) {
+        if (indices.size() == variables.size()) break;
+        std::vector<double> axis(size);
+        for (size_t k = 0; k < size; ++k) axis[k] = static_cast<double>(k + 1);
+        indices.push_back(axis);
+      }
+      write_template(name, variables, indices);
     }
     for (auto& cell : library_.cells) write_cell(cell);
     line(0, "}");
@@ -94,38 +100,58 @@ class Writer {
  private:
   void line(int depth, const std::string& text) { out_ << std::string(static_cast<size_t>(2 * depth), ' ') << text << "\n"; }
 
-  void write_template(const std::string& name, const std::vector<std::string>& variables, const std::vector<double>& first,
-                      const std::vector<double>& second) {
+  void write_template(const std::string& name, const std::vector<std::string>& variables,
+                      const std::vector<std::vector<double>>& indices) {
+    if (indices.size() != variables.size()) fail("template " + name + " has " + std::to_string(variables.size()) +
+                                                 " variables and " + std::to_string(indices.size()) + " indices");
     line(1, "lu_table_template (" + name + ") {");
-    line(2, "variable_1 : " + variables[0] + ";");
-    line(2, "variable_2 : " + variables[1] + ";");
-    line(2, "index_1 (\"" + list(first, 1) + "\");");
-    line(2, "index_2 (\"" + list(second, 1) + "\");");
+    for (size_t k = 0; k < variables.size(); ++k) line(2, "variable_" + std::to_string(k + 1) + " : " + variables[k] + ";");
+    for (size_t k = 0; k < indices.size(); ++k) line(2, "index_" + std::to_string(k + 1) + " (\"" + list(indices[k], 1) + "\");");
     line(1, "}");
   }
 
-  bool matches_kit(const Table& table) const {
-    auto& kit = header_.delay_template();
-    if (table.index1.size() != kit.indices[0].size() || table.index2.size() != kit.indices[1].size()) return false;
-    for (size_t k = 0; k < table.index1.size(); ++k)
-      if (std::abs(table.index1[k] / header_.time_unit - kit.indices[0][k]) > 1e-9 * std::abs(kit.indices[0][k]) + 1e-15)
-        return false;
-    for (size_t k = 0; k < table.index2.size(); ++k)
-      if (std::abs(table.index2[k] / header_.load_unit - kit.indices[1][k]) > 1e-9 * std::abs(kit.indices[1][k]) + 1e-15)
-        return false;
-    return true;
+  enum class Kind { delay, constraint, pulse };
+
+  static Kind kind_of(const TimingGroup& group, const std::optional<Table>* table) {
+    if (table != &group.rise_constraint && table != &group.fall_constraint) return Kind::delay;
+    return group.timing_type == "min_pulse_width" ? Kind::pulse : Kind::constraint;
   }
 
-  std::string template_of(const Table& table) {
-    if (matches_kit(table)) {
-      used_kit_.insert(header_.delay_template().name);
-      return header_.delay_template().name;
+  const Template& kit_template(Kind kind) const {
+    if (kind == Kind::delay) return header_.delay_template();
+    if (kind == Kind::constraint) return header_.constraint_template();
+    return header_.pulse_template();
+  }
+
+  // index_2 of a delay table is a load, of a constraint table a slew
+  double second_scale(Kind kind) const { return kind == Kind::delay ? header_.load_unit : header_.time_unit; }
+
+  bool matches_kit(const Table& table, Kind kind) const {
+    auto& kit = kit_template(kind);
+    auto same = [](const std::vector<double>& ours, double scale, const std::vector<double>& theirs) {
+      if (ours.size() != theirs.size()) return false;
+      for (size_t k = 0; k < ours.size(); ++k)
+        if (std::abs(ours[k] / scale - theirs[k]) > 1e-9 * std::abs(theirs[k]) + 1e-15) return false;
+      return true;
+    };
+    if (!same(table.index1, header_.time_unit, kit.indices[0])) return false;
+    if (kind == Kind::pulse) return true;
+    return same(table.index2, second_scale(kind), kit.indices[1]);
+  }
+
+  std::string template_of(const Table& table, Kind kind) {
+    if (matches_kit(table, kind)) {
+      used_kit_.insert(kit_template(kind).name);
+      return kit_template(kind).name;
     }
-    auto shape = std::make_pair(table.index1.size(), table.index2.size());
-    auto found = own_.find(shape);
+    size_t columns = kind == Kind::pulse ? 1 : table.index2.size();
+    auto key = std::make_tuple(static_cast<int>(kind), table.index1.size(), columns);
+    auto found = own_.find(key);
     if (found != own_.end()) return found->second;
-    auto name = "overdrive_delay_" + std::to_string(shape.first) + "x" + std::to_string(shape.second);
-    own_[shape] = name;
+    static const char* prefixes[] = {"overdrive_delay_", "overdrive_constraint_", "overdrive_mpw_"};
+    auto name = prefixes[static_cast<int>(kind)] + std::to_string(table.index1.size());
+    if (kind != Kind::pulse) name += "x" + std::to_string(columns);
+    own_[key] = name;
     return name;
   }
 
@@ -133,20 +159,28 @@ class Writer {
     for (auto& cell : library_.cells)
       for (auto& pin : cell.pins)
         for (auto& group : pin.timing)
-          for (auto* table : {&group.cell_rise, &group.rise_transition, &group.cell_fall, &group.fall_transition})
-            if (*table) template_of(**table);
+          for (auto* table : {&group.cell_rise, &group.rise_transition, &group.cell_fall, &group.fall_transition,
+                              &group.rise_constraint, &group.fall_constraint})
+            if (*table) template_of(**table, kind_of(group, table));
   }
 
-  void write_table(int depth, const std::string& kind, const Table& table) {
+  void write_table(int depth, const std::string& name, const Table& table, Kind kind) {
     table.check();
-    line(depth, kind + " (" + template_of(table) + ") {");
+    if (kind == Kind::pulse && table.index2.size() != 1) fail("a min_pulse_width table has one axis");
+    line(depth, name + " (" + template_of(table, kind) + ") {");
     line(depth + 1, "index_1 (\"" + list(table.index1, header_.time_unit) + "\");");
-    line(depth + 1, "index_2 (\"" + list(table.index2, header_.load_unit) + "\");");
+    if (kind != Kind::pulse) line(depth + 1, "index_2 (\"" + list(table.index2, second_scale(kind)) + "\");");
     line(depth + 1, "values ( \\");
-    for (long i = 0; i < table.values.rows(); ++i) {
+    if (kind == Kind::pulse) {
       std::vector<double> row;
-      for (long j = 0; j < table.values.cols(); ++j) row.push_back(table.values(i, j));
-      line(depth + 2, "\"" + list(row, header_.time_unit) + "\"" + (i + 1 < table.values.rows() ? ", \\" : " \\"));
+      for (long i = 0; i < table.values.rows(); ++i) row.push_back(table.values(i, 0));
+      line(depth + 2, "\"" + list(row, header_.time_unit) + "\" \\");
+    } else {
+      for (long i = 0; i < table.values.rows(); ++i) {
+        std::vector<double> row;
+        for (long j = 0; j < table.values.cols(); ++j) row.push_back(table.values(i, j));
+        line(depth + 2, "\"" + list(row, header_.time_unit) + "\"" + (i + 1 < table.values.rows() ? ", \\" : " \\"));
+      }
     }
     line(depth + 1, ");");
     line(depth, "}");
@@ -195,12 +229,15 @@ class Writer {
       line(3, "timing () {");
       line(4, "related_pin : \"" + group.related_pin + "\";");
       line(4, "timing_type : " + group.timing_type + ";");
-      line(4, "timing_sense : " + group.timing_sense + ";");
+      if (!group.timing_sense.empty()) line(4, "timing_sense : " + group.timing_sense + ";");
       if (!group.when.empty()) line(4, "when : \"" + group.when + "\";");
-      if (group.cell_rise) write_table(4, "cell_rise", *group.cell_rise);
-      if (group.rise_transition) write_table(4, "rise_transition", *group.rise_transition);
-      if (group.cell_fall) write_table(4, "cell_fall", *group.cell_fall);
-      if (group.fall_transition) write_table(4, "fall_transition", *group.fall_transition);
+      if (group.cell_rise) write_table(4, "cell_rise", *group.cell_rise, Kind::delay);
+      if (group.rise_transition) write_table(4, "rise_transition", *group.rise_transition, Kind::delay);
+      if (group.cell_fall) write_table(4, "cell_fall", *group.cell_fall, Kind::delay);
+      if (group.fall_transition) write_table(4, "fall_transition", *group.fall_transition, Kind::delay);
+      auto kind = group.timing_type == "min_pulse_width" ? Kind::pulse : Kind::constraint;
+      if (group.rise_constraint) write_table(4, "rise_constraint", *group.rise_constraint, kind);
+      if (group.fall_constraint) write_table(4, "fall_constraint", *group.fall_constraint, kind);
       line(3, "}");
     }
     line(2, "}");
@@ -210,12 +247,59 @@ class Writer {
   const KitHeader& header_;
   std::ostringstream out_;
   std::set<std::string> used_kit_;
-  std::map<std::pair<size_t, size_t>, std::string> own_;
+  std::map<std::tuple<int, size_t, size_t>, std::string> own_;
 };
 
 }  // namespace
 
 std::string write_library(const LibraryModel& library, const KitHeader& header) { return Writer(library, header).text(); }
+
+std::vector<TimingGroup> constraint_groups(const Group& pin, double time_unit) {
+  std::vector<TimingGroup> groups;
+  for (auto* timing : pin.all("timing")) {
+    auto type = timing->text("timing_type");
+    bool pulse = type == "min_pulse_width";
+    if (!pulse && type.rfind("setup_", 0) != 0 && type.rfind("hold_", 0) != 0 && type.rfind("recovery_", 0) != 0 &&
+        type.rfind("removal_", 0) != 0)
+      continue;
+    TimingGroup group;
+    group.related_pin = timing->text("related_pin");
+    group.timing_type = type;
+    if (timing->attribute("when")) group.when = timing->text("when");
+    for (auto* slot : {&group.rise_constraint, &group.fall_constraint}) {
+      auto found = timing->all(slot == &group.rise_constraint ? "rise_constraint" : "fall_constraint");
+      if (found.empty()) continue;
+      auto& table = *found.front();
+      auto values = table.attribute("values");
+      if (!values || !table.attribute("index_1")) fail(table.where() + ": constraint table without index_1 or values");
+      Table read;
+      read.index1 = numbers(table.attribute("index_1")->values.at(0), table.where());
+      read.index2 = pulse ? std::vector<double>{0.0} : numbers(table.attribute("index_2") ? table.attribute("index_2")->values.at(0) : "", table.where());
+      for (auto& value : read.index1) value *= time_unit;
+      if (!pulse)
+        for (auto& value : read.index2) value *= time_unit;
+      std::vector<std::vector<double>> rows;
+      for (auto& row : values->values) rows.push_back(numbers(row, table.where()));
+      size_t columns = pulse ? read.index1.size() : read.index2.size();
+      if ((pulse && rows.size() != 1) || (!pulse && rows.size() != read.index1.size()))
+        fail(table.where() + ": values do not match the index");
+      read.values.resize(static_cast<long>(read.index1.size()), static_cast<long>(read.index2.size()));
+      for (size_t r = 0; r < rows.size(); ++r) {
+        if (rows[r].size() != columns) fail(table.where() + ": values do not match the index");
+        for (size_t c = 0; c < columns; ++c) {
+          if (pulse)
+            read.values(static_cast<long>(c), 0) = rows[r][c] * time_unit;
+          else
+            read.values(static_cast<long>(r), static_cast<long>(c)) = rows[r][c] * time_unit;
+        }
+      }
+      read.check();
+      *slot = read;
+    }
+    groups.push_back(group);
+  }
+  return groups;
+}
 
 namespace {
 

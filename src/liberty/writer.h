@@ -19,6 +19,8 @@ struct TimingGroup {
   std::string timing_sense;
   std::string when;
   std::optional<Table> cell_rise, rise_transition, cell_fall, fall_transition;
+  // constraints: index_1 the constrained pin's slew, index_2 the related pin's; min_pulse_width has index_1 only
+  std::optional<Table> rise_constraint, fall_constraint;
 };
 
 struct PinModel {
@@ -61,6 +63,9 @@ struct LibraryModel {
 };
 
 std::string write_library(const LibraryModel& library, const KitHeader& header);
+
+// The constraint and min_pulse_width groups of one pin of a library we wrote, read back in seconds
+std::vector<TimingGroup> constraint_groups(const Group& pin, double time_unit);
 
 // Per-cell libraries of one corner under one header; their headers must agree
 std::string merge_libraries(const std::vector<std::filesystem::path>& files, const std::string& name);

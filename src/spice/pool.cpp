@@ -1,5 +1,6 @@
 #include "spice/pool.h"
 
+#include <algorithm>
 #include <cerrno>
 #include <csignal>
 #include <cstdlib>
@@ -108,7 +109,9 @@ nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string&
       outcome = {{"ok", false}, {"error", load_error}};
     } else {
       try {
-        session.alter(point.at("params").get<std::map<std::string, double>>());
+        std::map<std::string, std::vector<double>> alters;
+        if (point.contains("alters")) alters = point.at("alters").get<std::map<std::string, std::vector<double>>>();
+        session.alter(point.at("params").get<std::map<std::string, double>>(), alters);
         TransientRequest request;
         auto& tran = point.at("tran");
         request.step = tran.at("step").get<double>();
@@ -211,11 +214,15 @@ std::vector<nlohmann::json> Pool::run(const std::vector<nlohmann::json>& jobs) {
   while (done < jobs.size()) {
     for (auto& worker : workers_) {
       if (worker.job >= 0 || waiting.empty()) continue;
-      size_t k = waiting.front();
-      waiting.pop_front();
+      auto next = std::find_if(waiting.begin(), waiting.end(),
+                               [&](size_t k) { return jobs[k].at("deck").get_ref<const std::string&>() == worker.deck; });
+      if (next == waiting.end()) next = waiting.begin();
+      size_t k = *next;
+      waiting.erase(next);
       auto job = jobs[k];
       job["id"] = k;
       worker.job = static_cast<long>(k);
+      worker.deck = jobs[k].at("deck").get<std::string>();
       write_all(worker.to_worker, job.dump() + "\n");
     }
     std::vector<pollfd> watched;

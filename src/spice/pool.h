@@ -11,7 +11,8 @@
 namespace overdrive::spice {
 
 // Forked workers, each with its own run folder and ngspice session. Jobs go out as one JSON line and come back
-// as one; results return in job order, whichever worker finished first.
+// as one; results return in job order, whichever worker finished first. An idle worker takes a job of the deck it
+// already holds where one waits, because loading the kit's models costs as much as a run or two.
 class Pool {
  public:
   Pool(int workers, std::filesystem::path run_root, Kit kit);
@@ -30,6 +31,7 @@ class Pool {
     int from_worker = -1;
     std::string buffer;
     long job = -1;
+    std::string deck;  // of its last job, which it keeps loaded
   };
 
   void start(size_t slot);

@@ -127,6 +127,23 @@ int on_thread(NG_BOOL not_running, int, void*) {
 
 }  // namespace
 
+std::string run_failure(const RunEnd& end) {
+  if (!end.mapped) return "ngspice ran no transient: " + end.error_text;
+  if (!end.missing_vectors.empty()) return "ngspice has no vector for" + end.missing_vectors;
+  if (end.over_limit)
+    return "transient passed " + std::to_string(end.max_points) + " accepted time points before " +
+           format_number(end.stop) + " s";
+  if (end.error_seen) return end.error_text.empty() ? "ngspice reported an error" : end.error_text;
+  // ngspice 45 drops its --ready-- when the last progress report of a run repeats the percentage it sent before
+  // (seen at a 4 ps maximum step, ending on 'tran: 99.4%'), so a transient's own progress report is accepted too
+  // and the stop time decides below
+  if (end.status.find("--ready--") == std::string::npos && end.status.rfind("tran", 0) != 0)
+    return "ngspice did not report the transient; its last status was '" + end.status + "'";
+  if (end.end_time < end.stop * (1 - 1e-9))
+    return "transient ended at " + format_number(end.end_time) + " s, short of " + format_number(end.stop) + " s";
+  return "";
+}
+
 Session::Session() {
   if (state) fail("a process holds one ngspice session only");
   state = new State;
@@ -197,13 +214,34 @@ void Session::load(const std::string& deck) {
   }
 }
 
-void Session::alter(const std::map<std::string, double>& parameters) {
-  for (auto& [name, value] : parameters) {
-    char text[64];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    command("alterparam " + name + "=" + text);
+void Session::alter(const std::map<std::string, double>& parameters,
+                    const std::map<std::string, std::vector<double>>& devices) {
+  auto text = [](double value) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.12g", value);
+    return std::string(buffer);
+  };
+  {
+    std::lock_guard<std::mutex> lock(state->mutex);
+    state->error_seen = false;
+    state->error_text.clear();
   }
-  command("reset");
+  if (!parameters.empty()) {
+    for (auto& [name, value] : parameters) command("alterparam " + name + "=" + text(value));
+    command("reset");
+  }
+  for (auto& [name, values] : devices) {
+    if (values.empty()) fail("alter of " + name + " has no value");
+    std::string line = "alter " + name + " =";
+    if (values.size() == 1) {
+      line += " " + text(values[0]);
+    } else {
+      line += " [";
+      for (double value : values) line += " " + text(value);
+      line += " ]";
+    }
+    command(line);
+  }
   std::lock_guard<std::mutex> lock(state->mutex);
   if (state->error_seen) fail("ngspice failed to apply parameters: " + state->error_text);
 }
@@ -251,26 +289,24 @@ RunResult Session::transient(const TransientRequest& request) {
 
   std::lock_guard<std::mutex> lock(state->mutex);
   auto recorder = std::move(state->recorder);
-  if (!state->mapped) {
-    result.error = "ngspice ran no transient: " + state->error_text;
-  } else if (!state->map_error.empty()) {
-    result.error = "ngspice has no vector for" + state->map_error;
-  } else if (state->over_limit) {
-    result.error = "transient passed " + std::to_string(request.max_points) + " accepted time points before " +
-                   format_number(request.stop) + " s";
-  } else if (state->error_seen) {
-    result.error = state->error_text;
-  } else if (state->status.find("--ready--") == std::string::npos) {
-    result.error = "ngspice did not report the run complete; its last status was '" + state->status + "'";
-  } else {
+  RunEnd end;
+  end.mapped = state->mapped;
+  end.missing_vectors = state->map_error;
+  end.over_limit = state->over_limit;
+  end.error_seen = state->error_seen;
+  end.error_text = state->error_text;
+  end.status = state->status;
+  end.stop = request.stop;
+  end.max_points = request.max_points;
+
+  // Read the observations only when every other check passes, because finish() throws on a run with no point
+  end.end_time = request.stop;
+  if (run_failure(end).empty()) {
     result.observations = recorder->finish();
-    if (result.observations.end_time < request.stop * (1 - 1e-9)) {
-      result.error = "transient ended at " + format_number(result.observations.end_time) + " s, short of " +
-                     format_number(request.stop) + " s";
-    } else {
-      result.ok = true;
-    }
+    end.end_time = result.observations.end_time;
   }
+  result.error = run_failure(end);
+  result.ok = result.error.empty();
   return result;
 }
 

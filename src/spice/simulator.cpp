@@ -23,10 +23,12 @@ std::string Simulator::digest(const std::string& deck) {
 }
 
 nlohmann::json Simulator::point_json(const Point& point) const {
-  return {{"params", point.params},
-          {"tran", {{"step", point.step}, {"stop", point.stop}, {"max_step", point.max_step}}},
-          {"observe", measure::to_json(point.observe)},
-          {"max_points", max_points_}};
+  nlohmann::json value = {{"params", point.params},
+                          {"tran", {{"step", point.step}, {"stop", point.stop}, {"max_step", point.max_step}}},
+                          {"observe", measure::to_json(point.observe)},
+                          {"max_points", max_points_}};
+  if (!point.alters.empty()) value["alters"] = point.alters;
+  return value;
 }
 
 std::vector<std::vector<Outcome>> Simulator::run(const std::vector<Batch>& batches) {
@@ -60,7 +62,9 @@ std::vector<std::vector<Outcome>> Simulator::run(const std::vector<Batch>& batch
       }
     }
   }
-  size_t chunk = std::clamp<size_t>((missing + pool_->size() - 1) / std::max(1, pool_->size()), 1, 12);
+  // two jobs a worker at most, and four points a job at least, so a deck is not loaded for one run
+  size_t workers = static_cast<size_t>(std::max(1, pool_->size()));
+  size_t chunk = std::max<size_t>(4, (missing + 2 * workers - 1) / (2 * workers));
   for (size_t b = 0; b < batches.size(); ++b) {
     for (size_t start = 0; start < misses[b].size(); start += chunk) {
       Slot slot{b, {}, {}};

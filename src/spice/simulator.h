@@ -14,7 +14,8 @@
 namespace overdrive::spice {
 
 struct Point {
-  std::map<std::string, double> params;
+  std::map<std::string, double> params;                // .param values, applied with alterparam and reset
+  std::map<std::string, std::vector<double>> alters;   // device parameters such as @v_d[pwl], altered in place
   double step = 0;
   double stop = 0;
   double max_step = 0;

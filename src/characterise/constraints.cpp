@@ -1,0 +1,425 @@
+#include "characterise/constraints.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+#include <memory>
+#include <set>
+#include <iostream>
+#include <sstream>
+
+#include "core/error.h"
+#include "liberty/writer.h"
+#include "measure/constraint.h"
+
+namespace overdrive::characterise {
+
+namespace {
+
+std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
+
+struct TableWork {
+  ConstraintCell* cell = nullptr;
+  size_t result = 0;
+  const ConstraintArc* arc = nullptr;
+  const PulseArc* pulse = nullptr;
+  bool rising = true;
+  std::string deck;
+  PairTiming timing;
+  measure::RuleBench bench;
+  std::unique_ptr<TrialSource> source;
+  ConstraintGrid* grid = nullptr;  // a table built afresh
+  KeptCheck* check = nullptr;      // or a kept one, checked
+  Coordinate origin;               // the first index point
+  bool pushout_from_first = false;  // the pushout's edge is the first axis's pin
+  std::map<double, std::vector<double>> references;
+  long reference_runs = 0;
+
+  ConstraintResult& out() { return cell->results[result]; }
+  double ramp(double slew, bool rising_edge) const {
+    auto& header = *cell->context->header;
+    return measure::full_ramp(slew, header.thresholds, rising_edge, header.slew_derate);
+  }
+  std::pair<double, double> cold(const Coordinate& point) const {
+    double unit = cell->axis->unit, reach_units = cell->context->limits->reach_units;
+    if (pulse) {
+      double ramp_time = ramp(point.first, rising);
+      return {0.01 * unit, ramp_time + reach_units * unit};
+    }
+    double reach = ramp(point.first, rising) + ramp(point.second, arc->related_rising) + reach_units * unit;
+    return {-reach, reach};
+  }
+  Coordinate reference_point(double slew) const {
+    if (pushout_from_first) return {slew, origin.second};
+    return {origin.first, slew};
+  }
+  spice::Point point(const Trial& trial) const {
+    if (pulse) return pulse_point(*cell->context, *pulse, rising, timing, *cell->axis, trial.point.first, trial.margin);
+    return constraint_point(*cell->context, *arc, rising, timing, *cell->axis, trial.point.first, trial.point.second,
+                            trial.margin);
+  }
+  std::string where(const Trial& trial) const {
+    std::string text = pulse ? "slew " + ps(trial.point.first) + ", width "
+                             : "constrained slew " + ps(trial.point.first) + ", related slew " + ps(trial.point.second) + ", margin ";
+    return text + ps(trial.margin);
+  }
+};
+
+// The committed table of the same constraint, in seconds, or nothing
+std::optional<liberty::Table> kept_table(const ConstraintCell& cell, const ConstraintResult& result) {
+  auto* pin = cell.kept->find("pin", result.pin);
+  if (!pin) return std::nullopt;
+  for (auto& group : liberty::constraint_groups(*pin, cell.context->header->time_unit))
+    if (group.timing_type == result.timing_type && group.related_pin == result.related_pin && group.when == result.when)
+      return result.rising ? group.rise_constraint : group.fall_constraint;
+  return std::nullopt;
+}
+
+std::unique_ptr<TableWork> table_work(ConstraintCell& cell, const ConstraintArc* arc, const PulseArc* pulse, bool rising,
+                                      bool keep = false) {
+  auto work = std::make_unique<TableWork>();
+  work->cell = &cell;
+  work->arc = arc;
+  work->pulse = pulse;
+  work->rising = rising;
+  auto& context = *cell.context;
+  auto& limits = *context.limits;
+  auto& header = *context.header;
+
+  ConstraintResult result;
+  result.rising = rising;
+  std::vector<double> first, second;
+  const Sequence* sequence = nullptr;
+  if (pulse) {
+    result.pin = result.related_pin = pulse->pin;
+    result.timing_type = "min_pulse_width";
+    result.rule = measure::Rule::pulse;
+    first = header.pulse_slews();
+    second = {0.0};
+    work->bench = rule_bench(*pulse, rising);
+    work->pushout_from_first = true;
+    sequence = &(rising ? *pulse->high : *pulse->low).sequence;
+  } else {
+    result.pin = arc->pin;
+    result.related_pin = arc->related_pin;
+    result.timing_type = arc->timing_type;
+    result.when = arc->when;
+    result.rule = arc->rule;
+    first = header.constraint_slews(0);
+    second = header.constraint_slews(1);
+    work->bench = rule_bench(*arc, rising);
+    work->pushout_from_first = arc->rule == measure::Rule::latch_setup;
+    sequence = &(rising ? *arc->rise : *arc->fall).sequence;
+  }
+  cell.results.push_back(result);
+  work->result = cell.results.size() - 1;
+
+  SearchLimits search{{limits.band_pct, limits.band_seconds}, limits.resolution, limits.search_runs};
+  auto* raw = work.get();
+  auto cold = [raw](const Coordinate& point) { return raw->cold(point); };
+  work->origin = {first.front(), second.front()};
+  if (!keep) {
+    auto grid = std::make_unique<ConstraintGrid>(first, second, cold, search, limits.probe_rounds);
+    work->grid = grid.get();
+    work->source = std::move(grid);
+  } else {
+    auto& out = cell.results.back();
+    out.kept = true;
+    auto table = kept_table(cell, out);
+    if (table) {
+      std::vector<Coordinate> points;
+      for (double x : first)
+        for (double y : second) points.push_back({x, y});
+      auto check = std::make_unique<KeptCheck>(*table, points, cold, search);
+      work->check = check.get();
+      work->source = std::move(check);
+    } else {
+      out.failure = "it is not in the kept library " + cell.kept->source;
+    }
+  }
+
+  // the deck starts at the first point's passing end; every run alters the timed waveforms
+  work->timing = pair_timing(*sequence, *cell.axis, limits, header.delay_loads().front());
+  Coordinate start{first.front(), second.front()};
+  double far = work->cold(start).second;
+  if (pulse)
+    work->deck = pulse_deck(context, *pulse, rising, work->timing, *cell.axis, start.first, far);
+  else
+    work->deck = constraint_deck(context, *arc, rising, work->timing, *cell.axis, start.first, start.second, far);
+  cell.decks.push_back(work->deck);
+  return work;
+}
+
+void finish(TableWork& work) {
+  auto& result = work.out();
+  result.stats.reference_runs = work.reference_runs;
+  if (work.check) {
+    result.stats.searches = work.check->searches();
+    result.stats.search_runs = work.check->runs();
+    result.stats.most_search_runs = work.check->most_runs();
+    result.stats.index = std::to_string(work.check->kept().index1.size()) + "x" + std::to_string(work.check->kept().index2.size());
+    if (work.check->failed())
+      result.failure = work.check->error();
+    else if (!work.check->misses().empty())
+      result.misses = work.check->misses();
+    else
+      result.table = work.check->kept();
+    return;
+  }
+  if (!work.grid) return;
+  result.stats = work.grid->stats();
+  result.stats.reference_runs = work.reference_runs;
+  result.stats.index = std::to_string(work.grid->first().size()) + "x" + std::to_string(work.grid->second().size());
+  if (work.grid->failed()) {
+    result.failure = work.grid->error();
+    return;
+  }
+  if (!work.grid->passed_gate()) {
+    result.misses = work.grid->misses();
+    result.worst_miss = work.grid->worst_miss();
+    return;
+  }
+  auto table = work.grid->table();
+  for (long i = 0; i < table.values.rows(); ++i)
+    for (long j = 0; j < table.values.cols(); ++j) table.values(i, j) = measure::liberty_value(result.rule, table.values(i, j));
+  result.table = table;
+}
+
+}  // namespace
+
+std::string ConstraintResult::kind() const {
+  if (timing_type == "min_pulse_width") return "pulse width";
+  return timing_type.substr(0, timing_type.rfind('_'));
+}
+
+std::string ConstraintResult::name() const {
+  if (timing_type == "min_pulse_width") return "min_pulse_width of " + pin + (rising ? " high" : " low");
+  return timing_type + " " + pin + " to " + related_pin + ", " + (rising ? "rise_constraint" : "fall_constraint");
+}
+
+void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells) {
+  std::vector<std::unique_ptr<TableWork>> tables;
+  for (auto& cell : cells) {
+    // a type names both of its tables, and type/rise or type/fall one of them
+    auto chosen = [&](const std::string& type, bool rising) {
+      if (cell.only.empty()) return true;
+      for (auto& entry : cell.only)
+        if (entry == type || entry == type + (rising ? "/rise" : "/fall")) return true;
+      return false;
+    };
+    // a table not chosen is kept from the committed library, after a check
+    for (auto& arc : cell.cell->constraints)
+      for (bool rising : {true, false})
+        if ((rising ? arc.rise.has_value() : arc.fall.has_value()) && (chosen(arc.timing_type, rising) || cell.kept))
+          tables.push_back(table_work(cell, &arc, nullptr, rising, !chosen(arc.timing_type, rising)));
+    for (auto& pulse : cell.cell->pulses)
+      for (bool high : {true, false})
+        if ((high ? pulse.high.has_value() : pulse.low.has_value()) && (chosen("min_pulse_width", high) || cell.kept))
+          tables.push_back(table_work(cell, nullptr, &pulse, high, !chosen("min_pulse_width", high)));
+  }
+
+  long next_report = 0;
+  while (true) {
+    std::vector<std::pair<TableWork*, std::vector<Trial>>> asks;
+    for (auto& work : tables) {
+      if (!work->source || work->source->done()) continue;
+      auto trials = work->source->wanted();
+      if (!trials.empty()) asks.push_back({work.get(), trials});
+    }
+    if (asks.empty()) break;
+    // progress, once every few hundred runs
+    if (simulator.simulated() + simulator.cached() >= next_report) {
+      next_report = simulator.simulated() + simulator.cached() + 500;
+      std::map<std::string, int> stages;
+      for (auto& work : tables)
+        if (work->source) ++stages[work->source->stage()];
+      std::string summary;
+      for (auto& [stage, count] : stages) summary += " " + std::to_string(count) + " " + stage + ",";
+      std::cerr << "overdrive-audit: constraints: " << simulator.simulated() << " runs simulated, " << simulator.cached()
+                << " from the cache; tables at" << summary.substr(0, summary.size() - 1) << "\n";
+    }
+
+    // reference delays, far on the passing side, for every slew the pushout is measured from
+    std::vector<spice::Batch> batches;
+    std::vector<std::pair<TableWork*, std::vector<double>>> owners;
+    for (auto& [work, trials] : asks) {
+      if (measure::stays(work->bench.rule)) continue;
+      std::set<double> slews;
+      for (auto& trial : trials) {
+        double slew = work->pushout_from_first ? trial.point.first : trial.point.second;
+        if (!work->references.count(slew)) slews.insert(slew);
+      }
+      if (slews.empty()) continue;
+      spice::Batch batch;
+      batch.deck = work->deck;
+      for (double slew : slews) {
+        auto point = work->reference_point(slew);
+        batch.points.push_back(work->point({point, work->cold(point).second}));
+      }
+      batches.push_back(batch);
+      owners.push_back({work, std::vector<double>(slews.begin(), slews.end())});
+      work->reference_runs += static_cast<long>(slews.size());
+    }
+    auto references = batches.empty() ? std::vector<std::vector<spice::Outcome>>{} : simulator.run(batches);
+    for (size_t b = 0; b < owners.size(); ++b) {
+      auto& [work, slews] = owners[b];
+      auto& context = *work->cell->context;
+      measure::Levels levels{context.corner->vdd, context.header->thresholds};
+      for (size_t p = 0; p < slews.size(); ++p) {
+        auto& outcome = references[b][p];
+        try {
+          if (!outcome.ok) fail(outcome.error);
+          work->references[slews[p]] = measure::reference_delays(outcome.observations, work->bench, levels);
+        } catch (const Error& error) {
+          work->source->abandon("reference run at slew " + ps(slews[p]) + " failed: " + error.what());
+          break;
+        }
+      }
+    }
+
+    // the trials themselves
+    batches.clear();
+    std::vector<std::pair<TableWork*, std::vector<Trial>>> runs;
+    for (auto& [work, trials] : asks) {
+      if (work->source->done()) continue;
+      spice::Batch batch;
+      batch.deck = work->deck;
+      for (auto& trial : trials) batch.points.push_back(work->point(trial));
+      batches.push_back(batch);
+      runs.push_back({work, trials});
+    }
+    auto outcomes = batches.empty() ? std::vector<std::vector<spice::Outcome>>{} : simulator.run(batches);
+    for (size_t b = 0; b < runs.size(); ++b) {
+      auto& [work, trials] = runs[b];
+      auto& context = *work->cell->context;
+      measure::Levels levels{context.corner->vdd, context.header->thresholds};
+      measure::RuleLimits rule_limits{context.limits->pushout};
+      for (size_t p = 0; p < trials.size(); ++p) {
+        auto& trial = trials[p];
+        auto& outcome = outcomes[b][p];
+        try {
+          if (!outcome.ok) fail(outcome.error);
+          std::vector<double> reference;
+          if (!measure::stays(work->bench.rule))
+            reference = work->references.at(work->pushout_from_first ? trial.point.first : trial.point.second);
+          auto verdict = measure::judge(outcome.observations, work->bench, levels, reference, rule_limits);
+          work->source->supply(trial, verdict.pass);
+        } catch (const Error& error) {
+          work->source->abandon("run at " + work->where(trial) + " failed: " + error.what());
+          break;
+        }
+      }
+    }
+  }
+  for (auto& work : tables) finish(*work);
+}
+
+PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
+                         const Coordinate& point) {
+  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, {}, {}};
+  auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
+  auto& context = *cell.context;
+  measure::Levels levels{context.corner->vdd, context.header->thresholds};
+  auto run = [&](const Trial& trial) {
+    auto outcome = simulator.run(spice::Batch{work->deck, {work->point(trial)}}).front();
+    if (!outcome.ok) fail("run at " + work->where(trial) + " failed: " + outcome.error);
+    return outcome.observations;
+  };
+
+  PointSearch result;
+  auto [cold_fail, cold_pass] = work->cold(point);
+  if (!measure::stays(work->bench.rule)) result.reference = measure::reference_delays(run({point, cold_pass}), work->bench, levels);
+  auto& limits = *context.limits;
+  Search search(cold_fail, cold_pass, std::nullopt, {{limits.band_pct, limits.band_seconds}, limits.resolution, limits.search_runs});
+  while (auto margin = search.next()) {
+    auto verdict = measure::judge(run({point, *margin}), work->bench, levels, result.reference, {limits.pushout});
+    search.supply(*margin, verdict.pass);
+  }
+  result.margin = search.value();
+  result.runs = search.runs();
+  return result;
+}
+
+measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
+                            const Coordinate& point, double margin, const std::vector<double>& reference) {
+  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, {}, {}};
+  auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
+  Trial trial{point, margin};
+  auto outcome = simulator.run(spice::Batch{work->deck, {work->point(trial)}}).front();
+  if (!outcome.ok) fail("run at " + work->where(trial) + " failed: " + outcome.error);
+  auto& context = *cell.context;
+  measure::Levels levels{context.corner->vdd, context.header->thresholds};
+  return measure::judge(outcome.observations, work->bench, levels, reference, {context.limits->pushout});
+}
+
+std::string gate_report(const std::vector<ConstraintCell>& cells, const std::string& corner) {
+  struct Row {
+    long tables = 0, left_out = 0, searches = 0, search_runs = 0, most = 0, probes = 0, gates = 0, verdicts = 0;
+    double worst = 0;
+    std::string worst_where;
+    double band = 0;
+    std::string band_where;
+  };
+  std::map<std::string, Row> rows;
+  for (auto& cell : cells)
+    for (auto& result : cell.results) {
+      auto& row = rows[result.kind()];
+      auto& stats = result.stats;
+      ++row.tables;
+      row.left_out += !result.table;
+      row.searches += stats.searches;
+      row.search_runs += stats.search_runs;
+      row.most = std::max(row.most, stats.most_search_runs);
+      row.probes += stats.probe_points;
+      row.gates += stats.gate_points;
+      row.verdicts += stats.verdict_runs;
+      auto label = cell.cell->name + " " + result.name();
+      if (!result.misses.empty() && result.worst_miss >= row.worst) {
+        row.worst = result.worst_miss;
+        row.worst_where = label + ", " + result.misses.front();
+      }
+      if (!result.failure.empty() && row.worst_where.empty()) row.worst_where = label + " failed: " + result.failure;
+      if (stats.worst_gate_band > row.band) {
+        row.band = stats.worst_gate_band;
+        row.band_where = label + " at " + stats.worst_gate_where;
+      }
+    }
+
+  std::ostringstream out;
+  out << "# Constraint gate at " << corner << "\n\nEvery gate point must pass at the interpolated value plus the band of 5 "
+      << "percent or 2 ps and fail at it less the band.\n\n";
+  out << "| Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points | Verdict runs | "
+         "Worst miss |\n";
+  out << "|---|---|---|---|---|---|---|---|---|\n";
+  for (auto& [kind, row] : rows) {
+    double mean = row.searches ? static_cast<double>(row.search_runs) / static_cast<double>(row.searches) : 0;
+    out << "| " << kind << " | " << row.tables << " | " << row.left_out << " | " << row.searches << " | "
+        << format_number(mean, 3) << ", " << row.most << " | " << row.probes << " | " << row.gates << " | " << row.verdicts
+        << " | " << (row.worst_where.empty() ? "none" : ps(row.worst) + " (" + row.worst_where + ")") << " |\n";
+  }
+  out << "\nA passing gate point bounds the error by its band without measuring it. The widest band held, per kind:\n\n";
+  for (auto& [kind, row] : rows)
+    if (!row.band_where.empty()) out << "- " << kind << ": " << ps(row.band) << " (" << row.band_where << ")\n";
+
+  out << "\n| Table | Index | Search runs | Verdict runs | Reference runs | Result |\n|---|---|---|---|---|---|\n";
+  long total = 0;
+  for (auto& cell : cells)
+    for (auto& result : cell.results) {
+      auto& stats = result.stats;
+      std::string outcome;
+      if (result.kept)
+        outcome = result.table ? "kept, its kit index points reproduced"
+                  : !result.failure.empty() ? "left out: " + result.failure
+                                            : std::to_string(result.misses.size()) + " kit index points moved";
+      else
+        outcome = result.table ? "written" : !result.failure.empty() ? "failed: " + result.failure
+                                                                      : std::to_string(result.misses.size()) + " gate points missed";
+      out << "| " << cell.cell->name << " " << result.name() << " | " << stats.index << " | " << stats.search_runs << " | "
+          << stats.verdict_runs << " | " << stats.reference_runs << " | " << outcome << " |\n";
+      total += stats.search_runs + stats.verdict_runs + stats.reference_runs;
+    }
+  out << "\n" << total << " constraint runs in all.\n";
+  return out.str();
+}
+
+}  // namespace overdrive::characterise

@@ -1,0 +1,70 @@
+#pragma once
+
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "characterise/constraint_table.h"
+#include "characterise/stimulus.h"
+#include "liberty/parser.h"
+#include "liberty/table.h"
+#include "spice/simulator.h"
+
+namespace overdrive::characterise {
+
+// One constraint or pulse-width table of one cell
+struct ConstraintResult {
+  std::string pin;
+  std::string related_pin;
+  std::string timing_type;  // min_pulse_width for pulses
+  std::string when;
+  bool rising = true;       // the constrained pin rising, or a high pulse: Liberty's rise_constraint
+  measure::Rule rule = measure::Rule::flop_setup;
+  std::optional<liberty::Table> table;  // Liberty values, seconds; empty when left out
+  std::string failure;                  // why the table could not be built
+  std::vector<std::string> misses;      // gate points that missed the band
+  double worst_miss = 0;
+  ConstraintStats stats;
+  bool kept = false;  // taken from a committed library after a check at the kit's index points
+
+  std::string kind() const;  // setup, hold, recovery, removal or pulse width
+  std::string name() const;  // such as setup_rising D to CLK, rise_constraint
+};
+
+struct ConstraintCell {
+  const CellDescription* cell = nullptr;
+  const DeckContext* context = nullptr;
+  const TimeAxis* axis = nullptr;
+  std::vector<std::string> only;           // timing types to characterise; empty for all
+  const liberty::Group* kept = nullptr;    // the cell in a committed library, which gives every other table
+  std::vector<ConstraintResult> results;
+  std::vector<std::string> decks;
+};
+
+// Searches, refines and gates every constraint and pulse-width table of the cells, sharing the workers among them
+void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells);
+
+// One constraint or pulse table of one cell, named for a search or a verdict outside any grid
+struct TableChoice {
+  const ConstraintArc* arc = nullptr;
+  const PulseArc* pulse = nullptr;
+  bool rising = true;  // constrained pin rising, or a high pulse
+};
+
+// A full search at one point with its own reference run; throws where a run fails or the search does
+struct PointSearch {
+  double margin = 0;
+  long runs = 0;
+  std::vector<double> reference;  // seconds, one per watched output
+};
+PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
+                         const Coordinate& point);
+
+// The verdict of one run at a margin, judged against the reference delays from search_point
+measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
+                            const Coordinate& point, double margin, const std::vector<double>& reference);
+
+// Per constraint kind: tables, searches, runs, probe and gate points, misses and the worst error
+std::string gate_report(const std::vector<ConstraintCell>& cells, const std::string& corner);
+
+}  // namespace overdrive::characterise

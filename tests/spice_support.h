@@ -1,0 +1,49 @@
+#pragma once
+
+#include <array>
+#include <cstdio>
+#include <filesystem>
+#include <regex>
+#include <string>
+
+#include "core/error.h"
+#include "spice/kit.h"
+
+namespace test_support {
+
+inline std::filesystem::path root() { return std::filesystem::path(PROJECT_ROOT); }
+
+inline std::filesystem::path fresh(const std::string& name) {
+  auto path = root() / "build/tests" / name;
+  std::filesystem::remove_all(path);
+  std::filesystem::create_directories(path);
+  return path;
+}
+
+// Runs a hand-written deck in the ngspice program and returns its printed output
+inline std::string run_ngspice(const std::filesystem::path& deck, const std::filesystem::path& folder) {
+  auto kit = overdrive::spice::Kit::open("ihp-sg13g2");
+  std::filesystem::copy_file(kit.spiceinit, folder / ".spiceinit", std::filesystem::copy_options::overwrite_existing);
+  auto command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '" + deck.string() + "' 2>&1";
+  std::string output;
+  FILE* pipe = ::popen(command.c_str(), "r");
+  if (!pipe) overdrive::fail("cannot run ngspice");
+  std::array<char, 4096> buffer;
+  while (std::fgets(buffer.data(), buffer.size(), pipe)) output += buffer.data();
+  if (::pclose(pipe) != 0) overdrive::fail("ngspice failed on " + deck.string() + ":\n" + output);
+  return output;
+}
+
+// One .meas value from that output
+inline double measured(const std::string& output, const std::string& name) {
+  std::smatch match;
+  std::regex pattern("\\n" + name + "\\s*=\\s*([-+0-9.eE]+)");
+  if (!std::regex_search(output, match, pattern)) overdrive::fail("ngspice printed no " + name + ":\n" + output);
+  return std::stod(match[1].str());
+}
+
+inline double direct_measure(const std::filesystem::path& deck, const std::string& name, const std::filesystem::path& folder) {
+  return measured(run_ngspice(deck, folder), name);
+}
+
+}  // namespace test_support

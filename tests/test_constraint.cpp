@@ -1,0 +1,492 @@
+#include <cmath>
+#include <functional>
+#include <limits>
+#include <map>
+#include <set>
+
+#include <gtest/gtest.h>
+
+#include "characterise/constraint_table.h"
+#include "characterise/search.h"
+#include "core/error.h"
+#include "measure/constraint.h"
+#include "support.h"
+
+using namespace overdrive;
+using namespace overdrive::characterise;
+using measure::Expect;
+using measure::Rule;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double vdd = 1.2;
+
+measure::Levels levels() {
+  liberty::Thresholds pct{50, 50, 50, 50, 20, 20, 80, 80};
+  return {vdd, pct};
+}
+
+using Waveform = std::vector<std::pair<double, double>>;  // (time, volts), piecewise linear
+
+// Feeds the recorder one point a picosecond, so crossings come out as a real run would give them
+measure::Observations record(const std::map<std::string, Waveform>& nodes, double stop = 2000 * ps) {
+  measure::ObserveRequest request;
+  request.window_start = 100 * ps;
+  for (auto& [name, wave] : nodes) request.nodes.push_back(name);
+  request.supplies = {"vdd_supply"};
+  request.levels = levels().all();
+  measure::Recorder recorder(request);
+  auto value = [](const Waveform& wave, double t) {
+    if (t <= wave.front().first) return wave.front().second;
+    for (size_t k = 1; k < wave.size(); ++k)
+      if (t <= wave[k].first)
+        return wave[k - 1].second + (wave[k].second - wave[k - 1].second) * (t - wave[k - 1].first) / (wave[k].first - wave[k - 1].first);
+    return wave.back().second;
+  };
+  for (double t = 0; t <= stop + ps / 2; t += ps) {
+    std::vector<double> values;
+    for (auto& [name, wave] : nodes) values.push_back(value(wave, t));
+    recorder.add(t, values, {0.0});
+  }
+  return recorder.finish();
+}
+
+// A clock edge crossing 50 percent at 500 ps, and Q moving from one rail to the other after 'delay'
+Waveform clock_edge() { return {{0, 0}, {490 * ps, 0}, {510 * ps, vdd}}; }
+Waveform edge(double at, bool rising) {
+  double from = rising ? 0 : vdd, to = rising ? vdd : 0;
+  return {{0, from}, {at - 10 * ps, from}, {at + 10 * ps, to}};
+}
+
+measure::RuleBench bench(Rule rule, Expect expect, const std::string& from = "clk") {
+  return {rule, from, true, {{"q", expect}}};
+}
+
+measure::Verdict judge(Rule rule, Expect expect, const std::map<std::string, Waveform>& nodes, double reference = 100 * ps,
+                       const std::string& from = "clk") {
+  std::vector<double> references;
+  if (!measure::stays(rule)) references.assign(1, reference);
+  return measure::judge(record(nodes), bench(rule, expect, from), levels(), references, {1.10});
+}
+
+}  // namespace
+
+// Pass rules on recorded observations (Design review DR-1)
+
+TEST(PassRule, FlopSetupPushoutJustInsideAndJustOutside) {
+  EXPECT_TRUE(judge(Rule::flop_setup, Expect::rise, {{"clk", clock_edge()}, {"q", edge(609 * ps, true)}}).pass);
+  auto late = judge(Rule::flop_setup, Expect::rise, {{"clk", clock_edge()}, {"q", edge(611 * ps, true)}});
+  EXPECT_FALSE(late.pass);
+  EXPECT_NE(late.reason.find("more than 1.1 times"), std::string::npos) << late.reason;
+  EXPECT_NEAR(late.delays.at(0), 111 * ps, 0.5 * ps);
+}
+
+TEST(PassRule, FlopSetupWithoutAnOutputEdgeFails) {
+  auto verdict = judge(Rule::flop_setup, Expect::rise, {{"clk", clock_edge()}, {"q", {{0, 0}}}});
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_TRUE(std::isnan(verdict.delays.at(0)));
+}
+
+TEST(PassRule, FlopSetupThatEndsHalfWayFails) {
+  Waveform stuck = {{0, 0}, {590 * ps, 0}, {620 * ps, 0.7}};
+  EXPECT_FALSE(judge(Rule::flop_setup, Expect::rise, {{"clk", clock_edge()}, {"q", stuck}}).pass);
+}
+
+TEST(PassRule, FlopHoldThatTurnsBackFails) {
+  EXPECT_TRUE(judge(Rule::flop_hold, Expect::fall, {{"clk", clock_edge()}, {"q", edge(605 * ps, false)}}).pass);
+  EXPECT_FALSE(judge(Rule::flop_hold, Expect::fall, {{"clk", clock_edge()}, {"q", edge(611 * ps, false)}}).pass);
+  // falls in time, then the new data pushes it up past 10 percent of VDD and back
+  Waveform bounce = {{0, vdd}, {595 * ps, vdd}, {615 * ps, 0}, {700 * ps, 0}, {750 * ps, 0.13}, {800 * ps, 0}};
+  auto verdict = judge(Rule::flop_hold, Expect::fall, {{"clk", clock_edge()}, {"q", bounce}});
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_NE(verdict.reason.find("turned back"), std::string::npos) << verdict.reason;
+  Waveform small = {{0, vdd}, {595 * ps, vdd}, {615 * ps, 0}, {700 * ps, 0}, {750 * ps, 0.11}, {800 * ps, 0}};
+  EXPECT_TRUE(judge(Rule::flop_hold, Expect::fall, {{"clk", clock_edge()}, {"q", small}}).pass);
+}
+
+TEST(PassRule, FlopRemovalNeedsNoEdge) {
+  EXPECT_TRUE(judge(Rule::flop_removal, Expect::low, {{"clk", clock_edge()}, {"q", {{0, 0}}}}).pass);
+  Waveform glitch = {{0, 0}, {600 * ps, 0}, {650 * ps, 0.11}, {700 * ps, 0}};
+  EXPECT_TRUE(judge(Rule::flop_removal, Expect::low, {{"clk", clock_edge()}, {"q", glitch}}).pass);
+  glitch[2].second = 0.13;
+  EXPECT_FALSE(judge(Rule::flop_removal, Expect::low, {{"clk", clock_edge()}, {"q", glitch}}).pass);
+  EXPECT_FALSE(judge(Rule::flop_removal, Expect::low, {{"clk", clock_edge()}, {"q", edge(600 * ps, true)}}).pass);
+}
+
+TEST(PassRule, LatchSetupMeasuresFromTheDataEdge) {
+  // D crosses at 500 ps; the closing edge is not what the delay is measured from
+  auto data = clock_edge();
+  EXPECT_TRUE(judge(Rule::latch_setup, Expect::rise, {{"d", data}, {"q", edge(609 * ps, true)}}, 100 * ps, "d").pass);
+  EXPECT_FALSE(judge(Rule::latch_setup, Expect::rise, {{"d", data}, {"q", edge(611 * ps, true)}}, 100 * ps, "d").pass);
+  EXPECT_FALSE(judge(Rule::latch_setup, Expect::rise, {{"d", data}, {"q", {{0, 0}}}}, 100 * ps, "d").pass);
+}
+
+TEST(PassRule, LatchHoldStaysWithinTheGlitchBound) {
+  Waveform dip = {{0, vdd}, {600 * ps, vdd}, {650 * ps, 1.09}, {700 * ps, vdd}};
+  EXPECT_TRUE(judge(Rule::latch_hold, Expect::high, {{"gate", clock_edge()}, {"q", dip}}, 0, "gate").pass);
+  dip[2].second = 1.07;
+  EXPECT_FALSE(judge(Rule::latch_hold, Expect::high, {{"gate", clock_edge()}, {"q", dip}}, 0, "gate").pass);
+}
+
+TEST(PassRule, PulseMeasuresFromItsNamedEdge) {
+  // a low pulse: falls at 300 ps, rises at 500 ps, and Q follows the rising edge
+  Waveform pulse = {{0, vdd}, {290 * ps, vdd}, {310 * ps, 0}, {490 * ps, 0}, {510 * ps, vdd}};
+  EXPECT_TRUE(judge(Rule::pulse, Expect::rise, {{"clk", pulse}, {"q", edge(609 * ps, true)}}).pass);
+  EXPECT_FALSE(judge(Rule::pulse, Expect::rise, {{"clk", pulse}, {"q", edge(611 * ps, true)}}).pass);
+}
+
+TEST(PassRule, WrongStartOrGarbledInputThrows) {
+  // Q already high when the timed edges begin: the bench is broken, not the cell
+  EXPECT_NE(message_of([] { judge(Rule::flop_setup, Expect::rise, {{"clk", clock_edge()}, {"q", {{0, vdd}}}}); }).find("bench did not write"),
+            std::string::npos);
+  EXPECT_THROW(judge(Rule::flop_removal, Expect::high, {{"clk", clock_edge()}, {"q", {{0, 0}}}}), Error);
+  // no reference, or a node the run did not observe
+  auto run = record({{"clk", clock_edge()}, {"q", edge(600 * ps, true)}});
+  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise), levels(), {}, {1.10}), Error);
+  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise, "d"), levels(), {100 * ps}, {1.10}), Error);
+  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise), levels(), {-1 * ps}, {1.10}), Error);
+}
+
+TEST(PassRule, ReferenceWithoutAnEdgeThrows) {
+  auto good = record({{"clk", clock_edge()}, {"q", edge(600 * ps, true)}});
+  EXPECT_NEAR(measure::reference_delays(good, bench(Rule::flop_setup, Expect::rise), levels()).at(0), 100 * ps, 0.5 * ps);
+  auto flat = record({{"clk", clock_edge()}, {"q", {{0, 0}}}});
+  EXPECT_THROW(measure::reference_delays(flat, bench(Rule::flop_setup, Expect::rise), levels()), Error);
+}
+
+TEST(PassRule, NamesAndSides) {
+  EXPECT_EQ(measure::rule_named("latch_hold", "here"), Rule::latch_hold);
+  EXPECT_NE(message_of([] { measure::rule_named("latch_sideways", "cells/x.toml"); }).find("cells/x.toml"), std::string::npos);
+  EXPECT_TRUE(measure::constrained_edge_leads(Rule::flop_setup));
+  EXPECT_FALSE(measure::constrained_edge_leads(Rule::flop_hold));
+  EXPECT_TRUE(measure::stays(Rule::flop_removal));
+  EXPECT_FALSE(measure::stays(Rule::pulse));
+}
+
+// Searches (R3-7)
+
+namespace {
+
+struct Outcome {
+  double value;
+  long runs;
+  double width;
+};
+
+// A cell that passes at margins of 'boundary' and more
+Outcome run_search(double boundary, std::optional<double> guess, SearchLimits limits = {}, double cold = 2000 * ps) {
+  Search search(-cold, cold, guess, limits);
+  double last_fail = -cold;
+  while (auto margin = search.next()) {
+    bool pass = *margin >= boundary;
+    if (!pass) last_fail = std::max(last_fail, *margin);
+    search.supply(*margin, pass);
+  }
+  double value = search.value();
+  return {value, search.runs(), value - last_fail};
+}
+
+}  // namespace
+
+TEST(Search, NearZeroEndsAtAQuarterOfTheFloor) {
+  auto result = run_search(0.3 * ps, std::nullopt);
+  EXPECT_GE(result.value, 0.3 * ps);
+  EXPECT_LE(result.width, 0.5 * ps + 1e-18);
+  EXPECT_GT(result.width, 0.25 * ps);
+}
+
+TEST(Search, LargeValueEndsAtAQuarterOfFivePercent) {
+  auto result = run_search(400 * ps, std::nullopt);
+  // the band at 400 ps is 20 ps, so the search may stop once 5 ps wide, but not at the 0.5 ps of the floor
+  EXPECT_GE(result.value, 400 * ps);
+  EXPECT_LE(result.width, 0.25 * 0.05 * result.value + 1e-18);
+  EXPECT_GT(result.width, 2.5 * ps);
+}
+
+TEST(Search, NegativeValuesUseTheirMagnitude) {
+  auto result = run_search(-300 * ps, std::nullopt);
+  EXPECT_GE(result.value, -300 * ps);
+  EXPECT_LE(result.width, 0.25 * 0.05 * 300 * ps + 1e-18);
+  EXPECT_GT(result.width, 1 * ps);
+}
+
+TEST(Search, WarmStartWidensTowardAFarValue) {
+  auto near = run_search(120 * ps, 118 * ps);
+  auto cold = run_search(120 * ps, std::nullopt);
+  EXPECT_LT(near.runs, cold.runs);
+  EXPECT_GE(near.value, 120 * ps);
+  // a guess 700 ps off on either side still ends at the boundary
+  for (double guess : {-580 * ps, 820 * ps}) {
+    auto far = run_search(120 * ps, guess);
+    EXPECT_GE(far.value, 120 * ps);
+    EXPECT_LE(far.value - 120 * ps, 1.5 * ps);
+  }
+}
+
+TEST(Search, NoSignChangeFails) {
+  for (double boundary : {5000 * ps, -5000 * ps}) {
+    Search search(-2000 * ps, 2000 * ps, std::nullopt, {});
+    while (auto margin = search.next()) search.supply(*margin, *margin >= boundary);
+    EXPECT_TRUE(search.failed());
+    EXPECT_NE(search.error().find("no sign change"), std::string::npos) << search.error();
+    EXPECT_THROW(search.value(), Error);
+  }
+}
+
+TEST(Search, HittingTheRunCountFails) {
+  SearchLimits limits;
+  limits.max_runs = 8;
+  Search search(-2000 * ps, 2000 * ps, std::nullopt, limits);
+  while (auto margin = search.next()) search.supply(*margin, *margin >= 0.3 * ps);
+  EXPECT_TRUE(search.failed());
+  EXPECT_EQ(search.runs(), 8);
+  EXPECT_NE(search.error().find("limit of 8 runs"), std::string::npos) << search.error();
+}
+
+TEST(Search, RefusesAMarginItDidNotAskFor) {
+  Search search(-2000 * ps, 2000 * ps, std::nullopt, {});
+  EXPECT_THROW(search.supply(1 * ps, true), Error);
+  EXPECT_THROW(Search(10 * ps, -10 * ps, std::nullopt, {}), Error);
+}
+
+TEST(Band, JustPastEachLimit) {
+  Band band;
+  // 5 percent of 100 ps is 5 ps
+  EXPECT_FALSE(band.misses(100 * ps, 104.99 * ps));
+  EXPECT_TRUE(band.misses(100 * ps, 105.01 * ps));
+  EXPECT_TRUE(band.misses(100 * ps, 94.99 * ps));
+  // near zero the 2 ps floor holds
+  EXPECT_FALSE(band.misses(10 * ps, 11.99 * ps));
+  EXPECT_TRUE(band.misses(10 * ps, 12.01 * ps));
+  EXPECT_TRUE(band.misses(-10 * ps, -12.01 * ps));
+  EXPECT_TRUE(band.misses(std::nan(""), 0));
+}
+
+// Constraint tables: probes on the index lines, and the gate (R2-1, R3-5, R3-6)
+
+namespace {
+
+using Truth = std::function<double(const Coordinate&)>;
+
+// Runs a grid against a cell whose least passing margin is truth(point); counts every run
+struct Driven {
+  long runs = 0;
+};
+Driven drive(ConstraintGrid& grid, const Truth& truth) {
+  Driven driven;
+  while (true) {
+    auto trials = grid.wanted();
+    if (trials.empty()) break;
+    for (auto& trial : trials) {
+      ++driven.runs;
+      grid.supply(trial, trial.margin >= truth(trial.point));
+    }
+  }
+  return driven;
+}
+
+std::vector<double> axis() { return {20 * ps, 500 * ps, 1300 * ps, 2500 * ps}; }
+
+ConstraintGrid grid(long rounds = 3) {
+  return ConstraintGrid(axis(), axis(), [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {}, rounds);
+}
+
+// Every entry differs, and the surface is bilinear in each cell, so interpolation is exact
+double plane(const Coordinate& point) { return 40 * ps + 0.12 * point.first - 0.05 * point.second + 1.6e-5 * point.first * point.second / ps; }
+
+}  // namespace
+
+TEST(ConstraintGrid, BilinearCellNeedsNoPointAndPassesTheGate) {
+  auto table = grid();
+  drive(table, [](const Coordinate& point) { return plane(point) / 1; });
+  ASSERT_TRUE(table.done());
+  EXPECT_TRUE(table.passed_gate()) << table.error();
+  EXPECT_EQ(table.first().size(), 4u);
+  EXPECT_EQ(table.second().size(), 4u);
+  EXPECT_EQ(table.stats().searches, 16);
+  EXPECT_EQ(table.stats().probe_points, 24);
+  EXPECT_EQ(table.stats().gate_points, 66);
+}
+
+TEST(ConstraintGrid, ConcaveAndConvexAxesCancelAtTheCentreButNotOnTheEdge) {
+  // convex in the constrained slew and concave in the related one, with equal curvature, so a cell centre
+  // interpolates exactly while the midpoint of an interval on an index line misses
+  auto curve = [](double x) { return 60 * ps * std::pow(x / (1000 * ps), 2); };
+  Truth truth = [&](const Coordinate& point) { return 100 * ps + curve(point.first) - curve(point.second); };
+  Coordinate centre{(500 * ps + 1300 * ps) / 2, (500 * ps + 1300 * ps) / 2};
+  double corners = (truth({500 * ps, 500 * ps}) + truth({1300 * ps, 500 * ps}) + truth({500 * ps, 1300 * ps}) +
+                    truth({1300 * ps, 1300 * ps})) / 4;
+  ASSERT_NEAR(truth(centre), corners, 1e-16);
+  Coordinate edge{(500 * ps + 1300 * ps) / 2, 500 * ps};
+  double along = (truth({500 * ps, 500 * ps}) + truth({1300 * ps, 500 * ps})) / 2;
+  ASSERT_GT(std::abs(truth(edge) - along), Band{}.at(truth(edge)));
+
+  auto table = grid();
+  drive(table, truth);
+  ASSERT_TRUE(table.done()) << table.error();
+  auto& first = table.first();
+  EXPECT_NE(std::find(first.begin(), first.end(), edge.first), first.end()) << "the probe on the index line added no point";
+  auto& second = table.second();
+  EXPECT_NE(std::find(second.begin(), second.end(), edge.first), second.end());
+  EXPECT_TRUE(table.passed_gate()) << (table.misses().empty() ? table.error() : table.misses().front());
+}
+
+namespace {
+
+// The table a scaled plane gives; its searches end a little above the plane, so the gate's limits are set from it
+ConstraintGrid learned(double scale) {
+  auto table = grid(0);
+  drive(table, [scale](const Coordinate& point) { return scale * plane(point); });
+  return table;
+}
+
+// The same cell but for unseen points, where it needs the margin given
+ConstraintGrid gate_with(const std::map<Coordinate, double>& needs, double scale) {
+  auto table = grid(0);
+  drive(table, [&](const Coordinate& point) {
+    auto found = needs.find(point);
+    return found == needs.end() ? scale * plane(point) : found->second;
+  });
+  return table;
+}
+
+}  // namespace
+
+TEST(ConstraintGrid, GateJustPastFivePercentFails) {
+  // the last interval of the first axis, where the band is 5 percent
+  auto reference = learned(4);
+  auto point = reference.gate_points().at(5);
+  ASSERT_GT(point.first, 1300 * ps);
+  double value = reference.table().at(point.first, point.second);
+  double band = Band{}.at(value);
+  ASSERT_GT(band, 2 * ps);
+  for (double sign : {1.0, -1.0}) {
+    EXPECT_TRUE(gate_with({{point, value + sign * 0.99 * band}}, 4).passed_gate());
+    auto missed = gate_with({{point, value + sign * 1.01 * band}}, 4);
+    EXPECT_FALSE(missed.passed_gate());
+    ASSERT_EQ(missed.misses().size(), 1u);
+    EXPECT_NEAR(missed.worst_miss(), 1.01 * band, 0.3 * band);
+  }
+}
+
+TEST(ConstraintGrid, GateJustPastTwoPicosecondsFails) {
+  // a cell near zero, where the 2 ps floor is the band
+  auto reference = learned(0.01);
+  auto point = reference.gate_points().at(0);
+  double value = reference.table().at(point.first, point.second);
+  ASSERT_LT(0.05 * std::abs(value), 2 * ps);
+  for (double sign : {1.0, -1.0}) {
+    EXPECT_TRUE(gate_with({{point, value + sign * 1.98 * ps}}, 0.01).passed_gate());
+    EXPECT_FALSE(gate_with({{point, value + sign * 2.02 * ps}}, 0.01).passed_gate());
+  }
+}
+
+TEST(ConstraintGrid, WorstOfTwoMissesInBothOrders) {
+  auto reference = learned(4);
+  auto a = reference.gate_points().at(3), b = reference.gate_points().at(40);
+  auto at = [&](const Coordinate& point) { return reference.table().at(point.first, point.second); };
+  for (auto [small, large] : {std::pair{a, b}, std::pair{b, a}}) {
+    auto table = gate_with({{small, at(small) + 150 * ps}, {large, at(large) + 300 * ps}}, 4);
+    EXPECT_FALSE(table.passed_gate());
+    EXPECT_EQ(table.misses().size(), 2u);
+    EXPECT_NEAR(table.worst_miss(), 300 * ps, 20 * ps);
+  }
+}
+
+TEST(ConstraintGrid, FailedRunFailsTheTable) {
+  auto table = grid();
+  auto trials = table.wanted();
+  ASSERT_FALSE(trials.empty());
+  table.abandon("run at margin 0 failed: timestep too small");
+  EXPECT_TRUE(table.done());
+  EXPECT_TRUE(table.failed());
+  EXPECT_FALSE(table.passed_gate());
+  EXPECT_TRUE(table.wanted().empty());
+  EXPECT_THROW(table.table(), Error);
+}
+
+TEST(ConstraintGrid, CellThatNeverPassesFailsTheTable) {
+  auto table = grid();
+  drive(table, [](const Coordinate&) { return 1.0; });
+  EXPECT_TRUE(table.failed());
+  EXPECT_NE(table.error().find("no sign change"), std::string::npos) << table.error();
+}
+
+TEST(ConstraintGrid, OneAxisTableForPulseWidths) {
+  ConstraintGrid table(axis(), {0.0}, [](const Coordinate&) { return std::make_pair(1 * ps, 6000 * ps); }, {}, 3);
+  Truth truth = [](const Coordinate& point) { return 100 * ps + 1.65 * point.first; };
+  drive(table, truth);
+  ASSERT_TRUE(table.passed_gate()) << table.error();
+  EXPECT_EQ(table.stats().probe_points, 3);
+  EXPECT_EQ(table.stats().gate_points, 6);
+  auto values = table.table();
+  EXPECT_EQ(values.values.cols(), 1);
+  EXPECT_NEAR(values.values(3, 0), truth({2500 * ps, 0}), 0.25 * 0.05 * truth({2500 * ps, 0}) + 1e-18);
+}
+
+// Kept tables (the CI sample's partial rebuild)
+
+namespace {
+
+liberty::Table kept_plane(double shift_at_corner) {
+  liberty::Table table;
+  table.index1 = axis();
+  table.index2 = axis();
+  table.values.resize(4, 4);
+  for (size_t i = 0; i < 4; ++i)
+    for (size_t j = 0; j < 4; ++j) table.values(static_cast<long>(i), static_cast<long>(j)) = plane({axis()[i], axis()[j]});
+  table.values(3, 3) += shift_at_corner;
+  return table;
+}
+
+KeptCheck kept_check(const liberty::Table& table) {
+  std::vector<Coordinate> points;
+  for (double x : axis())
+    for (double y : axis()) points.push_back({x, y});
+  return KeptCheck(table, points, [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {});
+}
+
+void drive_check(KeptCheck& check, const Truth& truth) {
+  while (true) {
+    auto trials = check.wanted();
+    if (trials.empty()) break;
+    for (auto& trial : trials) check.supply(trial, trial.margin >= truth(trial.point));
+  }
+}
+
+}  // namespace
+
+TEST(KeptCheck, ReproducedTableIsKept) {
+  auto check = kept_check(kept_plane(0));
+  drive_check(check, plane);
+  ASSERT_TRUE(check.done());
+  EXPECT_FALSE(check.failed());
+  EXPECT_TRUE(check.misses().empty());
+  EXPECT_EQ(check.searches(), 16);
+}
+
+TEST(KeptCheck, PointMovedBeyondTheResolutionIsStale) {
+  // at the last corner the plane is about 315 ps, so the resolution is a quarter of 15.8 ps; a fresh search ends
+  // anywhere within one resolution above the cell, so the cases sit clear of that spread on both sides
+  double value = plane({2500 * ps, 2500 * ps});
+  double resolution = 0.25 * 0.05 * value;
+  for (double sign : {1.0, -1.0}) {
+    auto inside = kept_check(kept_plane(sign * 0.6 * resolution));
+    drive_check(inside, plane);
+    EXPECT_TRUE(inside.misses().empty()) << sign;
+    auto outside = kept_check(kept_plane(sign * 2.5 * resolution));
+    drive_check(outside, plane);
+    ASSERT_EQ(outside.misses().size(), 1u) << sign;
+    EXPECT_NE(outside.misses()[0].find("the kept table gives"), std::string::npos);
+  }
+}
+
+TEST(KeptCheck, FailedRunFailsTheCheck) {
+  auto check = kept_check(kept_plane(0));
+  ASSERT_FALSE(check.wanted().empty());
+  check.abandon("run failed: timestep too small");
+  EXPECT_TRUE(check.done());
+  EXPECT_TRUE(check.failed());
+  EXPECT_TRUE(check.wanted().empty());
+}

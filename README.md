@@ -6,8 +6,9 @@ simulator session per worker process, and every number in the written libraries 
 The kit's shipped Liberty is read for its header (units, thresholds, slew derate and index templates) and is
 compared against, never copied.
 
-The first path is built: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C, with delay and transition tables and
-pin capacitance. What is not built yet stands in `signoff/pending`.
+Two cells are built at tt_1p20V_25C: sg13g2_dfrbp_2 and sg13g2_dlhq_1, with delay and transition tables of
+every arc (the reset arcs of sg13g2_dfrbp_2 among them), pin capacitance, setup, hold, recovery and removal
+tables, and minimum pulse widths. What is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -17,18 +18,31 @@ missing Debian package first (through sudo when not run as root).
 
 | Command | What it does |
 |---|---|
-| `make audit` | builds, characterises the default sample (`ci/sample.toml`: both cells at tt_1p20V_25C) into `lib/tt_1p20V_25C/CELL.lib`, and merges each corner into `build/lib/overdrive_CORNER.lib` |
+| `make audit` | builds, characterises every committed fragment (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib`, and merges each corner into `build/lib/overdrive_CORNER.lib` |
+| `make sample` | rebuilds the CI sample (`ci/sample.toml`) into `build/lib/CORNER/CELL.lib` |
 | `make test` | builds and runs the unit tests (GoogleTest) and the bad-input test through ctest |
 
-`.ci/run` calls `make test`, rebuilds the sample into `build/lib/` with `make sample`, and runs
-`signoff run signoff/overdrive.toml` whole.
+`.ci/run` calls `make test`, rebuilds the sample with `make sample`, and runs `signoff run signoff/overdrive.toml`
+whole. The sample rebuilds the delay, transition and capacitance tables of both cells, and searches, refines and
+gates the hold_rising rise_constraint table of sg13g2_dfrbp_2 afresh. Every other constraint and pulse-width table
+is taken from the committed library once a fresh search at each of the kit's index points lands within the search
+resolution of it. A table that no longer reproduces is left out of the rebuilt file and fails the sample, so
+signoff's rebuilt check then fails too. The kept tables are not refined or gated again in CI. A full rebuild of
+every constraint table of the two cells takes about 16,000 runs of 0.3 to 1 s each (the run in
+`doc/constraint_gate_tt_1p20V_25C.md`), far past CI's hour on 2 cores.
 
 Other cells and corners run through the program itself:
 
     build/cmake/overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --out lib --jobs 8
 
-A bad input (an unknown kit such as nokit, an unknown cell or corner, a garbled cell description, a missing
-kit file) ends with an error that names it, exit status 2, and nothing written.
+`--constraints hold_rising,setup_rising` characterises only those constraint types and keeps the cell's other
+constraint tables from the library under `--keep-from` (by default `--out`), which must exist, after the check
+above.
+
+A bad input (an unknown kit such as nokit, an unknown cell, corner or constraint type, a garbled cell
+description, a missing kit file, an unknown option or a value that does not parse) ends with an error that names
+it, exit status 2, and nothing written. An audit that leaves a constraint table out because it missed the band
+between grid points writes the rest and ends with status 1.
 
 ## Sign-off
 
@@ -46,9 +60,12 @@ sequence starts the cell in a known state through its reset or an earlier clock 
 power-up state, and ends with the timed edge. Before the timed edge is measured, the bench checks that each
 output sat at the opposite rail, and afterwards that it settled within 10 percent of the new rail.
 
-Decks are ngspice templates in `decks/` (`arc_delay.sp`, `pin_cap.sp`). Models come from `cornerMOSlv.lib` at
-the corner's section, and the temperature is a `.temp` line of the deck, so every section and temperature is
-its own deck load. Within a deck, points (slew, load) are run by `alterparam` and `reset`.
+Decks are ngspice templates in `decks/` (`arc_delay.sp`, `constraint.sp`, `pulse_width.sp`, `pin_cap.sp`).
+Models come from `cornerMOSlv.lib` at the corner's section, and the temperature is a `.temp` line of the deck, so
+every section and temperature is its own deck load. Within a deck, each point alters the PWL sources it moves and
+the load capacitors in place (`alter @v_d[pwl] = [...]`, `alter @c_q[capacitance] = ...`). We avoid
+`alterparam` with `reset` there, because `reset` reparses the kit's model files and cost about 0.35 s a point
+here, as much as a run. The capacitance bench, whose current is a B-source expression, still uses them.
 
 | Quantity | Measurement |
 |---|---|
@@ -56,26 +73,67 @@ its own deck load. Within a deck, points (slew, load) are run by `alterparam` an
 | Input edge | A straight ramp whose 20 to 80 percent time is the slew index times `slew_derate_from_library` (the kit's thresholds), centred on the library's input threshold. |
 | Delay | Input threshold crossing of the timed pin to the output's last crossing of the output threshold in its expected direction. |
 | Transition | Time between the output's slew thresholds, divided by the derate. |
-| Side states | Where an arc has several sequences for one output edge, the slowest at the middle of the grid is used for the whole table. |
+| Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. |
 | Index | The kit's 7 x 7 index, plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). A table that still misses is left out and listed. |
 | Pin capacitance | A constant current into the pin, C = I t / V, with t the time between the slew thresholds and V that voltage step. The current is sized so that 3 fF takes 10 time units, slow enough that the result no longer moves with the speed. Rise and fall come from a charging and a discharging current. |
 
 Every output is loaded with the same capacitance during a delay run, as signoff loads them. Times are held in
 seconds inside the program and converted to the library's `time_unit` only when Liberty is written.
 
+### Constraints and pulse widths
+
+A constraint bench writes the cell's state with its sequence, then applies the constrained edge and the related
+edge a margin apart, measured between their input threshold crossings. Setup, recovery and latch setup place the
+constrained edge ahead of the related one by the margin, and hold, removal and latch hold place it after. The
+earlier edge starts once the set-up steps have settled, and the run stops a settle time after the later one. A
+pulse bench applies a pulse whose width is the margin; a pulse narrower than its full ramp is a triangle whose peak
+lies where the two ramps meet. Every output carries the delay grid's smallest load (1 fF), and every output the
+description names must pass (Q and Q_N of sg13g2_dfrbp_2). Each table is the least passing margin, which is also
+Liberty's value, and the search is bisection on it. The pass criterion of each kind follows.
+
+| Kind | Liberty | The margin passes when |
+|---|---|---|
+| flop setup, recovery | `setup_rising`, `recovery_rising` | the clock edge captures the new level, with CLK-to-Q at most 1.10 times its value with the data or reset edge far ahead |
+| flop hold | `hold_rising` | Q takes the level captured from the old data within the same pushout, and never turns back across the glitch bound toward the new data |
+| flop removal | `removal_rising` | the clock edge is ignored, so Q stays within the glitch bound of its reset level |
+| latch setup | `setup_falling` | Q takes the new D, with D-to-Q at most 1.10 times its value while the latch is transparent |
+| latch hold | `hold_falling` | Q stays within the glitch bound of its held level |
+| pulse width | `min_pulse_width` | the output changes within 1.10 times its delay after a wide pulse, and stays changed |
+
+The glitch bound is 10 percent of VDD from the rail. The pushout reference is one run per slew of the edge the
+delay is measured from, far on the passing side, and serves every run at that slew. Setup is searched with hold
+generous and hold with setup generous: in a setup run the data does not move again after the clock, and in a hold
+run it was written a settle time before it. A missing output edge fails the rules that expect one and is the normal
+outcome of the others. A run that fails ends the search with its error and no value.
+
+The search starts from the result of the previous row of the table, checks its bracket at both ends, widens it
+toward the cold bracket (both full ramps and 6 time units either way) where it does not straddle, and ends once
+the bracket is narrower than a quarter of the band at its passing end, the band being 5 percent of the value or 2
+ps, whichever is larger. It takes at most 24 runs, and the passing end is written. Constraint runs take a maximum
+time step of half a time unit, at which halving it moves no search by its resolution.
+
+Between grid points the tables are held to the band. A probe at the midpoint of every interval on the index lines
+is a verdict of two runs (the cell must pass at the interpolated value plus the band and fail at it less the band),
+and a probe that misses adds its midpoint to its axis, for at most 3 rounds. The gate then takes the same verdict
+at points that no table run used, at one third and two thirds of every interval on the index lines and at one
+quarter and three quarters inside every cell. A table that misses the gate is left out of the library and listed
+with its worst error, and the audit ends with status 1. Every audit prints the gate table, per constraint kind and
+per table, and writes it to `build/reports/constraint_gate_CORNER.md`.
+
 ## Simulator, workers and cache
 
 `--jobs` workers (default: the number of cores) are forked at start. Each owns one libngspice session, runs in
 its own folder `build/run/wNN/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice
 thread, and keeps the last deck it loaded in `deck.sp`. Jobs go out as one JSON line and come back as one, and
-results are merged in job order.
+results are merged in job order. A job holds at least four points of one deck, and an idle worker takes a job of
+the deck it already holds where one waits, because loading a deck costs about as much as a run.
 
 A run fails, and no value stands in for it, when ngspice prints an error or a time step too small, asks to exit,
 ends short of its stop time, or passes the accepted time point limit of `grids/limits.toml`. The cache
 (`build/cache/`) holds raw observations only (threshold crossings, extremes, final values and supply charge);
 every delay, slew and capacitance is computed afresh from them. Its key is a SHA-256 of the deck text, the point's
-parameters and observation request, every file reached through `.lib` and `.include`, the OSDI binaries that
-`.spiceinit` loads, `.spiceinit` itself and the ngspice version.
+parameters, altered sources and observation request, every file reached through `.lib` and `.include`, the OSDI
+binaries that `.spiceinit` loads, `.spiceinit` itself and the ngspice version.
 
 ## Files
 
@@ -86,4 +144,5 @@ parameters and observation request, every file reached through `.lib` and `.incl
 | `lib/CORNER/` | committed per-cell libraries, generated by `make audit` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
-| `doc/` | the design review table |
+| `doc/` | the design review table and the constraint gate report of the committed libraries |
+| `ci/` | the CI sample, the list of committed fragments and the package installer |
