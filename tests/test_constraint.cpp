@@ -251,7 +251,7 @@ TEST(Search, RefusesAMarginItDidNotAskFor) {
 }
 
 TEST(Band, JustPastEachLimit) {
-  Band band;
+  Band band{5, 2 * ps};
   // 5 percent of 100 ps is 5 ps
   EXPECT_FALSE(band.misses(100 * ps, 104.99 * ps));
   EXPECT_TRUE(band.misses(100 * ps, 105.01 * ps));
@@ -320,7 +320,7 @@ TEST(ConstraintGrid, ConcaveAndConvexAxesCancelAtTheCentreButNotOnTheEdge) {
   ASSERT_NEAR(truth(centre), corners, 1e-16);
   Coordinate edge{(500 * ps + 1300 * ps) / 2, 500 * ps};
   double along = (truth({500 * ps, 500 * ps}) + truth({1300 * ps, 500 * ps})) / 2;
-  ASSERT_GT(std::abs(truth(edge) - along), Band{}.at(truth(edge)));
+  ASSERT_GT(std::abs(truth(edge) - along), (Band{5, 2 * ps}.at(truth(edge))));
 
   auto table = grid();
   drive(table, truth);
@@ -359,7 +359,7 @@ TEST(ConstraintGrid, GateJustPastFivePercentFails) {
   auto point = reference.gate_points().at(5);
   ASSERT_GT(point.first, 1300 * ps);
   double value = reference.table().at(point.first, point.second);
-  double band = Band{}.at(value);
+  double band = (Band{5, 2 * ps}).at(value);
   ASSERT_GT(band, 2 * ps);
   for (double sign : {1.0, -1.0}) {
     EXPECT_TRUE(gate_with({{point, value + sign * 0.99 * band}}, 4).passed_gate());

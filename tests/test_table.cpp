@@ -67,3 +67,17 @@ TEST(TableLookup, GarbledTableFails) {
   order.index1 = {1, 4, 2};
   EXPECT_THROW(order.at(1.5, 15), Error);
 }
+
+// Pulse widths are one-axis tables: a second index of one point, which a lookup must hit exactly
+TEST(TableLookup, OneAxisTableOffTheGridAndInTheLastInterval) {
+  liberty::Table table;
+  table.index1 = {1, 2, 4, 8};
+  table.index2 = {0};
+  table.values.resize(4, 1);
+  table.values << 3.0, 4.0, 7.0, 15.0;
+  EXPECT_NEAR(table.at(1.5, 0), 3.5, 1e-12);
+  EXPECT_NEAR(table.at(7, 0), 7.0 + 0.75 * 8.0, 1e-12);
+  EXPECT_DOUBLE_EQ(table.at(8, 0), 15.0);
+  EXPECT_THROW(table.at(9, 0), Error);
+  EXPECT_THROW(table.at(3, 1e-12), Error);
+}

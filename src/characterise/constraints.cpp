@@ -395,7 +395,9 @@ std::string gate_report(const std::vector<ConstraintCell>& cells, const std::str
     double mean = row.searches ? static_cast<double>(row.search_runs) / static_cast<double>(row.searches) : 0;
     out << "| " << kind << " | " << row.tables << " | " << row.left_out << " | " << row.searches << " | "
         << format_number(mean, 3) << ", " << row.most << " | " << row.probes << " | " << row.gates << " | " << row.verdicts
-        << " | " << (row.worst_where.empty() ? "none" : ps(row.worst) + " (" + row.worst_where + ")") << " |\n";
+        << " | "
+        << (row.worst_where.empty() ? std::string("none") : row.worst > 0 ? ps(row.worst) + " (" + row.worst_where + ")" : row.worst_where)
+        << " |\n";
   }
   out << "\nA passing gate point bounds the error by its band without measuring it. The widest band held, per kind:\n\n";
   for (auto& [kind, row] : rows)

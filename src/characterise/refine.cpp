@@ -8,9 +8,11 @@
 
 namespace overdrive::characterise {
 
+double Tolerance::at(double value) const { return std::max(pct / 100 * std::abs(value), floor); }
+
 bool Tolerance::misses(double direct, double interpolated) const {
   if (!std::isfinite(direct) || !std::isfinite(interpolated)) return true;
-  return std::abs(interpolated - direct) > std::max(pct / 100 * std::abs(direct), floor);
+  return std::abs(interpolated - direct) > at(direct);
 }
 
 Refinement::Refinement(std::vector<double> slews, std::vector<double> loads, size_t quantities, Tolerance tolerance,

@@ -16,6 +16,7 @@ using Quantities = std::vector<double>;
 struct Tolerance {
   double pct = 0;
   double floor = 0;
+  double at(double value) const;  // the larger of pct of the value and the floor
   bool misses(double direct, double interpolated) const;
 };
 

@@ -13,13 +13,6 @@ std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"
 
 }  // namespace
 
-double Band::at(double value) const { return std::max(pct / 100 * std::abs(value), floor); }
-
-bool Band::misses(double direct, double interpolated) const {
-  if (!std::isfinite(direct) || !std::isfinite(interpolated)) return true;
-  return std::abs(interpolated - direct) > at(direct);
-}
-
 Search::Search(double cold_fail, double cold_pass, std::optional<double> guess, SearchLimits limits)
     : cold_fail_(cold_fail), cold_pass_(cold_pass), limits_(limits) {
   if (!std::isfinite(cold_fail) || !std::isfinite(cold_pass) || !(cold_fail < cold_pass))

@@ -3,18 +3,15 @@
 #include <optional>
 #include <string>
 
+#include "characterise/refine.h"
+
 namespace overdrive::characterise {
 
-// The constraint band: the specification's worst error between grid points
-struct Band {
-  double pct = 5;
-  double floor = 2e-12;  // seconds
-  double at(double value) const;
-  bool misses(double direct, double interpolated) const;
-};
+// The constraint band is the specification's worst error between grid points, 5 percent or 2 ps
+using Band = Tolerance;
 
 struct SearchLimits {
-  Band band;
+  Band band{5, 2e-12};
   double resolution = 0.25;  // share of the band at the estimate
   long max_runs = 24;        // every run of one search, bracket ends included
 };

@@ -13,7 +13,7 @@ tables, and minimum pulse widths. What is not built yet stands in `signoff/pendi
 ## Set-up
 
 On a fresh Debian 13 machine with ngspice's shared library (libngspice, with `ngspice/sharedspice.h`), the
-ihp-sg13g2 kit under `$PDK_ROOT` and the `signoff` command, two commands cover everything. Both install any
+ihp-sg13g2 kit under `$PDK_ROOT` and the `signoff` command, three commands cover everything. Each installs any
 missing Debian package first (through sudo when not run as root).
 
 | Command | What it does |
@@ -28,21 +28,21 @@ gates the hold_rising rise_constraint table of sg13g2_dfrbp_2 afresh. Every othe
 is taken from the committed library once a fresh search at each of the kit's index points lands within the search
 resolution of it. A table that no longer reproduces is left out of the rebuilt file and fails the sample, so
 signoff's rebuilt check then fails too. The kept tables are not refined or gated again in CI. A full rebuild of
-every constraint table of the two cells takes about 16,000 runs of 0.3 to 1 s each (the run in
+every constraint table of the two cells takes 15,234 runs of 0.3 to 1 s each (the run in
 `doc/constraint_gate_tt_1p20V_25C.md`), far past CI's hour on 2 cores.
 
 Other cells and corners run through the program itself:
 
     build/cmake/overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --out lib --jobs 8
 
-`--constraints hold_rising,setup_rising` characterises only those constraint types and keeps the cell's other
-constraint tables from the library under `--keep-from` (by default `--out`), which must exist, after the check
-above.
+`--constraints hold_rising,setup_rising/fall` characterises only those constraint types (or, with `/rise` or
+`/fall`, one table of a type) and keeps the cell's other constraint tables from the library under `--keep-from`
+(by default `--out`), which must exist, after the check above.
 
 A bad input (an unknown kit such as nokit, an unknown cell, corner or constraint type, a garbled cell
 description, a missing kit file, an unknown option or a value that does not parse) ends with an error that names
 it, exit status 2, and nothing written. An audit that leaves a constraint table out because it missed the band
-between grid points writes the rest and ends with status 1.
+between grid points, or because a kept table no longer reproduces, writes the rest and ends with status 1.
 
 ## Sign-off
 
