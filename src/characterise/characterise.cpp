@@ -23,8 +23,8 @@ namespace {
 std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
 std::string ff(double farads) { return format_number(farads * 1e15, 4) + " fF"; }
 
-// One table set of an arc: the side states that give the same output edges, run at every point, of which the slowest
-// stands for each output at that point
+// One table set of an arc: the side states that give the same output edges, run at every point, which give each
+// output the slowest state's delay and the largest transition at that point
 struct SequenceWork {
   size_t arc = 0;
   std::vector<size_t> indices;
@@ -216,9 +216,10 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
         }
       }
 
-      // After the grid, a side state well below the largest delay and transition at every point (by 10 percent or 5
-      // ps, four times the refinement's band) is not run between the points, to save runs. We take it that curvature between points does
-      // not close a gap that wide; signoff's check of the slowest side state would show it if it did.
+      // After the grid, a side state well below the largest delay and transition at every point (by 10 percent or
+      // 5 ps, four times the refinement's band) is not run between the points, to save runs. We take it that
+      // curvature between points does not close a gap that wide; signoff's check of the slowest side state would
+      // show it if it did.
       if (sequence_work.pruned || !sequence_work.failure.empty()) continue;
       sequence_work.pruned = true;
       for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
@@ -309,10 +310,13 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
         for (auto& result : constraints->results) {
           if (result.pin != info.name) continue;
           if (!result.table) {
-            auto why = !result.failure.empty() ? result.failure
-                                               : "between grid points, " + std::to_string(result.misses.size()) +
-                                                     " gate points miss the band; the worst is " + ps(result.worst_miss) +
-                                                     ", " + result.misses.front();
+            std::string why = result.failure;
+            if (why.empty() && result.kept)
+              why = "the kept table no longer reproduces at " + std::to_string(result.misses.size()) +
+                    " of the kit's index points; " + result.misses.front();
+            else if (why.empty())
+              why = "between grid points, " + std::to_string(result.misses.size()) + " gate points miss the band; the worst is " +
+                    ps(result.worst_miss) + ", " + result.misses.front();
             item.misses.push_back(cell.name + " " + result.name() + " left out: " + why);
             continue;
           }
@@ -476,14 +480,11 @@ AuditInputs prepare(const AuditOptions& options) {
     spice::DeckTemplate::read(options.root / "decks" / deck);
   AuditInputs inputs{kit, corner, header, limits, {}, {}, {}, {}};
   if (options.cells.empty()) fail("no cell to characterise");
-  static const std::set<std::string> constraint_types = {
-      "setup_rising",   "setup_falling",   "hold_rising",   "hold_falling",  "recovery_rising",
-      "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width"};
   for (auto& entry : options.constraints) {
     auto slash = entry.find('/');
     auto type = entry.substr(0, slash);
     auto direction = slash == std::string::npos ? std::string("rise") : entry.substr(slash + 1);
-    if (!constraint_types.count(type) || (direction != "rise" && direction != "fall"))
+    if (!liberty::constraint_timing_type(type) || (direction != "rise" && direction != "fall"))
       fail("unknown constraint type " + entry + " (such as setup_rising, or hold_rising/rise for its rise_constraint alone)");
   }
   for (auto& name : options.cells) {

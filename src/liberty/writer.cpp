@@ -235,7 +235,7 @@ class Writer {
       if (group.rise_transition) write_table(4, "rise_transition", *group.rise_transition, Kind::delay);
       if (group.cell_fall) write_table(4, "cell_fall", *group.cell_fall, Kind::delay);
       if (group.fall_transition) write_table(4, "fall_transition", *group.fall_transition, Kind::delay);
-      auto kind = group.timing_type == "min_pulse_width" ? Kind::pulse : Kind::constraint;
+      auto kind = kind_of(group, &group.rise_constraint);
       if (group.rise_constraint) write_table(4, "rise_constraint", *group.rise_constraint, kind);
       if (group.fall_constraint) write_table(4, "fall_constraint", *group.fall_constraint, kind);
       line(3, "}");
@@ -254,14 +254,20 @@ class Writer {
 
 std::string write_library(const LibraryModel& library, const KitHeader& header) { return Writer(library, header).text(); }
 
+bool constraint_timing_type(const std::string& type) {
+  if (type == "min_pulse_width") return true;
+  for (auto* kind : {"setup_", "hold_", "recovery_", "removal_"})
+    for (auto* edge : {"rising", "falling"})
+      if (type == std::string(kind) + edge) return true;
+  return false;
+}
+
 std::vector<TimingGroup> constraint_groups(const Group& pin, double time_unit) {
   std::vector<TimingGroup> groups;
   for (auto* timing : pin.all("timing")) {
     auto type = timing->text("timing_type");
     bool pulse = type == "min_pulse_width";
-    if (!pulse && type.rfind("setup_", 0) != 0 && type.rfind("hold_", 0) != 0 && type.rfind("recovery_", 0) != 0 &&
-        type.rfind("removal_", 0) != 0)
-      continue;
+    if (!constraint_timing_type(type)) continue;
     TimingGroup group;
     group.related_pin = timing->text("related_pin");
     group.timing_type = type;

@@ -64,6 +64,9 @@ struct LibraryModel {
 
 std::string write_library(const LibraryModel& library, const KitHeader& header);
 
+// setup_, hold_, recovery_ and removal_ with _rising or _falling, and min_pulse_width
+bool constraint_timing_type(const std::string& type);
+
 // The constraint and min_pulse_width groups of one pin of a library we wrote, read back in seconds
 std::vector<TimingGroup> constraint_groups(const Group& pin, double time_unit);
 

@@ -48,7 +48,7 @@ class Session {
 
   // A deck that ngspice rejects throws with ngspice's own text
   void load(const std::string& deck);
-  // .param values need a reset, which reparses the deck; device parameters are altered in place and cost nothing
+  // .param values need a reset, which reparses the deck; device parameters are altered in place and cost little
   void alter(const std::map<std::string, double>& parameters,
              const std::map<std::string, std::vector<double>>& devices = {});
   RunResult transient(const TransientRequest& request);
