@@ -88,8 +88,10 @@ First review
    * - DR-9
      - A DC operating point cannot choose a stored state, so two leakage states with the same inputs get one value.
      - major
-     - Leakage benches write the state with a transient, check Q, then read the settled supply current.
-     - Not built yet (power and leakage).
+     - Leakage benches write the state with a transient, check Q, then read the settled supply current (R5-1).
+     - ``LeakageBench.StoredStatesOfOnePairDifferAndAWrongStateIsRejected``: the pair !CLK & !D & RESET_B of
+       sg13g2_dfrbp_2 gives 721.9 pW with Q high and 596.4 pW with Q low, and a run whose Q is not the intended
+       level is rejected. ``HeldOutputs.JustPastTheGlitchBound`` and the ``StoredStates`` tests.
    * - DR-10
      - A temperature set with ``option temp`` is lost at the next ``reset``.
      - major
@@ -266,3 +268,115 @@ Found by the runs of this landing
      - minor
      - Points alter their sources and loads in place; only the capacitance bench still resets.
      - ``Session.AlteredWaveformsRepeatWithoutReset``.
+
+Review of the power plan
+------------------------
+
+A fresh reviewer was given the specification and the plan for internal power, leakage and the two new cells
+(sg13g2_dllrq_1 and sg13g2_sdfrbpq_1) before they were built, and asked to break it. The reviewer ran ngspice on
+the kit's cells and OpenSTA's ``report_power`` on copies of the kit's library, and did not run signoff. Ten faults
+came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R5-1
+     - Leakage read 5 ns after the state is written has not settled. Stack nodes recover through subthreshold
+       leakage over microseconds, and 10 of the 12 states of sg13g2_dfrbp_2 differed by 29 to 59 % between two 5 ns
+       windows (4171 pA then 2981 pA where the operating point gives 573.6 pA). A 2 % test first passes at a 95 ns
+       hold, still 60 % high.
+     - major
+     - The state is held for 10^6 time units, with the time step allowed to grow to a tenth of a window after the
+       edges, and two windows of 10^5 units must agree within 1 %. The reviewer proposed an operating point seeded
+       from the transient instead; the long hold gives the same values with the transient alone, so the cache and the session need nothing new.
+     - ``Leakage.SettledJustPastTheLimit``; signoff's leakage items, whose operating points equal ours to four
+       digits (sg13g2_dfrbp_2: 567.0, 596.4 and 721.9 pW; sg13g2_dlhq_1: 317.4 and 395.0 pW).
+   * - R5-2
+     - The supply current alternates by about 0.7 uA between accepted points in steady state, so a window edge
+       interpolated between two points reads 429 pA against 473 pA.
+     - minor
+     - Windows of 10^5 time units make the edges' share negligible. The recorder integrates between accepted points
+       and takes a linear share of the step at the window's start.
+     - As R5-1.
+   * - R5-3
+     - A latch recipe that opens the latch before releasing its clear writes Q = 0 where 1 is wanted
+       (sg13g2_dllrq_1, GATE_N = 1, RESET_B = 1, Q = 1).
+     - major
+     - Every recipe releases clear and preset first and asserts them last.
+     - ``StoredStates.*``: each generated sequence, run through the tests' own model of the state group, ends in its
+       state, for all four cells.
+   * - R5-4
+     - With RESET_B = 0 and the latch open, clear and transparency disagree on the stored value.
+     - minor
+     - Clear and preset decide before transparency.
+     - ``StoredStates.*`` counts: 12, 6, 10 and 48 states.
+   * - R5-5
+     - An input's energy written under one ``when`` is weighted by that state's probability in OpenSTA, which read
+       the clock pin of sg13g2_dfrbp_2 at 0.144 times its power.
+     - major
+     - Every stored state in which the pin's rise and fall leave the stored value gets its own group and ``when``,
+       so the weights add up to the share of time the pin's toggles cost no output edge.
+     - ``StoredStates.PassiveStatesMoveNoOutput``; signoff's energy items of every input pin.
+   * - R5-6
+     - Q and Q_N of sg13g2_dfrbp_2 both hold the CLK edge's whole energy, so ``report_power`` counts it twice.
+     - minor
+     - None. Signoff reads each output's group against the whole run (62.14 fJ for both Q and Q_N of
+       sg13g2_dfrbp_2 at 18.6 ps and 1 fF), so splitting the energy would fail it. The README states the double
+       count.
+     - Signoff's energy items of Q and Q_N.
+   * - R5-7
+     - The slowest side state of RESET_B to Q of sg13g2_dfrbp_2 at the middle point is a near tie (527.12 ps against
+       527.11 ps) between states whose energies differ by 8 %, and the four states' energies span a factor of 1.38.
+     - minor
+     - The marked slowest state stands while it is within 2.5 % or 1 ps of the slowest, so a tie does not flip it.
+       Power groups per side state are not built; the marked state's energy is written.
+     - ``SideState.RecordedSlowestInBothOrders``; signoff's energy items.
+   * - R5-8
+     - Signoff checks only the sum of rise and fall energy, so a swapped rise and fall passes it.
+     - major
+     - Rise and fall are each compared with a hand calculation from a direct run.
+     - ``EnergyBench.*``: CLK to Q rise of sg13g2_dfrbp_2 and the CLK pin's own rise and fall, each against the
+       integrated supply current of a hand deck.
+   * - R5-9
+     - sg13g2_dllrq_1 drives Q high when RESET_B is released with the latch open and D high, and the plan had no
+       arc for it.
+     - minor
+     - The arc RESET_B to Q (``preset``, positive_unate) with its power.
+     - Signoff's arcs items of sg13g2_dllrq_1.
+   * - R5-10
+     - The CI budget was not recomputed for signoff on four libraries with energy and leakage.
+     - minor
+     - Measured on the landing's CI run.
+     - ``.ci/run`` stage times.
+
+Found by the runs of the power work
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F-4
+     - Leakage from the VDD source alone misses the gate leakage that inputs held high feed into the cell: state
+       D & GATE & Q of sg13g2_dlhq_1 read 304.9 pW where every source gives 347.3 pW.
+     - minor
+     - Every source counts, each at its own level.
+     - ``Leakage.EverySourceAtItsLevel``; signoff's leakage items.
+   * - F-5
+     - The delay runs observed only the expected outputs, so the energy could not take out the load of an output
+       that rose without being expected (Q_N on the clear arc of sg13g2_dfrbp_2).
+     - major
+     - Delay runs observe every output, and every output that rose through VDD/2 has its load taken out.
+     - ``InternalEnergy.ChargedLoadCountsRisingOutputsOnly``.
+

@@ -79,8 +79,9 @@ int main(int argc, char** argv) {
   audit->add_option("--build", build, "cache and run folders");
   audit->add_option("--jobs", jobs, "ngspice workers");
   audit->add_option("--constraints", constraints,
-                    "characterise only these constraint types, comma separated (such as hold_rising); the cell's other "
-                    "constraint tables are kept from the library under --keep-from");
+                    "characterise only these constraint types, comma separated (such as hold_rising, or "
+                    "hold_rising/rise for its rise_constraint alone); the cell's other constraint tables are kept from "
+                    "the library under --keep-from");
   audit->add_option("--keep-from", keep_from, "folder whose CORNER/CELL.lib gives the kept constraint tables (default: --out)");
 
   std::string merged, name;

@@ -6,7 +6,11 @@
 #include <regex>
 #include <string>
 
+#include "characterise/cell.h"
+#include "characterise/corner.h"
+#include "characterise/stimulus.h"
 #include "core/error.h"
+#include "liberty/header.h"
 #include "spice/kit.h"
 
 namespace test_support {
@@ -45,5 +49,19 @@ inline double measured(const std::string& output, const std::string& name) {
 inline double direct_measure(const std::filesystem::path& deck, const std::string& name, const std::filesystem::path& folder) {
   return measured(run_ngspice(deck, folder), name);
 }
+
+// sg13g2_dfrbp_2 at tt_1p20V_25C with the committed limits
+struct Bench {
+  overdrive::spice::Kit kit = overdrive::spice::Kit::open("ihp-sg13g2");
+  overdrive::characterise::Corners corners = overdrive::characterise::read_corners(root() / "grids/corners.toml");
+  overdrive::characterise::Corner corner = corners.find("tt_1p20V_25C");
+  overdrive::liberty::KitHeader header = overdrive::liberty::read_header(kit.liberty(corners.header_liberty));
+  overdrive::characterise::Limits limits = overdrive::characterise::read_limits(root() / "grids/limits.toml");
+  overdrive::characterise::CellDescription cell = overdrive::characterise::read_cell(root() / "cells/sg13g2_dfrbp_2.toml");
+  std::vector<std::string> ports = overdrive::characterise::subckt_ports(kit.cell_netlist, cell.name);
+  overdrive::characterise::DeckContext context{&cell, ports, &corner, &header, &limits, root() / "decks"};
+  // a fixed time axis near the one the probe finds for this cell
+  overdrive::characterise::TimeAxis axis{200e-12, 2e-9 / 1e-12, 31e-12};
+};
 
 }  // namespace test_support

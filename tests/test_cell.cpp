@@ -56,17 +56,10 @@ TEST(CellDescription, ReadsConstraintsAndPulses) {
 // Each garbled constraint or pulse, written into a copy of the flop's description, ends with an error that names
 // the file and the entry
 TEST(CellDescription, GarbledConstraintIsAClearError) {
-  std::ifstream stream(root() / "cells/sg13g2_dfrbp_2.toml");
-  std::string original((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
   auto folder = fs::temp_directory_path() / ("overdrive_cells_" + std::to_string(::getpid()));
   fs::create_directories(folder);
   auto garbled = [&](const std::string& from, const std::string& to) {
-    auto text = original;
-    auto at = text.find(from);
-    if (at == std::string::npos) return std::string("the case's text is not in the description: ") + from;
-    text.replace(at, from.size(), to);
-    std::ofstream(folder / "sg13g2_dfrbp_2.toml") << text;
-    return message_of([&] { read_cell(folder / "sg13g2_dfrbp_2.toml"); });
+    return edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, from, to, [](const fs::path& path) { read_cell(path); });
   };
   struct Case {
     std::string from, to, says;

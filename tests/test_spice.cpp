@@ -33,19 +33,6 @@ nlohmann::json point(const std::map<std::string, double>& params, double stop, d
           {"max_points", max_points}};
 }
 
-struct Bench {
-  spice::Kit kit = spice::Kit::open("ihp-sg13g2");
-  Corners corners = read_corners(root() / "grids/corners.toml");
-  Corner corner = corners.find("tt_1p20V_25C");
-  liberty::KitHeader header = liberty::read_header(kit.liberty(corners.header_liberty));
-  Limits limits = read_limits(root() / "grids/limits.toml");
-  CellDescription cell = read_cell(root() / "cells/sg13g2_dfrbp_2.toml");
-  std::vector<std::string> ports = subckt_ports(kit.cell_netlist, cell.name);
-  DeckContext context{&cell, ports, &corner, &header, &limits, root() / "decks"};
-  // a fixed time axis near the one the probe finds for this cell
-  TimeAxis axis{200e-12, 2e-9 / 1e-12, 31e-12};
-};
-
 // a run that passes every check, for the failure cases to spoil one at a time
 spice::RunEnd good_end() {
   spice::RunEnd end;

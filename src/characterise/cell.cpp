@@ -42,8 +42,16 @@ Step parse_step(const std::string& text, const std::string& where) {
 }
 
 Sequence read_sequence(const toml::table& table, const std::string& where, const CellDescription& cell, bool timed) {
-  reject_unknown_keys(table, {"start", "steps", "expect"}, where);
+  if (timed)
+    reject_unknown_keys(table, {"start", "steps", "expect", "slowest"}, where);
+  else
+    reject_unknown_keys(table, {"start", "steps", "expect"}, where);
   Sequence sequence;
+  if (table.contains("slowest")) {
+    auto flag = table.get("slowest")->value<bool>();
+    if (!flag) fail(where + ": slowest must be true or false");
+    sequence.slowest = *flag;
+  }
   sequence.start = read_levels(get_table(table, "start", where), where + " start");
   for (auto& input : cell.inputs)
     if (!sequence.start.count(input)) fail(where + ": start gives no level for input " + input);
@@ -312,6 +320,21 @@ CellDescription read_cell(const fs::path& path) {
         if (!evaluate(arc.when, levels, here)) fail(here + ": the timed edge happens outside when \"" + arc.when + "\"");
       }
       arc.sequences.push_back(sequence);
+    }
+
+    // side states with the same edges: the description records which one was slowest at the index point
+    std::map<std::map<std::string, bool>, std::vector<size_t>> groups;
+    for (size_t s = 0; s < arc.sequences.size(); ++s) groups[arc.sequences[s].expect].push_back(s);
+    for (auto& [expect, members] : groups) {
+      size_t marked = 0;
+      for (size_t s : members) marked += arc.sequences[s].slowest;
+      std::string list;
+      for (size_t s : members) list += (list.empty() ? "" : ", ") + std::to_string(s + 1);
+      if (members.size() > 1 && marked != 1)
+        fail(at + ": sequences " + list + " give the same output edges, so exactly one of them must say slowest = true "
+             "(the state whose delay is largest at the kit grid's middle slew and load), not " + std::to_string(marked));
+      if (members.size() == 1 && marked)
+        fail(at + ": sequence " + list + " says slowest = true but has no other side state to be compared with");
     }
     for (auto& [output, sense] : arc.sense)
       for (bool rising : {true, false}) {

@@ -20,6 +20,7 @@ struct Sequence {
   std::map<std::string, int> start;
   std::vector<Step> steps;
   std::map<std::string, bool> expect;  // output -> rises
+  bool slowest = false;                // the recorded choice among side states with the same edges
   std::string timed_pin() const;
   bool timed_rising() const;
 };

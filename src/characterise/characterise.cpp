@@ -9,9 +9,11 @@
 #include <sstream>
 
 #include "characterise/constraints.h"
+#include "characterise/leakage.h"
 #include "characterise/refine.h"
 #include "core/error.h"
 #include "liberty/parser.h"
+#include "measure/power.h"
 #include "spice/cache.h"
 
 namespace fs = std::filesystem;
@@ -22,6 +24,24 @@ namespace {
 
 std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
 std::string ff(double farads) { return format_number(farads * 1e15, 4) + " fF"; }
+
+// What one run drew from VDD over its window, and the output loads it charged
+struct SupplyCharge {
+  double charge = 0;
+  double window = 0;
+  double charged_load = 0;
+
+  double energy(double vdd, double leakage_power) const {
+    return measure::internal_energy(charge, vdd, window, leakage_power, charged_load);
+  }
+};
+
+SupplyCharge charge_of(const measure::Observations& run, const DeckContext& context, double window_start, double load) {
+  std::vector<std::string> nodes;
+  for (auto& output : context.cell->outputs) nodes.push_back(node_name(output));
+  return {run.charge.at("vdd_supply"), run.end_time - window_start,
+          measure::charged_load(run, nodes, load, context.corner->vdd)};
+}
 
 // One table set of an arc: the side states that give the same output edges, run at every point, which give each
 // output the slowest state's delay and the largest transition at that point
@@ -34,6 +54,20 @@ struct SequenceWork {
   std::string failure;
   std::vector<bool> active;  // side states still run
   bool pruned = false;
+
+  // Supply charge of every state at every point, for the energy once the leakage is known, and each state's
+  // largest delay at the kit grid's middle point, where the recorded slowest state is checked
+  std::map<Coordinate, std::vector<std::optional<SupplyCharge>>> charges;
+  std::vector<double> middle_delays;
+};
+
+// An input's own rise and fall in one stored state in which neither edge moves an output
+struct InputPowerWork {
+  std::string pin;
+  StoredState state;
+  Sequence rise, fall;
+  std::vector<std::optional<SupplyCharge>> rise_charge, fall_charge;  // per slew
+  std::string failure;
 };
 
 struct CellWork {
@@ -44,7 +78,19 @@ struct CellWork {
   std::vector<SequenceWork> sequences;
   std::map<std::string, std::pair<double, double>> capacitance;
   std::vector<std::string> misses;
+  std::vector<std::string> notes;  // for the library's header
   std::vector<std::string> decks;
+
+  std::vector<StoredState> states;
+  std::vector<double> leakage;  // watts, per state
+  std::string leakage_failure;
+  std::vector<InputPowerWork> input_power;
+
+  double mean_leakage() const {
+    double total = 0;
+    for (double value : leakage) total += value;
+    return total / static_cast<double>(leakage.size());
+  }
 };
 
 std::vector<double> quantities_or_throw(const spice::Outcome& outcome, const Sequence& sequence, const DeckContext& context) {
@@ -114,6 +160,112 @@ void probe(spice::Simulator& simulator, std::vector<CellWork>& work, const Limit
     if (!settled[c] && work[c].failure.empty())
       work[c].failure = "the probe run found no reference delay after " + std::to_string(limits.probe_tries) +
                         " time units, the last " + ps(guess[c] / 10) + ": " + last_error[c];
+}
+
+// The kit grid's middle slew and load, where the recorded slowest side state is checked
+Coordinate middle_point(const CellWork& item) {
+  auto slews = item.context.header->delay_slews();
+  auto loads = item.context.header->delay_loads();
+  return {slews[slews.size() / 2], loads[loads.size() / 2]};
+}
+
+// Every stored state written and held, its supply current read over two windows once settled
+void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
+  std::vector<spice::Batch> batches;
+  std::vector<std::pair<CellWork*, size_t>> owners;
+  for (auto& item : work) {
+    if (!item.failure.empty()) continue;
+    item.states = stored_states(*item.cell);
+    item.leakage.assign(item.states.size(), 0);
+    for (size_t k = 0; k < item.states.size(); ++k) {
+      spice::Batch batch;
+      batch.deck = leakage_deck(item.context, item.states[k], item.axis);
+      item.decks.push_back(batch.deck);
+      for (int window : {0, 1}) batch.points.push_back(leakage_point(item.context, item.states[k], item.axis, window));
+      batches.push_back(batch);
+      owners.push_back({&item, k});
+    }
+  }
+  if (batches.empty()) return;
+  auto outcomes = simulator.run(batches);
+  for (size_t b = 0; b < batches.size(); ++b) {
+    auto& [item, k] = owners[b];
+    if (!item->leakage_failure.empty()) continue;
+    auto& state = item->states[k];
+    try {
+      for (auto& outcome : outcomes[b])
+        if (!outcome.ok) fail(outcome.error);
+      item->leakage[k] = state_leakage(outcomes[b][0].observations, outcomes[b][1].observations, state, item->context, item->axis);
+    } catch (const Error& error) {
+      item->leakage_failure = "state " + state.when + ": " + error.what();
+    }
+  }
+}
+
+// Each input's own rise and fall at every slew of the delay grid, in every stored state where neither edge moves
+// an output, so that a tool weighs each state's energy by how often the cell sits in it
+void characterise_input_power(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
+  std::vector<spice::Batch> batches;
+  struct Owner {
+    CellWork* cell;
+    size_t input;
+    bool rising;
+  };
+  std::vector<Owner> owners;
+  for (auto& item : work) {
+    if (!item.failure.empty()) continue;
+    auto slews = item.context.header->delay_slews();
+    auto loads = item.context.header->delay_loads();
+    for (auto& pin : item.cell->inputs)
+      for (auto& state : passive_states(*item.cell, pin)) {
+        InputPowerWork power;
+        power.pin = pin;
+        power.state = state;
+        power.rise = state.sequence;
+        power.rise.steps.push_back(Step{{{pin, 1}}});
+        power.fall = power.rise;
+        power.fall.steps.push_back(Step{{{pin, 0}}});
+        power.rise_charge.assign(slews.size(), std::nullopt);
+        power.fall_charge.assign(slews.size(), std::nullopt);
+        item.input_power.push_back(power);
+      }
+    for (size_t i = 0; i < item.input_power.size(); ++i)
+      for (bool rising : {true, false}) {
+        auto& sequence = rising ? item.input_power[i].rise : item.input_power[i].fall;
+        auto timing = bench_timing(sequence, item.axis, limits, loads.front());
+        double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, rising, item.context.header->slew_derate);
+        spice::Batch batch;
+        batch.deck = delay_deck(item.context, sequence, timing, item.axis, ramp, loads.front());
+        item.decks.push_back(batch.deck);
+        for (double slew : slews) batch.points.push_back(delay_point(item.context, sequence, timing, item.axis, slew, loads.front()));
+        batches.push_back(batch);
+        owners.push_back({&item, i, rising});
+      }
+  }
+  if (batches.empty()) return;
+  auto outcomes = simulator.run(batches);
+  for (size_t b = 0; b < batches.size(); ++b) {
+    auto& owner = owners[b];
+    auto& item = *owner.cell;
+    auto& power = item.input_power[owner.input];
+    if (!power.failure.empty()) continue;
+    auto& sequence = owner.rising ? power.rise : power.fall;
+    auto timing = bench_timing(sequence, item.axis, limits, item.context.header->delay_loads().front());
+    measure::Levels levels{item.context.corner->vdd, item.context.header->thresholds};
+    std::map<std::string, int> held;
+    for (auto& [output, level] : power.state.outputs) held[node_name(output)] = level;
+    try {
+      for (size_t p = 0; p < outcomes[b].size(); ++p) {
+        auto& outcome = outcomes[b][p];
+        if (!outcome.ok) fail(outcome.error);
+        measure::check_held(outcome.observations, held, levels);
+        (owner.rising ? power.rise_charge : power.fall_charge)[p] =
+            charge_of(outcome.observations, item.context, timing.timed_start, item.context.header->delay_loads().front());
+      }
+    } catch (const Error& error) {
+      power.failure = std::string(owner.rising ? "rise" : "fall") + ": " + error.what();
+    }
+  }
 }
 
 void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
@@ -189,7 +341,12 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
             if (!sequence_work.active[k]) continue;
             auto& sequence = arc.sequences[sequence_work.indices[k]];
             try {
-              round[p][k] = quantities_or_throw(outcomes[owner.first_batch + k][p], sequence, owner.cell->context);
+              auto& outcome = outcomes[owner.first_batch + k][p];
+              round[p][k] = quantities_or_throw(outcome, sequence, owner.cell->context);
+              auto& slot = sequence_work.charges[owner.points[p]];
+              slot.resize(sequence_work.indices.size());
+              slot[k] = charge_of(outcome.observations, owner.cell->context, sequence_work.timings[k].timed_start,
+                                  owner.points[p].second);
             } catch (const Error& error) {
               failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
             }
@@ -209,6 +366,14 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
             chosen[q] = round[p][states.at(slowest_side_state(edge))][q];
           }
           sequence_work.refinement->supply(owner.points[p], chosen);
+          if (owner.points[p] == middle_point(*owner.cell)) {
+            sequence_work.middle_delays.clear();
+            for (auto& state : round[p]) {
+              double largest = -1;
+              for (size_t q = 0; q < state.size(); q += 2) largest = std::max(largest, state[q]);
+              sequence_work.middle_delays.push_back(largest);
+            }
+          }
         } catch (const Error& error) {
           sequence_work.failure = "at slew " + ps(owner.points[p].first) + ", load " + ff(owner.points[p].second) + ": " +
                                   error.what();
@@ -283,6 +448,31 @@ liberty::Table table_of(const Refinement& refinement, size_t quantity) {
   return table;
 }
 
+// Energy of one side-state group on its delay table's index, from the state the description records as slowest
+liberty::Table energy_table(const CellWork& item, const SequenceWork& work, const Arc& arc, const Limits& limits) {
+  if (!item.leakage_failure.empty()) fail("the cell's leakage, which every energy takes out, was not measured");
+  size_t recorded = 0;
+  for (size_t k = 0; k < work.indices.size(); ++k)
+    if (arc.sequences[work.indices[k]].slowest) recorded = k;
+  if (work.indices.size() > 1) {
+    if (work.middle_delays.size() != work.indices.size()) fail("the middle grid point has no delay of every side state");
+    check_recorded_slowest(work.middle_delays, recorded, Tolerance{limits.refine_pct, limits.refine_seconds});
+  }
+  liberty::Table table;
+  table.index1 = work.refinement->slews();
+  table.index2 = work.refinement->loads();
+  table.values.resize(static_cast<long>(table.index1.size()), static_cast<long>(table.index2.size()));
+  for (size_t i = 0; i < table.index1.size(); ++i)
+    for (size_t j = 0; j < table.index2.size(); ++j) {
+      auto found = work.charges.find({table.index1[i], table.index2[j]});
+      if (found == work.charges.end() || found->second.size() <= recorded || !found->second[recorded])
+        fail("no supply charge of the recorded state at slew " + ps(table.index1[i]) + ", load " + ff(table.index2[j]));
+      table.values(static_cast<long>(i), static_cast<long>(j)) =
+          found->second[recorded]->energy(item.context.corner->vdd, item.mean_leakage());
+    }
+  return table;
+}
+
 liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, double area) {
   auto& cell = *item.cell;
   liberty::CellModel model;
@@ -306,6 +496,36 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
       pin.rise_capacitance = pair.first;
       pin.fall_capacitance = pair.second;
       pin.max_transition = slews.back();
+      for (auto& power : item.input_power) {
+        if (power.pin != info.name) continue;
+        try {
+          if (!power.failure.empty()) fail(power.failure);
+          if (!item.leakage_failure.empty()) fail("the cell's leakage, which every energy takes out, was not measured");
+          auto levels = power.state.inputs;
+          levels.erase(info.name);
+          levels.insert(power.state.outputs.begin(), power.state.outputs.end());
+          std::vector<std::string> order = cell.inputs;
+          order.insert(order.end(), cell.outputs.begin(), cell.outputs.end());
+          liberty::PowerGroup group;
+          group.when = when_of(order, levels);
+          for (bool rising : {true, false}) {
+            auto& charges = rising ? power.rise_charge : power.fall_charge;
+            liberty::Table table;
+            table.index1 = slews;
+            table.index2.assign(1, 0.0);
+            table.values.resize(static_cast<long>(slews.size()), 1);
+            for (size_t k = 0; k < slews.size(); ++k) {
+              if (!charges[k]) fail("no run at slew " + ps(slews[k]));
+              table.values(static_cast<long>(k), 0) = charges[k]->energy(item.context.corner->vdd, item.mean_leakage());
+            }
+            (rising ? group.rise_power : group.fall_power) = table;
+          }
+          pin.power.push_back(group);
+        } catch (const Error& error) {
+          item.misses.push_back(cell.name + " internal power of input " + info.name + " in state " + power.state.when +
+                                " left out: " + error.what());
+        }
+      }
       if (constraints)
         for (auto& result : constraints->results) {
           if (result.pin != info.name) continue;
@@ -377,9 +597,60 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
           continue;
         }
         pin.timing.push_back(group);
+
+        // the side states at the middle point, as the marked choice was checked there
+        for (auto& sequence_work : item.sequences) {
+          if (sequence_work.arc != a || sequence_work.indices.size() < 2 ||
+              !arc.sequences[sequence_work.indices.front()].expect.count(info.name))
+            continue;
+          std::string list;
+          for (size_t k = 0; k < sequence_work.middle_delays.size(); ++k)
+            list += std::string(list.empty() ? "" : ", ") + "sequence " + std::to_string(sequence_work.indices[k] + 1) + " " +
+                    ps(sequence_work.middle_delays[k]) + (arc.sequences[sequence_work.indices[k]].slowest ? " (marked slowest)" : "");
+          auto middle = middle_point(item);
+          bool rises = arc.sequences[sequence_work.indices.front()].expect.at(info.name);
+          item.notes.push_back("Side states of " + arc.related_pin + " to " + info.name + (rises ? " rising" : " falling") + " (" +
+                               arc.timing_type + ") at slew " +
+                               ps(middle.first) + ", load " + ff(middle.second) + ": " + list + ".");
+        }
+
+        // internal power of the same runs
+        liberty::PowerGroup power;
+        power.related_pin = arc.related_pin;
+        power.when = arc.when;
+        try {
+          for (bool rising : {true, false})
+            for (auto& sequence_work : item.sequences) {
+              if (sequence_work.arc != a) continue;
+              auto& expect = arc.sequences[sequence_work.indices.front()].expect;
+              auto edge = expect.find(info.name);
+              if (edge != expect.end() && edge->second == rising)
+                (rising ? power.rise_power : power.fall_power) = energy_table(item, sequence_work, arc, *item.context.limits);
+            }
+          // Two arcs from one pin (clear and preset from RESET_B) share a group, so a tool that averages a group's
+          // rise and fall sees both
+          auto same = std::find_if(pin.power.begin(), pin.power.end(), [&](const liberty::PowerGroup& group) {
+            return group.related_pin == power.related_pin && group.when == power.when &&
+                   !(group.rise_power && power.rise_power) && !(group.fall_power && power.fall_power);
+          });
+          if (same == pin.power.end()) {
+            pin.power.push_back(power);
+          } else {
+            if (power.rise_power) same->rise_power = power.rise_power;
+            if (power.fall_power) same->fall_power = power.fall_power;
+          }
+        } catch (const Error& error) {
+          item.misses.push_back(describe(cell, arc, info.name) + " internal power left out: " + error.what());
+        }
       }
     }
     model.pins.push_back(pin);
+  }
+
+  if (item.leakage_failure.empty()) {
+    for (size_t k = 0; k < item.states.size(); ++k) model.leakage.push_back({item.states[k].when, item.leakage[k]});
+  } else {
+    item.misses.push_back(cell.name + " leakage left out: " + item.leakage_failure);
   }
   return model;
 }
@@ -430,6 +701,37 @@ size_t slowest_side_state(const std::vector<SideCandidate>& candidates) {
   return candidates.at(slowest(delays)).sequence;
 }
 
+void check_recorded_slowest(const std::vector<double>& delays, size_t recorded, const Tolerance& tolerance) {
+  size_t found = slowest(delays);
+  if (recorded >= delays.size()) fail("the recorded side state " + std::to_string(recorded + 1) + " is not among " +
+                                      std::to_string(delays.size()));
+  if (delays[found] - delays[recorded] > tolerance.at(delays[found]))
+    fail("side state " + std::to_string(recorded + 1) + " is recorded as the slowest, but state " + std::to_string(found + 1) +
+         " is slower at the kit grid's middle point (" + ps(delays[found]) + " against " + ps(delays[recorded]) +
+         "); the description must name the slowest state");
+}
+
+double state_leakage(const measure::Observations& first, const measure::Observations& second, const StoredState& state,
+                     const DeckContext& context, const TimeAxis& axis) {
+  measure::Levels levels{context.corner->vdd, context.header->thresholds};
+  std::map<std::string, int> held;
+  for (auto& [output, level] : state.outputs) held[node_name(output)] = level;
+  measure::check_held(first, held, levels);
+  measure::check_held(second, held, levels);
+  // every source counts, because an input held high feeds gate leakage into the cell
+  auto& limits = *context.limits;
+  std::map<std::string, double> volts = {{"vdd_supply", context.corner->vdd}};
+  for (auto& [pin, level] : state.inputs) volts[source_name(pin)] = level * context.corner->vdd;
+  measure::LeakageWindows windows{measure::delivered_energy(first, volts), measure::delivered_energy(second, volts),
+                                  limits.leakage_window_units * axis.unit};
+  return measure::settled_leakage(windows, limits.leakage_settled_pct);
+}
+
+double run_energy(const measure::Observations& run, const DeckContext& context, double window_start, double load,
+                  double leakage_power) {
+  return charge_of(run, context, window_start, load).energy(context.corner->vdd, leakage_power);
+}
+
 size_t slowest(const std::vector<double>& delays) {
   if (delays.empty()) fail("no side state to choose from");
   size_t best = 0;
@@ -476,7 +778,7 @@ AuditInputs prepare(const AuditOptions& options) {
   auto corner = corners.find(options.corner);
   auto header = liberty::read_header(kit.liberty(corners.header_liberty));
   auto limits = read_limits(options.root / "grids/limits.toml");
-  for (auto* deck : {"arc_delay.sp", "pin_cap.sp", "constraint.sp", "pulse_width.sp"})
+  for (auto* deck : {"arc_delay.sp", "pin_cap.sp", "constraint.sp", "pulse_width.sp", "leakage.sp"})
     spice::DeckTemplate::read(options.root / "decks" / deck);
   AuditInputs inputs{kit, corner, header, limits, {}, {}, {}, {}};
   if (options.cells.empty()) fail("no cell to characterise");
@@ -528,8 +830,10 @@ std::vector<CellResult> audit(const AuditOptions& options) {
                                   options.root / "decks"};
   }
   probe(simulator, work, inputs.limits);
+  characterise_leakage(simulator, work, inputs.limits);
   characterise_tables(simulator, work, inputs.limits);
   characterise_capacitance(simulator, work);
+  characterise_input_power(simulator, work, inputs.limits);
 
   std::vector<ConstraintCell> constraints;
   std::vector<long> constraint_of(work.size(), -1);
@@ -580,6 +884,7 @@ std::vector<CellResult> audit(const AuditOptions& options) {
         "Reference delay " + ps(item.axis.unit) + "; tables refined to " + format_number(inputs.limits.refine_pct) +
             " percent or " + ps(inputs.limits.refine_seconds) + " between index points.",
         constraint_criterion(inputs.limits)};
+    library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
     if (!kept_names.empty()) {
       std::string list;

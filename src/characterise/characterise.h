@@ -6,6 +6,8 @@
 
 #include "characterise/cell.h"
 #include "characterise/corner.h"
+#include "characterise/leakage.h"
+#include "characterise/refine.h"
 #include "characterise/stimulus.h"
 #include "liberty/header.h"
 #include "liberty/writer.h"
@@ -56,6 +58,10 @@ std::vector<CellResult> audit(const AuditOptions& options);
 // Of several side states, the one whose delay is largest; ties keep the first
 size_t slowest(const std::vector<double>& delays);
 
+// The side state a description records as slowest must be within the refinement's tolerance of the slowest state
+// at the kit grid's middle point, or the description is stale and the run says which state to record
+void check_recorded_slowest(const std::vector<double>& delays, size_t recorded, const Tolerance& tolerance);
+
 // One side state of an output edge at the middle of the grid
 struct SideCandidate {
   size_t sequence = 0;
@@ -70,6 +76,16 @@ size_t slowest_side_state(const std::vector<SideCandidate>& candidates);
 // Delay and transition of every expected output of one run, after checking it started and ended where expected
 std::vector<double> sequence_quantities(const measure::Observations& run, const Sequence& sequence,
                                         const measure::Levels& levels, double slew_derate);
+
+// Leakage power of one stored state from its two window runs. Throws where an output left its level or the current
+// had not settled.
+double state_leakage(const measure::Observations& first, const measure::Observations& second, const StoredState& state,
+                     const DeckContext& context, const TimeAxis& axis);
+
+// Internal energy of one delay run from its window start on: VDD's energy less the leakage over the window and the
+// C VDD^2 of every output load the run charged
+double run_energy(const measure::Observations& run, const DeckContext& context, double window_start, double load,
+                  double leakage_power);
 
 // Rise or fall capacitance from one constant-current run
 double capacitance_of(const measure::Observations& run, const std::string& node, bool rising, double current,

@@ -43,7 +43,7 @@ Corners read_corners(const std::filesystem::path& path) {
 Limits read_limits(const std::filesystem::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
-  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator", "constraint"}, where);
+  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator", "constraint", "leakage"}, where);
   Limits limits;
   auto& transient = get_table(table, "transient", where);
   limits.max_points = get_integer(transient, "max_points", where + " [transient]");
@@ -80,6 +80,14 @@ Limits read_limits(const std::filesystem::path& path) {
       !(limits.resolution < 1) || limits.search_runs < 3 || !(limits.reach_units > 0) || limits.probe_rounds < 0 ||
       !(limits.constraint_step_units > 0))
     fail(at + ": a limit is out of range");
+  auto& leakage = get_table(table, "leakage", where);
+  auto here = where + " [leakage]";
+  reject_unknown_keys(leakage, {"hold_units", "window_units", "settled_pct"}, here);
+  limits.leakage_hold_units = get_number(leakage, "hold_units", here);
+  limits.leakage_window_units = get_number(leakage, "window_units", here);
+  limits.leakage_settled_pct = get_number(leakage, "settled_pct", here);
+  if (!(limits.leakage_hold_units > 0) || !(limits.leakage_window_units > 0) || !(limits.leakage_settled_pct > 0))
+    fail(here + ": a limit is out of range");
   if (limits.max_points < 100 || limits.probe_tries < 1 || limits.refine_rounds < 0 || limits.first_guess <= 0 ||
       limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_ramp_units <= 0 ||
       limits.cap_guess <= 0)

@@ -46,6 +46,11 @@ struct Limits {
   double reach_units = 0;            // the cold bracket reaches this far past both ramps
   long probe_rounds = 0;
   double constraint_step_units = 0;  // maximum time step of a constraint run
+
+  // leakage
+  double leakage_hold_units = 0;     // after the state is written, before the first window
+  double leakage_window_units = 0;   // each of the two windows
+  double leakage_settled_pct = 0;    // the two windows' mean currents agree this closely
 };
 
 Limits read_limits(const std::filesystem::path& path);

@@ -140,12 +140,48 @@ spice::Point delay_point(const DeckContext& context, const Sequence& sequence, c
   point.max_step = axis.unit * limits.step_units;
   point.step = point.max_step / 10;
   point.observe.window_start = timing.timed_start;
+  // every output, because the energy takes out the load of each one the edge charges
   point.observe.nodes.push_back(node_name(sequence.timed_pin()));
-  for (auto& [output, rising] : sequence.expect) point.observe.nodes.push_back(node_name(output));
+  for (auto& output : context.cell->outputs) point.observe.nodes.push_back(node_name(output));
   point.observe.supplies = {"vdd_supply"};
   point.observe.levels = levels_of(context);
   return point;
 }
+
+std::string leakage_deck(const DeckContext& context, const StoredState& state, const TimeAxis& axis) {
+  auto deck = spice::DeckTemplate::read(context.decks / "leakage.sp");
+  auto fields = common_fields(context);
+  fields["sources"] = source_lines(*context.cell, leakage_waveforms(context, state, axis));
+  fields["loads"] = loads_of(*context.cell, number(context.header->delay_loads().front()));
+  return deck.fill(fields);
+}
+
+std::map<std::string, Waveform> leakage_waveforms(const DeckContext& context, const StoredState& state, const TimeAxis& axis) {
+  BenchTiming timing;
+  timing.settle = context.limits->settle_units * axis.unit + axis.quick;
+  return setup_waveforms(*context.cell, state.sequence, state.sequence.steps.size(), timing, axis, context.corner->vdd);
+}
+
+spice::Point leakage_point(const DeckContext& context, const StoredState& state, const TimeAxis& axis, int window) {
+  auto& limits = *context.limits;
+  spice::Point point;
+  for (auto& [pin, wave] : leakage_waveforms(context, state, axis)) point.alters[waveform_parameter(pin)] = wave;
+  double settle = limits.settle_units * axis.unit + axis.quick;
+  double written = settle * static_cast<double>(state.sequence.steps.size() + 1);
+  double length = limits.leakage_window_units * axis.unit;
+  point.observe.window_start = written + limits.leakage_hold_units * axis.unit + window * length;
+  point.stop = point.observe.window_start + length;
+  // Internal nodes that the state leaves floating settle through leakage over tens of microseconds at 1.2 V, so
+  // the hold is long and the step may grow to a tenth of a window once the edges are past.
+  point.max_step = length / 10;
+  point.step = axis.unit * limits.step_units / 10;
+  for (auto& output : context.cell->outputs) point.observe.nodes.push_back(node_name(output));
+  point.observe.supplies = {"vdd_supply"};
+  for (auto& pin : context.cell->inputs) point.observe.supplies.push_back(source_name(pin));
+  point.observe.levels = levels_of(context);
+  return point;
+}
+
 
 CapacitanceSetup capacitance_setup(const DeckContext& context, const Sequence& sequence, const TimeAxis& axis) {
   auto& limits = *context.limits;

@@ -6,6 +6,7 @@
 
 #include "characterise/cell.h"
 #include "characterise/corner.h"
+#include "characterise/leakage.h"
 #include "liberty/header.h"
 #include "spice/deck.h"
 #include "spice/simulator.h"
@@ -60,6 +61,12 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
 // One point of a delay deck
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                          const TimeAxis& axis, double slew, double load);
+
+// leakage.sp filled for one stored state. A point alters every input to write its state, holds them
+// leakage_hold_units, and integrates the supply over window 0 or window 1 of leakage_window_units each.
+std::string leakage_deck(const DeckContext& context, const StoredState& state, const TimeAxis& axis);
+std::map<std::string, Waveform> leakage_waveforms(const DeckContext& context, const StoredState& state, const TimeAxis& axis);
+spice::Point leakage_point(const DeckContext& context, const StoredState& state, const TimeAxis& axis, int window);
 
 // pin_cap.sp filled for one pin and direction
 struct CapacitanceSetup {

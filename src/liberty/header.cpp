@@ -29,6 +29,15 @@ double parse_time_unit(const std::string& text, const std::string& where) {
   return count * scale_of(end, "s", where);
 }
 
+double parse_unit(const std::string& text, const std::string& base, const std::string& name, const std::string& where) {
+  char* end = nullptr;
+  double count = std::strtod(text.c_str(), &end);
+  if (end == text.c_str() || count <= 0) fail(where + ": " + name + " " + text + " has no count");
+  std::string unit = end;
+  for (auto& c : unit) c = static_cast<char>(std::tolower(c));
+  return count * scale_of(unit, base, where);
+}
+
 double parse_load_unit(const std::vector<std::string>& values, const std::string& where) {
   if (values.size() != 2) fail(where + ": capacitive_load_unit needs a count and a unit");
   char* end = nullptr;
@@ -43,6 +52,21 @@ const Template& KitHeader::find(const std::string& name) const {
   for (auto& item : templates)
     if (item.name == name) return item;
   fail(source + ": no template named " + name);
+}
+
+const Template& KitHeader::power_template() const {
+  for (auto& item : templates)
+    if (item.kind == "power_lut_template" && item.variables.size() == 2 && item.variables[0] == "input_transition_time" &&
+        item.variables[1] == "total_output_net_capacitance")
+      return item;
+  fail(source + ": no power_lut_template of input_transition_time and total_output_net_capacitance");
+}
+
+const Template& KitHeader::passive_power_template() const {
+  for (auto& item : templates)
+    if (item.kind == "power_lut_template" && item.variables.size() == 1 && item.variables[0] == "input_transition_time")
+      return item;
+  fail(source + ": no power_lut_template of input_transition_time alone");
 }
 
 const Template& KitHeader::delay_template() const {
@@ -107,6 +131,8 @@ KitHeader header_of(const Group& library) {
   header.current_unit_text = library.text("current_unit");
   header.leakage_power_unit_text = library.text("leakage_power_unit");
   header.pulling_resistance_unit_text = library.text("pulling_resistance_unit");
+  header.leakage_power_unit = parse_unit(header.leakage_power_unit_text, "w", "leakage_power_unit", library.where());
+  header.voltage_unit = parse_unit(header.voltage_unit_text, "v", "voltage_unit", library.where());
 
   auto& t = header.thresholds;
   t.input_rise = library.number("input_threshold_pct_rise");

@@ -33,6 +33,8 @@ struct KitHeader {
   std::string voltage_unit_text;
   std::string current_unit_text;
   std::string leakage_power_unit_text;
+  double leakage_power_unit = 0;  // watts
+  double voltage_unit = 0;        // volts
   std::string pulling_resistance_unit_text;
   Thresholds thresholds;
   double slew_derate = 0;
@@ -44,6 +46,8 @@ struct KitHeader {
   const Template& delay_template() const;
   const Template& constraint_template() const;
   const Template& pulse_template() const;  // one axis, constrained_pin_transition
+  const Template& power_template() const;  // input_transition_time by total_output_net_capacitance
+  const Template& passive_power_template() const;  // input_transition_time alone
   std::vector<double> constraint_slews(size_t axis) const;  // seconds
   std::vector<double> pulse_slews() const;                  // seconds
   std::vector<double> delay_slews() const;  // seconds
@@ -53,6 +57,7 @@ struct KitHeader {
 KitHeader read_header(const std::filesystem::path& liberty);
 KitHeader header_of(const Group& library);
 double parse_time_unit(const std::string& text, const std::string& where);
+double parse_unit(const std::string& text, const std::string& base, const std::string& name, const std::string& where);
 double parse_load_unit(const std::vector<std::string>& values, const std::string& where);
 
 }  // namespace overdrive::liberty

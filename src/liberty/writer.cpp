@@ -77,20 +77,20 @@ class Writer {
     line(1, "}");
     line(1, "default_operating_conditions : " + c.name + ";");
     for (auto& item : header_.templates) {
-      if (item.kind != "lu_table_template" || !used_kit_.count(item.name)) continue;
-      write_template(item.name, item.variables, item.indices);
+      if (!used_kit_.count(item.name)) continue;
+      write_template(item.kind, item.name, item.variables, item.indices);
     }
     for (auto& [shape, name] : own_) {
       auto kind = static_cast<Kind>(std::get<0>(shape));
-      auto variables = kit_template(kind).variables;
+      auto& kit = kit_template(kind);
       std::vector<std::vector<double>> indices;
       for (size_t size : {std::get<1>(shape), std::get<2>(shape)}) {
-        if (indices.size() == variables.size()) break;
+        if (indices.size() == kit.variables.size()) break;
         std::vector<double> axis(size);
         for (size_t k = 0; k < size; ++k) axis[k] = static_cast<double>(k + 1);
         indices.push_back(axis);
       }
-      write_template(name, variables, indices);
+      write_template(kit.kind, name, kit.variables, indices);
     }
     for (auto& cell : library_.cells) write_cell(cell);
     line(0, "}");
@@ -100,17 +100,19 @@ class Writer {
  private:
   void line(int depth, const std::string& text) { out_ << std::string(static_cast<size_t>(2 * depth), ' ') << text << "\n"; }
 
-  void write_template(const std::string& name, const std::vector<std::string>& variables,
+  void write_template(const std::string& kind, const std::string& name, const std::vector<std::string>& variables,
                       const std::vector<std::vector<double>>& indices) {
     if (indices.size() != variables.size()) fail("template " + name + " has " + std::to_string(variables.size()) +
                                                  " variables and " + std::to_string(indices.size()) + " indices");
-    line(1, "lu_table_template (" + name + ") {");
+    line(1, kind + " (" + name + ") {");
     for (size_t k = 0; k < variables.size(); ++k) line(2, "variable_" + std::to_string(k + 1) + " : " + variables[k] + ";");
     for (size_t k = 0; k < indices.size(); ++k) line(2, "index_" + std::to_string(k + 1) + " (\"" + list(indices[k], 1) + "\");");
     line(1, "}");
   }
 
-  enum class Kind { delay, constraint, pulse };
+  enum class Kind { delay, constraint, pulse, power, passive };
+
+  static bool one_axis(Kind kind) { return kind == Kind::pulse || kind == Kind::passive; }
 
   static Kind kind_of(const TimingGroup& group, const std::optional<Table>* table) {
     if (table != &group.rise_constraint && table != &group.fall_constraint) return Kind::delay;
@@ -120,11 +122,21 @@ class Writer {
   const Template& kit_template(Kind kind) const {
     if (kind == Kind::delay) return header_.delay_template();
     if (kind == Kind::constraint) return header_.constraint_template();
+    if (kind == Kind::power) return header_.power_template();
+    if (kind == Kind::passive) return header_.passive_power_template();
     return header_.pulse_template();
   }
 
-  // index_2 of a delay table is a load, of a constraint table a slew
-  double second_scale(Kind kind) const { return kind == Kind::delay ? header_.load_unit : header_.time_unit; }
+  // index_2 of a delay or power table is a load, of a constraint table a slew
+  double second_scale(Kind kind) const {
+    return kind == Kind::delay || kind == Kind::power ? header_.load_unit : header_.time_unit;
+  }
+
+  // Energy is in the load unit times the voltage unit squared, as the kit's own library has it
+  double value_scale(Kind kind) const {
+    if (kind == Kind::power || kind == Kind::passive) return header_.load_unit * header_.voltage_unit * header_.voltage_unit;
+    return header_.time_unit;
+  }
 
   bool matches_kit(const Table& table, Kind kind) const {
     auto& kit = kit_template(kind);
@@ -135,7 +147,7 @@ class Writer {
       return true;
     };
     if (!same(table.index1, header_.time_unit, kit.indices[0])) return false;
-    if (kind == Kind::pulse) return true;
+    if (one_axis(kind)) return true;
     return same(table.index2, second_scale(kind), kit.indices[1]);
   }
 
@@ -144,13 +156,14 @@ class Writer {
       used_kit_.insert(kit_template(kind).name);
       return kit_template(kind).name;
     }
-    size_t columns = kind == Kind::pulse ? 1 : table.index2.size();
+    size_t columns = one_axis(kind) ? 1 : table.index2.size();
     auto key = std::make_tuple(static_cast<int>(kind), table.index1.size(), columns);
     auto found = own_.find(key);
     if (found != own_.end()) return found->second;
-    static const char* prefixes[] = {"overdrive_delay_", "overdrive_constraint_", "overdrive_mpw_"};
+    static const char* prefixes[] = {"overdrive_delay_", "overdrive_constraint_", "overdrive_mpw_", "overdrive_power_",
+                                     "overdrive_passive_power_"};
     auto name = prefixes[static_cast<int>(kind)] + std::to_string(table.index1.size());
-    if (kind != Kind::pulse) name += "x" + std::to_string(columns);
+    if (!one_axis(kind)) name += "x" + std::to_string(columns);
     own_[key] = name;
     return name;
   }
@@ -162,24 +175,31 @@ class Writer {
           for (auto* table : {&group.cell_rise, &group.rise_transition, &group.cell_fall, &group.fall_transition,
                               &group.rise_constraint, &group.fall_constraint})
             if (*table) template_of(**table, kind_of(group, table));
+    for (auto& cell : library_.cells)
+      for (auto& pin : cell.pins)
+        for (auto& group : pin.power)
+          for (auto* table : {&group.rise_power, &group.fall_power})
+            if (*table) template_of(**table, power_kind(pin));
   }
+
+  static Kind power_kind(const PinModel& pin) { return pin.direction == "input" ? Kind::passive : Kind::power; }
 
   void write_table(int depth, const std::string& name, const Table& table, Kind kind) {
     table.check();
-    if (kind == Kind::pulse && table.index2.size() != 1) fail("a min_pulse_width table has one axis");
+    if (one_axis(kind) && table.index2.size() != 1) fail("a one-axis table has one column");
     line(depth, name + " (" + template_of(table, kind) + ") {");
     line(depth + 1, "index_1 (\"" + list(table.index1, header_.time_unit) + "\");");
-    if (kind != Kind::pulse) line(depth + 1, "index_2 (\"" + list(table.index2, second_scale(kind)) + "\");");
+    if (!one_axis(kind)) line(depth + 1, "index_2 (\"" + list(table.index2, second_scale(kind)) + "\");");
     line(depth + 1, "values ( \\");
-    if (kind == Kind::pulse) {
+    if (one_axis(kind)) {
       std::vector<double> row;
       for (long i = 0; i < table.values.rows(); ++i) row.push_back(table.values(i, 0));
-      line(depth + 2, "\"" + list(row, header_.time_unit) + "\" \\");
+      line(depth + 2, "\"" + list(row, value_scale(kind)) + "\" \\");
     } else {
       for (long i = 0; i < table.values.rows(); ++i) {
         std::vector<double> row;
         for (long j = 0; j < table.values.cols(); ++j) row.push_back(table.values(i, j));
-        line(depth + 2, "\"" + list(row, header_.time_unit) + "\"" + (i + 1 < table.values.rows() ? ", \\" : " \\"));
+        line(depth + 2, "\"" + list(row, value_scale(kind)) + "\"" + (i + 1 < table.values.rows() ? ", \\" : " \\"));
       }
     }
     line(depth + 1, ");");
@@ -189,6 +209,17 @@ class Writer {
   void write_cell(const CellModel& cell) {
     line(1, "cell (" + cell.name + ") {");
     line(2, "area : " + number(cell.area) + ";");
+    if (!cell.leakage.empty()) {
+      double total = 0;
+      for (auto& state : cell.leakage) total += state.power;
+      line(2, "cell_leakage_power : " + number(total / static_cast<double>(cell.leakage.size()) / header_.leakage_power_unit) + ";");
+      for (auto& state : cell.leakage) {
+        line(2, "leakage_power () {");
+        line(3, "when : \"" + state.when + "\";");
+        line(3, "value : " + number(state.power / header_.leakage_power_unit) + ";");
+        line(2, "}");
+      }
+    }
     line(2, "pg_pin (VDD) {");
     line(3, "pg_type : primary_power;");
     line(3, "voltage_name : VDD;");
@@ -238,6 +269,14 @@ class Writer {
       auto kind = kind_of(group, &group.rise_constraint);
       if (group.rise_constraint) write_table(4, "rise_constraint", *group.rise_constraint, kind);
       if (group.fall_constraint) write_table(4, "fall_constraint", *group.fall_constraint, kind);
+      line(3, "}");
+    }
+    for (auto& group : pin.power) {
+      line(3, "internal_power () {");
+      if (!group.related_pin.empty()) line(4, "related_pin : \"" + group.related_pin + "\";");
+      if (!group.when.empty()) line(4, "when : \"" + group.when + "\";");
+      if (group.rise_power) write_table(4, "rise_power", *group.rise_power, power_kind(pin));
+      if (group.fall_power) write_table(4, "fall_power", *group.fall_power, power_kind(pin));
       line(3, "}");
     }
     line(2, "}");

@@ -23,6 +23,19 @@ struct TimingGroup {
   std::optional<Table> rise_constraint, fall_constraint;
 };
 
+// Energy per transition, joules. An output's group is indexed by input slew and load; an input's own group by
+// its slew alone, with index2 {0}.
+struct PowerGroup {
+  std::string related_pin;
+  std::string when;
+  std::optional<Table> rise_power, fall_power;
+};
+
+struct LeakageState {
+  std::string when;
+  double power = 0;  // watts
+};
+
 struct PinModel {
   std::string name;
   std::string direction;
@@ -33,6 +46,7 @@ struct PinModel {
   std::optional<double> max_transition;                      // seconds
   std::optional<double> max_capacitance;                     // farads
   std::vector<TimingGroup> timing;
+  std::vector<PowerGroup> power;
 };
 
 struct StateModel {
@@ -46,6 +60,7 @@ struct CellModel {
   double area = 0;
   std::vector<PinModel> pins;
   StateModel state;
+  std::vector<LeakageState> leakage;  // cell_leakage_power is their mean
 };
 
 struct OperatingPoint {

@@ -1,0 +1,36 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/cell.h"
+
+namespace overdrive::characterise {
+
+// One stored state of a cell: the input levels it is held at, the levels its outputs must show, and a sequence
+// that writes it from reset through clock or enable edges
+struct StoredState {
+  std::map<std::string, int> inputs;
+  std::map<std::string, int> outputs;
+  int stored = 0;  // the first state variable
+  Sequence sequence;
+  std::string when;  // every input and output, as Liberty's leakage_power when
+};
+
+// Every state that the inputs allow: each input combination, with both stored values where the inputs leave the
+// value free (no clear or preset asserted, latch closed)
+std::vector<StoredState> stored_states(const CellDescription& cell);
+
+// The stored value after the inputs move from 'before' to 'after', by the cell's state group
+int stored_after(const CellDescription& cell, const std::map<std::string, int>& before,
+                 const std::map<std::string, int>& after, int stored);
+
+// The stored states with 'pin' low in which the pin's rise, and then its fall, leave the stored value and so
+// every output where it was. These are the states of the pin's own internal power.
+std::vector<StoredState> passive_states(const CellDescription& cell, const std::string& pin);
+
+// A when that names every pin of 'levels' in the order given, such as "!CLK & D & RESET_B & Q & !Q_N"
+std::string when_of(const std::vector<std::string>& order, const std::map<std::string, int>& levels);
+
+}  // namespace overdrive::characterise

@@ -6,9 +6,10 @@ simulator session per worker process, and every number in the written libraries 
 The kit's shipped Liberty is read for its header (units, thresholds, slew derate and index templates) and is
 compared against, never copied.
 
-Two cells are built at tt_1p20V_25C: sg13g2_dfrbp_2 and sg13g2_dlhq_1, with delay and transition tables of
-every arc (the reset arcs of sg13g2_dfrbp_2 among them), pin capacitance, setup, hold, recovery and removal
-tables, and minimum pulse widths. What is not built yet stands in `signoff/pending`.
+Four cells are built at tt_1p20V_25C: sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_sdfrbpq_1, with
+delay and transition tables of every arc (the reset arcs among them), pin capacitance, setup, hold, recovery and
+removal tables, minimum pulse widths, internal power of every output arc and input pin, and leakage of every stored
+state. What is not built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -23,13 +24,14 @@ missing Debian package first (through sudo when not run as root).
 | `make test` | builds and runs the unit tests (GoogleTest) and the bad-input test through ctest |
 
 `.ci/run` calls `make test`, rebuilds the sample with `make sample`, and runs `signoff run signoff/overdrive.toml`
-whole. The sample rebuilds the delay, transition and capacitance tables of both cells, and searches, refines and
-gates the hold_rising rise_constraint table of sg13g2_dfrbp_2 afresh. Every other constraint and pulse-width table
+whole. The sample rebuilds the delay, transition, capacitance, internal power and leakage tables of
+sg13g2_dfrbp_2 and sg13g2_dlhq_1, and searches, refines and gates the hold_rising rise_constraint table of
+sg13g2_dfrbp_2 afresh. The other two cells are not rebuilt in CI; signoff judges their committed libraries. Every other constraint and pulse-width table
 is taken from the committed library once a fresh search at each of the kit's index points lands within the search
 resolution of it. A table that no longer reproduces is left out of the rebuilt file and fails the sample, so
 signoff's rebuilt check then fails too. The kept tables are not refined or gated again in CI. A full rebuild of
-every constraint table of the two cells takes 15,234 runs of 0.3 to 1 s each (the run in
-`doc/constraint_gate_tt_1p20V_25C.md`), far past CI's hour on 2 cores.
+every constraint table of the two sample cells takes 15,234 runs of 0.3 to 1 s each, and of all four cells 41,295
+(the run in `doc/constraint_gate_tt_1p20V_25C.md`), far past CI's hour on 2 cores.
 
 Other cells and corners run through the program itself:
 
@@ -60,7 +62,8 @@ sequence starts the cell in a known state through its reset or an earlier clock 
 power-up state, and ends with the timed edge. Before the timed edge is measured, the bench checks that each
 output sat at the opposite rail, and afterwards that it settled within 10 percent of the new rail.
 
-Decks are ngspice templates in `decks/` (`arc_delay.sp`, `constraint.sp`, `pulse_width.sp`, `pin_cap.sp`).
+Decks are ngspice templates in `decks/` (`arc_delay.sp`, `constraint.sp`, `pulse_width.sp`, `pin_cap.sp`,
+`leakage.sp`).
 Models come from `cornerMOSlv.lib` at the corner's section, and the temperature is a `.temp` line of the deck, so
 every section and temperature is its own deck load. Within a deck, each point alters the PWL sources it moves and
 the load capacitors in place (`alter @v_d[pwl] = [...]`, `alter @c_q[capacitance] = ...`). We avoid
@@ -73,7 +76,7 @@ here, as much as a run. The capacitance bench, whose current is a B-source expre
 | Input edge | A straight ramp whose 20 to 80 percent time is the slew index times `slew_derate_from_library` (the kit's thresholds), centred on the library's input threshold. |
 | Delay | Input threshold crossing of the timed pin to the output's last crossing of the output threshold in its expected direction. |
 | Transition | Time between the output's slew thresholds, divided by the derate. |
-| Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. |
+| Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. The description marks one of them `slowest = true`: the state with the largest delay at the kit grid's middle slew and load, whose energy makes the arc's power table. Each run checks the mark there, and a mark more than 2.5 percent or 1 ps short of the slowest state leaves the power table out with both delays named. |
 | Index | The kit's 7 x 7 index, plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). A table that still misses is left out and listed. |
 | Pin capacitance | A constant current into the pin, C = I t / V, with t the time between the slew thresholds and V that voltage step. The current is sized so that 3 fF takes 10 time units, slow enough that the result no longer moves with the speed. Rise and fall come from a charging and a discharging current. |
 
@@ -119,6 +122,44 @@ at points that no table run used, at one third and two thirds of every interval 
 quarter and three quarters inside every cell. A table that misses the gate is left out of the library and listed
 with its worst error, and the audit ends with status 1. Every audit prints the gate table, per constraint kind and
 per table, and writes it to `build/reports/constraint_gate_CORNER.md`.
+
+### Internal power and leakage
+
+Energy is taken from the same kind of run as a delay and kept per transition, in the library's capacitance unit
+times its voltage unit squared (pJ with the kit's header). For a run's window, from the start of the timed edge to
+the end of its settle time,
+
+    E = Q(VDD) * VDD - P(leakage) * T(window) - C(load) * VDD^2 * (outputs that rose)
+
+where Q(VDD) is the charge the VDD source delivered and P(leakage) the cell's mean leakage (cell_leakage_power).
+Only an output that rose through VDD/2 had its load charged from VDD. The C VDD^2 is taken out whole, so the
+library's internal energy plus the tool's switching energy (half C VDD^2 a transition) adds up to what the supply
+delivered over a cycle.
+
+| Group | Runs | Table |
+|---|---|---|
+| `internal_power` of an output, `related_pin` the arc's input | the delay runs of the arc, no extra run | input slew by load, on the delay table's index; the marked slowest side state where there are several |
+| `internal_power` of an input, one per state with its `when` | the pin rising, and rising then falling, in every stored state where neither edge changes the stored value (the state group decides) | input slew, one axis, at the smallest load |
+| `leakage_power`, one per stored state with its `when` | two runs of `leakage.sp` per state | one value; `cell_leakage_power` is the mean |
+
+An input's groups carry the levels of every other pin in their `when`, so a power tool weighs each state's energy
+by how often the cell sits in it. A clock pin of a flop gets no group for a state in which its edge captures a new
+value, because that energy is in the output's group.
+
+Where one edge moves two outputs (Q and Q_N of sg13g2_dfrbp_2 on a CLK edge, or on RESET_B), each output's group
+holds the energy of the whole run, as signoff reads each group against the whole run. A tool that adds both
+groups, as OpenSTA's `report_power` does, counts that edge's internal energy twice for this cell.
+
+Leakage states are enumerated from the state group: every combination of input levels, with each stored value
+that the inputs allow (a clear forces 0, an open latch follows D). sg13g2_dfrbp_2 has 12, sg13g2_dlhq_1 6,
+sg13g2_dllrq_1 10 and sg13g2_sdfrbpq_1 48. Each state is written from reset, or through an open latch, by a
+generated sequence, then held. Floating nodes inside the cell settle through leakage over tens of microseconds at
+1.2 V (the supply current of sg13g2_dlhq_1 fell from 4.5 nA at 5 ns to 0.28 nA at 1 us after its last edge), so
+the bench holds the state for 10^6 time units and lets the time step grow to a tenth of a window. It then
+integrates every source over two windows of 10^5 time units each. The value is the later window's mean power, once
+the two agree within 1 percent. Every source counts, because an input held high feeds gate leakage into the cell
+(about 12 percent of the total in state D & GATE & Q of sg13g2_dlhq_1). An output that leaves the glitch bound
+of its intended level in either window fails the state, and the cell's leakage and power are left out and listed.
 
 ## Simulator, workers and cache
 
