@@ -199,7 +199,17 @@ TEST(CellDescription, SlowestChoiceMustBeRecorded) {
   EXPECT_NE(text.find("no other side state"), std::string::npos) << text;
   text = edited("expect = { Q = \"fall\" }\nslowest = true", "expect = { Q = \"fall\" }\nslowest = \"yes\"");
   EXPECT_NE(text.find("slowest must be true or false"), std::string::npos) << text;
-  // a garbled or empty when names the file and the arc
+  fs::remove_all(folder);
+}
+
+// A garbled, empty or wrong when ends with an error that names the cell's file and the arc
+TEST(CellDescription, GarbledOrMissingWhenNamesTheCellAndArc) {
+  auto folder = fs::temp_directory_path() / ("overdrive_when_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  auto edited = [&](const std::string& from, const std::string& to) {
+    return edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, from, to, [](const fs::path& path) { read_cell(path); });
+  };
+  std::string text;
   text = edited("timing_type = \"clear\"", "timing_type = \"clear\"\nwhen = \"CLK & (D\"");
   EXPECT_NE(text.find("garbled expression"), std::string::npos) << text;
   EXPECT_NE(text.find("sg13g2_dfrbp_2.toml arc 2 (RESET_B)"), std::string::npos) << text;
@@ -210,6 +220,17 @@ TEST(CellDescription, SlowestChoiceMustBeRecorded) {
   EXPECT_NE(text.find("SCE is no pin"), std::string::npos) << text;
   text = edited("timing_type = \"clear\"", "timing_type = \"clear\"\nwhen = \"CLK\"");
   EXPECT_NE(text.find("outside when"), std::string::npos) << text;
+
+  // a scan constraint whose when says the other mux state, or that lost its closing parenthesis
+  auto scan = root() / "cells/sg13g2_sdfrbpq_1.toml";
+  auto read = [](const fs::path& path) { read_cell(path); };
+  text = edited_error(scan, folder, "timing_type = \"setup_rising\"\nrule = \"flop_setup\"\nwhen = \"SCE\"",
+                      "timing_type = \"setup_rising\"\nrule = \"flop_setup\"\nwhen = \"!SCE\"", read);
+  EXPECT_NE(text.find("outside when"), std::string::npos) << text;
+  EXPECT_NE(text.find("sg13g2_sdfrbpq_1.toml constraint 3 (setup_rising SCD to CLK)"), std::string::npos) << text;
+  text = edited_error(scan, folder, "when = \"(D*!SCD)+(!D*SCD)\"", "when = \"(D*!SCD)+(!D*SCD\"", read);
+  EXPECT_NE(text.find("garbled expression"), std::string::npos) << text;
+  EXPECT_NE(text.find("SCE to CLK"), std::string::npos) << text;
   fs::remove_all(folder);
 }
 

@@ -165,7 +165,6 @@ std::map<std::string, Waveform> leakage_waveforms(const DeckContext& context, co
 spice::Point leakage_point(const DeckContext& context, const StoredState& state, const TimeAxis& axis, int window) {
   auto& limits = *context.limits;
   spice::Point point;
-  for (auto& [pin, wave] : leakage_waveforms(context, state, axis)) point.alters[waveform_parameter(pin)] = wave;
   double settle = limits.settle_units * axis.unit + axis.quick;
   double written = settle * static_cast<double>(state.sequence.steps.size() + 1);
   double length = limits.leakage_window_units * axis.unit;
@@ -181,7 +180,6 @@ spice::Point leakage_point(const DeckContext& context, const StoredState& state,
   point.observe.levels = levels_of(context);
   return point;
 }
-
 
 CapacitanceSetup capacitance_setup(const DeckContext& context, const Sequence& sequence, const TimeAxis& axis) {
   auto& limits = *context.limits;

@@ -62,8 +62,8 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                          const TimeAxis& axis, double slew, double load);
 
-// leakage.sp filled for one stored state. A point alters every input to write its state, holds them
-// leakage_hold_units, and integrates the supply over window 0 or window 1 of leakage_window_units each.
+// leakage.sp filled for one stored state, whose sources write the state and then hold their levels. A point
+// integrates every source over window 0 or window 1 of leakage_window_units each, after leakage_hold_units.
 std::string leakage_deck(const DeckContext& context, const StoredState& state, const TimeAxis& axis);
 std::map<std::string, Waveform> leakage_waveforms(const DeckContext& context, const StoredState& state, const TimeAxis& axis);
 spice::Point leakage_point(const DeckContext& context, const StoredState& state, const TimeAxis& axis, int window);
