@@ -379,4 +379,13 @@ Found by the runs of the power work
      - major
      - Delay runs observe every output, and every output that rose through VDD/2 has its load taken out.
      - ``InternalEnergy.ChargedLoadCountsRisingOutputsOnly``.
+   * - F-6
+     - An input's energy of a femtojoule or less depends on where the window ends, because floating nodes draw
+       charge for microseconds after the edge. SCD of sg13g2_sdfrbpq_1 with SCE low reads 0.046 fJ over our window
+       of 12 time units against 0.52 fJ in signoff's run, and RESET_B of sg13g2_dllrq_1 0.072 fJ against 0.014 fJ.
+     - minor
+     - None yet. Both pass signoff's rough check; energies of a few fJ and more agree within 1 to 4 %. A longer
+       window would need the state's own leakage taken out, since the cell's mean leakage over a microsecond is
+       about as large as the tail.
+     - Signoff's energy items of every input pin.
 

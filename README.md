@@ -150,6 +150,11 @@ Where one edge moves two outputs (Q and Q_N of sg13g2_dfrbp_2 on a CLK edge, or 
 holds the energy of the whole run, as signoff reads each group against the whole run. A tool that adds both
 groups, as OpenSTA's `report_power` does, counts that edge's internal energy twice for this cell.
 
+An energy of a femtojoule or less is set by the window more than by the edge. Floating nodes keep drawing charge
+for microseconds after an edge, and our window ends 12 time units after it, so the SCD pin of sg13g2_sdfrbpq_1
+with SCE low reads 0.046 fJ (rise plus fall) where signoff's longer run finds 0.52 fJ. Energies of a few fJ and
+more agree with signoff within 1 to 4 percent (signoff run of this landing).
+
 Leakage states are enumerated from the state group: every combination of input levels, with each stored value
 that the inputs allow (a clear forces 0, an open latch follows D). sg13g2_dfrbp_2 has 12, sg13g2_dlhq_1 6,
 sg13g2_dllrq_1 10 and sg13g2_sdfrbpq_1 48. Each state is written from reset, or through an open latch, by a
