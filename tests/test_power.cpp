@@ -369,3 +369,18 @@ TEST(StoredStates, LatchWithClearAndScanFlop) {
     }
   }
 }
+
+// An input's own edge: the state written, then the pin's rise as the timed step, or its rise then its fall
+TEST(StoredStates, OwnEdgeSequences) {
+  auto flop = read_cell(root() / "cells/sg13g2_dfrbp_2.toml");
+  auto states = passive_states(flop, "D");
+  ASSERT_FALSE(states.empty());
+  auto rise = own_edge(states.front(), "D", true), fall = own_edge(states.front(), "D", false);
+  EXPECT_EQ(rise.steps.size(), states.front().sequence.steps.size() + 1);
+  EXPECT_EQ(fall.steps.size(), states.front().sequence.steps.size() + 2);
+  EXPECT_EQ(rise.timed_pin(), "D");
+  EXPECT_TRUE(rise.timed_rising());
+  EXPECT_EQ(fall.timed_pin(), "D");
+  EXPECT_FALSE(fall.timed_rising());
+  EXPECT_EQ(levels_after(fall).at("D"), 0);
+}

@@ -182,11 +182,9 @@ TEST(EnergyBench, InputPinRiseAndFallAgainstIntegratedSupplyCurrent) {
   ASSERT_NEAR(load, 1e-15, 1e-21);
   spice::Simulator simulator(bench.kit, folder / "product", 1, bench.limits.max_points);
 
-  // rise and fall sequences as characterise_input_power builds them
-  Sequence rise = state.sequence;
-  rise.steps.push_back(Step{{{"CLK", 1}}});
-  Sequence fall = rise;
-  fall.steps.push_back(Step{{{"CLK", 0}}});
+  // rise and fall sequences, as the product builds them
+  Sequence rise = own_edge(state, "CLK", true);
+  Sequence fall = own_edge(state, "CLK", false);
 
   // product
   auto product_rise = input_run(simulator, bench, rise, state, slew);

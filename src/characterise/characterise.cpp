@@ -66,6 +66,7 @@ struct InputPowerWork {
   std::string pin;
   StoredState state;
   Sequence rise, fall;
+  BenchTiming rise_timing, fall_timing;
   std::vector<std::optional<SupplyCharge>> rise_charge, fall_charge;  // per slew
   std::string failure;
 };
@@ -221,10 +222,10 @@ void characterise_input_power(spice::Simulator& simulator, std::vector<CellWork>
         InputPowerWork power;
         power.pin = pin;
         power.state = state;
-        power.rise = state.sequence;
-        power.rise.steps.push_back(Step{{{pin, 1}}});
-        power.fall = power.rise;
-        power.fall.steps.push_back(Step{{{pin, 0}}});
+        power.rise = own_edge(state, pin, true);
+        power.fall = own_edge(state, pin, false);
+        power.rise_timing = bench_timing(power.rise, item.axis, limits, loads.front());
+        power.fall_timing = bench_timing(power.fall, item.axis, limits, loads.front());
         power.rise_charge.assign(slews.size(), std::nullopt);
         power.fall_charge.assign(slews.size(), std::nullopt);
         item.input_power.push_back(power);
@@ -232,7 +233,7 @@ void characterise_input_power(spice::Simulator& simulator, std::vector<CellWork>
     for (size_t i = 0; i < item.input_power.size(); ++i)
       for (bool rising : {true, false}) {
         auto& sequence = rising ? item.input_power[i].rise : item.input_power[i].fall;
-        auto timing = bench_timing(sequence, item.axis, limits, loads.front());
+        auto& timing = rising ? item.input_power[i].rise_timing : item.input_power[i].fall_timing;
         double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, rising, item.context.header->slew_derate);
         spice::Batch batch;
         batch.deck = delay_deck(item.context, sequence, timing, item.axis, ramp, loads.front());
@@ -249,8 +250,7 @@ void characterise_input_power(spice::Simulator& simulator, std::vector<CellWork>
     auto& item = *owner.cell;
     auto& power = item.input_power[owner.input];
     if (!power.failure.empty()) continue;
-    auto& sequence = owner.rising ? power.rise : power.fall;
-    auto timing = bench_timing(sequence, item.axis, limits, item.context.header->delay_loads().front());
+    auto& timing = owner.rising ? power.rise_timing : power.fall_timing;
     measure::Levels levels{item.context.corner->vdd, item.context.header->thresholds};
     std::map<std::string, int> held;
     for (auto& [output, level] : power.state.outputs) held[node_name(output)] = level;

@@ -51,20 +51,18 @@ void add_step(Sequence& sequence, std::map<std::string, int>& now, const std::ma
   sequence.steps.push_back(step);
 }
 
-std::map<std::string, int> output_levels(const CellDescription& cell, const std::map<std::string, int>& inputs, int stored) {
-  auto levels = inputs;
-  levels[cell.group.variables.at(0)] = stored;
-  levels[cell.group.variables.at(1)] = !stored;
-  std::map<std::string, int> outputs;
-  for (auto& output : cell.outputs)
-    outputs[output] = evaluate(cell.pin(output).function, levels, cell.source + " pin." + output + ".function");
-  return outputs;
-}
-
 std::map<std::string, int> with_stored(const CellDescription& cell, std::map<std::string, int> levels, int stored) {
   levels[cell.group.variables.at(0)] = stored;
   levels[cell.group.variables.at(1)] = !stored;
   return levels;
+}
+
+std::map<std::string, int> output_levels(const CellDescription& cell, const std::map<std::string, int>& inputs, int stored) {
+  auto levels = with_stored(cell, inputs, stored);
+  std::map<std::string, int> outputs;
+  for (auto& output : cell.outputs)
+    outputs[output] = evaluate(cell.pin(output).function, levels, cell.source + " pin." + output + ".function");
+  return outputs;
 }
 
 }  // namespace
@@ -103,6 +101,13 @@ std::vector<StoredState> passive_states(const CellDescription& cell, const std::
     if (after_rise == stored && after_fall == stored) passive.push_back(state);
   }
   return passive;
+}
+
+Sequence own_edge(const StoredState& state, const std::string& pin, bool rising) {
+  auto sequence = state.sequence;
+  sequence.steps.push_back(Step{{{pin, 1}}});
+  if (!rising) sequence.steps.push_back(Step{{{pin, 0}}});
+  return sequence;
 }
 
 std::string when_of(const std::vector<std::string>& order, const std::map<std::string, int>& levels) {
@@ -186,9 +191,7 @@ std::vector<StoredState> stored_states(const CellDescription& cell) {
         std::map<std::string, int> chosen;
         bool found = false;
         for (size_t pick = 0; pick <= (size_t{1} << data.size()) && !found; ++pick) {
-          auto levels = now;
-          levels[cell.group.variables.at(0)] = 0;
-          levels[cell.group.variables.at(1)] = 1;
+          auto levels = with_stored(cell, now, 0);
           chosen.clear();
           for (size_t k = 0; k < data.size(); ++k)
             chosen[data[k]] = pick == 0 ? final_levels.at(data[k]) : static_cast<int>(((pick - 1) >> k) & 1);

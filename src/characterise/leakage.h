@@ -30,6 +30,10 @@ int stored_after(const CellDescription& cell, const std::map<std::string, int>& 
 // every output where it was. These are the states of the pin's own internal power.
 std::vector<StoredState> passive_states(const CellDescription& cell, const std::string& pin);
 
+// The sequence of an input's own edge in a passive state: the state written, then the pin rising as the timed edge,
+// or rising as one more set-up step and then falling
+Sequence own_edge(const StoredState& state, const std::string& pin, bool rising);
+
 // A when that names every pin of 'levels' in the order given, such as "!CLK & D & RESET_B & Q & !Q_N"
 std::string when_of(const std::vector<std::string>& order, const std::map<std::string, int>& levels);
 
