@@ -389,3 +389,84 @@ Found by the runs of the power work
        about as large as the tail.
      - Signoff's energy items of every input pin.
 
+
+Review of the clock gate and the set-reset scan flop
+----------------------------------------------------
+
+A fresh reviewer was given the specification and the plan for sg13g2_sdfbbp_1 and sg13g2_slgcp_1 (the
+statetable, the clock-gate pass rules with a pulsing related clock, the pulse-width rules, clear_preset_var from
+a run, and the leakage write sequences). The build of the state model and the rules had started when the review
+began; the three findings below came back before any library was written. The reviewer ran ngspice on the kit's
+netlists and did not run signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R6-1
+     - A pulse narrower than its input ramp never reaches the opposite rail, yet the cell may still work: on
+       sg13g2_slgcp_1 at a CLK slew of 516 ps a 0.3 ns high pulse peaks at 0.81 V and GCLK still pulses whole. The
+       kit's min_pulse_width tables are the full ramp (0.852, 2.085 and 4.138 ns at the three larger slews), so
+       ours read 65 to 75 % lower there.
+     - minor
+     - None. Our width is the functional limit, which signoff's pulse items test (the cell works at it and is
+       disturbed 30 % short of it); a width set by the ramp would work 30 % short too. The difference is one of
+       definition and belongs to the findings against the kit's tables.
+     - Signoff's pulse items of every cell.
+   * - R6-2
+     - The CLK high pulse width of sg13g2_slgcp_1 is how narrow a pulse GCLK still passes whole into its load,
+       so it depends on a load that a table indexed by slew alone cannot show: about 70 ps into 1 fF and 0.7 ns
+       into 64.8 fF at 18.6 ps slew, against the kit's 230 ps.
+     - minor
+     - Every pulse bench loads each output with the delay grid's smallest load (1 fF), stated in the README.
+       GCLK of a clock gate usually drives a clock tree, so the table is optimistic for a heavy load.
+     - ``ConstraintBench.GatedClockPulseOfSlgcp1``; signoff's pulse item of CLK.
+   * - R6-3
+     - Releasing RESET_B and SET_B of sg13g2_sdfbbp_1 from both asserted, the order decides Q: with SET_B
+       released 0.2 ns before RESET_B, Q ends low; with 0.1 ns or less, or after, Q stays high. The plan had no
+       constraint for it, while the kit ships non_seq_setup_rising and non_seq_hold_rising of SET_B to RESET_B.
+     - major
+     - Both are built: non_seq_setup_rising passes when Q follows the clear after SET_B's release within 1.10
+       times its delay with SET_B far ahead, and non_seq_hold_rising when Q stays within the glitch bound of 1.
+     - ``ConstraintBench.ReleaseOrderOfSdfbbp1``; the constraint gate on both tables.
+
+Found by the work on these two cells
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F-7
+     - The generated leakage sequences started a cell in its clear with every other input low, which for an
+       active-low SET_B is preset asserted too. Releasing both at once, the state written depends on a race.
+     - major
+     - The start holds the clear asserted and the preset released, and the state with both asserted is reached
+       by asserting them last.
+     - ``ClearPreset.BothAssertedIsAStateWithTheDescribedLevels``.
+   * - F-8
+     - The merged library lost the quotes of a group name with spaces and the backslash before each line break
+       of a quoted value, so the statetable of sg13g2_slgcp_1 came out as ``statetable (CLK GATE SCE, int_GATE)``
+       with a bare multi-line string.
+     - major
+     - Group names other than plain words are quoted, and a quoted value that spans lines keeps its backslashes.
+     - ``LibertyWriter.WritesTheClockGateStatetable`` (merges and reads the table back).
+   * - F-9
+     - One table for SCE of sg13g2_sdfbbp_1 under ``when "(D*!SCD)+(!D*SCD)"`` was searched with D = 0 and SCD = 1
+       only. Signoff's hold item of SCE rising ran the other arrangement (D = 1, SCD = 0) and found the cell still
+       failing at -324.8 ps where the table gave -341.9 ps (CLK 143 ps, SCE 1263 ps).
+     - major
+     - Each arrangement has its own setup and hold tables, under ``when "D*!SCD"`` and ``when "!D*SCD"``, so each
+       level stored has its own limit. sg13g2_sdfrbpq_1 keeps its single pair of SCE tables, which signoff passed;
+       it has the same weakness and is not rebuilt here.
+     - Signoff's setup and hold items of SCE of sg13g2_sdfbbp_1.

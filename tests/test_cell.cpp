@@ -38,18 +38,21 @@ TEST(CellDescription, ReadsConstraintsAndPulses) {
   ASSERT_EQ(flop.constraints.size(), 4u);
   auto& setup = flop.constraints[0];
   EXPECT_EQ(setup.name(), "setup_rising D to CLK");
-  EXPECT_EQ(setup.rule, measure::Rule::flop_setup);
+  EXPECT_EQ(setup.rise->rule, measure::Rule::flop_setup);
+  EXPECT_EQ(setup.fall->rule, measure::Rule::flop_setup);
+  EXPECT_TRUE(setup.leads());
   EXPECT_TRUE(setup.related_rising);
   ASSERT_TRUE(setup.rise && setup.fall);
   EXPECT_EQ(setup.rise->outputs.size(), 2u);
-  EXPECT_EQ(flop.constraints[3].rule, measure::Rule::flop_removal);
+  EXPECT_EQ(flop.constraints[3].rise->rule, measure::Rule::flop_removal);
+  EXPECT_FALSE(flop.constraints[3].leads());
   EXPECT_FALSE(flop.constraints[3].fall.has_value());
   ASSERT_EQ(flop.pulses.size(), 2u);
   EXPECT_TRUE(flop.pulses[0].high && flop.pulses[0].low);
   EXPECT_FALSE(flop.pulses[1].high.has_value());
   EXPECT_FALSE(flop.pulses[1].low->from_rising);
   auto latch = read_cell(root() / "cells/sg13g2_dlhq_1.toml");
-  EXPECT_EQ(latch.constraints[0].rule, measure::Rule::latch_setup);
+  EXPECT_EQ(latch.constraints[0].rise->rule, measure::Rule::latch_setup);
   EXPECT_FALSE(latch.constraints[0].related_rising);
 }
 

@@ -60,14 +60,19 @@ Waveform edge(double at, bool rising) {
 }
 
 measure::RuleBench bench(Rule rule, Expect expect, const std::string& from = "clk") {
-  return {rule, from, true, {{"q", expect}}};
+  measure::RuleBench out;
+  out.rule = rule;
+  out.from_node = from;
+  out.from_rising = true;
+  out.outputs = {{"q", expect}};
+  return out;
 }
 
 measure::Verdict judge(Rule rule, Expect expect, const std::map<std::string, Waveform>& nodes, double reference = 100 * ps,
                        const std::string& from = "clk") {
-  std::vector<double> references;
-  if (!measure::stays(rule)) references.assign(1, reference);
-  return measure::judge(record(nodes), bench(rule, expect, from), levels(), references, {1.10});
+  std::vector<measure::Reference> references;
+  if (!measure::stays(rule)) references.assign(1, {reference, 0});
+  return measure::judge(record(nodes), bench(rule, expect, from), levels(), references, {1.10, 0.10});
 }
 
 }  // namespace
@@ -143,14 +148,14 @@ TEST(PassRule, WrongStartOrGarbledInputThrows) {
   EXPECT_THROW(judge(Rule::flop_removal, Expect::high, {{"clk", clock_edge()}, {"q", {{0, 0}}}}), Error);
   // no reference, or a node the run did not observe
   auto run = record({{"clk", clock_edge()}, {"q", edge(600 * ps, true)}});
-  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise), levels(), {}, {1.10}), Error);
-  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise, "d"), levels(), {100 * ps}, {1.10}), Error);
-  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise), levels(), {-1 * ps}, {1.10}), Error);
+  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise), levels(), {}, {1.10, 0.10}), Error);
+  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise, "d"), levels(), {{100 * ps, 0}}, {1.10, 0.10}), Error);
+  EXPECT_THROW(measure::judge(run, bench(Rule::flop_setup, Expect::rise), levels(), {{-1 * ps, 0}}, {1.10, 0.10}), Error);
 }
 
 TEST(PassRule, ReferenceWithoutAnEdgeThrows) {
   auto good = record({{"clk", clock_edge()}, {"q", edge(600 * ps, true)}});
-  EXPECT_NEAR(measure::reference_delays(good, bench(Rule::flop_setup, Expect::rise), levels()).at(0), 100 * ps, 0.5 * ps);
+  EXPECT_NEAR(measure::reference_delays(good, bench(Rule::flop_setup, Expect::rise), levels()).at(0).delay, 100 * ps, 0.5 * ps);
   auto flat = record({{"clk", clock_edge()}, {"q", {{0, 0}}}});
   EXPECT_THROW(measure::reference_delays(flat, bench(Rule::flop_setup, Expect::rise), levels()), Error);
 }
@@ -158,10 +163,11 @@ TEST(PassRule, ReferenceWithoutAnEdgeThrows) {
 TEST(PassRule, NamesAndSides) {
   EXPECT_EQ(measure::rule_named("latch_hold", "here"), Rule::latch_hold);
   EXPECT_NE(message_of([] { measure::rule_named("latch_sideways", "cells/x.toml"); }).find("cells/x.toml"), std::string::npos);
-  EXPECT_TRUE(measure::constrained_edge_leads(Rule::flop_setup));
-  EXPECT_FALSE(measure::constrained_edge_leads(Rule::flop_hold));
+  EXPECT_EQ(measure::rule_named("gate_disable", "here"), Rule::gate_disable);
   EXPECT_TRUE(measure::stays(Rule::flop_removal));
+  EXPECT_TRUE(measure::stays(Rule::gate_disable));
   EXPECT_FALSE(measure::stays(Rule::pulse));
+  EXPECT_FALSE(measure::stays(Rule::gate_enable));
 }
 
 // Searches (R3-7)
@@ -489,4 +495,107 @@ TEST(KeptCheck, FailedRunFailsTheCheck) {
   EXPECT_TRUE(check.done());
   EXPECT_TRUE(check.failed());
   EXPECT_TRUE(check.wanted().empty());
+}
+
+// Clock-gate rules on recorded observations: CLK high from 500 ps to 1500 ps at its 50 percent crossings
+
+namespace {
+
+Waveform clock_pulse() { return {{0, 0}, {490 * ps, 0}, {510 * ps, vdd}, {1490 * ps, vdd}, {1510 * ps, 0}}; }
+
+// GCLK crossing 50 percent rising at 'rise' and falling 'width' later, peaking at 'peak'
+Waveform gated(double rise, double width, double peak = vdd) {
+  double share = 0.5 * vdd / peak;  // the 50 percent crossing lies this far up each 20 ps ramp
+  double start = rise - share * 20 * ps, fall = rise + width - share * 20 * ps;
+  return {{0, 0}, {start, 0}, {start + 20 * ps, peak}, {fall, peak}, {fall + 20 * ps, 0}};
+}
+
+measure::RuleBench gate_bench(Rule rule, Expect expect) {
+  measure::RuleBench out;
+  out.rule = rule;
+  out.from_node = "clk";
+  out.from_rising = true;
+  out.outputs = {{"gclk", expect}};
+  out.until_node = "clk";
+  out.until_rising = false;
+  return out;
+}
+
+measure::Verdict judge_gate(Rule rule, Expect expect, const Waveform& gclk, std::vector<measure::Reference> reference) {
+  return measure::judge(record({{"clk", clock_pulse()}, {"gclk", gclk}}), gate_bench(rule, expect), levels(), reference,
+                        {1.10, 0.10});
+}
+
+}  // namespace
+
+TEST(GateRule, ReferenceGivesDelayAndWidth) {
+  auto run = record({{"clk", clock_pulse()}, {"gclk", gated(600 * ps, 1000 * ps)}});
+  auto reference = measure::reference_delays(run, gate_bench(Rule::gate_enable, Expect::pulse), levels());
+  ASSERT_EQ(reference.size(), 1u);
+  EXPECT_NEAR(reference[0].delay, 100 * ps, 0.5 * ps);
+  EXPECT_NEAR(reference[0].width, 1000 * ps, 0.5 * ps);
+  auto runt = record({{"clk", clock_pulse()}, {"gclk", gated(600 * ps, 1000 * ps, 0.7)}});
+  EXPECT_THROW(measure::reference_delays(runt, gate_bench(Rule::gate_enable, Expect::pulse), levels()), Error);
+}
+
+TEST(GateRule, EnablingWidthJustInsideAndJustOutsideTenPercent) {
+  std::vector<measure::Reference> reference = {{100 * ps, 1000 * ps}};
+  EXPECT_TRUE(judge_gate(Rule::gate_enable, Expect::pulse, gated(600 * ps, 905 * ps), reference).pass);
+  auto narrow = judge_gate(Rule::gate_enable, Expect::pulse, gated(600 * ps, 895 * ps), reference);
+  EXPECT_FALSE(narrow.pass);
+  EXPECT_NE(narrow.reason.find("pulsed for"), std::string::npos) << narrow.reason;
+  EXPECT_TRUE(judge_gate(Rule::gate_enable, Expect::pulse, gated(600 * ps, 1095 * ps), reference).pass);
+  EXPECT_FALSE(judge_gate(Rule::gate_enable, Expect::pulse, gated(600 * ps, 1105 * ps), reference).pass);
+}
+
+TEST(GateRule, EnablingDelayPushoutAndRunt) {
+  std::vector<measure::Reference> reference = {{100 * ps, 1000 * ps}};
+  EXPECT_TRUE(judge_gate(Rule::gate_enable, Expect::pulse, gated(609 * ps, 1000 * ps), reference).pass);
+  EXPECT_FALSE(judge_gate(Rule::gate_enable, Expect::pulse, gated(611 * ps, 1000 * ps), reference).pass);
+  // a pulse that stops short of 90 percent of VDD is a runt, whatever its width
+  EXPECT_TRUE(judge_gate(Rule::gate_enable, Expect::pulse, gated(600 * ps, 1000 * ps, 1.09), reference).pass);
+  auto runt = judge_gate(Rule::gate_enable, Expect::pulse, gated(600 * ps, 1000 * ps, 1.07), reference);
+  EXPECT_FALSE(runt.pass);
+  EXPECT_NE(runt.reason.find("peaked at"), std::string::npos) << runt.reason;
+  EXPECT_FALSE(judge_gate(Rule::gate_enable, Expect::pulse, {{0, 0}}, reference).pass);
+  // GCLK left high is no pulse
+  EXPECT_FALSE(judge_gate(Rule::gate_enable, Expect::pulse, {{0, 0}, {590 * ps, 0}, {610 * ps, vdd}}, reference).pass);
+}
+
+TEST(GateRule, DisablingGlitchJustUnderAndJustOverTenPercent) {
+  Waveform glitch = {{0, 0}, {800 * ps, 0}, {850 * ps, 0.119}, {900 * ps, 0}};
+  EXPECT_TRUE(judge_gate(Rule::gate_disable, Expect::low, glitch, {}).pass);
+  glitch[2].second = 0.121;
+  auto verdict = judge_gate(Rule::gate_disable, Expect::low, glitch, {});
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_NE(verdict.reason.find("before the clock fell"), std::string::npos) << verdict.reason;
+  // what GCLK does after CLK has fallen is not judged
+  Waveform late = {{0, 0}, {1600 * ps, 0}, {1650 * ps, 0.6}, {1700 * ps, 0}};
+  EXPECT_TRUE(judge_gate(Rule::gate_disable, Expect::low, late, {}).pass);
+  EXPECT_FALSE(judge_gate(Rule::gate_disable, Expect::low, gated(600 * ps, 1000 * ps), {}).pass);
+}
+
+TEST(GateRule, MissingClockFallOrWrongStartThrows) {
+  auto rising_only = record({{"clk", clock_edge()}, {"gclk", {{0, 0}}}});
+  EXPECT_THROW(measure::judge(rising_only, gate_bench(Rule::gate_disable, Expect::low), levels(), {}, {1.10, 0.10}), Error);
+  EXPECT_THROW(judge_gate(Rule::gate_disable, Expect::low, {{0, vdd}}, {}), Error);
+  auto no_until = gate_bench(Rule::gate_disable, Expect::low);
+  no_until.until_node.clear();
+  auto run = record({{"clk", clock_pulse()}, {"gclk", {{0, 0}}}});
+  EXPECT_THROW(measure::judge(run, no_until, levels(), {}, {1.10, 0.10}), Error);
+  // a pulse verdict without a reference width
+  EXPECT_THROW(judge_gate(Rule::gate_enable, Expect::pulse, gated(600 * ps, 1000 * ps), {{100 * ps, 0}}), Error);
+}
+
+TEST(GateRule, HighPulseOfAGatedClockMustBeWhole) {
+  // the pulse-width rule takes a pulse at any width, but not a runt
+  std::vector<measure::Reference> reference = {{100 * ps, 1000 * ps}};
+  auto pulse_judge = [&](const Waveform& gclk) {
+    auto bench = gate_bench(Rule::pulse, Expect::pulse);
+    bench.until_node.clear();
+    return measure::judge(record({{"clk", clock_pulse()}, {"gclk", gclk}}), bench, levels(), reference, {1.10, 0.10});
+  };
+  EXPECT_TRUE(pulse_judge(gated(600 * ps, 300 * ps)).pass);
+  EXPECT_TRUE(pulse_judge(gated(600 * ps, 300 * ps, 1.09)).pass);
+  EXPECT_FALSE(pulse_judge(gated(600 * ps, 300 * ps, 1.07)).pass);
 }

@@ -150,6 +150,27 @@ TEST(ConstraintBench, LatchHoldOfDlhq1) {
   check_kind("hold_dlhq1", setting, {&setting.arc("hold_falling", "D"), nullptr, false});
 }
 
+TEST(ConstraintBench, ClockGateEnablingOfSlgcp1) {
+  Setting setting("sg13g2_slgcp_1");
+  check_kind("gate_enable_slgcp1", setting, {&setting.arc("setup_rising", "GATE"), nullptr, true});
+}
+
+TEST(ConstraintBench, ClockGateDisablingOfSlgcp1) {
+  Setting setting("sg13g2_slgcp_1");
+  check_kind("gate_disable_slgcp1", setting, {&setting.arc("hold_rising", "GATE"), nullptr, true});
+}
+
+TEST(ConstraintBench, GatedClockPulseOfSlgcp1) {
+  Setting setting("sg13g2_slgcp_1");
+  check_kind("pulse_slgcp1", setting, {nullptr, &setting.cell.pulses.at(0), true});
+}
+
+TEST(ConstraintBench, ReleaseOrderOfSdfbbp1) {
+  Setting setting("sg13g2_sdfbbp_1");
+  check_kind("non_seq_setup_sdfbbp1", setting, {&setting.arc("non_seq_setup_rising", "SET_B"), nullptr, true});
+  check_kind("non_seq_hold_sdfbbp1", setting, {&setting.arc("non_seq_hold_rising", "SET_B"), nullptr, true});
+}
+
 // Setup and hold against hand-written decks, whose edges are placed without the product's bench, so a margin
 // applied on the wrong side or a factor of 2 would show
 TEST(ConstraintBench, SetupAndHoldAgainstHandWrittenDecks) {
@@ -184,3 +205,43 @@ TEST(ConstraintBench, SetupAndHoldAgainstHandWrittenDecks) {
   EXPECT_TRUE(hold_passes(hold.margin + step));
   EXPECT_FALSE(hold_passes(hold.margin - step));
 }
+
+// The release order of sg13g2_sdfbbp_1 and the CLK high pulse of sg13g2_slgcp_1, which signoff does not simulate,
+// against hand-written decks whose edges are placed without the product's bench
+TEST(ConstraintBench, ReleaseOrderAndGatedPulseAgainstHandWrittenDecks) {
+  auto folder = fresh("direct_release_and_pulse");
+  double vdd = 1.2;
+
+  Setting scan("sg13g2_sdfbbp_1");
+  spice::Simulator scan_simulator(scan.kit, folder / "scan", 1, scan.limits.max_points);
+  auto scan_cell = scan.constraints();
+  double step = 0.02 * scan.axis.unit;
+  auto release = search_point(scan_simulator, scan_cell, {&scan.arc("non_seq_setup_rising", "SET_B"), nullptr, true},
+                              corner_point(scan, false));
+  auto release_far = direct_run("direct_release_order.sp", 1000 * ps, folder);
+  auto release_passes = [&](double margin) {
+    auto output = direct_run("direct_release_order.sp", margin, folder);
+    return measured(output, "q_end") < 0.1 * vdd && measured(output, "qn_end") > 0.9 * vdd &&
+           within(output, release_far, "set_to_q") && within(output, release_far, "set_to_qn");
+  };
+  std::cout << "release order " << release.margin / ps << " ps; direct SET_B-to-Q reference "
+            << measured(release_far, "set_to_q") / ps << " ps\n";
+  EXPECT_TRUE(release_passes(release.margin + step));
+  EXPECT_FALSE(release_passes(release.margin - step));
+
+  Setting gate("sg13g2_slgcp_1");
+  spice::Simulator gate_simulator(gate.kit, folder / "gate", 1, gate.limits.max_points);
+  auto gate_cell = gate.constraints();
+  auto pulse = search_point(gate_simulator, gate_cell, {nullptr, &gate.cell.pulses.at(0), true}, corner_point(gate, true));
+  auto pulse_far = direct_run("direct_gated_pulse.sp", 1000 * ps, folder);
+  auto pulse_passes = [&](double width) {
+    auto output = direct_run("direct_gated_pulse.sp", width, folder);
+    return measured(output, "gclk_peak") > 0.9 * vdd && measured(output, "gclk_end") < 0.1 * vdd &&
+           within(output, pulse_far, "clk_to_gclk");
+  };
+  std::cout << "gated CLK high pulse " << pulse.margin / ps << " ps; direct CLK-to-GCLK reference "
+            << measured(pulse_far, "clk_to_gclk") / ps << " ps\n";
+  EXPECT_TRUE(pulse_passes(pulse.margin + step));
+  EXPECT_FALSE(pulse_passes(pulse.margin - step));
+}
+

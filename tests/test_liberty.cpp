@@ -83,7 +83,7 @@ TEST(LibertyWriter, WritesWhatTheParserReadsBack) {
   liberty::CellModel cell;
   cell.name = "c";
   cell.area = 3;
-  cell.state = {"ff", {"IQ", "IQN"}, {{"clocked_on", "CLK"}, {"next_state", "D"}}};
+  cell.state = {"ff", {"IQ", "IQN"}, {{"clocked_on", "CLK"}, {"next_state", "D"}}, {}, {}};
   liberty::PinModel clock;
   clock.name = "CLK";
   clock.direction = "input";
@@ -133,7 +133,7 @@ liberty::LibraryModel unit_library(const std::vector<liberty::PinModel>& pins) {
   library.conditions = {"tt", 1, 1.2, 25};
   liberty::CellModel cell;
   cell.name = "c";
-  cell.state = {"ff", {"IQ", "IQN"}, {{"clocked_on", "CLK"}, {"next_state", "D"}}};
+  cell.state = {"ff", {"IQ", "IQN"}, {{"clocked_on", "CLK"}, {"next_state", "D"}}, {}, {}};
   cell.pins = pins;
   library.cells.push_back(cell);
   return library;
@@ -264,7 +264,7 @@ TEST(LibertyWriter, InputWithoutCapacitanceFails) {
   library.conditions = {"tt", 1, 1.2, 25};
   liberty::CellModel cell;
   cell.name = "c";
-  cell.state = {"latch", {"IQ", "IQN"}, {{"enable", "G"}, {"data_in", "D"}}};
+  cell.state = {"latch", {"IQ", "IQN"}, {{"enable", "G"}, {"data_in", "D"}}, {}, {}};
   liberty::PinModel pin;
   pin.name = "D";
   pin.direction = "input";

@@ -243,7 +243,7 @@ TEST(LibertyWriter, WritesPowerAndLeakage) {
   library.conditions = {"tt", 1, 1.2, 25};
   liberty::CellModel cell;
   cell.name = "c";
-  cell.state = {"ff", {"IQ", "IQN"}, {{"clocked_on", "CLK"}, {"next_state", "D"}}};
+  cell.state = {"ff", {"IQ", "IQN"}, {{"clocked_on", "CLK"}, {"next_state", "D"}}, {}, {}};
   cell.leakage = {{"!CLK & Q", 100e-12}, {"CLK & Q", 300e-12}};
   liberty::PinModel clock;
   clock.name = "CLK";

@@ -89,7 +89,7 @@ Sequence read_sequence(const toml::table& table, const std::string& where, const
 }
 
 std::vector<measure::Watch> read_watches(const toml::table& bench, const std::string& where, const CellDescription& cell,
-                                        bool stay) {
+                                        measure::Rule rule) {
   if (!bench.contains("expect")) fail(where + ": missing expect");
   std::vector<measure::Watch> watches;
   for (auto& [key, node] : get_table(bench, "expect", where)) {
@@ -100,12 +100,47 @@ std::vector<measure::Watch> read_watches(const toml::table& bench, const std::st
     if (!text) fail(where + ": expect." + pin + " must be a string");
     auto expect = measure::expect_named(*text, where + " expect." + pin);
     bool steady = expect == measure::Expect::low || expect == measure::Expect::high;
-    if (steady != stay)
-      fail(where + ": expect." + pin + " must " + (stay ? "stay low or high" : "rise or fall") + " under this rule");
+    bool pulse = expect == measure::Expect::pulse;
+    if (measure::stays(rule) && !steady) fail(where + ": expect." + pin + " must stay low or high under this rule");
+    if (rule == measure::Rule::gate_enable && !pulse) fail(where + ": expect." + pin + " must pulse under this rule");
+    if (!measure::stays(rule) && rule != measure::Rule::gate_enable && rule != measure::Rule::pulse && (steady || pulse))
+      fail(where + ": expect." + pin + " must rise or fall under this rule");
+    if (rule == measure::Rule::pulse && steady) fail(where + ": expect." + pin + " must rise, fall or pulse under this rule");
     watches.push_back({pin, expect});
   }
   if (watches.empty()) fail(where + ": expect names no output");
   return watches;
+}
+
+StateRow parse_row(const std::string& text, size_t inputs, const std::string& where) {
+  auto garbled = [&](const std::string& why) -> StateRow {
+    fail(where + ": statetable row \"" + text + "\" " + why + " (such as \"L H - : - : N\")");
+  };
+  std::vector<std::string> parts;
+  std::stringstream stream(text);
+  std::string part;
+  while (std::getline(stream, part, ':')) parts.push_back(part);
+  if (parts.size() != 3) return garbled("needs inputs, current state and next state between two colons");
+  auto letters = [](const std::string& field) {
+    std::vector<char> out;
+    std::stringstream words(field);
+    std::string word;
+    while (words >> word) out.push_back(word.size() == 1 ? word[0] : '?');
+    return out;
+  };
+  StateRow row;
+  row.inputs = letters(parts[0]);
+  auto current = letters(parts[1]), next = letters(parts[2]);
+  if (row.inputs.size() != inputs) return garbled("has " + std::to_string(row.inputs.size()) + " input levels, not " + std::to_string(inputs));
+  for (char c : row.inputs)
+    if (c != 'L' && c != 'H' && c != '-') return garbled("has an input level other than L, H or -");
+  if (current.size() != 1 || (current[0] != 'L' && current[0] != 'H' && current[0] != '-'))
+    return garbled("needs one current state, L, H or -");
+  if (next.size() != 1 || (next[0] != 'L' && next[0] != 'H' && next[0] != 'N'))
+    return garbled("needs one next state, L, H or N");
+  row.current = current[0];
+  row.next = next[0];
+  return row;
 }
 
 void require_input(const CellDescription& cell, const std::string& pin, const std::string& where) {
@@ -128,17 +163,20 @@ ConstraintArc read_constraint(const toml::table& entry, const std::string& at, c
   std::string kind = underscore == std::string::npos ? "" : arc.timing_type.substr(0, underscore);
   std::string edge = underscore == std::string::npos ? "" : arc.timing_type.substr(underscore + 1);
   static const std::map<std::string, std::set<measure::Rule>> allowed = {
-      {"setup", {measure::Rule::flop_setup, measure::Rule::latch_setup}},
+      {"setup", {measure::Rule::flop_setup, measure::Rule::latch_setup, measure::Rule::gate_enable, measure::Rule::gate_disable}},
       {"recovery", {measure::Rule::flop_setup, measure::Rule::latch_setup}},
-      {"hold", {measure::Rule::flop_hold, measure::Rule::latch_hold}},
-      {"removal", {measure::Rule::flop_removal, measure::Rule::latch_hold}}};
+      {"hold", {measure::Rule::flop_hold, measure::Rule::latch_hold, measure::Rule::gate_enable, measure::Rule::gate_disable}},
+      {"removal", {measure::Rule::flop_removal, measure::Rule::latch_hold}},
+      // the release order of clear and preset: the output follows the constrained pin's edge, or stays
+      {"non_seq_setup", {measure::Rule::latch_setup}},
+      {"non_seq_hold", {measure::Rule::latch_hold}}};
   auto rules = allowed.find(kind);
   if (rules == allowed.end() || (edge != "rising" && edge != "falling"))
-    fail(where + ": unknown timing_type " + arc.timing_type + " (setup, hold, recovery or removal, then _rising or _falling)");
+    fail(where + ": unknown timing_type " + arc.timing_type +
+         " (setup, hold, recovery, removal, non_seq_setup or non_seq_hold, then _rising or _falling)");
   arc.related_rising = edge == "rising";
-  arc.rule = measure::rule_named(get_string(entry, "rule", where), where);
-  if (!rules->second.count(arc.rule))
-    fail(where + ": rule " + measure::rule_name(arc.rule) + " does not judge a " + kind + " constraint");
+  std::optional<measure::Rule> shared;
+  if (entry.contains("rule")) shared = measure::rule_named(get_string(entry, "rule", where), where);
   if (entry.contains("when")) {
     arc.when = get_string(entry, "when", where);
     check_expression(arc.when, cell.inputs, where + " when");
@@ -148,15 +186,33 @@ ConstraintArc read_constraint(const toml::table& entry, const std::string& at, c
     auto key = rising ? "rise" : "fall";
     if (!entry.contains(key)) continue;
     auto here = where + " " + key;
-    auto& bench_table = get_table(entry, key, here);
+    auto bench_table = get_table(entry, key, here);
     ConstraintBench bench;
+    // a bench's own rule, where the two directions are judged apart (a clock gate enabling or disabling)
+    if (bench_table.contains("rule")) {
+      bench.rule = measure::rule_named(get_string(bench_table, "rule", here), here);
+      bench_table.erase("rule");
+    } else if (shared) {
+      bench.rule = *shared;
+    } else {
+      fail(here + ": no rule, for the constraint or for this bench");
+    }
+    if (!rules->second.count(bench.rule))
+      fail(here + ": rule " + measure::rule_name(bench.rule) + " does not judge a " + kind + " constraint");
     bench.sequence = read_sequence(bench_table, here, cell, false);
-    bench.outputs = read_watches(bench_table, here, cell, measure::stays(arc.rule));
+    bench.outputs = read_watches(bench_table, here, cell, bench.rule);
     auto levels = levels_after(bench.sequence);
     if (levels.at(arc.pin) == (rising ? 1 : 0))
       fail(here + ": the steps leave " + arc.pin + " " + (rising ? "high" : "low") + ", so it cannot " + key);
     if (levels.at(arc.related_pin) == (arc.related_rising ? 1 : 0))
       fail(here + ": the steps leave " + arc.related_pin + " where its " + edge + " edge would take it");
+    if ((kind == "setup" || kind == "hold") && !pin_matters(cell, levels, arc.pin)) {
+      std::string at_levels;
+      for (auto& [pin, level] : levels)
+        if (pin != arc.pin && pin != arc.related_pin) at_levels += (at_levels.empty() ? "" : ", ") + pin + "=" + std::to_string(level);
+      fail(here + ": " + arc.pin + " does not reach the stored value at " + at_levels + ", so its " + kind +
+           " has nothing to measure");
+    }
     if (!arc.when.empty()) {
       levels[arc.pin] = rising;
       levels[arc.related_pin] = arc.related_rising;
@@ -165,6 +221,11 @@ ConstraintArc read_constraint(const toml::table& entry, const std::string& at, c
     (rising ? arc.rise : arc.fall) = bench;
   }
   if (!arc.rise && !arc.fall) fail(where + ": needs a rise or a fall bench");
+  auto gate = [](const std::optional<ConstraintBench>& bench) {
+    return bench && (bench->rule == measure::Rule::gate_enable || bench->rule == measure::Rule::gate_disable);
+  };
+  if ((arc.rise && arc.fall && gate(arc.rise) != gate(arc.fall)))
+    fail(where + ": a clock-gate rule judges both benches of a constraint or neither, since its clock pulses");
   return arc;
 }
 
@@ -185,7 +246,7 @@ PulseArc read_pulse(const toml::table& entry, const std::string& at, const CellD
     bench.from_rising = from == "rise";
     bench_table.erase("from");
     bench.sequence = read_sequence(bench_table, here, cell, false);
-    bench.outputs = read_watches(bench_table, here, cell, false);
+    bench.outputs = read_watches(bench_table, here, cell, measure::Rule::pulse);
     if (levels_after(bench.sequence).at(arc.pin) == (high ? 1 : 0))
       fail(here + ": the steps must leave " + arc.pin + (high ? " low" : " high") + " before the pulse");
     (high ? arc.high : arc.low) = bench;
@@ -203,7 +264,59 @@ std::map<std::string, int> levels_after(const Sequence& sequence) {
   return levels;
 }
 
+int statetable_next(const StateGroup& group, const std::map<std::string, int>& levels, int current, const std::string& where) {
+  auto matches = [](char letter, int level) { return letter == '-' || (letter == 'H') == (level != 0); };
+  for (auto& row : group.rows) {
+    bool found = matches(row.current, current);
+    for (size_t k = 0; k < row.inputs.size() && found; ++k) {
+      auto level = levels.find(group.table_inputs[k]);
+      if (level == levels.end()) fail(where + ": no level for " + group.table_inputs[k]);
+      found = matches(row.inputs[k], level->second);
+    }
+    if (!found) continue;
+    return row.next == 'N' ? current : row.next == 'H';
+  }
+  std::string list;
+  for (auto& pin : group.table_inputs) list += (list.empty() ? "" : ", ") + pin + "=" + std::to_string(levels.count(pin) ? levels.at(pin) : -1);
+  fail(where + ": no statetable row matches " + list + " with the state at " + std::to_string(current));
+}
+
+bool pin_matters(const CellDescription& cell, const std::map<std::string, int>& levels, const std::string& pin) {
+  auto& group = cell.group;
+  auto where = cell.source + " group";
+  auto with = [&](int level) {
+    auto copy = levels;
+    copy[pin] = level;
+    return copy;
+  };
+  if (group.kind == "statetable") {
+    for (int current : {0, 1})
+      if (statetable_next(group, with(0), current, where) != statetable_next(group, with(1), current, where)) return true;
+    return false;
+  }
+  if (group.kind == "latch") return group.attributes.count("data_in") && group.attributes.at("data_in") == pin;
+  if (!group.attributes.count("next_state")) fail(where + ": a flop needs next_state");
+  auto state = [&](int level) {
+    auto copy = with(level);
+    copy[group.variables.at(0)] = 0;
+    copy[group.variables.at(1)] = 1;
+    return evaluate(group.attributes.at("next_state"), copy, where + ".next_state");
+  };
+  return state(0) != state(1);
+}
+
 std::string ConstraintArc::name() const { return timing_type + " " + pin + " to " + related_pin; }
+
+bool ConstraintArc::leads() const {
+  for (auto* kind : {"setup_", "recovery_", "non_seq_setup_"})
+    if (timing_type.rfind(kind, 0) == 0) return true;
+  return false;
+}
+
+bool ConstraintArc::related_pulses() const {
+  auto& bench = rise ? *rise : *fall;
+  return bench.rule == measure::Rule::gate_enable || bench.rule == measure::Rule::gate_disable;
+}
 
 std::string Sequence::timed_pin() const { return steps.back().levels.begin()->first; }
 
@@ -218,10 +331,14 @@ const PinInfo& CellDescription::pin(const std::string& name) const {
 CellDescription read_cell(const fs::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
-  reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance", "constraint", "pulse"}, where);
+  reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance", "constraint", "pulse",
+                              "clock_gating_integrated_cell"},
+                      where);
   CellDescription cell;
   cell.source = where;
   cell.name = get_string(table, "name", where);
+  if (table.contains("clock_gating_integrated_cell"))
+    cell.clock_gating = get_string(table, "clock_gating_integrated_cell", where);
   if (path.stem().string() != cell.name) fail(where + ": file name and cell name " + cell.name + " differ");
   cell.inputs = get_strings(table, "inputs", where);
   cell.outputs = get_strings(table, "outputs", where);
@@ -239,12 +356,22 @@ CellDescription read_cell(const fs::path& path) {
     info.direction = output ? "output" : "input";
     if (auto entry = pins[name].as_table()) {
       auto at = where + " pin." + name;
-      reject_unknown_keys(*entry, {"function", "clock", "nextstate_type"}, at);
+      reject_unknown_keys(*entry, {"function", "state_function", "clock", "nextstate_type", "clock_gate"}, at);
       if (entry->contains("function")) info.function = get_string(*entry, "function", at);
+      if (entry->contains("state_function")) info.state_function = get_string(*entry, "state_function", at);
       if (entry->contains("clock")) info.clock = entry->get("clock")->value<bool>().value_or(false);
       if (entry->contains("nextstate_type")) info.nextstate_type = get_string(*entry, "nextstate_type", at);
+      if (entry->contains("clock_gate")) {
+        info.clock_gate = get_string(*entry, "clock_gate", at);
+        static const std::set<std::string> roles = {"clock", "enable", "test", "out"};
+        if (!roles.count(info.clock_gate)) fail(at + ": clock_gate must be clock, enable, test or out");
+        if ((info.clock_gate == "out") != output) fail(at + ": clock_gate out is the output's role, and only the output's");
+      }
     }
-    if (output && info.function.empty()) fail(where + ": output " + name + " has no function");
+    if (output && info.function.empty() == info.state_function.empty())
+      fail(where + ": output " + name + " needs a function or a state_function, and not both");
+    if (!output && !(info.function.empty() && info.state_function.empty()))
+      fail(where + ": input " + name + " can't have a function");
     cell.pins.push_back(info);
   }
   for (auto& [key, node] : pins)
@@ -254,23 +381,48 @@ CellDescription read_cell(const fs::path& path) {
   // state group
   auto& group = get_table(table, "group", where);
   cell.group.kind = get_string(group, "kind", where + " group");
-  if (cell.group.kind != "ff" && cell.group.kind != "latch") fail(where + ": group kind must be ff or latch");
-  cell.group.variables = get_strings(group, "variables", where + " group");
-  if (cell.group.variables.size() != 2) fail(where + ": group needs two state variables");
+  if (cell.group.kind != "ff" && cell.group.kind != "latch" && cell.group.kind != "statetable")
+    fail(where + ": group kind must be ff, latch or statetable");
+  if (cell.group.kind == "statetable") {
+    reject_unknown_keys(group, {"kind", "inputs", "internal_node", "table"}, where + " group");
+    cell.group.table_inputs = get_strings(group, "inputs", where + " group");
+    for (auto& pin : cell.group.table_inputs) require_input(cell, pin, where + " group.inputs");
+    cell.group.variables = {get_string(group, "internal_node", where + " group")};
+    if (std::find(all.begin(), all.end(), cell.group.variables[0]) != all.end())
+      fail(where + ": the internal node " + cell.group.variables[0] + " has a pin's name");
+    cell.group.row_text = get_strings(group, "table", where + " group");
+    if (cell.group.row_text.empty()) fail(where + ": the statetable has no row");
+    for (auto& text : cell.group.row_text) cell.group.rows.push_back(parse_row(text, cell.group.table_inputs.size(), where));
+  } else {
+    cell.group.variables = get_strings(group, "variables", where + " group");
+    if (cell.group.variables.size() != 2) fail(where + ": group needs two state variables");
+  }
   std::vector<std::string> names = cell.inputs;
   names.insert(names.end(), cell.group.variables.begin(), cell.group.variables.end());
   for (auto& [key, node] : group) {
     std::string name(key.str());
-    if (name == "kind" || name == "variables") continue;
+    if (name == "kind" || name == "variables" || cell.group.kind == "statetable") continue;
     static const std::set<std::string> known = {"clocked_on", "next_state", "clear", "preset", "enable", "data_in",
                                                 "clear_preset_var1", "clear_preset_var2"};
     if (!known.count(name)) fail(where + ": unknown group attribute " + name);
     auto value = get_string(group, name, where + " group");
+    if (name.rfind("clear_preset", 0) == 0 && value != "H" && value != "L")
+      fail(where + ": group." + name + " must be H or L, the level the run with clear and preset asserted shows");
     if (name.rfind("clear_preset", 0) != 0) check_expression(value, names, where + " group." + name);
     cell.group.attributes[name] = value;
   }
-  for (auto& pin : cell.pins)
-    if (pin.direction == "output") check_expression(pin.function, names, where + " pin." + pin.name + ".function");
+  auto& attributes = cell.group.attributes;
+  bool both = attributes.count("clear") && attributes.count("preset");
+  if (both != (attributes.count("clear_preset_var1") && attributes.count("clear_preset_var2")))
+    fail(where + ": a group with clear and preset needs clear_preset_var1 and clear_preset_var2, and no other group may have them");
+  if (both && attributes.at("clear_preset_var1") == attributes.at("clear_preset_var2"))
+    fail(where + ": clear_preset_var1 and clear_preset_var2 must differ; equal levels are not supported");
+  for (auto& pin : cell.pins) {
+    if (pin.direction != "output") continue;
+    if (!pin.state_function.empty() && cell.group.kind != "statetable")
+      fail(where + ": pin." + pin.name + " has a state_function, which only a statetable's internal node can serve");
+    check_expression(pin.logic(), names, where + " pin." + pin.name + (pin.function.empty() ? ".state_function" : ".function"));
+  }
 
   // arcs
   auto arcs = table["arc"].as_array();

@@ -44,6 +44,7 @@ struct CapacitanceBench {
 struct ConstraintBench {
   Sequence sequence;
   std::vector<measure::Watch> outputs;
+  measure::Rule rule = measure::Rule::flop_setup;
 };
 
 struct ConstraintArc {
@@ -51,10 +52,12 @@ struct ConstraintArc {
   std::string related_pin;
   std::string timing_type;  // setup_rising, hold_falling, recovery_rising, removal_rising and so on
   std::string when;
-  measure::Rule rule = measure::Rule::flop_setup;
   bool related_rising = true;
   std::optional<ConstraintBench> rise, fall;  // the constrained pin rising or falling
   std::string name() const;                   // such as setup_rising D to CLK
+  bool leads() const;                         // setup and recovery: the constrained edge comes first
+  // A clock gate's related clock makes a whole pulse, because its rules judge GCLK until the clock falls
+  bool related_pulses() const;
 };
 
 // A pulse of set width on one pin; the watched outputs follow the pulse edge 'from_rising'
@@ -73,19 +76,33 @@ struct PinInfo {
   std::string name;
   std::string direction;
   std::string function;
+  std::string state_function;  // an output that reads an internal node as well as inputs
   bool clock = false;
   std::string nextstate_type;
+  std::string clock_gate;  // clock, enable, test or out: Liberty's clock_gate_*_pin
+  const std::string& logic() const { return function.empty() ? state_function : function; }
+};
+
+// One row of a statetable, in Liberty's letters: inputs L H or -, current state L H or -, next state L H or N
+struct StateRow {
+  std::vector<char> inputs;
+  char current = '-';
+  char next = 'N';
 };
 
 struct StateGroup {
-  std::string kind;  // ff or latch
-  std::vector<std::string> variables;
+  std::string kind;  // ff, latch or statetable
+  std::vector<std::string> variables;  // IQ and IQN, or a statetable's one internal node
   std::map<std::string, std::string> attributes;  // clocked_on, next_state, clear, enable, data_in
+  std::vector<std::string> table_inputs;  // statetable only
+  std::vector<StateRow> rows;
+  std::vector<std::string> row_text;
 };
 
 struct CellDescription {
   std::string name;
   std::string source;
+  std::string clock_gating;  // clock_gating_integrated_cell, such as latch_posedge_precontrol
   std::vector<std::string> inputs;
   std::vector<std::string> outputs;
   std::vector<PinInfo> pins;
@@ -108,6 +125,13 @@ std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, cons
 
 // SIZE w BY h of the cell's MACRO in the kit's LEF, in square microns
 double lef_area(const std::filesystem::path& lef, const std::string& cell);
+
+// The statetable's next value of its internal node at these input levels, 0 or 1
+int statetable_next(const StateGroup& group, const std::map<std::string, int>& levels, int current, const std::string& where);
+
+// The value that the storing element would take with 'pin' at 0 and at 1, all else at 'levels', differs. A setup
+// or hold of a pin that can't change it (SCD while SCE is low) has nothing to measure.
+bool pin_matters(const CellDescription& cell, const std::map<std::string, int>& levels, const std::string& pin);
 
 // Boolean expressions of Liberty's when and function, on named pin levels
 bool evaluate(const std::string& expression, const std::map<std::string, int>& levels, const std::string& where);

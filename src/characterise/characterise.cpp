@@ -22,9 +22,6 @@ namespace overdrive::characterise {
 
 namespace {
 
-std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
-std::string ff(double farads) { return format_number(farads * 1e15, 4) + " fF"; }
-
 // What one run drew from VDD over its window, and the output loads it charged
 struct SupplyCharge {
   double charge = 0;
@@ -143,7 +140,7 @@ void probe(spice::Simulator& simulator, std::vector<CellWork>& work, const Limit
         auto light = quantities_or_throw(outcomes[b][0], sequence, work[c].context);
         auto heavy = quantities_or_throw(outcomes[b][1], sequence, work[c].context);
         auto loads = work[c].context.header->delay_loads();
-        if (!(light[0] > 0)) fail("reference delay is not positive: " + ps(light[0]));
+        if (!(light[0] > 0)) fail("reference delay is not positive: " + picoseconds(light[0]));
         work[c].axis.unit = light[0];
         work[c].axis.load_slope = std::max(0.0, (heavy[0] - light[0]) / (loads.back() - loads.front()));
         auto slews = work[c].context.header->delay_slews();
@@ -160,7 +157,7 @@ void probe(spice::Simulator& simulator, std::vector<CellWork>& work, const Limit
   for (size_t c = 0; c < work.size(); ++c)
     if (!settled[c] && work[c].failure.empty())
       work[c].failure = "the probe run found no reference delay after " + std::to_string(limits.probe_tries) +
-                        " time units, the last " + ps(guess[c] / 10) + ": " + last_error[c];
+                        " time units, the last " + picoseconds(guess[c] / 10) + ": " + last_error[c];
 }
 
 // The kit grid's middle slew and load, where the recorded slowest side state is checked
@@ -189,17 +186,39 @@ void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& wo
   }
   if (batches.empty()) return;
   auto outcomes = simulator.run(batches);
+  std::map<CellWork*, int> held_both;  // states with clear and preset asserted whose outputs held
   for (size_t b = 0; b < batches.size(); ++b) {
     auto& [item, k] = owners[b];
-    if (!item->leakage_failure.empty()) continue;
     auto& state = item->states[k];
+    // a state with clear and preset asserted is always judged, since it checks clear_preset_var
+    if (!item->leakage_failure.empty() && !state.clear_and_preset) continue;
     try {
       for (auto& outcome : outcomes[b])
         if (!outcome.ok) fail(outcome.error);
-      item->leakage[k] = state_leakage(outcomes[b][0].observations, outcomes[b][1].observations, state, item->context, item->axis);
+      double power = state_leakage(outcomes[b][0].observations, outcomes[b][1].observations, state, item->context, item->axis);
+      if (item->leakage_failure.empty()) item->leakage[k] = power;
+      held_both[item] += state.clear_and_preset;
     } catch (const Error& error) {
-      item->leakage_failure = "state " + state.when + ": " + error.what();
+      // the levels that clear_preset_var claims are known only from this run, so the cell is left out without it
+      if (state.clear_and_preset)
+        item->failure = "the run with clear and preset asserted, " + state.when + ", did not show the levels of "
+                        "clear_preset_var1 and clear_preset_var2: " + error.what();
+      if (item->leakage_failure.empty()) item->leakage_failure = "state " + state.when + ": " + error.what();
     }
+  }
+  for (auto& [item, count] : held_both) {
+    long total = std::count_if(item->states.begin(), item->states.end(), [](const StoredState& state) { return state.clear_and_preset; });
+    if (!total || count != total || !item->failure.empty()) continue;
+    auto& attributes = item->cell->group.attributes;
+    std::string outputs;
+    for (auto& state : item->states)
+      if (state.clear_and_preset) {
+        for (auto& [output, level] : state.outputs) outputs += (outputs.empty() ? "" : " and ") + output + (level ? " high" : " low");
+        break;
+      }
+    item->notes.push_back("clear_preset_var1 " + attributes.at("clear_preset_var1") + " and clear_preset_var2 " +
+                          attributes.at("clear_preset_var2") + ": " + outputs + " held through the leakage runs of all " +
+                          std::to_string(count) + " states with clear and preset asserted.");
   }
 }
 
@@ -375,7 +394,7 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
             }
           }
         } catch (const Error& error) {
-          sequence_work.failure = "at slew " + ps(owner.points[p].first) + ", load " + ff(owner.points[p].second) + ": " +
+          sequence_work.failure = "at slew " + picoseconds(owner.points[p].first) + ", load " + femtofarads(owner.points[p].second) + ": " +
                                   error.what();
           break;
         }
@@ -466,7 +485,7 @@ liberty::Table energy_table(const CellWork& item, const SequenceWork& work, cons
     for (size_t j = 0; j < table.index2.size(); ++j) {
       auto found = work.charges.find({table.index1[i], table.index2[j]});
       if (found == work.charges.end() || found->second.size() <= recorded || !found->second[recorded])
-        fail("no supply charge of the recorded state at slew " + ps(table.index1[i]) + ", load " + ff(table.index2[j]));
+        fail("no supply charge of the recorded state at slew " + picoseconds(table.index1[i]) + ", load " + femtofarads(table.index2[j]));
       table.values(static_cast<long>(i), static_cast<long>(j)) =
           found->second[recorded]->energy(item.context.corner->vdd, item.mean_leakage());
     }
@@ -478,9 +497,12 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
   liberty::CellModel model;
   model.name = cell.name;
   model.area = area;
+  model.clock_gating = cell.clock_gating;
   model.state.kind = cell.group.kind;
   model.state.variables = cell.group.variables;
   for (auto& [key, value] : cell.group.attributes) model.state.attributes.push_back({key, value});
+  model.state.table_inputs = cell.group.table_inputs;
+  model.state.rows = cell.group.row_text;
   auto slews = item.context.header->delay_slews();
   auto loads = item.context.header->delay_loads();
 
@@ -489,6 +511,8 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
     pin.name = info.name;
     pin.direction = info.direction;
     pin.function = info.function;
+    pin.state_function = info.state_function;
+    pin.clock_gate = info.clock_gate;
     pin.clock = info.clock;
     pin.nextstate_type = info.nextstate_type;
     if (info.direction == "input") {
@@ -515,7 +539,7 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
             table.index2.assign(1, 0.0);
             table.values.resize(static_cast<long>(slews.size()), 1);
             for (size_t k = 0; k < slews.size(); ++k) {
-              if (!charges[k]) fail("no run at slew " + ps(slews[k]));
+              if (!charges[k]) fail("no run at slew " + picoseconds(slews[k]));
               table.values(static_cast<long>(k), 0) = charges[k]->energy(item.context.corner->vdd, item.mean_leakage());
             }
             (rising ? group.rise_power : group.fall_power) = table;
@@ -536,7 +560,7 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
                     " of the kit's index points; " + result.misses.front();
             else if (why.empty())
               why = "between grid points, " + std::to_string(result.misses.size()) + " gate points miss the band; the worst is " +
-                    ps(result.worst_miss) + ", " + result.misses.front();
+                    picoseconds(result.worst_miss) + ", " + result.misses.front();
             item.misses.push_back(cell.name + " " + result.name() + " left out: " + why);
             continue;
           }
@@ -606,12 +630,12 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
           std::string list;
           for (size_t k = 0; k < sequence_work.middle_delays.size(); ++k)
             list += std::string(list.empty() ? "" : ", ") + "sequence " + std::to_string(sequence_work.indices[k] + 1) + " " +
-                    ps(sequence_work.middle_delays[k]) + (arc.sequences[sequence_work.indices[k]].slowest ? " (marked slowest)" : "");
+                    picoseconds(sequence_work.middle_delays[k]) + (arc.sequences[sequence_work.indices[k]].slowest ? " (marked slowest)" : "");
           auto middle = middle_point(item);
           bool rises = arc.sequences[sequence_work.indices.front()].expect.at(info.name);
           item.notes.push_back("Side states of " + arc.related_pin + " to " + info.name + (rises ? " rising" : " falling") + " (" +
                                arc.timing_type + ") at slew " +
-                               ps(middle.first) + ", load " + ff(middle.second) + ": " + list + ".");
+                               picoseconds(middle.first) + ", load " + femtofarads(middle.second) + ": " + list + ".");
         }
 
         // internal power of the same runs
@@ -677,16 +701,33 @@ void write_file(const fs::path& path, const std::string& text) {
   fs::rename(temporary, path);
 }
 
-// The pass rules of every constraint, stated once in each library
-std::string constraint_criterion(const Limits& limits) {
+// The pass rules of every constraint, stated once in each library, with those of a clock gate and of the release
+// order of clear and preset where the cell has them
+std::string constraint_criterion(const Limits& limits, const CellDescription& cell) {
   auto pushout = format_number((limits.pushout - 1) * 100, 3) + " percent";
-  return "Constraints are the least passing margin, found by bisection to a quarter of " + format_number(limits.band_pct) +
-         " percent or " + ps(limits.band_seconds) + ". Setup and recovery pass when the clock edge captures the new level "
+  std::string text = "Constraints are the least passing margin, found by bisection to a quarter of " + format_number(limits.band_pct) +
+         " percent or " + picoseconds(limits.band_seconds) + ". Setup and recovery pass when the clock edge captures the new level "
          "with CLK-to-Q at most " + pushout + " over its value with the data far ahead; hold passes when Q takes the old "
          "level within the same pushout and never turns back across the glitch bound (10 percent of VDD from the rail); "
          "removal and latch hold pass when Q stays within the glitch bound; latch setup passes when Q takes the new D with "
          "D-to-Q at most " + pushout + " over its transparent value; a pulse passes when the output changes within the "
          "same pushout and stays changed. Setup is searched with hold generous and hold with setup generous.";
+  bool gate = false, release = false;
+  for (auto& arc : cell.constraints) {
+    gate = gate || arc.related_pulses();
+    release = release || arc.timing_type.rfind("non_seq_", 0) == 0;
+  }
+  if (gate)
+    text += " A clock gate's CLK pulses in every constraint run. An enabling margin passes when GCLK pulses whole (within "
+            "the glitch bound of VDD) with CLK-to-GCLK at most " + pushout + " over its reference and a width within " +
+            format_number(limits.gate_width * 100, 3) + " percent of the reference pulse's; a disabling margin passes when "
+            "GCLK stays within the glitch bound until CLK falls. A high pulse of CLK passes when GCLK pulses whole within "
+            "the pushout.";
+  if (release)
+    text += " The release order of preset before clear (non_seq_setup) passes when Q follows the clear within the "
+            "pushout of its delay from the preset's release, and the other order (non_seq_hold) when Q stays within the "
+            "glitch bound.";
+  return text;
 }
 
 }  // namespace
@@ -707,7 +748,7 @@ void check_recorded_slowest(const std::vector<double>& delays, size_t recorded, 
                                       std::to_string(delays.size()));
   if (delays[found] - delays[recorded] > tolerance.at(delays[found]))
     fail("side state " + std::to_string(recorded + 1) + " is recorded as the slowest, but state " + std::to_string(found + 1) +
-         " is slower at the kit grid's middle point (" + ps(delays[found]) + " against " + ps(delays[recorded]) +
+         " is slower at the kit grid's middle point (" + picoseconds(delays[found]) + " against " + picoseconds(delays[recorded]) +
          "); the description must name the slowest state");
 }
 
@@ -881,9 +922,9 @@ std::vector<CellResult> audit(const AuditOptions& options) {
         "Run " + result.run_id + " (SHA-256 of its decks, model files and ngspice version); corner " + inputs.corner.name +
             ", " + inputs.corner.section + ", " + format_number(inputs.corner.vdd) + " V, " +
             format_number(inputs.corner.temperature) + " C.",
-        "Reference delay " + ps(item.axis.unit) + "; tables refined to " + format_number(inputs.limits.refine_pct) +
-            " percent or " + ps(inputs.limits.refine_seconds) + " between index points.",
-        constraint_criterion(inputs.limits)};
+        "Reference delay " + picoseconds(item.axis.unit) + "; tables refined to " + format_number(inputs.limits.refine_pct) +
+            " percent or " + picoseconds(inputs.limits.refine_seconds) + " between index points.",
+        constraint_criterion(inputs.limits, *item.cell)};
     library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
     if (!kept_names.empty()) {

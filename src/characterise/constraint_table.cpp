@@ -10,7 +10,6 @@ namespace overdrive::characterise {
 
 namespace {
 
-std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
 
 std::vector<double> with_point(std::vector<double> axis, double value) {
   axis.push_back(value);
@@ -58,8 +57,8 @@ ConstraintGrid::ConstraintGrid(std::vector<double> first, std::vector<double> se
 }
 
 std::string ConstraintGrid::where(const Coordinate& point) const {
-  if (one_axis()) return "slew " + ps(point.first);
-  return "constrained slew " + ps(point.first) + ", related slew " + ps(point.second);
+  if (one_axis()) return "slew " + picoseconds(point.first);
+  return "constrained slew " + picoseconds(point.first) + ", related slew " + picoseconds(point.second);
 }
 
 std::string ConstraintGrid::stage() const {
@@ -254,8 +253,8 @@ std::vector<Trial> ConstraintGrid::wanted() {
         double table_value = gate_interpolated_.at(point);
         double error = std::abs(table_value - direct);
         worst_miss_ = std::max(worst_miss_, error);
-        misses_.push_back("at " + where(point) + " the table gives " + ps(table_value) + " and a direct search " + ps(direct) +
-                          ", " + ps(error) + " apart against a band of " + ps(limits_.band.at(direct)));
+        misses_.push_back("at " + where(point) + " the table gives " + picoseconds(table_value) + " and a direct search " + picoseconds(direct) +
+                          ", " + picoseconds(error) + " apart against a band of " + picoseconds(limits_.band.at(direct)));
       }
       stage_ = Stage::done;
     }
@@ -284,7 +283,7 @@ std::vector<Trial> KeptCheck::wanted() {
   if (done_) return {};
   auto out = advance(open_, verdicts_, [&](const Coordinate& point, const Search& search) {
     if (search.failed()) {
-      abandon("search at slews " + ps(point.first) + " and " + ps(point.second) + ": " + search.error());
+      abandon("search at slews " + picoseconds(point.first) + " and " + picoseconds(point.second) + ": " + search.error());
       return false;
     }
     // two searches of the same cell end within one resolution of each other
@@ -292,8 +291,8 @@ std::vector<Trial> KeptCheck::wanted() {
     double fresh = search.value();
     double allowed = std::max(search.resolution(), limits_.resolution * limits_.band.at(kept));
     if (std::abs(fresh - kept) > allowed)
-      misses_.push_back("at slews " + ps(point.first) + " and " + ps(point.second) + " the kept table gives " + ps(kept) +
-                        " and a search now " + ps(fresh));
+      misses_.push_back("at slews " + picoseconds(point.first) + " and " + picoseconds(point.second) + " the kept table gives " + picoseconds(kept) +
+                        " and a search now " + picoseconds(fresh));
     ++searches_;
     runs_ += search.runs();
     most_runs_ = std::max(most_runs_, search.runs());

@@ -16,7 +16,6 @@ namespace overdrive::characterise {
 
 namespace {
 
-std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
 
 struct TableWork {
   ConstraintCell* cell = nullptr;
@@ -32,7 +31,7 @@ struct TableWork {
   KeptCheck* check = nullptr;      // or a kept one, checked
   Coordinate origin;               // the first index point
   bool pushout_from_first = false;  // the pushout's edge is the first axis's pin
-  std::map<double, std::vector<double>> references;
+  std::map<double, std::vector<measure::Reference>> references;
   long reference_runs = 0;
 
   ConstraintResult& out() { return cell->results[result]; }
@@ -59,9 +58,9 @@ struct TableWork {
                             trial.margin);
   }
   std::string where(const Trial& trial) const {
-    std::string text = pulse ? "slew " + ps(trial.point.first) + ", width "
-                             : "constrained slew " + ps(trial.point.first) + ", related slew " + ps(trial.point.second) + ", margin ";
-    return text + ps(trial.margin);
+    std::string text = pulse ? "slew " + picoseconds(trial.point.first) + ", width "
+                             : "constrained slew " + picoseconds(trial.point.first) + ", related slew " + picoseconds(trial.point.second) + ", margin ";
+    return text + picoseconds(trial.margin);
   }
 };
 
@@ -104,11 +103,11 @@ std::unique_ptr<TableWork> table_work(ConstraintCell& cell, const ConstraintArc*
     result.related_pin = arc->related_pin;
     result.timing_type = arc->timing_type;
     result.when = arc->when;
-    result.rule = arc->rule;
+    result.rule = (rising ? *arc->rise : *arc->fall).rule;
     first = header.constraint_slews(0);
     second = header.constraint_slews(1);
     work->bench = rule_bench(*arc, rising);
-    work->pushout_from_first = arc->rule == measure::Rule::latch_setup;
+    work->pushout_from_first = result.rule == measure::Rule::latch_setup;
     sequence = &(rising ? *arc->rise : *arc->fall).sequence;
   }
   cell.results.push_back(result);
@@ -271,7 +270,7 @@ void characterise_constraints(spice::Simulator& simulator, std::vector<Constrain
           if (!outcome.ok) fail(outcome.error);
           work->references[slews[p]] = measure::reference_delays(outcome.observations, work->bench, levels);
         } catch (const Error& error) {
-          work->source->abandon("reference run at slew " + ps(slews[p]) + " failed: " + error.what());
+          work->source->abandon("reference run at slew " + picoseconds(slews[p]) + " failed: " + error.what());
           break;
         }
       }
@@ -293,13 +292,13 @@ void characterise_constraints(spice::Simulator& simulator, std::vector<Constrain
       auto& [work, trials] = runs[b];
       auto& context = *work->cell->context;
       measure::Levels levels{context.corner->vdd, context.header->thresholds};
-      measure::RuleLimits rule_limits{context.limits->pushout};
+      measure::RuleLimits rule_limits{context.limits->pushout, context.limits->gate_width};
       for (size_t p = 0; p < trials.size(); ++p) {
         auto& trial = trials[p];
         auto& outcome = outcomes[b][p];
         try {
           if (!outcome.ok) fail(outcome.error);
-          std::vector<double> reference;
+          std::vector<measure::Reference> reference;
           if (!measure::stays(work->bench.rule))
             reference = work->references.at(work->pushout_from_first ? trial.point.first : trial.point.second);
           auto verdict = measure::judge(outcome.observations, work->bench, levels, reference, rule_limits);
@@ -332,7 +331,7 @@ PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell
   auto& limits = *context.limits;
   Search search(cold_fail, cold_pass, std::nullopt, {{limits.band_pct, limits.band_seconds}, limits.resolution, limits.search_runs});
   while (auto margin = search.next()) {
-    auto verdict = measure::judge(run({point, *margin}), work->bench, levels, result.reference, {limits.pushout});
+    auto verdict = measure::judge(run({point, *margin}), work->bench, levels, result.reference, {limits.pushout, limits.gate_width});
     search.supply(*margin, verdict.pass);
   }
   result.margin = search.value();
@@ -341,7 +340,7 @@ PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell
 }
 
 measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
-                            const Coordinate& point, double margin, const std::vector<double>& reference) {
+                            const Coordinate& point, double margin, const std::vector<measure::Reference>& reference) {
   ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, {}, {}};
   auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
   Trial trial{point, margin};
@@ -349,7 +348,7 @@ measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& c
   if (!outcome.ok) fail("run at " + work->where(trial) + " failed: " + outcome.error);
   auto& context = *cell.context;
   measure::Levels levels{context.corner->vdd, context.header->thresholds};
-  return measure::judge(outcome.observations, work->bench, levels, reference, {context.limits->pushout});
+  return measure::judge(outcome.observations, work->bench, levels, reference, {context.limits->pushout, context.limits->gate_width});
 }
 
 std::string gate_report(const std::vector<ConstraintCell>& cells, const std::string& corner) {
@@ -396,12 +395,12 @@ std::string gate_report(const std::vector<ConstraintCell>& cells, const std::str
     out << "| " << kind << " | " << row.tables << " | " << row.left_out << " | " << row.searches << " | "
         << format_number(mean, 3) << ", " << row.most << " | " << row.probes << " | " << row.gates << " | " << row.verdicts
         << " | "
-        << (row.worst_where.empty() ? std::string("none") : row.worst > 0 ? ps(row.worst) + " (" + row.worst_where + ")" : row.worst_where)
+        << (row.worst_where.empty() ? std::string("none") : row.worst > 0 ? picoseconds(row.worst) + " (" + row.worst_where + ")" : row.worst_where)
         << " |\n";
   }
   out << "\nA passing gate point bounds the error by its band without measuring it. The widest band held, per kind:\n\n";
   for (auto& [kind, row] : rows)
-    if (!row.band_where.empty()) out << "- " << kind << ": " << ps(row.band) << " (" << row.band_where << ")\n";
+    if (!row.band_where.empty()) out << "- " << kind << ": " << picoseconds(row.band) << " (" << row.band_where << ")\n";
 
   out << "\n| Table | Index | Search runs | Verdict runs | Reference runs | Result |\n|---|---|---|---|---|---|\n";
   long total = 0;

@@ -27,7 +27,7 @@ struct ConstraintResult {
   ConstraintStats stats;
   bool kept = false;  // taken from a committed library after a check at the kit's index points
 
-  std::string kind() const;  // setup, hold, recovery, removal or pulse width
+  std::string kind() const;  // setup, hold, recovery, removal, non_seq_setup, non_seq_hold or pulse width
   std::string name() const;  // such as setup_rising D to CLK, rise_constraint
 };
 
@@ -55,14 +55,14 @@ struct TableChoice {
 struct PointSearch {
   double margin = 0;
   long runs = 0;
-  std::vector<double> reference;  // seconds, one per watched output
+  std::vector<measure::Reference> reference;  // one per watched output
 };
 PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
                          const Coordinate& point);
 
 // The verdict of one run at a margin, judged against the reference delays from search_point
 measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
-                            const Coordinate& point, double margin, const std::vector<double>& reference);
+                            const Coordinate& point, double margin, const std::vector<measure::Reference>& reference);
 
 // Per constraint kind: tables, searches, runs, probe and gate points, misses and the worst error
 std::string gate_report(const std::vector<ConstraintCell>& cells, const std::string& corner);

@@ -39,6 +39,7 @@ struct Limits {
 
   // constraints and pulse widths
   double pushout = 0;                // CLK-to-Q (or D-to-Q) may grow to this multiple of its reference
+  double gate_width = 0;             // a gated clock pulse's width may differ from its reference by this share
   double band_pct = 0;               // worst error between grid points
   double band_seconds = 0;
   double resolution = 0;             // a search ends at this share of the band at its estimate

@@ -53,7 +53,7 @@ void add_step(Sequence& sequence, std::map<std::string, int>& now, const std::ma
 
 std::map<std::string, int> with_stored(const CellDescription& cell, std::map<std::string, int> levels, int stored) {
   levels[cell.group.variables.at(0)] = stored;
-  levels[cell.group.variables.at(1)] = !stored;
+  if (cell.group.variables.size() > 1) levels[cell.group.variables.at(1)] = !stored;
   return levels;
 }
 
@@ -61,9 +61,11 @@ std::map<std::string, int> output_levels(const CellDescription& cell, const std:
   auto levels = with_stored(cell, inputs, stored);
   std::map<std::string, int> outputs;
   for (auto& output : cell.outputs)
-    outputs[output] = evaluate(cell.pin(output).function, levels, cell.source + " pin." + output + ".function");
+    outputs[output] = evaluate(cell.pin(output).logic(), levels, cell.source + " pin." + output + " logic");
   return outputs;
 }
+
+std::vector<StoredState> statetable_states(const CellDescription& cell);
 
 }  // namespace
 
@@ -74,8 +76,9 @@ int stored_after(const CellDescription& cell, const std::map<std::string, int>& 
   auto asserted = [&](const char* name, const std::map<std::string, int>& levels) {
     return attributes.count(name) && evaluate(attributes.at(name), with_stored(cell, levels, stored), where + "." + name);
   };
+  if (cell.group.kind == "statetable") return statetable_next(cell.group, after, stored, where);
   bool clear = asserted("clear", after), preset = asserted("preset", after);
-  if (clear && preset) fail(where + ": clear and preset both asserted, which clear_preset_var decides");
+  if (clear && preset) return attributes.at("clear_preset_var1") == "H";
   if (clear) return 0;
   if (preset) return 1;
   if (cell.group.kind == "ff") {
@@ -98,7 +101,9 @@ std::vector<StoredState> passive_states(const CellDescription& cell, const std::
     high[pin] = 1;
     int after_rise = stored_after(cell, state.inputs, high, stored);
     int after_fall = stored_after(cell, high, state.inputs, after_rise);
-    if (after_rise == stored && after_fall == stored) passive.push_back(state);
+    // a clock gate's clock moves GCLK without touching the stored value
+    bool outputs_held = output_levels(cell, high, after_rise) == state.outputs;
+    if (after_rise == stored && after_fall == stored && outputs_held) passive.push_back(state);
   }
   return passive;
 }
@@ -121,6 +126,7 @@ std::string when_of(const std::vector<std::string>& order, const std::map<std::s
 }
 
 std::vector<StoredState> stored_states(const CellDescription& cell) {
+  if (cell.group.kind == "statetable") return statetable_states(cell);
   bool flop = cell.group.kind == "ff";
   auto clock = control_of(cell, flop ? "clocked_on" : "enable");
   auto clear = control_of(cell, "clear");
@@ -148,11 +154,11 @@ std::vector<StoredState> stored_states(const CellDescription& cell) {
       final_levels[cell.inputs[k]] = static_cast<int>((code >> (cell.inputs.size() - 1 - k)) & 1);
     bool cleared = clear.present && final_levels.at(clear.pin) == clear.active;
     bool preset_on = preset.present && final_levels.at(preset.pin) == preset.active;
-    // both asserted is clear_preset_var's business, not a stored state
-    if (cleared && preset_on) continue;
     bool transparent = !flop && final_levels.at(clock.pin) == clock.active;
     std::vector<int> values;
-    if (cleared)
+    if (cleared && preset_on)
+      values = {cell.group.attributes.at("clear_preset_var1") == "H"};
+    else if (cleared)
       values = {0};
     else if (preset_on)
       values = {1};
@@ -166,6 +172,7 @@ std::vector<StoredState> stored_states(const CellDescription& cell) {
       state.inputs = final_levels;
       state.stored = stored;
       state.outputs = output_levels(cell, final_levels, stored);
+      state.clear_and_preset = cleared && preset_on;
 
       // Start asserted into a known value with the clock or enable inactive. A latch without clear or preset
       // starts open on the other level instead, so the data edge below writes the value.
@@ -174,6 +181,7 @@ std::vector<StoredState> stored_states(const CellDescription& cell) {
       now[clock.pin] = !clock.active;
       if (clear.present) {
         now[clear.pin] = clear.active;
+        if (preset.present) now[preset.pin] = !preset.active;
       } else if (preset.present) {
         now[preset.pin] = preset.active;
       } else {
@@ -224,5 +232,79 @@ std::vector<StoredState> stored_states(const CellDescription& cell) {
   }
   return states;
 }
+
+namespace {
+
+// Every input combination of a statetable cell, with both values of the internal node where the table holds it.
+// Each state is written from input levels that force its value, then reached one pin at a time along the
+// shortest path that keeps the value.
+std::vector<StoredState> statetable_states(const CellDescription& cell) {
+  auto& group = cell.group;
+  auto where = cell.source + " group";
+  std::vector<std::string> order = cell.inputs;
+  order.insert(order.end(), cell.outputs.begin(), cell.outputs.end());
+  size_t count = size_t{1} << cell.inputs.size();
+  auto levels_of = [&](size_t code) {
+    std::map<std::string, int> levels;
+    for (size_t k = 0; k < cell.inputs.size(); ++k)
+      levels[cell.inputs[k]] = static_cast<int>((code >> (cell.inputs.size() - 1 - k)) & 1);
+    return levels;
+  };
+  auto forced = [&](size_t code, int value) {
+    auto levels = levels_of(code);
+    return statetable_next(group, levels, 0, where) == value && statetable_next(group, levels, 1, where) == value;
+  };
+
+  std::vector<StoredState> states;
+  for (size_t code = 0; code < count; ++code) {
+    auto final_levels = levels_of(code);
+    int low = statetable_next(group, final_levels, 0, where), high = statetable_next(group, final_levels, 1, where);
+    std::vector<int> values;
+    if (low == 0 && high == 1)
+      values = {0, 1};
+    else if (low == high)
+      values = {low};
+    else
+      fail(where + ": the statetable inverts its state at " + when_of(cell.inputs, final_levels) + ", which has no stored state");
+
+    for (int stored : values) {
+      // shortest single-pin path from a forcing code to this one, the value held at every step
+      std::map<size_t, size_t> parent;
+      std::vector<size_t> queue;
+      for (size_t start = 0; start < count; ++start)
+        if (forced(start, stored)) {
+          parent[start] = start;
+          queue.push_back(start);
+        }
+      for (size_t head = 0; head < queue.size() && !parent.count(code); ++head)
+        for (size_t k = 0; k < cell.inputs.size(); ++k) {
+          size_t next = queue[head] ^ (size_t{1} << k);
+          if (parent.count(next) || statetable_next(group, levels_of(next), stored, where) != stored) continue;
+          parent[next] = queue[head];
+          queue.push_back(next);
+        }
+      if (!parent.count(code))
+        fail(where + ": no input path writes " + std::to_string(stored) + " and reaches " + when_of(cell.inputs, final_levels));
+      std::vector<size_t> path = {code};
+      while (parent.at(path.back()) != path.back()) path.push_back(parent.at(path.back()));
+      std::reverse(path.begin(), path.end());
+
+      StoredState state;
+      state.inputs = final_levels;
+      state.stored = stored;
+      state.outputs = output_levels(cell, final_levels, stored);
+      auto now = levels_of(path.front());
+      state.sequence.start = now;
+      for (size_t k = 1; k < path.size(); ++k) add_step(state.sequence, now, levels_of(path[k]));
+      auto levels = final_levels;
+      for (auto& [output, level] : state.outputs) levels[output] = level;
+      state.when = when_of(order, levels);
+      states.push_back(state);
+    }
+  }
+  return states;
+}
+
+}  // namespace
 
 }  // namespace overdrive::characterise

@@ -16,6 +16,7 @@ struct StoredState {
   int stored = 0;  // the first state variable
   Sequence sequence;
   std::string when;  // every input and output, as Liberty's leakage_power when
+  bool clear_and_preset = false;  // both asserted, so the outputs are clear_preset_var's levels
 };
 
 // Every state that the inputs allow: each input combination, with both stored values where the inputs leave the

@@ -9,7 +9,6 @@ namespace overdrive::characterise {
 
 namespace {
 
-std::string ps(double seconds) { return format_number(seconds * 1e12, 4) + " ps"; }
 
 }  // namespace
 
@@ -62,7 +61,7 @@ void Search::supply(double margin, bool pass) {
       if (pass) {
         state_ = fail_known_ ? State::bisect : State::check_fail;
       } else if (pass_ >= cold_pass_) {
-        return stop("no sign change: the cell fails even at the passing end of the bracket, " + ps(pass_));
+        return stop("no sign change: the cell fails even at the passing end of the bracket, " + picoseconds(pass_));
       } else {
         fail_ = pass_;
         fail_known_ = true;
@@ -74,7 +73,7 @@ void Search::supply(double margin, bool pass) {
       if (!pass) {
         state_ = State::bisect;
       } else if (fail_ <= cold_fail_) {
-        return stop("no sign change: the cell passes even at the failing end of the bracket, " + ps(fail_));
+        return stop("no sign change: the cell passes even at the failing end of the bracket, " + picoseconds(fail_));
       } else {
         pass_ = fail_;
         width_ *= 2;
@@ -96,8 +95,8 @@ void Search::settle() {
     return;
   }
   if (runs_ >= limits_.max_runs)
-    stop("the search hit its limit of " + std::to_string(limits_.max_runs) + " runs with the bracket at " + ps(fail_) +
-         " to " + ps(pass_));
+    stop("the search hit its limit of " + std::to_string(limits_.max_runs) + " runs with the bracket at " + picoseconds(fail_) +
+         " to " + picoseconds(pass_));
 }
 
 double Search::value() const {

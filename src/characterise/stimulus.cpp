@@ -13,7 +13,7 @@ namespace overdrive::characterise {
 
 namespace {
 
-std::string number(double value) {
+std::string spice_number(double value) {
   char text[48];
   std::snprintf(text, sizeof text, "%.9g", value);
   return text;
@@ -45,9 +45,9 @@ void add_edge(Waveform& wave, double start, double ramp, bool rising, double vdd
 std::map<std::string, std::string> common_fields(const DeckContext& context) {
   return {{"cell", context.cell->name},
           {"section", context.corner->section},
-          {"temperature", number(context.corner->temperature)},
+          {"temperature", spice_number(context.corner->temperature)},
           {"options", context.limits->options},
-          {"vdd", number(context.corner->vdd)},
+          {"vdd", spice_number(context.corner->vdd)},
           {"ports", ports_line(context)}};
 }
 
@@ -93,7 +93,7 @@ std::string source_lines(const CellDescription& cell, const std::map<std::string
     for (size_t k = 2; k < wave.size(); k += 2)
       if (!(wave[k] > wave[k - 2])) fail("internal: the waveform of " + pin + " does not move forward in time");
     std::string points;
-    for (double value : wave) points += (points.empty() ? "" : " ") + number(value);
+    for (double value : wave) points += (points.empty() ? "" : " ") + spice_number(value);
     lines += (pin == held_pin ? std::string("v_target target") : source_name(pin) + " " + pin) + " 0 pwl(" + points + ")\n";
   }
   return lines;
@@ -122,7 +122,7 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
   auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size() - 1, timing, axis, context.corner->vdd);
   waves[sequence.timed_pin()] = timed_waveform(context, sequence, timing, axis, first_ramp);
   fields["sources"] = source_lines(*context.cell, waves);
-  fields["loads"] = loads_of(*context.cell, number(first_load));
+  fields["loads"] = loads_of(*context.cell, spice_number(first_load));
   fields["timed"] = source_name(sequence.timed_pin());
   return deck.fill(fields);
 }
@@ -152,7 +152,7 @@ std::string leakage_deck(const DeckContext& context, const StoredState& state, c
   auto deck = spice::DeckTemplate::read(context.decks / "leakage.sp");
   auto fields = common_fields(context);
   fields["sources"] = source_lines(*context.cell, leakage_waveforms(context, state, axis));
-  fields["loads"] = loads_of(*context.cell, number(context.header->delay_loads().front()));
+  fields["loads"] = loads_of(*context.cell, spice_number(context.header->delay_loads().front()));
   return deck.fill(fields);
 }
 
@@ -204,20 +204,20 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
   auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size(), timing, axis, context.corner->vdd);
   fields["sources"] = source_lines(*context.cell, waves, bench.pin);
   fields["loads"] = loads_of(*context.cell, "'cload'");
-  fields["cload"] = number(context.header->delay_loads().front());
-  fields["iramp"] = number(setup.current);
+  fields["cload"] = spice_number(context.header->delay_loads().front());
+  fields["iramp"] = spice_number(setup.current);
   fields["pin"] = bench.pin;
   double edge = axis.unit / 20;
-  fields["hold"] = "0 1 " + number(setup.start - edge) + " 1 " + number(setup.start) + " 0";
-  fields["ramp"] = "0 0 " + number(setup.start) + " 0 " + number(setup.start + edge) + " 1";
+  fields["hold"] = "0 1 " + spice_number(setup.start - edge) + " 1 " + spice_number(setup.start) + " 0";
+  fields["ramp"] = "0 0 " + spice_number(setup.start) + " 0 " + spice_number(setup.start + edge) + " 1";
   double vdd = context.corner->vdd;
   std::string node = "v(" + bench.pin + ")";
-  std::string soft = number(0.01 * vdd);
+  std::string soft = spice_number(0.01 * vdd);
   if (rising) {
-    fields["limiter"] = "0.5*(1-tanh((" + node + "-" + number(0.95 * vdd) + ")/" + soft + "))";
+    fields["limiter"] = "0.5*(1-tanh((" + node + "-" + spice_number(0.95 * vdd) + ")/" + soft + "))";
     fields["sign"] = "1";
   } else {
-    fields["limiter"] = "0.5*(1+tanh((" + node + "-" + number(0.05 * vdd) + ")/" + soft + "))";
+    fields["limiter"] = "0.5*(1+tanh((" + node + "-" + spice_number(0.05 * vdd) + ")/" + soft + "))";
     fields["sign"] = "-1";
   }
   return deck.fill(fields);
@@ -256,14 +256,30 @@ double constraint_waves(const DeckContext& context, const ConstraintArc& arc, bo
   double constrained_ramp = measure::full_ramp(constrained_slew, pct, rising, header.slew_derate);
   double related_ramp = measure::full_ramp(related_slew, pct, arc.related_rising, header.slew_derate);
   double constrained_share = crossing_share(pct, rising), related_share = crossing_share(pct, arc.related_rising);
-  double lead = measure::constrained_edge_leads(arc.rule) ? margin : -margin;
+  double lead = arc.leads() ? margin : -margin;
 
   double related_at = timing.timing.timed_start + std::max(related_share * related_ramp, lead + constrained_share * constrained_ramp);
   double constrained_at = related_at - lead;
   waves = setup_waveforms(*context.cell, bench.sequence, bench.sequence.steps.size(), timing.timing, axis, vdd);
   add_edge(waves.at(arc.pin), constrained_at - constrained_share * constrained_ramp, constrained_ramp, rising, vdd);
-  add_edge(waves.at(arc.related_pin), related_at - related_share * related_ramp, related_ramp, arc.related_rising, vdd);
-  return std::max(related_at + (1 - related_share) * related_ramp, constrained_at + (1 - constrained_share) * constrained_ramp);
+  double related_start = related_at - related_share * related_ramp;
+  add_edge(waves.at(arc.related_pin), related_start, related_ramp, arc.related_rising, vdd);
+  double end = std::max(related_at + (1 - related_share) * related_ramp, constrained_at + (1 - constrained_share) * constrained_ramp);
+
+  // A clock gate's clock returns after a high time that depends on its own slew alone, so that a gated pulse
+  // has the reference run's width to be compared with. The high time outlasts the slowest constrained ramp at
+  // the far end of a search bracket, and then one settle time.
+  if (arc.related_pulses()) {
+    double slowest = 0;
+    for (bool edge : {true, false})
+      slowest = std::max(slowest, measure::full_ramp(header.constraint_slews(0).back(), pct, edge, header.slew_derate));
+    double back = related_start + related_ramp + slowest + context.limits->reach_units * axis.unit + timing.timing.settle;
+    add_edge(waves.at(arc.related_pin), back, related_ramp, !arc.related_rising, vdd);
+    if (constrained_at - constrained_share * constrained_ramp >= back)
+      fail("the constrained edge of " + arc.name() + " starts after the clock has returned");
+    end = std::max(end, back + related_ramp);
+  }
+  return end;
 }
 
 // The pulsed pin at one point. A pulse narrower than its ramp is a triangle whose peak lies where the two ramps
@@ -322,7 +338,7 @@ std::string constraint_deck(const DeckContext& context, const ConstraintArc& arc
   auto deck = spice::DeckTemplate::read(context.decks / "constraint.sp");
   auto fields = common_fields(context);
   fields["sources"] = source_lines(*context.cell, waves);
-  fields["loads"] = loads_of(*context.cell, number(timing.load));
+  fields["loads"] = loads_of(*context.cell, spice_number(timing.load));
   fields["pin"] = arc.pin;
   fields["related_pin"] = arc.related_pin;
   return deck.fill(fields);
@@ -344,7 +360,7 @@ std::string pulse_deck(const DeckContext& context, const PulseArc& arc, bool hig
   auto deck = spice::DeckTemplate::read(context.decks / "pulse_width.sp");
   auto fields = common_fields(context);
   fields["sources"] = source_lines(*context.cell, waves);
-  fields["loads"] = loads_of(*context.cell, number(timing.load));
+  fields["loads"] = loads_of(*context.cell, spice_number(timing.load));
   fields["pin"] = arc.pin;
   return deck.fill(fields);
 }
@@ -359,12 +375,17 @@ spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool h
 }
 
 measure::RuleBench rule_bench(const ConstraintArc& arc, bool rising) {
+  auto& constraint = rising ? *arc.rise : *arc.fall;
   measure::RuleBench bench;
-  bench.rule = arc.rule;
-  bool from_constrained = arc.rule == measure::Rule::latch_setup;
+  bench.rule = constraint.rule;
+  bool from_constrained = constraint.rule == measure::Rule::latch_setup;
   bench.from_node = node_name(from_constrained ? arc.pin : arc.related_pin);
   bench.from_rising = from_constrained ? rising : arc.related_rising;
-  for (auto& watch : (rising ? *arc.rise : *arc.fall).outputs) bench.outputs.push_back({node_name(watch.node), watch.expect});
+  for (auto& watch : constraint.outputs) bench.outputs.push_back({node_name(watch.node), watch.expect});
+  if (arc.related_pulses()) {
+    bench.until_node = node_name(arc.related_pin);
+    bench.until_rising = !arc.related_rising;
+  }
   return bench;
 }
 

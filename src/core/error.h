@@ -13,6 +13,10 @@ class Error : public std::runtime_error {
 
 [[noreturn]] void fail(const std::string& message);
 
+// Times and capacitances in messages, such as "12.34 ps" and "5.6 fF"
+std::string picoseconds(double seconds);
+std::string femtofarads(double farads);
+
 std::string format_number(double value, int digits = 6);
 
 }  // namespace overdrive

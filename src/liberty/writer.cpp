@@ -14,7 +14,7 @@ namespace overdrive::liberty {
 
 namespace {
 
-std::string number(double value) {
+std::string liberty_number(double value) {
   if (!std::isfinite(value)) fail("Liberty writer met a NaN or infinite value");
   char text[48];
   std::snprintf(text, sizeof text, "%.6g", value);
@@ -25,11 +25,11 @@ std::string number(double value) {
 
 std::string list(const std::vector<double>& values, double scale) {
   std::string out;
-  for (auto value : values) out += (out.empty() ? "" : ", ") + number(value / scale);
+  for (auto value : values) out += (out.empty() ? "" : ", ") + liberty_number(value / scale);
   return out;
 }
 
-std::string format_pct(double value) { return number(value); }
+std::string format_pct(double value) { return liberty_number(value); }
 
 struct TemplateName {
   std::string name;
@@ -63,17 +63,17 @@ class Writer {
     line(1, "slew_lower_threshold_pct_fall : " + format_pct(t.slew_lower_fall) + ";");
     line(1, "slew_upper_threshold_pct_rise : " + format_pct(t.slew_upper_rise) + ";");
     line(1, "slew_upper_threshold_pct_fall : " + format_pct(t.slew_upper_fall) + ";");
-    line(1, "slew_derate_from_library : " + number(header_.slew_derate) + ";");
+    line(1, "slew_derate_from_library : " + liberty_number(header_.slew_derate) + ";");
     auto& c = library_.conditions;
-    line(1, "nom_process : " + number(c.process) + ";");
-    line(1, "nom_temperature : " + number(c.temperature) + ";");
-    line(1, "nom_voltage : " + number(c.voltage) + ";");
-    line(1, "voltage_map (VDD, " + number(c.voltage) + ");");
+    line(1, "nom_process : " + liberty_number(c.process) + ";");
+    line(1, "nom_temperature : " + liberty_number(c.temperature) + ";");
+    line(1, "nom_voltage : " + liberty_number(c.voltage) + ";");
+    line(1, "voltage_map (VDD, " + liberty_number(c.voltage) + ");");
     line(1, "voltage_map (VSS, 0);");
     line(1, "operating_conditions (" + c.name + ") {");
-    line(2, "process : " + number(c.process) + ";");
-    line(2, "temperature : " + number(c.temperature) + ";");
-    line(2, "voltage : " + number(c.voltage) + ";");
+    line(2, "process : " + liberty_number(c.process) + ";");
+    line(2, "temperature : " + liberty_number(c.temperature) + ";");
+    line(2, "voltage : " + liberty_number(c.voltage) + ";");
     line(1, "}");
     line(1, "default_operating_conditions : " + c.name + ";");
     for (auto& item : header_.templates) {
@@ -208,15 +208,16 @@ class Writer {
 
   void write_cell(const CellModel& cell) {
     line(1, "cell (" + cell.name + ") {");
-    line(2, "area : " + number(cell.area) + ";");
+    line(2, "area : " + liberty_number(cell.area) + ";");
+    if (!cell.clock_gating.empty()) line(2, "clock_gating_integrated_cell : \"" + cell.clock_gating + "\";");
     if (!cell.leakage.empty()) {
       double total = 0;
       for (auto& state : cell.leakage) total += state.power;
-      line(2, "cell_leakage_power : " + number(total / static_cast<double>(cell.leakage.size()) / header_.leakage_power_unit) + ";");
+      line(2, "cell_leakage_power : " + liberty_number(total / static_cast<double>(cell.leakage.size()) / header_.leakage_power_unit) + ";");
       for (auto& state : cell.leakage) {
         line(2, "leakage_power () {");
         line(3, "when : \"" + state.when + "\";");
-        line(3, "value : " + number(state.power / header_.leakage_power_unit) + ";");
+        line(3, "value : " + liberty_number(state.power / header_.leakage_power_unit) + ";");
         line(2, "}");
       }
     }
@@ -229,11 +230,27 @@ class Writer {
     line(3, "voltage_name : VSS;");
     line(2, "}");
     auto& state = cell.state;
-    std::string variables;
-    for (auto& name : state.variables) variables += (variables.empty() ? "" : ",") + name;
-    line(2, state.kind + " (" + variables + ") {");
-    for (auto& [key, value] : state.attributes) line(3, key + " : \"" + value + "\";");
-    line(2, "}");
+    if (state.kind == "statetable") {
+      std::string inputs;
+      for (auto& name : state.table_inputs) inputs += (inputs.empty() ? "" : " ") + name;
+      if (state.variables.size() != 1 || state.rows.empty()) fail("a statetable needs one internal node and its rows");
+      line(2, "statetable (\"" + inputs + "\", \"" + state.variables[0] + "\") {");
+      for (size_t k = 0; k < state.rows.size(); ++k) {
+        auto text = (k == 0 ? "table : \"" : "         ") + state.rows[k];
+        line(3, text + (k + 1 < state.rows.size() ? ", \\" : "\";"));
+      }
+      line(2, "}");
+      line(2, "pin (" + state.variables[0] + ") {");
+      line(3, "direction : internal;");
+      line(3, "internal_node : \"" + state.variables[0] + "\";");
+      line(2, "}");
+    } else {
+      std::string variables;
+      for (auto& name : state.variables) variables += (variables.empty() ? "" : ",") + name;
+      line(2, state.kind + " (" + variables + ") {");
+      for (auto& [key, value] : state.attributes) line(3, key + " : \"" + value + "\";");
+      line(2, "}");
+    }
     for (auto& pin : cell.pins) write_pin(pin);
     line(1, "}");
   }
@@ -244,18 +261,20 @@ class Writer {
     line(3, "related_power_pin : VDD;");
     line(3, "related_ground_pin : VSS;");
     if (pin.clock) line(3, "clock : true;");
+    if (!pin.clock_gate.empty()) line(3, "clock_gate_" + pin.clock_gate + "_pin : true;");
     if (!pin.nextstate_type.empty()) line(3, "nextstate_type : " + pin.nextstate_type + ";");
     if (!pin.function.empty()) line(3, "function : \"" + pin.function + "\";");
+    if (!pin.state_function.empty()) line(3, "state_function : \"" + pin.state_function + "\";");
     if (pin.rise_capacitance && pin.fall_capacitance) {
       double larger = std::max(*pin.rise_capacitance, *pin.fall_capacitance);
-      line(3, "capacitance : " + number(larger / header_.load_unit) + ";");
-      line(3, "rise_capacitance : " + number(*pin.rise_capacitance / header_.load_unit) + ";");
-      line(3, "fall_capacitance : " + number(*pin.fall_capacitance / header_.load_unit) + ";");
+      line(3, "capacitance : " + liberty_number(larger / header_.load_unit) + ";");
+      line(3, "rise_capacitance : " + liberty_number(*pin.rise_capacitance / header_.load_unit) + ";");
+      line(3, "fall_capacitance : " + liberty_number(*pin.fall_capacitance / header_.load_unit) + ";");
     } else if (pin.direction == "input") {
       fail("input " + pin.name + " has no measured capacitance");
     }
-    if (pin.max_transition) line(3, "max_transition : " + number(*pin.max_transition / header_.time_unit) + ";");
-    if (pin.max_capacitance) line(3, "max_capacitance : " + number(*pin.max_capacitance / header_.load_unit) + ";");
+    if (pin.max_transition) line(3, "max_transition : " + liberty_number(*pin.max_transition / header_.time_unit) + ";");
+    if (pin.max_capacitance) line(3, "max_capacitance : " + liberty_number(*pin.max_capacitance / header_.load_unit) + ";");
     for (auto& group : pin.timing) {
       line(3, "timing () {");
       line(4, "related_pin : \"" + group.related_pin + "\";");
@@ -295,7 +314,7 @@ std::string write_library(const LibraryModel& library, const KitHeader& header) 
 
 bool constraint_timing_type(const std::string& type) {
   if (type == "min_pulse_width") return true;
-  for (auto* kind : {"setup_", "hold_", "recovery_", "removal_"})
+  for (auto* kind : {"setup_", "hold_", "recovery_", "removal_", "non_seq_setup_", "non_seq_hold_"})
     for (auto* edge : {"rising", "falling"})
       if (type == std::string(kind) + edge) return true;
   return false;
@@ -348,14 +367,31 @@ std::vector<TimingGroup> constraint_groups(const Group& pin, double time_unit) {
 
 namespace {
 
-std::string quote(const std::string& text, bool quoted) { return quoted ? "\"" + text + "\"" : text; }
+// A quoted string that spans lines keeps Liberty's backslash before each line break
+std::string quote(const std::string& text, bool quoted) {
+  if (!quoted) return text;
+  std::string out = "\"";
+  for (char c : text) {
+    if (c == '\n') out += '\\';
+    out += c;
+  }
+  return out + "\"";
+}
+
+// A group name with a space, such as a statetable's input list, must stay quoted
+std::string group_name(const std::string& name) {
+  bool plain = !name.empty() && std::all_of(name.begin(), name.end(), [](unsigned char c) {
+    return std::isalnum(c) || c == '_' || c == '.' || c == '-' || c == '+' || c == '!';
+  });
+  return plain ? name : quote(name, true);
+}
 
 }  // namespace
 
 std::string write_group(const Group& group, int depth) {
   std::string pad(static_cast<size_t>(2 * depth), ' ');
   std::string names;
-  for (auto& name : group.names) names += (names.empty() ? "" : ", ") + name;
+  for (auto& name : group.names) names += (names.empty() ? "" : ", ") + group_name(name);
   std::string out = pad + group.kind + " (" + names + ") {\n";
   for (auto& attribute : group.attributes) {
     out += pad + "  " + attribute.name;

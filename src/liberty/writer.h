@@ -40,8 +40,10 @@ struct PinModel {
   std::string name;
   std::string direction;
   std::string function;
+  std::string state_function;
   bool clock = false;
   std::string nextstate_type;
+  std::string clock_gate;  // clock, enable, test or out
   std::optional<double> rise_capacitance, fall_capacitance;  // farads
   std::optional<double> max_transition;                      // seconds
   std::optional<double> max_capacitance;                     // farads
@@ -49,15 +51,19 @@ struct PinModel {
   std::vector<PowerGroup> power;
 };
 
+// An ff or latch group, or a statetable with its input names, its one internal node and its rows
 struct StateModel {
   std::string kind;
   std::vector<std::string> variables;
   std::vector<std::pair<std::string, std::string>> attributes;
+  std::vector<std::string> table_inputs;
+  std::vector<std::string> rows;
 };
 
 struct CellModel {
   std::string name;
   double area = 0;
+  std::string clock_gating;  // clock_gating_integrated_cell
   std::vector<PinModel> pins;
   StateModel state;
   std::vector<LeakageState> leakage;  // cell_leakage_power is their mean
@@ -79,7 +85,7 @@ struct LibraryModel {
 
 std::string write_library(const LibraryModel& library, const KitHeader& header);
 
-// setup_, hold_, recovery_ and removal_ with _rising or _falling, and min_pulse_width
+// setup_, hold_, recovery_, removal_, non_seq_setup_ and non_seq_hold_ with _rising or _falling, and min_pulse_width
 bool constraint_timing_type(const std::string& type);
 
 // The constraint and min_pulse_width groups of one pin of a library we wrote, read back in seconds

@@ -6,10 +6,11 @@ simulator session per worker process, and every number in the written libraries 
 The kit's shipped Liberty is read for its header (units, thresholds, slew derate and index templates) and is
 compared against, never copied.
 
-Four cells are built at tt_1p20V_25C: sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1 and sg13g2_sdfrbpq_1, with
-delay and transition tables of every arc (the reset arcs among them), pin capacitance, setup, hold, recovery and
-removal tables, minimum pulse widths, internal power of every output arc and input pin, and leakage of every stored
-state. What is not built yet stands in `signoff/pending`.
+All six cells of the specification are built at tt_1p20V_25C: sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1,
+sg13g2_sdfrbpq_1, sg13g2_sdfbbp_1 and the clock gate sg13g2_slgcp_1. Each has delay and transition tables of
+every arc (the reset and set arcs among them), pin capacitance, setup, hold, recovery and removal tables, minimum
+pulse widths, internal power of every output arc and input pin, and leakage of every stored state. What is not
+built yet stands in `signoff/pending`.
 
 ## Set-up
 
@@ -26,11 +27,11 @@ missing Debian package first (through sudo when not run as root).
 `.ci/run` calls `make test`, rebuilds the sample with `make sample`, and runs `signoff run signoff/overdrive.toml`
 whole. The sample rebuilds the delay, transition, capacitance, internal power and leakage tables of
 sg13g2_dfrbp_2 and sg13g2_dlhq_1, and searches, refines and gates the hold_rising rise_constraint table of
-sg13g2_dfrbp_2 afresh. The other two cells are not rebuilt in CI; signoff judges their committed libraries. Every other constraint and pulse-width table
+sg13g2_dfrbp_2 afresh. The other four cells are not rebuilt in CI; signoff judges their committed libraries. Every other constraint and pulse-width table
 is taken from the committed library once a fresh search at each of the kit's index points lands within the search
 resolution of it. A table that no longer reproduces is left out of the rebuilt file and fails the sample, so
 signoff's rebuilt check then fails too. The kept tables are not refined or gated again in CI. A full rebuild of
-every constraint table of the two sample cells takes 15,234 runs of 0.3 to 1 s each, and of all four cells 41,295
+every constraint table of the two sample cells takes 15,234 runs of 0.3 to 1 s each, and of all six cells 81,831
 (the run in `doc/constraint_gate_tt_1p20V_25C.md`), far past CI's hour on 2 cores.
 
 Other cells and corners run through the program itself:
@@ -61,6 +62,12 @@ Each cell has a description in `cells/` that names its pins, its Liberty state g
 sequence starts the cell in a known state through its reset or an earlier clock or data edge, never from the
 power-up state, and ends with the timed edge. Before the timed edge is measured, the bench checks that each
 output sat at the opposite rail, and afterwards that it settled within 10 percent of the new rail.
+
+The state group is written as the description gives it, and our own code evaluates the same group wherever it
+needs the stored value (leakage states, the passive states of input power, whether a constrained pin matters). The
+clock gate's enable latch is a statetable on the internal node `int_GATE`, with GCLK's `state_function`
+`CLK * int_GATE` and the `clock_gate_*_pin` roles of its pins. A setup or hold bench whose constrained pin cannot
+change the stored value at the bench's levels (SCD while SCE is low) is refused when the description is read.
 
 Decks are ngspice templates in `decks/` (`arc_delay.sp`, `constraint.sp`, `pulse_width.sp`, `pin_cap.sp`,
 `leakage.sp`).
@@ -101,7 +108,15 @@ Liberty's value, and the search is bisection on it. The pass criterion of each k
 | flop removal | `removal_rising` | the clock edge is ignored, so Q stays within the glitch bound of its reset level |
 | latch setup | `setup_falling` | Q takes the new D, with D-to-Q at most 1.10 times its value while the latch is transparent |
 | latch hold | `hold_falling` | Q stays within the glitch bound of its held level |
-| pulse width | `min_pulse_width` | the output changes within 1.10 times its delay after a wide pulse, and stays changed |
+| release order | `non_seq_setup_rising`, `non_seq_hold_rising` (SET_B to RESET_B) | setup: Q follows the clear once SET_B is released, within 1.10 times its delay from SET_B with SET_B far ahead; hold: Q stays within the glitch bound of the preset level |
+| clock gate enabling | `setup_rising` with the enable rising, `hold_rising` with it falling | GCLK pulses with CLK: it reaches within the glitch bound of VDD and returns, CLK-to-GCLK is at most 1.10 times its reference, and the pulse's width is within 10 percent of the reference pulse's |
+| clock gate disabling | `setup_rising` with the enable falling, `hold_rising` with it rising | GCLK stays within the glitch bound of 0 until CLK's falling edge crosses its threshold |
+| pulse width | `min_pulse_width` | the output changes within 1.10 times its delay after a wide pulse, and stays changed; GCLK of the clock gate, which follows a CLK high pulse, must make a whole pulse (within the glitch bound of VDD) within the same pushout |
+
+In a clock gate's constraint runs CLK makes a whole pulse, whose high time depends on its own slew alone (the
+slowest constrained ramp of the grid, 6 time units and a settle time), so that a gated pulse can be compared with
+the reference run's width. The pulse-width benches load every output with the delay grid's smallest load, and
+the high pulse width of sg13g2_slgcp_1 depends on that load, because GCLK filters a narrow pulse into it.
 
 The glitch bound is 10 percent of VDD from the rail. The pushout reference is one run per slew of the edge the
 delay is measured from, far on the passing side, and serves every run at that slew. Setup is searched with hold
@@ -156,8 +171,12 @@ with SCE low reads 0.046 fJ (rise plus fall) where signoff's longer run finds 0.
 more agree with signoff within 1 to 4 percent (signoff run of this landing).
 
 Leakage states are enumerated from the state group: every combination of input levels, with each stored value
-that the inputs allow (a clear forces 0, an open latch follows D). sg13g2_dfrbp_2 has 12, sg13g2_dlhq_1 6,
-sg13g2_dllrq_1 10 and sg13g2_sdfrbpq_1 48. Each state is written from reset, or through an open latch, by a
+that the inputs allow (a clear forces 0, a preset 1, an open latch follows D). With clear and preset both
+asserted, the outputs take the levels of clear_preset_var1 and clear_preset_var2, and the leakage run of that
+state is what checks them: sg13g2_sdfbbp_1 holds Q high and Q_N low with RESET_B and SET_B low, and a cell whose
+run shows other levels is left out. The clock gate's states come from its statetable, with both values of the
+latch where CLK is high. sg13g2_dfrbp_2 has 12 states, sg13g2_dlhq_1 6, sg13g2_dllrq_1 10, sg13g2_sdfrbpq_1 48,
+sg13g2_sdfbbp_1 80 and sg13g2_slgcp_1 12. Each state is written from reset, or through an open latch, by a
 generated sequence, then held. Floating nodes inside the cell settle through leakage over tens of microseconds at
 1.2 V (the supply current of sg13g2_dlhq_1 fell from 4.5 nA at 5 ns to 0.28 nA at 1 us after its last edge), so
 the bench holds the state for 10^6 time units and lets the time step grow to a tenth of a window. It then
