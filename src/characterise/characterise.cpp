@@ -186,7 +186,6 @@ void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& wo
   }
   if (batches.empty()) return;
   auto outcomes = simulator.run(batches);
-  std::map<CellWork*, int> held_both;  // states with clear and preset asserted whose outputs held
   for (size_t b = 0; b < batches.size(); ++b) {
     auto& [item, k] = owners[b];
     auto& state = item->states[k];
@@ -197,7 +196,6 @@ void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& wo
         if (!outcome.ok) fail(outcome.error);
       double power = state_leakage(outcomes[b][0].observations, outcomes[b][1].observations, state, item->context, item->axis);
       if (item->leakage_failure.empty()) item->leakage[k] = power;
-      held_both[item] += state.clear_and_preset;
     } catch (const Error& error) {
       // the levels that clear_preset_var claims are known only from this run, so the cell is left out without it
       if (state.clear_and_preset)
@@ -206,19 +204,20 @@ void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& wo
       if (item->leakage_failure.empty()) item->leakage_failure = "state " + state.when + ": " + error.what();
     }
   }
-  for (auto& [item, count] : held_both) {
-    long total = std::count_if(item->states.begin(), item->states.end(), [](const StoredState& state) { return state.clear_and_preset; });
-    if (!total || count != total || !item->failure.empty()) continue;
-    auto& attributes = item->cell->group.attributes;
+
+  // every state with clear and preset asserted was judged, and one that failed has left the cell out
+  for (auto& item : work) {
+    if (!item.failure.empty()) continue;
+    std::vector<const StoredState*> both;
+    for (auto& state : item.states)
+      if (state.clear_and_preset) both.push_back(&state);
+    if (both.empty()) continue;
     std::string outputs;
-    for (auto& state : item->states)
-      if (state.clear_and_preset) {
-        for (auto& [output, level] : state.outputs) outputs += (outputs.empty() ? "" : " and ") + output + (level ? " high" : " low");
-        break;
-      }
-    item->notes.push_back("clear_preset_var1 " + attributes.at("clear_preset_var1") + " and clear_preset_var2 " +
-                          attributes.at("clear_preset_var2") + ": " + outputs + " held through the leakage runs of all " +
-                          std::to_string(count) + " states with clear and preset asserted.");
+    for (auto& [output, level] : both.front()->outputs) outputs += (outputs.empty() ? "" : " and ") + output + (level ? " high" : " low");
+    auto& attributes = item.cell->group.attributes;
+    item.notes.push_back("clear_preset_var1 " + attributes.at("clear_preset_var1") + " and clear_preset_var2 " +
+                         attributes.at("clear_preset_var2") + ": " + outputs + " held through the leakage runs of all " +
+                         std::to_string(both.size()) + " states with clear and preset asserted.");
   }
 }
 

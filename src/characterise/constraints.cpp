@@ -17,6 +17,8 @@ namespace overdrive::characterise {
 namespace {
 
 
+measure::RuleLimits rule_limits(const Limits& limits) { return {limits.pushout, limits.gate_width}; }
+
 struct TableWork {
   ConstraintCell* cell = nullptr;
   size_t result = 0;
@@ -292,7 +294,7 @@ void characterise_constraints(spice::Simulator& simulator, std::vector<Constrain
       auto& [work, trials] = runs[b];
       auto& context = *work->cell->context;
       measure::Levels levels{context.corner->vdd, context.header->thresholds};
-      measure::RuleLimits rule_limits{context.limits->pushout, context.limits->gate_width};
+      auto limits = rule_limits(*context.limits);
       for (size_t p = 0; p < trials.size(); ++p) {
         auto& trial = trials[p];
         auto& outcome = outcomes[b][p];
@@ -301,7 +303,7 @@ void characterise_constraints(spice::Simulator& simulator, std::vector<Constrain
           std::vector<measure::Reference> reference;
           if (!measure::stays(work->bench.rule))
             reference = work->references.at(work->pushout_from_first ? trial.point.first : trial.point.second);
-          auto verdict = measure::judge(outcome.observations, work->bench, levels, reference, rule_limits);
+          auto verdict = measure::judge(outcome.observations, work->bench, levels, reference, limits);
           work->source->supply(trial, verdict.pass);
         } catch (const Error& error) {
           work->source->abandon("run at " + work->where(trial) + " failed: " + error.what());
@@ -331,7 +333,7 @@ PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell
   auto& limits = *context.limits;
   Search search(cold_fail, cold_pass, std::nullopt, {{limits.band_pct, limits.band_seconds}, limits.resolution, limits.search_runs});
   while (auto margin = search.next()) {
-    auto verdict = measure::judge(run({point, *margin}), work->bench, levels, result.reference, {limits.pushout, limits.gate_width});
+    auto verdict = measure::judge(run({point, *margin}), work->bench, levels, result.reference, rule_limits(limits));
     search.supply(*margin, verdict.pass);
   }
   result.margin = search.value();
@@ -348,7 +350,7 @@ measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& c
   if (!outcome.ok) fail("run at " + work->where(trial) + " failed: " + outcome.error);
   auto& context = *cell.context;
   measure::Levels levels{context.corner->vdd, context.header->thresholds};
-  return measure::judge(outcome.observations, work->bench, levels, reference, {context.limits->pushout, context.limits->gate_width});
+  return measure::judge(outcome.observations, work->bench, levels, reference, rule_limits(*context.limits));
 }
 
 std::string gate_report(const std::vector<ConstraintCell>& cells, const std::string& corner) {

@@ -77,7 +77,8 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.probe_rounds = get_integer(constraint, "probe_rounds", at);
   limits.constraint_step_units = get_number(constraint, "max_step_units", at);
   limits.gate_width = get_number(constraint, "gate_width_pct", at) / 100;
-  if (!(limits.gate_width > 0) || !(limits.gate_width < 1) || !(limits.pushout > 1) || !(limits.band_pct > 0) || !(limits.band_seconds > 0) || !(limits.resolution > 0) ||
+  if (!(limits.gate_width > 0) || !(limits.gate_width < 1) || !(limits.pushout > 1) || !(limits.band_pct > 0) ||
+      !(limits.band_seconds > 0) || !(limits.resolution > 0) ||
       !(limits.resolution < 1) || limits.search_runs < 3 || !(limits.reach_units > 0) || limits.probe_rounds < 0 ||
       !(limits.constraint_step_units > 0))
     fail(at + ": a limit is out of range");
