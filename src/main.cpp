@@ -21,6 +21,7 @@ struct SampleEntry {
   std::string corner;
   std::vector<std::string> cells;
   std::vector<std::string> constraints;  // empty: every constraint table
+  bool reprove = false;
 };
 
 std::vector<SampleEntry> read_sample(const fs::path& path) {
@@ -33,12 +34,17 @@ std::vector<SampleEntry> read_sample(const fs::path& path) {
   for (auto& node : *list) {
     auto entry = node.as_table();
     if (!entry) fail(where + ": [[fragment]] must be a table");
-    reject_unknown_keys(*entry, {"corner", "cells", "constraints"}, where + " fragment");
+    reject_unknown_keys(*entry, {"corner", "cells", "constraints", "reprove"}, where + " fragment");
     SampleEntry sample{get_string(*entry, "corner", where), get_strings(*entry, "cells", where), {}};
     if (sample.cells.empty()) fail(where + ": a fragment names no cell");
     if (entry->contains("constraints")) {
       sample.constraints = get_strings(*entry, "constraints", where);
       if (sample.constraints.empty()) fail(where + ": constraints, where given, must name a constraint type");
+    }
+    if (entry->contains("reprove")) {
+      auto flag = (*entry)["reprove"].value<bool>();
+      if (!flag) fail(where + ": reprove must be true or false");
+      sample.reprove = *flag;
     }
     entries.push_back(sample);
   }
@@ -83,6 +89,11 @@ int main(int argc, char** argv) {
                     "hold_rising/rise for its rise_constraint alone); the cell's other constraint tables are kept from "
                     "the library under --keep-from");
   audit->add_option("--keep-from", keep_from, "folder whose CORNER/CELL.lib gives the kept constraint tables (default: --out)");
+  bool reprove = false;
+  audit->add_flag("--reprove", reprove,
+                  "prove the library under --keep-from again instead of refining: delay, transition and power tables "
+                  "at its index, and the constraint tables that --constraints names (all where it names none) searched "
+                  "at its index and gated at its gate points, with no probes or rounds");
 
   std::string merged, name;
   std::vector<std::string> inputs;
@@ -113,12 +124,12 @@ int main(int argc, char** argv) {
       if (jobs < 1) fail("--jobs must be at least 1, not " + std::to_string(jobs));
       std::vector<SampleEntry> plan;
       if (!sample.empty()) {
-        if (!corner.empty() || !cells.empty() || !constraints.empty())
-          fail("give either --sample or --corner with --cells and --constraints");
+        if (!corner.empty() || !cells.empty() || !constraints.empty() || reprove)
+          fail("give either --sample or --corner with --cells, --constraints and --reprove");
         plan = read_sample(sample);
       } else {
         if (corner.empty() || cells.empty()) fail("audit needs --corner and --cells, or --sample");
-        plan.push_back({corner, split(cells), split(constraints)});
+        plan.push_back({corner, split(cells), split(constraints), reprove});
       }
       std::string command_line = "overdrive-audit";
       for (int k = 1; k < argc; ++k) command_line += std::string(" ") + argv[k];
@@ -137,6 +148,7 @@ int main(int argc, char** argv) {
         options.command_line = command_line;
         options.constraints = entry.constraints;
         options.keep_from = keep_from;
+        options.reprove = entry.reprove;
         characterise::prepare(options);
         runs.push_back(options);
       }
@@ -150,10 +162,10 @@ int main(int argc, char** argv) {
             std::cout << "wrote " << result.library.string() << " (run " << result.run_id << ")\n";
           }
           for (auto& miss : result.misses) std::cerr << "overdrive-audit: miss: " << miss << "\n";
-          if (result.gate_missed) {
+          if (result.left_out > 0) {
             complete = false;
-            std::cerr << "overdrive-audit: " << result.cell << " at " << options.corner
-                      << " has a constraint table that missed its gate or no longer reproduces\n";
+            std::cerr << "overdrive-audit: " << result.cell << " at " << options.corner << " has " << result.left_out
+                      << " parts left out (listed above as misses)\n";
           }
         }
       }

@@ -87,7 +87,19 @@ expect_error missing_kit_file "sg13g2_stdcell.spice" \
 expect_error unknown_constraint_type "unknown constraint type setup_sideways" \
   "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --constraints setup_sideways --root "$root"
 mkdir -p "$work/empty"
-expect_error nothing_to_keep "does not exist" \
+expect_error nothing_to_keep "does not exist, and only some constraint tables" \
   "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --constraints hold_rising --keep-from "$work/empty" --root "$root"
+
+# a re-proof with no library to prove or one in other units, and a sample whose re-proof flag is garbled
+expect_error reprove_without_library "does not exist, and it is the library to prove again" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --reprove --keep-from "$work/empty" --root "$root"
+mkdir -p "$work/femtofarads/tt_1p20V_25C"
+sed 's/capacitive_load_unit (1,pf);/capacitive_load_unit (1,ff);/' "$root/lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib" \
+  >"$work/femtofarads/tt_1p20V_25C/sg13g2_dfrbp_2.lib"
+expect_error reprove_other_load_unit "another capacitive_load_unit" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --reprove --keep-from "$work/femtofarads" --root "$root"
+printf '[[fragment]]\ncorner = "tt_1p20V_25C"\ncells = ["sg13g2_dfrbp_2"]\nconstraints = ["hold_rising/rise"]\nreprove = "yes"\n' >"$work/garbled_reprove.toml"
+expect_error sample_reprove_garbled "reprove must be true or false" \
+  "$binary" audit --sample "$work/garbled_reprove.toml" --root "$root"
 
 [ "$failures" -eq 0 ] || { echo "$failures bad-input cases failed"; exit 1; }

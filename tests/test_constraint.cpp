@@ -230,6 +230,18 @@ TEST(Search, WarmStartWidensTowardAFarValue) {
   }
 }
 
+TEST(Search, EveryStartEndsOnTheSameValue) {
+  // a cell whose verdicts are monotonic gives one value however the search starts, so a table searched again at its
+  // own index reproduces it exactly
+  for (double boundary : {0.3 * ps, -17.25 * ps, 120 * ps, -300 * ps, 1234.5 * ps}) {
+    double cold = run_search(boundary, std::nullopt).value;
+    for (double guess : {boundary, boundary + 0.4 * ps, boundary - 3 * ps, boundary + 60 * ps, -1900 * ps, 1900 * ps}) {
+      auto warm = run_search(boundary, guess);
+      EXPECT_EQ(warm.value, cold) << "boundary " << boundary / ps << " ps, guess " << guess / ps << " ps";
+    }
+  }
+}
+
 TEST(Search, NoSignChangeFails) {
   for (double boundary : {5000 * ps, -5000 * ps}) {
     Search search(-2000 * ps, 2000 * ps, std::nullopt, {});
@@ -294,8 +306,9 @@ Driven drive(ConstraintGrid& grid, const Truth& truth) {
 
 std::vector<double> axis() { return {20 * ps, 500 * ps, 1300 * ps, 2500 * ps}; }
 
-ConstraintGrid grid(long rounds = 3) {
-  return ConstraintGrid(axis(), axis(), [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {}, rounds);
+ConstraintGrid grid(long probe_rounds = 3, long gate_rounds = 0) {
+  return ConstraintGrid(axis(), axis(), [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {},
+                        {probe_rounds, gate_rounds});
 }
 
 // Every entry differs, and the surface is bilinear in each cell, so interpolation is exact
@@ -312,7 +325,11 @@ TEST(ConstraintGrid, BilinearCellNeedsNoPointAndPassesTheGate) {
   EXPECT_EQ(table.second().size(), 4u);
   EXPECT_EQ(table.stats().searches, 16);
   EXPECT_EQ(table.stats().probe_points, 24);
-  EXPECT_EQ(table.stats().gate_points, 66);
+  // 48 on the index lines and three in each of the 9 cells, one of them its centre
+  EXPECT_EQ(table.stats().gate_points, 75);
+  EXPECT_EQ(table.stats().centre_points, 9);
+  EXPECT_EQ(table.stats().centre_runs, 18);
+  EXPECT_EQ(table.stats().gate_rounds, 0);
 }
 
 TEST(ConstraintGrid, ConcaveAndConvexAxesCancelAtTheCentreButNotOnTheEdge) {
@@ -395,8 +412,14 @@ TEST(ConstraintGrid, WorstOfTwoMissesInBothOrders) {
   for (auto [small, large] : {std::pair{a, b}, std::pair{b, a}}) {
     auto table = gate_with({{small, at(small) + 150 * ps}, {large, at(large) + 300 * ps}}, 4);
     EXPECT_FALSE(table.passed_gate());
-    EXPECT_EQ(table.misses().size(), 2u);
+    ASSERT_EQ(table.misses().size(), 2u);
     EXPECT_NEAR(table.worst_miss(), 300 * ps, 20 * ps);
+    // the first miss listed is the worst
+    auto text = table.misses().front();
+    auto apart = text.find(" apart");
+    ASSERT_NE(apart, std::string::npos) << text;
+    double listed = std::stod(text.substr(text.rfind(", ", apart) + 2, apart - text.rfind(", ", apart) - 2));
+    EXPECT_NEAR(listed * ps, table.worst_miss(), 0.1 * ps) << text;
   }
 }
 
@@ -420,7 +443,7 @@ TEST(ConstraintGrid, CellThatNeverPassesFailsTheTable) {
 }
 
 TEST(ConstraintGrid, OneAxisTableForPulseWidths) {
-  ConstraintGrid table(axis(), {0.0}, [](const Coordinate&) { return std::make_pair(1 * ps, 6000 * ps); }, {}, 3);
+  ConstraintGrid table(axis(), {0.0}, [](const Coordinate&) { return std::make_pair(1 * ps, 6000 * ps); }, {}, {3, 2});
   Truth truth = [](const Coordinate& point) { return 100 * ps + 1.65 * point.first; };
   drive(table, truth);
   ASSERT_TRUE(table.passed_gate()) << table.error();
@@ -431,70 +454,253 @@ TEST(ConstraintGrid, OneAxisTableForPulseWidths) {
   EXPECT_NEAR(values.values(3, 0), truth({2500 * ps, 0}), 0.25 * 0.05 * truth({2500 * ps, 0}) + 1e-18);
 }
 
-// Kept tables (the CI sample's partial rebuild)
+// Centre gate points and refinement after a gate miss (R7-5)
 
 namespace {
 
-liberty::Table kept_plane(double shift_at_corner) {
+// One cell, 1000 ps on a side, whose corners all need 9.999 ps. The cold bracket is 8192 ps wide, so a search there
+// ends on a multiple of 0.5 ps, and the table's corners read 10 ps. The band there is the 2 ps floor.
+ConstraintGrid one_cell(GridRounds rounds) {
+  return ConstraintGrid({0, 1000 * ps}, {0, 1000 * ps}, [](const Coordinate&) { return std::make_pair(-4096 * ps, 4096 * ps); }, {},
+                        rounds);
+}
+
+// Bent along each axis by bow(s) = k s (1 - s), with the signs given: bilinear error is k/4 at an edge midpoint,
+// 2k/9 at an edge third, k/2 at the centre when both bend the same way (3k/8 at the quarter points), and 0 at the
+// centre and quarter points when they bend opposite ways
+Truth bent(double k, double sign_first, double sign_second) {
+  return [=](const Coordinate& point) {
+    double s = point.first / (1000 * ps), t = point.second / (1000 * ps);
+    return 9.999 * ps - sign_first * k * s * (1 - s) - sign_second * k * t * (1 - t);
+  };
+}
+
+}  // namespace
+
+TEST(ConstraintGrid, SameBendInBothSlewsMissesAtTheCentreOnly) {
+  // k = 4.6 ps: the centre is 2.3 ps off against 2 ps, the quarter points 1.725 ps and the edges at most 1.15 ps
+  auto table = one_cell({3, 0});
+  drive(table, bent(4.6 * ps, 1, 1));
+  ASSERT_TRUE(table.done()) << table.error();
+  EXPECT_EQ(table.first().size(), 2u) << "a probe on an index line added a point";
+  EXPECT_FALSE(table.passed_gate());
+  ASSERT_EQ(table.misses().size(), 1u);
+  EXPECT_NE(table.misses().front().find("constrained slew 500 ps, related slew 500 ps"), std::string::npos) << table.misses().front();
+  EXPECT_EQ(table.stats().centre_points, 1);
+}
+
+TEST(ConstraintGrid, OppositeBendsAreCaughtOnTheIndexLines) {
+  // k = 10 ps: the centre and the quarter points interpolate exactly, and the edge thirds are 2.22 ps off
+  auto table = one_cell({0, 0});
+  drive(table, bent(10 * ps, 1, -1));
+  ASSERT_TRUE(table.done()) << table.error();
+  EXPECT_FALSE(table.passed_gate());
+  EXPECT_EQ(table.misses().size(), 8u);
+  for (auto& miss : table.misses()) EXPECT_EQ(miss.find("constrained slew 500 ps, related slew 500 ps"), std::string::npos) << miss;
+}
+
+TEST(ConstraintGrid, MissPassesAfterARoundWithTheAddedLines) {
+  auto table = one_cell({3, 2});
+  drive(table, bent(4.6 * ps, 1, 1));
+  ASSERT_TRUE(table.done()) << table.error();
+  EXPECT_TRUE(table.passed_gate()) << (table.misses().empty() ? table.error() : table.misses().front());
+  EXPECT_EQ(table.stats().gate_rounds, 1);
+  EXPECT_GT(table.stats().round_runs, 0);
+  EXPECT_EQ(table.first(), (std::vector<double>{0, 500 * ps, 1000 * ps}));
+  EXPECT_EQ(table.second(), (std::vector<double>{0, 500 * ps, 1000 * ps}));
+  double centre = bent(4.6 * ps, 1, 1)({500 * ps, 500 * ps});
+  EXPECT_GE(table.table().at(500 * ps, 500 * ps), centre);
+  EXPECT_LT(table.table().at(500 * ps, 500 * ps), centre + 0.5 * ps);
+}
+
+TEST(ConstraintGrid, SurfaceThatKeepsMissingIsLeftOutAfterTwoRounds) {
+  // a 40 ps step between 600 and 601 ps of the constrained slew, which no added line reaches
+  Truth step = [](const Coordinate& point) { return point.first > 600.5 * ps ? 50 * ps : 10 * ps; };
+  auto table = one_cell({0, 2});
+  drive(table, step);
+  ASSERT_TRUE(table.done()) << table.error();
+  EXPECT_FALSE(table.failed());
+  EXPECT_FALSE(table.passed_gate());
+  EXPECT_EQ(table.stats().gate_rounds, 2);
+  ASSERT_FALSE(table.misses().empty());
+  EXPECT_GT(table.worst_miss(), 2 * ps);
+  EXPECT_NE(table.misses().front().find("a direct search"), std::string::npos) << table.misses().front();
+  EXPECT_NE(table.misses().front().find("against a band of"), std::string::npos) << table.misses().front();
+}
+
+TEST(ConstraintGrid, BandAtAGatePointIsTakenAtTheInterpolatedValue) {
+  // the centre of a cell at 100 ps whose cell needs 108 ps: the band is 5 ps at the table's 100 ps, not 5.4 ps at
+  // the cell's 108 ps, in the verdict and in the report
+  Truth truth = [](const Coordinate& point) {
+    return point.first == 500 * ps && point.second == 500 * ps ? 105.3 * ps : 100 * ps;
+  };
+  auto table = one_cell({0, 0});
+  drive(table, truth);
+  ASSERT_FALSE(table.passed_gate());
+  ASSERT_EQ(table.misses().size(), 1u);
+  EXPECT_NE(table.misses().front().find("against a band of 5 ps"), std::string::npos) << table.misses().front();
+}
+
+// Re-proving a committed table (R7-4)
+
+namespace {
+
+liberty::Table built_plane() {
+  auto table = grid(3, 2);
+  drive(table, plane);
+  EXPECT_TRUE(table.passed_gate());
+  return table.table();
+}
+
+ConstraintGrid reproved(const liberty::Table& committed) {
+  return ConstraintGrid::reprove(committed, [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {});
+}
+
+}  // namespace
+
+TEST(ConstraintGrid, ReprovedTableReproducesItsCommittedValues) {
+  auto committed = built_plane();
+  auto table = reproved(committed);
+  drive(table, plane);
+  ASSERT_TRUE(table.passed_gate()) << (table.misses().empty() ? table.error() : table.misses().front());
+  EXPECT_EQ(table.stats().probe_points, 0);
+  EXPECT_EQ(table.stats().gate_rounds, 0);
+  EXPECT_EQ(table.stats().gate_points, 75);
+  auto fresh = table.table();
+  EXPECT_EQ(fresh.index1, committed.index1);
+  EXPECT_EQ(fresh.index2, committed.index2);
+  EXPECT_EQ((fresh.values - committed.values).cwiseAbs().maxCoeff(), 0.0);
+}
+
+TEST(ConstraintGrid, ReprovedPointJustPastTheResolutionFails) {
+  auto committed = built_plane();
+  double value = committed.values(2, 1);
+  ASSERT_GT(0.05 * value, 2 * ps);
+  // the committed value lies 'factor' resolutions from the fresh one, the resolution being taken at the larger of
+  // the two
+  auto shift = [&](double factor, double sign) {
+    double share = factor * 0.25 * 0.05;
+    return sign > 0 ? share * value / (1 - share) : -share * value;
+  };
+  for (double sign : {1.0, -1.0}) {
+    auto near = committed;
+    near.values(2, 1) += shift(0.99, sign);
+    auto inside = reproved(near);
+    drive(inside, plane);
+    EXPECT_TRUE(inside.passed_gate()) << sign << " " << (inside.misses().empty() ? inside.error() : inside.misses().front());
+
+    auto far = committed;
+    far.values(2, 1) += shift(1.01, sign);
+    auto outside = reproved(far);
+    drive(outside, plane);
+    EXPECT_FALSE(outside.passed_gate()) << sign;
+    ASSERT_EQ(outside.misses().size(), 1u) << sign;
+    EXPECT_NE(outside.misses().front().find("at grid point constrained slew 1300 ps, related slew 500 ps the committed table gives"),
+              std::string::npos)
+        << outside.misses().front();
+  }
+}
+
+TEST(ConstraintGrid, ReprovedValueTakesTheLargerResolution) {
+  // a committed 231.45 ps that a search of its own cell ends at 234.375 ps, the top of a node 2.93 ps wide: 2.925 ps
+  // apart, past the 2.893 ps resolution at the committed value but within the 2.930 ps at the fresh one
+  double boundary = 231.45 * ps;
+  liberty::Table committed;
+  committed.index1 = {20 * ps, 2500 * ps};
+  committed.index2 = {0.0};
+  committed.values.resize(2, 1);
+  committed.values(0, 0) = committed.values(1, 0) = boundary;
+  auto table = ConstraintGrid::reprove(committed, [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {});
+  drive(table, [&](const Coordinate&) { return boundary; });
+  EXPECT_TRUE(table.passed_gate()) << (table.misses().empty() ? table.error() : table.misses().front());
+  EXPECT_NEAR(table.table().values(0, 0), 234.375 * ps, 1e-6 * ps);
+}
+
+TEST(ConstraintGrid, ReprovedTableThatMissesTheGateFails) {
+  // the committed table reproduces at its grid, but the cell has changed between two grid points
+  auto committed = built_plane();
+  auto table = reproved(committed);
+  auto probe = table.gate_points().at(7);
+  drive(table, [&](const Coordinate& point) { return point == probe ? plane(point) + 40 * ps : plane(point); });
+  EXPECT_FALSE(table.passed_gate());
+  ASSERT_EQ(table.misses().size(), 1u);
+  EXPECT_EQ(table.stats().gate_rounds, 0);
+}
+
+// Kept tables: a verdict pair at each index point
+
+namespace {
+
+liberty::Table kept_plane(double shift) {
   liberty::Table table;
   table.index1 = axis();
   table.index2 = axis();
   table.values.resize(4, 4);
   for (size_t i = 0; i < 4; ++i)
     for (size_t j = 0; j < 4; ++j) table.values(static_cast<long>(i), static_cast<long>(j)) = plane({axis()[i], axis()[j]});
-  table.values(3, 3) += shift_at_corner;
+  table.values(3, 3) += shift;
   return table;
 }
 
-KeptCheck kept_check(const liberty::Table& table) {
-  std::vector<Coordinate> points;
-  for (double x : axis())
-    for (double y : axis()) points.push_back({x, y});
-  return KeptCheck(table, points, [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {});
-}
-
-void drive_check(KeptCheck& check, const Truth& truth) {
+long drive_check(KeptCheck& check, const Truth& truth) {
+  long runs = 0;
   while (true) {
     auto trials = check.wanted();
     if (trials.empty()) break;
-    for (auto& trial : trials) check.supply(trial, trial.margin >= truth(trial.point));
+    for (auto& trial : trials) {
+      ++runs;
+      check.supply(trial, trial.margin >= truth(trial.point));
+    }
   }
+  return runs;
 }
 
 }  // namespace
 
-TEST(KeptCheck, ReproducedTableIsKept) {
-  auto check = kept_check(kept_plane(0));
-  drive_check(check, plane);
+TEST(KeptCheck, ReproducedTableIsKeptWithTwoRunsAPoint) {
+  KeptCheck check(kept_plane(0), {});
+  EXPECT_EQ(drive_check(check, plane), 32);
   ASSERT_TRUE(check.done());
   EXPECT_FALSE(check.failed());
   EXPECT_TRUE(check.misses().empty());
-  EXPECT_EQ(check.searches(), 16);
+  EXPECT_EQ(check.points(), 16);
 }
 
-TEST(KeptCheck, PointMovedBeyondTheResolutionIsStale) {
-  // at the last corner the plane is about 315 ps, so the resolution is a quarter of 15.8 ps; a fresh search ends
-  // anywhere within one resolution above the cell, so the cases sit clear of that spread on both sides
+TEST(KeptCheck, KeptValueJustPastTheResolutionFailsInBothDirections) {
+  // at the last corner the plane is about 315 ps, so the resolution is a quarter of its 15.8 ps band; the cell is
+  // the plane itself, so a kept value passes while it lies within one resolution of it on either side
   double value = plane({2500 * ps, 2500 * ps});
-  double resolution = 0.25 * 0.05 * value;
+  // the kept value v lies 'factor' resolutions from the cell, the resolution being taken at v itself
+  auto shift = [&](double factor, double sign) {
+    double share = factor * 0.25 * 0.05;
+    return sign * share * value / (1 - sign * share);
+  };
   for (double sign : {1.0, -1.0}) {
-    auto inside = kept_check(kept_plane(sign * 0.6 * resolution));
+    KeptCheck inside(kept_plane(shift(0.99, sign)), {});
     drive_check(inside, plane);
     EXPECT_TRUE(inside.misses().empty()) << sign;
-    auto outside = kept_check(kept_plane(sign * 2.5 * resolution));
+
+    KeptCheck outside(kept_plane(shift(1.01, sign)), {});
     drive_check(outside, plane);
     ASSERT_EQ(outside.misses().size(), 1u) << sign;
     EXPECT_NE(outside.misses()[0].find("the kept table gives"), std::string::npos);
+    EXPECT_NE(outside.misses()[0].find(sign > 0 ? "passes" : "fails"), std::string::npos) << outside.misses()[0];
   }
 }
 
 TEST(KeptCheck, FailedRunFailsTheCheck) {
-  auto check = kept_check(kept_plane(0));
+  KeptCheck check(kept_plane(0), {});
   ASSERT_FALSE(check.wanted().empty());
   check.abandon("run failed: timestep too small");
   EXPECT_TRUE(check.done());
   EXPECT_TRUE(check.failed());
   EXPECT_TRUE(check.wanted().empty());
+}
+
+TEST(KeptCheck, GarbledTableIsRefused) {
+  auto table = kept_plane(0);
+  table.values(1, 2) = std::nan("");
+  EXPECT_THROW(KeptCheck(table, {}), Error);
 }
 
 // Clock-gate rules on recorded observations: CLK high from 500 ps to 1500 ps at its 50 percent crossings

@@ -73,6 +73,25 @@ TEST(Refinement, MissesStayListedWhenTheRoundsRunOut) {
   EXPECT_FALSE(refinement.misses().empty());
 }
 
+TEST(Refinement, WithoutProbesAsksForTheGridAlone) {
+  // a curved surface that the probes would split, proved again at a committed index of four slews
+  Refinement refinement({0, 0.5, 1, 2}, {0, 1, 2}, 1, Tolerance{2.5, 1e-12}, 4, false);
+  long asked = 0;
+  while (true) {
+    auto wanted = refinement.wanted();
+    if (wanted.empty()) break;
+    for (auto& [x, y] : wanted) {
+      refinement.supply({x, y}, {1e-10 * (1 + x * x * x + y)});
+      ++asked;
+    }
+  }
+  EXPECT_TRUE(refinement.done());
+  EXPECT_EQ(asked, 12);
+  EXPECT_EQ(refinement.slews().size(), 4u);
+  EXPECT_EQ(refinement.probes(), 0);
+  EXPECT_DOUBLE_EQ(refinement.table(0)(1, 2), 1e-10 * (1 + 0.125 + 2));
+}
+
 TEST(Refinement, WrongNumberOfQuantitiesFails) {
   Refinement refinement({0, 1}, {0, 1}, 2, Tolerance{2.5, 1e-12}, 1);
   EXPECT_THROW(refinement.supply({0, 0}, {1.0}), Error);

@@ -1,6 +1,7 @@
 #include "characterise/characterise.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <fstream>
 #include <iostream>
@@ -51,6 +52,7 @@ struct SequenceWork {
   std::string failure;
   std::vector<bool> active;  // side states still run
   bool pruned = false;
+  bool absent = false;  // the committed library has no table for it
 
   // Supply charge of every state at every point, for the energy once the leakage is known, and each state's
   // largest delay at the kit grid's middle point, where the recorded slowest state is checked
@@ -83,6 +85,8 @@ struct CellWork {
   std::vector<double> leakage;  // watts, per state
   std::string leakage_failure;
   std::vector<InputPowerWork> input_power;
+  const liberty::Group* committed = nullptr;  // the cell in a committed library, proved again at its index
+  long absent = 0;  // of the misses, tables the committed library lacks, which were left out and listed before
 
   double mean_leakage() const {
     double total = 0;
@@ -286,6 +290,36 @@ void characterise_input_power(spice::Simulator& simulator, std::vector<CellWork>
   }
 }
 
+// A table that the committed library lacks, as against one that it holds in a form we cannot read
+struct Absent : Error {
+  using Error::Error;
+};
+
+// The index of the committed delay table of one output edge group, in seconds and farads; every output of the group
+// shares it
+std::pair<std::vector<double>, std::vector<double>> committed_index(const CellWork& item, const Arc& arc,
+                                                                    const std::map<std::string, bool>& expect) {
+  auto& [output, rising] = *expect.begin();
+  auto& header = *item.context.header;
+  std::string what = (rising ? "cell_rise" : "cell_fall") + std::string(" of ") + arc.related_pin + " to " + output;
+  auto* pin = item.committed->find("pin", output);
+  if (!pin) throw Absent("the committed library has no pin " + output + " for the " + what);
+  for (auto* timing : pin->all("timing")) {
+    if (timing->text("related_pin") != arc.related_pin || timing->text("timing_type") != arc.timing_type) continue;
+    if ((timing->attribute("when") ? timing->text("when") : std::string()) != arc.when) continue;
+    auto tables = timing->all(rising ? "cell_rise" : "cell_fall");
+    if (tables.empty()) break;
+    auto& table = *tables.front();
+    if (!table.attribute("index_1") || !table.attribute("index_2")) fail(table.where() + ": delay table without its index");
+    auto first = liberty::numbers(table.attribute("index_1")->values.at(0), table.where());
+    auto second = liberty::numbers(table.attribute("index_2")->values.at(0), table.where());
+    for (auto& value : first) value *= header.time_unit;
+    for (auto& value : second) value *= header.load_unit;
+    return {first, second};
+  }
+  throw Absent("the committed library has no " + what);
+}
+
 void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
   Tolerance tolerance{limits.refine_pct, limits.refine_seconds};
   for (auto& item : work) {
@@ -310,8 +344,20 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
           sequence_work.decks.push_back(delay_deck(item.context, sequence, timing, item.axis, ramp, loads.front()));
           item.decks.push_back(sequence_work.decks.back());
         }
-        sequence_work.refinement =
-            std::make_unique<Refinement>(slews, loads, 2 * expect.size(), tolerance, limits.refine_rounds);
+        if (item.committed) {
+          // CI proves the committed table again at its own index, without refinement
+          try {
+            auto [first, second] = committed_index(item, arc, expect);
+            sequence_work.refinement = std::make_unique<Refinement>(first, second, 2 * expect.size(), tolerance, 0, false);
+          } catch (const Absent& error) {
+            sequence_work.failure = error.what();
+            sequence_work.absent = true;
+            sequence_work.refinement = std::make_unique<Refinement>(slews, loads, 2 * expect.size(), tolerance, 0, false);
+          }
+        } else {
+          sequence_work.refinement =
+              std::make_unique<Refinement>(slews, loads, 2 * expect.size(), tolerance, limits.refine_rounds);
+        }
         sequence_work.active.assign(indices.size(), true);
         item.sequences.push_back(std::move(sequence_work));
       }
@@ -556,11 +602,15 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
             std::string why = result.failure;
             if (why.empty() && result.kept)
               why = "the kept table no longer reproduces at " + std::to_string(result.misses.size()) +
-                    " of the kit's index points; " + result.misses.front();
+                    " of its index points; " + result.misses.front();
+            else if (why.empty() && result.reproved)
+              why = "re-proved against the committed table, " + std::to_string(result.misses.size()) +
+                    " points miss; the worst is " + picoseconds(result.worst_miss) + ", " + result.misses.front();
             else if (why.empty())
               why = "between grid points, " + std::to_string(result.misses.size()) + " gate points miss the band; the worst is " +
                     picoseconds(result.worst_miss) + ", " + result.misses.front();
             item.misses.push_back(cell.name + " " + result.name() + " left out: " + why);
+            item.absent += result.absent;
             continue;
           }
           auto group = std::find_if(pin.timing.begin(), pin.timing.end(), [&](const liberty::TimingGroup& candidate) {
@@ -600,6 +650,7 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
           if (!found) continue;
           if (!found->failure.empty()) {
             problem = found->failure;
+            item.absent += found->absent;
             break;
           }
           if (!found->refinement->misses().empty()) {
@@ -843,15 +894,18 @@ AuditInputs prepare(const AuditOptions& options) {
     inputs.areas.push_back(lef_area(kit.cell_lef, name));
     inputs.cells.push_back(cell);
     inputs.ports.push_back(ports);
-    if (!options.constraints.empty()) {
+    if (!options.constraints.empty() || options.reprove) {
       auto kept = (options.keep_from.empty() ? options.out : options.keep_from) / corner.name / (name + ".lib");
       if (!fs::exists(kept))
-        fail("only some constraint tables are to be characterised, so the others must come from " + kept.string() +
-             ", which does not exist");
+        fail(kept.string() + " does not exist, and " +
+             (options.reprove ? "it is the library to prove again"
+                              : "only some constraint tables are to be characterised, so the others must come from it"));
       auto library = liberty::read(kept);
       auto kept_header = liberty::header_of(library);
       if (std::abs(kept_header.time_unit - header.time_unit) > 1e-6 * header.time_unit)
         fail(kept.string() + " has another time_unit than the kit's header");
+      if (std::abs(kept_header.load_unit - header.load_unit) > 1e-6 * header.load_unit)
+        fail(kept.string() + " has another capacitive_load_unit than the kit's header");
       if (!library.find("cell", name)) fail(kept.string() + " holds no cell " + name);
       inputs.kept.push_back(library);
     }
@@ -866,24 +920,43 @@ std::vector<CellResult> audit(const AuditOptions& options) {
   std::vector<CellWork> work(inputs.cells.size());
   for (size_t c = 0; c < work.size(); ++c) {
     work[c].cell = &inputs.cells[c];
+    if (options.reprove) work[c].committed = inputs.kept[c].find("cell", inputs.cells[c].name);
     work[c].context = DeckContext{&inputs.cells[c], inputs.ports[c], &inputs.corner, &inputs.header, &inputs.limits,
                                   options.root / "decks"};
   }
+  // each stage's runs and wall time, on the terminal
+  auto last = std::chrono::steady_clock::now();
+  long simulated = 0, cached = 0;
+  auto stage_done = [&](const std::string& stage) {
+    auto now = std::chrono::steady_clock::now();
+    std::cerr << "overdrive-audit: " << stage << ": " << simulator.simulated() - simulated << " runs simulated, "
+              << simulator.cached() - cached << " from the cache, "
+              << std::chrono::duration_cast<std::chrono::seconds>(now - last).count() << " s\n";
+    last = now;
+    simulated = simulator.simulated();
+    cached = simulator.cached();
+  };
   probe(simulator, work, inputs.limits);
+  stage_done("probe");
   characterise_leakage(simulator, work, inputs.limits);
+  stage_done("leakage");
   characterise_tables(simulator, work, inputs.limits);
+  stage_done("delay and transition");
   characterise_capacitance(simulator, work);
+  stage_done("pin capacitance");
   characterise_input_power(simulator, work, inputs.limits);
+  stage_done("input power");
 
   std::vector<ConstraintCell> constraints;
   std::vector<long> constraint_of(work.size(), -1);
   for (size_t c = 0; c < work.size(); ++c) {
     if (!work[c].failure.empty()) continue;
     constraint_of[c] = static_cast<long>(constraints.size());
-    const liberty::Group* kept = options.constraints.empty() ? nullptr : inputs.kept[c].find("cell", work[c].cell->name);
-    constraints.push_back({work[c].cell, &work[c].context, &work[c].axis, options.constraints, kept, {}, {}});
+    const liberty::Group* kept = inputs.kept.empty() ? nullptr : inputs.kept[c].find("cell", work[c].cell->name);
+    constraints.push_back({work[c].cell, &work[c].context, &work[c].axis, options.constraints, kept, options.reprove, {}, {}});
   }
   characterise_constraints(simulator, constraints);
+  stage_done("constraints");
   auto report = gate_report(constraints, inputs.corner.name) + "\nGenerated by `" + options.command_line + "` with " +
                 simulator.ngspice_version() + "; each library's header gives its run.\n";
   write_file(options.build / "reports" / ("constraint_gate_" + inputs.corner.name + ".md"), report);
@@ -901,15 +974,16 @@ std::vector<CellResult> audit(const AuditOptions& options) {
       continue;
     }
     const ConstraintCell* cell_constraints = constraint_of[c] < 0 ? nullptr : &constraints[static_cast<size_t>(constraint_of[c])];
-    if (cell_constraints) {
-      item.decks.insert(item.decks.end(), cell_constraints->decks.begin(), cell_constraints->decks.end());
-      for (auto& constraint : cell_constraints->results) result.gate_missed = result.gate_missed || !constraint.misses.empty();
-    }
-    auto model = model_of(item, cell_constraints, inputs.areas[c]);
-    std::vector<std::string> kept_names;
     if (cell_constraints)
-      for (auto& constraint : cell_constraints->results)
+      item.decks.insert(item.decks.end(), cell_constraints->decks.begin(), cell_constraints->decks.end());
+    auto model = model_of(item, cell_constraints, inputs.areas[c]);
+    result.left_out = static_cast<long>(item.misses.size()) - item.absent;
+    std::vector<std::string> kept_names, reproved_names;
+    if (cell_constraints)
+      for (auto& constraint : cell_constraints->results) {
         if (constraint.kept && constraint.table) kept_names.push_back(constraint.name());
+        if (constraint.reproved && constraint.table) reproved_names.push_back(constraint.name());
+      }
     result.misses = item.misses;
     result.run_id = run_id(simulator, item);
     liberty::LibraryModel library;
@@ -926,12 +1000,19 @@ std::vector<CellResult> audit(const AuditOptions& options) {
         constraint_criterion(inputs.limits, *item.cell)};
     library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
-    if (!kept_names.empty()) {
+    auto joined = [](const std::vector<std::string>& names) {
       std::string list;
-      for (auto& name : kept_names) list += (list.empty() ? "" : ", ") + name;
-      library.comments.push_back("Kept from " + inputs.kept[c].source + " after a search at each of the kit's index points "
-                                 "reproduced it within the search resolution, without refinement or gate: " + list + ".");
-    }
+      for (auto& name : names) list += (list.empty() ? "" : ", ") + name;
+      return list;
+    };
+    if (!kept_names.empty())
+      library.comments.push_back("Kept from " + inputs.kept[c].source + " after the cell passed at the kept value plus the "
+                                 "search resolution and failed at it less, at each of the table's index points, without "
+                                 "refinement or gate: " + joined(kept_names) + ".");
+    if (!reproved_names.empty())
+      library.comments.push_back("Searched again at the index of " + inputs.kept[c].source + ", each point within the search "
+                                 "resolution of it, and gated at the same gate points, without probes or rounds: " +
+                                 joined(reproved_names) + ".");
     library.conditions = {inputs.corner.name, 1.0, inputs.corner.vdd, inputs.corner.temperature};
     library.cells.push_back(model);
     result.library = options.out / inputs.corner.name / (item.cell->name + ".lib");

@@ -27,9 +27,13 @@ struct AuditOptions {
   std::string command_line;
   // Only these constraint timing types (such as hold_rising, or hold_rising/rise for its rise_constraint alone) are
   // characterised afresh; the cell's other constraint and pulse-width tables are kept from the library of the same
-  // corner and cell under keep_from, once checked at the kit's index points. Empty: all.
+  // corner and cell under keep_from, once a verdict pair at each of their index points agrees. Empty: all.
   std::vector<std::string> constraints;
   std::filesystem::path keep_from;
+  // CI proves the library under keep_from again instead of refining: delay, transition and power tables are run at
+  // its index, and the chosen constraint tables (every one where none is named) are searched at its index and gated
+  // at its gate points, with no probes or rounds
+  bool reprove = false;
 };
 
 struct CellResult {
@@ -37,7 +41,9 @@ struct CellResult {
   std::filesystem::path library;
   std::vector<std::string> misses;
   std::string run_id;
-  bool gate_missed = false;  // a constraint table missed the band between grid points
+  // tables left out, other than those a committed library already lacked: a gate miss, a kept or re-proved table
+  // that no longer reproduces, a failed run or search
+  long left_out = 0;
 };
 
 // Reads and checks every input before the first run, so that a bad input ends with nothing written

@@ -2,17 +2,33 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
 #include <set>
 
 #include "core/error.h"
 
 namespace overdrive::characterise {
 
+// Rounding here keeps the written index the one that was searched, to within the last bit of the number read back
+double index_line(double value) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return std::strtod(text, nullptr);
+}
+
 namespace {
 
 
+bool on_line(const std::vector<double>& axis, double value) {
+  double span = axis.back() - axis.front();
+  for (double line : axis)
+    if (std::abs(line - value) <= 1e-9 * std::abs(span)) return true;
+  return false;
+}
+
 std::vector<double> with_point(std::vector<double> axis, double value) {
-  axis.push_back(value);
+  axis.push_back(index_line(value));
   std::sort(axis.begin(), axis.end());
   axis.erase(std::unique(axis.begin(), axis.end()), axis.end());
   return axis;
@@ -47,13 +63,26 @@ std::vector<Trial> advance(std::map<Coordinate, Search>& searches, const std::ma
 }  // namespace
 
 ConstraintGrid::ConstraintGrid(std::vector<double> first, std::vector<double> second, ColdBracket cold, SearchLimits limits,
-                               long probe_rounds)
-    : first_(std::move(first)), second_(std::move(second)), cold_(std::move(cold)), limits_(limits), rounds_left_(probe_rounds) {
+                               GridRounds rounds)
+    : first_(std::move(first)),
+      second_(std::move(second)),
+      cold_(std::move(cold)),
+      limits_(limits),
+      rounds_(rounds),
+      probe_rounds_left_(rounds.probe),
+      gate_rounds_left_(rounds.gate) {
   if (first_.size() < 2 || second_.empty()) fail("a constraint table needs two points on its first axis");
   for (auto* axis : {&first_, &second_})
     for (size_t k = 1; k < axis->size(); ++k)
       if (!((*axis)[k] > (*axis)[k - 1])) fail("constraint table index must increase");
-  if (probe_rounds < 0) fail("probe rounds must not be negative");
+  if (rounds.probe < 0 || rounds.gate < 0) fail("probe and gate rounds must not be negative");
+}
+
+ConstraintGrid ConstraintGrid::reprove(const liberty::Table& committed, ColdBracket cold, SearchLimits limits) {
+  committed.check();
+  ConstraintGrid grid(committed.index1, committed.index2, std::move(cold), limits, {0, 0});
+  grid.committed_ = committed;
+  return grid;
 }
 
 std::string ConstraintGrid::where(const Coordinate& point) const {
@@ -92,7 +121,7 @@ std::vector<std::pair<Coordinate, int>> ConstraintGrid::probe_points() const {
   return points;
 }
 
-std::vector<Coordinate> ConstraintGrid::gate_points() const {
+std::vector<Coordinate> ConstraintGrid::gate_points(std::set<Coordinate>* centres) const {
   std::vector<Coordinate> points;
   auto along = [](const std::vector<double>& axis, size_t k, double share) { return axis[k] + share * (axis[k + 1] - axis[k]); };
   for (double y : second_)
@@ -104,6 +133,9 @@ std::vector<Coordinate> ConstraintGrid::gate_points() const {
       for (double share : {1.0 / 3, 2.0 / 3}) points.push_back({x, along(second_, j, share)});
   for (size_t i = 0; i + 1 < first_.size(); ++i)
     for (size_t j = 0; j + 1 < second_.size(); ++j) {
+      Coordinate centre{along(first_, i, 0.5), along(second_, j, 0.5)};
+      points.push_back(centre);
+      if (centres) centres->insert(centre);
       points.push_back({along(first_, i, 0.25), along(second_, j, 0.75)});
       points.push_back({along(first_, i, 0.75), along(second_, j, 0.25)});
     }
@@ -129,6 +161,14 @@ void ConstraintGrid::abandon(const std::string& error) {
   stage_ = Stage::done;
 }
 
+void ConstraintGrid::add_miss(double error, const std::string& text) {
+  found_.push_back({error, text});
+  std::stable_sort(found_.begin(), found_.end(), [](const Miss& a, const Miss& b) { return a.error > b.error; });
+  misses_.clear();
+  for (auto& miss : found_) misses_.push_back(miss.text);
+  worst_miss_ = found_.front().error;
+}
+
 std::vector<Trial> ConstraintGrid::searches_wanted(std::map<Coordinate, Search>& searches, std::map<Coordinate, double>& results) {
   return advance(searches, verdicts_, [&](const Coordinate& point, const Search& search) {
     if (search.failed()) {
@@ -138,9 +178,18 @@ std::vector<Trial> ConstraintGrid::searches_wanted(std::map<Coordinate, Search>&
     results[point] = search.value();
     ++stats_.searches;
     stats_.search_runs += search.runs();
+    if (in_rounds_ && stage_ == Stage::grid) stats_.round_runs += search.runs();
     stats_.most_search_runs = std::max(stats_.most_search_runs, search.runs());
     return true;
   });
+}
+
+std::vector<Trial> ConstraintGrid::count_verdicts(std::vector<Trial> need, const std::set<Coordinate>& centres) {
+  auto runs = static_cast<long>(need.size());
+  stats_.verdict_runs += runs;
+  if (in_rounds_) stats_.round_runs += runs;
+  for (auto& trial : need) stats_.centre_runs += centres.count(trial.point);
+  return need;
 }
 
 std::vector<Trial> ConstraintGrid::grid_wanted() {
@@ -150,7 +199,9 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
       Coordinate point{first_[i], second_[j]};
       if (values_.count(point) || searches_.count(point)) continue;
       std::optional<double> guess;
-      if (first_round_) {
+      if (committed_) {
+        guess = committed_->values(static_cast<long>(i), static_cast<long>(j));
+      } else if (first_round_) {
         if (i > 0) {
           auto previous = values_.find({first_[i - 1], second_[j]});
           if (previous == values_.end()) continue;
@@ -177,6 +228,25 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
   return searches_wanted(searches_, values_);
 }
 
+// A re-proved table must land where the committed one stands: searches of a cell whose verdicts are monotonic end on
+// the same node of the bisection tree, so one search resolution allows for the rounding of the written index alone
+bool ConstraintGrid::moved_from_committed() {
+  for (size_t i = 0; i < first_.size(); ++i)
+    for (size_t j = 0; j < second_.size(); ++j) {
+      Coordinate point{first_[i], second_[j]};
+      double committed = committed_->values(static_cast<long>(i), static_cast<long>(j));
+      double fresh = values_.at(point);
+      // either search may have ended a whole node above the cell, so the larger resolution of the two holds
+      double allowed = limits_.resolution * std::max(limits_.band.at(committed), limits_.band.at(fresh));
+      if (std::abs(fresh - committed) > allowed)
+        add_miss(std::abs(fresh - committed), "at grid point " + where(point) + " the committed table gives " + picoseconds(committed) +
+                                                  " and a search now " + picoseconds(fresh) + ", " +
+                                                  picoseconds(std::abs(fresh - committed)) + " apart against a resolution of " +
+                                                  picoseconds(allowed));
+    }
+  return !found_.empty();
+}
+
 std::vector<Trial> ConstraintGrid::wanted() {
   while (stage_ != Stage::done && error_.empty()) {
     if (stage_ == Stage::grid) {
@@ -189,7 +259,11 @@ std::vector<Trial> ConstraintGrid::wanted() {
         if (values_.size() == known_before) fail("internal: constraint grid stalled");
         continue;
       }
-      stage_ = Stage::probes;
+      if (committed_ && moved_from_committed()) {
+        stage_ = Stage::done;
+        continue;
+      }
+      stage_ = probe_rounds_left_ > 0 ? Stage::probes : Stage::gate;
     }
 
     if (stage_ == Stage::probes) {
@@ -198,21 +272,18 @@ std::vector<Trial> ConstraintGrid::wanted() {
       for (auto& [point, axis] : probes)
         for (auto& trial : pair_of(point))
           if (!known(trial)) need.push_back(trial);
-      if (!need.empty()) {
-        stats_.verdict_runs += static_cast<long>(need.size());
-        return need;
-      }
+      if (!need.empty()) return count_verdicts(need, {});
       for (auto& [point, axis] : probes) probed_.insert(point);
       stats_.probe_points = static_cast<long>(probed_.size());
       std::set<double> first_splits, second_splits;
       for (auto& [point, axis] : probes)
         if (pair_misses(point)) (axis == 0 ? first_splits : second_splits).insert(axis == 0 ? point.first : point.second);
-      if ((first_splits.empty() && second_splits.empty()) || rounds_left_ <= 0) {
+      if (first_splits.empty() && second_splits.empty()) {
         stage_ = Stage::gate;
       } else {
         for (double x : first_splits) first_ = with_point(first_, x);
         for (double y : second_splits) second_ = with_point(second_, y);
-        --rounds_left_;
+        --probe_rounds_left_;
         first_round_ = false;
         stage_ = Stage::grid;
       }
@@ -220,16 +291,38 @@ std::vector<Trial> ConstraintGrid::wanted() {
     }
 
     if (stage_ == Stage::gate) {
-      auto points = gate_points();
+      std::set<Coordinate> centres;
+      auto points = gate_points(&centres);
       std::vector<Trial> need;
       for (auto& point : points)
         for (auto& trial : pair_of(point))
           if (!known(trial)) need.push_back(trial);
-      if (!need.empty()) {
-        stats_.verdict_runs += static_cast<long>(need.size());
-        return need;
+      if (!need.empty()) return count_verdicts(need, centres);
+      gated_.insert(points.begin(), points.end());
+      centres_gated_.insert(centres.begin(), centres.end());
+      stats_.gate_points = static_cast<long>(gated_.size());
+      stats_.centre_points = static_cast<long>(centres_gated_.size());
+
+      std::vector<Coordinate> missed;
+      for (auto& point : points)
+        if (pair_misses(point)) missed.push_back(point);
+
+      // a miss is not yet a verdict on the table: its coordinates join the index, and the table is searched, probed
+      // and gated again
+      if (!missed.empty() && gate_rounds_left_ > 0) {
+        for (auto& point : missed) {
+          if (!on_line(first_, point.first)) first_ = with_point(first_, point.first);
+          if (!one_axis() && !on_line(second_, point.second)) second_ = with_point(second_, point.second);
+        }
+        --gate_rounds_left_;
+        ++stats_.gate_rounds;
+        probe_rounds_left_ = rounds_.probe;
+        first_round_ = false;
+        in_rounds_ = true;
+        stage_ = Stage::grid;
+        continue;
       }
-      stats_.gate_points = static_cast<long>(points.size());
+
       for (auto& point : points) {
         double value = interpolated(point);
         if (pair_misses(point)) {
@@ -252,9 +345,9 @@ std::vector<Trial> ConstraintGrid::wanted() {
       for (auto& [point, direct] : measured_) {
         double table_value = gate_interpolated_.at(point);
         double error = std::abs(table_value - direct);
-        worst_miss_ = std::max(worst_miss_, error);
-        misses_.push_back("at " + where(point) + " the table gives " + picoseconds(table_value) + " and a direct search " + picoseconds(direct) +
-                          ", " + picoseconds(error) + " apart against a band of " + picoseconds(limits_.band.at(direct)));
+        add_miss(error, "at " + where(point) + " the table gives " + picoseconds(table_value) + " and a direct search " +
+                            picoseconds(direct) + ", " + picoseconds(error) + " apart against a band of " +
+                            picoseconds(limits_.band.at(table_value)));
       }
       stage_ = Stage::done;
     }
@@ -262,16 +355,16 @@ std::vector<Trial> ConstraintGrid::wanted() {
   return {};
 }
 
-KeptCheck::KeptCheck(liberty::Table kept, std::vector<Coordinate> points, ConstraintGrid::ColdBracket cold,
-                     SearchLimits limits)
-    : kept_(std::move(kept)), limits_(limits) {
+KeptCheck::KeptCheck(liberty::Table kept, SearchLimits limits) : kept_(std::move(kept)), limits_(limits) {
   kept_.check();
-  if (points.empty()) fail("a kept table needs points to check");
-  for (auto& point : points) {
-    double value = kept_.at(point.first, point.second);
-    auto [cold_fail, cold_pass] = cold(point);
-    open_.emplace(point, Search(cold_fail, cold_pass, value, limits_));
-  }
+  if (kept_.index1.empty() || kept_.index2.empty()) fail("a kept table needs index points to check");
+  for (size_t i = 0; i < kept_.index1.size(); ++i)
+    for (size_t j = 0; j < kept_.index2.size(); ++j) {
+      Coordinate point{kept_.index1[i], kept_.index2[j]};
+      double value = kept_.values(static_cast<long>(i), static_cast<long>(j));
+      double resolution = limits_.resolution * limits_.band.at(value);
+      pairs_.push_back({point, {{point, value + resolution}, {point, value - resolution}}});
+    }
 }
 
 void KeptCheck::abandon(const std::string& error) {
@@ -281,25 +374,27 @@ void KeptCheck::abandon(const std::string& error) {
 
 std::vector<Trial> KeptCheck::wanted() {
   if (done_) return {};
-  auto out = advance(open_, verdicts_, [&](const Coordinate& point, const Search& search) {
-    if (search.failed()) {
-      abandon("search at slews " + picoseconds(point.first) + " and " + picoseconds(point.second) + ": " + search.error());
-      return false;
-    }
-    // two searches of the same cell end within one resolution of each other
-    double kept = kept_.at(point.first, point.second);
-    double fresh = search.value();
-    double allowed = std::max(search.resolution(), limits_.resolution * limits_.band.at(kept));
-    if (std::abs(fresh - kept) > allowed)
-      misses_.push_back("at slews " + picoseconds(point.first) + " and " + picoseconds(point.second) + " the kept table gives " + picoseconds(kept) +
-                        " and a search now " + picoseconds(fresh));
-    ++searches_;
-    runs_ += search.runs();
-    most_runs_ = std::max(most_runs_, search.runs());
-    return true;
-  });
-  if (open_.empty()) done_ = true;
-  return out;
+  std::vector<Trial> need;
+  for (auto& [point, pair] : pairs_)
+    for (auto* trial : {&pair.first, &pair.second})
+      if (!verdicts_.count(*trial)) need.push_back(*trial);
+  if (!need.empty()) {
+    runs_ += static_cast<long>(need.size());
+    return need;
+  }
+  for (auto& [point, pair] : pairs_) {
+    bool above = verdicts_.at(pair.first), below = verdicts_.at(pair.second);
+    if (above && !below) continue;
+    double kept = (pair.first.margin + pair.second.margin) / 2;
+    double resolution = (pair.first.margin - pair.second.margin) / 2;
+    std::string where = kept_.index2.size() == 1 && point.second == kept_.index2.front()
+                            ? "slew " + picoseconds(point.first)
+                            : "constrained slew " + picoseconds(point.first) + ", related slew " + picoseconds(point.second);
+    misses_.push_back("at " + where + " the kept table gives " + picoseconds(kept) + ", but the cell " +
+                      (above ? "passes " + picoseconds(resolution) + " below it" : "fails " + picoseconds(resolution) + " above it"));
+  }
+  done_ = true;
+  return {};
 }
 
 }  // namespace overdrive::characterise

@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <utility>
@@ -28,7 +29,11 @@ struct ConstraintStats {
   long most_search_runs = 0;
   long probe_points = 0;
   long gate_points = 0;
+  long centre_points = 0;  // gate points at cell centres
   long verdict_runs = 0;
+  long centre_runs = 0;    // verdict runs at cell centres
+  long gate_rounds = 0;    // rounds of index lines added after a gate miss
+  long round_runs = 0;     // search and verdict runs of those rounds
   long reference_runs = 0;
   std::string index;  // such as 6x9
   double worst_gate_band = 0;     // largest band a passing gate point was held to, seconds
@@ -46,18 +51,32 @@ class TrialSource {
   virtual std::string stage() const = 0;
 };
 
+// An index line added by refinement, rounded to the six significant digits that Liberty is written with
+double index_line(double value);
+
+struct GridRounds {
+  long probe = 3;  // rounds of midpoints added where a probe on an index line misses
+  long gate = 2;   // rounds of index lines added through the gate points that miss
+};
+
 // A constraint table built by bisection at its grid points, refined where a verdict at the midpoint of an interval
 // on an index line misses the band, and then gated at points that no table run used. A probe or gate point is a
-// verdict of two runs: the cell must pass at the interpolated margin plus the band and fail at it less the band.
-// A second axis of one point makes a one-axis table (pulse widths).
+// verdict of two runs: the cell must pass at the interpolated margin plus the band and fail at it less the band,
+// the band being taken at the interpolated margin. A gate point that misses adds its coordinates to the index, and
+// the table is searched, probed and gated again, for a set number of rounds; only a table that still misses is left
+// out. A second axis of one point makes a one-axis table (pulse widths).
 class ConstraintGrid : public TrialSource {
  public:
   using ColdBracket = std::function<std::pair<double, double>(const Coordinate&)>;  // failing end, passing end
 
   ConstraintGrid(std::vector<double> first, std::vector<double> second, ColdBracket cold, SearchLimits limits,
-                 long probe_rounds);
+                 GridRounds rounds);
 
-  // The runs needed next; empty once the table is done or has failed
+  // A committed table proved again: every point of its index searched, warm from its value, and the gate taken at the
+  // same points as when it was built, with no probes and no rounds. A grid point whose search lands further than one
+  // search resolution from the committed value is a miss, and so is every gate point that misses.
+  static ConstraintGrid reprove(const liberty::Table& committed, ColdBracket cold, SearchLimits limits);
+
   std::vector<Trial> wanted() override;
   void supply(const Trial& trial, bool pass) override;
   void abandon(const std::string& error) override;
@@ -69,20 +88,25 @@ class ConstraintGrid : public TrialSource {
   bool passed_gate() const { return done() && !failed() && misses_.empty(); }
 
   liberty::Table table() const;  // margins at the grid, seconds
-  const std::vector<std::string>& misses() const { return misses_; }
-  double worst_miss() const { return worst_miss_; }  // largest measured error at a missed gate point, seconds
+  const std::vector<std::string>& misses() const { return misses_; }  // the worst first
+  double worst_miss() const { return worst_miss_; }  // largest measured error at a missed point, seconds
   const ConstraintStats& stats() const { return stats_; }
   const std::vector<double>& first() const { return first_; }
   const std::vector<double>& second() const { return second_; }
 
-  // Points that no grid run used: one third and two thirds along every interval of every index line, and one quarter
-  // and three quarters inside every cell, unequal on the two axes
-  std::vector<Coordinate> gate_points() const;
+  // Points that no grid run used: one third and two thirds along every interval of every index line, and inside
+  // every cell its centre and one quarter and three quarters along the two axes, unequal on the two. The centres
+  // come back in 'centres' where it is given.
+  std::vector<Coordinate> gate_points(std::set<Coordinate>* centres = nullptr) const;
   // Midpoints of every interval on the index lines, with the axis each would split (0 or 1)
   std::vector<std::pair<Coordinate, int>> probe_points() const;
 
  private:
   enum class Stage { grid, probes, gate, measure, done };
+  struct Miss {
+    double error;
+    std::string text;
+  };
   bool one_axis() const { return second_.size() == 1; }
   double interpolated(const Coordinate& point) const;
   bool known(const Trial& trial) const { return verdicts_.count(trial) != 0; }
@@ -90,32 +114,43 @@ class ConstraintGrid : public TrialSource {
   bool pair_misses(const Coordinate& point) const;
   std::vector<Trial> grid_wanted();
   std::vector<Trial> searches_wanted(std::map<Coordinate, Search>& searches, std::map<Coordinate, double>& results);
+  std::vector<Trial> count_verdicts(std::vector<Trial> need, const std::set<Coordinate>& centres);
+  bool moved_from_committed();
+  void add_miss(double error, const std::string& text);
   std::string where(const Coordinate& point) const;
 
   std::vector<double> first_, second_;
   ColdBracket cold_;
   SearchLimits limits_;
-  long rounds_left_;
+  GridRounds rounds_;
+  long probe_rounds_left_;
+  long gate_rounds_left_;
   bool first_round_ = true;
+  bool in_rounds_ = false;
+  std::optional<liberty::Table> committed_;
   Stage stage_ = Stage::grid;
   std::map<Coordinate, double> values_;
   std::map<Coordinate, Search> searches_;
   std::map<Trial, bool> verdicts_;
   std::set<Coordinate> probed_;
+  std::set<Coordinate> gated_;
+  std::set<Coordinate> centres_gated_;
   std::map<Coordinate, double> gate_interpolated_;
   std::map<Coordinate, Search> measures_;
   std::map<Coordinate, double> measured_;
+  std::vector<Miss> found_;
   std::vector<std::string> misses_;
   double worst_miss_ = 0;
   std::string error_;
   ConstraintStats stats_;
 };
 
-// A committed table kept without a new grid: a search at each of the given points, warm from the kept value, must
-// land within its resolution of it, or the table no longer describes the cell
+// A committed table kept without a new grid. At each of its index points the cell must pass at the kept value plus
+// the search resolution and fail at it less, two runs where a search takes about eight, or the table no longer
+// describes the cell.
 class KeptCheck : public TrialSource {
  public:
-  KeptCheck(liberty::Table kept, std::vector<Coordinate> points, ConstraintGrid::ColdBracket cold, SearchLimits limits);
+  KeptCheck(liberty::Table kept, SearchLimits limits);
 
   std::vector<Trial> wanted() override;
   void supply(const Trial& trial, bool pass) override { verdicts_[trial] = pass; }
@@ -127,19 +162,18 @@ class KeptCheck : public TrialSource {
   const std::string& error() const { return error_; }
   const std::vector<std::string>& misses() const { return misses_; }  // points that moved
   const liberty::Table& kept() const { return kept_; }
-  long searches() const { return searches_; }
+  long points() const { return static_cast<long>(pairs_.size()); }
   long runs() const { return runs_; }
-  long most_runs() const { return most_runs_; }
 
  private:
   liberty::Table kept_;
   SearchLimits limits_;
-  std::map<Coordinate, Search> open_;
+  std::vector<std::pair<Coordinate, std::pair<Trial, Trial>>> pairs_;  // above and below the kept value
   std::map<Trial, bool> verdicts_;
   std::vector<std::string> misses_;
   std::string error_;
   bool done_ = false;
-  long searches_ = 0, runs_ = 0, most_runs_ = 0;
+  long runs_ = 0;
 };
 
 }  // namespace overdrive::characterise

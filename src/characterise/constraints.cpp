@@ -76,8 +76,10 @@ std::optional<liberty::Table> kept_table(const ConstraintCell& cell, const Const
   return std::nullopt;
 }
 
+enum class Mode { fresh, reprove, keep };
+
 std::unique_ptr<TableWork> table_work(ConstraintCell& cell, const ConstraintArc* arc, const PulseArc* pulse, bool rising,
-                                      bool keep = false) {
+                                      Mode mode = Mode::fresh) {
   auto work = std::make_unique<TableWork>();
   work->cell = &cell;
   work->arc = arc;
@@ -119,23 +121,36 @@ std::unique_ptr<TableWork> table_work(ConstraintCell& cell, const ConstraintArc*
   auto* raw = work.get();
   auto cold = [raw](const Coordinate& point) { return raw->cold(point); };
   work->origin = {first.front(), second.front()};
-  if (!keep) {
-    auto grid = std::make_unique<ConstraintGrid>(first, second, cold, search, limits.probe_rounds);
+  if (mode == Mode::fresh) {
+    auto grid = std::make_unique<ConstraintGrid>(first, second, cold, search, GridRounds{limits.probe_rounds, limits.gate_rounds});
     work->grid = grid.get();
     work->source = std::move(grid);
   } else {
     auto& out = cell.results.back();
-    out.kept = true;
+    out.kept = mode == Mode::keep;
+    out.reproved = mode == Mode::reprove;
     auto table = kept_table(cell, out);
-    if (table) {
-      std::vector<Coordinate> points;
-      for (double x : first)
-        for (double y : second) points.push_back({x, y});
-      auto check = std::make_unique<KeptCheck>(*table, points, cold, search);
+    if (!table) {
+      out.failure = "it is not in the committed library " + cell.kept->source;
+      out.absent = true;
+    } else if (mode == Mode::keep) {
+      auto check = std::make_unique<KeptCheck>(*table, search);
       work->check = check.get();
       work->source = std::move(check);
     } else {
-      out.failure = "it is not in the kept library " + cell.kept->source;
+      // the index as the audit searched it: a kit line as the kit gives it, and an added line as refinement rounded it
+      auto as_searched = [](std::vector<double> index, const std::vector<double>& kit) {
+        for (auto& value : index) {
+          auto line = std::find_if(kit.begin(), kit.end(), [&](double k) { return std::abs(k - value) <= 1e-9 * std::abs(k); });
+          value = line != kit.end() ? *line : index_line(value);
+        }
+        return index;
+      };
+      table->index1 = as_searched(table->index1, first);
+      if (!pulse) table->index2 = as_searched(table->index2, second);
+      auto grid = std::make_unique<ConstraintGrid>(ConstraintGrid::reprove(*table, cold, search));
+      work->grid = grid.get();
+      work->source = std::move(grid);
     }
   }
 
@@ -155,9 +170,7 @@ void finish(TableWork& work) {
   auto& result = work.out();
   result.stats.reference_runs = work.reference_runs;
   if (work.check) {
-    result.stats.searches = work.check->searches();
-    result.stats.search_runs = work.check->runs();
-    result.stats.most_search_runs = work.check->most_runs();
+    result.stats.verdict_runs = work.check->runs();
     result.stats.index = std::to_string(work.check->kept().index1.size()) + "x" + std::to_string(work.check->kept().index2.size());
     if (work.check->failed())
       result.failure = work.check->error();
@@ -208,15 +221,20 @@ void characterise_constraints(spice::Simulator& simulator, std::vector<Constrain
         if (entry == type || entry == type + (rising ? "/rise" : "/fall")) return true;
       return false;
     };
-    // a table not chosen is kept from the committed library, after a check
+    // a table not chosen is kept from the committed library, after a check, and a chosen one is built afresh or
+    // re-proved from it
+    auto mode_of = [&](bool chosen_table) {
+      if (!chosen_table) return Mode::keep;
+      return cell.reprove && cell.kept ? Mode::reprove : Mode::fresh;
+    };
     for (auto& arc : cell.cell->constraints)
       for (bool rising : {true, false})
         if ((rising ? arc.rise.has_value() : arc.fall.has_value()) && (chosen(arc.timing_type, rising) || cell.kept))
-          tables.push_back(table_work(cell, &arc, nullptr, rising, !chosen(arc.timing_type, rising)));
+          tables.push_back(table_work(cell, &arc, nullptr, rising, mode_of(chosen(arc.timing_type, rising))));
     for (auto& pulse : cell.cell->pulses)
       for (bool high : {true, false})
         if ((high ? pulse.high.has_value() : pulse.low.has_value()) && (chosen("min_pulse_width", high) || cell.kept))
-          tables.push_back(table_work(cell, nullptr, &pulse, high, !chosen("min_pulse_width", high)));
+          tables.push_back(table_work(cell, nullptr, &pulse, high, mode_of(chosen("min_pulse_width", high))));
   }
 
   long next_report = 0;
@@ -316,8 +334,8 @@ void characterise_constraints(spice::Simulator& simulator, std::vector<Constrain
 }
 
 PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
-                         const Coordinate& point) {
-  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, {}, {}};
+                         const Coordinate& point, std::optional<double> guess) {
+  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, false, {}, {}};
   auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
   auto& context = *cell.context;
   measure::Levels levels{context.corner->vdd, context.header->thresholds};
@@ -331,7 +349,7 @@ PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell
   auto [cold_fail, cold_pass] = work->cold(point);
   if (!measure::stays(work->bench.rule)) result.reference = measure::reference_delays(run({point, cold_pass}), work->bench, levels);
   auto& limits = *context.limits;
-  Search search(cold_fail, cold_pass, std::nullopt, {{limits.band_pct, limits.band_seconds}, limits.resolution, limits.search_runs});
+  Search search(cold_fail, cold_pass, guess, {{limits.band_pct, limits.band_seconds}, limits.resolution, limits.search_runs});
   while (auto margin = search.next()) {
     auto verdict = measure::judge(run({point, *margin}), work->bench, levels, result.reference, rule_limits(limits));
     search.supply(*margin, verdict.pass);
@@ -343,7 +361,7 @@ PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell
 
 measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
                             const Coordinate& point, double margin, const std::vector<measure::Reference>& reference) {
-  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, {}, {}};
+  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, false, {}, {}};
   auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
   Trial trial{point, margin};
   auto outcome = simulator.run(spice::Batch{work->deck, {work->point(trial)}}).front();
@@ -355,7 +373,8 @@ measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& c
 
 std::string gate_report(const std::vector<ConstraintCell>& cells, const std::string& corner) {
   struct Row {
-    long tables = 0, left_out = 0, searches = 0, search_runs = 0, most = 0, probes = 0, gates = 0, verdicts = 0;
+    long tables = 0, left_out = 0, searches = 0, search_runs = 0, most = 0, probes = 0, gates = 0, centres = 0, verdicts = 0;
+    long centre_runs = 0, refined = 0, rounds = 0, round_runs = 0;
     double worst = 0;
     std::string worst_where;
     double band = 0;
@@ -373,7 +392,12 @@ std::string gate_report(const std::vector<ConstraintCell>& cells, const std::str
       row.most = std::max(row.most, stats.most_search_runs);
       row.probes += stats.probe_points;
       row.gates += stats.gate_points;
+      row.centres += stats.centre_points;
       row.verdicts += stats.verdict_runs;
+      row.centre_runs += stats.centre_runs;
+      row.refined += stats.gate_rounds > 0;
+      row.rounds += stats.gate_rounds;
+      row.round_runs += stats.round_runs;
       auto label = cell.cell->name + " " + result.name();
       if (!result.misses.empty() && result.worst_miss >= row.worst) {
         row.worst = result.worst_miss;
@@ -387,16 +411,19 @@ std::string gate_report(const std::vector<ConstraintCell>& cells, const std::str
     }
 
   std::ostringstream out;
+  long rounds = cells.empty() ? 0 : cells.front().context->limits->gate_rounds;
   out << "# Constraint gate at " << corner << "\n\nEvery gate point must pass at the interpolated value plus the band of 5 "
-      << "percent or 2 ps and fail at it less the band.\n\n";
-  out << "| Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points | Verdict runs | "
-         "Worst miss |\n";
-  out << "|---|---|---|---|---|---|---|---|---|\n";
+      << "percent or 2 ps, taken at the interpolated value, and fail at it less the band. A gate point that misses joins "
+      << "the index, and the table is searched, probed and gated again, for at most " << rounds << " rounds.\n\n";
+  out << "| Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points (centres) | "
+         "Verdict runs (at centres) | Tables refined after a gate miss (rounds, runs) | Worst miss |\n";
+  out << "|---|---|---|---|---|---|---|---|---|---|\n";
   for (auto& [kind, row] : rows) {
     double mean = row.searches ? static_cast<double>(row.search_runs) / static_cast<double>(row.searches) : 0;
     out << "| " << kind << " | " << row.tables << " | " << row.left_out << " | " << row.searches << " | "
-        << format_number(mean, 3) << ", " << row.most << " | " << row.probes << " | " << row.gates << " | " << row.verdicts
-        << " | "
+        << format_number(mean, 3) << ", " << row.most << " | " << row.probes << " | " << row.gates << " (" << row.centres
+        << ") | " << row.verdicts << " (" << row.centre_runs << ") | " << row.refined << " (" << row.rounds << ", "
+        << row.round_runs << ") | "
         << (row.worst_where.empty() ? std::string("none") : row.worst > 0 ? picoseconds(row.worst) + " (" + row.worst_where + ")" : row.worst_where)
         << " |\n";
   }
@@ -404,21 +431,25 @@ std::string gate_report(const std::vector<ConstraintCell>& cells, const std::str
   for (auto& [kind, row] : rows)
     if (!row.band_where.empty()) out << "- " << kind << ": " << picoseconds(row.band) << " (" << row.band_where << ")\n";
 
-  out << "\n| Table | Index | Search runs | Verdict runs | Reference runs | Result |\n|---|---|---|---|---|---|\n";
+  out << "\n| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |\n|---|---|---|---|---|---|---|\n";
   long total = 0;
   for (auto& cell : cells)
     for (auto& result : cell.results) {
       auto& stats = result.stats;
       std::string outcome;
       if (result.kept)
-        outcome = result.table ? "kept, its kit index points reproduced"
+        outcome = result.table ? "kept, a verdict pair at each of its index points"
                   : !result.failure.empty() ? "left out: " + result.failure
-                                            : std::to_string(result.misses.size()) + " kit index points moved";
+                                            : std::to_string(result.misses.size()) + " index points moved";
+      else if (result.reproved)
+        outcome = result.table ? "re-proved at the committed index and gate points"
+                  : !result.failure.empty() ? "left out: " + result.failure
+                                            : std::to_string(result.misses.size()) + " points missed";
       else
         outcome = result.table ? "written" : !result.failure.empty() ? "failed: " + result.failure
                                                                       : std::to_string(result.misses.size()) + " gate points missed";
       out << "| " << cell.cell->name << " " << result.name() << " | " << stats.index << " | " << stats.search_runs << " | "
-          << stats.verdict_runs << " | " << stats.reference_runs << " | " << outcome << " |\n";
+          << stats.verdict_runs << " | " << stats.reference_runs << " | " << stats.gate_rounds << " | " << outcome << " |\n";
       total += stats.search_runs + stats.verdict_runs + stats.reference_runs;
     }
   out << "\n" << total << " constraint runs in all.\n";

@@ -25,7 +25,9 @@ struct ConstraintResult {
   std::vector<std::string> misses;      // gate points that missed the band
   double worst_miss = 0;
   ConstraintStats stats;
-  bool kept = false;  // taken from a committed library after a check at the kit's index points
+  bool kept = false;      // taken from a committed library after a verdict pair at each of its index points
+  bool reproved = false;  // searched again at a committed index and gated at its gate points
+  bool absent = false;    // kept or re-proved, but the committed library lacks it, so it was left out before
 
   std::string kind() const;  // setup, hold, recovery, removal, non_seq_setup, non_seq_hold or pulse width
   std::string name() const;  // such as setup_rising D to CLK, rise_constraint
@@ -37,11 +39,12 @@ struct ConstraintCell {
   const TimeAxis* axis = nullptr;
   std::vector<std::string> only;           // timing types to characterise; empty for all
   const liberty::Group* kept = nullptr;    // the cell in a committed library, which gives every other table
+  bool reprove = false;                    // the chosen tables are re-proved from that library, not built afresh
   std::vector<ConstraintResult> results;
   std::vector<std::string> decks;
 };
 
-// Searches, refines and gates every constraint and pulse-width table of the cells, sharing the workers among them
+// Builds, re-proves or keeps every constraint and pulse-width table of the cells, sharing the workers among them
 void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells);
 
 // One constraint or pulse table of one cell, named for a search or a verdict outside any grid
@@ -51,14 +54,15 @@ struct TableChoice {
   bool rising = true;  // constrained pin rising, or a high pulse
 };
 
-// A full search at one point with its own reference run; throws where a run fails or the search does
+// A full search at one point with its own reference run, cold or warm from a guess; throws where a run fails or the
+// search does
 struct PointSearch {
   double margin = 0;
   long runs = 0;
   std::vector<measure::Reference> reference;  // one per watched output
 };
 PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
-                         const Coordinate& point);
+                         const Coordinate& point, std::optional<double> guess = std::nullopt);
 
 // The verdict of one run at a margin, judged against the reference delays from search_point
 measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,

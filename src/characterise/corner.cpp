@@ -66,7 +66,7 @@ Limits read_limits(const std::filesystem::path& path) {
   auto& constraint = get_table(table, "constraint", where);
   auto at = where + " [constraint]";
   reject_unknown_keys(constraint, {"pushout", "band_pct", "band_ps", "resolution", "search_runs", "reach_units", "probe_rounds",
-                                   "max_step_units", "gate_width_pct"},
+                                   "gate_rounds", "max_step_units", "gate_width_pct"},
                       at);
   limits.pushout = get_number(constraint, "pushout", at);
   limits.band_pct = get_number(constraint, "band_pct", at);
@@ -75,11 +75,12 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.search_runs = get_integer(constraint, "search_runs", at);
   limits.reach_units = get_number(constraint, "reach_units", at);
   limits.probe_rounds = get_integer(constraint, "probe_rounds", at);
+  limits.gate_rounds = get_integer(constraint, "gate_rounds", at);
   limits.constraint_step_units = get_number(constraint, "max_step_units", at);
   limits.gate_width = get_number(constraint, "gate_width_pct", at) / 100;
   if (!(limits.gate_width > 0) || !(limits.gate_width < 1) || !(limits.pushout > 1) || !(limits.band_pct > 0) ||
       !(limits.band_seconds > 0) || !(limits.resolution > 0) ||
-      !(limits.resolution < 1) || limits.search_runs < 3 || !(limits.reach_units > 0) || limits.probe_rounds < 0 ||
+      !(limits.resolution < 1) || limits.search_runs < 3 || !(limits.reach_units > 0) || limits.probe_rounds < 0 || limits.gate_rounds < 0 ||
       !(limits.constraint_step_units > 0))
     fail(at + ": a limit is out of range");
   auto& leakage = get_table(table, "leakage", where);

@@ -45,7 +45,8 @@ struct Limits {
   double resolution = 0;             // a search ends at this share of the band at its estimate
   long search_runs = 0;              // every run of one search
   double reach_units = 0;            // the cold bracket reaches this far past both ramps
-  long probe_rounds = 0;
+  long probe_rounds = 0;             // of midpoints added where a probe misses
+  long gate_rounds = 0;              // of index lines added where a gate point misses
   double constraint_step_units = 0;  // maximum time step of a constraint run
 
   // leakage

@@ -16,8 +16,13 @@ bool Tolerance::misses(double direct, double interpolated) const {
 }
 
 Refinement::Refinement(std::vector<double> slews, std::vector<double> loads, size_t quantities, Tolerance tolerance,
-                       long rounds)
-    : slews_(std::move(slews)), loads_(std::move(loads)), quantities_(quantities), tolerance_(tolerance), rounds_left_(rounds) {
+                       long rounds, bool probes)
+    : slews_(std::move(slews)),
+      loads_(std::move(loads)),
+      quantities_(quantities),
+      tolerance_(tolerance),
+      rounds_left_(rounds),
+      probing_(probes) {
   if (slews_.size() < 2 || loads_.size() < 2) fail("a refined table needs two points on each axis");
   if (!std::is_sorted(slews_.begin(), slews_.end()) || !std::is_sorted(loads_.begin(), loads_.end()))
     fail("table index must increase");
@@ -82,6 +87,10 @@ std::vector<Coordinate> Refinement::wanted() {
     if (stage_ == Stage::grid) {
       auto need = missing(grid_points());
       if (!need.empty()) return need;
+      if (!probing_) {
+        done_ = true;
+        break;
+      }
       stage_ = Stage::centres;
     }
     if (stage_ == Stage::centres) {

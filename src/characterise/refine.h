@@ -21,10 +21,12 @@ struct Tolerance {
 };
 
 // Adds index points to a slew by load grid until every cell centre interpolates within the tolerance, or the
-// rounds run out. It asks for the points it needs; the caller simulates them in batches and supplies values.
+// rounds run out. It asks for the points it needs; the caller simulates them in batches and supplies values. With
+// probes off it asks for the grid alone, which is how CI proves a committed table again at its own index.
 class Refinement {
  public:
-  Refinement(std::vector<double> slews, std::vector<double> loads, size_t quantities, Tolerance tolerance, long rounds);
+  Refinement(std::vector<double> slews, std::vector<double> loads, size_t quantities, Tolerance tolerance, long rounds,
+             bool probes = true);
 
   std::vector<Coordinate> wanted();
   void supply(const Coordinate& point, const Quantities& values);
@@ -49,6 +51,7 @@ class Refinement {
   size_t quantities_;
   Tolerance tolerance_;
   long rounds_left_;
+  bool probing_;
   Stage stage_ = Stage::grid;
   bool done_ = false;
   std::map<Coordinate, Quantities> known_;

@@ -9,6 +9,7 @@ namespace overdrive::characterise {
 
 namespace {
 
+constexpr int deepest = 48;
 
 }  // namespace
 
@@ -17,34 +18,32 @@ Search::Search(double cold_fail, double cold_pass, std::optional<double> guess, 
   if (!std::isfinite(cold_fail) || !std::isfinite(cold_pass) || !(cold_fail < cold_pass))
     fail("a constraint search needs its failing end below its passing end");
   if (!(limits_.resolution > 0) || !(limits_.band.floor > 0) || limits_.max_runs < 3) fail("constraint search limits out of range");
+
+  // warm entry: the deepest node around the guess that is still four bands wide
   if (guess && std::isfinite(*guess)) {
-    width_ = 2 * limits_.band.at(*guess);
-    fail_ = std::clamp(*guess - width_, cold_fail_, cold_pass_);
-    pass_ = std::clamp(*guess + width_, cold_fail_, cold_pass_);
-    if (!(fail_ < pass_)) {
-      fail_ = cold_fail_;
-      pass_ = cold_pass_;
+    double target = 4 * limits_.band.at(*guess);
+    double width = cold_pass_ - cold_fail_;
+    while (depth_ < deepest && width / 2 >= target) {
+      width /= 2;
+      ++depth_;
     }
-  } else {
-    fail_ = cold_fail_;
-    pass_ = cold_pass_;
-    width_ = (cold_pass_ - cold_fail_) / 2;
+    double along = std::clamp(*guess, cold_fail_, cold_pass_) - cold_fail_;
+    long last = (1L << depth_) - 1;
+    node_ = std::clamp(static_cast<long>(std::floor(along / width)), 0L, last);
   }
+  settle();
 }
 
-double Search::resolution() const { return limits_.resolution * limits_.band.at(pass_); }
+double Search::at(long index, int depth) const {
+  if (index >= (1L << depth)) return cold_pass_;
+  return cold_fail_ + std::ldexp(cold_pass_ - cold_fail_, -depth) * static_cast<double>(index);
+}
+
+double Search::resolution() const { return limits_.resolution * limits_.band.at(high()); }
 
 std::optional<double> Search::next() const {
-  switch (state_) {
-    case State::check_pass:
-      return pass_;
-    case State::check_fail:
-      return fail_;
-    case State::bisect:
-      return (fail_ + pass_) / 2;
-    default:
-      return std::nullopt;
-  }
+  if (state_ != State::asking) return std::nullopt;
+  return next_;
 }
 
 void Search::stop(const std::string& error) {
@@ -56,52 +55,77 @@ void Search::supply(double margin, bool pass) {
   auto wanted = next();
   if (!wanted || margin != *wanted) fail("internal: a constraint search was given a margin it did not ask for");
   ++runs_;
-  switch (state_) {
-    case State::check_pass:
-      if (pass) {
-        state_ = fail_known_ ? State::bisect : State::check_fail;
-      } else if (pass_ >= cold_pass_) {
-        return stop("no sign change: the cell fails even at the passing end of the bracket, " + picoseconds(pass_));
-      } else {
-        fail_ = pass_;
-        fail_known_ = true;
-        width_ *= 2;
-        pass_ = std::min(cold_pass_, pass_ + width_);
-      }
-      break;
-    case State::check_fail:
-      if (!pass) {
-        state_ = State::bisect;
-      } else if (fail_ <= cold_fail_) {
-        return stop("no sign change: the cell passes even at the failing end of the bracket, " + picoseconds(fail_));
-      } else {
-        pass_ = fail_;
-        width_ *= 2;
-        fail_ = std::max(cold_fail_, fail_ - width_);
-      }
-      break;
-    case State::bisect:
-      (pass ? pass_ : fail_) = margin;
-      break;
-    default:
-      fail("internal: a constraint search was supplied after it ended");
-  }
+  if (pass)
+    passing_ = passing_ ? std::min(*passing_, margin) : margin;
+  else
+    failing_ = failing_ ? std::max(*failing_, margin) : margin;
   settle();
 }
 
+void Search::climb(const std::string& end) {
+  if (depth_ == 0) {
+    double cold = end == "passing" ? cold_pass_ : cold_fail_;
+    return stop("no sign change: the cell " + std::string(end == "passing" ? "fails" : "passes") + " even at the " + end +
+                " end of the bracket, " + picoseconds(cold));
+  }
+  node_ /= 2;
+  --depth_;
+}
+
+// Every margin asked for lies strictly between the largest failing and the least passing margin run so far, so a
+// verdict already known is never asked for again, and a margin outside that bracket takes its verdict from it.
 void Search::settle() {
-  if (state_ == State::bisect && pass_ - fail_ <= resolution()) {
-    state_ = State::done;
+  while (state_ == State::asking) {
+    double lower = low(), upper = high();
+    bool upper_passes = passing_ && *passing_ <= upper;
+    bool upper_fails = failing_ && *failing_ >= upper;
+    bool lower_fails = failing_ && *failing_ >= lower;
+    bool lower_passes = passing_ && *passing_ <= lower;
+    if (upper_fails) {
+      climb("passing");
+      continue;
+    }
+    if (lower_passes) {
+      climb("failing");
+      continue;
+    }
+
+    std::optional<double> ask;
+    if (!upper_passes) {
+      ask = upper;
+    } else if (!lower_fails) {
+      ask = lower;
+    } else if (upper - lower <= resolution()) {
+      state_ = State::done;
+      return;
+    } else if (depth_ >= deepest) {
+      return stop("the bracket from " + picoseconds(lower) + " to " + picoseconds(upper) + " cannot be split further");
+    } else {
+      double middle = at(2 * node_ + 1, depth_ + 1);
+      node_ *= 2;
+      ++depth_;
+      if (passing_ && *passing_ <= middle) continue;
+      if (failing_ && *failing_ >= middle) {
+        ++node_;
+        continue;
+      }
+      // undo the step until the verdict is in
+      node_ /= 2;
+      --depth_;
+      ask = middle;
+    }
+
+    if (runs_ >= limits_.max_runs)
+      return stop("the search hit its limit of " + std::to_string(limits_.max_runs) + " runs with the bracket at " +
+                  picoseconds(failing_ ? *failing_ : cold_fail_) + " to " + picoseconds(passing_ ? *passing_ : cold_pass_));
+    next_ = *ask;
     return;
   }
-  if (runs_ >= limits_.max_runs)
-    stop("the search hit its limit of " + std::to_string(limits_.max_runs) + " runs with the bracket at " + picoseconds(fail_) +
-         " to " + picoseconds(pass_));
 }
 
 double Search::value() const {
   if (state_ != State::done) fail("a constraint search has no value: " + (error_.empty() ? std::string("not ended") : error_));
-  return pass_;
+  return high();
 }
 
 }  // namespace overdrive::characterise

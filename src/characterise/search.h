@@ -16,10 +16,12 @@ struct SearchLimits {
   long max_runs = 24;        // every run of one search, bracket ends included
 };
 
-// Bisection for the least passing margin, where larger margins pass. The bracket starts around a guess (warm) or
-// at the cold ends, is checked at both ends and widened by doubling toward the cold ends where it fails to straddle.
-// It ends once narrower than a quarter of the band at its passing end, and fails after max_runs or where even the
-// cold ends do not straddle. The caller runs each margin that next() asks for and reports the verdict.
+// Bisection for the least passing margin, where larger margins pass. Every margin it runs is an end of a node of the
+// tree that halving the cold bracket gives. A warm start enters the tree at the node around its guess, at least four
+// bands wide, and climbs to the parent wherever the node's ends fail to straddle. Where the cell's verdicts are
+// monotonic in the margin, the search therefore ends on the same node from any start, so a table searched again at
+// its own index reproduces its values exactly. It ends at the first node narrower than a quarter of the band at its
+// passing end, and fails after max_runs or where even the cold ends do not straddle.
 class Search {
  public:
   Search(double cold_fail, double cold_pass, std::optional<double> guess, SearchLimits limits);
@@ -30,21 +32,26 @@ class Search {
   bool done() const { return state_ == State::done; }
   bool failed() const { return state_ == State::failed; }
   const std::string& error() const { return error_; }
-  double value() const;  // the least passing margin
+  double value() const;  // the least passing margin, the passing end of the last node
   long runs() const { return runs_; }
-  double resolution() const;
+  double resolution() const;  // at the current node's passing end
 
  private:
-  enum class State { check_pass, check_fail, bisect, done, failed };
+  enum class State { asking, done, failed };
+  double at(long index, int depth) const;
+  double low() const { return at(node_, depth_); }
+  double high() const { return at(node_ + 1, depth_); }
   void stop(const std::string& error);
+  void climb(const std::string& end);
   void settle();
 
   double cold_fail_, cold_pass_;
   SearchLimits limits_;
-  double fail_, pass_;  // current bracket
-  double width_;        // last widening step
-  bool fail_known_ = false;
-  State state_ = State::check_pass;
+  int depth_ = 0;
+  long node_ = 0;
+  std::optional<double> failing_, passing_;  // the largest failing and least passing margin run so far
+  double next_ = 0;
+  State state_ = State::asking;
   long runs_ = 0;
   std::string error_;
 };
