@@ -15,8 +15,9 @@ all: build
 deps:
 	@ci/install-packages.sh
 
+# No debug information: it takes a third of the compile time on CI's two cores
 build: deps
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=RelWithDebInfo
+	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_FLAGS_RELEASE="-O2 -DNDEBUG"
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 
 test: build
