@@ -121,9 +121,11 @@ row here.
        at 1.8852 ns, where interpolation gives -15.09 ps: 2.34 ps off against 2 ps.
      - major
      - Every constraint table is refined by verdicts at interval midpoints on the index lines and then gated at
-       points that no table run used (R3-5, R3-6). A table that misses is left out of the library and listed.
-     - ``ConstraintGrid.*`` unit cases; the gate runs in CI on the sample's hold_rising tables of sg13g2_dfrbp_2 and
-       fails CI when missed; the full gate of both cells is in ``doc/constraint_gate_tt_1p20V_25C.md``.
+       points that no table run used, cell centres among them (R3-5, R3-6, R7-5). A table that still misses after
+       two rounds of added index lines is left out of the library and listed.
+     - ``ConstraintGrid.*`` unit cases; CI re-proves the hold_rising rise_constraint table of sg13g2_dfrbp_2 at its
+       committed gate points and fails when it misses (R7-4); the full gate of the six cells is in
+       ``doc/constraint_gate_tt_1p20V_25C.md``.
    * - R2-3
      - The capture search is timed by the prediction under test. At -40 C and 0.30 V the measured CLK-to-Q of
        sg13g2_dfrbp_2 is 4.9 us, 10 times the 27 C value, so a prediction ten times low would read as no capture
@@ -470,3 +472,96 @@ Found by the work on these two cells
        level stored has its own limit. sg13g2_sdfrbpq_1 keeps its single pair of SCE tables, which signoff passed;
        it has the same weakness and is not rebuilt here.
      - Signoff's setup and hold items of SCE of sg13g2_sdfbbp_1.
+
+Review of the third plan changes
+--------------------------------
+
+A reviewer was given the specification, the plan and the review record, and asked to break two changes to the plan
+before they were built: cell centres and refinement rounds in the constraint gate, and the device playback gate as
+a signoff configuration of its own. These rows cover the constraint gate and CI, which are built now. R7-1, R7-2 and
+R7-6 (device tables) wait for their part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7-3
+     - Signoff copies ``build/`` into a fault's copy of the project, and the copied CMake tree still names the
+       original source, so ``cmake --build build`` there keeps the clean binary and a patched writer never runs.
+     - major
+     - Each fault's build removes ``build/fault`` and configures a fresh tree from ``.`` by a relative path
+       (``signoff/overdrive.toml``).
+     - Signoff's faults check in CI: the Cin and pushout faults caught.
+   * - R7-4
+     - CI on 2 cores took 43 minutes with the tt corner alone, while the kit corners, paths, device tables and the
+       method are still to join it, and refinement in CI makes the sample's cost depend on the code.
+     - major
+     - CI proves the committed libraries again instead of refining them (``--reprove``). The sample's hold_rising
+       table is searched at its committed index and gated at the committed gate points, with no probes or rounds;
+       every other constraint table is kept after a verdict pair at each of its index points; delay, transition and
+       power tables are run at the committed index. A committed value moved by more than a search resolution, or a
+       gate miss, fails the sample.
+     - ``ConstraintGrid.Reproved*``, ``KeptCheck.*``, ``Refinement.WithoutProbesAsksForTheGridAlone``;
+       ``tests/stale_table.sh`` in CI; the stage times that ``.ci/run`` prints, 30.4 minutes on 2 cores in the run
+       that the README's Budgets table gives.
+   * - R7-5
+     - Bilinear error of a table bent the same way in both slews peaks at a cell's centre at 4/3 of its value at
+       the quarter points, and the gate never looked at a centre.
+     - major
+     - The gate takes every cell's centre as well. A gate point that misses joins the index, and the table is
+       searched, probed and gated again, for at most 2 rounds, before it is left out.
+     - ``ConstraintGrid.SameBendInBothSlewsMissesAtTheCentreOnly``, ``ConstraintGrid.OppositeBendsAreCaughtOnTheIndexLines``,
+       ``ConstraintGrid.MissPassesAfterARoundWithTheAddedLines``,
+       ``ConstraintGrid.SurfaceThatKeepsMissingIsLeftOutAfterTwoRounds``; ``make audit`` at tt_1p20V_25C
+       (``doc/constraint_gate_tt_1p20V_25C.md``), where all 75 tables pass, 13 of them after one round of added
+       lines.
+
+Found by the constraint gate work
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F-10
+     - A warm search ended anywhere within one resolution above the cell, and where it ended depended on the warm
+       start, so a table searched again from other starts could move by up to 1.25 % above 40 ps, past signoff's
+       rebuilt bound of 1 %, and a re-proof could not hold a committed table to its values.
+     - major
+     - Bisection runs on the tree of intervals that halving the cold bracket gives; a warm start enters the tree
+       near its guess and climbs where the ends do not straddle. A cell with monotonic verdicts ends on the same
+       node from any start, so a re-proof reproduces the committed values exactly. A re-proved point is allowed the
+       larger of the two values' resolutions, because a search of an older table may have ended a node higher.
+     - ``Search.EveryStartEndsOnTheSameValue``, ``ConstraintGrid.ReprovedTableReproducesItsCommittedValues``,
+       ``ConstraintGrid.ReprovedValueTakesTheLargerResolution``; signoff's rebuilt check of the sample.
+   * - F-11
+     - A table left out was reported with the worst gate error but with the text of the first missed point, which
+       need not be the worst, and the report took the band at the direct value where the verdict took it at the
+       interpolated one.
+     - minor
+     - Misses are listed worst first, and the report takes the band at the interpolated value.
+     - ``ConstraintGrid.WorstOfTwoMissesInBothOrders``, ``ConstraintGrid.BandAtAGatePointIsTakenAtTheInterpolatedValue``.
+   * - F-12
+     - A table left out because a run or search failed, or a delay group whose run failed, ended the audit with
+       status 0, so ``make sample`` would pass on a re-proof that could not run.
+     - major
+     - Every table or group left out sets status 1, except a kept or re-proved table that the committed library
+       already lacks, which was left out and listed when that library was made.
+     - ``tests/stale_table.sh`` checks status 1 on a moved value. No test makes a run fail inside a whole audit,
+       so that path has been read but not run.
+   * - F-13
+     - The library to prove again was checked for its time unit only, so a library written in femtofarads would
+       have run every delay point of a re-proof at 1000 times its load.
+     - minor
+     - Its capacitive_load_unit must equal the kit header's as well.
+     - The bad-input case ``reprove_other_load_unit``.

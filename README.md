@@ -21,18 +21,22 @@ missing Debian package first (through sudo when not run as root).
 | Command | What it does |
 |---|---|
 | `make audit` | builds, characterises every committed fragment (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib`, and merges each corner into `build/lib/overdrive_CORNER.lib` |
-| `make sample` | rebuilds the CI sample (`ci/sample.toml`) into `build/lib/CORNER/CELL.lib` |
+| `make sample` | proves the CI sample (`ci/sample.toml`) again against `lib/` and writes it to `build/lib/CORNER/CELL.lib` |
 | `make test` | builds and runs the unit tests (GoogleTest) and the bad-input test through ctest |
 
-`.ci/run` calls `make test`, rebuilds the sample with `make sample`, and runs `signoff run signoff/overdrive.toml`
-whole. The sample rebuilds the delay, transition, capacitance, internal power and leakage tables of
-sg13g2_dfrbp_2 and sg13g2_dlhq_1, and searches, refines and gates the hold_rising rise_constraint table of
-sg13g2_dfrbp_2 afresh. The other four cells are not rebuilt in CI; signoff judges their committed libraries. Every other constraint and pulse-width table
-is taken from the committed library once a fresh search at each of the kit's index points lands within the search
-resolution of it. A table that no longer reproduces is left out of the rebuilt file and fails the sample, so
-signoff's rebuilt check then fails too. The kept tables are not refined or gated again in CI. A full rebuild of
-every constraint table of the two sample cells takes 15,234 runs of 0.3 to 1 s each, and of all six cells 81,831
-(the run in `doc/constraint_gate_tt_1p20V_25C.md`), far past CI's hour on 2 cores.
+`.ci/run` calls `make test`, proves the sample again with `make sample`, runs `tests/stale_table.sh`, and runs
+`signoff run signoff/overdrive.toml` whole. CI proves what the audit made rather than refining it again, so its cost
+does not depend on how the tables came out. The sample covers sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C.
+Their delay, transition, capacitance, internal power and leakage tables are run at the committed index, with no
+refinement probes. The hold_rising rise_constraint table of sg13g2_dfrbp_2 is searched at every point of its
+committed index and gated at the committed gate points, with no probes or rounds. A point whose search lands
+further than one search resolution from the committed value, or a gate point that misses, leaves the table out and
+fails the sample, with a message that names the table and the point. Every other constraint and pulse-width table
+is kept after the cell passes at the kept value plus the search resolution and fails at it less, at each of the
+table's index points, which is two runs where a search takes about eight. `tests/stale_table.sh` then moves one
+grid value of the committed hold table by twice its band and checks that the re-proof fails on it. The other four
+cells are not rebuilt in CI; signoff judges their committed libraries. A full audit of all six cells is far past
+CI's hour on 2 cores (Budgets, below).
 
 Other cells and corners run through the program itself:
 
@@ -40,12 +44,21 @@ Other cells and corners run through the program itself:
 
 `--constraints hold_rising,setup_rising/fall` characterises only those constraint types (or, with `/rise` or
 `/fall`, one table of a type) and keeps the cell's other constraint tables from the library under `--keep-from`
-(by default `--out`), which must exist, after the check above.
+(by default `--out`), which must exist, after the verdict pairs above. `--reprove` proves the library under
+`--keep-from` again instead of refining it, as CI does: delay, transition and power tables at its index, and the
+constraint tables that `--constraints` names (every one where it names none) searched at its index and gated at its
+gate points:
+
+    build/cmake/overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --constraints hold_rising/rise \
+        --reprove --keep-from lib --out build/lib --jobs 2
 
 A bad input (an unknown kit such as nokit, an unknown cell, corner or constraint type, a garbled cell
 description, a missing kit file, an unknown option or a value that does not parse) ends with an error that names
-it, exit status 2, and nothing written. An audit that leaves a constraint table out because it missed the band
-between grid points, or because a kept table no longer reproduces, writes the rest and ends with status 1.
+it, exit status 2, and nothing written. An audit that leaves any table or group out writes the rest, lists each
+one as a miss, and ends with status 1: a constraint table that missed the band between grid points, a kept or
+re-proved table that no longer reproduces, or anything whose run or search failed. A kept or re-proved table that
+the committed library already lacks is listed too but does not set the status, because it was left out and listed
+when that library was made.
 
 ## Sign-off
 
@@ -124,19 +137,27 @@ generous and hold with setup generous: in a setup run the data does not move aga
 run it was written a settle time before it. A missing output edge fails the rules that expect one and is the normal
 outcome of the others. A run that fails ends the search with its error and no value.
 
-The search starts from the result of the previous row of the table, checks its bracket at both ends, widens it
-toward the cold bracket (both full ramps and 6 time units either way) where it does not straddle, and ends once
-the bracket is narrower than a quarter of the band at its passing end, the band being 5 percent of the value or 2
-ps, whichever is larger. It takes at most 24 runs, and the passing end is written. Constraint runs take a maximum
-time step of half a time unit, at which halving it moves no search by its resolution.
+The search is bisection on the tree of intervals that halving the cold bracket gives (both full ramps and 6 time
+units either way). It starts warm, at the node around the result of the previous row of the table that is at least
+four bands wide, checks that node at both ends, and climbs to the parent node where the ends do not straddle. It
+ends at the first node narrower than a quarter of the band at its passing end, the band being 5 percent of the value
+or 2 ps, whichever is larger, and writes that passing end. It takes at most 24 runs. Because every margin run is a
+node end of the same tree, a cell whose verdicts rise with the margin gives the same value from any warm start, so
+a search repeated at a committed index reproduces the committed value exactly. Constraint runs take a maximum time
+step of half a time unit, at which halving it moves no search by its resolution.
 
 Between grid points the tables are held to the band. A probe at the midpoint of every interval on the index lines
-is a verdict of two runs (the cell must pass at the interpolated value plus the band and fail at it less the band),
-and a probe that misses adds its midpoint to its axis, for at most 3 rounds. The gate then takes the same verdict
-at points that no table run used, at one third and two thirds of every interval on the index lines and at one
-quarter and three quarters inside every cell. A table that misses the gate is left out of the library and listed
-with its worst error, and the audit ends with status 1. Every audit prints the gate table, per constraint kind and
-per table, and writes it to `build/reports/constraint_gate_CORNER.md`.
+is a verdict of two runs (the cell must pass at the interpolated value plus the band and fail at it less the band,
+the band being taken at the interpolated value), and a probe that misses adds its midpoint to its axis, for at most
+3 rounds. The gate then takes the same verdict at points that no table run used: one third and two thirds along
+every interval on the index lines, and inside every cell its centre and the points one quarter and three quarters
+along the two axes. The centre is there because where both slews bend the same way, bilinear error peaks at the
+centre at 4/3 of its value at those quarter points. A gate point that misses is not yet a verdict on the table. Its
+coordinates join the index (rounded to the six digits Liberty is written with), the new grid points are searched,
+and the table is probed and gated again at the points of the new index, for at most 2 such rounds. Only a table
+that still misses is left out of the library and listed, with a direct search at each missed point giving its
+error, and the audit then ends with status 1. Every audit prints the gate table, per constraint kind and per table,
+with the runs that the centre points and the rounds took, and writes it to `build/reports/constraint_gate_CORNER.md`.
 
 ### Internal power and leakage
 
@@ -199,6 +220,40 @@ ends short of its stop time, or passes the accepted time point limit of `grids/l
 every delay, slew and capacitance is computed afresh from them. Its key is a SHA-256 of the deck text, the point's
 parameters, altered sources and observation request, every file reached through `.lib` and `.include`, the OSDI
 binaries that `.spiceinit` loads, `.spiceinit` itself and the ngspice version.
+
+Several audit processes can share one cache, each with its own `--build` folder holding a `cache` link to it,
+because an entry is written whole under its key and renamed into place. A corner can therefore be split by cell and
+by `--constraints` across processes, each with `--keep-from` a copy of the library stripped of its constraint tables,
+so that the tables a process does not own cost it no runs. A whole `make audit` afterwards takes every run from the
+cache and writes the libraries and the gate report in one piece. The committed libraries of tt_1p20V_25C were made
+that way on 8 cores.
+
+## Budgets
+
+CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
+project has joined it. The measured column is one `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores
+with taskset (commit 7b48a29, with the sample's two libraries of this landing in `lib/`). The packages were already
+installed there.
+
+| Stage | Measured on 2 cores | Budget |
+|---|---|---|
+| packages | 0 s | 1 min |
+| build, unit and bench tests | 432 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 1,149 s | 15 min |
+| moved committed table (`tests/stale_table.sh`) and merged libraries | 3 s | with the sample |
+| signoff, kit corners (logic once, arcs per corner, faults) | 238 s at tt alone | 11 min |
+| timed paths, Yosys, SDF at three kit corners | not built | 3 min |
+| device sweep, playback, two device faults | not built | 6 min |
+| method at three VDDs for one flop | not built | 3 min |
+| signoff, low-voltage corners | not built | 8 min |
+| total | 1,822 s (30.4 min) | 57 min |
+
+In that sample, delay and transition took 793 runs (235 s), input power 252 runs (78 s), and the constraints 2,674
+runs (816 s). Of those, the re-proof of the hold table took 72 searches of 7.0 runs on average, 844 gate verdict
+runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194 runs. A full audit of the six
+cells at tt_1p20V_25C is about 114,000 runs (99,816 of them constraint runs), about 1.1 s of one core each on an
+8-core machine with every core busy. The committed libraries took about three and a half hours on 8 cores, split into
+processes over one cache.
 
 ## Files
 
