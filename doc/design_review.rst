@@ -507,7 +507,7 @@ R7-6 (device tables) wait for their part.
        power tables are run at the committed index. A committed value moved by more than a search resolution, or a
        gate miss, fails the sample.
      - ``ConstraintGrid.Reproved*``, ``KeptCheck.*``, ``Refinement.WithoutProbesAsksForTheGridAlone``;
-       ``tests/stale_table.sh`` in CI; the stage times that ``.ci/run`` prints, 30.4 minutes on 2 cores in the run
+       ``tests/stale_table.sh`` in CI; the stage times that ``.ci/run`` prints, 34.1 minutes on 2 cores in the run
        that the README's Budgets table gives.
    * - R7-5
      - Bilinear error of a table bent the same way in both slews peaks at a cell's centre at 4/3 of its value at

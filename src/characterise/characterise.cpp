@@ -599,15 +599,18 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
         for (auto& result : constraints->results) {
           if (result.pin != info.name) continue;
           if (!result.table) {
+            auto count = [&](const std::string& one, const std::string& many) {
+              return std::to_string(result.misses.size()) + " " + (result.misses.size() == 1 ? one : many);
+            };
             std::string why = result.failure;
             if (why.empty() && result.kept)
               why = "the kept table no longer reproduces at " + std::to_string(result.misses.size()) +
                     " of its index points; " + result.misses.front();
             else if (why.empty() && result.reproved)
-              why = "re-proved against the committed table, " + std::to_string(result.misses.size()) +
-                    " points miss; the worst is " + picoseconds(result.worst_miss) + ", " + result.misses.front();
+              why = "re-proved against the committed table, " + count("point misses", "points miss") + "; the worst is " +
+                    picoseconds(result.worst_miss) + ", " + result.misses.front();
             else if (why.empty())
-              why = "between grid points, " + std::to_string(result.misses.size()) + " gate points miss the band; the worst is " +
+              why = "between grid points, " + count("gate point misses", "gate points miss") + " the band; the worst is " +
                     picoseconds(result.worst_miss) + ", " + result.misses.front();
             item.misses.push_back(cell.name + " " + result.name() + " left out: " + why);
             item.absent += result.absent;
@@ -1009,6 +1012,9 @@ std::vector<CellResult> audit(const AuditOptions& options) {
       library.comments.push_back("Kept from " + inputs.kept[c].source + " after the cell passed at the kept value plus the "
                                  "search resolution and failed at it less, at each of the table's index points, without "
                                  "refinement or gate: " + joined(kept_names) + ".");
+    if (item.committed)
+      library.comments.push_back("Delay, transition and power tables run at the index of " + inputs.kept[c].source +
+                                 ", without refinement.");
     if (!reproved_names.empty())
       library.comments.push_back("Searched again at the index of " + inputs.kept[c].source + ", each point within the search "
                                  "resolution of it, and gated at the same gate points, without probes or rounds: " +

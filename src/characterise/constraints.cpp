@@ -440,14 +440,14 @@ std::string gate_report(const std::vector<ConstraintCell>& cells, const std::str
       if (result.kept)
         outcome = result.table ? "kept, a verdict pair at each of its index points"
                   : !result.failure.empty() ? "left out: " + result.failure
-                                            : std::to_string(result.misses.size()) + " index points moved";
+                                            : std::to_string(result.misses.size()) + (result.misses.size() == 1 ? " index point moved" : " index points moved");
       else if (result.reproved)
         outcome = result.table ? "re-proved at the committed index and gate points"
                   : !result.failure.empty() ? "left out: " + result.failure
-                                            : std::to_string(result.misses.size()) + " points missed";
+                                            : std::to_string(result.misses.size()) + (result.misses.size() == 1 ? " point missed" : " points missed");
       else
         outcome = result.table ? "written" : !result.failure.empty() ? "failed: " + result.failure
-                                                                      : std::to_string(result.misses.size()) + " gate points missed";
+                                                                      : std::to_string(result.misses.size()) + (result.misses.size() == 1 ? " gate point missed" : " gate points missed");
       out << "| " << cell.cell->name << " " << result.name() << " | " << stats.index << " | " << stats.search_runs << " | "
           << stats.verdict_runs << " | " << stats.reference_runs << " | " << stats.gate_rounds << " | " << outcome << " |\n";
       total += stats.search_runs + stats.verdict_runs + stats.reference_runs;

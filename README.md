@@ -231,29 +231,30 @@ that way on 8 cores.
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores
-with taskset (commit 7b48a29, with the sample's two libraries of this landing in `lib/`). The packages were already
-installed there.
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit 9e61d27 with an empty HOME,
+pinned to 2 cores with taskset, where the packages were already installed. An earlier run of the same program on the
+same machine, with the four cells outside the sample still at their older libraries, took 1,822 s, so the time of a
+run here can vary by 10 percent or more.
 
 | Stage | Measured on 2 cores | Budget |
 |---|---|---|
 | packages | 0 s | 1 min |
-| build, unit and bench tests | 432 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 1,149 s | 15 min |
-| moved committed table (`tests/stale_table.sh`) and merged libraries | 3 s | with the sample |
-| signoff, kit corners (logic once, arcs per corner, faults) | 238 s at tt alone | 11 min |
+| build, unit and bench tests | 387 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 1,280 s | 15 min |
+| moved committed table (`tests/stale_table.sh`) and merged libraries | 2 s | with the sample |
+| signoff, kit corners (logic once, arcs per corner, faults) | 377 s at tt alone | 11 min |
 | timed paths, Yosys, SDF at three kit corners | not built | 3 min |
 | device sweep, playback, two device faults | not built | 6 min |
 | method at three VDDs for one flop | not built | 3 min |
 | signoff, low-voltage corners | not built | 8 min |
-| total | 1,822 s (30.4 min) | 57 min |
+| total | 2,046 s (34.1 min) | 57 min |
 
-In that sample, delay and transition took 793 runs (235 s), input power 252 runs (78 s), and the constraints 2,674
-runs (816 s). Of those, the re-proof of the hold table took 72 searches of 7.0 runs on average, 844 gate verdict
+In that sample, delay and transition took 793 runs (274 s), input power 252 runs (70 s), and the constraints 2,674
+runs (910 s). Of those, the re-proof of the hold table took 72 searches of 7.0 runs on average, 844 gate verdict
 runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194 runs. A full audit of the six
-cells at tt_1p20V_25C is about 114,000 runs (99,816 of them constraint runs), about 1.1 s of one core each on an
-8-core machine with every core busy. The committed libraries took about three and a half hours on 8 cores, split into
-processes over one cache.
+cells at tt_1p20V_25C is about 114,000 runs (99,816 of them constraint runs), about 1.1 s of one core each on
+average with all 8 cores of this machine busy. The committed libraries took about three and a half hours on 8
+cores, split into processes over one cache.
 
 ## Files
 
