@@ -627,6 +627,20 @@ TEST(ConstraintGrid, ReprovedTableThatMissesTheGateFails) {
   EXPECT_EQ(table.stats().gate_rounds, 0);
 }
 
+TEST(ConstraintGrid, IndexReadBackIsTheOneSearched) {
+  // a kit line keeps the kit's own double, and a line added by refinement comes back as index_line rounded it
+  std::vector<double> kit{0.0186 * 1e-9, 0.2675 * 1e-9, 2.5074 * 1e-9};
+  double added = index_line((0.0186 * 1e-9 + 0.2675 * 1e-9) / 3);
+  std::vector<double> read;
+  for (const char* text : {"0.0186", "0.0953667", "0.2675", "2.5074"}) read.push_back(std::strtod(text, nullptr) * 1e-9);
+  auto searched = searched_index(read, kit);
+  ASSERT_EQ(searched.size(), 4u);
+  EXPECT_EQ(searched[0], kit[0]);
+  EXPECT_EQ(searched[1], added);
+  EXPECT_EQ(searched[2], kit[1]);
+  EXPECT_EQ(searched[3], kit[2]);
+}
+
 // Kept tables: a verdict pair at each index point
 
 namespace {

@@ -17,6 +17,14 @@ double index_line(double value) {
   return std::strtod(text, nullptr);
 }
 
+std::vector<double> searched_index(std::vector<double> read, const std::vector<double>& kit) {
+  for (auto& value : read) {
+    auto line = std::find_if(kit.begin(), kit.end(), [&](double k) { return std::abs(k - value) <= 1e-9 * std::abs(k); });
+    value = line != kit.end() ? *line : index_line(value);
+  }
+  return read;
+}
+
 namespace {
 
 
@@ -228,8 +236,8 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
   return searches_wanted(searches_, values_);
 }
 
-// A re-proved table must land where the committed one stands: searches of a cell whose verdicts are monotonic end on
-// the same node of the bisection tree, so one search resolution allows for the rounding of the written index alone
+// A re-proved table must land where the committed one stands. Searches of a cell whose verdicts are monotonic end on
+// the same node of the bisection tree, and a committed value from an older search may sit up to one node lower.
 bool ConstraintGrid::moved_from_committed() {
   for (size_t i = 0; i < first_.size(); ++i)
     for (size_t j = 0; j < second_.size(); ++j) {

@@ -54,6 +54,10 @@ class TrialSource {
 // An index line added by refinement, rounded to the six significant digits that Liberty is written with
 double index_line(double value);
 
+// An index read back from Liberty as the audit searched it: a kit line as the kit gives it, and an added line as
+// refinement rounded it, so a re-proof runs at the same points and finds their runs in the cache
+std::vector<double> searched_index(std::vector<double> read, const std::vector<double>& kit);
+
 struct GridRounds {
   long probe = 3;  // rounds of midpoints added where a probe on an index line misses
   long gate = 2;   // rounds of index lines added through the gate points that miss

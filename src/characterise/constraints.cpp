@@ -138,16 +138,8 @@ std::unique_ptr<TableWork> table_work(ConstraintCell& cell, const ConstraintArc*
       work->check = check.get();
       work->source = std::move(check);
     } else {
-      // the index as the audit searched it: a kit line as the kit gives it, and an added line as refinement rounded it
-      auto as_searched = [](std::vector<double> index, const std::vector<double>& kit) {
-        for (auto& value : index) {
-          auto line = std::find_if(kit.begin(), kit.end(), [&](double k) { return std::abs(k - value) <= 1e-9 * std::abs(k); });
-          value = line != kit.end() ? *line : index_line(value);
-        }
-        return index;
-      };
-      table->index1 = as_searched(table->index1, first);
-      if (!pulse) table->index2 = as_searched(table->index2, second);
+      table->index1 = searched_index(table->index1, first);
+      if (!pulse) table->index2 = searched_index(table->index2, second);
       auto grid = std::make_unique<ConstraintGrid>(ConstraintGrid::reprove(*table, cold, search));
       work->grid = grid.get();
       work->source = std::move(grid);
