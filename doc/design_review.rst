@@ -565,3 +565,83 @@ Found by the constraint gate work
      - minor
      - Its capacitive_load_unit must equal the kit header's as well.
      - The bad-input case ``reprove_other_load_unit``.
+
+Review of the fourth plan change
+--------------------------------
+
+A fresh reviewer was given only the specification, the plan and a change to it, and asked to break the change
+before it was built: every run its own job, dispatched as workers return, every stage after the probe run on the
+workers together, and searches that start from a verdict pair around a value predicted along their index line. The
+reviewer worked cases by hand and in short scripts and ran no simulator. Two of the seven findings did not hold for
+the design as built, and the rows say why.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R8-1
+     - A pair one resolution wide around an extrapolated value rarely holds the cell's value: each neighbour is off
+       by up to one node and the extrapolation magnifies it (hit rates of 11 to 16 percent on smooth tables, 0 to 1
+       percent on bent ones). The reviewer also took a miss across zero, an end of a node at every depth, to cost 31
+       runs, past the limit of 24.
+     - serious
+     - Climbing past a node end whose verdict is already known costs no run, so the miss across zero costs 17 runs,
+       as a cold search does. The pair is kept only where the parabola through three neighbours agrees with the line
+       through two within one search resolution; elsewhere the search starts at the node two bands wide around the
+       prediction. Replayed on the 75 committed tables at tt_1p20V_25C, the pair alone took 8.23 runs a search and
+       this rule 7.21, against 9.23 for the earlier start from the previous value.
+     - ``Search.PredictionAcrossZeroStaysWithinTheRunLimit``, ``Search.PredictionInsideThePairEndsInTwoRuns``,
+       ``Search.PredictionJustPastEitherEndFallsBackToTheSameValue``, ``Prediction.StartFromOneTwoOrThreeNeighbours``;
+       ``bench/replay_starts.cpp`` on ``lib/tt_1p20V_25C``.
+   * - R8-2
+     - A cell whose verdicts are not monotonic can pass at the lower end of a pair and fail at the upper end, a state
+       that a bisection asking one margin at a time never reaches.
+     - moderate
+     - Verdicts are taken in the order asked (the upper end first), and a verdict outside the bracket that the
+       earlier ones left is dropped, so the search goes on above the failing upper end and writes a margin at which
+       the cell passes with every lower margin run failing. The reviewer proposed failing such a search; we kept the
+       answer that a one-at-a-time bisection gives.
+     - ``Search.InvertedPairOfACellThatIsNotMonotonicEndsAboveTheFailure``, ``Search.VerdictsAreTakenInTheOrderAsked``.
+   * - R8-3
+     - A search on an index line that fails would leave the points after it waiting for a value that never comes.
+     - moderate
+     - Holds as built: a search that fails, by a run or by its run limit, ends its whole table, which is left out
+       and listed; runs of it still out are dropped when they return.
+     - ``ConstraintGrid.CellThatNeverPassesFailsTheTable``, ``TrialFeed.RunThatFailsInFlightEndsItsOwnTableOnly``.
+   * - R8-4
+     - With one-point jobs a worker keeps its deck across jobs, and after ngspice asks to exit the next job of that
+       deck would land on a dead session.
+     - moderate
+     - Holds as built: a worker whose ngspice asked to exit replies and ends, and the pool starts a fresh one with
+       no deck loaded before it gives that slot another job. The run that exited counts as failed.
+     - ``Session.UnrecoverableDeckRestartsTheWorker``, ``Pool.RepliesComeBackAsWorkersFinishAndAFailureStaysWithItsJob``.
+   * - R8-5
+     - CI is past its shares on 2 cores before the remaining parts join: 609 s of tests against 10 minutes and
+       1,658 s of sample against 15, in the plan's measured column.
+     - serious
+     - The re-proof starts each search with a verdict pair around the committed value, so a point that has not
+       moved costs two runs, and every stage shares the two workers. The README's Budgets table gives the stages of
+       the CI run of this change.
+     - The stage times that ``.ci/run`` prints.
+   * - R8-6
+     - Counts that a report gives could depend on the workers if they were taken as runs are asked for, and a
+       comparison of two libraries would trip on their differing command lines.
+     - minor
+     - Runs are counted as their results are supplied, so a table that completes reports the same counts for any
+       worker count and order. A table left out after a failed run can still report more or fewer runs, depending
+       on what was in flight when it failed. The benchmark compares the libraries without their command line; the
+       run id hashes decks and models, not the workers.
+     - ``TrialFeed.TablesDoNotDependOnWorkersOrReturnOrder``; ``bench/throughput.sh``.
+   * - R8-7
+     - With every stage on the workers together, a cell whose leakage fails still runs its power tables, and the
+       change did not say what is written.
+     - minor
+     - Holds as built: each energy table takes out the leakage and is left out and listed when the cell's leakage
+       failed, and a cell left out by its leakage or capacitance runs is left out whole; its other runs are only
+       wasted. This path has been read, not run.
+     - None runs it.

@@ -1,4 +1,9 @@
+#include <algorithm>
 #include <cmath>
+#include <deque>
+#include <memory>
+#include <optional>
+#include <random>
 #include <functional>
 #include <limits>
 #include <map>
@@ -818,4 +823,241 @@ TEST(GateRule, HighPulseOfAGatedClockMustBeWhole) {
   EXPECT_TRUE(pulse_judge(gated(600 * ps, 300 * ps)).pass);
   EXPECT_TRUE(pulse_judge(gated(600 * ps, 300 * ps, 1.09)).pass);
   EXPECT_FALSE(pulse_judge(gated(600 * ps, 300 * ps, 1.07)).pass);
+}
+
+// Searches that start from a prediction, and tables whose runs come back in any order (issue 19)
+
+namespace {
+
+Outcome run_from(double boundary, SearchStart start, double cold = 2000 * ps) {
+  Search search(-cold, cold, start, {});
+  double last_fail = -cold;
+  while (auto margin = search.next()) {
+    bool pass = *margin >= boundary;
+    if (!pass) last_fail = std::max(last_fail, *margin);
+    search.supply(*margin, pass);
+  }
+  EXPECT_FALSE(search.failed()) << search.error();
+  double value = search.value();
+  return {value, search.runs(), value - last_fail};
+}
+
+}  // namespace
+
+TEST(Search, PredictionInsideThePairEndsInTwoRuns) {
+  for (double boundary : {0.3 * ps, -17.25 * ps, 120 * ps, -300 * ps, 1234.5 * ps}) {
+    auto cold = run_search(boundary, std::nullopt);
+    // the passing end itself, as a committed value gives it, and the middle of the last node
+    for (double prediction : {cold.value, cold.value - 0.5 * cold.width}) {
+      auto predicted = run_from(boundary, SearchStart::predicted(prediction));
+      EXPECT_EQ(predicted.runs, 2) << "boundary " << boundary / ps << " ps, prediction " << prediction / ps << " ps";
+      EXPECT_EQ(predicted.value, cold.value);
+    }
+  }
+}
+
+TEST(Search, PredictionJustPastEitherEndFallsBackToTheSameValue) {
+  for (double boundary : {0.3 * ps, -17.25 * ps, 120 * ps, -300 * ps, 1234.5 * ps}) {
+    auto cold = run_search(boundary, std::nullopt);
+    for (double prediction : {cold.value + 0.05 * cold.width, cold.value - 1.05 * cold.width}) {
+      auto predicted = run_from(boundary, SearchStart::predicted(prediction));
+      EXPECT_GT(predicted.runs, 2) << "boundary " << boundary / ps << " ps, prediction " << prediction / ps << " ps";
+      EXPECT_LE(predicted.runs, cold.runs + 3);
+      EXPECT_EQ(predicted.value, cold.value);
+    }
+  }
+}
+
+TEST(Search, PredictionAcrossZeroStaysWithinTheRunLimit) {
+  // zero is an end of a node at every depth of a bracket symmetric about it, so a miss across it climbs to the root;
+  // climbing past an end whose verdict is known costs no run
+  for (double sign : {1.0, -1.0}) {
+    auto cold = run_search(-0.1 * ps * sign, std::nullopt, {}, 4400 * ps);
+    auto predicted = run_from(-0.1 * ps * sign, SearchStart::predicted(0.1 * ps * sign), 4400 * ps);
+    EXPECT_EQ(predicted.value, cold.value) << sign;
+    EXPECT_LE(predicted.runs, cold.runs + 3) << sign;
+    EXPECT_LE(predicted.runs, SearchLimits{}.max_runs) << sign;
+  }
+}
+
+TEST(Search, InvertedPairOfACellThatIsNotMonotonicEndsAboveTheFailure) {
+  // passes from -12.0 to -10.3 ps, fails from there to -8.0 ps and passes above
+  auto passes = [](double margin) { return (margin >= -12.0 * ps && margin < -10.3 * ps) || margin >= -8.0 * ps; };
+  for (double prediction : {-10.32 * ps, -10.3 * ps, -10.28 * ps}) {
+    Search search(-2000 * ps, 2000 * ps, SearchStart::predicted(prediction), {});
+    ASSERT_EQ(search.asked().size(), 2u);
+    bool inverted = !passes(search.asked()[0]) && passes(search.asked()[1]);
+    while (auto margin = search.next()) search.supply(*margin, passes(*margin));
+    ASSERT_TRUE(search.done()) << search.error();
+    EXPECT_TRUE(passes(search.value())) << prediction / ps;
+    if (inverted) {
+      EXPECT_GE(search.value(), -8.0 * ps) << prediction / ps;
+    }
+  }
+}
+
+TEST(Search, VerdictsAreTakenInTheOrderAsked) {
+  Search search(-2000 * ps, 2000 * ps, SearchStart::cold(), {});
+  ASSERT_EQ(search.asked().size(), 2u);
+  EXPECT_GT(search.asked()[0], search.asked()[1]);
+  EXPECT_THROW(search.supply(search.asked()[1], false), Error);
+}
+
+TEST(Prediction, LineAndParabolaThroughTheirNeighbours) {
+  EXPECT_DOUBLE_EQ(predict_on_line({2, 1}, {20, 10}, 3), 30);
+  auto parabola = [](double x) { return 2 * x * x - 3 * x + 1; };
+  // unequal spacing, the nearest neighbour first
+  EXPECT_NEAR(predict_on_line({5, 2, 0.5}, {parabola(5), parabola(2), parabola(0.5)}, 7), parabola(7), 1e-9);
+  EXPECT_NEAR(predict_on_line({0.5, 2, 5}, {parabola(0.5), parabola(2), parabola(5)}, 7), parabola(7), 1e-9);
+  EXPECT_THROW(predict_on_line({1}, {1}, 2), Error);
+  EXPECT_THROW(predict_on_line({1, 2, 3, 4}, {1, 2, 3, 4}, 5), Error);
+  EXPECT_THROW(predict_on_line({1, 1}, {1, 2}, 2), Error);
+  EXPECT_THROW(predict_on_line({1, 2}, {1}, 2), Error);
+}
+
+TEST(Prediction, StartFromOneTwoOrThreeNeighbours) {
+  SearchLimits limits;
+  auto one = start_on_line({300 * ps}, {100 * ps}, 400 * ps, limits);
+  EXPECT_EQ(one.kind, SearchStart::Kind::warm);
+  EXPECT_EQ(one.value, 100 * ps);
+  EXPECT_EQ(one.bands, 4);
+
+  auto two = start_on_line({300 * ps, 200 * ps}, {100 * ps, 90 * ps}, 400 * ps, limits);
+  EXPECT_EQ(two.kind, SearchStart::Kind::warm);
+  EXPECT_NEAR(two.value, 110 * ps, 1e-6 * ps);
+  EXPECT_EQ(two.bands, 2);
+
+  // the line gives 110 ps, where the band is 5.5 ps and the resolution 1.375 ps; at 400 ps the third neighbour's
+  // weight in the parabola is one, so its offset from the line moves the parabola by as much
+  auto three = [&](double apart) {
+    return start_on_line({300 * ps, 200 * ps, 100 * ps}, {100 * ps, 90 * ps, 80 * ps + apart}, 400 * ps, limits);
+  };
+  auto near = three(1.37 * ps);
+  EXPECT_EQ(near.kind, SearchStart::Kind::predicted);
+  EXPECT_NEAR(near.value, 111.37 * ps, 1e-6 * ps);
+  auto below = three(-1.37 * ps);
+  EXPECT_EQ(below.kind, SearchStart::Kind::predicted);
+  auto past = three(1.38 * ps);
+  EXPECT_EQ(past.kind, SearchStart::Kind::warm);
+  EXPECT_NEAR(past.value, 111.38 * ps, 1e-6 * ps);
+  EXPECT_EQ(past.bands, 2);
+  auto within_band = three(-5.49 * ps);
+  EXPECT_EQ(within_band.kind, SearchStart::Kind::warm);
+  EXPECT_NEAR(within_band.value, 104.51 * ps, 1e-6 * ps);
+  auto beyond_band = three(5.51 * ps);
+  EXPECT_EQ(beyond_band.kind, SearchStart::Kind::warm);
+  EXPECT_NEAR(beyond_band.value, 110 * ps, 1e-6 * ps);
+}
+
+namespace {
+
+// A stand-in for the workers: at most 'workers' runs out at once, taken from a queue in order, and answered in
+// submission order or in an order drawn from a seeded generator
+struct StandIn {
+  int workers = 1;
+  std::optional<unsigned> seed;
+  std::function<bool(size_t, const Trial&)> fails = [](size_t, const Trial&) { return false; };
+};
+
+struct Driven_table {
+  std::unique_ptr<TrialSource> source;
+  Truth truth;
+  std::vector<Trial> sent;
+  std::unique_ptr<TrialFeed> feed;
+};
+
+void run_tables(std::vector<Driven_table>& tables, const StandIn& stand_in) {
+  std::deque<std::pair<size_t, Trial>> queue;
+  std::vector<std::pair<size_t, Trial>> out;
+  for (size_t t = 0; t < tables.size(); ++t)
+    tables[t].feed = std::make_unique<TrialFeed>(*tables[t].source, [&queue, &tables, t](const Trial& trial) {
+      tables[t].sent.push_back(trial);
+      queue.push_back({t, trial});
+    });
+  for (auto& table : tables) table.feed->pump();
+  std::mt19937 random(stand_in.seed.value_or(0));
+  while (!queue.empty() || !out.empty()) {
+    while (!queue.empty() && static_cast<int>(out.size()) < stand_in.workers) {
+      out.push_back(queue.front());
+      queue.pop_front();
+    }
+    size_t pick = stand_in.seed ? std::uniform_int_distribution<size_t>(0, out.size() - 1)(random) : 0;
+    auto [t, trial] = out[pick];
+    out.erase(out.begin() + static_cast<long>(pick));
+    if (stand_in.fails(t, trial))
+      tables[t].feed->fail_run(trial, "run at margin " + picoseconds(trial.margin) + " failed: timestep too small");
+    else
+      tables[t].feed->receive(trial, trial.margin >= tables[t].truth(trial.point));
+  }
+}
+
+std::vector<Driven_table> three_tables() {
+  std::vector<Driven_table> tables;
+  tables.push_back({std::make_unique<ConstraintGrid>(grid(3, 2)), plane, {}, {}});
+  tables.push_back({std::make_unique<ConstraintGrid>(one_cell({3, 2})), bent(4.6 * ps, 1, 1), {}, {}});
+  tables.push_back({std::make_unique<KeptCheck>(kept_plane(0), SearchLimits{}), plane, {}, {}});
+  return tables;
+}
+
+}  // namespace
+
+TEST(TrialFeed, TablesDoNotDependOnWorkersOrReturnOrder) {
+  auto reference = three_tables();
+  run_tables(reference, {1, std::nullopt});
+  for (int workers : {1, 2, 8})
+    for (std::optional<unsigned> seed : {std::optional<unsigned>(), std::optional<unsigned>(1), std::optional<unsigned>(2)}) {
+      auto tables = three_tables();
+      run_tables(tables, {workers, seed});
+      for (size_t t = 0; t < tables.size(); ++t) {
+        auto sent = tables[t].sent, expected = reference[t].sent;
+        std::sort(sent.begin(), sent.end());
+        std::sort(expected.begin(), expected.end());
+        auto same = [](const Trial& a, const Trial& b) { return !(a < b) && !(b < a); };
+        EXPECT_TRUE(sent.size() == expected.size() && std::equal(sent.begin(), sent.end(), expected.begin(), same)) << "table " << t << ", " << workers << " workers, seed " << seed.value_or(0);
+        EXPECT_EQ(tables[t].feed->out(), 0u);
+      }
+      for (size_t t = 0; t < 2; ++t) {
+        auto& grid = dynamic_cast<ConstraintGrid&>(*tables[t].source);
+        auto& first = dynamic_cast<ConstraintGrid&>(*reference[t].source);
+        ASSERT_TRUE(grid.passed_gate()) << t;
+        EXPECT_EQ(grid.table().index1, first.table().index1);
+        EXPECT_EQ(grid.table().index2, first.table().index2);
+        EXPECT_EQ((grid.table().values - first.table().values).cwiseAbs().maxCoeff(), 0.0) << t;
+        EXPECT_EQ(grid.stats().search_runs, first.stats().search_runs) << t;
+        EXPECT_EQ(grid.stats().verdict_runs, first.stats().verdict_runs) << t;
+        EXPECT_EQ(grid.stats().centre_runs, first.stats().centre_runs) << t;
+        EXPECT_EQ(grid.stats().round_runs, first.stats().round_runs) << t;
+      }
+      auto& check = dynamic_cast<KeptCheck&>(*tables[2].source);
+      EXPECT_EQ(check.runs(), 32);
+      EXPECT_TRUE(check.misses().empty());
+    }
+  // the second table needed a round of added lines, so the comparison covers one
+  EXPECT_EQ(dynamic_cast<ConstraintGrid&>(*reference[1].source).stats().gate_rounds, 1);
+}
+
+TEST(TrialFeed, RunThatFailsInFlightEndsItsOwnTableOnly) {
+  auto reference = three_tables();
+  run_tables(reference, {1, std::nullopt});
+  for (int workers : {1, 8}) {
+    auto tables = three_tables();
+    // every run of the first table at one grid point fails, while runs of all three are out
+    Coordinate broken{500 * ps, 20 * ps};
+    StandIn stand_in{workers, 3u};
+    stand_in.fails = [&](size_t table, const Trial& trial) { return table == 0 && trial.point == broken; };
+    run_tables(tables, stand_in);
+    auto& failed = dynamic_cast<ConstraintGrid&>(*tables[0].source);
+    EXPECT_TRUE(failed.done());
+    EXPECT_TRUE(failed.failed());
+    EXPECT_NE(failed.error().find("timestep too small"), std::string::npos) << failed.error();
+    EXPECT_THROW(failed.table(), Error);
+    for (auto& table : tables) EXPECT_EQ(table.feed->out(), 0u);
+
+    auto& other = dynamic_cast<ConstraintGrid&>(*tables[1].source);
+    auto& expected = dynamic_cast<ConstraintGrid&>(*reference[1].source);
+    ASSERT_TRUE(other.passed_gate()) << workers;
+    EXPECT_EQ((other.table().values - expected.table().values).cwiseAbs().maxCoeff(), 0.0) << workers;
+    EXPECT_TRUE(dynamic_cast<KeptCheck&>(*tables[2].source).misses().empty());
+    EXPECT_FALSE(dynamic_cast<KeptCheck&>(*tables[2].source).failed());
+  }
 }

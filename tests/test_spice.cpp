@@ -3,7 +3,9 @@
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <regex>
+#include <set>
 
 #include <gtest/gtest.h>
 
@@ -118,6 +120,33 @@ TEST(Session, UnrecoverableDeckRestartsTheWorker) {
                            {{"deck", good}, {"points", {point({}, 1e-9, 1e-10, 1000, {"a"}, {0.6})}}}});
   EXPECT_FALSE(replies[0]["results"][0]["ok"].get<bool>());
   EXPECT_TRUE(replies[1]["results"][0]["ok"].get<bool>()) << replies[1].dump();
+}
+
+TEST(Pool, RepliesComeBackAsWorkersFinishAndAFailureStaysWithItsJob) {
+  auto folder = fresh("pool_order");
+  spice::Pool pool(2, folder, spice::Kit::open("ihp-sg13g2"));
+  std::string bad = "* bad deck\n.lib cornerMOSlv.lib mos_tt\nvdd_supply a 0 1.2\nxm a a 0 0 sg13g2_nosuchdevice w=1u l=1u\n.end\n";
+  std::string good = "* good deck\nvdd_supply a 0 1.2\nr1 a 0 1k\n.end\n";
+  auto job = [&](const std::string& deck) {
+    return nlohmann::json{{"deck", deck}, {"points", {point({}, 1e-9, 1e-10, 1000, {"a"}, {0.6})}}};
+  };
+  std::map<long, bool> expect_ok;
+  for (auto* deck : {&good, &bad, &good, &good, &bad, &good}) expect_ok[pool.submit(job(*deck))] = deck == &good;
+  EXPECT_EQ(pool.owed(), 6);
+  std::set<long> seen;
+  while (pool.owed() > 0) {
+    auto [id, reply] = pool.next();
+    EXPECT_TRUE(seen.insert(id).second) << id;
+    ASSERT_EQ(reply["results"].size(), 1u);
+    EXPECT_EQ(reply["results"][0]["ok"].get<bool>(), expect_ok.at(id)) << reply.dump();
+  }
+  EXPECT_EQ(seen.size(), 6u);
+  EXPECT_GE(pool.loads(), 2);
+  EXPECT_THROW(pool.next(), Error);
+  // a batch after the stream still comes back in job order
+  auto replies = pool.run({job(bad), job(good)});
+  EXPECT_FALSE(replies[0]["results"][0]["ok"].get<bool>());
+  EXPECT_TRUE(replies[1]["results"][0]["ok"].get<bool>());
 }
 
 TEST(Session, TemperatureHoldsAcrossReset) {

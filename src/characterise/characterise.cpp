@@ -54,6 +54,11 @@ struct SequenceWork {
   bool pruned = false;
   bool absent = false;  // the committed library has no table for it
 
+  // the refinement round in flight: its points, and each side state's outcome at each of them
+  std::vector<Coordinate> round;
+  std::vector<std::vector<spice::Outcome>> outcomes;
+  long owed = 0;
+
   // Supply charge of every state at every point, for the energy once the leakage is known, and each state's
   // largest delay at the kit grid's middle point, where the recorded slowest state is checked
   std::map<Coordinate, std::vector<std::optional<SupplyCharge>>> charges;
@@ -94,6 +99,23 @@ struct CellWork {
     return total / static_cast<double>(leakage.size());
   }
 };
+
+// The outcomes of one stage's batches, filled in as they come back while the simulator is drained
+struct StageRuns {
+  std::vector<std::vector<spice::Outcome>> outcomes;
+};
+
+std::unique_ptr<StageRuns> submit_batches(spice::Simulator& simulator, const std::vector<spice::Batch>& batches, spice::Tally* tally) {
+  auto runs = std::make_unique<StageRuns>();
+  runs->outcomes.resize(batches.size());
+  for (size_t b = 0; b < batches.size(); ++b) runs->outcomes[b].resize(batches[b].points.size());
+  auto* raw = runs.get();
+  for (size_t b = 0; b < batches.size(); ++b)
+    for (size_t p = 0; p < batches[b].points.size(); ++p)
+      simulator.submit(batches[b].deck, batches[b].points[p], [raw, b, p](const spice::Outcome& outcome) { raw->outcomes[b][p] = outcome; },
+                       tally);
+  return runs;
+}
 
 std::vector<double> quantities_or_throw(const spice::Outcome& outcome, const Sequence& sequence, const DeckContext& context) {
   if (!outcome.ok) fail(outcome.error);
@@ -172,9 +194,15 @@ Coordinate middle_point(const CellWork& item) {
 }
 
 // Every stored state written and held, its supply current read over two windows once settled
-void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
-  std::vector<spice::Batch> batches;
+struct LeakageStage {
   std::vector<std::pair<CellWork*, size_t>> owners;
+  std::unique_ptr<StageRuns> runs;
+};
+
+LeakageStage start_leakage(spice::Simulator& simulator, std::vector<CellWork>& work, spice::Tally* tally) {
+  std::vector<spice::Batch> batches;
+  LeakageStage stage;
+  auto& owners = stage.owners;
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
     item.states = stored_states(*item.cell);
@@ -188,10 +216,14 @@ void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& wo
       owners.push_back({&item, k});
     }
   }
-  if (batches.empty()) return;
-  auto outcomes = simulator.run(batches);
-  for (size_t b = 0; b < batches.size(); ++b) {
-    auto& [item, k] = owners[b];
+  stage.runs = submit_batches(simulator, batches, tally);
+  return stage;
+}
+
+void finish_leakage(LeakageStage& stage, std::vector<CellWork>& work) {
+  auto& outcomes = stage.runs->outcomes;
+  for (size_t b = 0; b < stage.owners.size(); ++b) {
+    auto& [item, k] = stage.owners[b];
     auto& state = item->states[k];
     // a state with clear and preset asserted is always judged, since it checks clear_preset_var
     if (!item->leakage_failure.empty() && !state.clear_and_preset) continue;
@@ -227,14 +259,20 @@ void characterise_leakage(spice::Simulator& simulator, std::vector<CellWork>& wo
 
 // Each input's own rise and fall at every slew of the delay grid, in every stored state where neither edge moves
 // an output, so that a tool weighs each state's energy by how often the cell sits in it
-void characterise_input_power(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
-  std::vector<spice::Batch> batches;
+struct InputPowerStage {
   struct Owner {
     CellWork* cell;
     size_t input;
     bool rising;
   };
   std::vector<Owner> owners;
+  std::unique_ptr<StageRuns> runs;
+};
+
+InputPowerStage start_input_power(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits, spice::Tally* tally) {
+  std::vector<spice::Batch> batches;
+  InputPowerStage stage;
+  auto& owners = stage.owners;
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
     auto slews = item.context.header->delay_slews();
@@ -265,10 +303,14 @@ void characterise_input_power(spice::Simulator& simulator, std::vector<CellWork>
         owners.push_back({&item, i, rising});
       }
   }
-  if (batches.empty()) return;
-  auto outcomes = simulator.run(batches);
-  for (size_t b = 0; b < batches.size(); ++b) {
-    auto& owner = owners[b];
+  stage.runs = submit_batches(simulator, batches, tally);
+  return stage;
+}
+
+void finish_input_power(InputPowerStage& stage) {
+  auto& outcomes = stage.runs->outcomes;
+  for (size_t b = 0; b < stage.owners.size(); ++b) {
+    auto& owner = stage.owners[b];
     auto& item = *owner.cell;
     auto& power = item.input_power[owner.input];
     if (!power.failure.empty()) continue;
@@ -320,7 +362,106 @@ std::pair<std::vector<double>, std::vector<double>> committed_index(const CellWo
   throw Absent("the committed library has no " + what);
 }
 
-void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits) {
+void take_round(CellWork& item, SequenceWork& sequence_work) {
+  auto& arc = item.cell->arcs[sequence_work.arc];
+  auto& points = sequence_work.round;
+  size_t outputs = arc.sequences[sequence_work.indices.front()].expect.size();
+  std::vector<std::vector<std::vector<double>>> round(points.size());  // point, side state, quantity
+  for (size_t p = 0; p < points.size(); ++p) {
+    try {
+      // every side state still run at this point, then the slowest of them for each output
+      std::vector<SideCandidate> failed;
+      for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
+        round[p].push_back({});
+        if (!sequence_work.active[k]) continue;
+        auto& sequence = arc.sequences[sequence_work.indices[k]];
+        try {
+          auto& outcome = sequence_work.outcomes[p][k];
+          round[p][k] = quantities_or_throw(outcome, sequence, item.context);
+          auto& slot = sequence_work.charges[points[p]];
+          slot.resize(sequence_work.indices.size());
+          slot[k] = charge_of(outcome.observations, item.context, sequence_work.timings[k].timed_start, points[p].second);
+        } catch (const Error& error) {
+          failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
+        }
+      }
+      // The delay is the slowest state's, and the transition the largest of any state's. Taking the slowest
+      // state's transition instead would step where the slowest state changes, which no index can interpolate.
+      Quantities chosen(2 * outputs);
+      for (size_t q = 0; q < 2 * outputs; ++q) {
+        std::vector<SideCandidate> edge = failed;
+        std::vector<size_t> states;
+        if (edge.empty())
+          for (size_t k = 0; k < round[p].size(); ++k)
+            if (!round[p][k].empty()) {
+              edge.push_back({states.size(), true, round[p][k][q], ""});
+              states.push_back(k);
+            }
+        chosen[q] = round[p][states.at(slowest_side_state(edge))][q];
+      }
+      sequence_work.refinement->supply(points[p], chosen);
+      if (points[p] == middle_point(item)) {
+        sequence_work.middle_delays.clear();
+        for (auto& state : round[p]) {
+          double largest = -1;
+          for (size_t q = 0; q < state.size(); q += 2) largest = std::max(largest, state[q]);
+          sequence_work.middle_delays.push_back(largest);
+        }
+      }
+    } catch (const Error& error) {
+      sequence_work.failure = "at slew " + picoseconds(points[p].first) + ", load " + femtofarads(points[p].second) + ": " +
+                              error.what();
+      break;
+    }
+  }
+  sequence_work.outcomes.clear();
+
+  // After the grid, a side state well below the largest delay and transition at every point (by 10 percent or
+  // 5 ps, four times the refinement's band) is not run between the points, to save runs. We take it that
+  // curvature between points does not close a gap that wide; signoff's check of the slowest side state would
+  // show it if it did.
+  if (sequence_work.pruned || !sequence_work.failure.empty()) return;
+  sequence_work.pruned = true;
+  for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
+    bool below = true;
+    for (size_t p = 0; p < round.size() && below; ++p)
+      for (size_t q = 0; q < 2 * outputs && below; ++q) {
+        double largest = 0;
+        for (auto& state : round[p]) largest = std::max(largest, state[q]);
+        below = largest - round[p][k][q] > std::max(0.10 * largest, 5e-12);
+      }
+    if (below) sequence_work.active[k] = false;
+  }
+}
+
+// A table set asks for its next refinement round once every side state's run of the round before is back
+void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, spice::Tally* tally) {
+  if (!sequence_work.failure.empty()) return;
+  auto wanted = sequence_work.refinement->wanted();
+  if (wanted.empty()) return;
+  sequence_work.round = wanted;
+  sequence_work.outcomes.assign(wanted.size(), std::vector<spice::Outcome>(sequence_work.indices.size()));
+  sequence_work.owed = 0;
+  for (size_t k = 0; k < sequence_work.indices.size(); ++k)
+    if (sequence_work.active[k]) sequence_work.owed += static_cast<long>(wanted.size());
+  for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
+    if (!sequence_work.active[k]) continue;
+    auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
+    for (size_t p = 0; p < wanted.size(); ++p) {
+      auto [slew, load] = wanted[p];
+      simulator.submit(sequence_work.decks[k], delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load),
+                       [&simulator, &item, &sequence_work, tally, p, k](const spice::Outcome& outcome) {
+                         sequence_work.outcomes[p][k] = outcome;
+                         if (--sequence_work.owed > 0) return;
+                         take_round(item, sequence_work);
+                         ask_round(simulator, item, sequence_work, tally);
+                       },
+                       tally);
+    }
+  }
+}
+
+void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits, spice::Tally* tally) {
   Tolerance tolerance{limits.refine_pct, limits.refine_seconds};
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
@@ -364,109 +505,11 @@ void characterise_tables(spice::Simulator& simulator, std::vector<CellWork>& wor
     }
   }
 
-  while (true) {
-    std::vector<spice::Batch> batches;
-    struct Owner {
-      CellWork* cell;
-      SequenceWork* sequence;
-      std::vector<Coordinate> points;
-      size_t first_batch;
-    };
-    std::vector<Owner> owners;
-    for (auto& item : work)
-      for (auto& sequence_work : item.sequences) {
-        if (!sequence_work.failure.empty()) continue;
-        auto wanted = sequence_work.refinement->wanted();
-        if (wanted.empty()) continue;
-        owners.push_back({&item, &sequence_work, wanted, batches.size()});
-        for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
-          auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
-          spice::Batch batch;
-          batch.deck = sequence_work.decks[k];
-          if (sequence_work.active[k])
-            for (auto& [slew, load] : wanted)
-              batch.points.push_back(delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load));
-          batches.push_back(batch);
-        }
-      }
-    if (batches.empty()) break;
-    auto outcomes = simulator.run(batches);
-    for (auto& owner : owners) {
-      auto& sequence_work = *owner.sequence;
-      auto& arc = owner.cell->cell->arcs[sequence_work.arc];
-      size_t outputs = arc.sequences[sequence_work.indices.front()].expect.size();
-      std::vector<std::vector<std::vector<double>>> round(owner.points.size());  // point, side state, quantity
-      for (size_t p = 0; p < owner.points.size(); ++p) {
-        try {
-          // every side state still run at this point, then the slowest of them for each output
-          std::vector<SideCandidate> failed;
-          for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
-            round[p].push_back({});
-            if (!sequence_work.active[k]) continue;
-            auto& sequence = arc.sequences[sequence_work.indices[k]];
-            try {
-              auto& outcome = outcomes[owner.first_batch + k][p];
-              round[p][k] = quantities_or_throw(outcome, sequence, owner.cell->context);
-              auto& slot = sequence_work.charges[owner.points[p]];
-              slot.resize(sequence_work.indices.size());
-              slot[k] = charge_of(outcome.observations, owner.cell->context, sequence_work.timings[k].timed_start,
-                                  owner.points[p].second);
-            } catch (const Error& error) {
-              failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
-            }
-          }
-          // The delay is the slowest state's, and the transition the largest of any state's. Taking the slowest
-          // state's transition instead would step where the slowest state changes, which no index can interpolate.
-          Quantities chosen(2 * outputs);
-          for (size_t q = 0; q < 2 * outputs; ++q) {
-            std::vector<SideCandidate> edge = failed;
-            std::vector<size_t> states;
-            if (edge.empty())
-              for (size_t k = 0; k < round[p].size(); ++k)
-                if (!round[p][k].empty()) {
-                  edge.push_back({states.size(), true, round[p][k][q], ""});
-                  states.push_back(k);
-                }
-            chosen[q] = round[p][states.at(slowest_side_state(edge))][q];
-          }
-          sequence_work.refinement->supply(owner.points[p], chosen);
-          if (owner.points[p] == middle_point(*owner.cell)) {
-            sequence_work.middle_delays.clear();
-            for (auto& state : round[p]) {
-              double largest = -1;
-              for (size_t q = 0; q < state.size(); q += 2) largest = std::max(largest, state[q]);
-              sequence_work.middle_delays.push_back(largest);
-            }
-          }
-        } catch (const Error& error) {
-          sequence_work.failure = "at slew " + picoseconds(owner.points[p].first) + ", load " + femtofarads(owner.points[p].second) + ": " +
-                                  error.what();
-          break;
-        }
-      }
-
-      // After the grid, a side state well below the largest delay and transition at every point (by 10 percent or
-      // 5 ps, four times the refinement's band) is not run between the points, to save runs. We take it that
-      // curvature between points does not close a gap that wide; signoff's check of the slowest side state would
-      // show it if it did.
-      if (sequence_work.pruned || !sequence_work.failure.empty()) continue;
-      sequence_work.pruned = true;
-      for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
-        bool below = true;
-        for (size_t p = 0; p < round.size() && below; ++p)
-          for (size_t q = 0; q < 2 * outputs && below; ++q) {
-            double largest = 0;
-            for (auto& state : round[p]) largest = std::max(largest, state[q]);
-            below = largest - round[p][k][q] > std::max(0.10 * largest, 5e-12);
-          }
-        if (below) sequence_work.active[k] = false;
-      }
-    }
-  }
+  for (auto& item : work)
+    for (auto& sequence_work : item.sequences) ask_round(simulator, item, sequence_work, tally);
 }
 
-void characterise_capacitance(spice::Simulator& simulator, std::vector<CellWork>& work) {
-  std::vector<spice::Batch> batches;
+struct CapacitanceStage {
   struct Owner {
     CellWork* cell;
     const CapacitanceBench* bench;
@@ -474,6 +517,13 @@ void characterise_capacitance(spice::Simulator& simulator, std::vector<CellWork>
     double current;
   };
   std::vector<Owner> owners;
+  std::unique_ptr<StageRuns> runs;
+};
+
+CapacitanceStage start_capacitance(spice::Simulator& simulator, std::vector<CellWork>& work, spice::Tally* tally) {
+  std::vector<spice::Batch> batches;
+  CapacitanceStage stage;
+  auto& owners = stage.owners;
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
     for (auto& bench : item.cell->capacitance)
@@ -487,10 +537,14 @@ void characterise_capacitance(spice::Simulator& simulator, std::vector<CellWork>
         owners.push_back({&item, &bench, rising, setup.current});
       }
   }
-  if (batches.empty()) return;
-  auto outcomes = simulator.run(batches);
-  for (size_t b = 0; b < batches.size(); ++b) {
-    auto& owner = owners[b];
+  stage.runs = submit_batches(simulator, batches, tally);
+  return stage;
+}
+
+void finish_capacitance(CapacitanceStage& stage) {
+  auto& outcomes = stage.runs->outcomes;
+  for (size_t b = 0; b < stage.owners.size(); ++b) {
+    auto& owner = stage.owners[b];
     auto& item = *owner.cell;
     try {
       if (!outcomes[b][0].ok) fail(outcomes[b][0].error);
@@ -927,29 +981,13 @@ std::vector<CellResult> audit(const AuditOptions& options) {
     work[c].context = DeckContext{&inputs.cells[c], inputs.ports[c], &inputs.corner, &inputs.header, &inputs.limits,
                                   options.root / "decks"};
   }
-  // each stage's runs and wall time, on the terminal
-  auto last = std::chrono::steady_clock::now();
-  long simulated = 0, cached = 0;
-  auto stage_done = [&](const std::string& stage) {
-    auto now = std::chrono::steady_clock::now();
-    std::cerr << "overdrive-audit: " << stage << ": " << simulator.simulated() - simulated << " runs simulated, "
-              << simulator.cached() - cached << " from the cache, "
-              << std::chrono::duration_cast<std::chrono::seconds>(now - last).count() << " s\n";
-    last = now;
-    simulated = simulator.simulated();
-    cached = simulator.cached();
-  };
+  auto started = std::chrono::steady_clock::now();
   probe(simulator, work, inputs.limits);
-  stage_done("probe");
-  characterise_leakage(simulator, work, inputs.limits);
-  stage_done("leakage");
-  characterise_tables(simulator, work, inputs.limits);
-  stage_done("delay and transition");
-  characterise_capacitance(simulator, work);
-  stage_done("pin capacitance");
-  characterise_input_power(simulator, work, inputs.limits);
-  stage_done("input power");
+  std::cerr << "overdrive-audit: probe: " << simulator.simulated() << " runs simulated, " << simulator.cached() << " from the cache, "
+            << std::chrono::duration_cast<std::chrono::seconds>(std::chrono::steady_clock::now() - started).count() << " s\n";
 
+  // Every other stage goes on the workers at once, and each part asks for its next runs as its own come back. A cell
+  // that fails later than its probe is left out whole, so its other runs are only wasted.
   std::vector<ConstraintCell> constraints;
   std::vector<long> constraint_of(work.size(), -1);
   for (size_t c = 0; c < work.size(); ++c) {
@@ -958,8 +996,24 @@ std::vector<CellResult> audit(const AuditOptions& options) {
     const liberty::Group* kept = inputs.kept.empty() ? nullptr : inputs.kept[c].find("cell", work[c].cell->name);
     constraints.push_back({work[c].cell, &work[c].context, &work[c].axis, options.constraints, kept, options.reprove, {}, {}});
   }
-  characterise_constraints(simulator, constraints);
-  stage_done("constraints");
+  std::map<std::string, spice::Tally> tallies;
+  auto leakage = start_leakage(simulator, work, &tallies["leakage"]);
+  start_tables(simulator, work, inputs.limits, &tallies["delay and transition"]);
+  auto capacitance = start_capacitance(simulator, work, &tallies["pin capacitance"]);
+  auto input_power = start_input_power(simulator, work, inputs.limits, &tallies["input power"]);
+  ConstraintRuns constraint_runs(simulator, constraints, &tallies["constraints"]);
+  simulator.drain();
+  finish_leakage(leakage, work);
+  finish_capacitance(capacitance);
+  finish_input_power(input_power);
+  constraint_runs.finish();
+  // each stage's runs and the time its last run came back, on the terminal
+  for (auto* stage : {"leakage", "delay and transition", "pin capacitance", "input power", "constraints"}) {
+    auto& tally = tallies[stage];
+    std::cerr << "overdrive-audit: " << stage << ": " << tally.simulated << " runs simulated, " << tally.cached
+              << " from the cache, last back at " << static_cast<long>(tally.last) << " s\n";
+  }
+  std::cerr << "overdrive-audit: " << simulator.workers() << " workers loaded a deck " << simulator.loads() << " times\n";
   auto report = gate_report(constraints, inputs.corner.name) + "\nGenerated by `" + options.command_line + "` with " +
                 simulator.ngspice_version() + "; each library's header gives its run.\n";
   write_file(options.build / "reports" / ("constraint_gate_" + inputs.corner.name + ".md"), report);

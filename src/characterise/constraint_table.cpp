@@ -25,6 +25,31 @@ std::vector<double> searched_index(std::vector<double> read, const std::vector<d
   return read;
 }
 
+double predict_on_line(const std::vector<double>& at, const std::vector<double>& values, double x) {
+  if (at.size() != values.size() || at.size() < 2 || at.size() > 3) fail("internal: a prediction needs two or three neighbours");
+  for (size_t a = 0; a < at.size(); ++a)
+    for (size_t b = a + 1; b < at.size(); ++b)
+      if (!(std::abs(at[a] - at[b]) > 0)) fail("internal: a prediction from two neighbours at one slew");
+  double sum = 0;
+  for (size_t k = 0; k < at.size(); ++k) {
+    double weight = 1;
+    for (size_t m = 0; m < at.size(); ++m)
+      if (m != k) weight *= (x - at[m]) / (at[k] - at[m]);
+    sum += weight * values[k];
+  }
+  return sum;
+}
+
+SearchStart start_on_line(const std::vector<double>& at, const std::vector<double>& values, double x, const SearchLimits& limits) {
+  if (at.size() == 1) return SearchStart::warm(values.front());
+  double linear = predict_on_line({at[0], at[1]}, {values[0], values[1]}, x);
+  if (at.size() == 2) return SearchStart::warm(linear, 2);
+  double quadratic = predict_on_line(at, values, x);
+  double apart = std::abs(quadratic - linear);
+  if (apart <= limits.resolution * limits.band.at(linear)) return SearchStart::predicted(quadratic);
+  return SearchStart::warm(apart <= limits.band.at(linear) ? quadratic : linear, 2);
+}
+
 namespace {
 
 
@@ -42,8 +67,8 @@ std::vector<double> with_point(std::vector<double> axis, double value) {
   return axis;
 }
 
-// Feeds every open search the verdicts already known. A search that ends goes to 'ended', which returns false to
-// stop everything (a failed search); the trials still needed come back.
+// Feeds every open search the verdicts already known, in the order it asked for them. A search that ends goes to
+// 'ended', which returns false to stop everything (a failed search); the trials still needed come back.
 template <typename Ended>
 std::vector<Trial> advance(std::map<Coordinate, Search>& searches, const std::map<Trial, bool>& verdicts, Ended ended) {
   std::vector<Trial> out;
@@ -58,7 +83,8 @@ std::vector<Trial> advance(std::map<Coordinate, Search>& searches, const std::ma
       }
       auto found = verdicts.find({point, *margin});
       if (found == verdicts.end()) {
-        out.push_back({point, *margin});
+        for (double asked : search.asked())
+          if (!verdicts.count({point, asked})) out.push_back({point, asked});
         break;
       }
       search.supply(*margin, found->second);
@@ -162,7 +188,15 @@ bool ConstraintGrid::pair_misses(const Coordinate& point) const {
   return !verdicts_.at(trials[0]) || verdicts_.at(trials[1]);
 }
 
-void ConstraintGrid::supply(const Trial& trial, bool pass) { verdicts_[trial] = pass; }
+void ConstraintGrid::supply(const Trial& trial, bool pass) {
+  verdicts_[trial] = pass;
+  auto asked = verdicts_asked_.find(trial);
+  if (asked == verdicts_asked_.end()) return;
+  ++stats_.verdict_runs;
+  if (asked->second.round) ++stats_.round_runs;
+  if (asked->second.centre) ++stats_.centre_runs;
+  verdicts_asked_.erase(asked);
+}
 
 void ConstraintGrid::abandon(const std::string& error) {
   if (error_.empty()) error_ = error;
@@ -192,11 +226,9 @@ std::vector<Trial> ConstraintGrid::searches_wanted(std::map<Coordinate, Search>&
   });
 }
 
+// Verdict runs are counted as they come back, since a table is asked again while some of them are in flight
 std::vector<Trial> ConstraintGrid::count_verdicts(std::vector<Trial> need, const std::set<Coordinate>& centres) {
-  auto runs = static_cast<long>(need.size());
-  stats_.verdict_runs += runs;
-  if (in_rounds_) stats_.round_runs += runs;
-  for (auto& trial : need) stats_.centre_runs += centres.count(trial.point);
+  for (auto& trial : need) verdicts_asked_.insert({trial, {centres.count(trial.point) != 0, in_rounds_}});
   return need;
 }
 
@@ -206,14 +238,20 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
     for (size_t j = 0; j < second_.size(); ++j) {
       Coordinate point{first_[i], second_[j]};
       if (values_.count(point) || searches_.count(point)) continue;
-      std::optional<double> guess;
+      SearchStart start;
       if (committed_) {
-        guess = committed_->values(static_cast<long>(i), static_cast<long>(j));
+        start = SearchStart::predicted(committed_->values(static_cast<long>(i), static_cast<long>(j)));
       } else if (first_round_) {
+        // along the constrained slew: warm from one neighbour, predicted from two or three
         if (i > 0) {
           auto previous = values_.find({first_[i - 1], second_[j]});
           if (previous == values_.end()) continue;
-          guess = previous->second;
+          std::vector<double> at, values;
+          for (size_t back = 1; back <= std::min<size_t>(i, 3); ++back) {
+            at.push_back(first_[i - back]);
+            values.push_back(values_.at({first_[i - back], second_[j]}));
+          }
+          start = start_on_line(at, values, first_[i], limits_);
         }
       } else {
         // a point that refinement added starts from the table it splits
@@ -228,10 +266,10 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
         old.values.resize(static_cast<long>(first.size()), static_cast<long>(second.size()));
         for (size_t a = 0; a < first.size(); ++a)
           for (size_t b = 0; b < second.size(); ++b) old.values(static_cast<long>(a), static_cast<long>(b)) = values_.at({first[a], second[b]});
-        guess = old.at(point.first, point.second);
+        start = SearchStart::warm(old.at(point.first, point.second));
       }
       auto [cold_fail, cold_pass] = cold_(point);
-      searches_.emplace(point, Search(cold_fail, cold_pass, guess, limits_));
+      searches_.emplace(point, Search(cold_fail, cold_pass, start, limits_));
     }
   return searches_wanted(searches_, values_);
 }
@@ -275,12 +313,17 @@ std::vector<Trial> ConstraintGrid::wanted() {
     }
 
     if (stage_ == Stage::probes) {
+      // the stage's points and pairs are taken once, because the table is asked again after every verdict
+      if (stage_trials_.empty()) {
+        for (auto& [point, axis] : probe_points())
+          for (auto& trial : pair_of(point)) stage_trials_.push_back(trial);
+      }
       auto probes = probe_points();
       std::vector<Trial> need;
-      for (auto& [point, axis] : probes)
-        for (auto& trial : pair_of(point))
-          if (!known(trial)) need.push_back(trial);
+      for (auto& trial : stage_trials_)
+        if (!known(trial)) need.push_back(trial);
       if (!need.empty()) return count_verdicts(need, {});
+      stage_trials_.clear();
       for (auto& [point, axis] : probes) probed_.insert(point);
       stats_.probe_points = static_cast<long>(probed_.size());
       std::set<double> first_splits, second_splits;
@@ -299,13 +342,20 @@ std::vector<Trial> ConstraintGrid::wanted() {
     }
 
     if (stage_ == Stage::gate) {
-      std::set<Coordinate> centres;
-      auto points = gate_points(&centres);
+      if (stage_trials_.empty()) {
+        stage_points_ = gate_points(&stage_centres_);
+        for (auto& point : stage_points_)
+          for (auto& trial : pair_of(point)) stage_trials_.push_back(trial);
+      }
       std::vector<Trial> need;
-      for (auto& point : points)
-        for (auto& trial : pair_of(point))
-          if (!known(trial)) need.push_back(trial);
-      if (!need.empty()) return count_verdicts(need, centres);
+      for (auto& trial : stage_trials_)
+        if (!known(trial)) need.push_back(trial);
+      if (!need.empty()) return count_verdicts(need, stage_centres_);
+      auto points = std::move(stage_points_);
+      auto centres = std::move(stage_centres_);
+      stage_trials_.clear();
+      stage_points_.clear();
+      stage_centres_.clear();
       gated_.insert(points.begin(), points.end());
       centres_gated_.insert(centres.begin(), centres.end());
       stats_.gate_points = static_cast<long>(gated_.size());
@@ -363,6 +413,28 @@ std::vector<Trial> ConstraintGrid::wanted() {
   return {};
 }
 
+void TrialFeed::pump() {
+  if (source_.done()) return;
+  for (auto& trial : source_.wanted())
+    if (out_.insert(trial).second) send_(trial);
+}
+
+void TrialFeed::returned(const Trial& trial) {
+  if (!out_.erase(trial)) fail("internal: a constraint run came back that was not sent");
+}
+
+void TrialFeed::receive(const Trial& trial, bool pass) {
+  returned(trial);
+  if (source_.done()) return;
+  source_.supply(trial, pass);
+  pump();
+}
+
+void TrialFeed::fail_run(const Trial& trial, const std::string& error) {
+  returned(trial);
+  if (!source_.done()) source_.abandon(error);
+}
+
 KeptCheck::KeptCheck(liberty::Table kept, SearchLimits limits) : kept_(std::move(kept)), limits_(limits) {
   kept_.check();
   if (kept_.index1.empty() || kept_.index2.empty()) fail("a kept table needs index points to check");
@@ -373,6 +445,10 @@ KeptCheck::KeptCheck(liberty::Table kept, SearchLimits limits) : kept_(std::move
       double resolution = limits_.resolution * limits_.band.at(value);
       pairs_.push_back({point, {{point, value + resolution}, {point, value - resolution}}});
     }
+}
+
+void KeptCheck::supply(const Trial& trial, bool pass) {
+  if (verdicts_.insert({trial, pass}).second) ++runs_;
 }
 
 void KeptCheck::abandon(const std::string& error) {
@@ -386,10 +462,7 @@ std::vector<Trial> KeptCheck::wanted() {
   for (auto& [point, pair] : pairs_)
     for (auto* trial : {&pair.first, &pair.second})
       if (!verdicts_.count(*trial)) need.push_back(*trial);
-  if (!need.empty()) {
-    runs_ += static_cast<long>(need.size());
-    return need;
-  }
+  if (!need.empty()) return need;
   for (auto& [point, pair] : pairs_) {
     bool above = verdicts_.at(pair.first), below = verdicts_.at(pair.second);
     if (above && !below) continue;

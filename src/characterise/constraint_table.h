@@ -51,12 +51,43 @@ class TrialSource {
   virtual std::string stage() const = 0;
 };
 
+// One table's runs kept in flight. Every trial the source wants that is not already out is sent once; a verdict that
+// comes back is supplied and the source asked again at once, so a table moves on as its own runs return. A run that
+// fails abandons the table, and runs of it still out are dropped when they return.
+class TrialFeed {
+ public:
+  using Send = std::function<void(const Trial&)>;
+  TrialFeed(TrialSource& source, Send send) : source_(source), send_(std::move(send)) {}
+
+  void pump();
+  void receive(const Trial& trial, bool pass);
+  void fail_run(const Trial& trial, const std::string& error);
+  bool done() const { return source_.done(); }
+  size_t out() const { return out_.size(); }
+
+ private:
+  void returned(const Trial& trial);
+  TrialSource& source_;
+  Send send_;
+  std::set<Trial> out_;
+};
+
 // An index line added by refinement, rounded to the six significant digits that Liberty is written with
 double index_line(double value);
 
 // An index read back from Liberty as the audit searched it: a kit line as the kit gives it, and an added line as
 // refinement rounded it, so a re-proof runs at the same points and finds their runs in the cache
 std::vector<double> searched_index(std::vector<double> read, const std::vector<double>& kit);
+
+// The value at x on an index line from two neighbours (a straight line) or three (a parabola) at other slews
+double predict_on_line(const std::vector<double>& at, const std::vector<double>& values, double x);
+
+// How a search on an index line starts from its neighbours there, nearest first. One neighbour gives a warm start at
+// the node four bands wide around its value. Two give a straight line, and the search starts warm at the node two
+// bands wide around it. Three give a parabola as well: where it agrees with the line within one search resolution,
+// the search starts with a verdict pair on the node around it, one resolution wide; otherwise it starts warm, two
+// bands wide, around the parabola where the two agree within a band and around the line where they do not.
+SearchStart start_on_line(const std::vector<double>& at, const std::vector<double>& values, double x, const SearchLimits& limits);
 
 struct GridRounds {
   long probe = 3;  // rounds of midpoints added where a probe on an index line misses
@@ -136,6 +167,14 @@ class ConstraintGrid : public TrialSource {
   std::map<Coordinate, double> values_;
   std::map<Coordinate, Search> searches_;
   std::map<Trial, bool> verdicts_;
+  struct Asked {
+    bool centre;
+    bool round;
+  };
+  std::map<Trial, Asked> verdicts_asked_;
+  std::vector<Trial> stage_trials_;
+  std::vector<Coordinate> stage_points_;
+  std::set<Coordinate> stage_centres_;
   std::set<Coordinate> probed_;
   std::set<Coordinate> gated_;
   std::set<Coordinate> centres_gated_;
@@ -157,7 +196,7 @@ class KeptCheck : public TrialSource {
   KeptCheck(liberty::Table kept, SearchLimits limits);
 
   std::vector<Trial> wanted() override;
-  void supply(const Trial& trial, bool pass) override { verdicts_[trial] = pass; }
+  void supply(const Trial& trial, bool pass) override;
   void abandon(const std::string& error) override;
   bool done() const override { return done_; }
   std::string stage() const override { return done_ ? "kept check done" : "kept check"; }

@@ -16,8 +16,9 @@ namespace overdrive::characterise {
 
 namespace {
 
-
 measure::RuleLimits rule_limits(const Limits& limits) { return {limits.pushout, limits.gate_width}; }
+
+}  // namespace
 
 struct TableWork {
   ConstraintCell* cell = nullptr;
@@ -65,6 +66,8 @@ struct TableWork {
     return text + picoseconds(trial.margin);
   }
 };
+
+namespace {
 
 // The committed table of the same constraint, in seconds, or nothing
 std::optional<liberty::Table> kept_table(const ConstraintCell& cell, const ConstraintResult& result) {
@@ -158,7 +161,7 @@ std::unique_ptr<TableWork> table_work(ConstraintCell& cell, const ConstraintArc*
   return work;
 }
 
-void finish(TableWork& work) {
+void finish_table(TableWork& work) {
   auto& result = work.out();
   result.stats.reference_runs = work.reference_runs;
   if (work.check) {
@@ -203,8 +206,15 @@ std::string ConstraintResult::name() const {
   return timing_type + " " + pin + " to " + related_pin + ", " + (rising ? "rise_constraint" : "fall_constraint");
 }
 
-void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells) {
-  std::vector<std::unique_ptr<TableWork>> tables;
+struct ConstraintRuns::Table {
+  std::unique_ptr<TableWork> work;
+  std::unique_ptr<TrialFeed> feed;
+  std::set<double> references_out;
+  std::map<double, std::vector<Trial>> waiting;  // trials held until their reference run is back
+};
+
+ConstraintRuns::ConstraintRuns(spice::Simulator& simulator, std::vector<ConstraintCell>& cells, spice::Tally* tally)
+    : simulator_(simulator), tally_(tally) {
   for (auto& cell : cells) {
     // a type names both of its tables, and type/rise or type/fall one of them
     auto chosen = [&](const std::string& type, bool rising) {
@@ -219,110 +229,122 @@ void characterise_constraints(spice::Simulator& simulator, std::vector<Constrain
       if (!chosen_table) return Mode::keep;
       return cell.reprove && cell.kept ? Mode::reprove : Mode::fresh;
     };
+    auto add = [&](std::unique_ptr<TableWork> work) {
+      auto table = std::make_unique<Table>();
+      table->work = std::move(work);
+      tables_.push_back(std::move(table));
+    };
     for (auto& arc : cell.cell->constraints)
       for (bool rising : {true, false})
         if ((rising ? arc.rise.has_value() : arc.fall.has_value()) && (chosen(arc.timing_type, rising) || cell.kept))
-          tables.push_back(table_work(cell, &arc, nullptr, rising, mode_of(chosen(arc.timing_type, rising))));
+          add(table_work(cell, &arc, nullptr, rising, mode_of(chosen(arc.timing_type, rising))));
     for (auto& pulse : cell.cell->pulses)
       for (bool high : {true, false})
         if ((high ? pulse.high.has_value() : pulse.low.has_value()) && (chosen("min_pulse_width", high) || cell.kept))
-          tables.push_back(table_work(cell, nullptr, &pulse, high, mode_of(chosen("min_pulse_width", high))));
+          add(table_work(cell, nullptr, &pulse, high, mode_of(chosen("min_pulse_width", high))));
   }
 
-  long next_report = 0;
-  while (true) {
-    std::vector<std::pair<TableWork*, std::vector<Trial>>> asks;
-    for (auto& work : tables) {
-      if (!work->source || work->source->done()) continue;
-      auto trials = work->source->wanted();
-      if (!trials.empty()) asks.push_back({work.get(), trials});
-    }
-    if (asks.empty()) break;
-    // progress, once every few hundred runs
-    if (simulator.simulated() + simulator.cached() >= next_report) {
-      next_report = simulator.simulated() + simulator.cached() + 500;
-      std::map<std::string, int> stages;
-      for (auto& work : tables)
-        if (work->source) ++stages[work->source->stage()];
-      std::string summary;
-      for (auto& [stage, count] : stages) summary += " " + std::to_string(count) + " " + stage + ",";
-      std::cerr << "overdrive-audit: constraints: " << simulator.simulated() << " runs simulated, " << simulator.cached()
-                << " from the cache; tables at" << summary.substr(0, summary.size() - 1) << "\n";
-    }
+  for (auto& table : tables_) {
+    if (!table->work->source) continue;
+    auto* raw = table.get();
+    table->feed = std::make_unique<TrialFeed>(*table->work->source, [this, raw](const Trial& trial) { send(*raw, trial); });
+  }
+  for (auto& table : tables_)
+    if (table->feed) table->feed->pump();
+}
 
-    // reference delays, far on the passing side, for every slew the pushout is measured from
-    std::vector<spice::Batch> batches;
-    std::vector<std::pair<TableWork*, std::vector<double>>> owners;
-    for (auto& [work, trials] : asks) {
-      if (measure::stays(work->bench.rule)) continue;
-      std::set<double> slews;
-      for (auto& trial : trials) {
-        double slew = work->pushout_from_first ? trial.point.first : trial.point.second;
-        if (!work->references.count(slew)) slews.insert(slew);
-      }
-      if (slews.empty()) continue;
-      spice::Batch batch;
-      batch.deck = work->deck;
-      for (double slew : slews) {
-        auto point = work->reference_point(slew);
-        batch.points.push_back(work->point({point, work->cold(point).second}));
-      }
-      batches.push_back(batch);
-      owners.push_back({work, std::vector<double>(slews.begin(), slews.end())});
-      work->reference_runs += static_cast<long>(slews.size());
-    }
-    auto references = batches.empty() ? std::vector<std::vector<spice::Outcome>>{} : simulator.run(batches);
-    for (size_t b = 0; b < owners.size(); ++b) {
-      auto& [work, slews] = owners[b];
-      auto& context = *work->cell->context;
-      measure::Levels levels{context.corner->vdd, context.header->thresholds};
-      for (size_t p = 0; p < slews.size(); ++p) {
-        auto& outcome = references[b][p];
-        try {
-          if (!outcome.ok) fail(outcome.error);
-          work->references[slews[p]] = measure::reference_delays(outcome.observations, work->bench, levels);
-        } catch (const Error& error) {
-          work->source->abandon("reference run at slew " + picoseconds(slews[p]) + " failed: " + error.what());
-          break;
-        }
-      }
-    }
+ConstraintRuns::~ConstraintRuns() = default;
 
-    // the trials themselves
-    batches.clear();
-    std::vector<std::pair<TableWork*, std::vector<Trial>>> runs;
-    for (auto& [work, trials] : asks) {
-      if (work->source->done()) continue;
-      spice::Batch batch;
-      batch.deck = work->deck;
-      for (auto& trial : trials) batch.points.push_back(work->point(trial));
-      batches.push_back(batch);
-      runs.push_back({work, trials});
-    }
-    auto outcomes = batches.empty() ? std::vector<std::vector<spice::Outcome>>{} : simulator.run(batches);
-    for (size_t b = 0; b < runs.size(); ++b) {
-      auto& [work, trials] = runs[b];
-      auto& context = *work->cell->context;
-      measure::Levels levels{context.corner->vdd, context.header->thresholds};
-      auto limits = rule_limits(*context.limits);
-      for (size_t p = 0; p < trials.size(); ++p) {
-        auto& trial = trials[p];
-        auto& outcome = outcomes[b][p];
-        try {
-          if (!outcome.ok) fail(outcome.error);
-          std::vector<measure::Reference> reference;
-          if (!measure::stays(work->bench.rule))
-            reference = work->references.at(work->pushout_from_first ? trial.point.first : trial.point.second);
-          auto verdict = measure::judge(outcome.observations, work->bench, levels, reference, limits);
-          work->source->supply(trial, verdict.pass);
-        } catch (const Error& error) {
-          work->source->abandon("run at " + work->where(trial) + " failed: " + error.what());
-          break;
-        }
+// A trial that needs reference delays waits for the reference run of its slew, far on the passing side
+void ConstraintRuns::send(Table& table, const Trial& trial) {
+  auto& work = *table.work;
+  if (!measure::stays(work.bench.rule)) {
+    double slew = work.pushout_from_first ? trial.point.first : trial.point.second;
+    if (!work.references.count(slew)) {
+      table.waiting[slew].push_back(trial);
+      if (table.references_out.insert(slew).second) {
+        auto point = work.reference_point(slew);
+        ++work.reference_runs;
+        simulator_.submit(work.deck, work.point({point, work.cold(point).second}),
+                          [this, &table, slew](const spice::Outcome& outcome) { reference_back(table, slew, outcome); }, tally_);
       }
+      return;
     }
   }
-  for (auto& work : tables) finish(*work);
+  simulator_.submit(work.deck, work.point(trial), [this, &table, trial](const spice::Outcome& outcome) { trial_back(table, trial, outcome); },
+                    tally_);
+}
+
+void ConstraintRuns::reference_back(Table& table, double slew, const spice::Outcome& outcome) {
+  auto& work = *table.work;
+  auto held = std::move(table.waiting[slew]);
+  table.waiting.erase(slew);
+  table.references_out.erase(slew);
+  if (work.source->done()) {
+    for (auto& trial : held) table.feed->fail_run(trial, "");
+    return;
+  }
+  auto& context = *work.cell->context;
+  measure::Levels levels{context.corner->vdd, context.header->thresholds};
+  try {
+    if (!outcome.ok) fail(outcome.error);
+    work.references[slew] = measure::reference_delays(outcome.observations, work.bench, levels);
+  } catch (const Error& error) {
+    std::string text = "reference run at slew " + picoseconds(slew) + " failed: " + error.what();
+    for (auto& trial : held) table.feed->fail_run(trial, text);
+    return;
+  }
+  for (auto& trial : held) send(table, trial);
+  progress();
+}
+
+void ConstraintRuns::trial_back(Table& table, const Trial& trial, const spice::Outcome& outcome) {
+  auto& work = *table.work;
+  if (work.source->done()) {
+    table.feed->fail_run(trial, "");
+    return;
+  }
+  auto& context = *work.cell->context;
+  measure::Levels levels{context.corner->vdd, context.header->thresholds};
+  bool pass = false;
+  try {
+    if (!outcome.ok) fail(outcome.error);
+    std::vector<measure::Reference> reference;
+    if (!measure::stays(work.bench.rule)) reference = work.references.at(work.pushout_from_first ? trial.point.first : trial.point.second);
+    pass = measure::judge(outcome.observations, work.bench, levels, reference, rule_limits(*context.limits)).pass;
+  } catch (const Error& error) {
+    table.feed->fail_run(trial, "run at " + work.where(trial) + " failed: " + error.what());
+    return;
+  }
+  table.feed->receive(trial, pass);
+  progress();
+}
+
+// progress, once every few hundred runs
+void ConstraintRuns::progress() {
+  long runs = simulator_.simulated() + simulator_.cached();
+  if (runs < next_report_) return;
+  next_report_ = runs + 500;
+  std::map<std::string, int> stages;
+  for (auto& table : tables_)
+    if (table->work->source) ++stages[table->work->source->stage()];
+  std::string summary;
+  for (auto& [stage, count] : stages) summary += " " + std::to_string(count) + " " + stage + ",";
+  std::cerr << "overdrive-audit: " << simulator_.simulated() << " runs simulated, " << simulator_.cached()
+            << " from the cache; constraint tables at" << summary.substr(0, summary.size() - 1) << "\n";
+}
+
+void ConstraintRuns::finish() {
+  for (auto& table : tables_) {
+    if (table->feed && !table->feed->done()) fail("internal: a constraint table was finished before its runs came back");
+    finish_table(*table->work);
+  }
+}
+
+void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells) {
+  ConstraintRuns runs(simulator, cells);
+  simulator.drain();
+  runs.finish();
 }
 
 PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <memory>
 #include <optional>
 #include <string>
 #include <vector>
@@ -44,7 +45,33 @@ struct ConstraintCell {
   std::vector<std::string> decks;
 };
 
-// Builds, re-proves or keeps every constraint and pulse-width table of the cells, sharing the workers among them
+// Every constraint and pulse-width table of the cells, built, re-proved or kept. The constructor asks for the first
+// runs of every table; each table asks for its next runs as its own come back, while the simulator is drained, and
+// finish() writes the results once it is.
+struct TableWork;
+
+class ConstraintRuns {
+ public:
+  ConstraintRuns(spice::Simulator& simulator, std::vector<ConstraintCell>& cells, spice::Tally* tally = nullptr);
+  ConstraintRuns(const ConstraintRuns&) = delete;
+  ConstraintRuns& operator=(const ConstraintRuns&) = delete;
+  ~ConstraintRuns();
+  void finish();
+
+ private:
+  struct Table;
+  void send(Table& table, const Trial& trial);
+  void reference_back(Table& table, double slew, const spice::Outcome& outcome);
+  void trial_back(Table& table, const Trial& trial, const spice::Outcome& outcome);
+  void progress();
+
+  spice::Simulator& simulator_;
+  spice::Tally* tally_;
+  std::vector<std::unique_ptr<Table>> tables_;
+  long next_report_ = 500;
+};
+
+// The same, with the simulator drained in between
 void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells);
 
 // One constraint or pulse table of one cell, named for a search or a verdict outside any grid

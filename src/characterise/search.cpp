@@ -13,25 +13,42 @@ constexpr int deepest = 48;
 
 }  // namespace
 
-Search::Search(double cold_fail, double cold_pass, std::optional<double> guess, SearchLimits limits)
+Search::Search(double cold_fail, double cold_pass, SearchStart start, SearchLimits limits)
     : cold_fail_(cold_fail), cold_pass_(cold_pass), limits_(limits) {
   if (!std::isfinite(cold_fail) || !std::isfinite(cold_pass) || !(cold_fail < cold_pass))
     fail("a constraint search needs its failing end below its passing end");
   if (!(limits_.resolution > 0) || !(limits_.band.floor > 0) || limits_.max_runs < 3) fail("constraint search limits out of range");
 
-  // warm entry: the deepest node around the guess that is still four bands wide
-  if (guess && std::isfinite(*guess)) {
-    double target = 4 * limits_.band.at(*guess);
+  if (start.kind == SearchStart::Kind::predicted && std::isfinite(start.value)) {
+    enter_predicted(start.value);
+  } else if (start.kind == SearchStart::Kind::warm && std::isfinite(start.value)) {
+    // warm entry: the deepest node around the guess that is still four bands wide
+    double target = start.bands * limits_.band.at(start.value);
     double width = cold_pass_ - cold_fail_;
     while (depth_ < deepest && width / 2 >= target) {
       width /= 2;
       ++depth_;
     }
-    double along = std::clamp(*guess, cold_fail_, cold_pass_) - cold_fail_;
+    double along = std::clamp(start.value, cold_fail_, cold_pass_) - cold_fail_;
     long last = (1L << depth_) - 1;
     node_ = std::clamp(static_cast<long>(std::floor(along / width)), 0L, last);
   }
   settle();
+}
+
+// The node around the value at the depth where a bisection through it would end. A value on a node's end, or within
+// a hundredth of the node above it, belongs to the node it ends: a committed value read back from Liberty has lost
+// its last digits, and it is the passing end of its own node.
+void Search::enter_predicted(double value) {
+  double along = std::clamp(value, cold_fail_, cold_pass_) - cold_fail_;
+  for (int depth = 0; depth <= deepest; ++depth) {
+    double width = std::ldexp(cold_pass_ - cold_fail_, -depth);
+    long last = (1L << depth) - 1;
+    long index = std::clamp(static_cast<long>(std::ceil(along / width - 0.01)) - 1, 0L, last);
+    depth_ = depth;
+    node_ = index;
+    if (width <= limits_.resolution * limits_.band.at(at(index + 1, depth))) return;
+  }
 }
 
 double Search::at(long index, int depth) const {
@@ -42,8 +59,8 @@ double Search::at(long index, int depth) const {
 double Search::resolution() const { return limits_.resolution * limits_.band.at(high()); }
 
 std::optional<double> Search::next() const {
-  if (state_ != State::asking) return std::nullopt;
-  return next_;
+  if (state_ != State::asking || asked_.empty()) return std::nullopt;
+  return asked_.front();
 }
 
 void Search::stop(const std::string& error) {
@@ -51,15 +68,19 @@ void Search::stop(const std::string& error) {
   error_ = error;
 }
 
+// Verdicts are taken in the order asked, whatever order they came back in, so the search does not depend on the
+// workers. The second of two margins asked together can fall outside the bracket that the first left; the bracket
+// already decides it, so its verdict is dropped.
 void Search::supply(double margin, bool pass) {
   auto wanted = next();
   if (!wanted || margin != *wanted) fail("internal: a constraint search was given a margin it did not ask for");
+  asked_.erase(asked_.begin());
   ++runs_;
-  if (pass)
+  if (pass && !(failing_ && margin <= *failing_))
     passing_ = passing_ ? std::min(*passing_, margin) : margin;
-  else
+  else if (!pass && !(passing_ && margin >= *passing_))
     failing_ = failing_ ? std::max(*failing_, margin) : margin;
-  settle();
+  if (asked_.empty()) settle();
 }
 
 void Search::climb(const std::string& end) {
@@ -90,11 +111,13 @@ void Search::settle() {
       continue;
     }
 
-    std::optional<double> ask;
-    if (!upper_passes) {
-      ask = upper;
+    std::vector<double> ask;
+    if (!upper_passes && !lower_fails) {
+      ask = {upper, lower};
+    } else if (!upper_passes) {
+      ask = {upper};
     } else if (!lower_fails) {
-      ask = lower;
+      ask = {lower};
     } else if (upper - lower <= resolution()) {
       state_ = State::done;
       return;
@@ -112,13 +135,13 @@ void Search::settle() {
       // undo the step until the verdict is in
       node_ /= 2;
       --depth_;
-      ask = middle;
+      ask = {middle};
     }
 
-    if (runs_ >= limits_.max_runs)
+    if (runs_ + static_cast<long>(ask.size()) > limits_.max_runs)
       return stop("the search hit its limit of " + std::to_string(limits_.max_runs) + " runs with the bracket at " +
                   picoseconds(failing_ ? *failing_ : cold_fail_) + " to " + picoseconds(passing_ ? *passing_ : cold_pass_));
-    next_ = *ask;
+    asked_ = ask;
     return;
   }
 }

@@ -2,6 +2,7 @@
 
 #include <optional>
 #include <string>
+#include <vector>
 
 #include "characterise/refine.h"
 
@@ -16,17 +17,34 @@ struct SearchLimits {
   long max_runs = 24;        // every run of one search, bracket ends included
 };
 
+// How a search enters the tree: at the root, warm at the node at least four bands wide around a guess, or at the
+// node around a prediction where a bisection would end, so that a good prediction ends the search in two runs
+struct SearchStart {
+  enum class Kind { cold, warm, predicted };
+  Kind kind = Kind::cold;
+  double value = 0;
+  double bands = 4;  // the least width of a warm start's node
+
+  static SearchStart cold() { return {}; }
+  static SearchStart warm(double guess, double bands = 4) { return {Kind::warm, guess, bands}; }
+  static SearchStart predicted(double value) { return {Kind::predicted, value, 0}; }
+};
+
 // Bisection for the least passing margin, where larger margins pass. Every margin it runs is an end of a node of the
-// tree that halving the cold bracket gives. A warm start enters the tree at the node around its guess, at least four
-// bands wide, and climbs to the parent wherever the node's ends fail to straddle. Where the cell's verdicts are
-// monotonic in the margin, the search therefore ends on the same node from any start, so a table searched again at
-// its own index reproduces its values exactly. It ends at the first node narrower than a quarter of the band at its
-// passing end, and fails after max_runs or where even the cold ends do not straddle.
+// tree that halving the cold bracket gives. The search asks for both ends of the node it enters at once, and climbs
+// to the parent wherever the node's ends fail to straddle. Where the cell's verdicts are monotonic in the margin, the
+// search therefore ends on the same node from any start, so a table searched again at its own index reproduces its
+// values exactly. It ends at the first node narrower than a quarter of the band at its passing end, and fails after
+// max_runs or where even the cold ends do not straddle.
 class Search {
  public:
-  Search(double cold_fail, double cold_pass, std::optional<double> guess, SearchLimits limits);
+  Search(double cold_fail, double cold_pass, SearchStart start, SearchLimits limits);
+  Search(double cold_fail, double cold_pass, std::optional<double> guess, SearchLimits limits)
+      : Search(cold_fail, cold_pass, guess ? SearchStart::warm(*guess) : SearchStart::cold(), limits) {}
 
-  std::optional<double> next() const;
+  // Margins asked for and not yet supplied, in the order they must be supplied; one or two
+  const std::vector<double>& asked() const { return asked_; }
+  std::optional<double> next() const;  // the first of them
   void supply(double margin, bool pass);
 
   bool done() const { return state_ == State::done; }
@@ -44,13 +62,14 @@ class Search {
   void stop(const std::string& error);
   void climb(const std::string& end);
   void settle();
+  void enter_predicted(double value);
 
   double cold_fail_, cold_pass_;
   SearchLimits limits_;
   int depth_ = 0;
   long node_ = 0;
   std::optional<double> failing_, passing_;  // the largest failing and least passing margin run so far
-  double next_ = 0;
+  std::vector<double> asked_;
   State state_ = State::asking;
   long runs_ = 0;
   std::string error_;

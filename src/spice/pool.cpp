@@ -7,6 +7,8 @@
 #include <cstring>
 #include <deque>
 #include <fstream>
+#include <map>
+#include <string_view>
 
 #include <fcntl.h>
 #include <poll.h>
@@ -92,7 +94,9 @@ nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string&
   const auto& points = job.at("points");
   std::string deck = job.at("deck").get<std::string>();
   std::string load_error;
+  long loads = 0;
   if (deck != loaded_deck) {
+    ++loads;
     try {
       loaded_deck.clear();
       // the run folder keeps the deck last loaded, so a failed run can be repeated in the ngspice program
@@ -136,7 +140,7 @@ nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string&
     results.push_back(outcome);
     if (session.broken()) loaded_deck.clear();
   }
-  return {{"id", job.at("id")}, {"results", results}, {"broken", session.broken()}};
+  return {{"id", job.at("id")}, {"results", results}, {"broken", session.broken()}, {"loads", loads}};
 }
 
 Pool::Pool(int workers, fs::path run_root, Kit kit) : run_root_(std::move(run_root)), kit_(std::move(kit)) {
@@ -199,32 +203,50 @@ bool Pool::read_line(Worker& worker, std::string& line) {
   return read_line_blocking(worker.from_worker, worker.buffer, line);
 }
 
-std::vector<nlohmann::json> Pool::run(const std::vector<nlohmann::json>& jobs) {
-  std::vector<nlohmann::json> replies(jobs.size());
-  std::deque<size_t> waiting;
-  for (size_t k = 0; k < jobs.size(); ++k) waiting.push_back(k);
-  size_t done = 0;
+long Pool::submit(nlohmann::json job) {
+  if (!job.contains("deck") || !job.contains("points") || job.at("points").empty()) fail("internal: a job without its deck or points");
+  long id = next_id_++;
+  auto known = deck_ids_.emplace(job.at("deck").get<std::string>(), static_cast<long>(deck_ids_.size()));
+  long deck = known.first->second;
+  if (known.second) waiting_per_deck_.push_back(0);
+  ++waiting_per_deck_[static_cast<size_t>(deck)];
+  waiting_.push_back({id, deck, std::move(job)});
+  ++owed_;
+  dispatch();
+  return id;
+}
 
-  auto failed_reply = [&](size_t k, const std::string& text) {
+// A worker keeps its deck where a job of it waits. Otherwise it takes the deck with the most jobs waiting, the oldest
+// such job first, so that a load serves as many runs as it can.
+void Pool::dispatch() {
+  for (auto& worker : workers_) {
+    if (worker.job >= 0 || waiting_.empty()) continue;
+    auto next = std::find_if(waiting_.begin(), waiting_.end(), [&](const Waiting& entry) { return entry.deck == worker.deck; });
+    if (next == waiting_.end()) {
+      auto most = std::max_element(waiting_per_deck_.begin(), waiting_per_deck_.end()) - waiting_per_deck_.begin();
+      next = std::find_if(waiting_.begin(), waiting_.end(), [&](const Waiting& entry) { return entry.deck == most; });
+    }
+    auto entry = std::move(*next);
+    waiting_.erase(next);
+    --waiting_per_deck_[static_cast<size_t>(entry.deck)];
+    entry.job["id"] = entry.id;
+    worker.job = entry.id;
+    worker.points = entry.job.at("points").size();
+    worker.deck = entry.deck;
+    write_all(worker.to_worker, entry.job.dump() + "\n");
+  }
+}
+
+std::pair<long, nlohmann::json> Pool::next() {
+  if (owed_ == 0) fail("internal: a reply was asked for with no job owed");
+  auto failed_reply = [](long id, size_t points, const std::string& text) {
     nlohmann::json results = nlohmann::json::array();
-    for (size_t p = 0; p < jobs[k].at("points").size(); ++p) results.push_back({{"ok", false}, {"error", text}});
-    return nlohmann::json{{"id", k}, {"results", results}};
+    for (size_t p = 0; p < points; ++p) results.push_back({{"ok", false}, {"error", text}});
+    return nlohmann::json{{"id", id}, {"results", results}};
   };
 
-  while (done < jobs.size()) {
-    for (auto& worker : workers_) {
-      if (worker.job >= 0 || waiting.empty()) continue;
-      auto next = std::find_if(waiting.begin(), waiting.end(),
-                               [&](size_t k) { return jobs[k].at("deck").get_ref<const std::string&>() == worker.deck; });
-      if (next == waiting.end()) next = waiting.begin();
-      size_t k = *next;
-      waiting.erase(next);
-      auto job = jobs[k];
-      job["id"] = k;
-      worker.job = static_cast<long>(k);
-      worker.deck = jobs[k].at("deck").get<std::string>();
-      write_all(worker.to_worker, job.dump() + "\n");
-    }
+  while (returned_.empty()) {
+    dispatch();
     std::vector<pollfd> watched;
     std::vector<size_t> slots;
     for (size_t slot = 0; slot < workers_.size(); ++slot) {
@@ -232,7 +254,7 @@ std::vector<nlohmann::json> Pool::run(const std::vector<nlohmann::json>& jobs) {
       watched.push_back({workers_[slot].from_worker, POLLIN, 0});
       slots.push_back(slot);
     }
-    if (watched.empty()) fail("worker pool has jobs but no busy worker");
+    if (watched.empty()) fail("internal: worker pool owes replies but no worker is busy");
     if (::poll(watched.data(), watched.size(), -1) < 0) {
       if (errno == EINTR) continue;
       fail("poll on workers failed");
@@ -241,27 +263,43 @@ std::vector<nlohmann::json> Pool::run(const std::vector<nlohmann::json>& jobs) {
       if (!(watched[w].revents & (POLLIN | POLLHUP | POLLERR))) continue;
       size_t slot = slots[w];
       auto& worker = workers_[slot];
-      size_t k = static_cast<size_t>(worker.job);
+      long id = worker.job;
       std::string line;
       if (read_line(worker, line)) {
         auto reply = nlohmann::json::parse(line);
         bool restart = reply.contains("fatal") || reply.value("broken", false);
-        if (reply.contains("fatal")) reply = failed_reply(k, "worker failed: " + reply["fatal"].get<std::string>());
-        replies[k] = reply;
+        if (reply.contains("fatal")) reply = failed_reply(id, worker.points, "worker failed: " + reply["fatal"].get<std::string>());
+        loads_ += reply.value("loads", 0L);
+        returned_.push_back({id, reply});
         worker.job = -1;
-        ++done;
         // a worker whose ngspice exited ends after replying
         if (restart) {
           stop(slot);
           start(slot);
         }
       } else {
-        replies[k] = failed_reply(k, "worker w" + std::to_string(slot) + " ended while running a job");
-        ++done;
+        returned_.push_back({id, failed_reply(id, worker.points, "worker w" + std::to_string(slot) + " ended while running a job")});
         stop(slot);
         start(slot);
       }
     }
+  }
+  // The worker that replied stays free until the caller has seen the reply, because the caller's next job is
+  // often of the same deck; submit() or the next call gives it work.
+  auto reply = std::move(returned_.front());
+  returned_.pop_front();
+  --owed_;
+  return reply;
+}
+
+std::vector<nlohmann::json> Pool::run(const std::vector<nlohmann::json>& jobs) {
+  if (owed_ != 0) fail("internal: a batch was run while other jobs are owed");
+  std::vector<nlohmann::json> replies(jobs.size());
+  std::map<long, size_t> order;
+  for (size_t k = 0; k < jobs.size(); ++k) order[submit(jobs[k])] = k;
+  for (size_t k = 0; k < jobs.size(); ++k) {
+    auto [id, reply] = next();
+    replies[order.at(id)] = reply;
   }
   return replies;
 }

@@ -1,6 +1,10 @@
 #pragma once
 
+#include <chrono>
+#include <deque>
 #include <filesystem>
+#include <functional>
+#include <tuple>
 #include <map>
 #include <memory>
 #include <string>
@@ -34,11 +38,26 @@ struct Batch {
   std::vector<Point> points;
 };
 
-// Runs batches of points through the cache and the worker pool
+// What one part of the work has run: counts, and when its last result came back (seconds from the simulator's start)
+struct Tally {
+  long simulated = 0;
+  long cached = 0;
+  double last = 0;
+};
+
+// Runs points through the cache and the worker pool, one job a point. A part submits a point with what to do with
+// its outcome; drain() hands every outcome back as it returns (cache hits first, in the order submitted), and a
+// handler may submit further points, which drain() also waits for.
 class Simulator {
  public:
+  using Done = std::function<void(const Outcome&)>;
+
   Simulator(Kit kit, std::filesystem::path build_root, int jobs, long max_points);
 
+  void submit(const std::string& deck, const Point& point, Done done, Tally* tally = nullptr);
+  void drain();
+
+  // every point of the batches, submitted and drained; only where nothing else is owed
   std::vector<std::vector<Outcome>> run(const std::vector<Batch>& batches);
   std::vector<Outcome> run(const Batch& batch) { return run(std::vector<Batch>{batch}).front(); }
 
@@ -47,9 +66,17 @@ class Simulator {
   std::string digest(const std::string& deck);
   long simulated() const { return simulated_; }
   long cached() const { return cached_; }
+  long loads() const { return pool_->loads(); }
+  int workers() const { return pool_->size(); }
 
  private:
+  struct Waiting {
+    std::string key;
+    Done done;
+    Tally* tally;
+  };
   nlohmann::json point_json(const Point& point) const;
+  void deliver(const Outcome& outcome, const Done& done, Tally* tally);
 
   Kit kit_;
   std::unique_ptr<Pool> pool_;
@@ -58,6 +85,10 @@ class Simulator {
   std::map<std::string, std::string> digests_;
   long simulated_ = 0;
   long cached_ = 0;
+  std::deque<std::tuple<Outcome, Done, Tally*>> hits_;
+  std::map<long, Waiting> running_;
+  std::chrono::steady_clock::time_point started_;
+  bool draining_ = false;
 };
 
 }  // namespace overdrive::spice

@@ -138,13 +138,31 @@ run it was written a settle time before it. A missing output edge fails the rule
 outcome of the others. A run that fails ends the search with its error and no value.
 
 The search is bisection on the tree of intervals that halving the cold bracket gives (both full ramps and 6 time
-units either way). It starts warm, at the node around the result of the previous row of the table that is at least
-four bands wide, checks that node at both ends, and climbs to the parent node where the ends do not straddle. It
-ends at the first node narrower than a quarter of the band at its passing end, the band being 5 percent of the value
-or 2 ps, whichever is larger, and writes that passing end. It takes at most 24 runs. Because every margin run is a
-node end of the same tree, a cell whose verdicts rise with the margin gives the same value from any warm start, so
-a search repeated at a committed index reproduces the committed value exactly. Constraint runs take a maximum time
-step of half a time unit, at which halving it moves no search by its resolution.
+units either way). It asks for both ends of the node it starts at together, and climbs to the parent node where the
+ends do not straddle. It ends at the first node narrower than a quarter of the band at its passing end, the band
+being 5 percent of the value or 2 ps, whichever is larger, and writes that passing end. It takes at most 24 runs.
+Verdicts are taken in the order they were asked for, whatever order the workers return them in. Because every margin
+run is a node end of the same tree, a cell whose verdicts rise with the margin gives the same value from any start,
+so a search repeated at a committed index reproduces the committed value exactly. Constraint runs take a maximum
+time step of half a time unit, at which halving it moves no search by its resolution.
+
+Where a search starts depends on the values already found on its line of constrained slews. The first point of a
+line starts cold, at the root. The second starts at the node at least four bands wide around the first point's
+value. From the third on, the value is predicted along the line, through the two nearest values (a straight line)
+and, from the fourth on, through the three nearest as well (a parabola). Where the parabola agrees with the line
+within one search resolution, the search starts with a verdict pair on the node around the parabola's value, one
+resolution wide, and it has ended in two runs when the cell passes at the upper end and fails at the lower one.
+Otherwise it starts at the node two bands wide around the parabola's value, or around the line's where the two
+differ by more than a band. A point that refinement adds starts at the node four bands wide around the table it
+splits, and a re-proof starts every search with the verdict pair on the node whose passing end is the committed
+value, so a point that has not moved costs two runs.
+
+We chose these starts by replaying the searches of the 75 committed tables at tt_1p20V_25C against a stand-in cell
+that passes above each committed value (`bench/replay_starts.cpp`, built with `cmake --build build/cmake --target
+replay_starts` and run on `lib/tt_1p20V_25C`). Over the 2,928 points with two or more neighbours on their line, a
+start at the node four bands wide around the previous value took 9.23 runs a search, a verdict pair one resolution
+wide around the line or parabola 8.23 (it ended in two runs at only 124 points, because a prediction seldom lands
+within one resolution of the cell), and the starts above 7.21.
 
 Between grid points the tables are held to the band. A probe at the midpoint of every interval on the index lines
 is a verdict of two runs (the cell must pass at the interpolated value plus the band and fail at it less the band,
@@ -210,9 +228,15 @@ of its intended level in either window fails the state, and the cell's leakage a
 
 `--jobs` workers (default: the number of cores) are forked at start. Each owns one libngspice session, runs in
 its own folder `build/run/wNN/` beside a copy of the kit's `.spiceinit`, with `PDK=ihp-sg13g2` and one ngspice
-thread, and keeps the last deck it loaded in `deck.sp`. Jobs go out as one JSON line and come back as one, and
-results are merged in job order. A job holds at least four points of one deck, and an idle worker takes a job of
-the deck it already holds where one waits, because loading a deck costs about as much as a run.
+thread, and keeps the last deck it loaded in `deck.sp`. Every run is its own job, sent as one JSON line and answered
+with one. A worker that returns a result takes the oldest waiting run of the deck it holds, or else a run of the
+deck with the most runs waiting, because loading a deck costs about as much as a run. Each result goes straight
+back to the part that asked for it (a search, a table's verdicts, a delay table's refinement round, a leakage
+window), which asks for its next runs at once. After the probe run every stage is on the workers together, so no
+worker waits for the slowest run of a round or for the tail of a stage. A part's next runs depend only on its own
+results, never on what else has come back, so the written libraries do not depend on the worker count or on which
+worker finished first. The audit prints each stage's runs, the time its last run came back, and how often the
+workers loaded a deck.
 
 A run fails, and no value stands in for it, when ngspice prints an error or a time step too small, asks to exit,
 ends short of its stop time, or passes the accepted time point limit of `grids/limits.toml`. The cache
