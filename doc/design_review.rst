@@ -569,11 +569,11 @@ Found by the constraint gate work
 Review of the fourth plan change
 --------------------------------
 
-A fresh reviewer was given only the specification, the plan and a change to it, and asked to break the change
-before it was built: every run its own job, dispatched as workers return, every stage after the probe run on the
-workers together, and searches that start from a verdict pair around a value predicted along their index line. The
-reviewer worked cases by hand and in short scripts and ran no simulator. Two of the seven findings did not hold for
-the design as built, and the rows say why.
+A fresh reviewer was given only the specification, the plan and a change to it, and asked to break the change:
+every run its own job, dispatched as workers return, every stage after the probe run on the workers together, and
+searches that start from a verdict pair around a value predicted along their index line. The build had started when
+the findings came back, and they were taken in before the change was committed. The reviewer's cases were short calculations and scripts, and no simulator was run. Three of the seven findings name
+faults that the design as built does not have, and their rows say why.
 
 .. list-table::
    :header-rows: 1

@@ -1061,3 +1061,61 @@ TEST(TrialFeed, RunThatFailsInFlightEndsItsOwnTableOnly) {
     EXPECT_FALSE(dynamic_cast<KeptCheck&>(*tables[2].source).failed());
   }
 }
+
+TEST(Prediction, AddedPointStartsFromTheThreeNearestLines) {
+  auto parabola = [](double x) { return 50 * ps + 200 * ps * std::pow(x / (2000 * ps), 2); };
+  std::vector<double> lines{0, 500 * ps, 1000 * ps, 2000 * ps}, values;
+  for (double line : lines) values.push_back(parabola(line));
+  auto start = start_between(lines, values, 750 * ps, {});
+  EXPECT_EQ(start.kind, SearchStart::Kind::predicted);
+  EXPECT_NEAR(start.value, parabola(750 * ps), 1e-6 * ps);
+  // the same lines given in the other order pick the same three
+  std::vector<double> reversed_lines(lines.rbegin(), lines.rend()), reversed_values(values.rbegin(), values.rend());
+  EXPECT_NEAR(start_between(reversed_lines, reversed_values, 750 * ps, {}).value, start.value, 1e-9 * ps);
+  // two lines give the straight line between them
+  EXPECT_NEAR(start_between({0, 1000 * ps}, {10 * ps, 30 * ps}, 250 * ps, {}).value, 15 * ps, 1e-6 * ps);
+  // at 750 ps the line through 500 and 1000 ps gives 100 ps, with a band of 5 ps, and the value at 0 moves the
+  // parabola by an eighth of its own offset, the other way
+  auto straying = [](double offset) { return start_between({0, 500 * ps, 1000 * ps}, {100 * ps + offset, 100 * ps, 100 * ps}, 750 * ps, {}); };
+  auto within = straying(-159.9 * ps);
+  EXPECT_EQ(within.kind, SearchStart::Kind::predicted);
+  EXPECT_NEAR(within.value, 119.9875 * ps, 1e-6 * ps);
+  auto beyond = straying(-160.1 * ps);
+  EXPECT_EQ(beyond.kind, SearchStart::Kind::warm);
+  EXPECT_NEAR(beyond.value, 100 * ps, 1e-6 * ps);
+  EXPECT_EQ(beyond.bands, 4);
+  EXPECT_EQ(straying(159.9 * ps).kind, SearchStart::Kind::predicted);
+  EXPECT_EQ(straying(160.1 * ps).kind, SearchStart::Kind::warm);
+  EXPECT_THROW(start_between({0}, {10 * ps}, 250 * ps, {}), Error);
+  EXPECT_THROW(start_between({0, 1000 * ps}, {10 * ps}, 250 * ps, {}), Error);
+}
+
+TEST(ConstraintGrid, PointsAddedOnAParabolaStartWithAPairNextToTheCell) {
+  // bent along the constrained slew alone, so a bilinear table misses between its lines and a parabola through
+  // three of them is exact
+  Truth truth = [](const Coordinate& point) { return 50 * ps + 200 * ps * std::pow(point.first / (2000 * ps), 2); };
+  std::vector<double> first{0, 400 * ps, 1000 * ps, 2000 * ps}, second{0, 1000 * ps};
+  ConstraintGrid table(first, second, [](const Coordinate&) { return std::make_pair(-3000 * ps, 3000 * ps); }, {}, {1, 0});
+  long added = 0;
+  while (true) {
+    auto trials = table.wanted();
+    if (trials.empty()) break;
+    // the first ask of a round of added lines: every new point asks for a pair one resolution wide next to the cell
+    if (table.first().size() > first.size() && added == 0) {
+      std::map<Coordinate, std::vector<double>> asked;
+      for (auto& trial : trials) asked[trial.point].push_back(trial.margin);
+      for (auto& [point, margins] : asked) {
+        if (std::find(first.begin(), first.end(), point.first) != first.end()) continue;
+        ++added;
+        // the table's values are passing ends, up to a resolution above the cell, and the parabola carries that over
+        ASSERT_EQ(margins.size(), 2u);
+        double resolution = 0.25 * std::max(0.05 * truth(point), 2 * ps);
+        EXPECT_LE(std::abs((margins[0] + margins[1]) / 2 - truth(point)), 1.5 * resolution) << point.first / ps;
+        EXPECT_LE(std::abs(margins[0] - margins[1]), resolution) << point.first / ps;
+      }
+    }
+    for (auto& trial : trials) table.supply(trial, trial.margin >= truth(trial.point));
+  }
+  EXPECT_GT(added, 0);
+  EXPECT_TRUE(table.done());
+}

@@ -50,6 +50,23 @@ SearchStart start_on_line(const std::vector<double>& at, const std::vector<doubl
   return SearchStart::warm(apart <= limits.band.at(linear) ? quadratic : linear, 2);
 }
 
+SearchStart start_between(const std::vector<double>& lines, const std::vector<double>& values, double x, const SearchLimits& limits) {
+  if (lines.size() != values.size() || lines.size() < 2) fail("internal: a start between lines needs two of them");
+  std::vector<size_t> nearest(lines.size());
+  for (size_t k = 0; k < lines.size(); ++k) nearest[k] = k;
+  std::stable_sort(nearest.begin(), nearest.end(),
+                   [&](size_t a, size_t b) { return std::abs(lines[a] - x) < std::abs(lines[b] - x); });
+  std::vector<double> at, known;
+  for (size_t k = 0; k < std::min<size_t>(3, nearest.size()); ++k) {
+    at.push_back(lines[nearest[k]]);
+    known.push_back(values[nearest[k]]);
+  }
+  double parabola = predict_on_line(at, known, x);
+  double line = predict_on_line({at[0], at[1]}, {known[0], known[1]}, x);
+  if (std::abs(parabola - line) > 4 * limits.band.at(line)) return SearchStart::warm(line);
+  return SearchStart::predicted(parabola);
+}
+
 namespace {
 
 
@@ -254,7 +271,8 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
           start = start_on_line(at, values, first_[i], limits_);
         }
       } else {
-        // a point that refinement added starts from the table it splits
+        // a point that refinement added starts from the table it splits: on one of its lines, from the values
+        // along that line, and elsewhere warm from its interpolated value
         std::vector<double> first, second;
         for (double x : first_)
           if (values_.count({x, second_.front()}) && values_.count({x, second_.back()})) first.push_back(x);
@@ -266,7 +284,18 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
         old.values.resize(static_cast<long>(first.size()), static_cast<long>(second.size()));
         for (size_t a = 0; a < first.size(); ++a)
           for (size_t b = 0; b < second.size(); ++b) old.values(static_cast<long>(a), static_cast<long>(b)) = values_.at({first[a], second[b]});
-        start = SearchStart::warm(old.at(point.first, point.second));
+        auto row = std::find(second.begin(), second.end(), point.second);
+        auto column = std::find(first.begin(), first.end(), point.first);
+        std::vector<double> along;
+        if (row != second.end()) {
+          for (size_t a = 0; a < first.size(); ++a) along.push_back(old.values(static_cast<long>(a), row - second.begin()));
+          start = start_between(first, along, point.first, limits_);
+        } else if (column != first.end() && !one_axis()) {
+          for (size_t b = 0; b < second.size(); ++b) along.push_back(old.values(column - first.begin(), static_cast<long>(b)));
+          start = start_between(second, along, point.second, limits_);
+        } else {
+          start = SearchStart::warm(old.at(point.first, point.second));
+        }
       }
       auto [cold_fail, cold_pass] = cold_(point);
       searches_.emplace(point, Search(cold_fail, cold_pass, start, limits_));

@@ -89,6 +89,12 @@ double predict_on_line(const std::vector<double>& at, const std::vector<double>&
 // bands wide, around the parabola where the two agree within a band and around the line where they do not.
 SearchStart start_on_line(const std::vector<double>& at, const std::vector<double>& values, double x, const SearchLimits& limits);
 
+// How a search at a point that refinement added starts, from the values of the table before the round along a line
+// through the point: a verdict pair, one resolution wide, around the parabola through the three lines nearest the
+// point (the straight line where the table has two). Where the parabola strays more than four bands from the
+// straight line through the two nearest, the search starts warm, four bands wide, around the straight line.
+SearchStart start_between(const std::vector<double>& lines, const std::vector<double>& values, double x, const SearchLimits& limits);
+
 struct GridRounds {
   long probe = 3;  // rounds of midpoints added where a probe on an index line misses
   long gate = 2;   // rounds of index lines added through the gate points that miss

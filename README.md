@@ -252,6 +252,30 @@ so that the tables a process does not own cost it no runs. A whole `make audit` 
 cache and writes the libraries and the gate report in one piece. The committed libraries of tt_1p20V_25C were made
 that way on 8 cores.
 
+## Throughput
+
+`bench/throughput.sh` characterises sg13g2_dlhq_1 at tt_1p20V_25C from an empty cache, with only its hold_falling
+rise_constraint built afresh and the other constraint tables kept after their verdict pairs, once on 2 workers
+pinned to 2 cores and once on one worker per core. It prints wall time, CPU time, the cores kept busy, the runs and
+the mean runs a search, and fails when the two libraries differ apart from their command line. It is not part of
+CI. On this 8-core machine, before the change (commit 6af79ff) and after it (commit d3e7ce1):
+
+| Commit | Workers | Wall (s) | CPU (s) | Busy cores | Runs | Runs a search |
+|---|---|---|---|---|---|---|
+| 6af79ff | 2 | 239.4 | 414.2 | 1.73 (86 %) | 1,954 | 8.6 |
+| 6af79ff | 8 | 123.7 | 485.8 | 3.93 (49 %) | 1,954 | 8.6 |
+| d3e7ce1 | 2 | 249.3 | 492.2 | 1.97 (99 %) | 1,958 | 8.69 |
+| d3e7ce1 | 8 | 68.7 | 487.6 | 7.10 (89 %) | 1,958 | 8.69 |
+
+The busy share is the figure to compare. The CPU time of one and the same set of runs varies by a fifth from run
+to run here: a second run of 6af79ff on 2 workers took 296.5 s and 514.1 s of CPU, and a second run of d3e7ce1 took
+243.5 s and 480.2 s on 2 workers and 75.7 s and 540.0 s on 8. The libraries of every run were identical apart from
+their command line, before and after the change.
+
+The mean runs a search barely moved on this table, because only 8 of its 42 searches have two neighbours on their
+line. The others start cold (4), warm from one neighbour (4) or inside a table that a probe split (26), as before,
+and a start now asks for both ends of its first node together, which costs a run where the upper end fails.
+
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
