@@ -593,11 +593,15 @@ faults that the design as built does not have, and their rows say why.
      - Climbing past a node end whose verdict is already known costs no run, so the miss across zero costs 17 runs,
        as a cold search does. The pair is kept only where the parabola through three neighbours agrees with the line
        through two within one search resolution; elsewhere the search starts at the node two bands wide around the
-       prediction. Replayed on the 75 committed tables at tt_1p20V_25C, the pair alone took 8.23 runs a search and
-       this rule 7.21, against 9.23 for the earlier start from the previous value.
+       prediction. Replayed on the 75 committed tables at tt_1p20V_25C (commit 9ada61c), the pair alone took 8.28
+       runs a search and this rule 7.22, against 9.23 for the earlier start from the previous value. A point that
+       refinement adds starts from the pair around a parabola through the lines on either side, which interpolates
+       rather than extrapolates, unless it strays four bands from the straight line (6.85 runs against 7.51).
      - ``Search.PredictionAcrossZeroStaysWithinTheRunLimit``, ``Search.PredictionInsideThePairEndsInTwoRuns``,
-       ``Search.PredictionJustPastEitherEndFallsBackToTheSameValue``, ``Prediction.StartFromOneTwoOrThreeNeighbours``;
-       ``bench/replay_starts.cpp`` on ``lib/tt_1p20V_25C``.
+       ``Search.PredictionJustPastEitherEndFallsBackToTheSameValue``, ``Prediction.StartFromOneTwoOrThreeNeighbours``,
+       ``Prediction.AddedPointStartsFromTheThreeNearestLines``,
+       ``ConstraintGrid.PointsAddedOnAParabolaStartWithAPairNextToTheCell``; ``bench/replay_starts.cpp`` on
+       ``lib/tt_1p20V_25C``.
    * - R8-2
      - A cell whose verdicts are not monotonic can pass at the lower end of a pair and fail at the upper end, a state
        that a bisection asking one margin at a time never reaches.
@@ -625,9 +629,11 @@ faults that the design as built does not have, and their rows say why.
        1,658 s of sample against 15, in the plan's measured column.
      - serious
      - The re-proof starts each search with a verdict pair around the committed value, so a point that has not
-       moved costs two runs, and every stage shares the two workers. The README's Budgets table gives the stages of
-       the CI run of this change.
-     - The stage times that ``.ci/run`` prints.
+       moved costs two runs (72 searches of 2 runs in the sample, 7.0 runs before), and every stage shares the two
+       workers. The sample took 1,028 s in the CI run of commit d3e7ce1, against 1,113 s in that of commit 36546bd,
+       and is still past its share. Both workers are busy throughout, so only fewer runs can shorten it, and that
+       stays open.
+     - The stage times that ``.ci/run`` prints (README, Budgets).
    * - R8-6
      - Counts that a report gives could depend on the workers if they were taken as runs are asked for, and a
        comparison of two libraries would trip on their differing command lines.

@@ -153,16 +153,23 @@ and, from the fourth on, through the three nearest as well (a parabola). Where t
 within one search resolution, the search starts with a verdict pair on the node around the parabola's value, one
 resolution wide, and it has ended in two runs when the cell passes at the upper end and fails at the lower one.
 Otherwise it starts at the node two bands wide around the parabola's value, or around the line's where the two
-differ by more than a band. A point that refinement adds starts at the node four bands wide around the table it
-splits, and a re-proof starts every search with the verdict pair on the node whose passing end is the committed
-value, so a point that has not moved costs two runs.
+differ by more than a band. A point that refinement adds on a line the table already had starts with the verdict
+pair around the parabola through that line's three values nearest to it, unless the parabola strays more than four
+bands from the straight line through the nearest two, where it starts at the node four bands wide around the
+straight line. A point where two added lines cross starts at the node four bands wide around the value of the
+table it splits.
+A re-proof starts every search with the verdict pair on the node whose passing end is the committed value, so a
+point that has not moved costs two runs.
 
-We chose these starts by replaying the searches of the 75 committed tables at tt_1p20V_25C against a stand-in cell
-that passes above each committed value (`bench/replay_starts.cpp`, built with `cmake --build build/cmake --target
-replay_starts` and run on `lib/tt_1p20V_25C`). Over the 2,928 points with two or more neighbours on their line, a
-start at the node four bands wide around the previous value took 9.23 runs a search, a verdict pair one resolution
-wide around the line or parabola 8.23 (it ended in two runs at only 124 points, because a prediction seldom lands
-within one resolution of the cell), and the starts above 7.21.
+We chose these starts by replaying searches on the 75 committed tables at tt_1p20V_25C against a stand-in cell
+that passes just below each committed value (`bench/replay_starts.cpp`, built with `cmake --build build/cmake
+--target replay_starts` and run on `lib/tt_1p20V_25C` at commit 9ada61c). Over the 2,928 points with two or more
+neighbours on their line of constrained slews, a start at the node four bands wide around the previous value took
+9.23 runs a search, a verdict pair one resolution wide around the line or parabola 8.28 (it ended in two runs at
+only 117 points, because a prediction seldom lands within one resolution of the cell), and the starts above 7.22.
+Over the 1,968 points of inner lines that the straight line between their neighbours misses by more than a band, as
+where a probe splits an interval, the start around the straight line took 7.51 runs and the start around the
+parabola 6.85.
 
 Between grid points the tables are held to the band. A probe at the midpoint of every interval on the index lines
 is a verdict of two runs (the cell must pass at the interpolated value plus the band and fail at it less the band,
@@ -258,51 +265,58 @@ that way on 8 cores.
 rise_constraint built afresh and the other constraint tables kept after their verdict pairs, once on 2 workers
 pinned to 2 cores and once on one worker per core. It prints wall time, CPU time, the cores kept busy, the runs and
 the mean runs a search, and fails when the two libraries differ apart from their command line. It is not part of
-CI. On this 8-core machine, before the change (commit 6af79ff) and after it (commit d3e7ce1):
+CI. On this 8-core machine, before the change (commit 6af79ff) and after it (commit 9ada61c):
 
 | Commit | Workers | Wall (s) | CPU (s) | Busy cores | Runs | Runs a search |
 |---|---|---|---|---|---|---|
 | 6af79ff | 2 | 239.4 | 414.2 | 1.73 (86 %) | 1,954 | 8.6 |
 | 6af79ff | 8 | 123.7 | 485.8 | 3.93 (49 %) | 1,954 | 8.6 |
-| d3e7ce1 | 2 | 249.3 | 492.2 | 1.97 (99 %) | 1,958 | 8.69 |
-| d3e7ce1 | 8 | 68.7 | 487.6 | 7.10 (89 %) | 1,958 | 8.69 |
+| 9ada61c | 2 | 265.7 | 521.4 | 1.96 (98 %) | 1,958 | 8.69 |
+| 9ada61c | 8 | 73.3 | 515.1 | 7.03 (88 %) | 1,958 | 8.69 |
 
 The busy share is the figure to compare. The CPU time of one and the same set of runs varies by a fifth from run
-to run here: a second run of 6af79ff on 2 workers took 296.5 s and 514.1 s of CPU, and a second run of d3e7ce1 took
-243.5 s and 480.2 s on 2 workers and 75.7 s and 540.0 s on 8. The libraries of every run were identical apart from
-their command line, before and after the change.
+to run here: a second run of 6af79ff on 2 workers took 296.5 s and 514.1 s of CPU, and two runs of commit d3e7ce1,
+whose runs are the same in number, took 480.2 and 492.2 s of CPU on 2 workers and 487.6 and 540.0 s on 8. The
+libraries of every run were identical apart from their command line, before and after the change.
 
-The mean runs a search barely moved on this table, because only 8 of its 42 searches have two neighbours on their
-line. The others start cold (4), warm from one neighbour (4) or inside a table that a probe split (26), as before,
-and a start now asks for both ends of its first node together, which costs a run where the upper end fails.
+The mean runs a search did not move on this table. Only 8 of its 42 searches have two neighbours on their line of
+constrained slews, 8 start cold or from one neighbour, and the 26 points that probes added took as many runs in all
+from the parabola as from the straight line. A start now also asks for both ends of its first node together, which
+costs a run where the upper end fails.
 
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit 9e61d27 with an empty HOME,
-pinned to 2 cores with taskset, where the packages were already installed. An earlier run of the same program on the
-same machine, with the four cells outside the sample still at their older libraries, took 1,822 s, so the time of a
-run here can vary by 10 percent or more.
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit d3e7ce1 with an empty HOME,
+pinned to 2 cores with taskset, where the packages were already installed. Earlier runs of older commits on the same
+machine varied by 10 percent or more in total time, so a stage's time here is good to about that.
 
 | Stage | Measured on 2 cores | Budget |
 |---|---|---|
 | packages | 0 s | 1 min |
-| build, unit and bench tests | 387 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 1,280 s | 15 min |
-| moved committed table (`tests/stale_table.sh`) and merged libraries | 2 s | with the sample |
-| signoff, kit corners (logic once, arcs per corner, faults) | 377 s at tt alone | 11 min |
+| build, unit and bench tests | 416 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 1,028 s | 15 min |
+| moved committed table (`tests/stale_table.sh`) and merged libraries | 6 s | with the sample |
+| signoff, kit corners (logic once, arcs per corner, faults) | 295 s at tt alone | 11 min |
 | timed paths, Yosys, SDF at three kit corners | not built | 3 min |
 | device sweep, playback, two device faults | not built | 6 min |
 | method at three VDDs for one flop | not built | 3 min |
 | signoff, low-voltage corners | not built | 8 min |
-| total | 2,046 s (34.1 min) | 57 min |
+| total | 1,746 s (29.1 min) | 57 min |
 
-In that sample, delay and transition took 793 runs (274 s), input power 252 runs (70 s), and the constraints 2,674
-runs (910 s). Of those, the re-proof of the hold table took 72 searches of 7.0 runs on average, 844 gate verdict
-runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194 runs. A full audit of the six
-cells at tt_1p20V_25C is about 114,000 runs (99,816 of them constraint runs), about 1.1 s of one core each on
-average with all 8 cores of this machine busy. The committed libraries took about three and a half hours on 8
-cores, split into processes over one cache.
+The sample is still past its share of 15 minutes. Its runs are 793 of delay and transition, 252 of input power, 36
+of leakage, 10 of pin capacitance and 2,313 of constraints, and the two workers are busy throughout, so only fewer
+runs can shorten it. Of the constraint runs, the re-proof of the hold table took 72 searches of 2 runs each (7.0
+each before), 844 gate verdict runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194
+runs.
+
+A full audit of sg13g2_dfrbp_2 at tt_1p20V_25C from an empty cache, with every table built afresh, took 11,562 runs
+in 1,148 s on 6 workers pinned to 6 cores, 98 percent of them busy, at 0.59 s of CPU a run (commit d3e7ce1, while
+CI ran on the other 2 cores). Its library was identical to the committed one apart from its header. The committed
+libraries of the six cells took about 114,000 runs. At that cost a run and 88 to 98 percent of 8 cores busy, a full
+corner would need about 2.4 to 2.6 hours on 8 cores, give or take the fifth by which the CPU time of a run varies
+here, against about three and a half hours before this change. That is an estimate; the six cells were not
+audited whole with this change.
 
 ## Files
 
@@ -315,3 +329,4 @@ cores, split into processes over one cache.
 | `tests/` | unit tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `doc/` | the design review table and the constraint gate report of the committed libraries |
 | `ci/` | the CI sample, the list of committed fragments and the package installer |
+| `bench/` | the throughput benchmark and the replay of search starts, neither run by CI |
