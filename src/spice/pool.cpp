@@ -217,15 +217,10 @@ long Pool::submit(nlohmann::json job) {
 }
 
 // A worker keeps its deck where a job of it waits. Otherwise it takes the deck with the most jobs waiting, the oldest
-// such job first, so that a load serves as many runs as it can.
+// such job first, so that a load serves as many runs as it can. Workers that keep their deck choose first, so that a
+// switching worker does not take the job that a worker holding its deck is free for.
 void Pool::dispatch() {
-  for (auto& worker : workers_) {
-    if (worker.job >= 0 || waiting_.empty()) continue;
-    auto next = std::find_if(waiting_.begin(), waiting_.end(), [&](const Waiting& entry) { return entry.deck == worker.deck; });
-    if (next == waiting_.end()) {
-      auto most = std::max_element(waiting_per_deck_.begin(), waiting_per_deck_.end()) - waiting_per_deck_.begin();
-      next = std::find_if(waiting_.begin(), waiting_.end(), [&](const Waiting& entry) { return entry.deck == most; });
-    }
+  auto send = [&](Worker& worker, std::deque<Waiting>::iterator next) {
     auto entry = std::move(*next);
     waiting_.erase(next);
     --waiting_per_deck_[static_cast<size_t>(entry.deck)];
@@ -234,6 +229,16 @@ void Pool::dispatch() {
     worker.points = entry.job.at("points").size();
     worker.deck = entry.deck;
     write_all(worker.to_worker, entry.job.dump() + "\n");
+  };
+  for (auto& worker : workers_) {
+    if (worker.job >= 0 || waiting_.empty()) continue;
+    auto next = std::find_if(waiting_.begin(), waiting_.end(), [&](const Waiting& entry) { return entry.deck == worker.deck; });
+    if (next != waiting_.end()) send(worker, next);
+  }
+  for (auto& worker : workers_) {
+    if (worker.job >= 0 || waiting_.empty()) continue;
+    auto most = std::max_element(waiting_per_deck_.begin(), waiting_per_deck_.end()) - waiting_per_deck_.begin();
+    send(worker, std::find_if(waiting_.begin(), waiting_.end(), [&](const Waiting& entry) { return entry.deck == most; }));
   }
 }
 
