@@ -282,14 +282,16 @@ libraries of every run were identical apart from their command line, before and 
 The mean runs a search did not move on this table. Only 8 of its 42 searches have two neighbours on their line of
 constrained slews, 8 start cold or from one neighbour, and the 26 points that probes added took as many runs in all
 from the parabola as from the straight line. A start now also asks for both ends of its first node together, which
-costs a run where the upper end fails.
+costs a run where the upper end fails. Over the 409 searches of a whole cell the mean fell from 8.44 to 7.23
+(Budgets, below).
 
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
 project has joined it. The measured column is one `.ci/run` on a clean clone of commit d3e7ce1 with an empty HOME,
-pinned to 2 cores with taskset, where the packages were already installed. Earlier runs of older commits on the same
-machine varied by 10 percent or more in total time, so a stage's time here is good to about that.
+pinned to 2 cores with taskset, where the packages were already installed. For its first 19 minutes an audit on 6
+workers ran on the other 6 cores of the machine, which can only have slowed it. Earlier runs of older commits on
+the same machine varied by 10 percent or more in total time, so a stage's time here is good to about that.
 
 | Stage | Measured on 2 cores | Budget |
 |---|---|---|
@@ -310,13 +312,20 @@ runs can shorten it. Of the constraint runs, the re-proof of the hold table took
 each before), 844 gate verdict runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194
 runs.
 
-A full audit of sg13g2_dfrbp_2 at tt_1p20V_25C from an empty cache, with every table built afresh, took 11,562 runs
-in 1,148 s on 6 workers pinned to 6 cores, 98 percent of them busy, at 0.59 s of CPU a run (commit d3e7ce1, while
-CI ran on the other 2 cores). Its library was identical to the committed one apart from its header. The committed
-libraries of the six cells took about 114,000 runs. At that cost a run and 88 to 98 percent of 8 cores busy, a full
-corner would need about 2.4 to 2.6 hours on 8 cores, give or take the fifth by which the CPU time of a run varies
-here, against about three and a half hours before this change. That is an estimate; the six cells were not
-audited whole with this change.
+A full audit of sg13g2_dfrbp_2 at tt_1p20V_25C from an empty cache, with every table built afresh on 6 workers
+pinned to 6 cores while CI ran on the other 2, gives the cost of a whole cell:
+
+| Commit | Runs | Wall (s) | CPU (s) | Busy cores | Constraint runs | Runs a search (409 searches) |
+|---|---|---|---|---|---|---|
+| 9e61d27, committed library | | | | | 10,330 | 8.44 |
+| d3e7ce1 | 11,562 | 1,148 | 6,764 | 5.89 (98 %) | 10,341 | 8.46 |
+| fe88669 | 11,065 | 1,453 | 7,741 | 5.33 (89 %) | 9,838 | 7.23 |
+
+Both libraries were identical to the committed one apart from their header. The first row's counts are those of
+`doc/constraint_gate_tt_1p20V_25C.md`, whose runs were made by several processes sharing one cache, so it has no
+single time for the cell. The committed libraries of the six cells took about 114,000 runs. At 0.59 to 0.70 s of
+CPU a run and 89 to 98 percent of 8 cores busy, a full corner would need about 2.4 to 3.1 hours on 8 cores, against
+about three and a half hours before this change. That is an estimate; the six cells were not audited whole with this change.
 
 ## Files
 
