@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <optional>
 #include <set>
 
 #include "core/error.h"
@@ -250,6 +251,23 @@ std::vector<Trial> ConstraintGrid::count_verdicts(std::vector<Trial> need, const
 }
 
 std::vector<Trial> ConstraintGrid::grid_wanted() {
+  // The table before a round of added lines, taken once: every point the round added starts in this same call, before
+  // any of its values is known.
+  std::optional<liberty::Table> old;
+  auto table_before = [&]() -> const liberty::Table& {
+    if (old) return *old;
+    old.emplace();
+    for (double x : first_)
+      if (values_.count({x, second_.front()}) && values_.count({x, second_.back()})) old->index1.push_back(x);
+    for (double y : second_)
+      if (values_.count({first_.front(), y}) && values_.count({first_.back(), y})) old->index2.push_back(y);
+    old->values.resize(static_cast<long>(old->index1.size()), static_cast<long>(old->index2.size()));
+    for (size_t a = 0; a < old->index1.size(); ++a)
+      for (size_t b = 0; b < old->index2.size(); ++b)
+        old->values(static_cast<long>(a), static_cast<long>(b)) = values_.at({old->index1[a], old->index2[b]});
+    return *old;
+  };
+
   // start the searches whose warm start is known
   for (size_t i = 0; i < first_.size(); ++i)
     for (size_t j = 0; j < second_.size(); ++j) {
@@ -273,28 +291,20 @@ std::vector<Trial> ConstraintGrid::grid_wanted() {
       } else {
         // a point that refinement added starts from the table it splits: on one of its lines, from the values
         // along that line, and elsewhere warm from its interpolated value
-        std::vector<double> first, second;
-        for (double x : first_)
-          if (values_.count({x, second_.front()}) && values_.count({x, second_.back()})) first.push_back(x);
-        for (double y : second_)
-          if (values_.count({first_.front(), y}) && values_.count({first_.back(), y})) second.push_back(y);
-        liberty::Table old;
-        old.index1 = first;
-        old.index2 = second;
-        old.values.resize(static_cast<long>(first.size()), static_cast<long>(second.size()));
-        for (size_t a = 0; a < first.size(); ++a)
-          for (size_t b = 0; b < second.size(); ++b) old.values(static_cast<long>(a), static_cast<long>(b)) = values_.at({first[a], second[b]});
+        auto& before = table_before();
+        auto& first = before.index1;
+        auto& second = before.index2;
         auto row = std::find(second.begin(), second.end(), point.second);
         auto column = std::find(first.begin(), first.end(), point.first);
         std::vector<double> along;
         if (row != second.end()) {
-          for (size_t a = 0; a < first.size(); ++a) along.push_back(old.values(static_cast<long>(a), row - second.begin()));
+          for (size_t a = 0; a < first.size(); ++a) along.push_back(before.values(static_cast<long>(a), row - second.begin()));
           start = start_between(first, along, point.first, limits_);
         } else if (column != first.end() && !one_axis()) {
-          for (size_t b = 0; b < second.size(); ++b) along.push_back(old.values(column - first.begin(), static_cast<long>(b)));
+          for (size_t b = 0; b < second.size(); ++b) along.push_back(before.values(column - first.begin(), static_cast<long>(b)));
           start = start_between(second, along, point.second, limits_);
         } else {
-          start = SearchStart::warm(old.at(point.first, point.second));
+          start = SearchStart::warm(before.at(point.first, point.second));
         }
       }
       auto [cold_fail, cold_pass] = cold_(point);
@@ -347,12 +357,12 @@ std::vector<Trial> ConstraintGrid::wanted() {
         for (auto& [point, axis] : probe_points())
           for (auto& trial : pair_of(point)) stage_trials_.push_back(trial);
       }
-      auto probes = probe_points();
       std::vector<Trial> need;
       for (auto& trial : stage_trials_)
         if (!known(trial)) need.push_back(trial);
       if (!need.empty()) return count_verdicts(need, {});
       stage_trials_.clear();
+      auto probes = probe_points();
       for (auto& [point, axis] : probes) probed_.insert(point);
       stats_.probe_points = static_cast<long>(probed_.size());
       std::set<double> first_splits, second_splits;

@@ -341,12 +341,6 @@ void ConstraintRuns::finish() {
   }
 }
 
-void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells) {
-  ConstraintRuns runs(simulator, cells);
-  simulator.drain();
-  runs.finish();
-}
-
 PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
                          const Coordinate& point, std::optional<double> guess) {
   ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, false, {}, {}};

@@ -71,8 +71,6 @@ class ConstraintRuns {
   long next_report_ = 500;
 };
 
-// The same, with the simulator drained in between
-void characterise_constraints(spice::Simulator& simulator, std::vector<ConstraintCell>& cells);
 
 // One constraint or pulse table of one cell, named for a search or a verdict outside any grid
 struct TableChoice {
