@@ -7,8 +7,9 @@ JOBS ?= $(shell nproc)
 SAMPLE ?= ci/sample.toml
 COMMITTED ?= ci/committed.toml
 CORNERS := $(notdir $(wildcard lib/*))
+KIT_CORNERS := $(shell awk '/^name =/ {name = $$3} /^kit_tables =/ {print name}' grids/corners.toml | tr -d '"')
 
-.PHONY: all deps build test audit libs sample clean
+.PHONY: all deps build test audit libs sample paths clean
 
 all: build
 
@@ -38,6 +39,20 @@ sample: build
 libs: build
 	@for corner in $(CORNERS); do \
 	  $(BINARY) merge --name overdrive_$$corner --out $(BUILD)/lib/overdrive_$$corner.lib lib/$$corner/*.lib || exit 1; \
+	done
+
+# Yosys mapping, OpenSTA timing and the SDF round trip of tests/cases/paths at every corner with libraries, and
+# the timed-path gate against ngspice; reports go to build/reports/paths_CORNER.md. A kit corner without libraries
+# must stand on signoff/pending.
+paths: libs
+	@for corner in $(CORNERS); do \
+	  $(BINARY) paths --corner $$corner --library $(BUILD)/lib/overdrive_$$corner.lib --build $(BUILD) || exit 1; \
+	done; \
+	for corner in $(KIT_CORNERS); do \
+	  [ -d lib/$$corner ] && continue; \
+	  grep -q "^overdrive:liberty:$$corner/present" signoff/pending || \
+	    { echo "paths: kit corner $$corner has no libraries and no row in signoff/pending"; exit 1; }; \
+	  echo "paths: $$corner not timed, because it has no libraries yet (it stands on signoff/pending)"; \
 	done
 
 clean:

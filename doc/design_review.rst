@@ -148,7 +148,8 @@ Later review of the constraint plan
 -----------------------------------
 
 These rows of the later review cover the constraint tables, which are built now. R3-1 (a timed path through
-sg13g2_dfrbp_2 with Q_N open), R3-2, R3-3, R3-8 and R3-9 (device tables) wait for their parts.
+sg13g2_dfrbp_2 with Q_N open) is in the review of the timed paths below. R3-2, R3-3, R3-8 and R3-9 (device
+tables) wait for their parts.
 
 .. list-table::
    :header-rows: 1
@@ -651,3 +652,93 @@ faults that the design as built does not have, and their rows say why.
        failed, and a cell left out by its leakage or capacitance runs is left out whole; its other runs are only
        wasted. This path has been read, not run.
      - None runs it.
+
+Review of the timed paths
+-------------------------
+
+A fresh reviewer was given only the specification, the plan and a change to it: the test design, the Yosys
+mapping, the OpenSTA scripts, the transistor-level deck made from the mapped netlist, the comparison of path delays
+and one SDF entry against its table. The reviewer ran OpenSTA, Yosys and ngspice on a prototype of the design at
+tt_1p20V_25C while the build went on, and the findings were taken in before the change was committed. R3-1 comes
+from the earlier review and is built here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R3-1
+     - With Q_N unloaded, CLK-to-Q rise of sg13g2_dfrbp_2 is up to 6 percent slower than the table, which is made
+       with both outputs loaded alike. Liberty cannot express the dependence.
+     - minor
+     - The tables keep signoff's loading. The test design holds one flop with Q into 47 fF and Q_N open, and one with
+       both outputs into 47 fF, and the README states the effect with its size.
+     - ``make paths`` at tt_1p20V_25C: CLK-to-Q rise into 47 fF is 319.66 ps in ngspice with Q_N open and 301.33 ps
+       with Q_N loaded alike, against 300.96 ps from the table (-5.85 and -0.12 percent).
+   * - R9-1
+     - ``report_checks -to X -fall_to X`` reports the worse of the two edges, and the JSON report does not say which
+       edge it holds, so q_both fall was read as its rise (+13.5 percent) and lockup_q fall +22.5 percent.
+     - major
+     - Each report names its edge alone (``-rise_to`` or ``-fall_to``). The arrival and slew are taken again from
+       the driver pin's edge-specific properties, which must agree with the JSON to its four digits, so a report of
+       the other edge fails. This is how the fault was found during the build, before the review came back.
+     - ``StaReport.PreciseArrivalMustAgreeToFourDigits``; every row of ``build/reports/paths_tt_1p20V_25C.md``.
+   * - R9-2
+     - A gate on the signed error (STA - ngspice) / ngspice would never fail a table that is too fast, and the
+       design sits on the negative side (-5.85 percent with Q_N open).
+     - major
+     - The gate takes the absolute error.
+     - ``PathGate.JustPastTenPercentFailsAndJustInsidePasses`` (both signs), ``PathGate.WorseOfTwoUnequalEndsInBothOrders``
+       (+3 against -7 percent).
+   * - R9-3
+     - A check for left-over flops and latches alone cannot fail: ``dfflibmap`` emulates a flop that the library
+       lacks (set and reset together, a falling clock, an enable) with library flops and ``$_MUX_`` or ``$_NOT_``
+       gates.
+     - major
+     - The library holds sequential cells only, so the Yosys script fails on any cell of Yosys's own library left
+       after mapping and lists them.
+     - ``PathTools.FlopThatTheLibraryCannotMapFailsYosys`` (set and reset together). A falling-clock flop was run
+       by the reviewer only.
+   * - R9-4
+     - Without ``sta_preset_clear_arcs_enabled`` OpenSTA writes every RESET_B and SET_B IOPATH as 0, reads it back
+       without a warning, and a check of CLK-to-Q alone passes.
+     - major
+     - The SDF check compares five entries with their tables: CLK-to-Q rise and fall and RESET_B-to-Q fall of the
+       flop with Q_N open, and SETUP of D rising and falling of the flop that the toggled input feeds.
+     - ``PathTools.ResetArcsLeftOutOfTheSdfFailTheCheck`` runs a copy of the OpenSTA script without the variable.
+   * - R9-5
+     - Corners come from whatever lies under ``lib/``, so a kit corner without libraries is neither timed nor named.
+     - minor
+     - ``make paths`` names each kit corner it does not time and fails unless that corner stands on
+       ``signoff/pending``. A low-voltage corner is timed once its libraries are under ``lib/``.
+     - ``make paths`` in CI prints the two kit corners it did not time.
+   * - R9-6
+     - The budget: about 100 s of one core per corner, so three kit corners would take most of the 3 minutes on
+       2 cores. The reviewer also found that ngspice ignores ``OMP_NUM_THREADS`` and runs two threads.
+     - minor
+     - The workers already set ``num_threads=1`` in each session, and the run at tt took 47 s of one core at a
+       maximum step of a quarter of the longest path. The same run at a tenth of that step moved no delay by
+       more than 0.01 ps and took 74 s.
+     - CI's printed stage time for ``paths``.
+   * - R9-7
+     - At 0.6 V the stated 80 ps slews lie below the scaled delay index, and OpenSTA would extrapolate on every
+       launching arc.
+     - minor
+     - A stated slew outside the library's delay index is an error. A low-voltage corner will need its own slews in
+       the bench when its libraries land.
+     - Read, not run: no low-voltage library exists yet.
+   * - R9-8
+     - With reset arcs enabled, OpenSTA merges the RESET_B-to-Q slew into the Q nets, which moves clocked arrivals
+       (latch_q fall from 394.4 to 395.3 ps in the reviewer's run).
+     - minor
+     - Paths are timed with reset arcs disabled, and the variable is set only before ``write_sdf``.
+     - The JSON and property cross-check of R9-1 at every end.
+
+OpenSTA's ``write_sdf`` writes no check for the ``non_seq_setup_rising`` and ``non_seq_hold_rising`` tables of
+sg13g2_sdfbbp_1 (SET_B against RESET_B), and ``report_annotated_delay`` lists the hold as not annotated after the
+round trip. It stands on ``signoff/pending`` as a tool row.
+

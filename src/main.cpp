@@ -11,6 +11,7 @@
 #include "core/error.h"
 #include "core/toml_util.h"
 #include "liberty/writer.h"
+#include "paths/paths.h"
 
 namespace fs = std::filesystem;
 using namespace overdrive;
@@ -102,6 +103,17 @@ int main(int argc, char** argv) {
   merge->add_option("--name", name, "library name")->required();
   merge->add_option("files", inputs, "per-cell libraries")->required();
 
+  std::string paths_library, paths_bench = "tests/cases/paths/bench.toml";
+  auto paths = app.add_subcommand(
+      "paths", "map the timed-path design with a corner's merged library, time it with OpenSTA, write and read back SDF, "
+               "and compare every path end with ngspice");
+  paths->add_option("--corner", corner, "corner from grids/corners.toml")->required();
+  paths->add_option("--library", paths_library, "the corner's merged library")->required();
+  paths->add_option("--bench", paths_bench, "the testbench description");
+  paths->add_option("--kit", kit, "process kit (only ihp-sg13g2)");
+  paths->add_option("--root", root, "project folder with decks/, grids/, sta/ and yosys/");
+  paths->add_option("--build", build, "cache, run folders and build/paths");
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& error) {
@@ -111,7 +123,7 @@ int main(int argc, char** argv) {
     if (app.get_subcommands().empty()) {
       auto stray = app.remaining();
       if (stray.empty())
-        message = "give a subcommand, audit or merge";
+        message = "give a subcommand: audit, merge or paths";
       else
         message = (stray.front().rfind("-", 0) == 0 ? "unknown option " : "unknown subcommand ") + stray.front();
     }
@@ -170,6 +182,19 @@ int main(int argc, char** argv) {
         }
       }
       return complete ? 0 : 1;
+    }
+    if (*paths) {
+      paths::PathsOptions options;
+      options.kit = kit;
+      options.corner = corner;
+      options.library = paths_library;
+      options.bench = paths_bench;
+      options.root = root;
+      options.build = build;
+      if (paths::run_paths(options)) return 0;
+      std::cerr << "overdrive-audit: the timed paths at " << corner << " missed (see build/reports/paths_" << corner
+                << ".md)\n";
+      return 1;
     }
     if (*merge) {
       std::vector<fs::path> files(inputs.begin(), inputs.end());

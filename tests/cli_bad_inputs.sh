@@ -102,4 +102,28 @@ printf '[[fragment]]\ncorner = "tt_1p20V_25C"\ncells = ["sg13g2_dfrbp_2"]\nconst
 expect_error sample_reprove_garbled "reprove must be true or false" \
   "$binary" audit --sample "$work/garbled_reprove.toml" --root "$root"
 
+# the timed paths: no library given, a wrong kit, an unknown corner and a library that is not there
+expect_usage_error paths_without_library "--library" -- "$binary" paths --corner tt_1p20V_25C
+expect_paths_error() {
+  local name=$1 pattern=$2
+  shift 2
+  local out="$work/$name"
+  mkdir -p "$out"
+  "$@" --build "$out/build" --root "$root" --bench "$root/tests/cases/paths/bench.toml" >"$out/log" 2>&1
+  local status=$?
+  if [ "$status" -ne 2 ]; then
+    echo "FAIL $name: exit status $status, not 2"; cat "$out/log"; failures=$((failures + 1))
+  elif ! grep -q -- "$pattern" "$out/log"; then
+    echo "FAIL $name: no '$pattern' in:"; cat "$out/log"; failures=$((failures + 1))
+  else
+    echo "ok   $name: $(tail -n 1 "$out/log")"
+  fi
+}
+expect_paths_error paths_nokit "unknown kit nokit" \
+  "$binary" paths --kit nokit --corner tt_1p20V_25C --library "$root/lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib"
+expect_paths_error paths_unknown_corner "unknown corner tt_9p99V_25C" \
+  "$binary" paths --corner tt_9p99V_25C --library "$root/lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib"
+expect_paths_error paths_missing_library "missing library $work/none.lib" \
+  "$binary" paths --corner tt_1p20V_25C --library "$work/none.lib"
+
 [ "$failures" -eq 0 ] || { echo "$failures bad-input cases failed"; exit 1; }

@@ -43,7 +43,7 @@ Corners read_corners(const std::filesystem::path& path) {
 Limits read_limits(const std::filesystem::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
-  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator", "constraint", "leakage"}, where);
+  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator", "constraint", "leakage", "paths"}, where);
   Limits limits;
   auto& transient = get_table(table, "transient", where);
   limits.max_points = get_integer(transient, "max_points", where + " [transient]");
@@ -91,6 +91,12 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.leakage_settled_pct = get_number(leakage, "settled_pct", here);
   if (!(limits.leakage_hold_units > 0) || !(limits.leakage_window_units > 0) || !(limits.leakage_settled_pct > 0))
     fail(here + ": a limit is out of range");
+  auto& paths = get_table(table, "paths", where);
+  auto there = where + " [paths]";
+  reject_unknown_keys(paths, {"error_pct", "sdf_pct"}, there);
+  limits.path_error_pct = get_number(paths, "error_pct", there);
+  limits.sdf_pct = get_number(paths, "sdf_pct", there);
+  if (!(limits.path_error_pct > 0) || !(limits.sdf_pct > 0)) fail(there + ": a limit is out of range");
   if (limits.max_points < 100 || limits.probe_tries < 1 || limits.refine_rounds < 0 || limits.first_guess <= 0 ||
       limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_ramp_units <= 0 ||
       limits.cap_guess <= 0)

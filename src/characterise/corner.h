@@ -53,6 +53,10 @@ struct Limits {
   double leakage_hold_units = 0;     // after the state is written, before the first window
   double leakage_window_units = 0;   // each of the two windows
   double leakage_settled_pct = 0;    // the two windows' mean currents agree this closely
+
+  // timed paths
+  double path_error_pct = 0;         // OpenSTA against ngspice, worst over every crossing
+  double sdf_pct = 0;                // an SDF entry against the table it came from
 };
 
 Limits read_limits(const std::filesystem::path& path);
