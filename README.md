@@ -15,17 +15,18 @@ built yet stands in `signoff/pending`.
 ## Set-up
 
 On a fresh Debian 13 machine with ngspice's shared library (libngspice, with `ngspice/sharedspice.h`), the
-ihp-sg13g2 kit under `$PDK_ROOT` and the `signoff` command, three commands cover everything. Each installs any
-missing Debian package first (through sudo when not run as root).
+ihp-sg13g2 kit under `$PDK_ROOT`, Yosys, OpenSTA (`sta`) and the `signoff` command, four commands cover everything.
+Each installs any missing Debian package first (through sudo when not run as root).
 
 | Command | What it does |
 |---|---|
 | `make audit` | builds, characterises every committed fragment (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib`, and merges each corner into `build/lib/overdrive_CORNER.lib` |
 | `make sample` | proves the CI sample (`ci/sample.toml`) again against `lib/` and writes it to `build/lib/CORNER/CELL.lib` |
 | `make test` | builds and runs the unit tests (GoogleTest) and the bad-input test through ctest |
+| `make paths` | maps the test design with each corner's merged library, times it with OpenSTA, writes and reads back SDF, and compares every path end with ngspice (Timed paths, below) |
 
-`.ci/run` calls `make test`, proves the sample again with `make sample`, runs `tests/stale_table.sh`, and runs
-`signoff run signoff/overdrive.toml` whole. CI proves what the audit made rather than refining it again, so its cost
+`.ci/run` calls `make test`, proves the sample again with `make sample`, runs `tests/stale_table.sh` and
+`make paths`, and runs `signoff run signoff/overdrive.toml` whole. CI proves what the audit made rather than refining it again, so its cost
 does not depend on how the tables came out. The sample covers sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C.
 Their delay, transition, capacitance, internal power and leakage tables are run at the committed index, with no
 refinement probes. The hold_rising rise_constraint table of sg13g2_dfrbp_2 is searched at every point of its
@@ -67,6 +68,10 @@ own for anything it checks. It is configured in `signoff/overdrive.toml`, which 
 `signoff/overdrive.limits.toml` (corners, cells and bars). Only a run whose last line reads `SIGNOFF PASS` is
 signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every open part is a row of
 `signoff/pending`, which CI prints.
+
+Mapping a design, whole timed paths and SDF are not among signoff's checks (`signoff help models`, "Yours to
+test"), so they are ours, in `make paths` (Timed paths, mapping and SDF, below). The timed-path gate never stands on
+`signoff/pending`, and CI fails when it misses.
 
 ## How a cell is characterised
 
@@ -259,6 +264,88 @@ so that the tables a process does not own cost it no runs. A whole `make audit` 
 cache and writes the libraries and the gate report in one piece. The committed libraries of tt_1p20V_25C were made
 that way on 8 cores.
 
+## Timed paths, mapping and SDF
+
+The tables are judged one arc at a time by signoff. `make paths` judges them in use: a small design made of our
+cells only is mapped by Yosys with each corner's merged library, timed by OpenSTA, and run at transistor level in
+ngspice, and every path end's arrival is compared. The design is `tests/cases/paths/paths.v`, and its stimulus and
+loads are in `tests/cases/paths/bench.toml`.
+
+| Part | Cells | Written as |
+|---|---|---|
+| shift chain of three, each Q into the next D, reset low | sg13g2_dfrbp_2 | RTL, mapped by `dfflibmap` |
+| Q into a 47 fF output with Q_N open | sg13g2_dfrbp_2 | RTL |
+| Q and Q_N each into a 47 fF output | sg13g2_dfrbp_2 | instance |
+| latch open while CLK is high, fed by the chain | sg13g2_dlhq_1 | RTL, mapped by `dfflibmap` |
+| clock gate whose GCLK clocks two flops in series | sg13g2_slgcp_1, sg13g2_dfrbp_2 | gate instance, flops RTL |
+| two scan flops in series, SCE held low | sg13g2_sdfrbpq_1, sg13g2_sdfbbp_1 | instances |
+| latch open while CLK is low, after the first scan flop | sg13g2_dllrq_1 | instance |
+
+`yosys/map.ys` runs `proc`, `techmap` and `dfflibmap` and fails, listing them, when any cell of Yosys's own library
+is left. The library holds sequential cells only, so that also catches a flop which `dfflibmap` would build from
+library flops and gates (set and reset together, a falling clock, an enable). The program then reads the mapped
+netlist and writes the SDC: one clock on `clk` with a 20 ns period, propagated through the clock gate, 80 ps on
+every input (`set_input_transition`, so the clock source is an ideal ramp), the output loads, case analysis on the
+held inputs, and no input delays, so that every reported path starts at a clock edge. The path ends are every
+output port and every data pin (a pin with setup timing) whose net a cell output drives, one per net.
+`sta/timed_paths.tcl` reports each end and edge with `report_checks -rise_to` or `-fall_to` in JSON, which gives
+the launching clock edge. The JSON holds four digits, so the arrival and slew are read again from the driving pin's
+properties, and the two must agree. OpenSTA's reset and set arcs stay disabled while the paths are timed, because
+they would merge the reset's slew into the Q nets, and are enabled before `write_sdf`, which otherwise writes them as
+zero. `sta/read_sdf.tcl` reads the SDF back in a fresh OpenSTA. Both runs fail on any line that begins with Warning
+or Error, a non-zero exit, or a script that stops before its last line.
+
+The deck `decks/paths.sp` instantiates the kit's subcircuits in their `.subckt` port order, with the corner's models
+and temperature, ideal ramps of the stated slews (the same ramps as the characterisation benches), the output loads
+and no wires, as in OpenSTA. The clock's half period is four times the longest path delay that OpenSTA reports, the
+input `d` toggles in each low phase, and the reset is released half a period before the first edge. The first cycle
+is not compared. Each crossing of an end's output threshold is timed from the latest clock crossing, at the clock
+port, in the direction of the edge that OpenSTA says launches it (the falling edge for the latch open while CLK is
+low). The gate fails when the error |STA - ngspice| / ngspice of any crossing is above 10 percent, when an end never
+rises or never falls, or switches twice between two clock edges, and on any report or line that does not parse.
+Slews are printed beside the delays and are not gated.
+
+Five SDF entries are compared with the tables they came from, within 0.1 percent: CLK to Q rise and fall and
+RESET_B to Q fall of the flop with Q_N open, at the 80 ps port slew and the 47 fF load, and SETUP of D rising and
+falling of the first flop of the chain. Rise and fall of CLK to Q differ by 13.6 percent there, so a swapped edge
+or a doubled value shows.
+
+At tt_1p20V_25C (`make paths` on commit c78085c, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+6 percent, and all but the two with Q_N open within 2.7 percent:
+
+| End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
+|---|---|---|---|---|
+| _07_/D | chain flop 1, CLK to Q | 250.43 / 217.19 | 251.46 / 218.05 | -0.409 / -0.395 |
+| _12_/D | chain flop 2, CLK to Q | 255.16 / 222.22 | 256.87 / 222.71 | -0.667 / -0.221 |
+| _06_/D | chain flop 3, CLK to Q | 252.09 / 218.74 | 253.46 / 219.64 | -0.541 / -0.41 |
+| latch_q | chain flop 3, then the open latch D to Q | 448.83 / 387.06 | 452.59 / 392.07 | -0.829 / -1.28 |
+| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 365.54 / 333.75 | 367.97 / 332.03 | -0.661 / 0.518 |
+| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 363.74 / 331.3 | 365.79 / 330.3 | -0.561 / 0.304 |
+| q_open | CLK to Q into 47 fF, Q_N open | 300.96 / 264.92 | 319.66 / 276.24 | -5.85 / -4.1 |
+| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.96 / 264.92 | 301.33 / 265.32 | -0.125 / -0.152 |
+| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 239.75 / 268.23 | 240.59 / 269.53 | -0.349 / -0.486 |
+| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 204.12 / 210.71 | 199.99 / 205.25 | 2.06 / 2.66 |
+| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.79 / 280.2 | 336.5 / 286.35 | -2.59 / -2.15 |
+| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.35 / 204.05 | -2.06 / -2.02 |
+
+The five SDF entries agree with their tables within 0.0004 percent. The ss and ff corners have no libraries yet, and
+`make paths` names them and checks that they stand on `signoff/pending`.
+
+### Known limits
+
+Liberty cannot say that Q's delay depends on Q_N's load, and it does (Design review, R3-1). The tables are made with
+both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open, CLK-to-Q of sg13g2_dfrbp_2 at
+80 ps clock slew takes 319.66 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
+loaded alike (6.1 and 4.1 percent slower) and 300.96 and 264.92 ps from the table. OpenSTA is thus 5.85 percent
+optimistic on that path (`make paths` on commit c78085c).
+
+OpenSTA's `write_sdf` writes no check for the `non_seq_setup_rising` and `non_seq_hold_rising` tables of
+sg13g2_sdfbbp_1 (SET_B against RESET_B), so a simulation annotated from our SDF does not check that release order.
+It stands on `signoff/pending` as a tool row.
+
+The stated slews must lie within the library's delay index, or the run stops. The low-voltage corners will need
+slews of their own in the bench, because their index is scaled by the corner's slower edges.
+
 ## Throughput
 
 `bench/throughput.sh` characterises sg13g2_dlhq_1 at tt_1p20V_25C from an empty cache, with only its hold_falling
@@ -331,11 +418,12 @@ about three and a half hours before this change. That is an estimate; the six ce
 
 | Folder | Contains |
 |---|---|
-| `src/` | the program: `spice/` (session, workers, cache), `measure/`, `liberty/`, `characterise/` |
+| `src/` | the program: `spice/` (session, workers, cache), `measure/`, `liberty/`, `characterise/`, `paths/` (netlist and SDF readers, bench, timed-path gate) |
 | `cells/`, `decks/`, `grids/` | cell descriptions, deck templates, corners and limits |
+| `yosys/`, `sta/` | the Yosys mapping script and the OpenSTA scripts of `make paths` |
 | `lib/CORNER/` | committed per-cell libraries, generated by `make audit` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
-| `doc/` | the design review table and the constraint gate report of the committed libraries |
+| `doc/` | the design review table, the constraint gate report of the committed libraries and the timed-path report at tt_1p20V_25C |
 | `ci/` | the CI sample, the list of committed fragments and the package installer |
 | `bench/` | the throughput benchmark and the replay of search starts, neither run by CI |
