@@ -701,8 +701,8 @@ from the earlier review and is built here.
      - major
      - The library holds sequential cells only, so the Yosys script fails on any cell of Yosys's own library left
        after mapping and lists them.
-     - ``PathTools.FlopThatTheLibraryCannotMapFailsYosys`` (set and reset together). A falling-clock flop was run
-       by the reviewer only.
+     - ``PathTools.FlopThatTheLibraryCannotMapFailsYosys`` (set and reset together, 2 ``$_MUX_`` and 4
+       ``$_NOT_`` left), ``PathTools.FallingEdgeFlopFailsYosys`` (one ``$_NOT_``).
    * - R9-4
      - Without ``sta_preset_clear_arcs_enabled`` OpenSTA writes every RESET_B and SET_B IOPATH as 0, reads it back
        without a warning, and a check of CLK-to-Q alone passes.

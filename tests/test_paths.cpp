@@ -510,6 +510,16 @@ TEST(PathTools, FlopThatTheLibraryCannotMapFailsYosys) {
   fs::remove_all(folder);
 }
 
+TEST(PathTools, FallingEdgeFlopFailsYosys) {
+  auto folder = scratch("negedge");
+  auto options = tt_options(folder);
+  options.bench = root() / "tests/cases/paths/negedge.toml";
+  auto message = message_of([&] { time_design(options); });
+  EXPECT_NE(message.find("Yosys could not map every cell of tests/cases/paths/negedge.v"), std::string::npos) << message;
+  EXPECT_NE(message.find("$_NOT_"), std::string::npos) << message;
+  fs::remove_all(folder);
+}
+
 TEST(PathTools, ResetArcsLeftOutOfTheSdfFailTheCheck) {
   // a copy of the project whose OpenSTA script never enables reset arcs, so write_sdf writes them as zero
   auto folder = scratch("no_reset_arcs");

@@ -327,7 +327,18 @@ TimedDesign time_design(const PathsOptions& options) {
   // map
   int status = run_tool("yosys", "-q -s " + shell_quoted(fs::absolute(options.root / "yosys/map.ys").string()), folder, "yosys.log");
   if (status != 0) {
+    // the cell types that stat counts, then the cells by name
     std::string unmapped;
+    if (fs::exists(folder / "unmapped_types.txt")) {
+      std::istringstream lines(read_text(folder / "unmapped_types.txt"));
+      std::string line;
+      while (std::getline(lines, line)) {
+        std::istringstream words(line);
+        std::string count, type;
+        if (words >> count >> type && type.rfind("$", 0) == 0 && count.find_first_not_of("0123456789") == std::string::npos)
+          unmapped += "\n  " + count + " x " + type;
+      }
+    }
     if (fs::exists(folder / "unmapped.txt")) {
       std::istringstream lines(read_text(folder / "unmapped.txt"));
       std::string line;
