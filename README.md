@@ -375,23 +375,26 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit d3e7ce1 with an empty HOME,
-pinned to 2 cores with taskset, where the packages were already installed. For its first 19 minutes an audit on 6
-workers ran on the other 6 cores of the machine, which can only have slowed it. Earlier runs of older commits on
-the same machine varied by 10 percent or more in total time, so a stage's time here is good to about that.
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit d9b5792 with an empty HOME,
+pinned to 2 cores with taskset, where the packages were already installed and nothing else ran on the machine.
+Earlier runs of older commits on the same machine varied by 10 percent or more in total time, so a stage's time
+here is good to about that.
 
 | Stage | Measured on 2 cores | Budget |
 |---|---|---|
-| packages | 0 s | 1 min |
-| build, unit and bench tests | 416 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 1,028 s | 15 min |
-| moved committed table (`tests/stale_table.sh`) and merged libraries | 6 s | with the sample |
-| signoff, kit corners (logic once, arcs per corner, faults) | 295 s at tt alone | 11 min |
-| timed paths, Yosys, SDF at three kit corners | not built | 3 min |
+| packages | 1 s | 1 min |
+| build, unit and bench tests | 494 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 955 s | 15 min |
+| moved committed table (`tests/stale_table.sh`) and merged libraries | 4 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) | 34 s at tt alone | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 243 s at tt alone | 11 min |
 | device sweep, playback, two device faults | not built | 6 min |
 | method at three VDDs for one flop | not built | 3 min |
 | signoff, low-voltage corners | not built | 8 min |
-| total | 1,746 s (29.1 min) | 57 min |
+| total | 1,731 s (28.9 min) | 57 min |
+
+One corner of `make paths` is one ngspice run of the whole design on one worker (about 2,300 time points), so the
+ss and ff corners should add about 35 s each.
 
 The sample is still past its share of 15 minutes. Its runs are 793 of delay and transition, 252 of input power, 36
 of leakage, 10 of pin capacitance and 2,313 of constraints, and the two workers are busy throughout, so only fewer
