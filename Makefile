@@ -9,7 +9,7 @@ COMMITTED ?= ci/committed.toml
 CORNERS := $(notdir $(wildcard lib/*))
 KIT_CORNERS := $(shell awk '/^name =/ {name = $$3} /^kit_tables =/ {print name}' grids/corners.toml | tr -d '"')
 
-.PHONY: all deps build test audit libs sample paths clean
+.PHONY: all deps build test audit libs sample paths findings clean
 
 all: build
 
@@ -27,7 +27,7 @@ test: build
 # The committed fragments under lib/, every table afresh, then each corner merged into build/lib. The gate reports
 # go to doc/ beside the libraries they describe; the status is the audit's, so a table left out shows.
 audit: build
-	$(BINARY) audit --sample $(COMMITTED) --out lib; status=$$?; \
+	$(BINARY) audit --sample $(COMMITTED) --out lib --jobs $(JOBS); status=$$?; \
 	  for report in $(BUILD)/reports/constraint_gate_*.md; do cp $$report doc/; done; \
 	  $(MAKE) libs && exit $$status
 
@@ -54,6 +54,14 @@ paths: libs
 	    { echo "paths: kit corner $$corner has no libraries and no row in signoff/pending"; exit 1; }; \
 	  echo "paths: $$corner not timed, because it has no libraries yet (it stands on signoff/pending)"; \
 	done
+
+# Findings against the kit's shipped tables for the libraries under LIBS, with their summary and histograms in
+# FINDINGS; CI draws them from the sample with LIBS=build/lib
+LIBS ?= lib
+FINDINGS ?= $(BUILD)/findings
+RUN ?= the libraries under $(LIBS)
+findings: build
+	$(BINARY) findings --libs $(LIBS) --out $(FINDINGS) --run "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)

@@ -12,6 +12,7 @@
 #include "core/toml_util.h"
 #include "liberty/writer.h"
 #include "paths/paths.h"
+#include "report/report.h"
 
 namespace fs = std::filesystem;
 using namespace overdrive;
@@ -114,6 +115,16 @@ int main(int argc, char** argv) {
   paths->add_option("--root", root, "project folder with decks/, grids/, sta/ and yosys/");
   paths->add_option("--build", build, "cache, run folders and build/paths");
 
+  std::string findings_libs = "lib", findings_out = "build/findings", run_name;
+  auto findings = app.add_subcommand(
+      "findings", "compare every table that the kit ships for our cells with ours, at each kit corner with libraries, "
+                  "and draw the error histograms");
+  findings->add_option("--libs", findings_libs, "folder with CORNER/CELL.lib");
+  findings->add_option("--out", findings_out, "findings.csv, findings.md and the histograms go here");
+  findings->add_option("--run", run_name, "names the run in the summary (such as the commit)");
+  findings->add_option("--kit", kit, "process kit (only ihp-sg13g2)");
+  findings->add_option("--root", root, "project folder with grids/ and gnuplot/");
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError& error) {
@@ -123,7 +134,7 @@ int main(int argc, char** argv) {
     if (app.get_subcommands().empty()) {
       auto stray = app.remaining();
       if (stray.empty())
-        message = "give a subcommand: audit, merge or paths";
+        message = "give a subcommand: audit, merge, paths or findings";
       else
         message = (stray.front().rfind("-", 0) == 0 ? "unknown option " : "unknown subcommand ") + stray.front();
     }
@@ -143,8 +154,17 @@ int main(int argc, char** argv) {
         if (corner.empty() || cells.empty()) fail("audit needs --corner and --cells, or --sample");
         plan.push_back({corner, split(cells), split(constraints), reprove});
       }
+      // The worker count changes no result, so it stays out of the command line that each library records
       std::string command_line = "overdrive-audit";
-      for (int k = 1; k < argc; ++k) command_line += std::string(" ") + argv[k];
+      for (int k = 1; k < argc; ++k) {
+        std::string word = argv[k];
+        if (word == "--jobs" && k + 1 < argc) {
+          ++k;
+          continue;
+        }
+        if (word.rfind("--jobs=", 0) == 0) continue;
+        command_line += " " + word;
+      }
 
       // check every fragment's inputs before the first run
       std::vector<characterise::AuditOptions> runs;
@@ -195,6 +215,16 @@ int main(int argc, char** argv) {
       std::cerr << "overdrive-audit: the timed paths at " << corner << " missed (see build/reports/paths_" << corner
                 << ".md)\n";
       return 1;
+    }
+    if (*findings) {
+      report::FindingsOptions options;
+      options.kit = kit;
+      options.libs = findings_libs;
+      options.out = findings_out;
+      options.root = root;
+      options.run = run_name.empty() ? "the libraries under " + findings_libs : run_name;
+      report::run_findings(options);
+      return 0;
     }
     if (*merge) {
       std::vector<fs::path> files(inputs.begin(), inputs.end());

@@ -320,18 +320,30 @@ void ConstraintRuns::trial_back(Table& table, const Trial& trial, const spice::O
   progress();
 }
 
-// progress, once every few hundred runs
+// progress, once every few hundred runs: cells and constraint tables done of all, the runs so far, and where the
+// open tables stand
 void ConstraintRuns::progress() {
   long runs = simulator_.simulated() + simulator_.cached();
   if (runs < next_report_) return;
   next_report_ = runs + 500;
   std::map<std::string, int> stages;
-  for (auto& table : tables_)
-    if (table->work->source) ++stages[table->work->source->stage()];
+  std::map<const ConstraintCell*, bool> cells_done;
+  long tables_done = 0;
+  for (auto& table : tables_) {
+    bool done = !table->work->source || table->work->source->done();
+    if (!done) ++stages[table->work->source->stage()];
+    tables_done += done;
+    auto [slot, added] = cells_done.emplace(table->work->cell, done);
+    if (!added) slot->second = slot->second && done;
+  }
+  long cells = std::count_if(cells_done.begin(), cells_done.end(), [](const auto& entry) { return entry.second; });
   std::string summary;
   for (auto& [stage, count] : stages) summary += " " + std::to_string(count) + " " + stage + ",";
-  std::cerr << "overdrive-audit: " << simulator_.simulated() << " runs simulated, " << simulator_.cached()
-            << " from the cache; constraint tables at" << summary.substr(0, summary.size() - 1) << "\n";
+  std::cerr << "overdrive-audit: progress: cells " << cells << " of " << cells_done.size() << ", constraint tables "
+            << tables_done << " of " << tables_.size() << ", runs " << runs << " (" << simulator_.cached()
+            << " from the cache)";
+  if (!summary.empty()) std::cerr << "; open tables at" << summary.substr(0, summary.size() - 1);
+  std::cerr << "\n";
 }
 
 void ConstraintRuns::finish() {
