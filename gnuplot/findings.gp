@@ -3,7 +3,7 @@
 # where settings defines classes, rows, columns, title, and per class k: label_k, unit_k, width_k, median_k,
 # p90_k, count_k, and limit_k with beyond_k, the points that lie past the axis's span of plus or minus limit_k.
 load settings
-set terminal pngcairo size 1200,900 font ",9"
+set terminal pngcairo size 1000,760 font ",8"
 set output output
 set multiplot layout rows, columns title title noenhanced
 set style fill solid 0.6 border -1

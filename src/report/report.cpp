@@ -58,7 +58,8 @@ std::string shown_point(const Finding& item) {
 
 std::string arc_of(const Finding& item) {
   std::string text = item.pin;
-  if (!item.related_pin.empty()) text = item.related_pin + " to " + text;
+  if (!item.related_pin.empty())
+    text = item.quantity == Quantity::constraint ? text + " against " + item.related_pin : item.related_pin + " to " + text;
   if (item.group != "pin" && item.group != "leakage_power" && item.group != "cell_leakage_power")
     text += " " + item.group;
   if (item.group == "cell_leakage_power") text = "cell mean";
@@ -125,23 +126,23 @@ std::string summary_text(const std::vector<Finding>& findings, const std::vector
            << " | " << missing_ours << " | " << missing_kit << " |\n";
     }
 
-  // worst
-  text << "\n## Worst findings\n\nThe ten largest errors that are not kept, of each corner.\n\n"
+  // worst, by class, because classes differ in unit
+  text << "\n## Worst findings\n\nThe three largest errors of each arc class that are not kept, at each corner.\n\n"
        << "| Corner | Cell | Arc | Point | Shipped | Ours | Error | Action |\n|---|---|---|---|---|---|---|---|\n";
-  for (auto& corner : corners) {
-    std::vector<const Finding*> flagged;
-    for (auto& item : findings)
-      if (item.corner == corner && item.shipped && item.measured && item.action != "keep") flagged.push_back(&item);
-    auto size = [](const Finding* item) {
-      return item->quantity == Quantity::constraint ? std::abs(item->error) * 1e12 : std::abs(item->error);
-    };
-    std::stable_sort(flagged.begin(), flagged.end(), [&](const Finding* a, const Finding* b) { return size(a) > size(b); });
-    if (flagged.size() > 10) flagged.resize(10);
-    for (auto* item : flagged)
-      text << "| " << corner << " | " << item->cell << " | " << arc_of(*item) << " | " << shown_point(*item) << " | "
-           << shown_value(*item, *item->shipped) << " | " << shown_value(*item, *item->measured) << " | "
-           << shown_error(*item) << " | " << item->action << " |\n";
-  }
+  for (auto& corner : corners)
+    for (auto& arc_class : arc_classes()) {
+      std::vector<const Finding*> flagged;
+      for (auto& item : findings)
+        if (item.corner == corner && item.arc_class == arc_class && item.shipped && item.measured && item.action != "keep")
+          flagged.push_back(&item);
+      std::stable_sort(flagged.begin(), flagged.end(),
+                       [](const Finding* a, const Finding* b) { return std::abs(a->error) > std::abs(b->error); });
+      if (flagged.size() > 3) flagged.resize(3);
+      for (auto* item : flagged)
+        text << "| " << corner << " | " << item->cell << " | " << arc_of(*item) << " | " << shown_point(*item) << " | "
+             << shown_value(*item, *item->shipped) << " | " << shown_value(*item, *item->measured) << " | "
+             << shown_error(*item) << " | " << item->action << " |\n";
+    }
   return text.str();
 }
 
