@@ -20,13 +20,15 @@ Each installs any missing Debian package first (through sudo when not run as roo
 
 | Command | What it does |
 |---|---|
-| `make audit` | builds, characterises every committed fragment (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib`, and merges each corner into `build/lib/overdrive_CORNER.lib` |
+| `make audit` | builds, characterises the six cells at the three kit corners (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib` on `JOBS` workers (default: every core), and merges each corner into `build/lib/overdrive_CORNER.lib` |
 | `make sample` | proves the CI sample (`ci/sample.toml`) again against `lib/` and writes it to `build/lib/CORNER/CELL.lib` |
 | `make test` | builds and runs the unit tests (GoogleTest) and the bad-input test through ctest |
+| `make findings` | compares every table that the kit ships for our cells with ours, at each kit corner with libraries under `LIBS` (default `lib`), and writes `build/findings/findings.csv`, `findings.md` and a histogram PNG per corner (Findings, below) |
 | `make paths` | maps the test design with each corner's merged library, times it with OpenSTA, writes and reads back SDF, and compares every path end with ngspice (Timed paths, below) |
 
-`.ci/run` calls `make test`, proves the sample again with `make sample`, runs `tests/stale_table.sh` and
-`make paths`, and runs `signoff run signoff/overdrive.toml` whole. CI proves what the audit made rather than refining it again, so its cost
+`.ci/run` calls `make test`, proves the sample again with `make sample`, runs `tests/stale_table.sh`,
+`tests/resume.sh`, `make paths` and `make findings` on the sample, and runs `signoff run signoff/overdrive.toml`
+whole. CI proves what the audit made rather than refining it again, so its cost
 does not depend on how the tables came out. The sample covers sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C.
 Their delay, transition, capacitance, internal power and leakage tables are run at the committed index, with no
 refinement probes. The hold_rising rise_constraint table of sg13g2_dfrbp_2 is searched at every point of its
@@ -264,6 +266,48 @@ so that the tables a process does not own cost it no runs. A whole `make audit` 
 cache and writes the libraries and the gate report in one piece. The committed libraries of tt_1p20V_25C were made
 that way on 8 cores.
 
+An audit prints a progress line every 500 runs: the cells and constraint tables done of all, the runs so far with
+those from the cache, and the stage of each open table. Because every result is in the cache the moment it comes
+back, an audit that is killed resumes where it stopped when it is started again, and writes the same libraries.
+`tests/resume.sh`, which CI runs after the sample, repeats the sample in a copy of the project whose cache lacks 1
+in 16 of its entries, kills it once 20 of those runs are back, starts it again, and requires both libraries to be
+byte-identical to the sample's. The worker count is left out of the command line that each library records,
+because it changes no result.
+
+## Findings against the shipped tables
+
+`make findings` reads the kit's Liberty of each kit corner that has libraries under `lib/` and, for every table it
+ships for our six cells (delay, transition, each constraint kind, pin capacitance, internal power, leakage), takes
+each of its index points, interpolates our table there, and suggests an action. A kit scalar is compared at each of
+our points, and a kit point past the ends of our index is "missing from ours", so nothing is extrapolated. A table
+of ours that the kit lacks is "missing from the kit", once per table. Tables are matched by pin, related pin,
+`timing_type` or power group, and `when`, whose literals are compared as a set ("(D * !Q)" is "!Q & D").
+
+The error is ours against shipped, in percent of the shipped value (or of the band's floor where that is larger, so
+a value near zero stays finite), and in picoseconds for constraints, whose values cross zero. The bands are in
+`grids/findings.toml`. They are lopsided, because our plain netlists have no wiring and are expected to be faster:
+
+| Quantity | Shipped optimistic (ours larger) | Shipped pessimistic (ours smaller) |
+|---|---|---|
+| delay, transition | by more than 10 percent and 5 ps | by more than 25 percent and 5 ps |
+| constraint | by more than 10 ps | by more than 25 ps |
+| pin capacitance | by more than 10 percent and 0.1 fF | by more than 25 percent and 0.1 fF |
+| internal energy | by more than 10 percent and 1 fJ | by more than 25 percent and 1 fJ |
+| leakage | by more than 10 percent and 10 pW | by more than 25 percent and 10 pW |
+
+A constraint whose shipped and measured values have opposite signs, both beyond 10 ps, is "sign differs", and
+anything else is kept. The full list is `build/findings/findings.csv` (bulk, not committed). `doc/findings.md` gives
+the counts per action, arc class and corner, the median and 90th percentile of the errors, and the worst findings of
+each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`. Both were made by
+`make findings` on the committed libraries at commit 52664bb. At tt_1p20V_25C the delays are 2.3 percent faster
+than the kit's at the median (clock to output), as expected without wiring. Our pin capacitances are 35 percent
+larger at the median, where signoff's own charge measurement agrees with ours within its factor of 1.35. The kit's
+minimum pulse widths grow with the slew (4.14 ns at 2.5 ns slew) where ours stay under 0.53 ns, because a pulse of
+ours may be a triangle. The ss and ff corners have no libraries yet and are named as not compared.
+
+CI runs `make findings` on the sample's rebuilt libraries (sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C) and
+redraws its histogram, with gnuplot from Debian's packages.
+
 ## Timed paths, mapping and SDF
 
 The tables are judged one arc at a time by signoff. `make paths` judges them in use: a small design made of our
@@ -421,12 +465,13 @@ about three and a half hours before this change. That is an estimate; the six ce
 
 | Folder | Contains |
 |---|---|
-| `src/` | the program: `spice/` (session, workers, cache), `measure/`, `liberty/`, `characterise/`, `paths/` (netlist and SDF readers, bench, timed-path gate) |
+| `src/` | the program: `spice/` (session, workers, cache), `measure/`, `liberty/`, `characterise/`, `paths/` (netlist and SDF readers, bench, timed-path gate), `report/` (findings and histograms) |
 | `cells/`, `decks/`, `grids/` | cell descriptions, deck templates, corners and limits |
 | `yosys/`, `sta/` | the Yosys mapping script and the OpenSTA scripts of `make paths` |
+| `gnuplot/` | the histogram script of `make findings` |
 | `lib/CORNER/` | committed per-cell libraries, generated by `make audit` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
-| `doc/` | the design review table, the constraint gate report of the committed libraries and the timed-path report at tt_1p20V_25C |
+| `doc/` | the design review table, the constraint gate report of the committed libraries, the timed-path report at tt_1p20V_25C, and the findings with their histograms |
 | `ci/` | the CI sample, the list of committed fragments and the package installer |
 | `bench/` | the throughput benchmark and the replay of search starts, neither run by CI |
