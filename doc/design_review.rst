@@ -742,3 +742,25 @@ OpenSTA's ``write_sdf`` writes no check for the ``non_seq_setup_rising`` and ``n
 sg13g2_sdfbbp_1 (SET_B against RESET_B), and ``report_annotated_delay`` lists the hold as not annotated after the
 round trip. It stands on ``signoff/pending`` as a tool row.
 
+Found by the findings
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F-14
+     - The delay and transition tables started from the header's template, whose loads end at 0.3 pF, while the
+       kit ships sg13g2_dfrbp_2 on its own loads up to 0.6 pF. The first findings run at tt_1p20V_25C had 308
+       clock-to-output and 56 reset-to-output points of the kit past the end of our index, missing from ours.
+     - serious
+     - A cell's delay tables start from the loads of the kit's own tables of that cell at the corner. The probe run
+       and the point where the slowest side state is checked stay on the template, so that no time axis moves and
+       the constraint runs in the cache stay valid.
+     - ``KitTableLoads.ACellsOwnLoadsReachPastTheHeader``; ``make findings`` on the committed libraries.
+

@@ -5,6 +5,7 @@
 #include <unistd.h>
 
 #include "characterise/cell.h"
+#include "characterise/characterise.h"
 #include "characterise/corner.h"
 #include "core/error.h"
 #include "support.h"
@@ -133,4 +134,31 @@ TEST(Corners, EveryCornerAndAnUnknownOne) {
   EXPECT_THROW(corners.find("tt_9p99V_25C"), Error);
   auto limits = read_limits(root() / "grids/limits.toml");
   EXPECT_GT(limits.max_points, 0);
+}
+
+TEST(KitTableLoads, ACellsOwnLoadsReachPastTheHeader) {
+  auto kit = liberty::parse(R"lib(library (kit) {
+  time_unit : "1ns"; voltage_unit : "1V"; current_unit : "1uA"; leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm"; capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50; output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50; slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80; slew_derate_from_library : 1;
+  nom_voltage : 1.2; nom_temperature : 25;
+  lu_table_template (delay) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.5"); index_2 ("0.001, 0.3"); }
+  cell (wide) { pin (Q) { direction : output; timing () { related_pin : "CLK"; timing_type : rising_edge;
+    cell_rise (delay) { index_1 ("0.02, 0.5"); index_2 ("0.001, 0.36, 0.6"); values ("1, 2, 3", "4, 5, 6"); }
+    fall_transition (delay) { index_1 ("0.02, 0.5"); index_2 ("0.001, 0.0468"); values ("1, 2", "3, 4"); } } } }
+  cell (bare) { pin (Q) { direction : output; } }
+})lib", "kit.lib");
+  auto header = liberty::header_of(kit);
+  auto loads = kit_table_loads(kit, "wide", header);
+  ASSERT_EQ(loads.size(), 4u);
+  EXPECT_NEAR(loads.front(), 1e-15, 1e-24);
+  EXPECT_NEAR(loads[1], 46.8e-15, 1e-24);
+  EXPECT_NEAR(loads.back(), 0.6e-12, 1e-21);
+  auto plain = kit_table_loads(kit, "bare", header);
+  ASSERT_EQ(plain.size(), 2u);
+  EXPECT_NEAR(plain.back(), 0.3e-12, 1e-21);
+  EXPECT_NE(message_of([&] { kit_table_loads(kit, "none", header); }).find("has no cell none"), std::string::npos);
 }

@@ -79,6 +79,7 @@ struct CellWork {
   const CellDescription* cell = nullptr;
   DeckContext context;
   TimeAxis axis;
+  std::vector<double> table_loads;  // farads, where the delay tables start
   std::string failure;
   std::vector<SequenceWork> sequences;
   std::map<std::string, std::pair<double, double>> capacitance;
@@ -189,7 +190,7 @@ void probe(spice::Simulator& simulator, std::vector<CellWork>& work, const Limit
 // The kit grid's middle slew and load, where the recorded slowest side state is checked
 Coordinate middle_point(const CellWork& item) {
   auto slews = item.context.header->delay_slews();
-  auto loads = item.context.header->delay_loads();
+  auto& loads = item.table_loads;
   return {slews[slews.size() / 2], loads[loads.size() / 2]};
 }
 
@@ -466,7 +467,7 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
     auto slews = item.context.header->delay_slews();
-    auto loads = item.context.header->delay_loads();
+    auto& loads = item.table_loads;
     for (size_t a = 0; a < item.cell->arcs.size(); ++a) {
       // side states of one arc give the same output edges
       std::map<std::map<std::string, bool>, std::vector<size_t>> groups;
@@ -685,7 +686,7 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
           (result.rising ? group->rise_constraint : group->fall_constraint) = result.table;
         }
     } else {
-      pin.max_capacitance = loads.back();
+      pin.max_capacitance = item.table_loads.back();
       for (size_t a = 0; a < cell.arcs.size(); ++a) {
         auto& arc = cell.arcs[a];
         auto sense = arc.sense.find(info.name);
@@ -920,6 +921,28 @@ double capacitance_of(const measure::Observations& run, const std::string& node,
   return measure::ramp_capacitance(current, upper, lower, levels.slew_lower(false), levels.slew_upper(false));
 }
 
+std::vector<double> kit_table_loads(const liberty::Group& kit_library, const std::string& cell,
+                                    const liberty::KitHeader& header) {
+  auto* found = kit_library.find("cell", cell);
+  if (!found) fail(kit_library.source + " has no cell " + cell);
+  auto kit_header = liberty::header_of(kit_library);
+  std::vector<double> loads;
+  for (auto* pin : found->all("pin"))
+    for (auto* timing : pin->all("timing"))
+      for (auto* kind : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+        for (auto* table : timing->all(kind)) {
+          auto* index = table->attribute("index_2");
+          if (!index) continue;
+          for (double value : liberty::numbers(index->values.at(0), table->where())) loads.push_back(value * kit_header.load_unit);
+        }
+  if (loads.empty()) return header.delay_loads();
+  std::sort(loads.begin(), loads.end());
+  std::vector<double> unique;
+  for (double load : loads)
+    if (unique.empty() || load > unique.back() * (1 + 1e-9)) unique.push_back(load);
+  return unique;
+}
+
 AuditInputs prepare(const AuditOptions& options) {
   auto kit = spice::Kit::open(options.kit);
   auto corners = read_corners(options.root / "grids/corners.toml");
@@ -928,7 +951,9 @@ AuditInputs prepare(const AuditOptions& options) {
   auto limits = read_limits(options.root / "grids/limits.toml");
   for (auto* deck : {"arc_delay.sp", "pin_cap.sp", "constraint.sp", "pulse_width.sp", "leakage.sp"})
     spice::DeckTemplate::read(options.root / "decks" / deck);
-  AuditInputs inputs{kit, corner, header, limits, {}, {}, {}, {}};
+  AuditInputs inputs{kit, corner, header, limits, {}, {}, {}, {}, {}};
+  std::optional<liberty::Group> kit_tables;
+  if (!corner.kit_tables.empty()) kit_tables = liberty::read(kit.liberty(corner.kit_tables));
   if (options.cells.empty()) fail("no cell to characterise");
   for (auto& entry : options.constraints) {
     auto slash = entry.find('/');
@@ -949,6 +974,7 @@ AuditInputs prepare(const AuditOptions& options) {
     if (std::set<std::string>(ports.begin(), ports.end()) != expected)
       fail(path.string() + ": pins differ from the ports of " + name + " in " + kit.cell_netlist.string());
     inputs.areas.push_back(lef_area(kit.cell_lef, name));
+    inputs.table_loads.push_back(kit_tables ? kit_table_loads(*kit_tables, name, header) : header.delay_loads());
     inputs.cells.push_back(cell);
     inputs.ports.push_back(ports);
     if (!options.constraints.empty() || options.reprove) {
@@ -980,6 +1006,7 @@ std::vector<CellResult> audit(const AuditOptions& options) {
     if (options.reprove) work[c].committed = inputs.kept[c].find("cell", inputs.cells[c].name);
     work[c].context = DeckContext{&inputs.cells[c], inputs.ports[c], &inputs.corner, &inputs.header, &inputs.limits,
                                   options.root / "decks"};
+    work[c].table_loads = inputs.table_loads[c];
   }
   auto started = std::chrono::steady_clock::now();
   probe(simulator, work, inputs.limits);

@@ -56,7 +56,13 @@ struct AuditInputs {
   std::vector<std::vector<std::string>> ports;
   std::vector<double> areas;
   std::vector<liberty::Group> kept;  // per cell, the library whose other constraint groups are kept
+  std::vector<std::vector<double>> table_loads;  // per cell, farads: the load index its delay tables start from
 };
+
+// The loads of a cell's delay and transition tables in the kit's Liberty of the corner, which may reach past the
+// header's template (sg13g2_dfrbp_2 goes to 0.6 pF); the header's loads where the kit ships no such table
+std::vector<double> kit_table_loads(const liberty::Group& kit_library, const std::string& cell,
+                                    const liberty::KitHeader& header);
 AuditInputs prepare(const AuditOptions& options);
 
 std::vector<CellResult> audit(const AuditOptions& options);

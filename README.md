@@ -104,7 +104,7 @@ here, as much as a run. The capacitance bench, whose current is a B-source expre
 | Delay | Input threshold crossing of the timed pin to the output's last crossing of the output threshold in its expected direction. |
 | Transition | Time between the output's slew thresholds, divided by the derate. |
 | Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. The description marks one of them `slowest = true`: the state with the largest delay at the kit grid's middle slew and load, whose energy makes the arc's power table. Each run checks the mark there, and a mark more than 2.5 percent or 1 ps short of the slowest state leaves the power table out with both delays named. |
-| Index | The kit's 7 x 7 index, plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). A table that still misses is left out and listed. |
+| Index | The kit's own 7 x 7 index of the cell, read from the kit's Liberty of the corner (the header's template where the corner has none), plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). A table that still misses is left out and listed. The loads of sg13g2_dfrbp_2 reach 0.6 pF, twice the template's. The probe run and the point where the slowest side state is checked stay on the template. |
 | Pin capacitance | A constant current into the pin, C = I t / V, with t the time between the slew thresholds and V that voltage step. The current is sized so that 3 fF takes 10 time units, slow enough that the result no longer moves with the speed. Rise and fall come from a charging and a discharging current. |
 
 Every output is loaded with the same capacitance during a delay run, as signoff loads them. Times are held in
