@@ -76,6 +76,8 @@ const char* const kit_cell = R"lib(
         cell_rise (flipped) { index_1 ("0.06, 0.4"); index_2 ("0.0055, 0.08, 0.2");
           values ("0.1, 0.3, 0.5", "0.2, 0.4, 0.6"); }
         rise_transition (delay) { index_1 ("0.02, 0.5"); index_2 ("0.001, 0.1"); values ("0.01, 0.02", "0.03, 0.04"); } }
+      timing () { related_pin : "CLK"; timing_type : rising_edge; when : "D";
+        cell_rise (delay) { index_1 ("0.08, 0.2"); index_2 ("0.06, 0.09"); values ("0.3, 0.31", "0.4, 0.41"); } }
     }
   }
 )lib";
@@ -158,6 +160,18 @@ TEST(FindingCompare, OneFindingAgainstTheTablesWorkedOut) {
   EXPECT_NEAR(item->error, 100 * (ours - 0.3e-9) / 0.3e-9, 1e-9);
   EXPECT_EQ(item->action, "keep");  // 20.8 percent faster, inside the 25 percent band
   EXPECT_EQ(item->arc_class, "clock to output");
+}
+
+TEST(FindingCompare, OurTableOfEveryStateAnswersTheKitsTableOfOneState) {
+  auto list = compared();
+  const Finding* conditional = nullptr;
+  for (auto& item : list)
+    if (item.when == "D" && item.table == "cell_rise" && item.index1 && std::abs(*item.index1 - 0.08e-9) < 1e-15 &&
+        std::abs(*item.index2 - 0.06e-12) < 1e-18)
+      conditional = &item;
+  ASSERT_TRUE(conditional);
+  ASSERT_TRUE(conditional->measured);
+  EXPECT_NEAR(*conditional->measured, *find(list, "cell_rise", 0.08e-9, 0.06e-12)->measured, 1e-18);
 }
 
 TEST(FindingCompare, InterpolatedOffTheGridInBothAxesAndInTheLastInterval) {

@@ -183,6 +183,7 @@ struct Emitter {
 };
 
 // The one group of ours that answers a kit group: the same key, or the only one that differs in its `when` alone
+// where one of the two has none
 const liberty::Group* match(const std::vector<const liberty::Group*>& ours, const std::string& when,
                             const std::function<bool(const liberty::Group&)>& same, std::set<const liberty::Group*>& used) {
   const liberty::Group* loose = nullptr;
@@ -193,7 +194,9 @@ const liberty::Group* match(const std::vector<const liberty::Group*>& ours, cons
     ++loose_count;
     loose = group;
   }
-  if (loose_count == 1 && !used.count(loose) && (when.empty() || when_of(*loose).empty())) return loose;
+  // our table of every state answers each of the kit's tables of one state (ours is the slowest state's)
+  if (loose_count == 1 && when_of(*loose).empty()) return loose;
+  if (loose_count == 1 && when.empty() && !used.count(loose)) return loose;
   return nullptr;
 }
 
