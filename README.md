@@ -299,7 +299,7 @@ A constraint whose shipped and measured values have opposite signs, both beyond 
 anything else is kept. The full list is `build/findings/findings.csv` (bulk, not committed). `doc/findings.md` gives
 the counts per action, arc class and corner, the median and 90th percentile of the errors, and the worst findings of
 each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`. Both were made by
-`make findings` on the committed libraries at commit 52664bb. At tt_1p20V_25C the delays are 2.3 percent faster
+`make findings` on the committed libraries at commit 1e346d6. At tt_1p20V_25C the delays are 2.3 percent faster
 than the kit's at the median (clock to output), as expected without wiring. Our pin capacitances are 35 percent
 larger at the median, where signoff's own charge measurement agrees with ours within its factor of 1.35. The kit's
 minimum pulse widths grow with the slew (4.14 ns at 2.5 ns slew) where ours stay under 0.53 ns, because a pulse of

@@ -1,6 +1,6 @@
 # Findings against the shipped tables
 
-Written by overdrive-audit findings from make findings on the committed libraries of lib/ at commit 52664bb. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
+Written by overdrive-audit findings from make findings on the committed libraries of lib/ at commit 1e346d6. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
 
 Not compared, because they have no libraries yet: ss_1p08V_125C ff_1p32V_m40C.
 
@@ -8,11 +8,11 @@ Not compared, because they have no libraries yet: ss_1p08V_125C ff_1p32V_m40C.
 
 | Action | tt_1p20V_25C |
 |---|---|
-| keep | 4199 |
-| shipped optimistic | 1358 |
-| shipped pessimistic | 616 |
+| keep | 4564 |
+| shipped optimistic | 1455 |
+| shipped pessimistic | 700 |
 | sign differs | 4 |
-| missing from ours | 1313 |
+| missing from ours | 767 |
 | missing from the kit | 760 |
 
 ## Arc classes
@@ -21,16 +21,16 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 
 | Corner | Class | Points | Median error | 90th percentile of abs error | Optimistic | Pessimistic | Sign differs | Missing from ours | Missing from the kit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | clock to output | 1848 | -2.32 % | 6.05 % | 0 | 0 | 0 | 308 | 0 |
+| tt_1p20V_25C | clock to output | 2156 | -2.27 % | 5.82 % | 0 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | data to output | 588 | -1.13 % | 4.57 % | 0 | 0 | 0 | 0 | 0 |
-| tt_1p20V_25C | reset and set to output | 826 | -1.6 % | 6.04 % | 12 | 0 | 0 | 56 | 0 |
+| tt_1p20V_25C | reset and set to output | 882 | -1.63 % | 5.96 % | 11 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | setup | 336 | 8.95 ps | 58.2 ps | 160 | 13 | 2 | 32 | 4 |
 | tt_1p20V_25C | hold | 336 | 1.07 ps | 35.6 ps | 64 | 30 | 2 | 32 | 4 |
 | tt_1p20V_25C | recovery | 80 | 12.5 ps | 44.5 ps | 45 | 1 | 0 | 0 | 0 |
 | tt_1p20V_25C | removal | 80 | -8.14 ps | 22.2 ps | 4 | 2 | 0 | 0 | 0 |
 | tt_1p20V_25C | pulse width | 60 | -1.06e+03 ps | 3.66e+03 ps | 1 | 47 | 0 | 0 | 0 |
 | tt_1p20V_25C | pin capacitance | 66 | 34.8 % | 70.7 % | 47 | 1 | 0 | 0 | 0 |
-| tt_1p20V_25C | internal power | 1883 | 26.8 % | 226 % | 1025 | 522 | 0 | 881 | 652 |
+| tt_1p20V_25C | internal power | 2065 | 27.3 % | 212 % | 1123 | 606 | 0 | 699 | 652 |
 | tt_1p20V_25C | leakage | 74 | -6.29 % | 7.14 % | 0 | 0 | 0 | 4 | 100 |
 
 ## Worst findings
@@ -39,9 +39,9 @@ The three largest errors of each arc class that are not kept, at each corner.
 
 | Corner | Cell | Arc | Point | Shipped | Ours | Error | Action |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 26.152 ps | 35.848 ps | 37.07 % | shipped optimistic |
-| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 26.142 ps | 35.82 ps | 37.02 % | shipped optimistic |
-| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 26.151 ps | 35.778 ps | 36.81 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 26.142 ps | 35.803 ps | 36.95 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 26.152 ps | 35.781 ps | 36.82 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 26.151 ps | 35.77 ps | 36.78 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 316.54 ps | 793.07 ps | 476.5 ps | shipped optimistic |
 | tt_1p20V_25C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 1263 ps | 181.6 ps | 413.08 ps | 231.5 ps | shipped optimistic |
 | tt_1p20V_25C | sg13g2_sdfrbpq_1 | SCE against CLK setup_rising fall_constraint | 18.6 ps, 2507 ps | -58.536 ps | 88.537 ps | 147.1 ps | sign differs |
