@@ -728,9 +728,9 @@ from the earlier review and is built here.
      - At 0.6 V the stated 80 ps slews lie below the scaled delay index, and OpenSTA would extrapolate on every
        launching arc.
      - minor
-     - A stated slew outside the library's delay index is an error. A low-voltage corner will need its own slews in
-       the bench when its libraries land.
-     - Read, not run: no low-voltage library exists yet.
+     - A stated slew outside the slews of any delay table of the library is an error. A low-voltage corner will
+       need its own slews in the bench when its libraries land.
+     - ``PathTools.StatedSlewOutsideTheTablesFails`` at tt with a 5 ps slew. No low-voltage library exists yet.
    * - R9-8
      - With reset arcs enabled, OpenSTA merges the RESET_B-to-Q slew into the Q nets, which moves clocked arrivals
        (latch_q fall from 394.4 to 395.3 ps in the reviewer's run).

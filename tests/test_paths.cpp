@@ -541,6 +541,18 @@ TEST(PathTools, ResetArcsLeftOutOfTheSdfFailTheCheck) {
   fs::remove_all(folder);
 }
 
+TEST(PathTools, StatedSlewOutsideTheTablesFails) {
+  auto folder = scratch("slew");
+  auto options = tt_options(folder);
+  auto message = edited_error(root() / "tests/cases/paths/bench.toml", folder, "clock_slew_ps = 80", "clock_slew_ps = 5",
+                              [&](const fs::path& path) {
+                                options.bench = path;
+                                time_design(options);
+                              });
+  EXPECT_NE(message.find("the stated slew 5 ps lies outside the delay tables"), std::string::npos) << message;
+  fs::remove_all(folder);
+}
+
 TEST(PathTools, MissingLibraryFails) {
   PathsOptions options;
   options.corner = "tt_1p20V_25C";

@@ -309,13 +309,24 @@ TimedDesign time_design(const PathsOptions& options) {
   double vdd = library.number("nom_voltage");
   if (std::abs(vdd - corner.vdd) > 1e-9) fail(options.library.string() + " is for " + format_number(vdd) + " V, not " + corner.name);
 
-  // OpenSTA would extrapolate a slew below the index, and the gate would then judge the extrapolation
-  auto slews = units.delay_template().indices.at(0);
+  // OpenSTA would extrapolate a slew outside a table's index, and the gate would then judge the extrapolation, so
+  // the stated slews must lie inside every delay table's slews
+  double lowest = 0, highest = INFINITY;
+  for (auto* cell : library.all("cell"))
+    for (auto* pin : cell->all("pin"))
+      for (auto* timing : pin->all("timing"))
+        for (auto* kind : {"cell_rise", "cell_fall"})
+          for (auto* table : timing->all(kind)) {
+            auto* index = table->attribute("index_1");
+            if (!index) continue;
+            auto slews = liberty::numbers(index->values.at(0), table->where());
+            lowest = std::max(lowest, slews.front() * units.time_unit);
+            highest = std::min(highest, slews.back() * units.time_unit);
+          }
   for (double slew : {bench.clock_slew, bench.input_slew})
-    if (slew < slews.front() * units.time_unit || slew > slews.back() * units.time_unit)
-      fail(bench.source + ": the stated slew " + format_number(slew * 1e12) + " ps lies outside the delay index of " +
-           options.library.string() + " (" + format_number(slews.front() * units.time_unit * 1e12) + " to " +
-           format_number(slews.back() * units.time_unit * 1e12) + " ps)");
+    if (slew < lowest || slew > highest)
+      fail(bench.source + ": the stated slew " + format_number(slew * 1e12) + " ps lies outside the delay tables of " +
+           options.library.string() + " (" + format_number(lowest * 1e12) + " to " + format_number(highest * 1e12) + " ps)");
 
   // fresh working folder
   auto folder = options.build / "paths" / corner.name;

@@ -387,7 +387,7 @@ OpenSTA's `write_sdf` writes no check for the `non_seq_setup_rising` and `non_se
 sg13g2_sdfbbp_1 (SET_B against RESET_B), so a simulation annotated from our SDF does not check that release order.
 It stands on `signoff/pending` as a tool row.
 
-The stated slews must lie within the library's delay index, or the run stops. The low-voltage corners will need
+The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need
 slews of their own in the bench, because their index is scaled by the corner's slower edges.
 
 ## Throughput
