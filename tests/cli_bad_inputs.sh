@@ -126,4 +126,29 @@ expect_paths_error paths_unknown_corner "unknown corner tt_9p99V_25C" \
 expect_paths_error paths_missing_library "missing library $work/none.lib" \
   "$binary" paths --corner tt_1p20V_25C --library "$work/none.lib"
 
+# the findings: a wrong kit, no libraries of a kit corner, and a corner whose shipped Liberty is missing
+expect_findings_error() {
+  local name=$1 pattern=$2
+  shift 2
+  local out="$work/$name"
+  mkdir -p "$out"
+  "$@" --out "$out/findings" >"$out/log" 2>&1
+  local status=$?
+  if [ "$status" -ne 2 ]; then
+    echo "FAIL $name: exit status $status, not 2"; cat "$out/log"; failures=$((failures + 1))
+  elif ! grep -q -- "$pattern" "$out/log"; then
+    echo "FAIL $name: no '$pattern' in:"; cat "$out/log"; failures=$((failures + 1))
+  else
+    echo "ok   $name: $(tail -n 1 "$out/log")"
+  fi
+}
+expect_findings_error findings_nokit "unknown kit nokit" "$binary" findings --kit nokit --libs "$root/lib" --root "$root"
+expect_findings_error findings_no_libraries "no kit corner has libraries under $work/empty" \
+  "$binary" findings --libs "$work/empty" --root "$root"
+mkdir -p "$work/no_kit_table"
+cp -r "$root/grids" "$root/gnuplot" "$work/no_kit_table/"
+sed -i 's/kit_tables = "sg13g2_stdcell_typ_1p20V_25C.lib"/kit_tables = "sg13g2_stdcell_none.lib"/' "$work/no_kit_table/grids/corners.toml"
+expect_findings_error findings_missing_shipped_liberty "has no Liberty .*sg13g2_stdcell_none.lib" \
+  "$binary" findings --libs "$root/lib" --root "$work/no_kit_table"
+
 [ "$failures" -eq 0 ] || { echo "$failures bad-input cases failed"; exit 1; }
