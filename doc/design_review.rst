@@ -677,8 +677,8 @@ from the earlier review and is built here.
      - minor
      - The tables keep signoff's loading. The test design holds one flop with Q into 47 fF and Q_N open, and one with
        both outputs into 47 fF, and the README states the effect with its size.
-     - ``make paths`` at tt_1p20V_25C: CLK-to-Q rise into 47 fF is 319.66 ps in ngspice with Q_N open and 301.33 ps
-       with Q_N loaded alike, against 300.96 ps from the table (-5.85 and -0.12 percent).
+     - ``make paths`` at tt_1p20V_25C on commit 9b3846e: CLK-to-Q rise into 47 fF is 319.65 ps in ngspice with Q_N
+       open and 301.33 ps with Q_N loaded alike, against 300.77 ps from the table (-5.91 and -0.19 percent).
    * - R9-1
      - ``report_checks -to X -fall_to X`` reports the worse of the two edges, and the JSON report does not say which
        edge it holds, so q_both fall was read as its rise (+13.5 percent) and lockup_q fall +22.5 percent.

@@ -354,23 +354,23 @@ RESET_B to Q fall of the flop with Q_N open, at the 80 ps port slew and the 47 f
 falling of the first flop of the chain. Rise and fall of CLK to Q differ by 13.6 percent there, so a swapped edge
 or a doubled value shows.
 
-At tt_1p20V_25C (`make paths` on commit c78085c, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+At tt_1p20V_25C (`make paths` on commit 9b3846e, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
 6 percent, and all but the two with Q_N open within 2.7 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
 |---|---|---|---|---|
-| _07_/D | chain flop 1, CLK to Q | 250.43 / 217.19 | 251.46 / 218.05 | -0.409 / -0.395 |
-| _12_/D | chain flop 2, CLK to Q | 255.16 / 222.22 | 256.87 / 222.71 | -0.667 / -0.221 |
-| _06_/D | chain flop 3, CLK to Q | 252.09 / 218.74 | 253.46 / 219.64 | -0.541 / -0.41 |
-| latch_q | chain flop 3, then the open latch D to Q | 448.83 / 387.06 | 452.59 / 392.07 | -0.829 / -1.28 |
-| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 365.54 / 333.75 | 367.97 / 332.03 | -0.661 / 0.518 |
-| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 363.74 / 331.3 | 365.79 / 330.3 | -0.561 / 0.304 |
-| q_open | CLK to Q into 47 fF, Q_N open | 300.96 / 264.92 | 319.66 / 276.24 | -5.85 / -4.1 |
-| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.96 / 264.92 | 301.33 / 265.32 | -0.125 / -0.152 |
-| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 239.75 / 268.23 | 240.59 / 269.53 | -0.349 / -0.486 |
+| _07_/D | chain flop 1, CLK to Q | 250.36 / 217.15 | 251.46 / 218.05 | -0.436 / -0.413 |
+| _12_/D | chain flop 2, CLK to Q | 255.12 / 222.17 | 256.87 / 222.71 | -0.681 / -0.245 |
+| _06_/D | chain flop 3, CLK to Q | 252.01 / 218.69 | 253.46 / 219.63 | -0.573 / -0.43 |
+| latch_q | chain flop 3, then the open latch D to Q | 448.74 / 387 | 452.58 / 392.07 | -0.847 / -1.29 |
+| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 365.52 / 333.7 | 367.97 / 332.04 | -0.666 / 0.5 |
+| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 363.71 / 331.25 | 365.8 / 330.3 | -0.572 / 0.288 |
+| q_open | CLK to Q into 47 fF, Q_N open | 300.77 / 264.88 | 319.65 / 276.24 | -5.91 / -4.11 |
+| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.77 / 264.88 | 301.33 / 265.32 | -0.187 / -0.165 |
+| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 240.1 / 268.98 | 240.59 / 269.53 | -0.202 / -0.207 |
 | lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 204.12 / 210.71 | 199.99 / 205.25 | 2.06 / 2.66 |
-| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.79 / 280.2 | 336.5 / 286.35 | -2.59 / -2.15 |
-| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.35 / 204.05 | -2.06 / -2.02 |
+| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.79 / 280.2 | 336.51 / 286.35 | -2.59 / -2.15 |
+| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.02 |
 
 The five SDF entries agree with their tables within 0.0004 percent. The ss and ff corners have no libraries yet, and
 `make paths` names them and checks that they stand on `signoff/pending`.
@@ -379,9 +379,9 @@ The five SDF entries agree with their tables within 0.0004 percent. The ss and f
 
 Liberty cannot say that Q's delay depends on Q_N's load, and it does (Design review, R3-1). The tables are made with
 both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open, CLK-to-Q of sg13g2_dfrbp_2 at
-80 ps clock slew takes 319.66 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
-loaded alike (6.1 and 4.1 percent slower) and 300.96 and 264.92 ps from the table. OpenSTA is thus 5.85 percent
-optimistic on that path (`make paths` on commit c78085c).
+80 ps clock slew takes 319.65 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
+loaded alike (6.1 and 4.1 percent slower) and 300.77 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
+optimistic on that path (`make paths` on commit 9b3846e).
 
 OpenSTA's `write_sdf` writes no check for the `non_seq_setup_rising` and `non_seq_hold_rising` tables of
 sg13g2_sdfbbp_1 (SET_B against RESET_B), so a simulation annotated from our SDF does not check that release order.
