@@ -104,12 +104,13 @@ expect_error sample_reprove_garbled "reprove must be true or false" \
 
 # the timed paths: no library given, a wrong kit, an unknown corner and a library that is not there
 expect_usage_error paths_without_library "--library" -- "$binary" paths --corner tt_1p20V_25C
-expect_paths_error() {
+# a command that must fail with status 2 and a message, whatever it writes
+expect_status_2() {
   local name=$1 pattern=$2
   shift 2
   local out="$work/$name"
   mkdir -p "$out"
-  "$@" --build "$out/build" --root "$root" --bench "$root/tests/cases/paths/bench.toml" >"$out/log" 2>&1
+  "$@" >"$out/log" 2>&1
   local status=$?
   if [ "$status" -ne 2 ]; then
     echo "FAIL $name: exit status $status, not 2"; cat "$out/log"; failures=$((failures + 1))
@@ -119,36 +120,23 @@ expect_paths_error() {
     echo "ok   $name: $(tail -n 1 "$out/log")"
   fi
 }
-expect_paths_error paths_nokit "unknown kit nokit" \
-  "$binary" paths --kit nokit --corner tt_1p20V_25C --library "$root/lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib"
-expect_paths_error paths_unknown_corner "unknown corner tt_9p99V_25C" \
-  "$binary" paths --corner tt_9p99V_25C --library "$root/lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib"
-expect_paths_error paths_missing_library "missing library $work/none.lib" \
-  "$binary" paths --corner tt_1p20V_25C --library "$work/none.lib"
+paths_args=(--build "$work/paths_build" --root "$root" --bench "$root/tests/cases/paths/bench.toml")
+expect_status_2 paths_nokit "unknown kit nokit" \
+  "$binary" paths --kit nokit --corner tt_1p20V_25C --library "$root/lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib" "${paths_args[@]}"
+expect_status_2 paths_unknown_corner "unknown corner tt_9p99V_25C" \
+  "$binary" paths --corner tt_9p99V_25C --library "$root/lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib" "${paths_args[@]}"
+expect_status_2 paths_missing_library "missing library $work/none.lib" \
+  "$binary" paths --corner tt_1p20V_25C --library "$work/none.lib" "${paths_args[@]}"
 
 # the findings: a wrong kit, no libraries of a kit corner, and a corner whose shipped Liberty is missing
-expect_findings_error() {
-  local name=$1 pattern=$2
-  shift 2
-  local out="$work/$name"
-  mkdir -p "$out"
-  "$@" --out "$out/findings" >"$out/log" 2>&1
-  local status=$?
-  if [ "$status" -ne 2 ]; then
-    echo "FAIL $name: exit status $status, not 2"; cat "$out/log"; failures=$((failures + 1))
-  elif ! grep -q -- "$pattern" "$out/log"; then
-    echo "FAIL $name: no '$pattern' in:"; cat "$out/log"; failures=$((failures + 1))
-  else
-    echo "ok   $name: $(tail -n 1 "$out/log")"
-  fi
-}
-expect_findings_error findings_nokit "unknown kit nokit" "$binary" findings --kit nokit --libs "$root/lib" --root "$root"
-expect_findings_error findings_no_libraries "no kit corner has libraries under $work/empty" \
-  "$binary" findings --libs "$work/empty" --root "$root"
+expect_status_2 findings_nokit "unknown kit nokit" \
+  "$binary" findings --kit nokit --libs "$root/lib" --root "$root" --out "$work/findings"
+expect_status_2 findings_no_libraries "no kit corner has libraries under $work/empty" \
+  "$binary" findings --libs "$work/empty" --root "$root" --out "$work/findings"
 mkdir -p "$work/no_kit_table"
 cp -r "$root/grids" "$root/gnuplot" "$work/no_kit_table/"
 sed -i 's/kit_tables = "sg13g2_stdcell_typ_1p20V_25C.lib"/kit_tables = "sg13g2_stdcell_none.lib"/' "$work/no_kit_table/grids/corners.toml"
-expect_findings_error findings_missing_shipped_liberty "has no Liberty .*sg13g2_stdcell_none.lib" \
-  "$binary" findings --libs "$root/lib" --root "$work/no_kit_table"
+expect_status_2 findings_missing_shipped_liberty "has no Liberty .*sg13g2_stdcell_none.lib" \
+  "$binary" findings --libs "$root/lib" --root "$work/no_kit_table" --out "$work/findings"
 
 [ "$failures" -eq 0 ] || { echo "$failures bad-input cases failed"; exit 1; }

@@ -32,3 +32,16 @@ inline std::string edited_error(const std::filesystem::path& original, const std
   std::ofstream(copy) << text;
   return message_of([&] { read(copy); });
 }
+
+// The units, thresholds and derate of a Liberty header as the kit writes them (ns, pF, V, pW), without templates
+inline const char* liberty_units_text() {
+  return R"lib(
+  time_unit : "1ns"; voltage_unit : "1V"; current_unit : "1uA"; leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm"; capacitive_load_unit (1, pf);
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50; output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50; slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80; slew_derate_from_library : 1;
+  nom_voltage : 1.2; nom_temperature : 25;
+)lib";
+}
+

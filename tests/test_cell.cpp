@@ -137,14 +137,7 @@ TEST(Corners, EveryCornerAndAnUnknownOne) {
 }
 
 TEST(KitTableLoads, ACellsOwnLoadsReachPastTheHeader) {
-  auto kit = liberty::parse(R"lib(library (kit) {
-  time_unit : "1ns"; voltage_unit : "1V"; current_unit : "1uA"; leakage_power_unit : "1pW";
-  pulling_resistance_unit : "1kohm"; capacitive_load_unit (1, pf);
-  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50; output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50; slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80; slew_derate_from_library : 1;
-  nom_voltage : 1.2; nom_temperature : 25;
-  lu_table_template (delay) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+  auto kit = liberty::parse(std::string("library (kit) {") + liberty_units_text() + R"lib(  lu_table_template (delay) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.5"); index_2 ("0.001, 0.3"); }
   cell (wide) { pin (Q) { direction : output; timing () { related_pin : "CLK"; timing_type : rising_edge;
     cell_rise (delay) { index_1 ("0.02, 0.5"); index_2 ("0.001, 0.36, 0.6"); values ("1, 2, 3", "4, 5, 6"); }

@@ -21,13 +21,7 @@ Bands bands() { return read_bands(root() / "grids/findings.toml"); }
 
 // A library header in the kit's units (ns, pF, V, pW) around the given cells
 std::string library(const std::string& name, const std::string& cells) {
-  return "library (" + name + R"() {
-  time_unit : "1ns"; voltage_unit : "1V"; current_unit : "1uA"; leakage_power_unit : "1pW";
-  pulling_resistance_unit : "1kohm"; capacitive_load_unit (1, pf);
-  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50; output_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50; slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
-  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80; slew_derate_from_library : 1;
-  nom_voltage : 1.2; nom_temperature : 25;
+  return "library (" + name + ") {" + liberty_units_text() + R"(
   lu_table_template (delay) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.5"); index_2 ("0.001, 0.1"); }
   lu_table_template (constraint) { variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
