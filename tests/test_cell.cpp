@@ -136,6 +136,26 @@ TEST(Corners, EveryCornerAndAnUnknownOne) {
   EXPECT_GT(limits.max_points, 0);
 }
 
+TEST(Corners, EachKitCornerTakesTheHeaderOfItsOwnLiberty) {
+  auto kit = spice::Kit::open("ihp-sg13g2");
+  auto corners = read_corners(root() / "grids/corners.toml");
+  auto slow = corner_header(kit, corners, corners.find("ss_1p08V_125C"));
+  EXPECT_NE(slow.source.find("slow_1p08V_125C"), std::string::npos);
+  EXPECT_EQ(slow.nom_temperature, 125);
+  auto fast = corner_header(kit, corners, corners.find("ff_1p32V_m40C"));
+  EXPECT_NE(fast.source.find("fast_1p32V_m40C"), std::string::npos);
+  EXPECT_NEAR(fast.nom_voltage, 1.32, 1e-9);
+  auto low = corner_header(kit, corners, corners.find("tt_0p60V_m40C"));
+  EXPECT_NE(low.source.find("typ_1p20V_25C"), std::string::npos);
+
+  // a corner whose kit Liberty is of another voltage or temperature
+  auto wrong = corners.find("ss_1p08V_125C");
+  wrong.kit_tables = "sg13g2_stdcell_slow_1p35V_125C.lib";
+  EXPECT_NE(message_of([&] { corner_header(kit, corners, wrong); }).find("not at corner ss_1p08V_125C"), std::string::npos);
+  wrong.kit_tables = "sg13g2_stdcell_fast_1p32V_m40C.lib";
+  EXPECT_NE(message_of([&] { corner_header(kit, corners, wrong); }).find("-40 C"), std::string::npos);
+}
+
 TEST(KitTableLoads, ACellsOwnLoadsReachPastTheHeader) {
   auto kit = liberty::parse(std::string("library (kit) {") + liberty_units_text() + R"lib(  lu_table_template (delay) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.5"); index_2 ("0.001, 0.3"); }

@@ -943,11 +943,20 @@ std::vector<double> kit_table_loads(const liberty::Group& kit_library, const std
   return unique;
 }
 
+liberty::KitHeader corner_header(const spice::Kit& kit, const Corners& corners, const Corner& corner) {
+  auto header = liberty::read_header(kit.liberty(corners.header_of(corner)));
+  if (corner.kit_tables.empty()) return header;
+  if (std::abs(header.nom_voltage - corner.vdd) > 1e-6 || std::abs(header.nom_temperature - corner.temperature) > 1e-6)
+    fail(header.source + " is at " + format_number(header.nom_voltage) + " V and " + format_number(header.nom_temperature) +
+         " C, not at corner " + corner.name + "'s " + format_number(corner.vdd) + " V and " + format_number(corner.temperature) + " C");
+  return header;
+}
+
 AuditInputs prepare(const AuditOptions& options) {
   auto kit = spice::Kit::open(options.kit);
   auto corners = read_corners(options.root / "grids/corners.toml");
   auto corner = corners.find(options.corner);
-  auto header = liberty::read_header(kit.liberty(corners.header_liberty));
+  auto header = corner_header(kit, corners, corner);
   auto limits = read_limits(options.root / "grids/limits.toml");
   for (auto* deck : {"arc_delay.sp", "pin_cap.sp", "constraint.sp", "pulse_width.sp", "leakage.sp"})
     spice::DeckTemplate::read(options.root / "decks" / deck);

@@ -63,6 +63,9 @@ struct AuditInputs {
 // header's template (sg13g2_dfrbp_2 goes to 0.6 pF); the header's loads where the kit ships no such table
 std::vector<double> kit_table_loads(const liberty::Group& kit_library, const std::string& cell,
                                     const liberty::KitHeader& header);
+// The header of the kit's Liberty at the corner (the typical one where the kit ships none), which must name the
+// corner's voltage and temperature
+liberty::KitHeader corner_header(const spice::Kit& kit, const Corners& corners, const Corner& corner);
 AuditInputs prepare(const AuditOptions& options);
 
 std::vector<CellResult> audit(const AuditOptions& options);

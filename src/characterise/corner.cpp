@@ -13,6 +13,10 @@ const Corner& Corners::find(const std::string& name) const {
   fail("unknown corner " + name + "; the corners are" + known);
 }
 
+const std::string& Corners::header_of(const Corner& corner) const {
+  return corner.kit_tables.empty() ? header_liberty : corner.kit_tables;
+}
+
 Corners read_corners(const std::filesystem::path& path) {
   auto table = read_toml(path);
   auto where = path.string();

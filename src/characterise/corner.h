@@ -16,9 +16,10 @@ struct Corner {
 };
 
 struct Corners {
-  std::string header_liberty;  // the kit's typical Liberty, whose header we copy
+  std::string header_liberty;  // the kit's typical Liberty, whose header serves corners the kit does not ship
   std::vector<Corner> corners;
   const Corner& find(const std::string& name) const;
+  const std::string& header_of(const Corner& corner) const;  // the kit's Liberty of that corner where it has one
 };
 
 Corners read_corners(const std::filesystem::path& path);
