@@ -44,8 +44,17 @@ libs: build
 # Yosys mapping, OpenSTA timing and the SDF round trip of tests/cases/paths at every corner with libraries, and
 # the timed-path gate against ngspice; reports go to build/reports/paths_CORNER.md. A kit corner without libraries
 # must stand on signoff/pending.
+# A corner that lacks a cell of ci/committed.toml is not timed, and each missing cell must stand on signoff/pending.
 paths: libs
 	@for corner in $(CORNERS); do \
+	  missing=""; \
+	  for cell in $$(awk -v corner="\"$$corner\"" '$$1 == "corner" {take = ($$3 == corner)} take && $$1 == "cells" {gsub(/[][",=]/, " "); for (i = 2; i <= NF; i++) print $$i}' $(COMMITTED)); do \
+	    [ -f lib/$$corner/$$cell.lib ] && continue; \
+	    grep -q "^overdrive:liberty:$$cell/$$corner/present" signoff/pending || \
+	      { echo "paths: $$cell has no library at $$corner and no row in signoff/pending"; exit 1; }; \
+	    missing="$$missing $$cell"; \
+	  done; \
+	  if [ -n "$$missing" ]; then echo "paths: $$corner not timed, because it lacks$$missing (on signoff/pending)"; continue; fi; \
 	  $(BINARY) paths --corner $$corner --library $(BUILD)/lib/overdrive_$$corner.lib --build $(BUILD) || exit 1; \
 	done; \
 	for corner in $(KIT_CORNERS); do \
