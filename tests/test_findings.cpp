@@ -267,3 +267,20 @@ TEST(FindingSummary, WorstFindingsComeFirstInBothOrders) {
     EXPECT_LT(text.find("| large"), text.find("| small")) << text;
   }
 }
+
+TEST(FindingSummary, EachCornerNamesTheCellsItCompared) {
+  Finding first, second, other;
+  first.corner = second.corner = "tt";
+  other.corner = "ss";
+  first.cell = "latch";
+  second.cell = "flop";
+  other.cell = "flop";
+  for (auto* item : {&first, &second, &other}) {
+    item->arc_class = "leakage";
+    item->action = "keep";
+  }
+  auto text = summary_text({first, second, other}, {"tt", "ss"}, {"ff"}, "a test");
+  EXPECT_NE(text.find("| tt | flop latch |"), std::string::npos) << text;
+  EXPECT_NE(text.find("| ss | flop |"), std::string::npos) << text;
+  EXPECT_NE(text.find("no libraries yet: ff."), std::string::npos) << text;
+}

@@ -83,6 +83,16 @@ std::string summary_text(const std::vector<Finding>& findings, const std::vector
     for (auto& corner : absent) text << " " << corner;
     text << ".\n\n";
   }
+  text << "| Corner | Cells compared |\n|---|---|\n";
+  for (auto& corner : corners) {
+    std::set<std::string> cells;
+    for (auto& item : findings)
+      if (item.corner == corner) cells.insert(item.cell);
+    text << "| " << corner << " |";
+    for (auto& cell : cells) text << " " << cell;
+    text << " |\n";
+  }
+  text << "\n";
 
   // actions
   text << "## Actions\n\n| Action |";
