@@ -128,6 +128,21 @@ TEST(FindingBands, CapacitanceEnergyAndLeakage) {
   EXPECT_EQ(suggest(Quantity::energy, 10e-15, 7.51e-15, b), "keep");
   EXPECT_EQ(suggest(Quantity::leakage, 500e-12, 550.1e-12, b), "shipped optimistic");
   EXPECT_EQ(suggest(Quantity::leakage, 50e-12, 59e-12, b), "keep");  // 18 percent, under the 10 pW floor
+
+  // the edges that the lines above leave, each from both sides
+  EXPECT_EQ(suggest(Quantity::capacitance, 2e-15, 1.49e-15, b), "shipped pessimistic");
+  EXPECT_EQ(suggest(Quantity::capacitance, 2e-15, 1.51e-15, b), "keep");
+  EXPECT_EQ(suggest(Quantity::capacitance, 0.2e-15, 0.11e-15, b), "keep");  // 45 percent, under the floor
+  EXPECT_EQ(suggest(Quantity::capacitance, 0.2e-15, 0.09e-15, b), "shipped pessimistic");
+  EXPECT_EQ(suggest(Quantity::energy, 10e-15, 11.01e-15, b), "shipped optimistic");
+  EXPECT_EQ(suggest(Quantity::energy, 10e-15, 10.99e-15, b), "keep");
+  EXPECT_EQ(suggest(Quantity::energy, 5e-15, 5.99e-15, b), "keep");  // 20 percent, under the 1 fJ floor
+  EXPECT_EQ(suggest(Quantity::energy, 5e-15, 6.01e-15, b), "shipped optimistic");
+  EXPECT_EQ(suggest(Quantity::leakage, 500e-12, 549.9e-12, b), "keep");
+  EXPECT_EQ(suggest(Quantity::leakage, 500e-12, 374.9e-12, b), "shipped pessimistic");
+  EXPECT_EQ(suggest(Quantity::leakage, 500e-12, 375.1e-12, b), "keep");
+  EXPECT_EQ(suggest(Quantity::leakage, 30e-12, 20.1e-12, b), "keep");  // 33 percent, under the floor
+  EXPECT_EQ(suggest(Quantity::leakage, 30e-12, 19.9e-12, b), "shipped pessimistic");
 }
 
 TEST(FindingBands, GarbledBandsFail) {
