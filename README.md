@@ -92,7 +92,11 @@ change the stored value at the bench's levels (SCD while SCE is low) is refused 
 Decks are ngspice templates in `decks/` (`arc_delay.sp`, `constraint.sp`, `pulse_width.sp`, `pin_cap.sp`,
 `leakage.sp`).
 Models come from `cornerMOSlv.lib` at the corner's section, and the temperature is a `.temp` line of the deck, so
-every section and temperature is its own deck load. Within a deck, each point alters the PWL sources it moves and
+every section and temperature is its own deck load. The library header (units, thresholds, slew derate and index
+templates) comes from the kit's Liberty of the same corner (`sg13g2_stdcell_slow_1p08V_125C.lib` for
+ss_1p08V_125C, `sg13g2_stdcell_fast_1p32V_m40C.lib` for ff_1p32V_m40C, as `grids/corners.toml` lists them), and
+the audit stops when that file's `nom_voltage` or `nom_temperature` is not the corner's. A corner the kit does not
+ship takes the typical header. Within a deck, each point alters the PWL sources it moves and
 the load capacitors in place (`alter @v_d[pwl] = [...]`, `alter @c_q[capacitance] = ...`). We avoid
 `alterparam` with `reset` there, because `reset` reparses the kit's model files and cost about 0.35 s a point
 here, as much as a run. The capacitance bench, whose current is a B-source expression, still uses them.
