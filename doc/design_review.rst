@@ -338,8 +338,11 @@ came back.
        527.11 ps) between states whose energies differ by 8 %, and the four states' energies span a factor of 1.38.
      - minor
      - The marked slowest state stands while it is within 2.5 % or 1 ps of the slowest, so a tie does not flip it.
-       Power groups per side state are not built; the marked state's energy is written.
-     - ``SideState.RecordedSlowestInBothOrders``; signoff's energy items.
+       Power groups per side state are not built; the marked state's energy is written. The order can change with
+       the corner: at ss_1p08V_125C the fourth state of that arc is 3.3 % slower than the marked third (806.2 ps
+       against 780.7 ps), so a state slower than the mark by more than the tolerance gives the energy instead, and
+       the library's header names it.
+     - ``SideState.MarkedStateUnlessAnotherIsSlowerPastTheTolerance``; signoff's energy items at each kit corner.
    * - R5-8
      - Signoff checks only the sum of rise and fall energy, so a swapped rise and fall passes it.
      - major

@@ -132,18 +132,26 @@ TEST(Leakage, EverySourceAtItsLevel) {
 }
 
 // The recorded slowest state stands within the tolerance of the slowest; just past it, in either order, it fails
-TEST(SideState, RecordedSlowestInBothOrders) {
+TEST(SideState, MarkedStateUnlessAnotherIsSlowerPastTheTolerance) {
   Tolerance tolerance{2.5, 1e-12};
-  EXPECT_NO_THROW(check_recorded_slowest({300e-12, 200e-12}, 0, tolerance));
-  EXPECT_NO_THROW(check_recorded_slowest({200e-12, 300e-12}, 1, tolerance));
-  EXPECT_THROW(check_recorded_slowest({300e-12, 200e-12}, 1, tolerance), Error);
-  EXPECT_THROW(check_recorded_slowest({200e-12, 300e-12}, 0, tolerance), Error);
-  // 2.5 percent of 300 ps is 7.5 ps
-  EXPECT_NO_THROW(check_recorded_slowest({300e-12, 292.6e-12}, 1, tolerance));
-  EXPECT_THROW(check_recorded_slowest({300e-12, 292.4e-12}, 1, tolerance), Error);
-  EXPECT_THROW(check_recorded_slowest({300e-12, 292.4e-12}, 2, tolerance), Error);
-  auto text = message_of([&] { check_recorded_slowest({100e-12, 200e-12, 150e-12}, 2, tolerance); });
-  EXPECT_NE(text.find("state 2 is slower"), std::string::npos) << text;
+  EXPECT_EQ(power_side_state({300e-12, 200e-12}, 0, tolerance), 0u);
+  EXPECT_EQ(power_side_state({200e-12, 300e-12}, 1, tolerance), 1u);
+  EXPECT_EQ(power_side_state({300e-12, 200e-12}, 1, tolerance), 0u);
+  EXPECT_EQ(power_side_state({200e-12, 300e-12}, 0, tolerance), 1u);
+  // 2.5 percent of 300 ps is 7.5 ps, so a near tie keeps the mark in both orders
+  EXPECT_EQ(power_side_state({300e-12, 292.6e-12}, 1, tolerance), 1u);
+  EXPECT_EQ(power_side_state({292.6e-12, 300e-12}, 0, tolerance), 0u);
+  EXPECT_EQ(power_side_state({300e-12, 292.4e-12}, 1, tolerance), 0u);
+  EXPECT_EQ(power_side_state({292.4e-12, 300e-12}, 0, tolerance), 1u);
+  // below 40 ps the 1 ps floor holds
+  EXPECT_EQ(power_side_state({20e-12, 19.1e-12}, 1, tolerance), 1u);
+  EXPECT_EQ(power_side_state({20e-12, 18.9e-12}, 1, tolerance), 0u);
+  // the slowest of three, whichever place it has
+  EXPECT_EQ(power_side_state({100e-12, 200e-12, 150e-12}, 2, tolerance), 1u);
+  EXPECT_EQ(power_side_state({200e-12, 100e-12, 150e-12}, 2, tolerance), 0u);
+  EXPECT_THROW(power_side_state({300e-12, 292.4e-12}, 2, tolerance), Error);
+  EXPECT_THROW(power_side_state({300e-12, NAN}, 0, tolerance), Error);
+  EXPECT_THROW(power_side_state({}, 0, tolerance), Error);
 }
 
 // Every state the inputs allow, each written from reset to the level it claims, two per free input combination

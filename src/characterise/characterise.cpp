@@ -567,15 +567,25 @@ liberty::Table table_of(const Refinement& refinement, size_t quantity) {
   return table;
 }
 
-// Energy of one side-state group on its delay table's index, from the state the description records as slowest
-liberty::Table energy_table(const CellWork& item, const SequenceWork& work, const Arc& arc, const Limits& limits) {
+// Energy of one side-state group on its delay table's index, from the state that power_side_state picks. A pick
+// other than the description's mark is noted in the library.
+liberty::Table energy_table(const CellWork& item, const SequenceWork& work, const Arc& arc, const Limits& limits,
+                            std::vector<std::string>& notes) {
   if (!item.leakage_failure.empty()) fail("the cell's leakage, which every energy takes out, was not measured");
-  size_t recorded = 0;
+  size_t marked = 0;
   for (size_t k = 0; k < work.indices.size(); ++k)
-    if (arc.sequences[work.indices[k]].slowest) recorded = k;
+    if (arc.sequences[work.indices[k]].slowest) marked = k;
+  size_t recorded = marked;
   if (work.indices.size() > 1) {
     if (work.middle_delays.size() != work.indices.size()) fail("the middle grid point has no delay of every side state");
-    check_recorded_slowest(work.middle_delays, recorded, Tolerance{limits.refine_pct, limits.refine_seconds});
+    recorded = power_side_state(work.middle_delays, marked, Tolerance{limits.refine_pct, limits.refine_seconds});
+    if (recorded != marked)
+      notes.push_back("Internal power of sequence " + std::to_string(work.indices[recorded] + 1) + " of " + arc.related_pin +
+                      " (" + arc.timing_type + "), the slowest at the kit grid's middle point (" +
+                      picoseconds(work.middle_delays[recorded]) + "), because the marked sequence " +
+                      std::to_string(work.indices[marked] + 1) + " is more than " + format_number(limits.refine_pct) +
+                      " percent or " + picoseconds(limits.refine_seconds) + " faster there (" +
+                      picoseconds(work.middle_delays[marked]) + ").");
   }
   liberty::Table table;
   table.index1 = work.refinement->slews();
@@ -757,7 +767,8 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
               auto& expect = arc.sequences[sequence_work.indices.front()].expect;
               auto edge = expect.find(info.name);
               if (edge != expect.end() && edge->second == rising)
-                (rising ? power.rise_power : power.fall_power) = energy_table(item, sequence_work, arc, *item.context.limits);
+                (rising ? power.rise_power : power.fall_power) =
+                    energy_table(item, sequence_work, arc, *item.context.limits, item.notes);
             }
           // Two arcs from one pin (clear and preset from RESET_B) share a group, so a tool that averages a group's
           // rise and fall sees both
@@ -850,14 +861,11 @@ size_t slowest_side_state(const std::vector<SideCandidate>& candidates) {
   return candidates.at(slowest(delays)).sequence;
 }
 
-void check_recorded_slowest(const std::vector<double>& delays, size_t recorded, const Tolerance& tolerance) {
+size_t power_side_state(const std::vector<double>& delays, size_t marked, const Tolerance& tolerance) {
   size_t found = slowest(delays);
-  if (recorded >= delays.size()) fail("the recorded side state " + std::to_string(recorded + 1) + " is not among " +
-                                      std::to_string(delays.size()));
-  if (delays[found] - delays[recorded] > tolerance.at(delays[found]))
-    fail("side state " + std::to_string(recorded + 1) + " is recorded as the slowest, but state " + std::to_string(found + 1) +
-         " is slower at the kit grid's middle point (" + picoseconds(delays[found]) + " against " + picoseconds(delays[recorded]) +
-         "); the description must name the slowest state");
+  if (marked >= delays.size())
+    fail("the marked side state " + std::to_string(marked + 1) + " is not among " + std::to_string(delays.size()));
+  return delays[found] - delays[marked] > tolerance.at(delays[found]) ? found : marked;
 }
 
 double state_leakage(const measure::Observations& first, const measure::Observations& second, const StoredState& state,

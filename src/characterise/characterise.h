@@ -73,9 +73,10 @@ std::vector<CellResult> audit(const AuditOptions& options);
 // Of several side states, the one whose delay is largest; ties keep the first
 size_t slowest(const std::vector<double>& delays);
 
-// The side state a description records as slowest must be within the refinement's tolerance of the slowest state
-// at the kit grid's middle point, or the description is stale and the run says which state to record
-void check_recorded_slowest(const std::vector<double>& delays, size_t recorded, const Tolerance& tolerance);
+// The side state whose energy makes an arc's power table: the one the description marks as slowest while it is
+// within the refinement's tolerance of the slowest at the kit grid's middle point, so that a near tie does not flip
+// the choice, and the slowest otherwise, because the slowest state can differ between corners
+size_t power_side_state(const std::vector<double>& delays, size_t marked, const Tolerance& tolerance);
 
 // One side state of an output edge at the middle of the grid
 struct SideCandidate {

@@ -107,7 +107,7 @@ here, as much as a run. The capacitance bench, whose current is a B-source expre
 | Input edge | A straight ramp whose 20 to 80 percent time is the slew index times `slew_derate_from_library` (the kit's thresholds), centred on the library's input threshold. |
 | Delay | Input threshold crossing of the timed pin to the output's last crossing of the output threshold in its expected direction. |
 | Transition | Time between the output's slew thresholds, divided by the derate. |
-| Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. The description marks one of them `slowest = true`: the state with the largest delay at the kit grid's middle slew and load, whose energy makes the arc's power table. Each run checks the mark there, and a mark more than 2.5 percent or 1 ps short of the slowest state leaves the power table out with both delays named. |
+| Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. The description marks one of them `slowest = true`: the state with the largest delay at the kit grid's middle slew and load at tt_1p20V_25C. Its energy makes the arc's power table while it is within 2.5 percent or 1 ps of the slowest state there, so that a near tie does not flip the choice. Otherwise the slowest state's energy is taken and the library's header says so, because the order of the states can change with the corner (RESET_B to Q of sg13g2_dfrbp_2 at ss_1p08V_125C: 806.2 ps in the fourth state against 780.7 ps in the marked third). |
 | Index | The kit's own 7 x 7 index of the cell, read from the kit's Liberty of the corner (the header's template where the corner has none), plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). A table that still misses is left out and listed. The loads of sg13g2_dfrbp_2 reach 0.6 pF, twice the template's. The probe run and the point where the slowest side state is checked stay on the template. |
 | Pin capacitance | A constant current into the pin, C = I t / V, with t the time between the slew thresholds and V that voltage step. The current is sized so that 3 fF takes 10 time units, slow enough that the result no longer moves with the speed. Rise and fall come from a charging and a discharging current. |
 
@@ -210,7 +210,7 @@ delivered over a cycle.
 
 | Group | Runs | Table |
 |---|---|---|
-| `internal_power` of an output, `related_pin` the arc's input | the delay runs of the arc, no extra run | input slew by load, on the delay table's index; the marked slowest side state where there are several |
+| `internal_power` of an output, `related_pin` the arc's input | the delay runs of the arc, no extra run | input slew by load, on the delay table's index; the marked slowest side state where there are several, unless another is slower (Side states, above) |
 | `internal_power` of an input, one per state with its `when` | the pin rising, and rising then falling, in every stored state where neither edge changes the stored value (the state group decides) | input slew, one axis, at the smallest load |
 | `leakage_power`, one per stored state with its `when` | two runs of `leakage.sp` per state | one value; `cell_leakage_power` is the mean |
 
