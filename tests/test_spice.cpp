@@ -6,6 +6,7 @@
 #include <map>
 #include <regex>
 #include <set>
+#include <sstream>
 
 #include <gtest/gtest.h>
 
@@ -15,6 +16,7 @@
 #include "characterise/stimulus.h"
 #include "core/error.h"
 #include "liberty/header.h"
+#include "spice/deck.h"
 #include "spice/pool.h"
 #include "spice/session.h"
 #include "spice/simulator.h"
@@ -208,6 +210,24 @@ TEST(Session, AlteredWaveformsRepeatWithoutReset) {
   wrong["alters"] = {{"@v_nosuch[pwl]", {0.0, 0.0, 1e-9, 1.0}}};
   replies = pool.run({{{"deck", deck}, {"points", {wrong}}}});
   EXPECT_FALSE(replies[0]["results"][0]["ok"].get<bool>()) << replies[0].dump();
+}
+
+// An altered edge meant to fall with an edge of the deck text must reach ngspice at the same time. Sent 1e-19 s
+// apart (12 digits against the deck's 9), the two breakpoints stopped this run with a time step too small.
+TEST(Session, AlteredEdgeMeetsAnEdgeOfTheDeckText) {
+  EXPECT_EQ(spice::spice_number(1.13258221001e-08), "1.13258221e-08");
+  auto folder = fresh("coincident_edges");
+  spice::Pool pool(1, folder, spice::Kit::open("ihp-sg13g2"));
+  std::ifstream stream(root() / "tests/cases/coincident_edges.sp");
+  std::stringstream deck;
+  deck << stream.rdbuf();
+  ASSERT_NE(deck.str().find("v_set_b SET_B 0 pwl(0 1.32 1.13258221e-08"), std::string::npos);
+  auto run = point({}, 1.9e-8, 1.853e-10, 40000, {"q", "q_n"}, {0.66});
+  run["alters"] = {{"@v_reset_b[pwl]", {0.0, 0.0, 2.26516442e-09, 0.0, 2.29616442e-09, 1.32, 1.13258221001e-08, 1.32,
+                                        1.13568221e-08, 0.0, 1.35909865e-08, 0.0, 1.36219865e-08, 1.32, 1.58561509e-08,
+                                        1.32, 1.58871509e-08, 0.0}}};
+  auto replies = pool.run({{{"deck", deck.str()}, {"points", {run}}}});
+  EXPECT_TRUE(replies[0]["results"][0]["ok"].get<bool>()) << replies[0].dump();
 }
 
 TEST(Characterise, ClockToQAgainstADirectDeck) {

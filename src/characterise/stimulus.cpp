@@ -13,12 +13,6 @@ namespace overdrive::characterise {
 
 namespace {
 
-std::string spice_number(double value) {
-  char text[48];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
 std::string ports_line(const DeckContext& context) {
   std::string line;
   for (auto& port : context.ports) line += (line.empty() ? "" : " ") + port;
@@ -45,9 +39,9 @@ void add_edge(Waveform& wave, double start, double ramp, bool rising, double vdd
 std::map<std::string, std::string> common_fields(const DeckContext& context) {
   return {{"cell", context.cell->name},
           {"section", context.corner->section},
-          {"temperature", spice_number(context.corner->temperature)},
+          {"temperature", spice::spice_number(context.corner->temperature)},
           {"options", context.limits->options},
-          {"vdd", spice_number(context.corner->vdd)},
+          {"vdd", spice::spice_number(context.corner->vdd)},
           {"ports", ports_line(context)}};
 }
 
@@ -93,7 +87,7 @@ std::string source_lines(const CellDescription& cell, const std::map<std::string
     for (size_t k = 2; k < wave.size(); k += 2)
       if (!(wave[k] > wave[k - 2])) fail("internal: the waveform of " + pin + " does not move forward in time");
     std::string points;
-    for (double value : wave) points += (points.empty() ? "" : " ") + spice_number(value);
+    for (double value : wave) points += (points.empty() ? "" : " ") + spice::spice_number(value);
     lines += (pin == held_pin ? std::string("v_target target") : source_name(pin) + " " + pin) + " 0 pwl(" + points + ")\n";
   }
   return lines;
@@ -122,7 +116,7 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
   auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size() - 1, timing, axis, context.corner->vdd);
   waves[sequence.timed_pin()] = timed_waveform(context, sequence, timing, axis, first_ramp);
   fields["sources"] = source_lines(*context.cell, waves);
-  fields["loads"] = loads_of(*context.cell, spice_number(first_load));
+  fields["loads"] = loads_of(*context.cell, spice::spice_number(first_load));
   fields["timed"] = source_name(sequence.timed_pin());
   return deck.fill(fields);
 }
@@ -152,7 +146,7 @@ std::string leakage_deck(const DeckContext& context, const StoredState& state, c
   auto deck = spice::DeckTemplate::read(context.decks / "leakage.sp");
   auto fields = common_fields(context);
   fields["sources"] = source_lines(*context.cell, leakage_waveforms(context, state, axis));
-  fields["loads"] = loads_of(*context.cell, spice_number(context.header->delay_loads().front()));
+  fields["loads"] = loads_of(*context.cell, spice::spice_number(context.header->delay_loads().front()));
   return deck.fill(fields);
 }
 
@@ -204,20 +198,20 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
   auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size(), timing, axis, context.corner->vdd);
   fields["sources"] = source_lines(*context.cell, waves, bench.pin);
   fields["loads"] = loads_of(*context.cell, "'cload'");
-  fields["cload"] = spice_number(context.header->delay_loads().front());
-  fields["iramp"] = spice_number(setup.current);
+  fields["cload"] = spice::spice_number(context.header->delay_loads().front());
+  fields["iramp"] = spice::spice_number(setup.current);
   fields["pin"] = bench.pin;
   double edge = axis.unit / 20;
-  fields["hold"] = "0 1 " + spice_number(setup.start - edge) + " 1 " + spice_number(setup.start) + " 0";
-  fields["ramp"] = "0 0 " + spice_number(setup.start) + " 0 " + spice_number(setup.start + edge) + " 1";
+  fields["hold"] = "0 1 " + spice::spice_number(setup.start - edge) + " 1 " + spice::spice_number(setup.start) + " 0";
+  fields["ramp"] = "0 0 " + spice::spice_number(setup.start) + " 0 " + spice::spice_number(setup.start + edge) + " 1";
   double vdd = context.corner->vdd;
   std::string node = "v(" + bench.pin + ")";
-  std::string soft = spice_number(0.01 * vdd);
+  std::string soft = spice::spice_number(0.01 * vdd);
   if (rising) {
-    fields["limiter"] = "0.5*(1-tanh((" + node + "-" + spice_number(0.95 * vdd) + ")/" + soft + "))";
+    fields["limiter"] = "0.5*(1-tanh((" + node + "-" + spice::spice_number(0.95 * vdd) + ")/" + soft + "))";
     fields["sign"] = "1";
   } else {
-    fields["limiter"] = "0.5*(1+tanh((" + node + "-" + spice_number(0.05 * vdd) + ")/" + soft + "))";
+    fields["limiter"] = "0.5*(1+tanh((" + node + "-" + spice::spice_number(0.05 * vdd) + ")/" + soft + "))";
     fields["sign"] = "-1";
   }
   return deck.fill(fields);
@@ -338,7 +332,7 @@ std::string constraint_deck(const DeckContext& context, const ConstraintArc& arc
   auto deck = spice::DeckTemplate::read(context.decks / "constraint.sp");
   auto fields = common_fields(context);
   fields["sources"] = source_lines(*context.cell, waves);
-  fields["loads"] = loads_of(*context.cell, spice_number(timing.load));
+  fields["loads"] = loads_of(*context.cell, spice::spice_number(timing.load));
   fields["pin"] = arc.pin;
   fields["related_pin"] = arc.related_pin;
   return deck.fill(fields);
@@ -360,7 +354,7 @@ std::string pulse_deck(const DeckContext& context, const PulseArc& arc, bool hig
   auto deck = spice::DeckTemplate::read(context.decks / "pulse_width.sp");
   auto fields = common_fields(context);
   fields["sources"] = source_lines(*context.cell, waves);
-  fields["loads"] = loads_of(*context.cell, spice_number(timing.load));
+  fields["loads"] = loads_of(*context.cell, spice::spice_number(timing.load));
   fields["pin"] = arc.pin;
   return deck.fill(fields);
 }

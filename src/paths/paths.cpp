@@ -87,12 +87,6 @@ std::map<std::string, std::string> spice_nodes(const Netlist& netlist) {
   return nodes;
 }
 
-std::string spice_number(double value) {
-  char text[48];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
 // Share of a full ramp at which it crosses the input threshold
 double threshold_share(const liberty::Thresholds& pct, bool rising) {
   return rising ? pct.input_rise / 100 : 1 - pct.input_fall / 100;
@@ -105,15 +99,15 @@ struct Edge {
 
 // PWL of straight ramps whose input threshold crossings fall at the given times
 std::string ramps(int start, const std::vector<Edge>& edges, double slew, const liberty::KitHeader& header, double vdd) {
-  std::string text = "pwl(0 " + spice_number(start * vdd);
+  std::string text = "pwl(0 " + spice::spice_number(start * vdd);
   int level = start;
   for (auto& edge : edges) {
     if (edge.level == level) fail("internal: a PWL edge that does not change the level");
     bool rising = edge.level > level;
     double ramp = measure::full_ramp(slew, header.thresholds, rising, header.slew_derate);
     double begin = edge.time - threshold_share(header.thresholds, rising) * ramp;
-    text += " " + spice_number(begin) + " " + spice_number(level * vdd) + " " + spice_number(begin + ramp) + " " +
-            spice_number(edge.level * vdd);
+    text += " " + spice::spice_number(begin) + " " + spice::spice_number(level * vdd) + " " + spice::spice_number(begin + ramp) + " " +
+            spice::spice_number(edge.level * vdd);
     level = edge.level;
   }
   return text + ")";
@@ -443,7 +437,7 @@ bool run_paths(const PathsOptions& options) {
       }
       value = ramps(0, edges, bench.clock_slew, units, vdd);
     } else if (bench.held.count(port.name)) {
-      value = spice_number(bench.held.at(port.name) * vdd);
+      value = spice::spice_number(bench.held.at(port.name) * vdd);
     } else if (bench.reset.count(port.name)) {
       int asserted = bench.reset.at(port.name);
       value = ramps(asserted, {{timeline.half, 1 - asserted}}, bench.input_slew, units, vdd);
@@ -490,13 +484,13 @@ bool run_paths(const PathsOptions& options) {
   for (auto& port : netlist.ports) {
     if (port.direction != Direction::output || bench.loads.at(port.name) == 0) continue;
     auto& node = nodes.at(netlist.canonical(port.name));
-    loads += "c_" + node.substr(2) + " " + node + " 0 " + spice_number(bench.loads.at(port.name)) + "\n";
+    loads += "c_" + node.substr(2) + " " + node + " 0 " + spice::spice_number(bench.loads.at(port.name)) + "\n";
   }
 
   auto deck = deck_template.fill({{"section", corner.section},
-                                  {"temperature", spice_number(corner.temperature)},
+                                  {"temperature", spice::spice_number(corner.temperature)},
                                   {"options", limits.options},
-                                  {"vdd", spice_number(vdd)},
+                                  {"vdd", spice::spice_number(vdd)},
                                   {"sources", sources},
                                   {"instances", instances},
                                   {"loads", loads}});

@@ -1,5 +1,7 @@
 #include "spice/deck.h"
 
+#include <cstdio>
+
 #include <algorithm>
 #include <cctype>
 #include <fstream>
@@ -91,6 +93,12 @@ std::vector<fs::path> include_closure(const std::string& deck, const Kit& kit) {
   std::set<fs::path> seen;
   follow(deck, fs::path(), kit, found, seen);
   return found;
+}
+
+std::string spice_number(double value) {
+  char text[48];
+  std::snprintf(text, sizeof text, "%.9g", value);
+  return text;
 }
 
 }  // namespace overdrive::spice

@@ -26,6 +26,12 @@ class DeckTemplate {
 
 std::vector<std::string> split_lines(const std::string& text);
 
+// Every number the program hands ngspice, in deck text and in alter commands alike. An edge of an altered source and
+// an edge of the deck text that fall at the same time must print the same, because two breakpoints 1e-19 to 1e-18 s
+// apart stop a transient with a time step too small (sg13g2_sdfbbp_1 at ff_1p32V_m40C, RESET_B and SET_B falling
+// together).
+std::string spice_number(double value);
+
 // Every file that .lib and .include reach from the deck, followed through the files they name
 std::vector<std::filesystem::path> include_closure(const std::string& deck, const Kit& kit);
 

@@ -216,28 +216,23 @@ void Session::load(const std::string& deck) {
 
 void Session::alter(const std::map<std::string, double>& parameters,
                     const std::map<std::string, std::vector<double>>& devices) {
-  auto text = [](double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.12g", value);
-    return std::string(buffer);
-  };
   {
     std::lock_guard<std::mutex> lock(state->mutex);
     state->error_seen = false;
     state->error_text.clear();
   }
   if (!parameters.empty()) {
-    for (auto& [name, value] : parameters) command("alterparam " + name + "=" + text(value));
+    for (auto& [name, value] : parameters) command("alterparam " + name + "=" + spice_number(value));
     command("reset");
   }
   for (auto& [name, values] : devices) {
     if (values.empty()) fail("alter of " + name + " has no value");
     std::string line = "alter " + name + " =";
     if (values.size() == 1) {
-      line += " " + text(values[0]);
+      line += " " + spice_number(values[0]);
     } else {
       line += " [";
-      for (double value : values) line += " " + text(value);
+      for (double value : values) line += " " + spice_number(value);
       line += " ]";
     }
     command(line);
