@@ -263,6 +263,13 @@ every delay, slew and capacitance is computed afresh from them. Its key is a SHA
 parameters, altered sources and observation request, every file reached through `.lib` and `.include`, the OSDI
 binaries that `.spiceinit` loads, `.spiceinit` itself and the ngspice version.
 
+Every number goes to ngspice with nine significant digits, in the deck text and in the `alter` commands alike.
+Altered sources used to be sent with twelve, and an altered edge meant to fall with an edge of the deck text then
+lay a fraction of a femtosecond from it. Two breakpoints 1e-19 to 1e-18 s apart stop a transient with a time step
+too small, and that left 18 input power groups of sg13g2_sdfbbp_1 out at ss_1p08V_125C and ff_1p32V_m40C, where
+RESET_B and SET_B fall together (`Session.AlteredEdgeMeetsAnEdgeOfTheDeckText`). The cache key holds the point's
+values, not their text, so runs cached before the change were made with twelve digits.
+
 Several audit processes can share one cache, each with its own `--build` folder holding a `cache` link to it,
 because an entry is written whole under its key and renamed into place. A corner can therefore be split by cell and
 by `--constraints` across processes, each with `--keep-from` a copy of the library stripped of its constraint tables,
