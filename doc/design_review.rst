@@ -473,9 +473,11 @@ Found by the work on these two cells
        failing at -324.8 ps where the table gave -341.9 ps (CLK 143 ps, SCE 1263 ps).
      - major
      - Each arrangement has its own setup and hold tables, under ``when "D*!SCD"`` and ``when "!D*SCD"``, so each
-       level stored has its own limit. sg13g2_sdfrbpq_1 keeps its single pair of SCE tables, which signoff passed;
-       it has the same weakness and is not rebuilt here.
-     - Signoff's setup and hold items of SCE of sg13g2_sdfbbp_1.
+       level stored has its own limit. sg13g2_sdfrbpq_1 kept its single pair at first, which signoff passed at
+       tt_1p20V_25C. At ss_1p08V_125C signoff's hold item of SCE rising (D = 1) failed at -403.2 ps against a
+       table of -424.5 ps, and at ff_1p32V_m40C its setup item (D = 0) at 183.4 ps against 174.7 ps, so
+       sg13g2_sdfrbpq_1 has both arrangements too, at all three corners.
+     - Signoff's setup and hold items of SCE of sg13g2_sdfbbp_1 and sg13g2_sdfrbpq_1 at each kit corner.
 
 Review of the third plan changes
 --------------------------------
