@@ -45,6 +45,7 @@ libs: build
 # the timed-path gate against ngspice; reports go to build/reports/paths_CORNER.md. A kit corner without libraries
 # must stand on signoff/pending.
 # A corner that lacks a cell of ci/committed.toml is not timed, and each missing cell must stand on signoff/pending.
+PATHS_RUN ?= make paths
 paths: libs
 	@for corner in $(CORNERS); do \
 	  missing=""; \
@@ -55,7 +56,7 @@ paths: libs
 	    missing="$$missing $$cell"; \
 	  done; \
 	  if [ -n "$$missing" ]; then echo "paths: $$corner not timed, because it lacks$$missing (on signoff/pending)"; continue; fi; \
-	  $(BINARY) paths --corner $$corner --library $(BUILD)/lib/overdrive_$$corner.lib --build $(BUILD) || exit 1; \
+	  $(BINARY) paths --corner $$corner --library $(BUILD)/lib/overdrive_$$corner.lib --build $(BUILD) --run "$(PATHS_RUN)" || exit 1; \
 	done; \
 	for corner in $(KIT_CORNERS); do \
 	  [ -d lib/$$corner ] && continue; \

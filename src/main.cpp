@@ -104,7 +104,7 @@ int main(int argc, char** argv) {
   merge->add_option("--name", name, "library name")->required();
   merge->add_option("files", inputs, "per-cell libraries")->required();
 
-  std::string paths_library, paths_bench = "tests/cases/paths/bench.toml";
+  std::string paths_library, paths_bench = "tests/cases/paths/bench.toml", run_name;
   auto paths = app.add_subcommand(
       "paths", "map the timed-path design with a corner's merged library, time it with OpenSTA, write and read back SDF, "
                "and compare every path end with ngspice");
@@ -114,8 +114,9 @@ int main(int argc, char** argv) {
   paths->add_option("--kit", kit, "process kit (only ihp-sg13g2)");
   paths->add_option("--root", root, "project folder with decks/, grids/, sta/ and yosys/");
   paths->add_option("--build", build, "cache, run folders and build/paths");
+  paths->add_option("--run", run_name, "names the run in the report (such as the commit)");
 
-  std::string findings_libs = "lib", findings_out = "build/findings", run_name;
+  std::string findings_libs = "lib", findings_out = "build/findings";
   auto findings = app.add_subcommand(
       "findings", "compare every table that the kit ships for our cells with ours, at each kit corner with libraries, "
                   "and draw the error histograms");
@@ -211,6 +212,7 @@ int main(int argc, char** argv) {
       options.bench = paths_bench;
       options.root = root;
       options.build = build;
+      options.run = run_name;
       if (paths::run_paths(options)) return 0;
       std::cerr << "overdrive-audit: the timed paths at " << corner << " missed (see build/reports/paths_" << corner
                 << ".md)\n";

@@ -522,7 +522,7 @@ bool run_paths(const PathsOptions& options) {
   std::ostringstream report;
   auto ps = [](double seconds) { return format_number(seconds * 1e12, 5); };
   report << "# Timed paths at " << corner.name << "\n\n"
-         << "Written by overdrive-audit paths.\n\n"
+         << "Written by overdrive-audit paths from " << (options.run.empty() ? "an unnamed run" : options.run) << ".\n\n"
          << "OpenSTA against ngspice on " << bench.design.string() << " mapped with " << options.library.string() << ", "
          << netlist.instances.size() << " cells, clock slew " << ps(bench.clock_slew) << " ps, half period "
          << ps(timeline.half) << " ps, " << (outcome.cached ? "ngspice run from the cache" : "ngspice run afresh") << ".\n"

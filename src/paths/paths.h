@@ -21,6 +21,7 @@ struct PathsOptions {
   std::filesystem::path bench;    // tests/cases/paths/bench.toml
   std::filesystem::path root;     // the project: decks/, grids/, sta/, yosys/
   std::filesystem::path build;    // cache, run folders, build/paths/CORNER and build/reports
+  std::string run;                 // names the run in the report (such as the commit)
 };
 
 // The bench's design mapped with the library and timed by OpenSTA, with the SDF it wrote and read back
