@@ -6,6 +6,7 @@
 
 #include "characterise/cell.h"
 #include "characterise/characterise.h"
+#include "characterise/constraints.h"
 #include "characterise/corner.h"
 #include "core/error.h"
 #include "support.h"
@@ -124,6 +125,21 @@ TEST(Expressions, LibertyBooleanSyntax) {
   EXPECT_THROW(evaluate("A*(B", levels, "t"), Error);
   EXPECT_THROW(evaluate("A*D", levels, "t"), Error);
   EXPECT_THROW(check_expression("", {"A"}, "t"), Error);
+}
+
+// Two tables of one pin and edge are told apart by their condition
+TEST(ConstraintNames, ConditionAndEdgeAreNamed) {
+  ConstraintResult table;
+  table.pin = "SCE";
+  table.related_pin = "CLK";
+  table.timing_type = "setup_rising";
+  table.when = "D*!SCD";
+  EXPECT_EQ(table.name(), "setup_rising SCE to CLK when D*!SCD, rise_constraint");
+  table.when.clear();
+  table.rising = false;
+  EXPECT_EQ(table.name(), "setup_rising SCE to CLK, fall_constraint");
+  table.timing_type = "min_pulse_width";
+  EXPECT_EQ(table.name(), "min_pulse_width of SCE low");
 }
 
 TEST(Corners, EveryCornerAndAnUnknownOne) {

@@ -203,7 +203,8 @@ std::string ConstraintResult::kind() const {
 
 std::string ConstraintResult::name() const {
   if (timing_type == "min_pulse_width") return "min_pulse_width of " + pin + (rising ? " high" : " low");
-  return timing_type + " " + pin + " to " + related_pin + ", " + (rising ? "rise_constraint" : "fall_constraint");
+  return timing_type + " " + pin + " to " + related_pin + (when.empty() ? "" : " when " + when) + ", " +
+         (rising ? "rise_constraint" : "fall_constraint");
 }
 
 struct ConstraintRuns::Table {

@@ -31,7 +31,7 @@ struct ConstraintResult {
   bool absent = false;    // kept or re-proved, but the committed library lacks it, so it was left out before
 
   std::string kind() const;  // setup, hold, recovery, removal, non_seq_setup, non_seq_hold or pulse width
-  std::string name() const;  // such as setup_rising D to CLK, rise_constraint
+  std::string name() const;  // such as setup_rising SCE to CLK when D*!SCD, rise_constraint
 };
 
 struct ConstraintCell {

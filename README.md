@@ -6,11 +6,12 @@ simulator session per worker process, and every number in the written libraries 
 The kit's shipped Liberty is read for its header (units, thresholds, slew derate and index templates) and is
 compared against, never copied.
 
-All six cells of the specification are built at tt_1p20V_25C: sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1,
-sg13g2_sdfrbpq_1, sg13g2_sdfbbp_1 and the clock gate sg13g2_slgcp_1. Each has delay and transition tables of
-every arc (the reset and set arcs among them), pin capacitance, setup, hold, recovery and removal tables, minimum
-pulse widths, internal power of every output arc and input pin, and leakage of every stored state. What is not
-built yet stands in `signoff/pending`.
+All six cells of the specification are built at the kit's three corners, tt_1p20V_25C, ss_1p08V_125C and
+ff_1p32V_m40C: sg13g2_dfrbp_2, sg13g2_dlhq_1, sg13g2_dllrq_1, sg13g2_sdfrbpq_1, sg13g2_sdfbbp_1 and the clock gate
+sg13g2_slgcp_1. Each has delay and transition tables of every arc (the reset and set arcs among them), pin
+capacitance, setup, hold, recovery and removal tables, minimum pulse widths, internal power of every output arc and
+input pin, and leakage of every stored state. What is not built yet (the near-threshold corners, the device tables
+and the method under test) stands in `signoff/pending`.
 
 ## Set-up
 
@@ -275,7 +276,10 @@ because an entry is written whole under its key and renamed into place. A corner
 by `--constraints` across processes, each with `--keep-from` a copy of the library stripped of its constraint tables,
 so that the tables a process does not own cost it no runs. A whole `make audit` afterwards takes every run from the
 cache and writes the libraries and the gate report in one piece. The committed libraries of tt_1p20V_25C were made
-that way on 8 cores.
+that way on 8 cores. Those of ss_1p08V_125C and ff_1p32V_m40C were made one cell at a time, two cells at once on
+4 workers each, every cell committed once signoff passed it. One audit per corner then took every run from the cache
+(`overdrive-audit audit --corner CORNER --cells` with all six, 26 s each) and wrote the libraries and
+`doc/constraint_gate_CORNER.md`, which is the command each library records (Budgets, below).
 
 An audit prints a progress line every 500 runs: the cells and constraint tables done of all, the runs so far with
 those from the cache, and the stage of each open table. Because every result is in the cache the moment it comes

@@ -14,13 +14,13 @@ Every gate point must pass at the interpolated value plus the band of 5 percent 
 
 A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
 
-- hold: 19.25 ps (sg13g2_sdfbbp_1 hold_rising SCD to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- hold: 19.25 ps (sg13g2_sdfbbp_1 hold_rising SCD to CLK when SCE, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
 - non_seq_hold: 11.66 ps (sg13g2_sdfbbp_1 non_seq_hold_rising SET_B to RESET_B, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
 - non_seq_setup: 29.88 ps (sg13g2_sdfbbp_1 non_seq_setup_rising SET_B to RESET_B, rise_constraint at constrained slew 18.6 ps, related slew 2300 ps)
 - pulse width: 26.35 ps (sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low at slew 2093 ps)
 - recovery: 60.43 ps (sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 28.97 ps)
 - removal: 19.78 ps (sg13g2_dfrbp_2 removal_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
-- setup: 22.05 ps (sg13g2_sdfbbp_1 setup_rising SCE to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
+- setup: 22.05 ps (sg13g2_sdfbbp_1 setup_rising SCE to CLK when !D*SCD, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
 
 | Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |
 |---|---|---|---|---|---|---|
@@ -46,43 +46,43 @@ A passing gate point bounds the error by its band without measuring it. The wide
 | sg13g2_dllrq_1 removal_rising RESET_B to GATE_N, rise_constraint | 9x9 | 706 | 1260 | 0 | 0 | written |
 | sg13g2_dllrq_1 min_pulse_width of GATE_N low | 5x1 | 45 | 26 | 18 | 0 | written |
 | sg13g2_dllrq_1 min_pulse_width of RESET_B low | 7x1 | 62 | 38 | 24 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising D to CLK, rise_constraint | 6x6 | 309 | 546 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising D to CLK, fall_constraint | 7x8 | 474 | 900 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK, rise_constraint | 7x5 | 306 | 500 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK, fall_constraint | 7x8 | 490 | 900 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK, rise_constraint | 6x6 | 310 | 546 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK, fall_constraint | 7x8 | 474 | 900 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK, rise_constraint | 7x5 | 305 | 500 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK, fall_constraint | 7x8 | 491 | 900 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, rise_constraint | 8x8 | 510 | 1128 | 45 | 1 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, fall_constraint | 7x6 | 340 | 620 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, rise_constraint | 8x8 | 550 | 1002 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, fall_constraint | 7x5 | 314 | 592 | 28 | 1 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, rise_constraint | 6x6 | 311 | 546 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, fall_constraint | 7x8 | 478 | 900 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, rise_constraint | 6x5 | 273 | 440 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, fall_constraint | 7x8 | 469 | 900 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, rise_constraint | 6x6 | 309 | 546 | 33 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, fall_constraint | 7x8 | 474 | 900 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, rise_constraint | 7x5 | 306 | 500 | 27 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint | 7x8 | 490 | 900 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, rise_constraint | 6x6 | 310 | 546 | 33 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, fall_constraint | 7x8 | 474 | 900 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, rise_constraint | 7x5 | 305 | 500 | 27 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, fall_constraint | 7x8 | 491 | 900 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 8x8 | 510 | 1128 | 45 | 1 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 7x6 | 340 | 620 | 33 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 8x8 | 550 | 1002 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 7x5 | 314 | 592 | 28 | 1 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 6x6 | 311 | 546 | 33 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 7x8 | 478 | 900 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 6x5 | 273 | 440 | 27 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 7x8 | 469 | 900 | 45 | 0 | written |
 | sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint | 10x11 | 699 | 2170 | 67 | 1 | written |
 | sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint | 6x7 | 334 | 708 | 0 | 1 | written |
 | sg13g2_sdfrbpq_1 min_pulse_width of CLK high | 7x1 | 65 | 38 | 24 | 0 | written |
 | sg13g2_sdfrbpq_1 min_pulse_width of CLK low | 5x1 | 52 | 26 | 18 | 0 | written |
 | sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low | 6x1 | 54 | 34 | 22 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising D to CLK, rise_constraint | 6x7 | 368 | 620 | 38 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising D to CLK, fall_constraint | 7x9 | 474 | 988 | 50 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising D to CLK, rise_constraint | 6x6 | 329 | 546 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising D to CLK, fall_constraint | 10x9 | 624 | 1464 | 50 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCD to CLK, rise_constraint | 6x7 | 330 | 620 | 38 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCD to CLK, fall_constraint | 7x8 | 425 | 980 | 45 | 1 | written |
-| sg13g2_sdfbbp_1 hold_rising SCD to CLK, rise_constraint | 6x6 | 293 | 546 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCD to CLK, fall_constraint | 8x8 | 482 | 1046 | 45 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, rise_constraint | 8x8 | 547 | 1128 | 45 | 1 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, fall_constraint | 7x7 | 408 | 708 | 38 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, rise_constraint | 9x8 | 592 | 1144 | 45 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, fall_constraint | 7x6 | 385 | 620 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, rise_constraint | 6x7 | 347 | 620 | 38 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, fall_constraint | 7x9 | 538 | 988 | 50 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, rise_constraint | 6x6 | 317 | 546 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, fall_constraint | 8x9 | 553 | 1144 | 50 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising D to CLK when !SCE, rise_constraint | 6x7 | 368 | 620 | 38 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising D to CLK when !SCE, fall_constraint | 7x9 | 474 | 988 | 50 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising D to CLK when !SCE, rise_constraint | 6x6 | 329 | 546 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising D to CLK when !SCE, fall_constraint | 10x9 | 624 | 1464 | 50 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCD to CLK when SCE, rise_constraint | 6x7 | 330 | 620 | 38 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCD to CLK when SCE, fall_constraint | 7x8 | 425 | 980 | 45 | 1 | written |
+| sg13g2_sdfbbp_1 hold_rising SCD to CLK when SCE, rise_constraint | 6x6 | 293 | 546 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCD to CLK when SCE, fall_constraint | 8x8 | 482 | 1046 | 45 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 8x8 | 547 | 1128 | 45 | 1 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 7x7 | 408 | 708 | 38 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 9x8 | 592 | 1144 | 45 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 7x6 | 385 | 620 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 6x7 | 347 | 620 | 38 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 7x9 | 538 | 988 | 50 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 6x6 | 317 | 546 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 8x9 | 553 | 1144 | 50 | 0 | written |
 | sg13g2_sdfbbp_1 recovery_rising RESET_B to CLK, rise_constraint | 9x9 | 648 | 1444 | 51 | 1 | written |
 | sg13g2_sdfbbp_1 removal_rising RESET_B to CLK, rise_constraint | 10x9 | 696 | 1420 | 0 | 0 | written |
 | sg13g2_sdfbbp_1 recovery_rising SET_B to CLK, rise_constraint | 18x19 | 1899 | 6960 | 119 | 1 | written |

@@ -14,13 +14,13 @@ Every gate point must pass at the interpolated value plus the band of 5 percent 
 
 A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
 
-- hold: 40.69 ps (sg13g2_sdfbbp_1 hold_rising SCD to CLK, rise_constraint at constrained slew 2507 ps, related slew 101.6 ps)
+- hold: 40.69 ps (sg13g2_sdfbbp_1 hold_rising SCD to CLK when SCE, rise_constraint at constrained slew 2507 ps, related slew 101.6 ps)
 - non_seq_hold: 25.45 ps (sg13g2_sdfbbp_1 non_seq_hold_rising SET_B to RESET_B, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
 - non_seq_setup: 39.04 ps (sg13g2_sdfbbp_1 non_seq_setup_rising SET_B to RESET_B, rise_constraint at constrained slew 101.6 ps, related slew 2507 ps)
 - pulse width: 49.95 ps (sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low at slew 2093 ps)
 - recovery: 63.46 ps (sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
 - removal: 37.76 ps (sg13g2_dfrbp_2 removal_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
-- setup: 46.41 ps (sg13g2_sdfbbp_1 setup_rising SCD to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- setup: 46.41 ps (sg13g2_sdfbbp_1 setup_rising SCD to CLK when SCE, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
 
 | Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |
 |---|---|---|---|---|---|---|
@@ -46,43 +46,43 @@ A passing gate point bounds the error by its band without measuring it. The wide
 | sg13g2_dllrq_1 removal_rising RESET_B to GATE_N, rise_constraint | 10x10 | 735 | 1594 | 0 | 0 | written |
 | sg13g2_dllrq_1 min_pulse_width of GATE_N low | 6x1 | 59 | 38 | 22 | 1 | written |
 | sg13g2_dllrq_1 min_pulse_width of RESET_B low | 5x1 | 57 | 26 | 18 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising D to CLK, rise_constraint | 5x5 | 215 | 352 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising D to CLK, fall_constraint | 9x12 | 631 | 2042 | 74 | 1 | written |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK, rise_constraint | 5x5 | 217 | 398 | 28 | 1 | written |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK, fall_constraint | 11x12 | 842 | 2514 | 74 | 1 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK, rise_constraint | 5x5 | 215 | 352 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK, fall_constraint | 9x12 | 683 | 2046 | 81 | 1 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK, rise_constraint | 5x5 | 217 | 398 | 28 | 1 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK, fall_constraint | 11x12 | 843 | 2514 | 74 | 1 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, rise_constraint | 6x6 | 269 | 546 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, fall_constraint | 5x5 | 219 | 352 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, rise_constraint | 8x7 | 426 | 902 | 39 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, fall_constraint | 5x4 | 191 | 266 | 19 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, rise_constraint | 4x5 | 191 | 266 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK, fall_constraint | 6x8 | 319 | 758 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, rise_constraint | 5x4 | 190 | 266 | 19 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK, fall_constraint | 8x7 | 407 | 902 | 39 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, rise_constraint | 5x5 | 215 | 352 | 27 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, fall_constraint | 9x12 | 631 | 2042 | 74 | 1 | written |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, rise_constraint | 5x5 | 217 | 398 | 28 | 1 | written |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint | 11x12 | 842 | 2514 | 74 | 1 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, rise_constraint | 5x5 | 215 | 352 | 27 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, fall_constraint | 9x12 | 683 | 2046 | 81 | 1 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, rise_constraint | 5x5 | 217 | 398 | 28 | 1 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, fall_constraint | 11x12 | 843 | 2514 | 74 | 1 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 6x6 | 269 | 546 | 33 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 5x5 | 219 | 352 | 27 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 8x7 | 426 | 902 | 39 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 5x4 | 191 | 266 | 19 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 4x5 | 191 | 266 | 27 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 6x8 | 319 | 758 | 45 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 5x4 | 190 | 266 | 19 | 0 | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 8x7 | 407 | 902 | 39 | 0 | written |
 | sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint | 7x8 | 347 | 994 | 48 | 1 | written |
 | sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint | 5x7 | 259 | 526 | 0 | 0 | written |
 | sg13g2_sdfrbpq_1 min_pulse_width of CLK high | 5x1 | 52 | 26 | 18 | 0 | written |
 | sg13g2_sdfrbpq_1 min_pulse_width of CLK low | 6x1 | 63 | 38 | 22 | 1 | written |
 | sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low | 5x1 | 46 | 26 | 18 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising D to CLK, rise_constraint | 4x7 | 232 | 402 | 39 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising D to CLK, fall_constraint | 9x14 | 771 | 2344 | 90 | 1 | written |
-| sg13g2_sdfbbp_1 hold_rising D to CLK, rise_constraint | 5x6 | 253 | 438 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising D to CLK, fall_constraint | 11x16 | 979 | 3492 | 102 | 1 | written |
-| sg13g2_sdfbbp_1 setup_rising SCD to CLK, rise_constraint | 4x6 | 212 | 334 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCD to CLK, fall_constraint | 6x8 | 334 | 758 | 45 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCD to CLK, rise_constraint | 5x5 | 200 | 398 | 27 | 1 | written |
-| sg13g2_sdfbbp_1 hold_rising SCD to CLK, fall_constraint | 8x8 | 441 | 1046 | 45 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, rise_constraint | 6x8 | 373 | 758 | 45 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, fall_constraint | 6x6 | 298 | 546 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, rise_constraint | 9x8 | 524 | 1192 | 45 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, fall_constraint | 6x5 | 266 | 440 | 27 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, rise_constraint | 4x7 | 235 | 402 | 39 | 0 | written |
-| sg13g2_sdfbbp_1 setup_rising SCE to CLK, fall_constraint | 7x8 | 397 | 900 | 45 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, rise_constraint | 5x6 | 243 | 440 | 33 | 0 | written |
-| sg13g2_sdfbbp_1 hold_rising SCE to CLK, fall_constraint | 9x10 | 560 | 1604 | 63 | 1 | written |
+| sg13g2_sdfbbp_1 setup_rising D to CLK when !SCE, rise_constraint | 4x7 | 232 | 402 | 39 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising D to CLK when !SCE, fall_constraint | 9x14 | 771 | 2344 | 90 | 1 | written |
+| sg13g2_sdfbbp_1 hold_rising D to CLK when !SCE, rise_constraint | 5x6 | 253 | 438 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising D to CLK when !SCE, fall_constraint | 11x16 | 979 | 3492 | 102 | 1 | written |
+| sg13g2_sdfbbp_1 setup_rising SCD to CLK when SCE, rise_constraint | 4x6 | 212 | 334 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCD to CLK when SCE, fall_constraint | 6x8 | 334 | 758 | 45 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCD to CLK when SCE, rise_constraint | 5x5 | 200 | 398 | 27 | 1 | written |
+| sg13g2_sdfbbp_1 hold_rising SCD to CLK when SCE, fall_constraint | 8x8 | 441 | 1046 | 45 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 6x8 | 373 | 758 | 45 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 6x6 | 298 | 546 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 9x8 | 524 | 1192 | 45 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 6x5 | 266 | 440 | 27 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 4x7 | 235 | 402 | 39 | 0 | written |
+| sg13g2_sdfbbp_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 7x8 | 397 | 900 | 45 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 5x6 | 243 | 440 | 33 | 0 | written |
+| sg13g2_sdfbbp_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 9x10 | 560 | 1604 | 63 | 1 | written |
 | sg13g2_sdfbbp_1 recovery_rising RESET_B to CLK, rise_constraint | 9x11 | 668 | 1790 | 64 | 1 | written |
 | sg13g2_sdfbbp_1 removal_rising RESET_B to CLK, rise_constraint | 10x10 | 668 | 1646 | 0 | 0 | written |
 | sg13g2_sdfbbp_1 recovery_rising SET_B to CLK, rise_constraint | 11x13 | 817 | 2856 | 78 | 1 | written |
