@@ -231,6 +231,42 @@ TEST(FindingCompare, ConstraintsLeakageAndCapacitance) {
   EXPECT_TRUE(clock_pin);
 }
 
+// The kit's one SCE setup table of every state against ours split by condition: the larger of ours at each kit
+// point, which changes sides between the two points, in both orders of our groups
+TEST(FindingCompare, KitTableOfEveryStateMeetsTheLargerOfOursSplitByCondition) {
+  std::string first = R"lib(
+      timing () { related_pin : "CLK"; timing_type : setup_rising; when : "D & !SCD";
+        rise_constraint (constraint) { index_1 ("0.02, 0.1, 0.5"); index_2 ("0.02, 0.2");
+          values ("0.070, 0.040", "0.060, 0.030", "0.090, 0.020"); } })lib";
+  std::string second = R"lib(
+      timing () { related_pin : "CLK"; timing_type : setup_rising; when : "!D & SCD";
+        rise_constraint (constraint) { index_1 ("0.02, 0.1, 0.5"); index_2 ("0.02, 0.2");
+          values ("0.045, 0.055", "0.070, 0.025", "0.080, 0.035"); } })lib";
+  std::string kit_scan = R"lib(
+  cell (scan) { pin (SCE) { direction : input;
+      timing () { related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (constraint) { index_1 ("0.06, 0.3"); index_2 ("0.11, 0.7"); values ("0.04, 0.04", "0.04, 0.04"); } } } }
+)lib";
+  auto kit = liberty::parse(library("kit", kit_scan), "kit.lib");
+  for (auto order : {first + second, second + first}) {
+    auto ours = liberty::parse(library("ours", "cell (scan) { pin (SCE) { direction : input;" + order + " } }"), "ours.lib");
+    auto list = compare_cell(kit, *kit.find("cell", "scan"), ours, *ours.find("cell", "scan"), "tt_1p20V_25C", bands());
+    // CLK slew 0.11 lies half way along our second axis; SCE slew 0.06 half way along the first interval, 0.3 half
+    // way along the last
+    auto* early = find(list, "rise_constraint", 0.06e-9, 0.11e-9);
+    auto* late = find(list, "rise_constraint", 0.3e-9, 0.11e-9);
+    ASSERT_TRUE(early && late);
+    EXPECT_NEAR(*early->measured, 0.050e-9, 1e-18);  // D & !SCD: 0.050 against 0.04875
+    EXPECT_NEAR(*late->measured, 0.0525e-9, 1e-18);  // !D & SCD: 0.0525 against 0.050
+    EXPECT_NEAR(late->error, 12.5e-12, 1e-18);
+    EXPECT_EQ(late->action, "shipped optimistic");
+    auto* past = find(list, "rise_constraint", 0.06e-9, 0.7e-9);
+    ASSERT_TRUE(past);
+    EXPECT_EQ(past->action, "missing from ours");
+    EXPECT_EQ(std::count_if(list.begin(), list.end(), [](const Finding& item) { return item.action == "missing from the kit"; }), 0);
+  }
+}
+
 TEST(FindingCompare, GarbledOrMissingShippedTablesFail) {
   auto ours = liberty::parse(library("ours", our_cell), "ours.lib");
   std::string garbled = kit_cell;

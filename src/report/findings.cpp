@@ -180,6 +180,41 @@ struct Emitter {
         value(label, x1, x2, kit_value, ours->at(x1.value_or(0), x2.value_or(0)));
       }
   }
+
+  // A kit table of every state against the largest of several tables of ours, each of one state, at each kit point:
+  // the limit that a tool which knows no state must meet
+  void worst_tables(const Finding& label, const liberty::Group& kit_table, const liberty::Group& kit_library,
+                    const Units& kit_units, const std::vector<const liberty::Group*>& our_tables,
+                    const liberty::Group& our_library, const Units& our_units) const {
+    auto shipped = read_table(kit_table, kit_library, kit_units, label.quantity);
+    std::vector<AnyTable> ours;
+    for (auto* table : our_tables) {
+      ours.push_back(read_table(*table, our_library, our_units, label.quantity));
+      if (ours.back().variables != shipped.variables)
+        fail(table->where() + ": " + label.table + " of " + cell + " has other axes than the kit's");
+    }
+    for (long i = 0; i < shipped.values.rows(); ++i)
+      for (long j = 0; j < shipped.values.cols(); ++j) {
+        std::optional<double> x1, x2;
+        if (shipped.axes() >= 1) x1 = shipped.axis1[static_cast<size_t>(i)];
+        if (shipped.axes() == 2) x2 = shipped.axis2[static_cast<size_t>(j)];
+        std::optional<double> largest;
+        bool inside = true;
+        for (auto& table : ours) {
+          if (table.axes() >= 1)
+            inside = inside && *x1 >= table.axis1.front() * (1 - 1e-9) && *x1 <= table.axis1.back() * (1 + 1e-9);
+          if (table.axes() == 2)
+            inside = inside && *x2 >= table.axis2.front() * (1 - 1e-9) && *x2 <= table.axis2.back() * (1 + 1e-9);
+          if (!inside) break;
+          double value = table.at(x1.value_or(0), x2.value_or(0));
+          if (!largest || value > *largest) largest = value;
+        }
+        if (inside)
+          value(label, x1, x2, shipped.values(i, j), *largest);
+        else
+          missing_from_ours(label, x1, x2, shipped.values(i, j));
+      }
+  }
 };
 
 // The one group of ours that answers a kit group: the same key, or the only one that differs in its `when` alone
@@ -198,6 +233,20 @@ const liberty::Group* match(const std::vector<const liberty::Group*>& ours, cons
   if (loose_count == 1 && when_of(*loose).empty()) return loose;
   if (loose_count == 1 && when.empty() && !used.count(loose)) return loose;
   return nullptr;
+}
+
+// Several groups of ours, each of one state, that together answer a kit group of every state: a table split by its
+// condition (SCE of the scan flops under D*!SCD and !D*SCD), where the kit ships one table
+std::vector<const liberty::Group*> conditional_groups(const std::vector<const liberty::Group*>& ours,
+                                                      const std::function<bool(const liberty::Group&)>& same) {
+  std::vector<const liberty::Group*> found;
+  for (auto* group : ours) {
+    if (!same(*group)) continue;
+    if (when_of(*group).empty()) return {};
+    found.push_back(group);
+  }
+  if (found.size() < 2) return {};
+  return found;
 }
 
 }  // namespace
@@ -377,15 +426,27 @@ std::vector<Finding> compare_cell(const liberty::Group& kit_library, const liber
       auto related = kit_timing->text("related_pin");
       auto type = type_of(*kit_timing);
       auto when = when_of(*kit_timing);
-      auto* ours = match(our_timing, when, [&](const liberty::Group& group) {
-        return group.text("related_pin") == related && type_of(group) == type;
-      }, used);
+      auto same = [&](const liberty::Group& group) { return group.text("related_pin") == related && type_of(group) == type; };
+      auto* ours = match(our_timing, when, same, used);
       if (ours) used.insert(ours);
+      std::vector<const liberty::Group*> split;
+      if (!ours && when.empty()) split = conditional_groups(our_timing, same);
+      for (auto* group : split) used.insert(group);
       for (auto& kind : timing_tables) {
         auto kit_tables = kit_timing->all(kind);
         if (kit_tables.empty()) continue;
         auto label = emit.base(arc_class_of(type), pin, related, type, kind, when, quantity_of_table(kind));
-        const liberty::Group* our_table = nullptr;
+        std::vector<const liberty::Group*> split_tables;
+        for (auto* group : split)
+          if (!group->all(kind).empty()) {
+            split_tables.push_back(group->all(kind).front());
+            answered.insert({group, kind});
+          }
+        if (split_tables.size() >= 2) {
+          emit.worst_tables(label, *kit_tables.front(), kit_library, kit_units, split_tables, our_library, our_units);
+          continue;
+        }
+        const liberty::Group* our_table = split_tables.empty() ? nullptr : split_tables.front();
         if (ours && !ours->all(kind).empty()) our_table = ours->all(kind).front();
         if (ours) answered.insert({ours, kind});
         emit.tables(label, *kit_tables.front(), kit_library, kit_units, our_table, our_library, our_units);
