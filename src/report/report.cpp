@@ -63,6 +63,7 @@ std::string arc_of(const Finding& item) {
   if (item.group != "pin" && item.group != "leakage_power" && item.group != "cell_leakage_power")
     text += " " + item.group;
   if (item.group == "cell_leakage_power") text = "cell mean";
+  if (item.group == "leakage_power") text = "leakage_power";
   text += " " + item.table;
   if (!item.when.empty()) text += " when " + item.when;
   return text;

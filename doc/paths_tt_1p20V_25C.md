@@ -1,8 +1,8 @@
 # Timed paths at tt_1p20V_25C
 
-Written by overdrive-audit paths.
+Written by overdrive-audit paths from make paths on commit 5386048.
 
-OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_tt_1p20V_25C.lib, 12 cells, clock slew 80 ps, half period 1795 ps, ngspice run afresh.
+OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_tt_1p20V_25C.lib, 12 cells, clock slew 80 ps, half period 1795 ps, ngspice run from the cache.
 Delays are from the launching clock edge at the clock port; slews are printed and not gated.
 
 | End | Edge | Launch | Start | STA delay (ps) | ngspice delay (ps) | Error (%) | Crossings | STA slew (ps) | ngspice slew (ps) |
@@ -28,7 +28,7 @@ Delays are from the launching clock edge at the clock port; slews are printed an
 | qn_both | rise | rise | both/Q_N | 240.1 | 240.59 | -0.202 | 2 | 113.52 | 113.41 |
 | qn_both | fall | rise | both/Q_N | 268.98 | 269.53 | -0.207 | 2 | 108.73 | 108.67 |
 | lockup/D | rise | rise | scan_first/Q | 204.12 | 199.99 | 2.06 | 2 | 44.42 | 38.167 |
-| lockup/D | fall | rise | scan_first/Q | 210.71 | 205.25 | 2.66 | 2 | 37.469 | 32.502 |
+| lockup/D | fall | rise | scan_first/Q | 210.71 | 205.25 | 2.66 | 2 | 37.473 | 32.502 |
 | scan_q | rise | rise | scan_second/Q | 327.79 | 336.51 | -2.59 | 2 | 50.84 | 50.488 |
 | scan_q | fall | rise | scan_second/Q | 280.2 | 286.35 | -2.15 | 1 | 41.479 | 40.406 |
 
