@@ -1,6 +1,6 @@
 # Findings against the shipped tables
 
-Written by overdrive-audit findings from make findings on the committed libraries at commit a2fb3fa. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
+Written by overdrive-audit findings from make findings on the committed libraries at commit 58fbb4f. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
 
 | Corner | Cells compared |
 |---|---|
@@ -113,7 +113,7 @@ The three largest errors of each arc class that are not kept, at each corner.
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 300 fF | 0.088701 fJ | 17.778 fJ | 1769 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 64.8 fF | 0.1615 fJ | 17.707 fJ | 1755 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 39 fF | 0.1421 fJ | 17.68 fJ | 1754 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_sdfbbp_1 |  value when !Q & !SCE & CLK & D & Q_N & RESET_B & SCD & SET_B | - | 3731.1 pW | 4110.7 pW | 10.18 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_sdfbbp_1 | leakage_power value when !Q & !SCE & CLK & D & Q_N & RESET_B & SCD & SET_B | - | 3731.1 pW | 4110.7 pW | 10.18 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 18.357 ps | 24.621 ps | 34.12 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 18.382 ps | 24.648 ps | 34.09 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 18.462 ps | 24.619 ps | 33.35 % | shipped optimistic |
