@@ -311,14 +311,28 @@ a value near zero stays finite), and in picoseconds for constraints, whose value
 | leakage | by more than 10 percent and 10 pW | by more than 25 percent and 10 pW |
 
 A constraint whose shipped and measured values have opposite signs, both beyond 10 ps, is "sign differs", and
-anything else is kept. The full list is `build/findings/findings.csv` (bulk, not committed). `doc/findings.md` gives
-the counts per action, arc class and corner, the median and 90th percentile of the errors, and the worst findings of
-each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`. Both were made by
-`make findings` on the committed libraries at commit 1e346d6. At tt_1p20V_25C the delays are 2.3 percent faster
-than the kit's at the median (clock to output), as expected without wiring. Our pin capacitances are 35 percent
-larger at the median, where signoff's own charge measurement agrees with ours within its factor of 1.35. The kit's
-minimum pulse widths grow with the slew (4.14 ns at 2.5 ns slew) where ours stay under 0.53 ns, because a pulse of
-ours may be a triangle. The ss and ff corners have no libraries yet and are named as not compared.
+anything else is kept. Where the kit ships one table of every state and ours is split by condition (SCE of the scan
+flops, under `D*!SCD` and `!D*SCD`), the kit's value at each point meets the larger of ours there, which is the
+limit a tool that knows no state must meet. The full list is `build/findings/findings.csv` (bulk, not committed).
+`doc/findings.md` gives the counts per action, arc class and corner, the median and 90th percentile of the errors,
+and the worst findings of each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`.
+Both were made by `make findings` on the committed libraries at commit 58fbb4f.
+
+| Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
+|---|---|---|---|
+| keep | 4570 | 4504 | 4629 |
+| shipped optimistic | 1518 | 1534 | 1496 |
+| shipped pessimistic | 692 | 737 | 657 |
+| sign differs | 7 | 12 | 5 |
+| missing from ours | 703 | 703 | 703 |
+| missing from the kit | 752 | 752 | 752 |
+
+Clock-to-output delays are 2.27, 2.16 and 2.59 percent faster than the kit's at the median at tt, ss and ff, as
+expected without wiring. Our pin capacitances are 33 to 35 percent larger at the median, where signoff's own charge
+measurement agrees with ours within its factor of 1.35. The kit's minimum pulse widths grow with the slew (4.14 ns at
+2.5 ns slew at every corner) where ours reach at most 0.80, 1.10 and 0.58 ns at tt, ss and ff, because a pulse of
+ours may be a triangle. Every "missing" row is internal power or leakage, whose groups the kit and we split by
+different states.
 
 CI runs `make findings` on the sample's rebuilt libraries (sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C) and
 redraws its histogram, with gnuplot from Debian's packages.
@@ -369,7 +383,7 @@ RESET_B to Q fall of the flop with Q_N open, at the 80 ps port slew and the 47 f
 falling of the first flop of the chain. Rise and fall of CLK to Q differ by 13.6 percent there, so a swapped edge
 or a doubled value shows.
 
-At tt_1p20V_25C (`make paths` on commit 9b3846e, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+At tt_1p20V_25C (`make paths` on commit 5386048, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
 6 percent, and all but the two with Q_N open within 2.7 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
@@ -387,8 +401,17 @@ At tt_1p20V_25C (`make paths` on commit 9b3846e, `doc/paths_tt_1p20V_25C.md`), t
 | scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.79 / 280.2 | 336.51 / 286.35 | -2.59 / -2.15 |
 | lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.02 |
 
-The five SDF entries agree with their tables within 0.0004 percent. The ss and ff corners have no libraries yet, and
-`make paths` names them and checks that they stand on `signoff/pending`.
+The five SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the same
+commit, `doc/paths_CORNER.md`) agree as closely, and the Q_N-open path is again the worst:
+
+| Corner | Worst end and edge | Worst error | Worst with Q_N loaded | Worst SDF entry |
+|---|---|---|---|---|
+| tt_1p20V_25C | q_open rise | -5.91 % | 2.66 % (lockup/D fall) | 0.0004 % |
+| ss_1p08V_125C | q_open rise | -5.76 % | -2.45 % (scan_q rise) | 0.0002 % |
+| ff_1p32V_m40C | q_open rise | -5.89 % | -2.81 % (scan_q rise) | 0.0006 % |
+
+A corner that lacks a cell of `ci/committed.toml` is not timed, and `make paths` checks that each missing cell and
+each kit corner without libraries stands on `signoff/pending`.
 
 ### Known limits
 
@@ -396,7 +419,8 @@ Liberty cannot say that Q's delay depends on Q_N's load, and it does (Design rev
 both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open, CLK-to-Q of sg13g2_dfrbp_2 at
 80 ps clock slew takes 319.65 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
 loaded alike (6.1 and 4.1 percent slower) and 300.77 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
-optimistic on that path (`make paths` on commit 9b3846e).
+optimistic on that path at tt_1p20V_25C, 5.76 percent at ss_1p08V_125C and 5.89 percent at ff_1p32V_m40C
+(`make paths` on commit 5386048).
 
 OpenSTA's `write_sdf` writes no check for the `non_seq_setup_rising` and `non_seq_hold_rising` tables of
 sg13g2_sdfbbp_1 (SET_B against RESET_B), so a simulation annotated from our SDF does not check that release order.
