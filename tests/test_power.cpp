@@ -236,7 +236,7 @@ TEST(CellDescription, GarbledOrMissingWhenNamesTheCellAndArc) {
                       "timing_type = \"setup_rising\"\nrule = \"flop_setup\"\nwhen = \"!SCE\"", read);
   EXPECT_NE(text.find("outside when"), std::string::npos) << text;
   EXPECT_NE(text.find("sg13g2_sdfrbpq_1.toml constraint 3 (setup_rising SCD to CLK)"), std::string::npos) << text;
-  text = edited_error(scan, folder, "when = \"(D*!SCD)+(!D*SCD)\"", "when = \"(D*!SCD)+(!D*SCD\"", read);
+  text = edited_error(scan, folder, "when = \"D*!SCD\"", "when = \"(D*!SCD\"", read);
   EXPECT_NE(text.find("garbled expression"), std::string::npos) << text;
   EXPECT_NE(text.find("SCE to CLK"), std::string::npos) << text;
   fs::remove_all(folder);
