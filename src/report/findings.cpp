@@ -92,6 +92,13 @@ double error_of(Quantity quantity, double shipped, double measured, const Bands&
   return 100 * (measured - shipped) / std::max(std::abs(shipped), bands.of(quantity).optimistic_floor);
 }
 
+// Our table reaches the kit's point, so nothing is extrapolated
+bool covers(const AnyTable& table, std::optional<double> x1, std::optional<double> x2) {
+  if (table.axes() >= 1 && !(*x1 >= table.axis1.front() * (1 - 1e-9) && *x1 <= table.axis1.back() * (1 + 1e-9))) return false;
+  if (table.axes() == 2 && !(*x2 >= table.axis2.front() * (1 - 1e-9) && *x2 <= table.axis2.back() * (1 + 1e-9))) return false;
+  return true;
+}
+
 struct Emitter {
   std::vector<Finding>& list;
   const std::string& corner;
@@ -168,12 +175,7 @@ struct Emitter {
         if (shipped.axes() >= 1) x1 = shipped.axis1[static_cast<size_t>(i)];
         if (shipped.axes() == 2) x2 = shipped.axis2[static_cast<size_t>(j)];
         double kit_value = shipped.values(i, j);
-        bool inside = ours.has_value();
-        if (inside && ours->axes() >= 1)
-          inside = *x1 >= ours->axis1.front() * (1 - 1e-9) && *x1 <= ours->axis1.back() * (1 + 1e-9);
-        if (inside && ours->axes() == 2)
-          inside = *x2 >= ours->axis2.front() * (1 - 1e-9) && *x2 <= ours->axis2.back() * (1 + 1e-9);
-        if (!inside) {
+        if (!ours || !covers(*ours, x1, x2)) {
           missing_from_ours(label, x1, x2, kit_value);
           continue;
         }
@@ -201,10 +203,7 @@ struct Emitter {
         std::optional<double> largest;
         bool inside = true;
         for (auto& table : ours) {
-          if (table.axes() >= 1)
-            inside = inside && *x1 >= table.axis1.front() * (1 - 1e-9) && *x1 <= table.axis1.back() * (1 + 1e-9);
-          if (table.axes() == 2)
-            inside = inside && *x2 >= table.axis2.front() * (1 - 1e-9) && *x2 <= table.axis2.back() * (1 + 1e-9);
+          inside = inside && covers(table, x1, x2);
           if (!inside) break;
           double value = table.at(x1.value_or(0), x2.value_or(0));
           if (!largest || value > *largest) largest = value;
