@@ -72,6 +72,13 @@ own for anything it checks. It is configured in `signoff/overdrive.toml`, which 
 signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every open part is a row of
 `signoff/pending`, which CI prints.
 
+`signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (CI run of commit
+ad75e05, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
+netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.77 percent at ss_1p08V_125C and 2.34 percent at
+ff_1p32V_m40C; constraints, which it notes and does not judge, are 9.86, 8.83 and 12.03 percent from the kit's. The
+rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
+releases, and to one limit of OpenSTA's SDF writer (Known limits, below).
+
 Mapping a design, whole timed paths and SDF are not among signoff's checks (`signoff help models`, "Yours to
 test"), so they are ours, in `make paths` (Timed paths, mapping and SDF, below). The timed-path gate never stands on
 `signoff/pending`, and CI fails when it misses.
@@ -269,7 +276,10 @@ Altered sources used to be sent with twelve, and an altered edge meant to fall w
 lay a fraction of a femtosecond from it. Two breakpoints 1e-19 to 1e-18 s apart stop a transient with a time step
 too small, and that left 18 input power groups of sg13g2_sdfbbp_1 out at ss_1p08V_125C and ff_1p32V_m40C, where
 RESET_B and SET_B fall together (`Session.AlteredEdgeMeetsAnEdgeOfTheDeckText`). The cache key holds the point's
-values, not their text, so runs cached before the change were made with twelve digits.
+values, not their text, so runs cached before the change were made with twelve digits. Rebuilt by CI with nine
+digits (commit ad75e05), the sample's libraries agree with the committed ones of tt_1p20V_25C, made with twelve, within
+0.023 ps in delay, 0.05 ps in transition and 0.009 fJ in energy, and every constraint, capacitance and leakage value
+is the same.
 
 Several audit processes can share one cache, each with its own `--build` folder holding a `cache` link to it,
 because an entry is written whole under its key and renamed into place. A corner can therefore be split by cell and
@@ -458,30 +468,33 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit d9b5792 with an empty HOME,
-pinned to 2 cores with taskset, where the packages were already installed and nothing else ran on the machine.
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit ad75e05 with an empty HOME,
+pinned to 2 cores with taskset, where the packages were already installed and nothing else ran on those cores.
 Earlier runs of older commits on the same machine varied by 10 percent or more in total time, so a stage's time
 here is good to about that.
 
 | Stage | Measured on 2 cores | Budget |
 |---|---|---|
-| packages | 1 s | 1 min |
-| build, unit and bench tests | 494 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 955 s | 15 min |
-| moved committed table (`tests/stale_table.sh`) and merged libraries | 4 s | with the sample |
-| timed paths, Yosys, SDF (`make paths`) | 34 s at tt alone | 3 min |
-| signoff, kit corners (logic once, arcs per corner, faults) | 243 s at tt alone | 11 min |
+| packages | 0 s | 1 min |
+| build, unit and bench tests | 309 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 563 s | 15 min |
+| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 45 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 65 s | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 484 s | 11 min |
 | device sweep, playback, two device faults | not built | 6 min |
 | method at three VDDs for one flop | not built | 3 min |
 | signoff, low-voltage corners | not built | 8 min |
-| total | 1,731 s (28.9 min) | 57 min |
+| total | 1,466 s (24.4 min) | 57 min |
 
-One corner of `make paths` is one ngspice run of the whole design on one worker (about 2,300 time points), so the
-ss and ff corners should add about 35 s each.
+Of signoff's 484 s, logic took 151 s, the arcs of the three corners 283 s and the two faults 200 s, partly at once.
+One corner of `make paths` is one ngspice run of the whole design on one worker (about 2,300 time points), about
+20 s a corner.
 
-The sample is still past its share of 15 minutes. Its runs are 793 of delay and transition, 252 of input power, 36
-of leakage, 10 of pin capacitance and 2,313 of constraints, and the two workers are busy throughout, so only fewer
-runs can shorten it. Of the constraint runs, the re-proof of the hold table took 72 searches of 2 runs each (7.0
+The sample took 563 s here. The same 3,450 runs took 996 s in a CI run of this session while audits on every core
+of the machine shared its two cores, and 955 to 1,134 s in earlier measurements, so its share of 15 minutes holds
+only on cores of its own. Its runs are 835 of delay and transition, 252 of input power, 36 of leakage, 10 of pin
+capacitance, 4 of the probe and 2,313 of constraints, and the two workers are busy throughout, so only fewer runs
+can shorten it. Of the constraint runs, the re-proof of the hold table took 72 searches of 2 runs each (7.0
 each before), 844 gate verdict runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194
 runs.
 
@@ -519,8 +532,8 @@ the SCE tables of sg13g2_sdfrbpq_1), its second run is added.
 | corner | 112,551 | | 111,369 | |
 
 That is about 0.32 s of one core a run, half of the figure above, so a corner takes about 1.25 hours of these 8
-cores. A second audit of each corner took all 112,551 and 111,369 runs from the cache in 26 s and wrote the same
-libraries. sg13g2_sdfrbpq_1 at tt_1p20V_25C was audited again for its SCE tables (28,674 runs, of which 16,629 were
+cores. A second audit of each corner took all 112,551 and 111,369 runs from the cache in 26 s and wrote libraries
+that differ from the first only in the command they record. sg13g2_sdfrbpq_1 at tt_1p20V_25C was audited again for its SCE tables (28,674 runs, of which 16,629 were
 simulated, in 13 minutes on 7 workers); the other five cells of tt_1p20V_25C are as committed before.
 
 ## Files
