@@ -289,7 +289,10 @@ cache and writes the libraries and the gate report in one piece. The committed l
 that way on 8 cores. Those of ss_1p08V_125C and ff_1p32V_m40C were made one cell at a time, two cells at once on
 4 workers each, every cell committed once signoff passed it. One audit per corner then took every run from the cache
 (`overdrive-audit audit --corner CORNER --cells` with all six, 26 s each) and wrote the libraries and
-`doc/constraint_gate_CORNER.md`, which is the command each library records (Budgets, below).
+`doc/constraint_gate_CORNER.md`, which is the command each library records (Budgets, below). sg13g2_sdfrbpq_1 at
+tt_1p20V_25C was audited again on its own for its SCE tables, so its rows in `doc/constraint_gate_tt_1p20V_25C.md`
+describe the library it replaced, and `doc/constraint_gate_tt_1p20V_25C_sg13g2_sdfrbpq_1.md` is the report of the
+committed one.
 
 An audit prints a progress line every 500 runs: the cells and constraint tables done of all, the runs so far with
 those from the cache, and the stage of each open table. Because every result is in the cache the moment it comes
