@@ -42,9 +42,9 @@ libs: build
 	done
 
 # Yosys mapping, OpenSTA timing and the SDF round trip of tests/cases/paths at every corner with libraries, and
-# the timed-path gate against ngspice; reports go to build/reports/paths_CORNER.md. A kit corner without libraries
+# the timed-path gate against ngspice; reports go to build/reports/paths_CORNER.md and name PATHS_RUN. A corner
+# that lacks a cell of ci/committed.toml is not timed, and each missing cell, or a kit corner without libraries,
 # must stand on signoff/pending.
-# A corner that lacks a cell of ci/committed.toml is not timed, and each missing cell must stand on signoff/pending.
 PATHS_RUN ?= make paths
 paths: libs
 	@for corner in $(CORNERS); do \
