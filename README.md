@@ -23,7 +23,7 @@ Each installs any missing Debian package first (through sudo when not run as roo
 |---|---|
 | `make audit` | builds, characterises the six cells at the three kit corners (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib` on `JOBS` workers (default: every core), and merges each corner into `build/lib/overdrive_CORNER.lib` |
 | `make sample` | proves the CI sample (`ci/sample.toml`) again against `lib/` and writes it to `build/lib/CORNER/CELL.lib` |
-| `make test` | builds and runs the unit tests (GoogleTest) and the bad-input test through ctest |
+| `make test` | builds and runs the unit tests (GoogleTest), the bad-input test and the test of `make paths` with a cell missing, through ctest |
 | `make findings` | compares every table that the kit ships for our cells with ours, at each kit corner with libraries under `LIBS` (default `lib`), and writes `build/findings/findings.csv`, `findings.md` and a histogram PNG per corner (Findings, below) |
 | `make paths` | maps the test design with each corner's merged library, times it with OpenSTA, writes and reads back SDF, and compares every path end with ngspice (Timed paths, below) |
 
