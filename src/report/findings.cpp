@@ -200,18 +200,14 @@ struct Emitter {
         std::optional<double> x1, x2;
         if (shipped.axes() >= 1) x1 = shipped.axis1[static_cast<size_t>(i)];
         if (shipped.axes() == 2) x2 = shipped.axis2[static_cast<size_t>(j)];
-        std::optional<double> largest;
-        bool inside = true;
-        for (auto& table : ours) {
-          inside = inside && covers(table, x1, x2);
-          if (!inside) break;
-          double value = table.at(x1.value_or(0), x2.value_or(0));
-          if (!largest || value > *largest) largest = value;
-        }
-        if (inside)
-          value(label, x1, x2, shipped.values(i, j), *largest);
-        else
+        bool inside = std::all_of(ours.begin(), ours.end(), [&](const AnyTable& table) { return covers(table, x1, x2); });
+        if (!inside) {
           missing_from_ours(label, x1, x2, shipped.values(i, j));
+          continue;
+        }
+        double largest = ours.front().at(x1.value_or(0), x2.value_or(0));
+        for (auto& table : ours) largest = std::max(largest, table.at(x1.value_or(0), x2.value_or(0)));
+        value(label, x1, x2, shipped.values(i, j), largest);
       }
   }
 };
