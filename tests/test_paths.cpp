@@ -1,7 +1,11 @@
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <functional>
+#include <iterator>
 #include <string>
+#include <tuple>
 #include <unistd.h>
 
 #include <gtest/gtest.h>
@@ -440,6 +444,156 @@ library (t) {
   EXPECT_NE(message.find("expected one rise_transition"), std::string::npos) << message;
 }
 
+// ---- release-order checks
+
+namespace {
+
+// Setup on the constrained pin's axis first, hold with the related pin's first, so both axis orders are read
+const char* const release_library = R"(
+library (release) {
+  cell (bb) {
+    pin (RESET_B) { direction : input; capacitance : 0.002; }
+    pin (SET_B) {
+      direction : input;
+      capacitance : 0.002;
+      timing () { related_pin : "RESET_B"; timing_type : non_seq_setup_rising;
+        rise_constraint (constrained_first) {
+          index_1 ("0.02, 0.2"); index_2 ("0.0, 0.16"); values ("0.10, 0.20", "0.30, 0.60"); } }
+      timing () { related_pin : "RESET_B"; timing_type : non_seq_hold_rising;
+        rise_constraint (related_first) {
+          index_1 ("0.0, 0.16"); index_2 ("0.02, 0.2"); values ("-0.05, -0.08", "-0.07, -0.14"); } }
+    }
+    pin (Q) { direction : output; }
+  }
+  cell (inv) {
+    pin (A) { direction : input; capacitance : 0.001; }
+    pin (Y) { direction : output; }
+  }
+}
+)";
+
+const char* const release_netlist = R"(
+module top(rst_n, set_n, q);
+  input rst_n;
+  wire rst_n;
+  input set_n;
+  wire set_n;
+  output q;
+  wire q;
+  bb flop (.RESET_B(rst_n), .SET_B(set_n), .Q(q));
+endmodule
+)";
+
+liberty::KitHeader release_units() {
+  liberty::KitHeader units;
+  units.time_unit = 1e-9;
+  units.load_unit = 1e-12;
+  units.templates = {
+      {"lu_table_template", "constrained_first", {"constrained_pin_transition", "related_pin_transition"}, {{}, {}}},
+      {"lu_table_template", "related_first", {"related_pin_transition", "constrained_pin_transition"}, {{}, {}}}};
+  return units;
+}
+
+PathBench release_bench() {
+  PathBench bench;
+  bench.clock = "clk";
+  bench.clock_slew = 30e-12;
+  bench.input_slew = 80e-12;
+  return bench;
+}
+
+// 80 ps is a third of the way along the constrained pin's axis and half way along the related pin's
+constexpr double release_setup = 0.25e-9;
+constexpr double release_hold = (-0.06 - 0.05 / 3) * 1e-9;
+
+}  // namespace
+
+TEST(SdfReleaseOrder, SetupAndHoldFromTheirTablesAtThePortSlews) {
+  auto library = liberty::parse(release_library, "release.lib");
+  auto netlist = parse_netlist(release_netlist, "top.v", "top");
+  auto checks = release_order_checks(netlist, library, release_units(), release_bench());
+  ASSERT_EQ(checks.size(), 2u);
+  for (auto& check : checks) {
+    EXPECT_EQ(check.instance, "flop");
+    EXPECT_EQ(check.cell, "bb");
+    EXPECT_EQ(check.data_edge + " " + check.data, "posedge SET_B");
+    EXPECT_EQ(check.reference_edge + " " + check.reference, "posedge RESET_B");
+    ASSERT_EQ(check.values.size(), 1u);
+  }
+  EXPECT_EQ(checks[0].kind, "SETUP");
+  EXPECT_NEAR(*checks[0].values[0].max, release_setup, 1e-18);
+  EXPECT_EQ(checks[1].kind, "HOLD");
+  EXPECT_NEAR(*checks[1].values[0].max, release_hold, 1e-18);
+}
+
+TEST(SdfReleaseOrder, MissingTableOrUnstatedSlewFails) {
+  auto netlist = parse_netlist(release_netlist, "top.v", "top");
+  std::string text = release_library;
+  auto table = text.find("rise_constraint (related_first)");
+  text.erase(table, text.find('}', table) + 1 - table);
+  auto message = message_of([&] {
+    release_order_checks(netlist, liberty::parse(text, "release.lib"), release_units(), release_bench());
+  });
+  EXPECT_NE(message.find("non_seq_hold_rising of bb SET_B has no constraint table"), std::string::npos) << message;
+
+  std::string inverted = release_netlist;
+  inverted.replace(inverted.find(".SET_B(set_n)"), 13, ".SET_B(set_b)");
+  inverted.replace(inverted.find("  bb flop"), 0, "  wire set_b;\n  inv driver (.A(set_n), .Y(set_b));\n");
+  auto library = liberty::parse(release_library, "release.lib");
+  message = message_of([&] {
+    release_order_checks(parse_netlist(inverted, "top.v", "top"), library, release_units(), release_bench());
+  });
+  EXPECT_NE(message.find("flop/SET_B is not on an input port"), std::string::npos) << message;
+}
+
+TEST(SdfReleaseOrder, OpenStaMustAnnotateTheSdfValues) {
+  auto library = liberty::parse(release_library, "release.lib");
+  auto netlist = parse_netlist(release_netlist, "top.v", "top");
+  auto checks = release_order_checks(netlist, library, release_units(), release_bench());
+  auto sdf = parse_sdf(R"((DELAYFILE (TIMESCALE 1ns) (CELL (CELLTYPE "bb") (INSTANCE flop) (TIMINGCHECK
+    (SETUP (posedge SET_B) (posedge RESET_B) (0.25::0.25))
+    (HOLD (posedge SET_B) (posedge RESET_B) (-0.0766666667::-0.0766666667))))))", "paths.sdf");
+  std::string log = "read_sdf: done\n"
+                    "release_check: flop/RESET_B rise flop/SET_B rise hold annotated -7.666666e-11\n"
+                    "release_check: flop/RESET_B rise flop/SET_B rise setup annotated 2.5e-10\n";
+  auto annotated = parse_release_checks(log, "read_sdf.log");
+  ASSERT_EQ(annotated.size(), 2u);
+  EXPECT_EQ(annotated[1].kind, "setup");
+  EXPECT_TRUE(annotated[1].annotated);
+  EXPECT_NEAR(annotated[1].value, 2.5e-10, 1e-20);
+  auto error = [&](const std::string& text) {
+    return message_of([&] { check_release_annotation(parse_release_checks(text, "read_sdf.log"), checks, sdf, "read_sdf.log"); });
+  };
+  EXPECT_EQ(error(log), "");
+
+  auto left = log;
+  left.replace(left.find("setup annotated"), 15, "setup unannotated");
+  auto message = error(left);
+  EXPECT_NE(message.find("read_sdf.log: OpenSTA left the non-sequential setup of flop/SET_B against flop/RESET_B unannotated"),
+            std::string::npos)
+      << message;
+
+  auto swapped = log;
+  swapped.replace(swapped.find("-7.666666e-11"), 13, "2.5e-10");
+  message = error(swapped);
+  EXPECT_NE(message.find("OpenSTA annotated 250 ps on HOLD flop (posedge SET_B) (posedge RESET_B)"), std::string::npos) << message;
+
+  message = error(log.substr(0, log.rfind("release_check:")));
+  EXPECT_NE(message.find("OpenSTA lists 0 non-sequential arcs for the SDF's SETUP flop"), std::string::npos) << message;
+
+  for (auto& [from, to, said] : std::vector<std::tuple<std::string, std::string, std::string>>{
+           {"2.5e-10", "2.5e-1O", "value '2.5e-1O' is not a number"},
+           {"hold annotated", "hold", "expected 'release_check: FROM"},
+           {"rise setup", "high setup", "unknown edge 'high'"},
+           {"setup annotated", "recovery annotated", "unknown check 'recovery'"}}) {
+    auto garbled = log;
+    garbled.replace(garbled.find(from), from.size(), to);
+    message = message_of([&] { parse_release_checks(garbled, "read_sdf.log"); });
+    EXPECT_NE(message.find("read_sdf.log:"), std::string::npos) << message;
+    EXPECT_NE(message.find(said), std::string::npos) << message;
+  }
+}
+
 // ---- the tools on the committed libraries
 
 TEST(PathTools, ArrivalThroughTheClockGateFromTheTables) {
@@ -479,7 +633,7 @@ TEST(PathTools, ArrivalThroughTheClockGateFromTheTables) {
 
   // the SDF entries agree with their tables as written, and a swap of rise and fall or a doubled value shows
   auto check = check_sdf(design.sdf, netlist, library, design.units, design.bench);
-  ASSERT_EQ(check.entries.size(), 5u);
+  ASSERT_EQ(check.entries.size(), 7u);
   EXPECT_LT(check.entries[check.worst].error_pct, 0.1) << check.entries[check.worst].what;
   EXPECT_EQ(check.entries[2].what.substr(0, 6), "IOPATH");
   EXPECT_NE(check.entries[2].what.find("RESET_B"), std::string::npos);
@@ -498,6 +652,94 @@ TEST(PathTools, ArrivalThroughTheClockGateFromTheTables) {
     if (entry.kind == "SETUP" && entry.data_edge == "negedge") *entry.values[0].max *= 2;
   auto doubled_check = check_sdf(doubled, netlist, library, design.units, design.bench);
   EXPECT_NEAR(doubled_check.entries[4].error_pct, 100, 0.2);
+  fs::remove_all(folder);
+}
+
+TEST(PathTools, ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta) {
+  auto folder = scratch("release");
+  auto design = time_design(tt_options(folder));
+
+  // the tables at the 80 ps of set_n and rst_n, looked up here apart from the flow
+  auto& set_b = library_pin(library_cell(design.library, "sg13g2_sdfbbp_1"), "SET_B");
+  auto table = [&](const std::string& type) {
+    for (auto* timing : set_b.all("timing"))
+      if (timing->text("timing_type") == type && timing->text("related_pin") == "RESET_B")
+        return timing_table(*timing, "rise_constraint", design.library, design.units, "constrained_pin_transition",
+                            "related_pin_transition")
+            .at(80e-12, 80e-12);
+    ADD_FAILURE() << "no " << type;
+    return 0.0;
+  };
+  double setup = table("non_seq_setup_rising"), hold = table("non_seq_hold_rising");
+  ASSERT_GT(setup, 0);
+  ASSERT_LT(hold, 0);
+  auto value = [&](const Sdf& sdf, const std::string& kind) {
+    return *sdf.check(kind, "scan_second", "posedge SET_B", "posedge RESET_B").values.at(0).max;
+  };
+  EXPECT_NEAR(value(design.sdf, "SETUP"), setup, 1e-3 * setup);
+  EXPECT_NEAR(value(design.sdf, "HOLD"), hold, 1e-3 * std::abs(hold));
+
+  // OpenSTA read both back onto the non-sequential arcs
+  auto log = design.folder / "read_sdf.log";
+  std::ifstream stream(log);
+  std::string text((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
+  auto annotated = parse_release_checks(text, log.string());
+  ASSERT_EQ(annotated.size(), 2u) << text;
+  for (auto& arc : annotated) {
+    EXPECT_TRUE(arc.annotated);
+    EXPECT_NEAR(arc.value, arc.kind == "setup" ? setup : hold, 1e-3 * std::abs(arc.value)) << arc.kind;
+  }
+
+  // check_sdf compares both; swapped, doubled, emptied or removed values show
+  auto entry = [](const SdfCheck& check, const std::string& kind) {
+    for (auto& item : check.entries)
+      if (item.what == kind + " scan_second (posedge SET_B) (posedge RESET_B)") return item;
+    ADD_FAILURE() << "no entry for " << kind;
+    return SdfEntry{};
+  };
+  auto check = check_sdf(design.sdf, design.netlist, design.library, design.units, design.bench);
+  EXPECT_LT(entry(check, "SETUP").error_pct, 0.1);
+  EXPECT_LT(entry(check, "HOLD").error_pct, 0.1);
+  EXPECT_NEAR(entry(check, "HOLD").table, hold, 1e-3 * std::abs(hold));
+
+  auto edited = [&](const std::function<void(Check&)>& change) {
+    auto sdf = design.sdf;
+    for (auto& item : sdf.checks)
+      if (item.instance == "scan_second" && item.reference == "RESET_B" && item.data == "SET_B") change(item);
+    return sdf;
+  };
+  auto swapped = edited([&](Check& item) { *item.values[0].max = item.kind == "SETUP" ? hold : setup; });
+  auto swapped_check = check_sdf(swapped, design.netlist, design.library, design.units, design.bench);
+  EXPECT_GT(entry(swapped_check, "SETUP").error_pct, 100);
+  EXPECT_GT(entry(swapped_check, "HOLD").error_pct, 100);
+  auto doubled = edited([](Check& item) { *item.values[0].max *= 2; });
+  auto doubled_check = check_sdf(doubled, design.netlist, design.library, design.units, design.bench);
+  EXPECT_NEAR(entry(doubled_check, "SETUP").error_pct, 100, 0.2);
+  EXPECT_NEAR(entry(doubled_check, "HOLD").error_pct, 100, 0.2);
+
+  auto emptied = edited([](Check& item) {
+    if (item.kind == "HOLD") item.values[0] = Triple{};
+  });
+  auto message = message_of([&] { check_sdf(emptied, design.netlist, design.library, design.units, design.bench); });
+  EXPECT_NE(message.find("the SDF gives no value for HOLD scan_second (posedge SET_B) (posedge RESET_B)"), std::string::npos)
+      << message;
+  auto removed = design.sdf;
+  removed.checks.erase(std::remove_if(removed.checks.begin(), removed.checks.end(),
+                                      [](const Check& item) { return item.kind == "SETUP" && item.data == "SET_B"; }),
+                       removed.checks.end());
+  message = message_of([&] { check_sdf(removed, design.netlist, design.library, design.units, design.bench); });
+  EXPECT_NE(message.find("no SETUP of posedge SET_B against posedge RESET_B of instance 'scan_second'"), std::string::npos)
+      << message;
+
+  // and a garbled value in the file names its line
+  std::ifstream written(design.folder / "paths.sdf");
+  std::string sdf_text((std::istreambuf_iterator<char>(written)), std::istreambuf_iterator<char>());
+  auto line = sdf_text.find("(HOLD (posedge SET_B) (posedge RESET_B) (");
+  ASSERT_NE(line, std::string::npos);
+  sdf_text.replace(sdf_text.find('(', line + 40) + 1, 1, "x");
+  message = message_of([&] { parse_sdf(sdf_text, "paths.sdf"); });
+  EXPECT_NE(message.find("paths.sdf:"), std::string::npos) << message;
+  EXPECT_NE(message.find("is not a number"), std::string::npos) << message;
   fs::remove_all(folder);
 }
 

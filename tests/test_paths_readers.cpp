@@ -1,4 +1,7 @@
 #include <algorithm>
+#include <filesystem>
+#include <fstream>
+#include <iterator>
 #include <string>
 
 #include <gtest/gtest.h>
@@ -412,4 +415,75 @@ TEST(Sdf, IopathWithoutTripleIsAnError) {
   auto text = sdf_error(replaced(sdf_text("1ns"), "Q_N (0.15)", "Q_N"));
   EXPECT_TRUE(mentions(text, "bad.sdf:24") && mentions(text, "no delay triple")) << text;
   EXPECT_THROW(paths::read_sdf("no_such_file.sdf"), Error);
+}
+
+// ---- timing checks added to an SDF
+
+namespace {
+
+std::string release_sdf() {
+  std::ifstream stream(std::filesystem::path(PROJECT_ROOT) / "tests/cases/release_order/release.sdf");
+  return std::string((std::istreambuf_iterator<char>(stream)), std::istreambuf_iterator<char>());
+}
+
+paths::Check added_check(const std::string& kind, const std::string& instance, const std::string& cell, double seconds) {
+  paths::Check check;
+  check.kind = kind;
+  check.instance = instance;
+  check.cell = cell;
+  check.data_edge = "posedge";
+  check.data = "SET_B";
+  check.reference_edge = "posedge";
+  check.reference = "RESET_B";
+  check.values = {{seconds, std::nullopt, seconds}};
+  return check;
+}
+
+}  // namespace
+
+TEST(SdfChecks, AddedToTheCellsTimingCheckInTheFilesTimescale) {
+  auto text = release_sdf();
+  ASSERT_FALSE(text.empty());
+  auto result = paths::with_checks(text, "release.sdf",
+                                   {added_check("SETUP", "flop", "sg13g2_sdfbbp_1", 0.1137e-9),
+                                    added_check("HOLD", "flop", "sg13g2_sdfbbp_1", -0.0687e-9)});
+  EXPECT_TRUE(mentions(result, "(WIDTH (negedge SET_B) (1.39013::1.39013))\n"
+                               "    (SETUP (posedge SET_B) (posedge RESET_B) (1.137::1.137))\n"
+                               "    (HOLD (posedge SET_B) (posedge RESET_B) (-0.687::-0.687))\n  )"))
+      << result;
+
+  auto sdf = paths::parse_sdf(result, "release.sdf");
+  ASSERT_EQ(sdf.checks.size(), 4u);
+  auto& setup = sdf.check("SETUP", "flop", "posedge SET_B", "posedge RESET_B");
+  EXPECT_EQ(setup.cell, "sg13g2_sdfbbp_1");
+  EXPECT_NEAR(*setup.values.at(0).max, 0.1137e-9, 1e-18);
+  EXPECT_FALSE(setup.values.at(0).typ.has_value());
+  EXPECT_NEAR(*sdf.check("HOLD", "flop", "posedge SET_B", "posedge RESET_B").values.at(0).min, -0.0687e-9, 1e-18);
+  EXPECT_NEAR(*sdf.check("RECOVERY", "flop", "posedge SET_B", "posedge CLK").values.at(0).max, 0.029396e-9, 1e-18);
+}
+
+TEST(SdfChecks, CellWithoutTimingCheckGetsItsOwn) {
+  auto result = paths::with_checks(release_sdf(), "release.sdf", {added_check("SETUP", "plain", "sg13g2_dfrbp_2", 0.05e-9)});
+  EXPECT_TRUE(mentions(result, "   )\n  )\n  (TIMINGCHECK\n    (SETUP (posedge SET_B) (posedge RESET_B) (0.5::0.5))\n  )\n )\n)"))
+      << result;
+  auto sdf = paths::parse_sdf(result, "release.sdf");
+  EXPECT_EQ(sdf.check("SETUP", "plain", "posedge SET_B", "posedge RESET_B").cell, "sg13g2_dfrbp_2");
+  EXPECT_EQ(sdf.iopath("plain", "CLK", "Q").values.size(), 2u);
+}
+
+TEST(SdfChecks, MissingOrMismatchedInstanceFails) {
+  auto text = release_sdf();
+  auto message = message_of([&] { paths::with_checks(text, "release.sdf", {added_check("SETUP", "ghost", "", 0.1e-9)}); });
+  EXPECT_TRUE(mentions(message, "release.sdf: no CELL of instance ghost")) << message;
+
+  auto mismatched = added_check("HOLD", "plain", "sg13g2_sdfbbp_1", 0.1e-9);
+  message = message_of([&] { paths::with_checks(text, "release.sdf", {mismatched}); });
+  EXPECT_TRUE(mentions(message, "release.sdf:32: instance plain is not of cell sg13g2_sdfbbp_1")) << message;
+
+  auto twice = replaced(text, "(INSTANCE plain)", "(INSTANCE flop)");
+  message = message_of([&] { paths::with_checks(twice, "release.sdf", {added_check("SETUP", "flop", "", 0.1e-9)}); });
+  EXPECT_TRUE(mentions(message, "2 CELL entries of instance flop")) << message;
+
+  message = message_of([&] { paths::with_checks(replaced(text, "(3.27794::", "(3.2x::"), "release.sdf", {}); });
+  EXPECT_TRUE(mentions(message, "release.sdf:23") && mentions(message, "3.2x")) << message;
 }

@@ -200,7 +200,81 @@ SdfEntry sdf_entry(const std::string& what, double sdf, double table) {
   return {what, sdf, table, 100 * std::abs(sdf - table) / std::abs(table)};
 }
 
+// The slew that the bench states for the input port on a net
+double stated_slew(const Netlist& netlist, const PathBench& bench, const std::string& net, const std::string& what) {
+  for (auto& port : netlist.ports)
+    if (port.direction == Direction::input && !net.empty() && netlist.canonical(port.name) == net)
+      return port.name == bench.clock ? bench.clock_slew : bench.input_slew;
+  fail(what + " is not on an input port, so its slew is not a stated one");
+}
+
+std::string edged_port(const std::string& edge, const std::string& pin) { return edge + " " + pin; }
+
 }  // namespace
+
+std::vector<Check> release_order_checks(const Netlist& netlist, const liberty::Group& library, const liberty::KitHeader& units,
+                                        const PathBench& bench) {
+  std::vector<Check> checks;
+  for (auto& instance : netlist.instances) {
+    auto& cell = library_cell(library, instance.cell);
+    for (auto* pin : cell.all("pin"))
+      for (auto* timing : pin->all("timing")) {
+        auto type = timing->text("timing_type");
+        std::string kind = type == "non_seq_setup_rising" ? "SETUP" : type == "non_seq_hold_rising" ? "HOLD" : "";
+        if (kind.empty()) continue;
+        auto& constrained = pin->names.at(0);
+        auto related = timing->text("related_pin");
+        double constrained_slew = stated_slew(netlist, bench, net_of(instance, constrained), instance.name + "/" + constrained);
+        double related_slew = stated_slew(netlist, bench, net_of(instance, related), instance.name + "/" + related);
+        bool found = false;
+        for (bool rising : {true, false}) {
+          auto table_kind = rising ? "rise_constraint" : "fall_constraint";
+          if (timing->all(table_kind).empty()) continue;
+          auto table = timing_table(*timing, table_kind, library, units, "constrained_pin_transition", "related_pin_transition");
+          double value = table.at(constrained_slew, related_slew);
+          Check check;
+          check.kind = kind;
+          check.instance = instance.name;
+          check.cell = instance.cell;
+          check.data_edge = rising ? "posedge" : "negedge";
+          check.data = constrained;
+          check.reference_edge = "posedge";
+          check.reference = related;
+          check.values = {{value, std::nullopt, value}};
+          checks.push_back(check);
+          found = true;
+        }
+        if (!found) fail(timing->where() + ": " + type + " of " + instance.cell + " " + constrained + " has no constraint table");
+      }
+  }
+  return checks;
+}
+
+void check_release_annotation(const std::vector<StaReleaseCheck>& annotated, const std::vector<Check>& checks, const Sdf& sdf,
+                              const std::string& source) {
+  for (auto& arc : annotated)
+    if (!arc.annotated)
+      fail(source + ": OpenSTA left the non-sequential " + arc.kind + " of " + arc.constrained + " against " + arc.related +
+           " unannotated");
+  for (auto& check : checks) {
+    auto data = edged_port(check.data_edge, check.data);
+    auto reference = edged_port(check.reference_edge, check.reference);
+    auto what = check.kind + " " + check.instance + " (" + data + ") (" + reference + ")";
+    std::vector<const StaReleaseCheck*> matches;
+    for (auto& arc : annotated)
+      if (arc.constrained == check.instance + "/" + check.data && arc.related == check.instance + "/" + check.reference &&
+          arc.constrained_rising == (check.data_edge == "posedge") && arc.related_rising == (check.reference_edge == "posedge") &&
+          arc.kind == lower(check.kind))
+        matches.push_back(&arc);
+    if (matches.size() != 1)
+      fail(source + ": OpenSTA lists " + std::to_string(matches.size()) + " non-sequential arcs for the SDF's " + what);
+    double value = sdf_value(sdf.check(check.kind, check.instance, data, reference).values.at(0), what);
+    double taken = matches.front()->value;
+    if (std::abs(taken - value) > 1e-5 * std::abs(value))
+      fail(source + ": OpenSTA annotated " + format_number(taken * 1e12) + " ps on " + what + ", not the SDF's " +
+           format_number(value * 1e12) + " ps");
+  }
+}
 
 SdfCheck check_sdf(const Sdf& sdf, const Netlist& netlist, const liberty::Group& library, const liberty::KitHeader& units,
                    const PathBench& bench) {
@@ -287,6 +361,20 @@ SdfCheck check_sdf(const Sdf& sdf, const Netlist& netlist, const liberty::Group&
     fail("no flop of " + netlist.module + " takes a toggled port on a data pin with setup against the clock port");
   };
   setup_entries();
+
+  // release order of set and reset, from the tables at the port slews
+  auto release = release_order_checks(netlist, library, units, bench);
+  if (release.empty())
+    fail("no cell of " + netlist.module + " has non_seq_setup_rising or non_seq_hold_rising tables, so no release-order " +
+         "check can be compared");
+  for (auto& expected : release) {
+    auto data = edged_port(expected.data_edge, expected.data);
+    auto reference = edged_port(expected.reference_edge, expected.reference);
+    auto what = expected.kind + " " + expected.instance + " (" + data + ") (" + reference + ")";
+    auto& entry = sdf.check(expected.kind, expected.instance, data, reference);
+    if (entry.values.empty()) fail("the SDF " + what + " has no value");
+    check.entries.push_back(sdf_entry(what, sdf_value(entry.values[0], what), *expected.values[0].max));
+  }
 
   for (size_t k = 1; k < check.entries.size(); ++k)
     if (check.entries[k].error_pct > check.entries[check.worst].error_pct) check.worst = k;
@@ -380,6 +468,24 @@ TimedDesign time_design(const PathsOptions& options) {
   status = run_tool("sta", "-no_init -no_splash -exit " + shell_quoted(fs::absolute(options.root / "sta/timed_paths.tcl").string()),
                     folder, "sta.log", environment);
   check_sta_log(folder / "sta.log", status, "timed_paths:");
+
+  // release-order checks that write_sdf left out
+  auto sdf_path = folder / "paths.sdf";
+  auto written = read_text(sdf_path);
+  auto written_sdf = parse_sdf(written, sdf_path.string());
+  auto release = release_order_checks(netlist, library, units, bench);
+  std::vector<Check> missing;
+  for (auto& check : release) {
+    auto same = [&](const Check& item) {
+      return item.kind == check.kind && item.instance == check.instance && item.data_edge == check.data_edge &&
+             item.data == check.data && item.reference_edge == check.reference_edge && item.reference == check.reference;
+    };
+    if (std::none_of(written_sdf.checks.begin(), written_sdf.checks.end(), same)) missing.push_back(check);
+  }
+  if (!missing.empty()) {
+    write_text(sdf_path, with_checks(written, sdf_path.string(), missing));
+    std::cout << "paths: " << corner.name << ": added " << missing.size() << " release-order checks to paths.sdf\n";
+  }
   auto precise = parse_arrivals(read_text(folder / "arrivals.txt"), (folder / "arrivals.txt").string(), ends.size(), units.time_unit);
   std::vector<StaArrival> sta;
   for (size_t index = 0; index < ends.size(); ++index) {
@@ -396,7 +502,10 @@ TimedDesign time_design(const PathsOptions& options) {
   status = run_tool("sta", "-no_init -no_splash -exit " + shell_quoted(fs::absolute(options.root / "sta/read_sdf.tcl").string()),
                     folder, "read_sdf.log", environment);
   check_sta_log(folder / "read_sdf.log", status, "read_sdf:");
-  return {folder, corner, bench, netlist, library, units, ends, sta, read_sdf(folder / "paths.sdf")};
+  auto sdf = read_sdf(sdf_path);
+  auto log = folder / "read_sdf.log";
+  check_release_annotation(parse_release_checks(read_text(log), log.string()), release, sdf, log.string());
+  return {folder, corner, bench, netlist, library, units, ends, sta, sdf};
 }
 
 bool run_paths(const PathsOptions& options) {

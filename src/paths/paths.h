@@ -51,9 +51,20 @@ liberty::Table timing_table(const liberty::Group& timing, const std::string& kin
                             const liberty::KitHeader& units, const std::string& first = "input_net_transition",
                             const std::string& second = "total_output_net_capacitance");
 
+// The release-order checks of every instance whose cell has non_seq_setup_rising or non_seq_hold_rising tables, as
+// SDF SETUP and HOLD of the constrained pin against the related pin's rising edge, with the tables' values at the
+// slews of the two pins' input ports (seconds). OpenSTA's write_sdf leaves these out, so we add them ourselves.
+std::vector<Check> release_order_checks(const Netlist& netlist, const liberty::Group& library, const liberty::KitHeader& units,
+                                        const PathBench& bench);
+
+// Every release-order check must be annotated by OpenSTA with the SDF's value, and OpenSTA must list no
+// non-sequential arc that stayed unannotated
+void check_release_annotation(const std::vector<StaReleaseCheck>& annotated, const std::vector<Check>& checks, const Sdf& sdf,
+                              const std::string& source);
+
 // SDF entries against the library tables they were taken from, at the stated port slews and the net's load: the
 // clock-to-output IOPATH of the driver of the bench's sdf_check port, rise and fall, its reset-to-output IOPATH,
-// and SETUP of a flop whose data pin a toggled port drives, data rising and falling
+// SETUP of a flop whose data pin a toggled port drives, data rising and falling, and every release-order check
 struct SdfEntry {
   std::string what;
   double sdf = 0;    // seconds

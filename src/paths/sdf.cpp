@@ -4,6 +4,8 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iomanip>
+#include <map>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -21,6 +23,7 @@ struct SdfNode {
   std::string text;
   std::vector<SdfNode> items;
   int line = 0;
+  size_t end = 0;  // offset just past its last character
 
   // The keyword that opens a list, in capitals, or "" for a list that opens with no word
   std::string keyword() const {
@@ -44,8 +47,11 @@ class SdfReader {
     if (at_ < text_.size() && text_[at_] == ')') error(line_, "unbalanced parenthesis, unexpected ')'");
     if (at_ < text_.size()) error(line_, "text after the DELAYFILE");
     if (file.keyword() != "DELAYFILE") error(file.line, "expected '(DELAYFILE'");
+    file_ = file;
     return delay_file(file);
   }
+
+  const SdfNode& file() const { return file_; }
 
  private:
   [[noreturn]] void error(int line, const std::string& message) const {
@@ -76,6 +82,12 @@ class SdfReader {
   }
 
   SdfNode node() {
+    SdfNode item = word_or_list();
+    item.end = at_;
+    return item;
+  }
+
+  SdfNode word_or_list() {
     SdfNode item;
     item.line = line_;
     char c = text_[at_];
@@ -336,7 +348,31 @@ class SdfReader {
   std::string source_;
   size_t at_ = 0;
   int line_ = 1;
+  SdfNode file_;
 };
+
+const SdfNode* first_entry(const SdfNode& entry, const std::string& keyword) {
+  for (size_t i = 1; i < entry.items.size(); ++i)
+    if (entry.items[i].keyword() == keyword) return &entry.items[i];
+  return nullptr;
+}
+
+std::string port_text(const std::string& edge, const std::string& port) {
+  return edge.empty() ? port : "(" + edge + " " + port + ")";
+}
+
+std::string check_text(const Check& check, double timescale) {
+  auto number = [&](const std::optional<double>& seconds) {
+    if (!seconds) return std::string();
+    std::ostringstream text;
+    text << std::setprecision(9) << *seconds / timescale;
+    return text.str();
+  };
+  std::string text = "(" + check.kind + " " + port_text(check.data_edge, check.data);
+  if (!check.reference.empty()) text += " " + port_text(check.reference_edge, check.reference);
+  for (auto& triple : check.values) text += " (" + number(triple.min) + ":" + number(triple.typ) + ":" + number(triple.max) + ")";
+  return text + ")";
+}
 
 }  // namespace
 
@@ -390,6 +426,49 @@ const Check& Sdf::check(const std::string& kind, const std::string& instance, co
 }
 
 Sdf parse_sdf(const std::string& text, const std::string& source) { return SdfReader(text, source).read(); }
+
+std::string with_checks(const std::string& text, const std::string& source, const std::vector<Check>& checks) {
+  SdfReader reader(text, source);
+  auto sdf = reader.read();
+
+  // the CELL of each check's instance
+  std::map<const SdfNode*, std::vector<std::string>> added;
+  for (auto& check : checks) {
+    if (check.values.empty()) fail("internal: a timing check for " + check.instance + " without a value");
+    std::vector<const SdfNode*> cells;
+    for (auto& entry : reader.file().items) {
+      if (entry.keyword() != "CELL") continue;
+      auto* instance = first_entry(entry, "INSTANCE");
+      if (instance && instance->items.size() == 2 && instance->items[1].text == check.instance) cells.push_back(&entry);
+    }
+    if (cells.empty()) fail(source + ": no CELL of instance " + check.instance + " to take its " + check.kind + " check");
+    if (cells.size() > 1)
+      fail(source + ": " + std::to_string(cells.size()) + " CELL entries of instance " + check.instance + ", so its " +
+           check.kind + " check has no one place");
+    auto* type = first_entry(*cells.front(), "CELLTYPE");
+    if (!check.cell.empty() && (!type || type->items.size() != 2 || type->items[1].text != check.cell))
+      fail(source + ":" + std::to_string(cells.front()->line) + ": instance " + check.instance + " is not of cell " + check.cell);
+    added[cells.front()].push_back(check_text(check, sdf.timescale));
+  }
+
+  // after the cell's last check, or in a TIMINGCHECK of its own after its last entry
+  std::map<size_t, std::string> insertions;
+  for (auto& [cell, lines] : added) {
+    const SdfNode* block = nullptr;
+    for (auto& item : cell->items)
+      if (item.keyword() == "TIMINGCHECK") block = &item;
+    std::string insertion;
+    for (auto& line : lines) insertion += "\n    " + line;
+    if (block)
+      insertions[block->items.back().end] += insertion;
+    else
+      insertions[cell->items.back().end] += "\n  (TIMINGCHECK" + insertion + "\n  )";
+  }
+  std::string result = text;
+  for (auto place = insertions.rbegin(); place != insertions.rend(); ++place) result.insert(place->first, place->second);
+  parse_sdf(result, source);
+  return result;
+}
 
 Sdf read_sdf(const std::filesystem::path& path) {
   std::ifstream stream(path);

@@ -53,4 +53,9 @@ struct Sdf {
 Sdf parse_sdf(const std::string& text, const std::string& source);
 Sdf read_sdf(const std::filesystem::path& path);
 
+// The text with timing checks added to the CELL of each check's instance, inside that cell's last TIMINGCHECK or a
+// new one, in the file's TIMESCALE. Values are in seconds. An instance with no CELL or several, or a CELLTYPE other
+// than the check's cell, is an error.
+std::string with_checks(const std::string& text, const std::string& source, const std::vector<Check>& checks);
+
 }  // namespace overdrive::paths

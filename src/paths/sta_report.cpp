@@ -133,4 +133,41 @@ void take_precise(StaArrival& arrival, double precise_arrival, double precise_sl
   arrival.slew = precise_slew;
 }
 
+std::vector<StaReleaseCheck> parse_release_checks(const std::string& text, const std::string& source) {
+  std::vector<StaReleaseCheck> checks;
+  std::istringstream lines(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(lines, line)) {
+    ++number;
+    if (line.rfind("release_check:", 0) != 0) continue;
+    auto where = source + ":" + std::to_string(number);
+    std::istringstream words(line);
+    std::string label, related_edge, constrained_edge, annotation, value_text, extra;
+    StaReleaseCheck check;
+    if (!(words >> label >> check.related >> related_edge >> check.constrained >> constrained_edge >> check.kind >> annotation >>
+          value_text) ||
+        (words >> extra))
+      fail(where + ": expected 'release_check: FROM rise|fall TO rise|fall setup|hold annotated|unannotated SECONDS', found '" +
+           line + "'");
+    for (auto* edge : {&related_edge, &constrained_edge})
+      if (*edge != "rise" && *edge != "fall") fail(where + ": unknown edge '" + *edge + "'");
+    if (check.kind != "setup" && check.kind != "hold") fail(where + ": unknown check '" + check.kind + "'");
+    if (annotation != "annotated" && annotation != "unannotated") fail(where + ": unknown annotation '" + annotation + "'");
+    size_t used = 0;
+    try {
+      check.value = std::stod(value_text, &used);
+    } catch (const std::exception&) {
+      used = 0;
+    }
+    if (used == 0 || used != value_text.size() || !std::isfinite(check.value))
+      fail(where + ": value '" + value_text + "' is not a number");
+    check.related_rising = related_edge == "rise";
+    check.constrained_rising = constrained_edge == "rise";
+    check.annotated = annotation == "annotated";
+    checks.push_back(check);
+  }
+  return checks;
+}
+
 }  // namespace overdrive::paths

@@ -3,6 +3,7 @@
 #include <map>
 #include <string>
 #include <utility>
+#include <vector>
 
 namespace overdrive::paths {
 
@@ -32,5 +33,20 @@ std::map<std::pair<size_t, bool>, std::pair<double, double>> parse_arrivals(cons
 // The JSON report's times have four digits. Its arrival and slew are replaced by the driver pin's, which must agree
 // with them to those digits.
 void take_precise(StaArrival& arrival, double precise_arrival, double precise_slew, const std::string& source);
+
+// A non-sequential check arc as sta/read_sdf.tcl lists it after reading the SDF back
+struct StaReleaseCheck {
+  std::string related;  // "scan_second/RESET_B"
+  bool related_rising = false;
+  std::string constrained;
+  bool constrained_rising = false;
+  std::string kind;  // "setup" or "hold"
+  bool annotated = false;
+  double value = 0;  // seconds
+};
+
+// The lines of the log that begin "release_check:", each
+// "release_check: FROM rise|fall TO rise|fall setup|hold annotated|unannotated SECONDS"
+std::vector<StaReleaseCheck> parse_release_checks(const std::string& text, const std::string& source);
 
 }  // namespace overdrive::paths
