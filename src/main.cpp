@@ -91,7 +91,10 @@ int main(int argc, char** argv) {
                     "hold_rising/rise for its rise_constraint alone); the cell's other constraint tables are kept from "
                     "the library under --keep-from");
   audit->add_option("--keep-from", keep_from, "folder whose CORNER/CELL.lib gives the kept constraint tables (default: --out)");
-  bool reprove = false;
+  bool reprove = false, keep_constraints = false;
+  audit->add_flag("--keep-constraints", keep_constraints,
+                  "keep every constraint and pulse-width table from the library under --keep-from, each once a verdict "
+                  "pair at every index point agrees, and search none afresh");
   audit->add_flag("--reprove", reprove,
                   "prove the library under --keep-from again instead of refining: delay, transition and power tables "
                   "at its index, and the constraint tables that --constraints names (all where it names none) searched "
@@ -148,11 +151,12 @@ int main(int argc, char** argv) {
       if (jobs < 1) fail("--jobs must be at least 1, not " + std::to_string(jobs));
       std::vector<SampleEntry> plan;
       if (!sample.empty()) {
-        if (!corner.empty() || !cells.empty() || !constraints.empty() || reprove)
-          fail("give either --sample or --corner with --cells, --constraints and --reprove");
+        if (!corner.empty() || !cells.empty() || !constraints.empty() || reprove || keep_constraints)
+          fail("give either --sample or --corner with --cells, --constraints, --keep-constraints and --reprove");
         plan = read_sample(sample);
       } else {
         if (corner.empty() || cells.empty()) fail("audit needs --corner and --cells, or --sample");
+        if (keep_constraints && !constraints.empty()) fail("--keep-constraints keeps every table, so it takes no --constraints");
         plan.push_back({corner, split(cells), split(constraints), reprove});
       }
       // The worker count changes no result, so it stays out of the command line that each library records
@@ -182,6 +186,7 @@ int main(int argc, char** argv) {
         options.constraints = entry.constraints;
         options.keep_from = keep_from;
         options.reprove = entry.reprove;
+        options.keep_constraints = keep_constraints;
         characterise::prepare(options);
         runs.push_back(options);
       }

@@ -102,6 +102,27 @@ printf '[[fragment]]\ncorner = "tt_1p20V_25C"\ncells = ["sg13g2_dfrbp_2"]\nconst
 expect_error sample_reprove_garbled "reprove must be true or false" \
   "$binary" audit --sample "$work/garbled_reprove.toml" --root "$root"
 
+# every constraint table kept, with no library to keep them from or with tables named as well
+expect_error keep_constraints_without_library "does not exist, and every constraint table is to be kept from it" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --keep-constraints --keep-from "$work/empty" --root "$root"
+expect_error keep_constraints_and_some "takes no --constraints" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --keep-constraints --constraints hold_rising --root "$root"
+
+# a corner with no stated pin slew, a slow-ramp pin the cell lacks, and a garbled slow-ramp entry
+for case in no_pin_slew unknown_slow_pin garbled_slow_pin; do
+  mkdir -p "$work/$case"
+  cp -r "$root/cells" "$root/decks" "$root/grids" "$work/$case/"
+done
+sed -i '/^pin_slew_ps = 40$/d' "$work/no_pin_slew/grids/corners.toml"
+sed -i 's/^pin_slew_ps = 40$/pin_slew_ps = 40\nslow_ramp_pins = ["sg13g2_dfrbp_2\/GATE"]/' "$work/unknown_slow_pin/grids/corners.toml"
+sed -i 's/^pin_slew_ps = 40$/pin_slew_ps = 40\nslow_ramp_pins = ["sg13g2_dfrbp_2"]/' "$work/garbled_slow_pin/grids/corners.toml"
+expect_error no_pin_slew "corner tt_1p20V_25C states no pin_slew_ps" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --root "$work/no_pin_slew"
+expect_error unknown_slow_pin "names sg13g2_dfrbp_2/GATE, which has no capacitance bench" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --root "$work/unknown_slow_pin"
+expect_error garbled_slow_pin "slow_ramp_pins must be a list of" \
+  "$binary" audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --root "$work/garbled_slow_pin"
+
 # the timed paths: no library given, a wrong kit, an unknown corner and a library that is not there
 expect_usage_error paths_without_library "--library" -- "$binary" paths --corner tt_1p20V_25C
 # a command that must fail with status 2 and a message, whatever it writes

@@ -40,7 +40,7 @@ struct Setting {
     ports = subckt_ports(kit.cell_netlist, cell.name);
     context = DeckContext{&cell, ports, &corner, &header, &limits, root() / "decks"};
   }
-  ConstraintCell constraints() { return {&cell, &context, &axis, {}, nullptr, false, {}, {}}; }
+  ConstraintCell constraints() { return {&cell, &context, &axis, {}, false, nullptr, false, {}, {}}; }
   const ConstraintArc& arc(const std::string& timing_type, const std::string& pin) const {
     for (auto& item : cell.constraints)
       if (item.timing_type == timing_type && item.pin == pin) return item;
@@ -78,7 +78,7 @@ void check_kind(const std::string& folder_name, Setting& setting, const TableCho
   halved.constraint_step_units /= 2;
   DeckContext context = setting.context;
   context.limits = &halved;
-  ConstraintCell finer{&setting.cell, &context, &setting.axis, {}, nullptr, false, {}, {}};
+  ConstraintCell finer{&setting.cell, &context, &setting.axis, {}, false, nullptr, false, {}, {}};
   auto again = search_point(simulator, finer, choice, point, found.margin);
   std::cout << folder_name << ": " << found.margin / ps << " ps in " << found.runs << " runs, " << again.margin / ps
             << " ps with half the time step, resolution " << resolution / ps << " ps\n";

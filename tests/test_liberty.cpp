@@ -115,6 +115,9 @@ TEST(LibertyWriter, WritesWhatTheParserReadsBack) {
   ASSERT_NE(pin, nullptr);
   EXPECT_DOUBLE_EQ(pin->number("rise_capacitance"), 0.002);
   EXPECT_DOUBLE_EQ(pin->number("capacitance"), 0.003);
+  // OpenSTA 3.1 takes a range's maximum in place of rise_capacitance in its late analysis
+  EXPECT_EQ(pin->attribute("rise_capacitance_range"), nullptr);
+  EXPECT_EQ(pin->attribute("fall_capacitance_range"), nullptr);
   auto timing = written->find("pin", "Q")->all("timing");
   ASSERT_EQ(timing.size(), 1u);
   auto rise = timing[0]->all("cell_rise");

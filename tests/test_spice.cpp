@@ -13,6 +13,7 @@
 #include "characterise/cell.h"
 #include "characterise/characterise.h"
 #include "characterise/corner.h"
+#include "characterise/pin_capacitance.h"
 #include "characterise/stimulus.h"
 #include "core/error.h"
 #include "liberty/header.h"
@@ -251,22 +252,21 @@ TEST(Characterise, ClockToQAgainstADirectDeck) {
 }
 
 TEST(Characterise, PinCapacitanceAgainstIntegratedCharge) {
+  // the same 40 ps between the slew thresholds as the constant current, by a voltage ramp in a hand-written deck
   auto folder = fresh("pin_charge");
   Bench bench;
+  ASSERT_NEAR(bench.corner.pin_slew, 40e-12, 1e-15) << "tests/cases/direct_pin_charge.sp ramps D in 40 ps";
   const CapacitanceBench* pin = nullptr;
   for (auto& item : bench.cell.capacitance)
     if (item.pin == "D") pin = &item;
   ASSERT_NE(pin, nullptr);
-  auto setup = capacitance_setup(bench.context, pin->rise, bench.axis);
   spice::Simulator simulator(bench.kit, folder, 1, bench.limits.max_points);
-  spice::Batch batch;
-  batch.deck = capacitance_deck(bench.context, *pin, true, setup, bench.axis);
-  batch.points.push_back(capacitance_point(bench.context, *pin, setup, bench.axis));
-  auto outcome = simulator.run(batch).front();
-  ASSERT_TRUE(outcome.ok) << outcome.error;
-  measure::Levels levels{bench.corner.vdd, bench.header.thresholds};
-  double ramp = capacitance_of(outcome.observations, "d", true, setup.current, levels);
+  PinCapacitance ramp;
+  submit_pin_capacitance(simulator, bench.context, *pin, true, bench.axis, [&](const PinCapacitance& done) { ramp = done; });
+  simulator.drain();
+  ASSERT_TRUE(ramp.error.empty()) << ramp.error;
   double charge = direct_measure(root() / "tests/cases/direct_pin_charge.sp", "cap_d", folder);
-  std::cout << "D rise capacitance: constant current " << ramp * 1e15 << " fF, integrated charge " << charge * 1e15 << " fF\n";
-  EXPECT_NEAR(ramp / charge, 1.0, 0.10) << "constant current " << ramp << " F, integrated charge " << charge << " F";
+  std::cout << "D rise capacitance: constant current " << ramp.farads * 1e15 << " fF, integrated charge " << charge * 1e15
+            << " fF\n";
+  EXPECT_NEAR(ramp.farads / charge, 1.0, 0.10) << "constant current " << ramp.farads << " F, integrated charge " << charge << " F";
 }

@@ -11,6 +11,7 @@
 
 #include "characterise/constraints.h"
 #include "characterise/leakage.h"
+#include "characterise/pin_capacitance.h"
 #include "characterise/refine.h"
 #include "core/error.h"
 #include "liberty/parser.h"
@@ -510,52 +511,28 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
     for (auto& sequence_work : item.sequences) ask_round(simulator, item, sequence_work, tally);
 }
 
-struct CapacitanceStage {
-  struct Owner {
-    CellWork* cell;
-    const CapacitanceBench* bench;
-    bool rising;
-    double current;
-  };
-  std::vector<Owner> owners;
-  std::unique_ptr<StageRuns> runs;
-};
-
-CapacitanceStage start_capacitance(spice::Simulator& simulator, std::vector<CellWork>& work, spice::Tally* tally) {
-  std::vector<spice::Batch> batches;
-  CapacitanceStage stage;
-  auto& owners = stage.owners;
+// Each pin's rise and fall capacitance; a pin that cannot be measured leaves its cell out
+void start_capacitance(spice::Simulator& simulator, std::vector<CellWork>& work, spice::Tally* tally) {
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
     for (auto& bench : item.cell->capacitance)
       for (bool rising : {true, false}) {
-        auto setup = capacitance_setup(item.context, rising ? bench.rise : bench.fall, item.axis);
-        spice::Batch batch;
-        batch.deck = capacitance_deck(item.context, bench, rising, setup, item.axis);
-        item.decks.push_back(batch.deck);
-        batch.points.push_back(capacitance_point(item.context, bench, setup, item.axis));
-        batches.push_back(batch);
-        owners.push_back({&item, &bench, rising, setup.current});
+        auto* cell = &item;
+        auto* pin = &bench;
+        auto deck = submit_pin_capacitance(
+            simulator, item.context, bench, rising, item.axis,
+            [cell, pin, rising](const PinCapacitance& result) {
+              if (!result.error.empty()) {
+                if (cell->failure.empty())
+                  cell->failure = "capacitance of " + pin->pin + (rising ? " (rise)" : " (fall)") + ": " + result.error;
+                return;
+              }
+              auto& pair = cell->capacitance[pin->pin];
+              (rising ? pair.first : pair.second) = result.farads;
+            },
+            tally);
+        item.decks.push_back(deck);
       }
-  }
-  stage.runs = submit_batches(simulator, batches, tally);
-  return stage;
-}
-
-void finish_capacitance(CapacitanceStage& stage) {
-  auto& outcomes = stage.runs->outcomes;
-  for (size_t b = 0; b < stage.owners.size(); ++b) {
-    auto& owner = stage.owners[b];
-    auto& item = *owner.cell;
-    try {
-      if (!outcomes[b][0].ok) fail(outcomes[b][0].error);
-      measure::Levels levels{item.context.corner->vdd, item.context.header->thresholds};
-      double farads = capacitance_of(outcomes[b][0].observations, node_name(owner.bench->pin), owner.rising, owner.current, levels);
-      auto& pair = item.capacitance[owner.bench->pin];
-      (owner.rising ? pair.first : pair.second) = farads;
-    } catch (const Error& error) {
-      item.failure = "capacitance of " + owner.bench->pin + (owner.rising ? " (rise)" : " (fall)") + ": " + error.what();
-    }
   }
 }
 
@@ -921,14 +898,6 @@ std::vector<double> sequence_quantities(const measure::Observations& run, const 
   return values;
 }
 
-double capacitance_of(const measure::Observations& run, const std::string& node, bool rising, double current,
-                      const measure::Levels& levels) {
-  double lower = measure::first_crossing(run, node, levels.slew_lower(rising), rising);
-  double upper = measure::first_crossing(run, node, levels.slew_upper(rising), rising);
-  if (rising) return measure::ramp_capacitance(current, lower, upper, levels.slew_lower(true), levels.slew_upper(true));
-  return measure::ramp_capacitance(current, upper, lower, levels.slew_lower(false), levels.slew_upper(false));
-}
-
 std::vector<double> kit_table_loads(const liberty::Group& kit_library, const std::string& cell,
                                     const liberty::KitHeader& header) {
   auto* found = kit_library.find("cell", cell);
@@ -992,14 +961,25 @@ AuditInputs prepare(const AuditOptions& options) {
       fail(path.string() + ": pins differ from the ports of " + name + " in " + kit.cell_netlist.string());
     inputs.areas.push_back(lef_area(kit.cell_lef, name));
     inputs.table_loads.push_back(kit_tables ? kit_table_loads(*kit_tables, name, header) : header.delay_loads());
+    for (auto& bench : cell.capacitance)
+      if (!(corner.pin_slew > 0) && !corner.slow_ramp(name, bench.pin))
+        fail("grids/corners.toml: corner " + corner.name + " states no pin_slew_ps, so the capacitance of " + name + " " +
+             bench.pin + " cannot be measured there");
+    for (auto& entry : corner.slow_ramp_pins) {
+      if (entry.rfind(name + "/", 0) != 0) continue;
+      bool found = false;
+      for (auto& bench : cell.capacitance) found = found || entry == name + "/" + bench.pin;
+      if (!found) fail("grids/corners.toml: slow_ramp_pins of " + corner.name + " names " + entry + ", which has no capacitance bench");
+    }
     inputs.cells.push_back(cell);
     inputs.ports.push_back(ports);
-    if (!options.constraints.empty() || options.reprove) {
+    if (!options.constraints.empty() || options.reprove || options.keep_constraints) {
       auto kept = (options.keep_from.empty() ? options.out : options.keep_from) / corner.name / (name + ".lib");
       if (!fs::exists(kept))
         fail(kept.string() + " does not exist, and " +
-             (options.reprove ? "it is the library to prove again"
-                              : "only some constraint tables are to be characterised, so the others must come from it"));
+             (options.reprove          ? "it is the library to prove again"
+              : options.keep_constraints ? "every constraint table is to be kept from it"
+                                         : "only some constraint tables are to be characterised, so the others must come from it"));
       auto library = liberty::read(kept);
       auto kept_header = liberty::header_of(library);
       if (std::abs(kept_header.time_unit - header.time_unit) > 1e-6 * header.time_unit)
@@ -1012,6 +992,22 @@ AuditInputs prepare(const AuditOptions& options) {
   }
   return inputs;
 }
+
+namespace {
+
+std::string capacitance_note(const Corner& corner, const Limits& limits, const CellDescription& cell, const TimeAxis& axis) {
+  std::string note = "Pin capacitance is C = I t / V with a constant current sized so that the pin takes the corner's stated "
+                     "slew of " + picoseconds(corner.pin_slew) + " between the slew thresholds, within " +
+                     format_number(limits.cap_slew_pct) + " percent, in the side state of its bench.";
+  for (auto& bench : cell.capacitance)
+    if (corner.slow_ramp(cell.name, bench.pin))
+      note += " " + bench.pin + " keeps the slow ramp of " + format_number(limits.cap_slow_units) + " time units (" +
+              picoseconds(limits.cap_slow_units * axis.unit) + "), because no stated slew passes both the buffer check and "
+              "the charge over the whole swing there; it stands on signoff/pending.";
+  return note + " No capacitance range is written.";
+}
+
+}  // namespace
 
 std::vector<CellResult> audit(const AuditOptions& options) {
   auto inputs = prepare(options);
@@ -1038,17 +1034,17 @@ std::vector<CellResult> audit(const AuditOptions& options) {
     if (!work[c].failure.empty()) continue;
     constraint_of[c] = static_cast<long>(constraints.size());
     const liberty::Group* kept = inputs.kept.empty() ? nullptr : inputs.kept[c].find("cell", work[c].cell->name);
-    constraints.push_back({work[c].cell, &work[c].context, &work[c].axis, options.constraints, kept, options.reprove, {}, {}});
+    constraints.push_back(
+        {work[c].cell, &work[c].context, &work[c].axis, options.constraints, options.keep_constraints, kept, options.reprove, {}, {}});
   }
   std::map<std::string, spice::Tally> tallies;
   auto leakage = start_leakage(simulator, work, &tallies["leakage"]);
   start_tables(simulator, work, inputs.limits, &tallies["delay and transition"]);
-  auto capacitance = start_capacitance(simulator, work, &tallies["pin capacitance"]);
+  start_capacitance(simulator, work, &tallies["pin capacitance"]);
   auto input_power = start_input_power(simulator, work, inputs.limits, &tallies["input power"]);
   ConstraintRuns constraint_runs(simulator, constraints, &tallies["constraints"]);
   simulator.drain();
   finish_leakage(leakage, work);
-  finish_capacitance(capacitance);
   finish_input_power(input_power);
   constraint_runs.finish();
   // each stage's runs and the time its last run came back, on the terminal
@@ -1098,7 +1094,8 @@ std::vector<CellResult> audit(const AuditOptions& options) {
             format_number(inputs.corner.temperature) + " C.",
         "Reference delay " + picoseconds(item.axis.unit) + "; tables refined to " + format_number(inputs.limits.refine_pct) +
             " percent or " + picoseconds(inputs.limits.refine_seconds) + " between index points.",
-        constraint_criterion(inputs.limits, *item.cell)};
+        constraint_criterion(inputs.limits, *item.cell),
+        capacitance_note(inputs.corner, inputs.limits, *item.cell, item.axis)};
     library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
     auto joined = [](const std::vector<std::string>& names) {

@@ -34,6 +34,8 @@ struct AuditOptions {
   // its index, and the chosen constraint tables (every one where none is named) are searched at its index and gated
   // at its gate points, with no probes or rounds
   bool reprove = false;
+  // Every constraint and pulse-width table is kept from keep_from, none searched afresh
+  bool keep_constraints = false;
 };
 
 struct CellResult {
@@ -102,9 +104,5 @@ double state_leakage(const measure::Observations& first, const measure::Observat
 // C VDD^2 of every output load the run charged
 double run_energy(const measure::Observations& run, const DeckContext& context, double window_start, double load,
                   double leakage_power);
-
-// Rise or fall capacitance from one constant-current run
-double capacitance_of(const measure::Observations& run, const std::string& node, bool rising, double current,
-                      const measure::Levels& levels);
 
 }  // namespace overdrive::characterise

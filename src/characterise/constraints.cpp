@@ -219,6 +219,7 @@ ConstraintRuns::ConstraintRuns(spice::Simulator& simulator, std::vector<Constrai
   for (auto& cell : cells) {
     // a type names both of its tables, and type/rise or type/fall one of them
     auto chosen = [&](const std::string& type, bool rising) {
+      if (cell.keep_all) return false;
       if (cell.only.empty()) return true;
       for (auto& entry : cell.only)
         if (entry == type || entry == type + (rising ? "/rise" : "/fall")) return true;
@@ -356,7 +357,7 @@ void ConstraintRuns::finish() {
 
 PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
                          const Coordinate& point, std::optional<double> guess) {
-  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, false, {}, {}};
+  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, false, nullptr, false, {}, {}};
   auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
   auto& context = *cell.context;
   measure::Levels levels{context.corner->vdd, context.header->thresholds};
@@ -382,7 +383,7 @@ PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell
 
 measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
                             const Coordinate& point, double margin, const std::vector<measure::Reference>& reference) {
-  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, nullptr, false, {}, {}};
+  ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, false, nullptr, false, {}, {}};
   auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
   Trial trial{point, margin};
   auto outcome = simulator.run(spice::Batch{work->deck, {work->point(trial)}}).front();

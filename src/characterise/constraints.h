@@ -39,6 +39,7 @@ struct ConstraintCell {
   const DeckContext* context = nullptr;
   const TimeAxis* axis = nullptr;
   std::vector<std::string> only;           // timing types to characterise; empty for all
+  bool keep_all = false;                   // none: every table is kept
   const liberty::Group* kept = nullptr;    // the cell in a committed library, which gives every other table
   bool reprove = false;                    // the chosen tables are re-proved from that library, not built afresh
   std::vector<ConstraintResult> results;

@@ -13,6 +13,12 @@ const Corner& Corners::find(const std::string& name) const {
   fail("unknown corner " + name + "; the corners are" + known);
 }
 
+bool Corner::slow_ramp(const std::string& cell, const std::string& pin) const {
+  for (auto& entry : slow_ramp_pins)
+    if (entry == cell + "/" + pin) return true;
+  return false;
+}
+
 const std::string& Corners::header_of(const Corner& corner) const {
   return corner.kit_tables.empty() ? header_liberty : corner.kit_tables;
 }
@@ -31,12 +37,26 @@ Corners read_corners(const std::filesystem::path& path) {
     Corner corner;
     corner.name = get_string(*entry, "name", where);
     auto at = where + " corner " + corner.name;
-    reject_unknown_keys(*entry, {"name", "section", "process", "vdd", "temperature", "kit_tables"}, at);
+    reject_unknown_keys(*entry, {"name", "section", "process", "vdd", "temperature", "kit_tables", "pin_slew_ps", "slow_ramp_pins"}, at);
     corner.section = get_string(*entry, "section", at);
     corner.process = get_string(*entry, "process", at);
     corner.vdd = get_number(*entry, "vdd", at);
     corner.temperature = get_number(*entry, "temperature", at);
     if (entry->contains("kit_tables")) corner.kit_tables = get_string(*entry, "kit_tables", at);
+    if (entry->contains("pin_slew_ps")) {
+      corner.pin_slew = get_number(*entry, "pin_slew_ps", at) * 1e-12;
+      if (!(corner.pin_slew > 0 && corner.pin_slew < 1e-9)) fail(at + ": pin_slew_ps must lie between 0 and 1000");
+    }
+    if (entry->contains("slow_ramp_pins")) {
+      auto pins = (*entry)["slow_ramp_pins"].as_array();
+      if (!pins) fail(at + ": slow_ramp_pins must be a list of \"CELL/PIN\"");
+      for (auto& pin : *pins) {
+        auto text = pin.value<std::string>();
+        if (!text || text->find('/') == std::string::npos || text->front() == '/' || text->back() == '/')
+          fail(at + ": slow_ramp_pins must be a list of \"CELL/PIN\"");
+        corner.slow_ramp_pins.push_back(*text);
+      }
+    }
     if (!(corner.vdd > 0 && corner.vdd < 2)) fail(at + ": vdd out of range");
     if (corner.section.rfind("mos_", 0) != 0) fail(at + ": section must be a cornerMOSlv.lib section such as mos_tt");
     result.corners.push_back(corner);
@@ -63,8 +83,15 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.settle_rc = get_number(bench, "settle_load_constants", where + " [bench]");
   limits.step_units = get_number(bench, "max_step_units", where + " [bench]");
   auto& capacitance = get_table(table, "capacitance", where);
-  limits.cap_ramp_units = get_number(capacitance, "ramp_units", where + " [capacitance]");
+  reject_unknown_keys(capacitance, {"guess_ff", "slew_pct", "runs", "slow_ramp_units"}, where + " [capacitance]");
   limits.cap_guess = get_number(capacitance, "guess_ff", where + " [capacitance]") * 1e-15;
+  limits.cap_slew_pct = get_number(capacitance, "slew_pct", where + " [capacitance]");
+  limits.cap_runs = get_integer(capacitance, "runs", where + " [capacitance]");
+  limits.cap_slow_units = get_number(capacitance, "slow_ramp_units", where + " [capacitance]");
+  if (!(limits.cap_slow_units > 0)) fail(where + " [capacitance]: slow_ramp_units must be positive");
+  if (limits.cap_runs < 2) fail(where + " [capacitance]: runs must be at least 2, so that a pin can be run again");
+  if (!(limits.cap_guess > 0)) fail(where + " [capacitance]: guess_ff must be positive");
+  if (!(limits.cap_slew_pct > 0 && limits.cap_slew_pct < 50)) fail(where + " [capacitance]: slew_pct must lie between 0 and 50");
   auto& simulator = get_table(table, "simulator", where);
   limits.options = get_string(simulator, "options", where + " [simulator]");
   auto& constraint = get_table(table, "constraint", where);
@@ -102,8 +129,7 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.sdf_pct = get_number(paths, "sdf_pct", there);
   if (!(limits.path_error_pct > 0) || !(limits.sdf_pct > 0)) fail(there + ": a limit is out of range");
   if (limits.max_points < 100 || limits.probe_tries < 1 || limits.refine_rounds < 0 || limits.first_guess <= 0 ||
-      limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_ramp_units <= 0 ||
-      limits.cap_guess <= 0)
+      limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_guess <= 0)
     fail(where + ": a limit is out of range");
   return limits;
 }

@@ -13,6 +13,11 @@ struct Corner {
   double vdd = 0;
   double temperature = 0;
   std::string kit_tables;  // the kit's Liberty of the same corner, or empty
+  double pin_slew = 0;     // seconds a pin takes between the slew thresholds when its capacitance is measured; 0: none stated
+  // CELL/PIN whose capacitance keeps the slow ramp, because no stated slew passes both the buffer check and signoff's
+  // charge over the whole swing there; each stands on signoff/pending
+  std::vector<std::string> slow_ramp_pins;
+  bool slow_ramp(const std::string& cell, const std::string& pin) const;
 };
 
 struct Corners {
@@ -34,8 +39,10 @@ struct Limits {
   double settle_units = 0;   // time units an output gets to settle after an edge
   double settle_rc = 0;      // load time constants on top of that
   double step_units = 0;     // maximum time step, as a share of the time unit
-  double cap_ramp_units = 0; // time units the capacitance ramp should take between thresholds
-  double cap_guess = 0;      // farads, to size the ramp current
+  double cap_guess = 0;      // farads, to size the first ramp current
+  double cap_slew_pct = 0;   // the pin's time between thresholds may differ from the stated slew by this much
+  long cap_runs = 0;         // of one pin and edge, each at a current sized from the runs before
+  double cap_slow_units = 0; // time units between the thresholds for a corner's slow_ramp_pins
   std::string options;       // .option line of every deck
 
   // constraints and pulse widths

@@ -21,19 +21,25 @@ std::string ports_line(const DeckContext& context) {
 
 std::string load_name(const std::string& output) { return "c_" + lower(output); }
 
-// Every output into the same load: a number that points alter, or the deck parameter 'cload'
-std::string loads_of(const CellDescription& cell, const std::string& value) {
-  std::string lines;
-  for (auto& output : cell.outputs) lines += load_name(output) + " " + output + " 0 " + value + "\n";
-  return lines;
-}
-
 void alter_loads(spice::Point& point, const CellDescription& cell, double load) {
   for (auto& output : cell.outputs) point.alters["@" + load_name(output) + "[capacitance]"].assign(1, load);
 }
 
 void add_edge(Waveform& wave, double start, double ramp, bool rising, double vdd) {
   wave.insert(wave.end(), {start, rising ? 0 : vdd, start + ramp, rising ? vdd : 0});
+}
+
+std::vector<double> levels_of(const DeckContext& context) {
+  measure::Levels levels{context.corner->vdd, context.header->thresholds};
+  return levels.all();
+}
+
+}  // namespace
+
+std::string loads_of(const CellDescription& cell, const std::string& value) {
+  std::string lines;
+  for (auto& output : cell.outputs) lines += load_name(output) + " " + output + " 0 " + value + "\n";
+  return lines;
 }
 
 std::map<std::string, std::string> common_fields(const DeckContext& context) {
@@ -44,13 +50,6 @@ std::map<std::string, std::string> common_fields(const DeckContext& context) {
           {"vdd", spice::spice_number(context.corner->vdd)},
           {"ports", ports_line(context)}};
 }
-
-std::vector<double> levels_of(const DeckContext& context) {
-  measure::Levels levels{context.corner->vdd, context.header->thresholds};
-  return levels.all();
-}
-
-}  // namespace
 
 std::string node_name(const std::string& pin) { return lower(pin); }
 std::string source_name(const std::string& pin) { return "v_" + lower(pin); }
@@ -175,16 +174,26 @@ spice::Point leakage_point(const DeckContext& context, const StoredState& state,
   return point;
 }
 
-CapacitanceSetup capacitance_setup(const DeckContext& context, const Sequence& sequence, const TimeAxis& axis) {
+CapacitanceSetup capacitance_setup(const DeckContext& context, const CapacitanceBench& bench, bool rising,
+                                   const TimeAxis& axis) {
   auto& limits = *context.limits;
+  auto& corner = *context.corner;
+  auto& sequence = rising ? bench.rise : bench.fall;
   CapacitanceSetup setup;
+  if (corner.slow_ramp(context.cell->name, bench.pin)) {
+    setup.slew = limits.cap_slow_units * axis.unit;
+  } else {
+    if (!(corner.pin_slew > 0))
+      fail("corner " + corner.name + " states no pin_slew_ps in grids/corners.toml, so no pin capacitance can be measured there");
+    setup.slew = corner.pin_slew;
+  }
   auto& pct = context.header->thresholds;
-  double window = context.corner->vdd * (pct.slew_upper_rise - pct.slew_lower_rise) / 100;
-  setup.current = limits.cap_guess * window / (limits.cap_ramp_units * axis.unit);
+  double window = corner.vdd * (pct.slew_upper_rise - pct.slew_lower_rise) / 100;
+  setup.current = limits.cap_guess * window / setup.slew;
   double settle = limits.settle_units * axis.unit + axis.quick;
   setup.start = settle * static_cast<double>(sequence.steps.size() + 1);
-  // long enough for twenty times the guessed capacitance
-  setup.stop = setup.start + 20 * limits.cap_ramp_units * axis.unit;
+  // a whole swing of twenty times the guessed capacitance
+  setup.stop = setup.start + 20 * setup.slew * corner.vdd / window;
   return setup;
 }
 
@@ -201,7 +210,8 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
   fields["cload"] = spice::spice_number(context.header->delay_loads().front());
   fields["iramp"] = spice::spice_number(setup.current);
   fields["pin"] = bench.pin;
-  double edge = axis.unit / 20;
+  // The hold lets go and the current turns on within a tenth of the stated slew, before the lower threshold
+  double edge = setup.slew / 10;
   fields["hold"] = "0 1 " + spice::spice_number(setup.start - edge) + " 1 " + spice::spice_number(setup.start) + " 0";
   fields["ramp"] = "0 0 " + spice::spice_number(setup.start) + " 0 " + spice::spice_number(setup.start + edge) + " 1";
   double vdd = context.corner->vdd;
@@ -218,11 +228,11 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
 }
 
 spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, const CapacitanceSetup& setup,
-                               const TimeAxis& axis) {
+                               double current) {
   spice::Point point;
-  point.params = {{"iramp", setup.current}};
+  point.params = {{"iramp", current}};
   point.stop = setup.stop;
-  point.max_step = axis.unit * context.limits->step_units;
+  point.max_step = setup.slew / 20;
   point.step = point.max_step / 10;
   point.observe.window_start = setup.start;
   point.observe.nodes = {node_name(bench.pin)};

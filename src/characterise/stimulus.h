@@ -54,6 +54,12 @@ struct DeckContext {
   std::filesystem::path decks;
 };
 
+// Fields every deck template takes: cell, section, temperature, options, vdd and ports
+std::map<std::string, std::string> common_fields(const DeckContext& context);
+
+// Every output into the same load: a number that points alter, or the deck parameter 'cload'
+std::string loads_of(const CellDescription& cell, const std::string& value);
+
 // arc_delay.sp filled for one sequence; each point alters the timed pin's waveform and the loads
 std::string delay_deck(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                        const TimeAxis& axis, double first_ramp, double first_load);
@@ -68,17 +74,21 @@ std::string leakage_deck(const DeckContext& context, const StoredState& state, c
 std::map<std::string, Waveform> leakage_waveforms(const DeckContext& context, const StoredState& state, const TimeAxis& axis);
 spice::Point leakage_point(const DeckContext& context, const StoredState& state, const TimeAxis& axis, int window);
 
-// pin_cap.sp filled for one pin and direction
+// pin_cap.sp filled for one pin and direction. The current is sized for the guessed capacitance to cross the slew
+// thresholds in the corner's stated slew, or in the slow ramp's time for a pin the corner lists, and a point may carry
+// another current.
 struct CapacitanceSetup {
-  double current = 0;
-  double start = 0;  // the ramp current turns on here
+  double slew = 0;     // seconds between the slew thresholds
+  double current = 0;  // first guess
+  double start = 0;    // the ramp current turns on here
   double stop = 0;
 };
-CapacitanceSetup capacitance_setup(const DeckContext& context, const Sequence& sequence, const TimeAxis& axis);
+CapacitanceSetup capacitance_setup(const DeckContext& context, const CapacitanceBench& bench, bool rising,
+                                   const TimeAxis& axis);
 std::string capacitance_deck(const DeckContext& context, const CapacitanceBench& bench, bool rising,
                              const CapacitanceSetup& setup, const TimeAxis& axis);
 spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, const CapacitanceSetup& setup,
-                               const TimeAxis& axis);
+                               double current);
 
 // Times of a constraint or pulse deck. The set-up steps end by 'timing.timed_start'. Each point then places the
 // related edge, or a pulse's first edge, so that the earliest timed edge starts there, and stops once the outputs
