@@ -745,7 +745,83 @@ from the earlier review and is built here.
 
 OpenSTA's ``write_sdf`` writes no check for the ``non_seq_setup_rising`` and ``non_seq_hold_rising`` tables of
 sg13g2_sdfbbp_1 (SET_B against RESET_B), and ``report_annotated_delay`` lists the hold as not annotated after the
-round trip. It stands on ``signoff/pending`` as a tool row.
+round trip. ``make paths`` now adds both checks itself (R10-4 below).
+
+Review of the fourth plan changes
+---------------------------------
+
+A held-out timed design and a study of where a constraint run spends its CPU led to three changes: the set-up
+sequence of a bench deck simulated once as a snapshot, pin capacitance taken at a stated slew, and a floor for the
+capture search of the method. One reviewer was given the specification, the plan and the review record, and asked
+to break them. The two rows below belong to the parts built now. R10-1, R10-2 and R10-5 (the snapshot, the capture
+search and the budgets) wait for their parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10-3
+     - With ``rise_capacitance_range`` written, OpenSTA 3.1 takes the range in place of ``rise_capacitance``, so its
+       late analysis used 4.47 fF for CLK of sg13g2_dfrbp_2, and sg13g2_buf_1 into 4.47 fF is 11.4 percent slower
+       than into the real pin. A stated slew of 18.6 ps gives 2.77 fF rise and 2.72 fF fall, below signoff's charge
+       over the whole swing (3.75 fF) by more than its factor of 1.35.
+     - major
+     - No range is written. The current is sized so that the pin takes one stated slew per corner between the
+       slew thresholds (40, 70 and 40 ps at tt, ss and ff), repeated at most 4 runs until it is within 5 percent.
+       At 40 ps CLK of sg13g2_dfrbp_2 reads 2.974 fF rise and 2.882 fF fall. D of sg13g2_sdfbbp_1 at
+       ss_1p08V_125C meets signoff's bound at no slew that the buffer can give it, keeps the slow ramp and is listed.
+     - ``BufferCheck`` at tt on CLK of sg13g2_dfrbp_2 and D of sg13g2_dlhq_1, both edges: the written values load
+       the buffer within 0.63 to 0.90 percent of the real pin and the slow-ramp values miss by 3.67 to 4.41 percent.
+       ``LibertyWriter.WritesWhatTheParserReadsBack`` (no range). signoff arcs at the three corners.
+   * - R10-4
+     - A pending row for another tool's limit under a new key without the ``tool:`` prefix fails signoff's lock
+       check ("1 pending rows are not on the locked list").
+     - major
+     - The one such row, OpenSTA's missing release-order checks, stood under a new key with the ``tool:`` prefix,
+       which signoff reads as a fault of signoff itself. ``make paths`` now writes both checks into the SDF from our
+       tables, so the row is gone. A later limit of another tool goes under the locked key of the part it limits
+       (``paths:sdf`` for the SDF), and a part left out under ``miss:*``.
+     - ``PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta``; ``signoff lock`` and signoff's lock check
+       in CI.
+
+Found by the pin capacitance and SDF work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PC-1
+     - One repeat at a current scaled by the first run's time left pins off the stated slew, because the Miller
+       charge drawn through the pin grows as the pin slows. In a sweep of every pin at tt at 20 to 60 ps, D of
+       sg13g2_dfrbp_2, D of sg13g2_dlhq_1, RESET_B of sg13g2_sdfbbp_1 and others still took 5.1 to 7.0 percent too long
+       after it.
+     - minor
+     - Later repeats follow the last two runs in log time against log current, for at most 4 runs, and a pin still
+       off leaves its cell out with the reason. The repeat current comes from the times, never from the
+       capacitance, so C = I t / V is applied once.
+     - ``PinCapacitanceSizing.MillerChargeThatGrowsWithTimeConverges``,
+       ``PinCapacitanceBench.TwiceTheGuessStillTakesTheStatedSlew`` (CLK of sg13g2_dfrbp_2 from a guess of half its
+       value, 3 runs), ``PinCapacitanceBench.APinStillOffItsSlewAfterTheLastRunFails``.
+   * - PC-2
+     - OpenSTA's ``read_sdf`` annotates a ``RECOVERY`` entry between SET_B and RESET_B onto the non-sequential setup
+       without a word, ignores a ``negedge SET_B`` entry without a word, and ``report_annotated_check`` has no row
+       for non-sequential arcs, so a wrong added check could pass the round trip.
+     - minor
+     - ``sta/read_sdf.tcl`` lists every non-sequential arc with its annotation and value, and the run fails unless
+       each added check is annotated once with the value in the file.
+     - ``SdfReleaseOrder.OpenStaMustAnnotateTheSdfValues`` (an unannotated arc, a missing arc, a swapped value and
+       a garbled line).
 
 Found by the findings
 ---------------------

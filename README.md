@@ -77,7 +77,8 @@ ad75e05, `SIGNOFF PASS`). Its median error of delays and slews against the kit's
 netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.77 percent at ss_1p08V_125C and 2.34 percent at
 ff_1p32V_m40C; constraints, which it notes and does not judge, are 9.86, 8.83 and 12.03 percent from the kit's. The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
-releases, and to one limit of OpenSTA's SDF writer (Known limits, below).
+releases, and to one pin capacitance kept on the slow ramp (D of sg13g2_sdfbbp_1 at ss_1p08V_125C, Pin
+capacitance, below).
 
 Mapping a design, whole timed paths and SDF are not among signoff's checks (`signoff help models`, "Yours to
 test"), so they are ours, in `make paths` (Timed paths, mapping and SDF, below). The timed-path gate never stands on
@@ -117,10 +118,60 @@ here, as much as a run. The capacitance bench, whose current is a B-source expre
 | Transition | Time between the output's slew thresholds, divided by the derate. |
 | Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. The description marks one of them `slowest = true`: the state with the largest delay at the kit grid's middle slew and load at tt_1p20V_25C. Its energy makes the arc's power table while it is within 2.5 percent or 1 ps of the slowest state there, so that a near tie does not flip the choice. Otherwise the slowest state's energy is taken and the library's header says so, because the order of the states can change with the corner (RESET_B to Q of sg13g2_dfrbp_2 at ss_1p08V_125C: 806.2 ps in the fourth state against 780.7 ps in the marked third). |
 | Index | The kit's own 7 x 7 index of the cell, read from the kit's Liberty of the corner (the header's template where the corner has none), plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). A table that still misses is left out and listed. The loads of sg13g2_dfrbp_2 reach 0.6 pF, twice the template's. The probe run and the point where the slowest side state is checked stay on the template. |
-| Pin capacitance | A constant current into the pin, C = I t / V, with t the time between the slew thresholds and V that voltage step. The current is sized so that 3 fF takes 10 time units, slow enough that the result no longer moves with the speed. Rise and fall come from a charging and a discharging current. |
+| Pin capacitance | A constant current into the pin, C = I t / V, with t the time between the slew thresholds and V that voltage step, sized so that the pin takes the corner's stated slew (Pin capacitance, below). Rise and fall come from a charging and a discharging current. |
 
 Every output is loaded with the same capacitance during a delay run, as signoff loads them. Times are held in
 seconds inside the program and converted to the library's `time_unit` only when Liberty is written.
+
+### Pin capacitance
+
+An input's capacitance depends on how fast the pin moves, because the first stage inside the cell switches while
+the pin moves and its Miller charge is drawn through the pin. CLK of sg13g2_dfrbp_2 at tt_1p20V_25C reads 2.79 fF
+when the pin takes 20 ps between the slew thresholds, 2.97 fF at 40 ps and 4.47 fF on a ramp of 10 time units
+(2.2 ns), which is what the libraries wrote before. OpenSTA takes the written value as a plain capacitor on the
+driver, and the real pin loads its driver like the fast figure, so the slow one made every driver late (a
+sg13g2_buf_1 into 4.47 fF is 4.4 percent slower than into the real pin at 40 ps).
+
+The current is therefore sized so that the pin takes one stated slew per corner between the slew thresholds, with
+every other pin in the side state of its bench (`[[capacitance]]` in the cell description). The first run is sized
+for 3 fF, and a pin more than 5 percent off the stated slew is run again at a current scaled by the time it took,
+then along the last two runs in log time against log current, for at most 4 runs (`grids/limits.toml`). At tt most
+pins need two runs and a few need three. A pin still off after that, or one that never crosses both thresholds,
+leaves its cell out with the reason.
+
+| Corner | Stated slew | Why |
+|---|---|---|
+| tt_1p20V_25C | 40 ps | inside the window where both checks below hold for CLK of sg13g2_dfrbp_2 (about 30 to 60 ps) and D of sg13g2_dlhq_1 |
+| ss_1p08V_125C | 70 ps | 40 ps scaled by the cells' reference delays at ss against tt (1.55 to 1.58 times) is 62 ps, and at 60 ps the fall capacitance of RESET_B of sg13g2_sdfbbp_1 (1.493 fF) is just below signoff's bound (1.497 fF) |
+| ff_1p32V_m40C | 40 ps | scaled the same way (0.66 to 0.69 times) it would be 27 ps, and at 30 ps the fall capacitance of D of sg13g2_sdfrbpq_1 (2.70 fF) is below signoff's bound (2.75 fF) |
+
+Two checks frame the choice. signoff compares the written value with the charge over the whole swing within a
+factor of 1.35, and that charge holds the whole Miller charge (3.75 fF at CLK of sg13g2_dfrbp_2), so a slew that is
+too fast fails there. The buffer check is our second simulation: the kit's sg13g2_buf_1 drives the real pin, with
+the cell in its bench's side state, and its straight input ramp is searched (at most 12 runs, within the kit's delay
+grid) until the pin moves in the stated slew. The same buffer and ramp then drive a plain capacitor of the written
+value, and the two delays, buffer input 50 percent to pin 50 percent, must agree within 3 percent. A slew that is too
+slow fails there. `BufferCheck` in `tests/test_buffer_check.cpp` runs it at tt on CLK of sg13g2_dfrbp_2 and D of
+sg13g2_dlhq_1, both edges, and shows that the old slow-ramp values miss:
+
+| Pin, edge | Into the real pin | Written value | Its delay | Slow-ramp value | Its delay |
+|---|---|---|---|---|---|
+| CLK of sg13g2_dfrbp_2, rise | 171.5 ps | 2.974 fF | +0.75 % | 4.466 fF | +4.41 % |
+| CLK of sg13g2_dfrbp_2, fall | 174.3 ps | 2.882 fF | +0.63 % | 4.464 fF | +4.31 % |
+| D of sg13g2_dlhq_1, rise | 173.5 ps | 2.297 fF | +0.90 % | 3.333 fF | +3.77 % |
+| D of sg13g2_dlhq_1, fall | 175.7 ps | 2.232 fF | +0.78 % | 3.331 fF | +3.67 % |
+
+The check is coarse. buf_1 needs an input ramp of 0.5 to 1 ns to slow its output to 40 ps, so the input ramp makes
+up most of the delay, and 1 fF moves it by only about 3 percent. The same check on those two pins at ss (70 ps) and
+ff (40 ps), run once outside CI with a small driver program, gave 0.61 to 0.72 and 1.19 to 1.70 percent for the new
+values and 3.34 to 3.97 and 3.73 to 4.67 percent for the old ones.
+
+D of sg13g2_sdfbbp_1 at ss_1p08V_125C has no stated slew that meets both checks. It reads 1.465 fF rise and
+1.395 fF fall at 70 ps, and signoff's charge over the whole swing (2.021 fF) needs at least 1.497 fF, which the
+rise reaches only near 105 ps and the fall not by 125 ps, past the 101.4 ps that buf_1 can give the pin. It keeps the slow ramp of 10 time
+units (`slow_ramp_pins` in `grids/corners.toml`, 2.396 fF), which passes signoff and loads the buffer 2.90 and
+2.97 percent slower than the real pin at 70 ps, and it stands on `signoff/pending` with both figures. No `rise_capacitance_range` or `fall_capacitance_range`
+is written, because OpenSTA 3.1 takes the range's maximum in its late analysis in place of `rise_capacitance`.
 
 ### Constraints and pulse widths
 
@@ -294,6 +345,14 @@ tt_1p20V_25C was audited again on its own for its SCE tables, so its rows in `do
 describe the library it replaced, and `doc/constraint_gate_tt_1p20V_25C_sg13g2_sdfrbpq_1.md` is the report of the
 committed one.
 
+When pin capacitance moved to the stated slew, every committed library was rebuilt one cell at a time with
+`overdrive-audit audit --corner CORNER --cells CELL --keep-constraints --keep-from lib --out lib`. That runs the
+delay, transition, power, leakage and capacitance tables afresh, refined as in a whole audit, and keeps every
+constraint and pulse-width table of the committed library once the cell passes at the kept value plus the search
+resolution and fails at it less, at each index point. Each library's header lists the tables it kept, and the gate
+reports in `doc/` are still those of the audits that made them. The rebuild started from an empty cache, so every
+delay and energy of the committed libraries now comes from nine-digit decks.
+
 An audit prints a progress line every 500 runs: the cells and constraint tables done of all, the runs so far with
 those from the cache, and the stage of each open table. Because every result is in the cache the moment it comes
 back, an audit that is killed resumes where it stopped when it is started again, and writes the same libraries.
@@ -391,10 +450,17 @@ low). The gate fails when the error |STA - ngspice| / ngspice of any crossing is
 rises or never falls, or switches twice between two clock edges, and on any report or line that does not parse.
 Slews are printed beside the delays and are not gated.
 
-Five SDF entries are compared with the tables they came from, within 0.1 percent: CLK to Q rise and fall and
-RESET_B to Q fall of the flop with Q_N open, at the 80 ps port slew and the 47 fF load, and SETUP of D rising and
-falling of the first flop of the chain. Rise and fall of CLK to Q differ by 13.6 percent there, so a swapped edge
-or a doubled value shows.
+OpenSTA's `write_sdf` leaves out the release-order checks of sg13g2_sdfbbp_1 (`non_seq_setup_rising` and
+`non_seq_hold_rising` of SET_B against RESET_B), so `make paths` adds them to `paths.sdf` as
+`(SETUP (posedge SET_B) (posedge RESET_B) ...)` and `(HOLD ...)`, interpolated from our tables at the 80 ps slews of
+both ports. `report_annotated_check` has no row for non-sequential arcs, so `sta/read_sdf.tcl` lists every such arc
+with its annotation and value, and the run fails unless both are annotated with the values in the file.
+
+Seven SDF entries are compared with the tables they came from, within 0.1 percent: CLK to Q rise and fall and
+RESET_B to Q fall of the flop with Q_N open, at the 80 ps port slew and the 47 fF load, SETUP of D rising and
+falling of the first flop of the chain, and the release-order SETUP and HOLD of the scan flop. Rise and fall of CLK
+to Q differ by 13.6 percent there, and the release-order setup is positive where its hold is negative, so a swapped
+edge or check, or a doubled value, shows (`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
 
 At tt_1p20V_25C (`make paths` on commit 5386048, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
 6 percent, and all but the two with Q_N open within 2.7 percent:
@@ -434,10 +500,6 @@ both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open
 loaded alike (6.1 and 4.1 percent slower) and 300.77 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
 optimistic on that path at tt_1p20V_25C, 5.76 percent at ss_1p08V_125C and 5.89 percent at ff_1p32V_m40C
 (`make paths` on commit 5386048).
-
-OpenSTA's `write_sdf` writes no check for the `non_seq_setup_rising` and `non_seq_hold_rising` tables of
-sg13g2_sdfbbp_1 (SET_B against RESET_B), so a simulation annotated from our SDF does not check that release order.
-It stands on `signoff/pending` as a tool row.
 
 The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need
 slews of their own in the bench, because their index is scaled by the corner's slower edges.
