@@ -388,20 +388,23 @@ flops, under `D*!SCD` and `!D*SCD`), the kit's value at each point meets the lar
 limit a tool that knows no state must meet. The full list is `build/findings/findings.csv` (bulk, not committed).
 `doc/findings.md` gives the counts per action, arc class and corner, the median and 90th percentile of the errors,
 and the worst findings of each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`.
-Both were made by `make findings` on the committed libraries at commit 58fbb4f.
+Both were made by `make findings` on the committed libraries at commit e270235.
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
-| keep | 4570 | 4504 | 4629 |
-| shipped optimistic | 1518 | 1534 | 1496 |
-| shipped pessimistic | 692 | 737 | 657 |
+| keep | 4606 | 4537 | 4657 |
+| shipped optimistic | 1480 | 1499 | 1466 |
+| shipped pessimistic | 694 | 739 | 659 |
 | sign differs | 7 | 12 | 5 |
 | missing from ours | 703 | 703 | 703 |
 | missing from the kit | 752 | 752 | 752 |
 
 Clock-to-output delays are 2.27, 2.16 and 2.59 percent faster than the kit's at the median at tt, ss and ff, as
-expected without wiring. Our pin capacitances are 33 to 35 percent larger at the median, where signoff's own charge
-measurement agrees with ours within its factor of 1.35. The kit's minimum pulse widths grow with the slew (4.14 ns at
+expected without wiring. Our pin capacitances, taken at the stated slews, are -4.65, -2.83 and +0.57 percent from
+the kit's at the median, and 9, 12 and 16 of the 66 shipped values at tt, ss and ff are now called optimistic
+(against 47, 47 and 46 with the slow ramp, commit 58fbb4f). Most of them are on GATE and GATE_N of the latches and
+GATE of the clock gate, whose fall value the kit gives well below its rise, and three at ss are on D of
+sg13g2_sdfbbp_1, which keeps the slow ramp. The kit's minimum pulse widths grow with the slew (4.14 ns at
 2.5 ns slew at every corner) where ours reach at most 0.80, 1.10 and 0.58 ns at tt, ss and ff, because a pulse of
 ours may be a triangle. Every "missing" row is internal power or leakage, whose groups the kit and we split by
 different states.
@@ -462,32 +465,40 @@ falling of the first flop of the chain, and the release-order SETUP and HOLD of 
 to Q differ by 13.6 percent there, and the release-order setup is positive where its hold is negative, so a swapped
 edge or check, or a doubled value, shows (`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
 
-At tt_1p20V_25C (`make paths` on commit 5386048, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
-6 percent, and all but the two with Q_N open within 2.7 percent:
+At tt_1p20V_25C (`make paths` on commit e270235, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+6 percent, and all but the two with Q_N open into 47 fF within 4.7 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
 |---|---|---|---|---|
-| _07_/D | chain flop 1, CLK to Q | 250.36 / 217.15 | 251.46 / 218.05 | -0.436 / -0.413 |
-| _12_/D | chain flop 2, CLK to Q | 255.12 / 222.17 | 256.87 / 222.71 | -0.681 / -0.245 |
-| _06_/D | chain flop 3, CLK to Q | 252.01 / 218.69 | 253.46 / 219.63 | -0.573 / -0.43 |
-| latch_q | chain flop 3, then the open latch D to Q | 448.74 / 387 | 452.58 / 392.07 | -0.847 / -1.29 |
-| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 365.52 / 333.7 | 367.97 / 332.04 | -0.666 / 0.5 |
-| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 363.71 / 331.25 | 365.8 / 330.3 | -0.572 / 0.288 |
-| q_open | CLK to Q into 47 fF, Q_N open | 300.77 / 264.88 | 319.65 / 276.24 | -5.91 / -4.11 |
-| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.77 / 264.88 | 301.33 / 265.32 | -0.187 / -0.165 |
-| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 240.1 / 268.98 | 240.59 / 269.53 | -0.202 / -0.207 |
-| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 204.12 / 210.71 | 199.99 / 205.25 | 2.06 / 2.66 |
-| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.79 / 280.2 | 336.51 / 286.35 | -2.59 / -2.15 |
-| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.02 |
+| _07_/D | chain flop 1, CLK to Q | 248.31 / 215.38 | 251.45 / 218.05 | -1.25 / -1.23 |
+| _12_/D | chain flop 2, CLK to Q | 251.62 / 218.34 | 256.87 / 222.71 | -2.05 / -1.96 |
+| _06_/D | chain flop 3, CLK to Q | 249.66 / 216.49 | 253.46 / 219.64 | -1.5 / -1.44 |
+| latch_q | chain flop 3, then the open latch D to Q | 445 / 383.78 | 452.58 / 392.07 | -1.68 / -2.11 |
+| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 350.85 / 318.84 | 367.97 / 332.04 | -4.65 / -3.98 |
+| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.75 / 317.27 | 365.78 / 330.3 | -4.38 / -3.95 |
+| q_open | CLK to Q into 47 fF, Q_N open | 300.77 / 264.88 | 319.66 / 276.23 | -5.91 / -4.11 |
+| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.77 / 264.88 | 301.33 / 265.33 | -0.185 / -0.167 |
+| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 240.1 / 268.98 | 240.59 / 269.53 | -0.205 / -0.205 |
+| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.37 / 203.45 | 200.2 / 205.25 | -1.41 / -0.876 |
+| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.79 / 280.2 | 336.5 / 286.34 | -2.59 / -2.14 |
+| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.04 | -2.06 / -2.02 |
 
-The five SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the same
-commit, `doc/paths_CORNER.md`) agree as closely, and the Q_N-open path is again the worst:
+The seven SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the
+same commit, `doc/paths_CORNER.md`) agree as closely, and the Q_N-open path is again the worst:
 
-| Corner | Worst end and edge | Worst error | Worst with Q_N loaded | Worst SDF entry |
+| Corner | Worst end and edge | Worst error | Worst of the other ends | Worst SDF entry |
 |---|---|---|---|---|
-| tt_1p20V_25C | q_open rise | -5.91 % | 2.66 % (lockup/D fall) | 0.0004 % |
-| ss_1p08V_125C | q_open rise | -5.76 % | -2.45 % (scan_q rise) | 0.0002 % |
-| ff_1p32V_m40C | q_open rise | -5.89 % | -2.81 % (scan_q rise) | 0.0006 % |
+| tt_1p20V_25C | q_open rise | -5.91 % | -4.65 % (gated_q[0] rise) | 0.0004 % |
+| ss_1p08V_125C | q_open rise | -5.76 % | -4.76 % (gated_q[0] rise) | 0.0002 % |
+| ff_1p32V_m40C | q_open rise | -5.89 % | -3.74 % (gated_q[0] rise) | 0.0006 % |
+
+With the slow-ramp capacitances (commit 5386048) the clock gate's paths agreed within 0.77 percent and the chain
+within 1.24 percent, and they now read 2.8 to 4.8 and 1.1 to 2.6 percent optimistic. The loads were too large then,
+and they hid part of the Q_N-open error of these flops, which `dfflibmap` maps with Q_N unconnected. At tt, ngspice
+puts GCLK 108.2 ps after the clock with a 38.4 ps slew, and OpenSTA 111.4 ps and 37.1 ps with the new CLK
+capacitances, so the clock gate's own stage is now close, and the rest of the gated paths' error is the flops'
+CLK-to-Q with Q_N open (Known limits, below). lockup/D, whose flop has no Q_N, moved from 2.06 and 2.66 percent
+pessimistic to 1.41 and 0.88 percent optimistic.
 
 A corner that lacks a cell of `ci/committed.toml` is not timed, and `make paths` checks that each missing cell and
 each kit corner without libraries stands on `signoff/pending`.
@@ -496,10 +507,11 @@ each kit corner without libraries stands on `signoff/pending`.
 
 Liberty cannot say that Q's delay depends on Q_N's load, and it does (Design review, R3-1). The tables are made with
 both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open, CLK-to-Q of sg13g2_dfrbp_2 at
-80 ps clock slew takes 319.65 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
+80 ps clock slew takes 319.66 ps to rise and 276.23 ps to fall in ngspice, against 301.33 and 265.33 ps with Q_N
 loaded alike (6.1 and 4.1 percent slower) and 300.77 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
 optimistic on that path at tt_1p20V_25C, 5.76 percent at ss_1p08V_125C and 5.89 percent at ff_1p32V_m40C
-(`make paths` on commit 5386048).
+(`make paths` on commit e270235). The flops that `dfflibmap` maps leave Q_N open too, so the same effect makes the
+chain and the gated flops 1 to 5 percent optimistic with their light loads.
 
 The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need
 slews of their own in the bench, because their index is scaled by the corner's slower edges.

@@ -1,6 +1,6 @@
 # Findings against the shipped tables
 
-Written by overdrive-audit findings from make findings on the committed libraries at commit 58fbb4f. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
+Written by overdrive-audit findings from make findings on the committed libraries at commit e270235. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
 
 | Corner | Cells compared |
 |---|---|
@@ -12,9 +12,9 @@ Written by overdrive-audit findings from make findings on the committed librarie
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
-| keep | 4570 | 4504 | 4629 |
-| shipped optimistic | 1518 | 1534 | 1496 |
-| shipped pessimistic | 692 | 737 | 657 |
+| keep | 4606 | 4537 | 4657 |
+| shipped optimistic | 1480 | 1499 | 1466 |
+| shipped pessimistic | 694 | 739 | 659 |
 | sign differs | 7 | 12 | 5 |
 | missing from ours | 703 | 703 | 703 |
 | missing from the kit | 752 | 752 | 752 |
@@ -33,18 +33,18 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 | tt_1p20V_25C | recovery | 80 | 12.5 ps | 44.5 ps | 45 | 1 | 0 | 0 | 0 |
 | tt_1p20V_25C | removal | 80 | -8.14 ps | 22.2 ps | 4 | 2 | 0 | 0 | 0 |
 | tt_1p20V_25C | pulse width | 60 | -1.06e+03 ps | 3.66e+03 ps | 1 | 47 | 0 | 0 | 0 |
-| tt_1p20V_25C | pin capacitance | 66 | 34.8 % | 70.7 % | 47 | 1 | 0 | 0 | 0 |
+| tt_1p20V_25C | pin capacitance | 66 | -4.65 % | 24.8 % | 9 | 3 | 0 | 0 | 0 |
 | tt_1p20V_25C | internal power | 2065 | 27.3 % | 212 % | 1123 | 606 | 0 | 699 | 652 |
 | tt_1p20V_25C | leakage | 74 | -6.29 % | 7.14 % | 0 | 0 | 0 | 4 | 100 |
-| ss_1p08V_125C | clock to output | 2156 | -2.16 % | 5.95 % | 0 | 0 | 0 | 0 | 0 |
+| ss_1p08V_125C | clock to output | 2156 | -2.16 % | 5.94 % | 0 | 0 | 0 | 0 | 0 |
 | ss_1p08V_125C | data to output | 588 | -0.884 % | 3.98 % | 0 | 0 | 0 | 0 | 0 |
-| ss_1p08V_125C | reset and set to output | 882 | -1.09 % | 5.71 % | 14 | 0 | 0 | 0 | 0 |
+| ss_1p08V_125C | reset and set to output | 882 | -1.08 % | 5.71 % | 14 | 0 | 0 | 0 | 0 |
 | ss_1p08V_125C | setup | 368 | 13.3 ps | 73 ps | 215 | 14 | 3 | 0 | 0 |
 | ss_1p08V_125C | hold | 368 | -4.23 ps | 72.8 ps | 105 | 70 | 8 | 0 | 0 |
 | ss_1p08V_125C | recovery | 80 | 8.33 ps | 61.8 ps | 38 | 8 | 1 | 0 | 0 |
 | ss_1p08V_125C | removal | 80 | -14.3 ps | 33.1 ps | 4 | 19 | 0 | 0 | 0 |
 | ss_1p08V_125C | pulse width | 60 | -905 ps | 3.44e+03 ps | 4 | 47 | 0 | 0 | 0 |
-| ss_1p08V_125C | pin capacitance | 66 | 33.3 % | 71.7 % | 47 | 2 | 0 | 0 | 0 |
+| ss_1p08V_125C | pin capacitance | 66 | -2.83 % | 26 % | 12 | 4 | 0 | 0 | 0 |
 | ss_1p08V_125C | internal power | 2065 | 28.3 % | 164 % | 1106 | 577 | 0 | 699 | 652 |
 | ss_1p08V_125C | leakage | 74 | -1.1 % | 3.13 % | 1 | 0 | 0 | 4 | 100 |
 | ff_1p32V_m40C | clock to output | 2156 | -2.59 % | 6.04 % | 0 | 0 | 0 | 0 | 0 |
@@ -55,7 +55,7 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 | ff_1p32V_m40C | recovery | 80 | 10.5 ps | 56.3 ps | 42 | 2 | 0 | 0 | 0 |
 | ff_1p32V_m40C | removal | 80 | -8.15 ps | 16.3 ps | 1 | 0 | 0 | 0 | 0 |
 | ff_1p32V_m40C | pulse width | 60 | -1.18e+03 ps | 3.8e+03 ps | 0 | 47 | 0 | 0 | 0 |
-| ff_1p32V_m40C | pin capacitance | 66 | 34.5 % | 67.8 % | 46 | 1 | 0 | 0 | 0 |
+| ff_1p32V_m40C | pin capacitance | 66 | 0.572 % | 27.1 % | 16 | 3 | 0 | 0 | 0 |
 | ff_1p32V_m40C | internal power | 2065 | 25.8 % | 244 % | 1132 | 578 | 0 | 699 | 652 |
 | ff_1p32V_m40C | leakage | 74 | -3.83 % | 4.62 % | 0 | 0 | 0 | 4 | 100 |
 
@@ -65,7 +65,7 @@ The three largest errors of each arc class that are not kept, at each corner.
 
 | Corner | Cell | Arc | Point | Shipped | Ours | Error | Action |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 26.142 ps | 35.803 ps | 36.95 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 26.142 ps | 35.802 ps | 36.95 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 26.152 ps | 35.781 ps | 36.82 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 26.151 ps | 35.77 ps | 36.78 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 316.54 ps | 793.07 ps | 476.5 ps | shipped optimistic |
@@ -83,15 +83,15 @@ The three largest errors of each arc class that are not kept, at each corner.
 | tt_1p20V_25C | sg13g2_sdfbbp_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 437.05 ps | -3701 ps | shipped pessimistic |
 | tt_1p20V_25C | sg13g2_sdfrbpq_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 439 ps | -3699 ps | shipped pessimistic |
 | tt_1p20V_25C | sg13g2_dfrbp_2 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 442.38 ps | -3696 ps | shipped pessimistic |
-| tt_1p20V_25C | sg13g2_dlhq_1 | GATE fall_capacitance | - | 1.6878 fF | 3.8375 fF | 127.4 % | shipped optimistic |
-| tt_1p20V_25C | sg13g2_slgcp_1 | GATE fall_capacitance | - | 1.527 fF | 3.2464 fF | 112.6 % | shipped optimistic |
-| tt_1p20V_25C | sg13g2_dllrq_1 | GATE_N fall_capacitance | - | 1.9733 fF | 3.8375 fF | 94.47 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dlhq_1 | GATE fall_capacitance | - | 1.6878 fF | 2.5017 fF | 48.22 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_sdfrbpq_1 | SCD fall_capacitance | - | 2.8406 fF | 1.9849 fF | -30.12 % | shipped pessimistic |
+| tt_1p20V_25C | sg13g2_dllrq_1 | GATE_N fall_capacitance | - | 1.9733 fF | 2.5128 fF | 27.34 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 108 fF | -0.019401 fJ | 26.067 fJ | 2609 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 64.8 fF | 0.0016 fJ | 26.038 fJ | 2604 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 39 fF | -0.028102 fJ | 26.003 fJ | 2603 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 41.106 ps | 58.529 ps | 42.39 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 41.076 ps | 58.471 ps | 42.35 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 41.108 ps | 58.511 ps | 42.34 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 41.076 ps | 58.515 ps | 42.46 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 41.106 ps | 58.526 ps | 42.38 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 41.108 ps | 58.509 ps | 42.33 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 394.79 ps | 883.78 ps | 489 ps | shipped optimistic |
 | ss_1p08V_125C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 1263 ps | 233.03 ps | 471.66 ps | 238.6 ps | shipped optimistic |
 | ss_1p08V_125C | sg13g2_sdfrbpq_1 | SCE against CLK setup_rising fall_constraint | 18.6 ps, 2507 ps | -39.647 ps | 182.71 ps | 222.4 ps | sign differs |
@@ -107,9 +107,9 @@ The three largest errors of each arc class that are not kept, at each corner.
 | ss_1p08V_125C | sg13g2_sdfrbpq_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 656.5 ps | -3482 ps | shipped pessimistic |
 | ss_1p08V_125C | sg13g2_sdfbbp_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 657.16 ps | -3481 ps | shipped pessimistic |
 | ss_1p08V_125C | sg13g2_dllrq_1 | GATE_N against GATE_N min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 661.76 ps | -3476 ps | shipped pessimistic |
-| ss_1p08V_125C | sg13g2_dlhq_1 | GATE fall_capacitance | - | 1.5531 fF | 3.6214 fF | 133.2 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_slgcp_1 | GATE fall_capacitance | - | 1.4617 fF | 2.9997 fF | 105.2 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_dllrq_1 | GATE_N fall_capacitance | - | 1.8278 fF | 3.6215 fF | 98.13 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dlhq_1 | GATE fall_capacitance | - | 1.5531 fF | 2.3513 fF | 51.39 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_sdfbbp_1 | D fall_capacitance | - | 1.8462 fF | 2.3928 fF | 29.61 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dllrq_1 | GATE_N fall_capacitance | - | 1.8278 fF | 2.3628 fF | 29.27 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 300 fF | 0.088701 fJ | 17.778 fJ | 1769 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 64.8 fF | 0.1615 fJ | 17.707 fJ | 1755 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 39 fF | 0.1421 fJ | 17.68 fJ | 1754 % | shipped optimistic |
@@ -130,9 +130,9 @@ The three largest errors of each arc class that are not kept, at each corner.
 | ff_1p32V_m40C | sg13g2_sdfrbpq_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 272.69 ps | -3865 ps | shipped pessimistic |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 273.02 ps | -3865 ps | shipped pessimistic |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 275.25 ps | -3863 ps | shipped pessimistic |
-| ff_1p32V_m40C | sg13g2_dlhq_1 | GATE fall_capacitance | - | 1.8398 fF | 4.0762 fF | 121.6 % | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_slgcp_1 | GATE fall_capacitance | - | 1.632 fF | 3.5016 fF | 114.6 % | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_dllrq_1 | GATE_N fall_capacitance | - | 2.1413 fF | 4.0763 fF | 90.36 % | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_dlhq_1 | GATE fall_capacitance | - | 1.8398 fF | 2.8797 fF | 56.53 % | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_dllrq_1 | D fall_capacitance | - | 1.998 fF | 2.7324 fF | 36.76 % | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_dllrq_1 | GATE_N fall_capacitance | - | 2.1413 fF | 2.9066 fF | 35.74 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 180 fF | -0.075199 fJ | 46.52 fJ | 4659 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 300 fF | 0.1784 fJ | 46.557 fJ | 4638 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 64.8 fF | 0.0793 fJ | 46.447 fJ | 4637 % | shipped optimistic |
