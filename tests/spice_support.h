@@ -50,18 +50,26 @@ inline double direct_measure(const std::filesystem::path& deck, const std::strin
   return measured(run_ngspice(deck, folder), name);
 }
 
-// sg13g2_dfrbp_2 at tt_1p20V_25C with the committed limits
+// One cell at tt_1p20V_25C with the committed limits, sg13g2_dfrbp_2 unless named
 struct Bench {
   overdrive::spice::Kit kit = overdrive::spice::Kit::open("ihp-sg13g2");
   overdrive::characterise::Corners corners = overdrive::characterise::read_corners(root() / "grids/corners.toml");
   overdrive::characterise::Corner corner = corners.find("tt_1p20V_25C");
-  overdrive::liberty::KitHeader header = overdrive::liberty::read_header(kit.liberty(corners.header_liberty));
+  overdrive::liberty::KitHeader header = overdrive::liberty::read_header(kit.liberty(corners.header_of(corner)));
   overdrive::characterise::Limits limits = overdrive::characterise::read_limits(root() / "grids/limits.toml");
-  overdrive::characterise::CellDescription cell = overdrive::characterise::read_cell(root() / "cells/sg13g2_dfrbp_2.toml");
-  std::vector<std::string> ports = overdrive::characterise::subckt_ports(kit.cell_netlist, cell.name);
-  overdrive::characterise::DeckContext context{&cell, ports, &corner, &header, &limits, root() / "decks"};
-  // a fixed time axis near the one the probe finds for this cell
+  overdrive::characterise::CellDescription cell;
+  std::vector<std::string> ports;
+  overdrive::characterise::DeckContext context;
+  // a fixed time axis near the one the probe finds for these cells
   overdrive::characterise::TimeAxis axis{200e-12, 2e-9 / 1e-12, 31e-12};
+
+  explicit Bench(const std::string& name = "sg13g2_dfrbp_2")
+      : cell(overdrive::characterise::read_cell(root() / "cells" / (name + ".toml"))) {
+    ports = overdrive::characterise::subckt_ports(kit.cell_netlist, cell.name);
+    context = overdrive::characterise::DeckContext{&cell, ports, &corner, &header, &limits, root() / "decks"};
+  }
+  Bench(const Bench&) = delete;
+  Bench& operator=(const Bench&) = delete;
 };
 
 }  // namespace test_support

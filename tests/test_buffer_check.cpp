@@ -25,24 +25,7 @@ using namespace test_support;
 namespace {
 
 constexpr const char* corner_name = "tt_1p20V_25C";
-
-struct Setting {
-  spice::Kit kit = spice::Kit::open("ihp-sg13g2");
-  Corners corners = read_corners(root() / "grids/corners.toml");
-  Corner corner = corners.find(corner_name);
-  liberty::KitHeader header = corner_header(kit, corners, corner);
-  Limits limits = read_limits(root() / "grids/limits.toml");
-  CellDescription cell;
-  std::vector<std::string> ports;
-  DeckContext context;
-  // a fixed time axis near the one the probe finds for these cells
-  TimeAxis axis{200e-12, 2e-9 / 1e-12, 31e-12};
-
-  explicit Setting(const std::string& name) : cell(read_cell(root() / "cells" / (name + ".toml"))) {
-    ports = subckt_ports(kit.cell_netlist, cell.name);
-    context = DeckContext{&cell, ports, &corner, &header, &limits, root() / "decks"};
-  }
-};
+using Setting = test_support::Bench;
 
 // rise_capacitance or fall_capacitance of the committed library, in farads
 double written_capacitance(const std::string& cell, const std::string& pin, bool rising) {

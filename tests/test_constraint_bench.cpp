@@ -24,22 +24,8 @@ namespace {
 
 constexpr double ps = 1e-12;
 
-struct Setting {
-  spice::Kit kit = spice::Kit::open("ihp-sg13g2");
-  Corners corners = read_corners(root() / "grids/corners.toml");
-  Corner corner = corners.find("tt_1p20V_25C");
-  liberty::KitHeader header = liberty::read_header(kit.liberty(corners.header_liberty));
-  Limits limits = read_limits(root() / "grids/limits.toml");
-  CellDescription cell;
-  std::vector<std::string> ports;
-  DeckContext context;
-  // a fixed time axis near the one the probe finds for these cells
-  TimeAxis axis{200e-12, 2e-9 / 1e-12, 31e-12};
-
-  explicit Setting(const std::string& name) : cell(read_cell(root() / "cells" / (name + ".toml"))) {
-    ports = subckt_ports(kit.cell_netlist, cell.name);
-    context = DeckContext{&cell, ports, &corner, &header, &limits, root() / "decks"};
-  }
+struct Setting : Bench {
+  using Bench::Bench;
   ConstraintCell constraints() { return {&cell, &context, &axis, {}, false, nullptr, false, {}, {}}; }
   const ConstraintArc& arc(const std::string& timing_type, const std::string& pin) const {
     for (auto& item : cell.constraints)
