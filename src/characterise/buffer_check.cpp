@@ -15,7 +15,6 @@ const char* driver_input = "driver_in";
 const char* driver_waveform = "@v_driver[pwl]";
 const char* capacitor_value = "@c_pin[capacitance]";
 
-// stimulus.cpp keeps common_fields and loads_of to itself, so these two fill the same fields for our deck
 const CapacitanceBench& bench_of(const CellDescription& cell, const std::string& pin) {
   if (std::find(cell.inputs.begin(), cell.inputs.end(), pin) == cell.inputs.end()) {
     std::string inputs;
