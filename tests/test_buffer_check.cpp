@@ -73,38 +73,28 @@ std::string edge_name(const testing::TestParamInfo<PinEdge>& info) {
   return std::string(info.param.cell).substr(7) + "_" + info.param.pin + (info.param.rising ? "_rise" : "_fall");
 }
 
-// ctest runs every case in a process of its own, so each has its own cache folder
-class BufferCheckEdge : public testing::TestWithParam<PinEdge> {
- protected:
-  BufferCheck run(double capacitance, const std::string& label) {
-    auto& edge = GetParam();
-    Setting setting(edge.cell);
-    auto* test = testing::UnitTest::GetInstance()->current_test_info();
-    auto folder = fresh(std::string("buffer_check_") + test->name());
-    spice::Simulator simulator(setting.kit, folder, 1, setting.limits.max_points);
-    auto check = check_buffer(simulator, setting.context, setting.axis, edge.pin, edge.rising,
-                              setting.corner.pin_slew, {capacitance});
-    std::cout << report(check, label);
-    return check;
-  }
-};
+class BufferCheckEdge : public testing::TestWithParam<PinEdge> {};
 
 }  // namespace
 
-TEST_P(BufferCheckEdge, WrittenValueLoadsTheBufferLikeThePin) {
+// One search of the input ramp serves both capacitors: the written value must pass and the old slow-ramp value must
+// miss, so the check is shown to fail
+TEST_P(BufferCheckEdge, WrittenValuePassesAndSlowRampValueMisses) {
   auto& edge = GetParam();
-  auto check = run(written_capacitance(edge.cell, edge.pin, edge.rising), "written");
+  Setting setting(edge.cell);
+  auto folder = fresh("buffer_check_" + edge_name({edge, 0}));
+  spice::Simulator simulator(setting.kit, folder, 1, setting.limits.max_points);
+  double written = written_capacitance(edge.cell, edge.pin, edge.rising);
+  double slow = slow_ramp_capacitance(edge.cell, edge.pin, edge.rising);
+  auto check = check_buffer(simulator, setting.context, setting.axis, edge.pin, edge.rising, setting.corner.pin_slew,
+                            {written, slow});
+  std::cout << report(check, "written, then slow ramp");
+  ASSERT_EQ(check.capacitors.size(), 2u);
   EXPECT_NEAR(check.pin_slew, check.stated_slew, 0.01 * check.stated_slew);
-  EXPECT_TRUE(check.capacitors.front().pass)
-      << "the written value is " << format_number(check.capacitors.front().difference_pct, 3) << " % off the real pin";
-}
-
-TEST_P(BufferCheckEdge, SlowRampValueMissesTheBound) {
-  auto& edge = GetParam();
-  auto check = run(slow_ramp_capacitance(edge.cell, edge.pin, edge.rising), "slow ramp");
-  EXPECT_FALSE(check.capacitors.front().pass) << "the slow-ramp value is only "
-                                              << format_number(check.capacitors.front().difference_pct, 3)
-                                              << " % off the real pin";
+  EXPECT_TRUE(check.capacitors[0].pass)
+      << "the written value is " << format_number(check.capacitors[0].difference_pct, 3) << " % off the real pin";
+  EXPECT_FALSE(check.capacitors[1].pass)
+      << "the slow-ramp value is only " << format_number(check.capacitors[1].difference_pct, 3) << " % off the real pin";
 }
 
 INSTANTIATE_TEST_SUITE_P(BufferCheck, BufferCheckEdge,
