@@ -545,7 +545,7 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit ad75e05 with an empty HOME,
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit e270235 with an empty HOME,
 pinned to 2 cores with taskset, where the packages were already installed and nothing else ran on those cores.
 Earlier runs of older commits on the same machine varied by 10 percent or more in total time, so a stage's time
 here is good to about that.
@@ -553,21 +553,24 @@ here is good to about that.
 | Stage | Measured on 2 cores | Budget |
 |---|---|---|
 | packages | 0 s | 1 min |
-| build, unit and bench tests | 309 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 563 s | 15 min |
-| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 45 s | with the sample |
-| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 65 s | 3 min |
-| signoff, kit corners (logic once, arcs per corner, faults) | 484 s | 11 min |
+| build, unit and bench tests | 496 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 562 s | 15 min |
+| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 43 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 71 s | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 419 s | 11 min |
 | device sweep, playback, two device faults | not built | 6 min |
 | method at three VDDs for one flop | not built | 3 min |
 | signoff, low-voltage corners | not built | 8 min |
-| total | 1,466 s (24.4 min) | 57 min |
+| total | 1,591 s (26.5 min) | 57 min |
 
-Of signoff's 484 s, logic took 151 s, the arcs of the three corners 283 s and the two faults 200 s, partly at once.
+Of signoff's 419 s, logic took 174 s, the arcs of the three corners 255 s and the two faults 163 s, partly at once.
+The tests grew by the buffer check of pin capacitance (four edges, each one ramp search and two capacitors) and the
+release-order checks of the SDF, which run the timed-path design at tt once more.
 One corner of `make paths` is one ngspice run of the whole design on one worker (about 2,300 time points), about
 20 s a corner.
 
-The sample took 563 s here. The same 3,450 runs took 996 s in a CI run of this session while audits on every core
+The sample took 562 s here (the figures of this paragraph are of the earlier run of commit ad75e05, 563 s). The
+same 3,450 runs took 996 s in a CI run of this session while audits on every core
 of the machine shared its two cores, and 955 to 1,134 s in earlier measurements, so its share of 15 minutes holds
 only on cores of its own. Its runs are 835 of delay and transition, 252 of input power, 36 of leakage, 10 of pin
 capacitance, 4 of the probe and 2,313 of constraints, and the two workers are busy throughout, so only fewer runs
@@ -589,6 +592,11 @@ Both libraries were identical to the committed one apart from their header. The 
 single time for the cell. The committed libraries of the six cells took about 114,000 runs. At 0.59 to 0.70 s of
 CPU a run and 89 to 98 percent of 8 cores busy, a full corner would need about 2.4 to 3.1 hours on 8 cores, against
 about three and a half hours before this change. That is an estimate; the six cells were not audited whole with this change.
+
+The rebuild for the stated-slew pin capacitance (`--keep-constraints`, one cell at a time on 8 workers, from an
+empty cache, while other work shared the machine) took 1,224 s and 22,810 runs at tt_1p20V_25C and 1,108 s at
+ss_1p08V_125C. At ff_1p32V_m40C the first cells were run at a stated slew of 30 ps before it became 40 ps, and the
+second pass took every run but the capacitance from the cache, so its time is not one number.
 
 ### The ss and ff corners
 
