@@ -73,7 +73,7 @@ signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every ope
 `signoff/pending`, which CI prints.
 
 `signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (CI run of commit
-ad75e05, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
+e270235, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
 netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.77 percent at ss_1p08V_125C and 2.34 percent at
 ff_1p32V_m40C; constraints, which it notes and does not judge, are 9.86, 8.83 and 12.03 percent from the kit's. The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
@@ -569,11 +569,11 @@ release-order checks of the SDF, which run the timed-path design at tt once more
 One corner of `make paths` is one ngspice run of the whole design on one worker (about 2,300 time points), about
 20 s a corner.
 
-The sample took 562 s here (the figures of this paragraph are of the earlier run of commit ad75e05, 563 s). The
-same 3,450 runs took 996 s in a CI run of this session while audits on every core
-of the machine shared its two cores, and 955 to 1,134 s in earlier measurements, so its share of 15 minutes holds
-only on cores of its own. Its runs are 835 of delay and transition, 252 of input power, 36 of leakage, 10 of pin
-capacitance, 4 of the probe and 2,313 of constraints, and the two workers are busy throughout, so only fewer runs
+The sample took 562 s here and 563 s at commit ad75e05. At ad75e05 the same sample took 996 s in a CI run while
+audits on every core of the machine shared its two cores, and 955 to 1,134 s in earlier measurements, so its share
+of 15 minutes holds only on cores of its own. Its 3,461 runs are 835 of delay and transition, 252 of input power,
+36 of leakage, 21 of pin capacitance (10 before the stated slew, which takes one or two repeats), 4 of the probe and
+2,313 of constraints, and the two workers are busy throughout, so only fewer runs
 can shorten it. Of the constraint runs, the re-proof of the hold table took 72 searches of 2 runs each (7.0
 each before), 844 gate verdict runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194
 runs.
