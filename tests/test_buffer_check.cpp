@@ -114,23 +114,27 @@ TEST(BufferCheck, DelayDifferenceAgainstTheRealPin) {
   EXPECT_THROW(delay_difference_pct(std::nan(""), 100e-12), Error);
 }
 
-TEST(BufferCheck, UnreachableSlewFails) {
-  auto folder = fresh("buffer_check_reach");
+namespace {
+
+// The error of a check on a pin of sg13g2_dfrbp_2 that must fail, and the runs it took
+std::pair<std::string, long> failed_check(const std::string& folder_name, const std::string& pin, double stated_slew) {
   Setting setting("sg13g2_dfrbp_2");
-  spice::Simulator simulator(setting.kit, folder, 1, setting.limits.max_points);
-  auto text =
-      message_of([&] { check_buffer(simulator, setting.context, setting.axis, "CLK", true, 2e-12, {3e-15}); });
-  std::cout << "2 ps: " << text << "\n";
+  spice::Simulator simulator(setting.kit, fresh(folder_name), 1, setting.limits.max_points);
+  auto text = message_of([&] { check_buffer(simulator, setting.context, setting.axis, pin, true, stated_slew, {3e-15}); });
+  std::cout << pin << " at " << picoseconds(stated_slew) << ": " << text << "\n";
+  return {text, simulator.simulated()};
+}
+
+}  // namespace
+
+TEST(BufferCheck, UnreachableSlewFails) {
+  auto [text, runs] = failed_check("buffer_check_reach", "CLK", 2e-12);
   EXPECT_NE(text.find("out of reach"), std::string::npos) << text;
+  EXPECT_EQ(runs, 1);
 }
 
 TEST(BufferCheck, UnknownPinFails) {
-  auto folder = fresh("buffer_check_pin");
-  Setting setting("sg13g2_dfrbp_2");
-  spice::Simulator simulator(setting.kit, folder, 1, setting.limits.max_points);
-  auto text =
-      message_of([&] { check_buffer(simulator, setting.context, setting.axis, "GATE", true, 40e-12, {3e-15}); });
-  std::cout << "GATE: " << text << "\n";
+  auto [text, runs] = failed_check("buffer_check_pin", "GATE", 40e-12);
   EXPECT_NE(text.find("has no input pin GATE"), std::string::npos) << text;
-  EXPECT_EQ(simulator.simulated(), 0);
+  EXPECT_EQ(runs, 0);
 }
