@@ -73,7 +73,7 @@ signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every ope
 `signoff/pending`, which CI prints.
 
 `signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (CI run of commit
-e270235, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
+cb1ffe1, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
 netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.77 percent at ss_1p08V_125C and 2.34 percent at
 ff_1p32V_m40C; constraints, which it notes and does not judge, are 9.86, 8.83 and 12.03 percent from the kit's. The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
@@ -545,7 +545,7 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit e270235 with an empty HOME,
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit cb1ffe1 with an empty HOME,
 pinned to 2 cores with taskset, where the packages were already installed and nothing else ran on those cores.
 Earlier runs of older commits on the same machine varied by 10 percent or more in total time, so a stage's time
 here is good to about that.
@@ -553,23 +553,23 @@ here is good to about that.
 | Stage | Measured on 2 cores | Budget |
 |---|---|---|
 | packages | 0 s | 1 min |
-| build, unit and bench tests | 496 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 562 s | 15 min |
-| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 43 s | with the sample |
-| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 71 s | 3 min |
-| signoff, kit corners (logic once, arcs per corner, faults) | 419 s | 11 min |
+| build, unit and bench tests | 435 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 516 s | 15 min |
+| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 47 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 72 s | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 369 s | 11 min |
 | device sweep, playback, two device faults | not built | 6 min |
 | method at three VDDs for one flop | not built | 3 min |
 | signoff, low-voltage corners | not built | 8 min |
-| total | 1,591 s (26.5 min) | 57 min |
+| total | 1,439 s (24.0 min) | 57 min |
 
-Of signoff's 419 s, logic took 174 s, the arcs of the three corners 255 s and the two faults 163 s, partly at once.
-The tests grew by the buffer check of pin capacitance (four edges, each one ramp search and two capacitors) and the
-release-order checks of the SDF, which run the timed-path design at tt once more.
-One corner of `make paths` is one ngspice run of the whole design on one worker (about 2,300 time points), about
-20 s a corner.
+Of signoff's 369 s, logic took 140 s, the arcs of the three corners 207 s and the two faults 161 s, partly at
+once. The tests grew by the buffer check of pin capacitance (four edges, each one ramp search and two capacitors)
+and the release-order checks of the SDF, which run the timed-path design at tt once more. At commit e270235 they
+took 496 s, because the hand-written pin-charge deck then ran 8 ns at a 0.5 ps step (327 s on one core); it now
+runs 1.5 ns at 1 ps and gives the same 1.242 fF.
 
-The sample took 562 s here and 563 s at commit ad75e05. At ad75e05 the same sample took 996 s in a CI run while
+The sample took 516 s here and 563 s at commit ad75e05. At ad75e05 the same sample took 996 s in a CI run while
 audits on every core of the machine shared its two cores, and 955 to 1,134 s in earlier measurements, so its share
 of 15 minutes holds only on cores of its own. Its 3,461 runs are 835 of delay and transition, 252 of input power,
 36 of leakage, 21 of pin capacitance (10 before the stated slew, which takes one or two repeats), 4 of the probe and
