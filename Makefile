@@ -9,6 +9,14 @@ COMMITTED ?= ci/committed.toml
 CORNERS := $(notdir $(wildcard lib/*))
 KIT_CORNERS := $(shell awk '/^name =/ {name = $$3} /^kit_tables =/ {print name}' grids/corners.toml | tr -d '"')
 
+# ccache, where installed, serves every tree configured below the project root at the same depth, such as the fault
+# builds in signoff's copy, so that they compile only what their patch touches
+CCACHE := $(shell command -v ccache)
+export CCACHE_BASEDIR := $(CURDIR)
+CMAKE_FLAGS := -DCMAKE_BUILD_TYPE=Release "-DCMAKE_CXX_FLAGS_RELEASE=-O2 -DNDEBUG" \
+  $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
+TARGET ?= all
+
 .PHONY: all deps build test audit libs sample paths findings clean
 
 all: build
@@ -18,15 +26,30 @@ deps:
 
 # No debug information: it takes a third of the compile time on CI's two cores
 build: deps
-	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_FLAGS_RELEASE="-O2 -DNDEBUG"
-	cmake --build $(CMAKE_BUILD) -j $(JOBS)
+	cmake -S . -B $(CMAKE_BUILD) $(CMAKE_FLAGS)
+	cmake --build $(CMAKE_BUILD) -j $(JOBS) --target $(TARGET)
 
 test: build
 	cd $(CMAKE_BUILD) && ctest -j $(JOBS) --output-on-failure
 
 # The committed fragments under lib/, every table afresh, then each corner merged into build/lib. The gate reports
 # go to doc/ beside the libraries they describe; the status is the audit's, so a table left out shows.
+# With CORNER and CELLS (comma separated), those cells of one corner are audited one at a time, and each cell's
+# library and gate report are written as soon as it is done, so a stop loses only the cell in hand.
+CORNER ?=
+CELLS ?=
 audit: build
+	@if [ -n "$(CELLS)" ]; then \
+	  [ -n "$(CORNER)" ] || { echo "audit: CELLS needs a CORNER"; exit 2; }; \
+	  status=0; \
+	  for cell in $$(echo "$(CELLS)" | tr ',' ' '); do \
+	    echo "audit: $$cell at $(CORNER)"; \
+	    $(BINARY) audit --corner $(CORNER) --cells $$cell --out lib --jobs $(JOBS); code=$$?; \
+	    [ $$code -eq 2 ] && exit 2; [ $$code -ne 0 ] && status=1; \
+	    cp $(BUILD)/reports/constraint_gate_$(CORNER).md doc/constraint_gate_$(CORNER)_$$cell.md || status=1; \
+	  done; \
+	  exit $$status; \
+	fi; \
 	$(BINARY) audit --sample $(COMMITTED) --out lib --jobs $(JOBS); status=$$?; \
 	  for report in $(BUILD)/reports/constraint_gate_*.md; do cp $$report doc/; done; \
 	  $(MAKE) libs && exit $$status

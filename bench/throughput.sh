@@ -26,23 +26,30 @@ run() {
     --out "$folder/lib" --build "$folder/build" --jobs "$jobs" > "$folder/report.md" 2> "$folder/audit.log" ||
     { echo "bench: the audit on $jobs workers failed; see $folder/audit.log" >&2; exit 1; }
   end=$(date +%s.%N)
+  local runs mean workers user kernel
   read -r user kernel < "$folder/cpu"
-  local runs mean
   runs=$(sed -n 's/^overdrive-audit: \([0-9]*\) runs simulated, 0 taken from the cache$/\1/p' "$folder/audit.log")
   [ -n "$runs" ] || { echo "bench: $folder/audit.log has no run count, or some runs came from a cache" >&2; exit 1; }
+  # the workers' own count of their CPU must lie within the process tree's, which holds the parent's too, and
+  # above half of it
+  workers=$(sed -n 's/^overdrive-audit: the workers took \([0-9.e+]*\) s of CPU.*$/\1/p' "$folder/audit.log")
+  [ -n "$workers" ] || { echo "bench: $folder/audit.log has no CPU of the workers" >&2; exit 1; }
+  awk -v workers="$workers" -v total="$(awk -v u="$user" -v k="$kernel" 'BEGIN { print u + k }')" \
+      'BEGIN { exit !(workers <= total && workers >= 0.5 * total) }' ||
+    { echo "bench: the workers counted $workers s of CPU, against $user s user and $kernel s system for all" >&2; exit 1; }
   # the mean of the hold row of the gate report, where only the fresh table has searches
   mean=$(awk -F'|' '$2 == " hold " { split($6, parts, ","); gsub(/ /, "", parts[1]); print parts[1] }' "$folder/report.md")
   [ -n "$mean" ] || { echo "bench: $folder/report.md has no hold row" >&2; exit 1; }
   awk -v name="$name" -v jobs="$jobs" -v cores="$4" -v wall="$(awk -v from="$start" -v to="$end" 'BEGIN { print to - from }')" -v user="$user" -v kernel="$kernel" \
       -v runs="$runs" -v mean="$mean" 'BEGIN {
     cpu = user + kernel
-    printf "| %s | %d | %d | %.1f | %.1f | %.2f (%.0f %%) | %d | %s |\n", name, jobs, cores, wall, cpu, cpu / wall,
-           100 * cpu / wall / cores, runs, mean
+    printf "| %s | %d | %d | %.1f | %.1f | %.2f (%.0f %%) | %d | %.3f | %s |\n", name, jobs, cores, wall, cpu, cpu / wall,
+           100 * cpu / wall / cores, runs, cpu / runs, mean
   }'
 }
 
-echo "| Case | Workers | Cores | Wall (s) | CPU (s) | Busy cores | Runs | Runs a search |"
-echo "|---|---|---|---|---|---|---|---|"
+echo "| Case | Workers | Cores | Wall (s) | CPU (s) | Busy cores | Runs | CPU a run (s) | Runs a search |"
+echo "|---|---|---|---|---|---|---|---|---|"
 run two 2 0,1 2
 run all "$cores" "0-$((cores - 1))" "$cores"
 

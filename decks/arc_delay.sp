@@ -15,4 +15,7 @@ xdut {ports} {cell}
 
 * loads; each point alters them
 {loads}
+* the state a snapshot of the set-up leaves, held while the operating point is found, or nothing for the
+* set-up run itself and for a whole-sequence run
+{state}
 .end

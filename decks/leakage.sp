@@ -3,6 +3,9 @@
 .include sg13g2_stdcell.spice
 .temp {temperature}
 .option {options}
+* The held state's currents are picoamperes near threshold, so the convergence floor on currents is cut from
+* ngspice's 1 pA to 1 fA
+.option abstol=1e-15
 .param vdd={vdd}
 
 * supplies

@@ -91,7 +91,9 @@ int main(int argc, char** argv) {
                     "hold_rising/rise for its rise_constraint alone); the cell's other constraint tables are kept from "
                     "the library under --keep-from");
   audit->add_option("--keep-from", keep_from, "folder whose CORNER/CELL.lib gives the kept constraint tables (default: --out)");
-  bool reprove = false, keep_constraints = false;
+  bool reprove = false, keep_constraints = false, whole_sequence = false;
+  audit->add_flag("--whole-sequence", whole_sequence,
+                  "run every point's set-up sequence with it, as before set-up snapshots, to measure what they save");
   audit->add_flag("--keep-constraints", keep_constraints,
                   "keep every constraint and pulse-width table from the library under --keep-from, each once a verdict "
                   "pair at every index point agrees, and search none afresh");
@@ -187,6 +189,7 @@ int main(int argc, char** argv) {
         options.keep_from = keep_from;
         options.reprove = entry.reprove;
         options.keep_constraints = keep_constraints;
+        options.whole_sequence = whole_sequence;
         characterise::prepare(options);
         runs.push_back(options);
       }

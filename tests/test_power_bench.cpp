@@ -243,3 +243,17 @@ TEST(EnergyBench, InputPinRiseAndFallAgainstIntegratedSupplyCurrent) {
   EXPECT_GT(std::abs(fall_energy / direct_rise - 1.0), bound)
       << "product fall " << fall_energy << " J, direct rise " << direct_rise << " J";
 }
+
+// A held state's currents are picoamperes near threshold, below ngspice's default abstol of 1 pA, so every leakage
+// deck lowers it to 1 fA after the common options (Design review R10-2)
+TEST(LeakageBench, DeckLowersTheCurrentFloorToOneFemtoampere) {
+  Bench bench;
+  auto states = stored_states(bench.cell);
+  auto deck = leakage_deck(bench.context, states.front(), bench.axis);
+  auto common = deck.find(".option " + bench.limits.options);
+  auto lowered = deck.find(".option abstol=1e-15");
+  ASSERT_NE(common, std::string::npos);
+  ASSERT_NE(lowered, std::string::npos);
+  EXPECT_GT(lowered, common);
+  EXPECT_EQ(bench.limits.options.find("abstol"), std::string::npos);
+}

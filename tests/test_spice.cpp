@@ -1,4 +1,5 @@
 #include <array>
+#include <chrono>
 #include <iostream>
 #include <cstdio>
 #include <filesystem>
@@ -229,6 +230,61 @@ TEST(Session, AlteredEdgeMeetsAnEdgeOfTheDeckText) {
                                         1.32, 1.58871509e-08, 0.0}}};
   auto replies = pool.run({{{"deck", deck.str()}, {"points", {run}}}});
   EXPECT_TRUE(replies[0]["results"][0]["ok"].get<bool>()) << replies[0].dump();
+}
+
+// A snapshot's run reports every node's last value beside its observations, and none of a device's own nodes
+TEST(Session, StateHoldsEveryNodeAtTheEnd) {
+  auto folder = fresh("state_at_end");
+  spice::Pool pool(1, folder, spice::Kit::open("ihp-sg13g2"));
+  std::string deck = "* rc into an inverter\n.lib cornerMOSlv.lib mos_tt\nvdd_supply s 0 1.2\nv_a a 0 pwl(0 0 1n 0 1.1n 1.2)\n"
+                     "r1 a b 1k\nc_b b 0 1p\nxn c b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\nxp c b s s sg13_lv_pmos w=1u l=0.13u ng=1\n.end\n";
+  auto run = point({}, 6e-9, 5e-11, 100000, {"b"}, {0.6});
+  run["observe"]["state"] = true;
+  auto replies = pool.run({{{"deck", deck}, {"points", {run}}}});
+  auto& result = replies[0]["results"][0];
+  ASSERT_TRUE(result["ok"].get<bool>()) << result.dump();
+  auto observations = measure::observations_from_json(result["observations"]);
+  ASSERT_EQ(observations.state.count("b"), 1u);
+  EXPECT_DOUBLE_EQ(observations.state.at("b"), observations.node("b").final_value);
+  EXPECT_NEAR(observations.state.at("a"), 1.2, 1e-9);
+  EXPECT_LT(observations.state.at("c"), 0.01);
+  for (auto& [node, volts] : observations.state) EXPECT_EQ(node.find('#'), std::string::npos) << node;
+
+  // and a run that does not ask for it reports none
+  auto plain = point({}, 6e-9, 5e-11, 100000, {"b"}, {0.6});
+  replies = pool.run({{{"deck", deck}, {"points", {plain}}}});
+  EXPECT_FALSE(replies[0]["results"][0]["observations"].contains("state"));
+}
+
+// The workers' CPU is counted for runs simulated, and none for a run from the cache. One worker on one thread
+// can't spend more CPU on a run than the time it took.
+TEST(Simulator, WorkerCpuIsCountedForSimulatedRunsAlone) {
+  auto folder = fresh("worker_cpu");
+  std::string deck = "* rc\nvdd_supply a 0 pwl(0 0 1n 0 1.1n 1)\nr1 a b 1k\nc1 b 0 1p\n.end\n";
+  spice::Point run;
+  run.stop = 200e-9;
+  run.max_step = 1e-12;
+  run.step = 1e-13;
+  run.observe.nodes = {"b"};
+  run.observe.levels = {0.5};
+  spice::Tally tally;
+  {
+    spice::Simulator simulator(spice::Kit::open("ihp-sg13g2"), folder, 1, 1000000);
+    auto started = std::chrono::steady_clock::now();
+    simulator.submit(deck, run, [](const spice::Outcome& outcome) { ASSERT_TRUE(outcome.ok) << outcome.error; }, &tally);
+    simulator.drain();
+    double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    EXPECT_GT(tally.cpu, 0.0);
+    EXPECT_LE(tally.cpu, wall);
+    EXPECT_DOUBLE_EQ(simulator.cpu(), tally.cpu);
+  }
+  spice::Simulator again(spice::Kit::open("ihp-sg13g2"), folder, 1, 1000000);
+  double before = tally.cpu;
+  again.submit(deck, run, [](const spice::Outcome& outcome) { EXPECT_TRUE(outcome.cached); }, &tally);
+  again.drain();
+  EXPECT_EQ(tally.cached, 1);
+  EXPECT_DOUBLE_EQ(tally.cpu, before);
+  EXPECT_EQ(again.cpu(), 0.0);
 }
 
 TEST(Characterise, ClockToQAgainstADirectDeck) {

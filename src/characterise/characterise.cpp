@@ -47,7 +47,7 @@ SupplyCharge charge_of(const measure::Observations& run, const DeckContext& cont
 struct SequenceWork {
   size_t arc = 0;
   std::vector<size_t> indices;
-  std::vector<std::string> decks;
+  std::vector<std::unique_ptr<spice::SnapshotDeck>> decks;
   std::vector<BenchTiming> timings;
   std::unique_ptr<Refinement> refinement;
   std::string failure;
@@ -116,6 +116,18 @@ std::unique_ptr<StageRuns> submit_batches(spice::Simulator& simulator, const std
     for (size_t p = 0; p < batches[b].points.size(); ++p)
       simulator.submit(batches[b].deck, batches[b].points[p], [raw, b, p](const spice::Outcome& outcome) { raw->outcomes[b][p] = outcome; },
                        tally);
+  return runs;
+}
+
+std::unique_ptr<StageRuns> submit_benches(spice::Simulator& simulator, const std::vector<std::unique_ptr<spice::SnapshotDeck>>& decks,
+                                          const std::vector<std::vector<spice::Point>>& points, spice::Tally* tally) {
+  auto runs = std::make_unique<StageRuns>();
+  runs->outcomes.resize(decks.size());
+  for (size_t b = 0; b < decks.size(); ++b) runs->outcomes[b].resize(points[b].size());
+  auto* raw = runs.get();
+  for (size_t b = 0; b < decks.size(); ++b)
+    for (size_t p = 0; p < points[b].size(); ++p)
+      decks[b]->submit(simulator, points[b][p], [raw, b, p](const spice::Outcome& outcome) { raw->outcomes[b][p] = outcome; }, tally);
   return runs;
 }
 
@@ -268,11 +280,12 @@ struct InputPowerStage {
     bool rising;
   };
   std::vector<Owner> owners;
+  std::vector<std::unique_ptr<spice::SnapshotDeck>> decks;
   std::unique_ptr<StageRuns> runs;
 };
 
 InputPowerStage start_input_power(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits, spice::Tally* tally) {
-  std::vector<spice::Batch> batches;
+  std::vector<std::vector<spice::Point>> batches;
   InputPowerStage stage;
   auto& owners = stage.owners;
   for (auto& item : work) {
@@ -297,15 +310,15 @@ InputPowerStage start_input_power(spice::Simulator& simulator, std::vector<CellW
         auto& sequence = rising ? item.input_power[i].rise : item.input_power[i].fall;
         auto& timing = rising ? item.input_power[i].rise_timing : item.input_power[i].fall_timing;
         double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, rising, item.context.header->slew_derate);
-        spice::Batch batch;
-        batch.deck = delay_deck(item.context, sequence, timing, item.axis, ramp, loads.front());
-        item.decks.push_back(batch.deck);
-        for (double slew : slews) batch.points.push_back(delay_point(item.context, sequence, timing, item.axis, slew, loads.front()));
-        batches.push_back(batch);
+        stage.decks.push_back(delay_bench(item.context, sequence, timing, item.axis, ramp, loads.front()));
+        item.decks.push_back(stage.decks.back()->text());
+        std::vector<spice::Point> points;
+        for (double slew : slews) points.push_back(delay_point(item.context, sequence, timing, item.axis, slew, loads.front()));
+        batches.push_back(points);
         owners.push_back({&item, i, rising});
       }
   }
-  stage.runs = submit_batches(simulator, batches, tally);
+  stage.runs = submit_benches(simulator, stage.decks, batches, tally);
   return stage;
 }
 
@@ -451,7 +464,7 @@ void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequen
     auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
     for (size_t p = 0; p < wanted.size(); ++p) {
       auto [slew, load] = wanted[p];
-      simulator.submit(sequence_work.decks[k], delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load),
+      sequence_work.decks[k]->submit(simulator, delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load),
                        [&simulator, &item, &sequence_work, tally, p, k](const spice::Outcome& outcome) {
                          sequence_work.outcomes[p][k] = outcome;
                          if (--sequence_work.owed > 0) return;
@@ -484,8 +497,8 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
           double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, sequence.timed_rising(),
                                            item.context.header->slew_derate);
           sequence_work.timings.push_back(timing);
-          sequence_work.decks.push_back(delay_deck(item.context, sequence, timing, item.axis, ramp, loads.front()));
-          item.decks.push_back(sequence_work.decks.back());
+          sequence_work.decks.push_back(delay_bench(item.context, sequence, timing, item.axis, ramp, loads.front()));
+          item.decks.push_back(sequence_work.decks.back()->text());
         }
         if (item.committed) {
           // CI proves the committed table again at its own index, without refinement
@@ -1018,7 +1031,7 @@ std::vector<CellResult> audit(const AuditOptions& options) {
     work[c].cell = &inputs.cells[c];
     if (options.reprove) work[c].committed = inputs.kept[c].find("cell", inputs.cells[c].name);
     work[c].context = DeckContext{&inputs.cells[c], inputs.ports[c], &inputs.corner, &inputs.header, &inputs.limits,
-                                  options.root / "decks"};
+                                  options.root / "decks", options.whole_sequence};
     work[c].table_loads = inputs.table_loads[c];
   }
   auto started = std::chrono::steady_clock::now();
@@ -1051,7 +1064,9 @@ std::vector<CellResult> audit(const AuditOptions& options) {
   for (auto* stage : {"leakage", "delay and transition", "pin capacitance", "input power", "constraints"}) {
     auto& tally = tallies[stage];
     std::cerr << "overdrive-audit: " << stage << ": " << tally.simulated << " runs simulated, " << tally.cached
-              << " from the cache, last back at " << static_cast<long>(tally.last) << " s\n";
+              << " from the cache, last back at " << static_cast<long>(tally.last) << " s, " << format_number(tally.cpu, 4)
+              << " s of CPU (" << format_number(tally.simulated ? tally.cpu / static_cast<double>(tally.simulated) : 0.0, 3)
+              << " s a run)\n";
   }
   std::cerr << "overdrive-audit: " << simulator.workers() << " workers loaded a deck " << simulator.loads() << " times\n";
   auto report = gate_report(constraints, inputs.corner.name) + "\nGenerated by `" + options.command_line + "` with " +
@@ -1123,6 +1138,10 @@ std::vector<CellResult> audit(const AuditOptions& options) {
   for (auto& [path, text] : files) write_file(path, text);
   std::cerr << "overdrive-audit: " << simulator.simulated() << " runs simulated, " << simulator.cached()
             << " taken from the cache\n";
+  std::cerr << "overdrive-audit: the workers took " << format_number(simulator.cpu(), 5) << " s of CPU";
+  if (simulator.simulated() > 0)
+    std::cerr << ", " << format_number(simulator.cpu() / static_cast<double>(simulator.simulated()), 3) << " s a run simulated";
+  std::cerr << "\n";
   return results;
 }
 

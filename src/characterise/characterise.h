@@ -36,6 +36,8 @@ struct AuditOptions {
   bool reprove = false;
   // Every constraint and pulse-width table is kept from keep_from, none searched afresh
   bool keep_constraints = false;
+  // Every point runs its set-up sequence itself instead of starting from its deck's snapshot, to compare the two
+  bool whole_sequence = false;
 };
 
 struct CellResult {

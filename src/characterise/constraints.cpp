@@ -26,7 +26,7 @@ struct TableWork {
   const ConstraintArc* arc = nullptr;
   const PulseArc* pulse = nullptr;
   bool rising = true;
-  std::string deck;
+  std::unique_ptr<spice::SnapshotDeck> deck;
   PairTiming timing;
   measure::RuleBench bench;
   std::unique_ptr<TrialSource> source;
@@ -154,10 +154,10 @@ std::unique_ptr<TableWork> table_work(ConstraintCell& cell, const ConstraintArc*
   Coordinate start{first.front(), second.front()};
   double far = work->cold(start).second;
   if (pulse)
-    work->deck = pulse_deck(context, *pulse, rising, work->timing, *cell.axis, start.first, far);
+    work->deck = pulse_bench(context, *pulse, rising, work->timing, *cell.axis, start.first, far);
   else
-    work->deck = constraint_deck(context, *arc, rising, work->timing, *cell.axis, start.first, start.second, far);
-  cell.decks.push_back(work->deck);
+    work->deck = constraint_bench(context, *arc, rising, work->timing, *cell.axis, start.first, start.second, far);
+  cell.decks.push_back(work->deck->text());
   return work;
 }
 
@@ -267,13 +267,13 @@ void ConstraintRuns::send(Table& table, const Trial& trial) {
       if (table.references_out.insert(slew).second) {
         auto point = work.reference_point(slew);
         ++work.reference_runs;
-        simulator_.submit(work.deck, work.point({point, work.cold(point).second}),
+        work.deck->submit(simulator_, work.point({point, work.cold(point).second}),
                           [this, &table, slew](const spice::Outcome& outcome) { reference_back(table, slew, outcome); }, tally_);
       }
       return;
     }
   }
-  simulator_.submit(work.deck, work.point(trial), [this, &table, trial](const spice::Outcome& outcome) { trial_back(table, trial, outcome); },
+  work.deck->submit(simulator_, work.point(trial), [this, &table, trial](const spice::Outcome& outcome) { trial_back(table, trial, outcome); },
                     tally_);
 }
 
@@ -362,7 +362,7 @@ PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell
   auto& context = *cell.context;
   measure::Levels levels{context.corner->vdd, context.header->thresholds};
   auto run = [&](const Trial& trial) {
-    auto outcome = simulator.run(spice::Batch{work->deck, {work->point(trial)}}).front();
+    auto outcome = spice::run_point(simulator, *work->deck, work->point(trial));
     if (!outcome.ok) fail("run at " + work->where(trial) + " failed: " + outcome.error);
     return outcome.observations;
   };
@@ -386,7 +386,7 @@ measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& c
   ConstraintCell scratch{cell.cell, cell.context, cell.axis, {}, false, nullptr, false, {}, {}};
   auto work = table_work(scratch, choice.arc, choice.pulse, choice.rising);
   Trial trial{point, margin};
-  auto outcome = simulator.run(spice::Batch{work->deck, {work->point(trial)}}).front();
+  auto outcome = spice::run_point(simulator, *work->deck, work->point(trial));
   if (!outcome.ok) fail("run at " + work->where(trial) + " failed: " + outcome.error);
   auto& context = *cell.context;
   measure::Levels levels{context.corner->vdd, context.header->thresholds};

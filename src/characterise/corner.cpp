@@ -67,7 +67,9 @@ Corners read_corners(const std::filesystem::path& path) {
 Limits read_limits(const std::filesystem::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
-  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "capacitance", "simulator", "constraint", "leakage", "paths"}, where);
+  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "snapshot", "capacitance", "simulator", "constraint", "leakage",
+                            "paths"},
+                     where);
   Limits limits;
   auto& transient = get_table(table, "transient", where);
   limits.max_points = get_integer(transient, "max_points", where + " [transient]");
@@ -82,6 +84,17 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.settle_units = get_number(bench, "settle_units", where + " [bench]");
   limits.settle_rc = get_number(bench, "settle_load_constants", where + " [bench]");
   limits.step_units = get_number(bench, "max_step_units", where + " [bench]");
+  auto& snapshot = get_table(table, "snapshot", where);
+  auto inside = where + " [snapshot]";
+  reject_unknown_keys(snapshot, {"lead_in_units", "window_units", "settled_mv"}, inside);
+  limits.lead_in_units = get_number(snapshot, "lead_in_units", inside);
+  limits.snapshot_window_units = get_number(snapshot, "window_units", inside);
+  limits.snapshot_settled = get_number(snapshot, "settled_mv", inside) * 1e-3;
+  if (!(limits.lead_in_units > 0) || !(limits.snapshot_window_units > 0) || !(limits.snapshot_settled > 0))
+    fail(inside + ": a limit is out of range");
+  // the window must lie after the last set-up edge, which comes a settle time before the timed edges
+  if (!(limits.lead_in_units + limits.snapshot_window_units < limits.settle_units))
+    fail(inside + ": lead_in_units and window_units together must be shorter than [bench] settle_units");
   auto& capacitance = get_table(table, "capacitance", where);
   reject_unknown_keys(capacitance, {"guess_ff", "slew_pct", "runs", "slow_ramp_units"}, where + " [capacitance]");
   limits.cap_guess = get_number(capacitance, "guess_ff", where + " [capacitance]") * 1e-15;

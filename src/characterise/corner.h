@@ -39,6 +39,9 @@ struct Limits {
   double settle_units = 0;   // time units an output gets to settle after an edge
   double settle_rc = 0;      // load time constants on top of that
   double step_units = 0;     // maximum time step, as a share of the time unit
+  double lead_in_units = 0;          // a point from a snapshot starts this long before its first timed edge
+  double snapshot_window_units = 0;  // the snapshot's outputs must have settled over this last stretch
+  double snapshot_settled = 0;       // volts
   double cap_guess = 0;      // farads, to size the first ramp current
   double cap_slew_pct = 0;   // the pin's time between thresholds may differ from the stated slew by this much
   long cap_runs = 0;         // of one pin and edge, each at a current sized from the runs before

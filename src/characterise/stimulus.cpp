@@ -96,6 +96,53 @@ std::string waveform_parameter(const std::string& pin) { return "@" + source_nam
 
 namespace {
 
+// A bench deck from its whole-sequence waveforms. With a snapshot, the set-up runs to half a time unit
+// (lead_in_units) before the earliest timed edge, and each point's deck holds the state it leaves.
+std::unique_ptr<spice::SnapshotDeck> bench_of(const DeckContext& context, const spice::DeckTemplate& deck,
+                                              std::map<std::string, std::string> fields,
+                                              const std::map<std::string, Waveform>& waves, double timed_start,
+                                              double max_step, const TimeAxis& axis) {
+  auto& cell = *context.cell;
+  auto& limits = *context.limits;
+  if (context.whole_sequence) {
+    fields["sources"] = source_lines(cell, waves);
+    fields["state"] = "";
+    return spice::SnapshotDeck::whole(deck.fill(fields));
+  }
+
+  spice::SnapshotPlan plan;
+  plan.start = timed_start - limits.lead_in_units * axis.unit;
+  std::map<std::string, Waveform> setup, moved;
+  for (auto& [pin, wave] : waves) {
+    setup[pin] = spice::waveform_until(wave, plan.start);
+    moved[pin] = spice::shifted_waveform(wave, plan.start);
+  }
+  fields["sources"] = source_lines(cell, setup);
+  fields["state"] = "";
+  plan.setup_deck = deck.fill(fields);
+
+  plan.setup.stop = plan.start;
+  plan.setup.max_step = max_step;
+  plan.setup.step = max_step / 10;
+  plan.setup.observe.window_start = std::max(0.0, plan.start - limits.snapshot_window_units * axis.unit);
+  plan.setup.observe.state = true;
+  for (auto& output : cell.outputs) {
+    plan.setup.observe.nodes.push_back(node_name(output));
+    plan.outputs.push_back(node_name(output));
+  }
+  plan.settle_bound = limits.snapshot_settled;
+  plan.driven = {"vdd", "vss"};
+  for (auto& pin : cell.inputs) plan.driven.push_back(node_name(pin));
+
+  fields["sources"] = source_lines(cell, moved);
+  plan.deck = [deck, fields](const std::string& state) {
+    auto filled = fields;
+    filled["state"] = state;
+    return deck.fill(filled);
+  };
+  return spice::SnapshotDeck::snapshot(std::move(plan));
+}
+
 // The timed pin's waveform in a delay bench: the set-up steps, then the timed edge lasting 'ramp'
 Waveform timed_waveform(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing, const TimeAxis& axis,
                         double ramp) {
@@ -117,7 +164,19 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
   fields["sources"] = source_lines(*context.cell, waves);
   fields["loads"] = loads_of(*context.cell, spice::spice_number(first_load));
   fields["timed"] = source_name(sequence.timed_pin());
+  fields["state"] = "";
   return deck.fill(fields);
+}
+
+std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
+                                                 const TimeAxis& axis, double first_ramp, double first_load) {
+  auto deck = spice::DeckTemplate::read(context.decks / "arc_delay.sp");
+  auto fields = common_fields(context);
+  auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size() - 1, timing, axis, context.corner->vdd);
+  waves[sequence.timed_pin()] = timed_waveform(context, sequence, timing, axis, first_ramp);
+  fields["loads"] = loads_of(*context.cell, spice::spice_number(first_load));
+  fields["timed"] = source_name(sequence.timed_pin());
+  return bench_of(context, deck, fields, waves, timing.timed_start, axis.unit * context.limits->step_units, axis);
 }
 
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
@@ -335,17 +394,17 @@ PairTiming pair_timing(const Sequence& sequence, const TimeAxis& axis, const Lim
   return timing;
 }
 
-std::string constraint_deck(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
-                            const TimeAxis& axis, double constrained_slew, double related_slew, double margin) {
+std::unique_ptr<spice::SnapshotDeck> constraint_bench(const DeckContext& context, const ConstraintArc& arc, bool rising,
+                                                      const PairTiming& timing, const TimeAxis& axis, double constrained_slew,
+                                                      double related_slew, double margin) {
   std::map<std::string, Waveform> waves;
   constraint_waves(context, arc, rising, timing, axis, constrained_slew, related_slew, margin, waves);
   auto deck = spice::DeckTemplate::read(context.decks / "constraint.sp");
   auto fields = common_fields(context);
-  fields["sources"] = source_lines(*context.cell, waves);
   fields["loads"] = loads_of(*context.cell, spice::spice_number(timing.load));
   fields["pin"] = arc.pin;
   fields["related_pin"] = arc.related_pin;
-  return deck.fill(fields);
+  return bench_of(context, deck, fields, waves, timing.timing.timed_start, timing.max_step, axis);
 }
 
 spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
@@ -357,16 +416,15 @@ spice::Point constraint_point(const DeckContext& context, const ConstraintArc& a
   return pair_point(context, timing, end, waves, {arc.pin, arc.related_pin}, nodes);
 }
 
-std::string pulse_deck(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
-                       const TimeAxis& axis, double slew, double width) {
+std::unique_ptr<spice::SnapshotDeck> pulse_bench(const DeckContext& context, const PulseArc& arc, bool high,
+                                                 const PairTiming& timing, const TimeAxis& axis, double slew, double width) {
   std::map<std::string, Waveform> waves;
   pulse_wave(context, arc, high, timing, axis, slew, width, waves);
   auto deck = spice::DeckTemplate::read(context.decks / "pulse_width.sp");
   auto fields = common_fields(context);
-  fields["sources"] = source_lines(*context.cell, waves);
   fields["loads"] = loads_of(*context.cell, spice::spice_number(timing.load));
   fields["pin"] = arc.pin;
-  return deck.fill(fields);
+  return bench_of(context, deck, fields, waves, timing.timing.timed_start, timing.max_step, axis);
 }
 
 spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,

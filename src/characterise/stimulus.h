@@ -10,6 +10,7 @@
 #include "liberty/header.h"
 #include "spice/deck.h"
 #include "spice/simulator.h"
+#include "spice/snapshot.h"
 
 namespace overdrive::characterise {
 
@@ -52,6 +53,7 @@ struct DeckContext {
   const liberty::KitHeader* header = nullptr;
   const Limits* limits = nullptr;
   std::filesystem::path decks;
+  bool whole_sequence = false;  // every point runs its set-up itself instead of starting from a snapshot
 };
 
 // Fields every deck template takes: cell, section, temperature, options, vdd and ports
@@ -63,6 +65,11 @@ std::string loads_of(const CellDescription& cell, const std::string& value);
 // arc_delay.sp filled for one sequence; each point alters the timed pin's waveform and the loads
 std::string delay_deck(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                        const TimeAxis& axis, double first_ramp, double first_load);
+
+// The same deck as a bench whose points start from the snapshot of its set-up (or run it whole, where the context
+// says so). The probe, whose time unit is only a guess, keeps the whole deck.
+std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
+                                                 const TimeAxis& axis, double first_ramp, double first_load);
 
 // One point of a delay deck
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
@@ -100,16 +107,17 @@ struct PairTiming {
 };
 PairTiming pair_timing(const Sequence& sequence, const TimeAxis& axis, const Limits& limits, double load);
 
-// constraint.sp filled for one direction of a constrained pin, first at the given point; each point alters the
+// constraint.sp for one direction of a constrained pin, its sources at the given point; each point alters the
 // waveforms of the constrained and related pins
-std::string constraint_deck(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
-                            const TimeAxis& axis, double constrained_slew, double related_slew, double margin);
+std::unique_ptr<spice::SnapshotDeck> constraint_bench(const DeckContext& context, const ConstraintArc& arc, bool rising,
+                                                      const PairTiming& timing, const TimeAxis& axis, double constrained_slew,
+                                                      double related_slew, double margin);
 spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
                               const TimeAxis& axis, double constrained_slew, double related_slew, double margin);
 
-// pulse_width.sp filled for one pulse, first at the given slew and width; each point alters the pulsed pin
-std::string pulse_deck(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
-                       const TimeAxis& axis, double slew, double width);
+// pulse_width.sp for one pulse, its sources at the given slew and width; each point alters the pulsed pin
+std::unique_ptr<spice::SnapshotDeck> pulse_bench(const DeckContext& context, const PulseArc& arc, bool high,
+                                                 const PairTiming& timing, const TimeAxis& axis, double slew, double width);
 spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
                          const TimeAxis& axis, double slew, double width);
 

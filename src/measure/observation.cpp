@@ -87,10 +87,26 @@ Observations Recorder::finish() const {
 }
 
 nlohmann::json to_json(const ObserveRequest& request) {
-  return {{"window_start", request.window_start},
-          {"nodes", request.nodes},
-          {"supplies", request.supplies},
-          {"levels", request.levels}};
+  nlohmann::json value = {{"window_start", request.window_start},
+                          {"nodes", request.nodes},
+                          {"supplies", request.supplies},
+                          {"levels", request.levels}};
+  if (request.state) value["state"] = true;
+  return value;
+}
+
+ObserveRequest request_from_json(const nlohmann::json& value) {
+  try {
+    ObserveRequest request;
+    request.window_start = value.at("window_start").get<double>();
+    request.nodes = value.at("nodes").get<std::vector<std::string>>();
+    request.supplies = value.at("supplies").get<std::vector<std::string>>();
+    request.levels = value.at("levels").get<std::vector<double>>();
+    request.state = value.value("state", false);
+    return request;
+  } catch (const nlohmann::json::exception& error) {
+    fail(std::string("garbled observe request: ") + error.what());
+  }
 }
 
 nlohmann::json to_json(const Observations& observations) {
@@ -109,11 +125,13 @@ nlohmann::json to_json(const Observations& observations) {
                      {"max", node.maximum},
                      {"crossings", levels}});
   }
-  return {{"levels", observations.levels},
-          {"nodes", nodes},
-          {"charge", observations.charge},
-          {"end_time", observations.end_time},
-          {"points", observations.points}};
+  nlohmann::json value = {{"levels", observations.levels},
+                          {"nodes", nodes},
+                          {"charge", observations.charge},
+                          {"end_time", observations.end_time},
+                          {"points", observations.points}};
+  if (!observations.state.empty()) value["state"] = observations.state;
+  return value;
 }
 
 Observations observations_from_json(const nlohmann::json& value) {
@@ -138,6 +156,7 @@ Observations observations_from_json(const nlohmann::json& value) {
     result.charge = value.at("charge").get<std::map<std::string, double>>();
     result.end_time = value.at("end_time").get<double>();
     result.points = value.at("points").get<long>();
+    if (value.contains("state")) result.state = value.at("state").get<std::map<std::string, double>>();
     return result;
   } catch (const nlohmann::json::exception& error) {
     fail(std::string("garbled observation record: ") + error.what());

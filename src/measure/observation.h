@@ -14,6 +14,7 @@ struct ObserveRequest {
   std::vector<std::string> nodes;
   std::vector<std::string> supplies;
   std::vector<double> levels;  // volts
+  bool state = false;          // the last value of every circuit node, for a snapshot
 };
 
 struct Crossing {
@@ -37,6 +38,8 @@ struct Observations {
   std::map<std::string, double> charge;  // coulombs delivered by each supply
   double end_time = 0;
   long points = 0;
+  std::map<std::string, double> state;  // node voltages at the end, when asked for
+
 
   const NodeObservation& node(const std::string& name) const;
   size_t level(double volts) const;
@@ -62,6 +65,7 @@ class Recorder {
 };
 
 nlohmann::json to_json(const ObserveRequest& request);
+ObserveRequest request_from_json(const nlohmann::json& value);
 nlohmann::json to_json(const Observations& observations);
 Observations observations_from_json(const nlohmann::json& value);
 

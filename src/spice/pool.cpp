@@ -5,6 +5,7 @@
 #include <csignal>
 #include <cstdlib>
 #include <cstring>
+#include <ctime>
 #include <deque>
 #include <fstream>
 #include <map>
@@ -89,7 +90,19 @@ bool read_line_blocking(int fd, std::string& buffer, std::string& line) {
 
 }  // namespace
 
+namespace {
+
+// CPU of this worker process so far, ngspice's background thread included
+double process_cpu() {
+  timespec now{};
+  ::clock_gettime(CLOCK_PROCESS_CPUTIME_ID, &now);
+  return static_cast<double>(now.tv_sec) + 1e-9 * static_cast<double>(now.tv_nsec);
+}
+
+}  // namespace
+
 nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string& loaded_deck) {
+  double cpu_start = process_cpu();
   nlohmann::json results = nlohmann::json::array();
   const auto& points = job.at("points");
   std::string deck = job.at("deck").get<std::string>();
@@ -122,11 +135,7 @@ nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string&
         request.stop = tran.at("stop").get<double>();
         request.max_step = tran.at("max_step").get<double>();
         request.max_points = point.at("max_points").get<long>();
-        auto& observe = point.at("observe");
-        request.observe.window_start = observe.at("window_start").get<double>();
-        request.observe.nodes = observe.at("nodes").get<std::vector<std::string>>();
-        request.observe.supplies = observe.at("supplies").get<std::vector<std::string>>();
-        request.observe.levels = observe.at("levels").get<std::vector<double>>();
+        request.observe = measure::request_from_json(point.at("observe"));
         auto run = session.transient(request);
         if (run.ok)
           outcome = {{"ok", true}, {"observations", measure::to_json(run.observations)}};
@@ -140,6 +149,8 @@ nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string&
     results.push_back(outcome);
     if (session.broken()) loaded_deck.clear();
   }
+  // the job's CPU, a deck load included, goes with its first point
+  if (!results.empty()) results[0]["cpu"] = process_cpu() - cpu_start;
   return {{"id", job.at("id")}, {"results", results}, {"broken", session.broken()}, {"loads", loads}};
 }
 

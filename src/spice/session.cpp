@@ -33,6 +33,8 @@ struct State {
   std::unique_ptr<measure::Recorder> recorder;
   std::vector<int> node_index;
   std::vector<int> supply_index;
+  std::vector<std::pair<int, std::string>> state_index;  // every node voltage, for a snapshot
+  std::vector<double> state_values;
   bool mapped = false;
   std::string map_error;
   std::string status;
@@ -91,6 +93,17 @@ int on_init(pvecinfoall info, int, void*) {
       if (name == lower(request.supplies[s]) + "#branch" || name == "i(" + lower(request.supplies[s]) + ")")
         state->supply_index[s] = k;
   }
+  state->state_index.clear();
+  if (request.state)
+    for (int k = 0; k < info->veccount; ++k) {
+      auto name = lower(info->vecs[k]->vecname);
+      // device-internal nodes and branch currents carry a '#'; ngspice makes the internal nodes itself, after the
+      // deck is read, so no .ic can name them
+      if (name == "time" || name.find('#') != std::string::npos || name.rfind("i(", 0) == 0) continue;
+      if (name.rfind("v(", 0) == 0 && name.back() == ')') name = name.substr(2, name.size() - 3);
+      state->state_index.emplace_back(k, name);
+    }
+  state->state_values.assign(state->state_index.size(), 0.0);
   state->mapped = true;
   state->map_error.clear();
   for (size_t n = 0; n < request.nodes.size(); ++n)
@@ -111,6 +124,7 @@ int on_data(pvecvaluesall values, int, int, void*) {
   for (int index : state->node_index) nodes.push_back(values->vecsa[index]->creal);
   for (int index : state->supply_index) currents.push_back(values->vecsa[index]->creal);
   state->recorder->add(values->vecsa[time_index]->creal, nodes, currents);
+  for (size_t k = 0; k < state->state_index.size(); ++k) state->state_values[k] = values->vecsa[state->state_index[k].first]->creal;
   if (state->recorder->points() > state->max_points) {
     state->over_limit = true;
     state->changed.notify_all();
@@ -251,7 +265,7 @@ RunResult Session::transient(const TransientRequest& request) {
     fail("transient needs a positive step, stop, maximum step and point limit");
   command("destroy all");
   command("delete all");
-  std::string saves = "save";
+  std::string saves = request.observe.state ? "save all" : "save";
   for (auto& node : request.observe.nodes) saves += " v(" + node + ")";
   for (auto& supply : request.observe.supplies) saves += " i(" + supply + ")";
   command(saves);
@@ -299,6 +313,8 @@ RunResult Session::transient(const TransientRequest& request) {
   if (run_failure(end).empty()) {
     result.observations = recorder->finish();
     end.end_time = result.observations.end_time;
+    for (size_t k = 0; k < state->state_index.size(); ++k)
+      result.observations.state[state->state_index[k].second] = state->state_values[k];
   }
   result.error = run_failure(end);
   result.ok = result.error.empty();

@@ -46,10 +46,18 @@ void Simulator::submit(const std::string& deck, const Point& point, Done done, T
   running_[id] = {key, std::move(done), tally};
 }
 
+void Simulator::refuse(const std::string& error, Done done) {
+  Outcome outcome;
+  outcome.error = error;
+  hits_.emplace_back(std::move(outcome), std::move(done), nullptr);
+}
+
 void Simulator::deliver(const Outcome& outcome, const Done& done, Tally* tally) {
   ++(outcome.cached ? cached_ : simulated_);
+  cpu_ += outcome.cpu;
   if (tally) {
     ++(outcome.cached ? tally->cached : tally->simulated);
+    tally->cpu += outcome.cpu;
     tally->last = std::chrono::duration<double>(std::chrono::steady_clock::now() - started_).count();
   }
   done(outcome);
@@ -63,7 +71,10 @@ void Simulator::drain() {
       if (!hits_.empty()) {
         auto [outcome, done, tally] = std::move(hits_.front());
         hits_.pop_front();
-        deliver(outcome, done, tally);
+        if (outcome.cached)
+          deliver(outcome, done, tally);
+        else
+          done(outcome);
         continue;
       }
       auto [id, reply] = pool_->next();
@@ -75,6 +86,7 @@ void Simulator::drain() {
       if (results.size() != 1) fail("worker returned the wrong number of results");
       auto& result = results[0];
       Outcome outcome;
+      outcome.cpu = result.value("cpu", 0.0);
       if (result.at("ok").get<bool>()) {
         outcome.ok = true;
         outcome.observations = measure::observations_from_json(result.at("observations"));

@@ -31,6 +31,7 @@ struct Outcome {
   std::string error;
   measure::Observations observations;
   bool cached = false;
+  double cpu = 0;  // seconds of the worker's CPU, deck load included; none for a run from the cache
 };
 
 struct Batch {
@@ -43,6 +44,7 @@ struct Tally {
   long simulated = 0;
   long cached = 0;
   double last = 0;
+  double cpu = 0;  // workers' seconds for the runs simulated
 };
 
 // Runs points through the cache and the worker pool, one job a point. A part submits a point with what to do with
@@ -55,6 +57,9 @@ class Simulator {
   Simulator(Kit kit, std::filesystem::path build_root, int jobs, long max_points);
 
   void submit(const std::string& deck, const Point& point, Done done, Tally* tally = nullptr);
+  // A point that can't be run, such as one whose snapshot failed, handed back with its error in turn; it counts as
+  // no run
+  void refuse(const std::string& error, Done done);
   void drain();
 
   // every point of the batches, submitted and drained; only where nothing else is owed
@@ -66,6 +71,7 @@ class Simulator {
   std::string digest(const std::string& deck);
   long simulated() const { return simulated_; }
   long cached() const { return cached_; }
+  double cpu() const { return cpu_; }
   long loads() const { return pool_->loads(); }
   int workers() const { return pool_->size(); }
 
@@ -85,7 +91,8 @@ class Simulator {
   std::map<std::string, std::string> digests_;
   long simulated_ = 0;
   long cached_ = 0;
-  std::deque<std::tuple<Outcome, Done, Tally*>> hits_;
+  double cpu_ = 0;
+  std::deque<std::tuple<Outcome, Done, Tally*>> hits_;  // a refused point has no tally and is not cached
   std::map<long, Waiting> running_;
   std::chrono::steady_clock::time_point started_;
   bool draining_ = false;
