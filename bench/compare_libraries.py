@@ -42,7 +42,7 @@ def main(first, second):
     for key in sorted(set(new) ^ set(old)):
         print('only in', first if key in new else second, key)
         status = 1
-    kinds, steps = {}, []
+    kinds, steps, absolute = {}, [], {}
     for key in sorted(set(new) & set(old)):
         a, b = new[key], old[key]
         if len(a) != len(b):
@@ -61,11 +61,13 @@ def main(first, second):
         else:
             worst = max(abs(x - y) / max(abs(y), 1e-12) for x, y in zip(a, b)) * 100
         kinds.setdefault(kind, []).append((worst, key))
+        absolute.setdefault(kind, []).append(max(abs(x - y) for x, y in zip(a, b)))
     for kind, items in sorted(kinds.items()):
         items.sort(reverse=True)
         unit = 'ps' if kind.endswith('_constraint') else '%'
         moved = sum(1 for worst, _ in items if worst > 0)
-        print(f'{kind}: {len(items)} tables, {moved} moved, worst {items[0][0]:.3g} {unit} in {items[0][1]}')
+        largest = '' if unit == 'ps' else f' (largest change {max(absolute[kind]):.3g} in the file\'s unit)'
+        print(f'{kind}: {len(items)} tables, {moved} moved, worst {items[0][0]:.3g} {unit}{largest} in {items[0][1]}')
     if steps:
         steps.sort(reverse=True)
         past = sum(1 for step, _ in steps if step > 1)

@@ -753,8 +753,9 @@ Review of the fourth plan changes
 A held-out timed design and a study of where a constraint run spends its CPU led to three changes: the set-up
 sequence of a bench deck simulated once as a snapshot, pin capacitance taken at a stated slew, and a floor for the
 capture search of the method. One reviewer was given the specification, the plan and the review record, and asked
-to break them. The two rows below belong to the parts built now. R10-1, R10-2 and R10-5 (the snapshot, the capture
-search and the budgets) wait for their parts.
+to break them. R10-3 and R10-4 came with the pin capacitance and SDF work, and R10-1 and R10-5 with the set-up
+snapshot. R10-2 belongs to the capture search of the method and waits for it, apart from the leakage benches'
+abstol, which came with the snapshot.
 
 .. list-table::
    :header-rows: 1
@@ -765,6 +766,28 @@ search and the budgets) wait for their parts.
      - Severity
      - Fix
      - Test or run
+   * - R10-1
+     - A snapshot required to settle every node within 1 mV over its last time unit never settles on
+       sg13g2_dfrbp_2: net9, between two off NMOS and pushed to -0.20 V by an edge, still moves 1.29 mV at
+       tt_1p20V_25C twelve time units after the last edge, falling off as about 1/t. Every deck would fail.
+     - critical
+     - The snapshot ends exactly where a whole-sequence run would begin its lead-in, half a time unit before the
+       earliest timed edge, so the state is the one the sequence reaches, drift included. Only the outputs, which
+       see the point's loads, must have moved by no more than 1 mV over the last time unit. The state is part of
+       each point's deck text and so of its cache key.
+     - ``Snapshot.AnOutputPastTheSettleBoundFailsIt`` (1.1 mV fails, 0.9 mV passes, both orders of two outputs),
+       ``Snapshot.AnInternalNodeStillDriftingDoesNotFailIt`` (2 mV), ``Snapshot.AFailedSnapshotFailsEveryPointOfItsDeck``,
+       ``Snapshot.APointIsNeverRunFromAStaleSnapshot``; setup and hold of sg13g2_dfrbp_2, latch setup of
+       sg13g2_dlhq_1 and the enable latch of sg13g2_slgcp_1 against whole-sequence runs within 0.06 ps.
+   * - R10-2
+     - In the capture search a snapshot that has not settled is an error, while only "does not capture" leads to
+       the retries at 10 and 100 times the time. At the 0.05 V floor an NMOS of the cells carries 0.155 pA, below
+       ngspice's default abstol of 1 pA.
+     - major
+     - The capture bench will run its whole sequence (not built yet). ``decks/leakage.sp`` sets abstol to 1 fA. At
+       tt_1p20V_25C and ff_1p32V_m40C that moved no state of sg13g2_dlhq_1 by more than 3e-5 percent, because its
+       currents there are 250 to 560 pA. It matters near threshold.
+     - ``LeakageBench.DeckLowersTheCurrentFloorToOneFemtoampere``; the capture half comes with the method.
    * - R10-3
      - With ``rise_capacitance_range`` written, OpenSTA 3.1 takes the range in place of ``rise_capacitance``, so its
        late analysis used 4.47 fF for CLK of sg13g2_dfrbp_2, and sg13g2_buf_1 into 4.47 fF is 11.4 percent slower

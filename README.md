@@ -21,7 +21,7 @@ Each installs any missing Debian package first (through sudo when not run as roo
 
 | Command | What it does |
 |---|---|
-| `make audit` | builds, characterises the six cells at the three kit corners (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib` on `JOBS` workers (default: every core), and merges each corner into `build/lib/overdrive_CORNER.lib` |
+| `make audit` | builds, characterises the six cells at the three kit corners (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib` on `JOBS` workers (default: every core), and merges each corner into `build/lib/overdrive_CORNER.lib`; with `CORNER` and `CELLS`, only those cells of one corner, one at a time (Budgets, below) |
 | `make sample` | proves the CI sample (`ci/sample.toml`) again against `lib/` and writes it to `build/lib/CORNER/CELL.lib` |
 | `make test` | builds and runs the unit tests (GoogleTest), the bad-input test and the test of `make paths` with a cell missing, through ctest |
 | `make findings` | compares every table that the kit ships for our cells with ours, at each kit corner with libraries under `LIBS` (default `lib`), and writes `build/findings/findings.csv`, `findings.md` and a histogram PNG per corner (Findings, below) |
@@ -300,6 +300,10 @@ integrates every source over two windows of 10^5 time units each. The value is t
 the two agree within 1 percent. Every source counts, because an input held high feeds gate leakage into the cell
 (about 12 percent of the total in state D & GATE & Q of sg13g2_dlhq_1). An output that leaves the glitch bound
 of its intended level in either window fails the state, and the cell's leakage and power are left out and listed.
+Leakage decks lower ngspice's convergence floor on currents (`abstol`) from its default of 1 pA to 1 fA, because
+an NMOS of these cells carries 0.155 pA at 0.05 V and -40 C. At the kit corners, where a state of sg13g2_dlhq_1
+draws 250 to 560 pA, that moved no state by more than 3e-5 percent at tt_1p20V_25C and ff_1p32V_m40C (measured
+with a program outside the tree), so the committed leakage tables, made before the change, stand.
 
 ## Simulator, workers and cache
 
@@ -352,6 +356,50 @@ constraint and pulse-width table of the committed library once the cell passes a
 resolution and fails at it less, at each index point. Each library's header lists the tables it kept, and the gate
 reports in `doc/` are still those of the audits that made them. The rebuild started from an empty cache, so every
 delay and energy of the committed libraries now comes from nine-digit decks.
+
+### Set-up snapshots
+
+Every point of a delay, input-power, constraint or pulse-width deck shares the deck's set-up sequence, the edges
+that write the stored state before the timed edges. That sequence is simulated once per deck, as a cached run of
+its own that ends half a time unit (`lead_in_units` in `grids/limits.toml`) before the earliest timed edge of any
+point. The voltage of every circuit node at that time, the cell's internal nodes included, goes into the points'
+deck as `.ic`, and each point then simulates only the lead-in and its timed edges, with every source starting at
+its last set-up level. A point is written in whole-sequence time, moved to start at the snapshot and its
+observations moved back, so the measurements see the times a whole run would give.
+
+The state is the one the sequence reaches, not a DC state. A node between two off transistors (net9 of
+sg13g2_dfrbp_2, pushed to -0.20 V by an edge) still drifts through leakage and drifts on from the snapshot as it
+would have. Only the outputs see a point's loads, so every output must have moved by no more than 1 mV over the
+snapshot's last time unit (`window_units`, `settled_mv`). Otherwise the snapshot fails, and every point of its deck
+fails with its error and no value. The state is part of each point's deck text, so it is part of every point's
+cache key, and a point is never taken from the cache of another snapshot.
+
+The points start without `uic`. ngspice finds their operating point with every node of the `.ic` held at its
+snapshot value and then lets go. The PSP devices that `.spiceinit` loads have nodes of their own (`#gp`, `#si`,
+`#noi`), which ngspice makes after it has read the deck, so no `.ic` can name them. With `uic` they start at 0 V,
+and Q of sg13g2_dfrbp_2 crossed half VDD within 0.02 ps of the start in a setup run at tt_1p20V_25C. Solved with
+the other nodes held, they are consistent, and the same run gave CLK-to-Q within 0.006 ps of the whole sequence.
+
+The probe keeps the whole sequence, because the time unit it finds is not known before it. Leakage decks keep theirs
+too, because each state's two windows follow a hold of a million time units that is the measurement itself, and so
+do pin capacitance decks, which run one to four points each and hand the pin from a held source to the ramp
+current inside the run. `--whole-sequence` runs every point with its set-up, as before the snapshots, to compare
+the two.
+
+Measured against whole-sequence runs at the first index point of tt_1p20V_25C, with the search resolution cut to
+about 0.01 ps (`Snapshot` tests):
+
+| Constraint | From the snapshot | Whole sequence |
+|---|---|---|
+| setup_rising D of sg13g2_dfrbp_2 | 124.455 ps | 124.484 ps |
+| hold_rising D of sg13g2_dfrbp_2 | -36.159 ps | -36.217 ps |
+| setup_falling D of sg13g2_dlhq_1 (latch transparent through the set-up) | 93.958 ps | 93.972 ps |
+| setup_rising GATE of sg13g2_slgcp_1 (enable latch) | 92.364 ps | 92.369 ps |
+
+Reference and pushed-out delays agree within 0.07 ps. A boundary that moves by a few hundredths of a picosecond
+can still end a search one bisection step away where a trial falls between the two boundaries. At the product's
+resolution of 1.56 ps, setup of sg13g2_dfrbp_2 above ended at 124.475 ps from the snapshot and 125.707 ps with
+the whole sequence, both correct within their resolution.
 
 An audit prints a progress line every 500 runs: the cells and constraint tables done of all, the runs so far with
 those from the cache, and the stage of each open table. Because every result is in the cache the moment it comes
@@ -578,25 +626,44 @@ can shorten it. Of the constraint runs, the re-proof of the hold table took 72 s
 each before), 844 gate verdict runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194
 runs.
 
-A full audit of sg13g2_dfrbp_2 at tt_1p20V_25C from an empty cache, with every table built afresh on 6 workers
-pinned to 6 cores while CI ran on the other 2, gives the cost of a whole cell:
+A full audit of sg13g2_dfrbp_2 at tt_1p20V_25C from an empty cache, with every table built afresh, gives the cost
+of a whole cell. The three runs below were made on 4 workers pinned to cores 4 to 7 of this machine, while other
+audits ran on cores 0 to 3. CPU is that of the whole process tree, from `/usr/bin/time`.
 
-| Commit | Runs | Wall (s) | CPU (s) | Busy cores | Constraint runs | Runs a search (409 searches) |
-|---|---|---|---|---|---|---|
-| 9e61d27, committed library | | | | | 10,330 | 8.44 |
-| d3e7ce1 | 11,562 | 1,148 | 6,764 | 5.89 (98 %) | 10,341 | 8.46 |
-| fe88669 | 11,065 | 1,453 | 7,741 | 5.33 (89 %) | 9,838 | 7.23 |
+| Build | Runs simulated | Wall (s) | CPU (s) | Busy cores | CPU a run (s) |
+|---|---|---|---|---|---|
+| commit 51d75e1, before the snapshot | 11,212 | 898 | 3,561 | 3.96 (99 %) | 0.318 |
+| commit 7a4e297 with `--whole-sequence` | 11,188 | 854 | 3,367 | 3.94 (99 %) | 0.301 |
+| commit 7a4e297, from snapshots | 11,246 | 410 | 1,608 | 3.92 (98 %) | 0.143 |
 
-Both libraries were identical to the committed one apart from their header. The first row's counts are those of
-`doc/constraint_gate_tt_1p20V_25C.md`, whose runs were made by several processes sharing one cache, so it has no
-single time for the cell. The committed libraries of the six cells took about 114,000 runs. At 0.59 to 0.70 s of
-CPU a run and 89 to 98 percent of 8 cores busy, a full corner would need about 2.4 to 3.1 hours on 8 cores, against
-about three and a half hours before this change. That is an estimate; the six cells were not audited whole with this change.
+The first two libraries are identical to the one committed before, value for value, and the third is the one now
+committed. The snapshot runs (one per deck) are among the runs it counts. The workers' own count of their CPU, which
+the audit now prints per stage, splits the saving by bench kind:
 
-The rebuild for the stated-slew pin capacitance (`--keep-constraints`, one cell at a time on 8 workers, from an
-empty cache, while other work shared the machine) took 1,224 s and 22,810 runs at tt_1p20V_25C and 1,108 s at
-ss_1p08V_125C. At ff_1p32V_m40C the first cells were run at a stated slew of 30 ps before it became 40 ps, and the
-second pass took every run but the capacitance from the cache, so its time is not one number.
+| Bench | CPU a run, whole sequence (s) | From snapshots (s) | Saving |
+|---|---|---|---|
+| constraints and pulse widths (9,807 runs) | 0.282 | 0.139 | 2.03 times |
+| delay and transition (about 1,170 runs) | 0.438 | 0.144 | 3.04 times |
+| input power (196 and 224 runs) | 0.281 | 0.169 | 1.66 times |
+| leakage, whole sequence in both (24 runs) | 0.453 | 0.395 | |
+| pin capacitance, whole sequence in both (11 runs) | 1.65 | 1.63 | |
+
+The audit of the snapshot commit ran with `decks/leakage.sp` as it was before its abstol line, which came later in
+the same commit.
+
+### Building a corner one cell at a time
+
+A corner is built and committed one cell at a time, so that a stop loses at most the cell in hand:
+
+    make audit CORNER=tt_0p60V_125C CELLS=sg13g2_dlhq_1,sg13g2_dfrbp_2 JOBS=8
+
+Each cell is its own audit. Its library goes to `lib/CORNER/CELL.lib` and its gate report to
+`doc/constraint_gate_CORNER_CELL.md` as soon as it is done. signoff then judges it with its corner's configuration
+(`signoff run signoff/overdrive.toml --only liberty,arcs,reference` at the kit corners), and the library is committed with its
+rows of `signoff/pending` (its `present` row gone, any `miss:` row added) once that passes. A corner is split
+across sessions by the cells each one names, and across machines the same way: each machine runs its own cells with
+its own `build/` cache and commits only their libraries, and `make libs` merges whatever `lib/CORNER` holds. An
+audit that stops is started again with the same command, and the cache gives back every run that had come back.
 
 ### The ss and ff corners
 
