@@ -4,11 +4,11 @@ Every gate point must pass at the interpolated value plus the band of 5 percent 
 
 | Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points (centres) | Verdict runs (at centres) | Tables refined after a gate miss (rounds, runs) | Worst miss |
 |---|---|---|---|---|---|---|---|---|---|
-| hold | 8 | 0 | 480 | 7.23, 19 | 1093 | 2925 (404) | 8146 (808) | 2 (2, 2364) | none |
-| pulse width | 3 | 0 | 15 | 10, 13 | 15 | 24 (0) | 78 (0) | 0 (0, 0) | none |
-| recovery | 1 | 0 | 56 | 7.93, 17 | 111 | 320 (42) | 862 (84) | 0 (0, 0) | none |
-| removal | 1 | 0 | 36 | 8.44, 17 | 78 | 195 (25) | 546 (50) | 0 (0, 0) | none |
-| setup | 8 | 0 | 452 | 7.15, 17 | 1018 | 2783 (383) | 7694 (766) | 2 (2, 2701) | none |
+| hold | 8 | 0 | 480 | 2.05, 6 | 0 | 2789 (369) | 5578 (738) | 0 (0, 0) | none |
+| pulse width | 3 | 0 | 15 | 2, 2 | 0 | 24 (0) | 48 (0) | 0 (0, 0) | none |
+| recovery | 1 | 0 | 56 | 2, 2 | 0 | 320 (42) | 640 (84) | 0 (0, 0) | none |
+| removal | 1 | 0 | 36 | 2.03, 3 | 0 | 195 (25) | 390 (50) | 0 (0, 0) | none |
+| setup | 8 | 0 | 452 | 2.06, 6 | 0 | 2603 (343) | 5206 (686) | 0 (0, 0) | none |
 
 A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
 
@@ -20,28 +20,28 @@ A passing gate point bounds the error by its band without measuring it. The wide
 
 | Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |
 |---|---|---|---|---|---|---|
-| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, rise_constraint | 6x6 | 288 | 546 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, fall_constraint | 10x11 | 697 | 2116 | 66 | 1 | written |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, rise_constraint | 6x5 | 257 | 440 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint | 11x11 | 741 | 2296 | 64 | 1 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, rise_constraint | 6x6 | 288 | 546 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, fall_constraint | 10x10 | 652 | 1882 | 58 | 1 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, rise_constraint | 6x5 | 258 | 440 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, fall_constraint | 11x10 | 692 | 2014 | 58 | 1 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 7x8 | 414 | 860 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 6x6 | 281 | 546 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 9x7 | 517 | 990 | 39 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 6x4 | 223 | 334 | 19 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 5x6 | 263 | 440 | 33 | 0 | written |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 6x8 | 350 | 758 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 6x5 | 263 | 440 | 27 | 0 | written |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 9x8 | 521 | 1192 | 45 | 0 | written |
-| sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint | 7x8 | 444 | 862 | 44 | 0 | written |
-| sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint | 6x6 | 304 | 546 | 0 | 0 | written |
-| sg13g2_sdfrbpq_1 min_pulse_width of CLK high | 6x1 | 58 | 34 | 22 | 0 | written |
-| sg13g2_sdfrbpq_1 min_pulse_width of CLK low | 4x1 | 43 | 18 | 13 | 0 | written |
-| sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low | 5x1 | 49 | 26 | 18 | 0 | written |
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, rise_constraint | 6x6 | 72 | 390 | 31 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, fall_constraint | 10x11 | 225 | 1336 | 61 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, rise_constraint | 6x5 | 60 | 316 | 25 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint | 11x11 | 250 | 1480 | 61 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, rise_constraint | 6x6 | 77 | 390 | 31 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, fall_constraint | 10x10 | 213 | 1206 | 55 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, rise_constraint | 6x5 | 60 | 316 | 25 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, fall_constraint | 11x10 | 225 | 1336 | 55 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 7x8 | 114 | 640 | 43 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 6x6 | 72 | 390 | 31 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 9x7 | 126 | 728 | 37 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 6x4 | 48 | 242 | 19 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 5x6 | 60 | 316 | 31 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 6x8 | 99 | 538 | 43 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 6x5 | 66 | 316 | 25 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 9x8 | 147 | 844 | 43 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint | 7x8 | 112 | 640 | 43 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint | 6x6 | 73 | 390 | 0 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 min_pulse_width of CLK high | 6x1 | 12 | 20 | 16 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 min_pulse_width of CLK low | 4x1 | 8 | 12 | 10 | 0 | re-proved at the committed index and gate points |
+| sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low | 5x1 | 10 | 16 | 13 | 0 | re-proved at the committed index and gate points |
 
-25678 constraint runs in all.
+14689 constraint runs in all.
 
-Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_sdfrbpq_1 --out lib` with ngspice-45; each library's header gives its run.
+Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_sdfrbpq_1 --reprove --keep-from lib --out /work/runs/reprove/lib --build /work/runs/reprove/build` with ngspice-45; each library's header gives its run.
