@@ -70,6 +70,12 @@ struct Bench {
   }
   Bench(const Bench&) = delete;
   Bench& operator=(const Bench&) = delete;
+
+  const overdrive::characterise::ConstraintArc& arc(const std::string& timing_type, const std::string& pin) const {
+    for (auto& item : cell.constraints)
+      if (item.timing_type == timing_type && item.pin == pin) return item;
+    overdrive::fail("no " + timing_type + " of " + pin + " in " + cell.name);
+  }
 };
 
 }  // namespace test_support

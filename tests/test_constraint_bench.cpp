@@ -27,11 +27,6 @@ constexpr double ps = 1e-12;
 struct Setting : Bench {
   using Bench::Bench;
   ConstraintCell constraints() { return {&cell, &context, &axis, {}, false, nullptr, false, {}, {}}; }
-  const ConstraintArc& arc(const std::string& timing_type, const std::string& pin) const {
-    for (auto& item : cell.constraints)
-      if (item.timing_type == timing_type && item.pin == pin) return item;
-    fail("no " + timing_type + " of " + pin);
-  }
 };
 
 // The first index point, where every constraint is small enough for its resolution to lie well inside 2 percent of

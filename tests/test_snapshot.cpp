@@ -112,11 +112,6 @@ struct SnapshotBench : Bench {
   ConstraintCell constraints(const DeckContext& deck_context) {
     return {&cell, &deck_context, &axis, {}, false, nullptr, false, {}, {}};
   }
-  const ConstraintArc& arc(const std::string& timing_type, const std::string& pin) const {
-    for (auto& item : cell.constraints)
-      if (item.timing_type == timing_type && item.pin == pin) return item;
-    fail("no " + timing_type + " of " + pin);
-  }
 };
 
 // The boundary at the first index point, searched from the snapshot and with the whole set-up sequence to about

@@ -88,10 +88,6 @@ bool read_line_blocking(int fd, std::string& buffer, std::string& line) {
   ::_exit(status);
 }
 
-}  // namespace
-
-namespace {
-
 // CPU of this worker process so far, ngspice's background thread included
 double process_cpu() {
   timespec now{};

@@ -594,16 +594,18 @@ slews of their own in the bench, because their index is scaled by the corner's s
 
 `bench/throughput.sh` characterises sg13g2_dlhq_1 at tt_1p20V_25C from an empty cache, with only its hold_falling
 rise_constraint built afresh and the other constraint tables kept after their verdict pairs, once on 2 workers
-pinned to 2 cores and once on one worker per core. It prints wall time, CPU time, the cores kept busy, the runs and
-the mean runs a search, and fails when the two libraries differ apart from their command line. It is not part of
-CI. On this 8-core machine, before the change (commit 6af79ff) and after it (commit 9ada61c):
+pinned to 2 cores and once on one worker per core. It prints wall time, CPU time, the cores kept busy, the runs, the
+CPU a run and the mean runs a search. It fails when the two libraries differ apart from their command line, and when
+the workers' own count of their CPU, which the audit prints, is more than the whole process tree's or less than half
+of it. It is not part of CI. The CPU a run in the table below is its CPU over its runs, worked out afterwards for
+commits that did not print it. On this 8-core machine, before the change (commit 6af79ff) and after it (commit 9ada61c):
 
-| Commit | Workers | Wall (s) | CPU (s) | Busy cores | Runs | Runs a search |
-|---|---|---|---|---|---|---|
-| 6af79ff | 2 | 239.4 | 414.2 | 1.73 (86 %) | 1,954 | 8.6 |
-| 6af79ff | 8 | 123.7 | 485.8 | 3.93 (49 %) | 1,954 | 8.6 |
-| 9ada61c | 2 | 265.7 | 521.4 | 1.96 (98 %) | 1,958 | 8.69 |
-| 9ada61c | 8 | 73.3 | 515.1 | 7.03 (88 %) | 1,958 | 8.69 |
+| Commit | Workers | Wall (s) | CPU (s) | Busy cores | Runs | CPU a run (s) | Runs a search |
+|---|---|---|---|---|---|---|---|
+| 6af79ff | 2 | 239.4 | 414.2 | 1.73 (86 %) | 1,954 | 0.212 | 8.6 |
+| 6af79ff | 8 | 123.7 | 485.8 | 3.93 (49 %) | 1,954 | 0.249 | 8.6 |
+| 9ada61c | 2 | 265.7 | 521.4 | 1.96 (98 %) | 1,958 | 0.266 | 8.69 |
+| 9ada61c | 8 | 73.3 | 515.1 | 7.03 (88 %) | 1,958 | 0.263 | 8.69 |
 
 The busy share is the figure to compare. The CPU time of one and the same set of runs varies by a fifth from run
 to run here: a second run of 6af79ff on 2 workers took 296.5 s and 514.1 s of CPU, and two runs of commit d3e7ce1,
