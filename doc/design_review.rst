@@ -811,6 +811,48 @@ abstol, which came with the snapshot.
        (``paths:sdf`` for the SDF), and a part left out under ``miss:*``.
      - ``PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta``; ``signoff lock`` and signoff's lock check
        in CI.
+   * - R10-5
+     - The budgets did not add up. A fresh build of the program takes 127 s on 2 cores, so the two device faults
+       alone would take 254 s of the device stage's 360 s, and the snapshot divides only part of a corner's cost.
+     - major
+     - Fault builds run ``make build`` into a fresh tree at the depth of ``build/cmake``, with ccache and
+       ``CCACHE_BASEDIR`` at the root, so only the unity unit that a patch touches compiles. A corner is built and
+       committed one cell at a time (``make audit CORNER=... CELLS=...``), and its cost is restated from measured
+       CPU a run.
+     - CI of commit 68e3809 on 2 cores: faults 79 s where they took 161 s, each fault 17 s to build and run from the
+       sample's cache. The README's Budgets give the measured full audit of sg13g2_dfrbp_2 and the corner estimate.
+
+Found by the snapshot work
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SN-1
+     - Starting a point with ``uic`` leaves the nodes that the PSP devices make for themselves (``#gp``, ``#si``,
+       ``#noi``) at 0 V, because ngspice makes them after it reads the deck and no ``.ic`` can name them. In a
+       hand-written setup deck of sg13g2_dfrbp_2 at tt_1p20V_25C, Q crossed half VDD within 0.02 ps of the start.
+     - major
+     - Points start without ``uic``: ngspice solves the operating point with every node of the ``.ic`` held, so the
+       devices' own nodes agree with the snapshot, and then lets go. The same deck gave CLK-to-Q within 0.006 ps of
+       its whole sequence.
+     - ``Snapshot`` tests against whole-sequence runs; ``Session.StateHoldsEveryNodeAtTheEnd`` (no ``#`` node in a
+       state).
+   * - SN-2
+     - A constraint boundary that the snapshot moves by 0.035 ps can end a product search one bisection step away,
+       where a trial falls between the two boundaries: setup of sg13g2_dfrbp_2 ended at 124.475 ps from the
+       snapshot and 125.707 ps with the whole sequence, at a resolution of 1.56 ps.
+     - minor
+     - None needed, because both are correct within their resolution and a re-proof accepts a point within one
+       resolution. The comparison tests search to about 0.01 ps instead.
+     - ``Snapshot.SetupOfDfrbp2AgainstTheWholeSequence`` and the three like it; the re-proof of tt_1p20V_25C in the
+       README.
 
 Found by the pin capacitance and SDF work
 -----------------------------------------

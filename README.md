@@ -375,9 +375,10 @@ cache key, and a point is never taken from the cache of another snapshot.
 
 The points start without `uic`. ngspice finds their operating point with every node of the `.ic` held at its
 snapshot value and then lets go. The PSP devices that `.spiceinit` loads have nodes of their own (`#gp`, `#si`,
-`#noi`), which ngspice makes after it has read the deck, so no `.ic` can name them. With `uic` they start at 0 V,
-and Q of sg13g2_dfrbp_2 crossed half VDD within 0.02 ps of the start in a setup run at tt_1p20V_25C. Solved with
-the other nodes held, they are consistent, and the same run gave CLK-to-Q within 0.006 ps of the whole sequence.
+`#noi`), which ngspice makes after it has read the deck, so no `.ic` can name them. With `uic` they start at 0 V.
+In a hand-written setup deck of sg13g2_dfrbp_2 at tt_1p20V_25C, run in the ngspice program from such a state, Q
+then crossed half VDD within 0.02 ps of the start. Solved with the other nodes held, they are consistent, and the
+same deck gave CLK-to-Q within 0.006 ps of its whole sequence.
 
 The probe keeps the whole sequence, because the time unit it finds is not known before it. Leakage decks keep theirs
 too, because each state's two windows follow a hold of a million time units that is the measurement itself, and so
@@ -385,8 +386,8 @@ do pin capacitance decks, which run one to four points each and hand the pin fro
 current inside the run. `--whole-sequence` runs every point with its set-up, as before the snapshots, to compare
 the two.
 
-Measured against whole-sequence runs at the first index point of tt_1p20V_25C, with the search resolution cut to
-about 0.01 ps (`Snapshot` tests):
+Measured against whole-sequence runs at the first index point of tt_1p20V_25C, on the tests' fixed time axis and
+with the search resolution cut to about 0.01 ps (`Snapshot` tests):
 
 | Constraint | From the snapshot | Whole sequence |
 |---|---|---|
@@ -395,7 +396,7 @@ about 0.01 ps (`Snapshot` tests):
 | setup_falling D of sg13g2_dlhq_1 (latch transparent through the set-up) | 93.958 ps | 93.972 ps |
 | setup_rising GATE of sg13g2_slgcp_1 (enable latch) | 92.364 ps | 92.369 ps |
 
-Reference and pushed-out delays agree within 0.07 ps. A boundary that moves by a few hundredths of a picosecond
+Reference and pushed-out delays agree within 0.04 ps. A boundary that moves by a few hundredths of a picosecond
 can still end a search one bisection step away where a trial falls between the two boundaries. At the product's
 resolution of 1.56 ps, setup of sg13g2_dfrbp_2 above ended at 124.475 ps from the snapshot and 125.707 ps with
 the whole sequence, both correct within their resolution.
@@ -423,8 +424,8 @@ Two transition tables moved by more than 0.5 percent: the preset arc of sg13g2_d
 640.8 ps and 3.8 fF) and the GCLK fall of sg13g2_slgcp_1 (40.81 to 40.59 ps at 951.9 ps and 1 fF). Both move
 either way from point to point. At the first of them, on the fixed time axis of the tests, the snapshot gave
 44.62 ps and the whole sequence 44.51 ps, while both benches at reltol 1e-6 and a twentieth of the time step gave
-44.02 ps. The two benches therefore differ by the integration's own error at the committed tolerances, which
-stay as they are, and the committed tables carry that error either way
+44.02 ps. There the two benches differ by less than either differs from the tighter run, so the change is of the
+size of the integration's own error at the committed tolerances, which stay as they are
 (`Snapshot.DelayAndTransitionAgainstTheWholeSequence` holds the two within 0.5 percent at that point).
 
 An audit prints a progress line every 500 runs: the cells and constraint tables done of all, the runs so far with
@@ -598,7 +599,8 @@ pinned to 2 cores and once on one worker per core. It prints wall time, CPU time
 CPU a run and the mean runs a search. It fails when the two libraries differ apart from their command line, and when
 the workers' own count of their CPU, which the audit prints, is more than the whole process tree's or less than half
 of it. It is not part of CI. The CPU a run in the table below is its CPU over its runs, worked out afterwards for
-commits that did not print it. On this 8-core machine, before the change (commit 6af79ff) and after it (commit 9ada61c):
+commits that did not print it. On this 8-core machine, before the change of search starts (commit 6af79ff), after it
+(commit 9ada61c), and with the set-up snapshots (commit 9951e87, with nothing else running):
 
 | Commit | Workers | Wall (s) | CPU (s) | Busy cores | Runs | CPU a run (s) | Runs a search |
 |---|---|---|---|---|---|---|---|
@@ -606,11 +608,15 @@ commits that did not print it. On this 8-core machine, before the change (commit
 | 6af79ff | 8 | 123.7 | 485.8 | 3.93 (49 %) | 1,954 | 0.249 | 8.6 |
 | 9ada61c | 2 | 265.7 | 521.4 | 1.96 (98 %) | 1,958 | 0.266 | 8.69 |
 | 9ada61c | 8 | 73.3 | 515.1 | 7.03 (88 %) | 1,958 | 0.263 | 8.69 |
+| 9951e87 (snapshots) | 2 | 70.0 | 137.0 | 1.96 (98 %) | 1,999 | 0.069 | 8.69 |
+| 9951e87 (snapshots) | 8 | 25.6 | 187.1 | 7.31 (91 %) | 1,999 | 0.094 | 8.69 |
 
 The busy share is the figure to compare. The CPU time of one and the same set of runs varies by a fifth from run
 to run here: a second run of 6af79ff on 2 workers took 296.5 s and 514.1 s of CPU, and two runs of commit d3e7ce1,
 whose runs are the same in number, took 480.2 and 492.2 s of CPU on 2 workers and 487.6 and 540.0 s on 8. The
-libraries of every run were identical apart from their command line, before and after the change.
+libraries of every run were identical apart from their command line, before and after the change. With the
+snapshots a run costs a quarter to a third of what it did on this table, whose runs are mostly constraint runs of
+the latch.
 
 The mean runs a search did not move on this table. Only 8 of its 42 searches have two neighbours on their line of
 constrained slews, 8 start cold or from one neighbour, and the 26 points that probes added took as many runs in all
@@ -621,38 +627,36 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit cb1ffe1 with an empty HOME,
-pinned to 2 cores with taskset, where the packages were already installed and nothing else ran on those cores.
-Earlier runs of older commits on the same machine varied by 10 percent or more in total time, so a stage's time
-here is good to about that.
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit 68e3809 with an empty HOME,
+pinned to cores 0 and 1 with taskset, where the packages were already installed. Audits for the throughput tables
+below ran on cores 4 to 7 meanwhile. Earlier runs of older commits on the same machine varied by 10 percent or more
+in total time, so a stage's time here is good to about that.
 
-| Stage | Measured on 2 cores | Budget |
-|---|---|---|
-| packages | 0 s | 1 min |
-| build, unit and bench tests | 435 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 516 s | 15 min |
-| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 47 s | with the sample |
-| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 72 s | 3 min |
-| signoff, kit corners (logic once, arcs per corner, faults) | 369 s | 11 min |
-| device sweep, playback, two device faults | not built | 6 min |
-| method at three VDDs for one flop | not built | 3 min |
-| signoff, low-voltage corners | not built | 8 min |
-| total | 1,439 s (24.0 min) | 57 min |
+| Stage | Measured on 2 cores | Before the snapshots (commit cb1ffe1) | Budget |
+|---|---|---|---|
+| packages | 0 s | 0 s | 1 min |
+| build, unit and bench tests | 318 s | 435 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 199 s | 516 s | 15 min |
+| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 20 s | 47 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 63 s | 72 s | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 284 s | 369 s | 11 min |
+| device sweep, playback, two device faults | not built | | 6 min |
+| method at three VDDs for one flop | not built | | 3 min |
+| signoff, low-voltage corners | not built | | 8 min |
+| total | 884 s (14.7 min) | 1,439 s (24.0 min) | 57 min |
 
-Of signoff's 369 s, logic took 140 s, the arcs of the three corners 207 s and the two faults 161 s, partly at
-once. The tests grew by the buffer check of pin capacitance (four edges, each one ramp search and two capacitors)
-and the release-order checks of the SDF, which run the timed-path design at tt once more. At commit e270235 they
-took 496 s, because the hand-written pin-charge deck then ran 8 ns at a 0.5 ps step (327 s on one core); it now
-runs 1.5 ns at 1 ps and gives the same 1.242 fF.
+Of signoff's 284 s, logic took 136 s, the arcs of the three corners 204 s and the two faults 79 s (161 s before),
+partly at once. Each fault's build now compiles only the unity unit that its patch touches, at the flags of
+`make build`, and takes the rest from ccache, which the main build filled. Configured, built and run from the
+sample's cache, a fault took 17 s before its signoff run, where a fresh build alone took 127 s.
 
-The sample took 516 s here and 563 s at commit ad75e05. At ad75e05 the same sample took 996 s in a CI run while
-audits on every core of the machine shared its two cores, and 955 to 1,134 s in earlier measurements, so its share
-of 15 minutes holds only on cores of its own. Its 3,461 runs are 835 of delay and transition, 252 of input power,
-36 of leakage, 21 of pin capacitance (10 before the stated slew, which takes one or two repeats), 4 of the probe and
-2,313 of constraints, and the two workers are busy throughout, so only fewer runs
-can shorten it. Of the constraint runs, the re-proof of the hold table took 72 searches of 2 runs each (7.0
-each before), 844 gate verdict runs and 43 reference runs, and the verdict pairs of the 13 kept tables took 1,194
-runs.
+The sample's 3,525 runs are 849 of delay and transition, 288 of input power, 36 of leakage, 21 of pin capacitance,
+4 of the probe and 2,327 of constraints, the snapshot runs (one per deck) among them. The workers took 0.109 s of
+CPU a run (385 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can shorten it.
+Before the snapshots the same sample took 3,461 runs in 516 s here, and 955 to 1,134 s in earlier measurements
+while other audits shared the machine. Of the 2,313 constraint runs besides the 14 snapshots, the re-proof of the
+hold table took 72 searches of 2 runs each, 844 gate verdict runs and 43 reference runs, and the 13 kept tables
+the other 1,282.
 
 A full audit of sg13g2_dfrbp_2 at tt_1p20V_25C from an empty cache, with every table built afresh, gives the cost
 of a whole cell. The three runs below were made on 4 workers pinned to cores 4 to 7 of this machine, while other
@@ -678,6 +682,34 @@ the audit now prints per stage, splits the saving by bench kind:
 
 The audit of the snapshot commit ran with `decks/leakage.sp` as it was before its abstol line, which came later in
 the same commit.
+
+The saving differs by cell, because a bench whose timed edges are long against its set-up gains little. The clock
+gate's constraint runs hold CLK high for the slowest constrained ramp (2.5 ns, about 35 of its time units) and six
+units more, so its set-up is a small part of each run. The re-proofs of tt_1p20V_25C above were run once from
+snapshots and once with `--whole-sequence` (commit 7a4e297, on 4 workers pinned to 4 cores, from empty caches), and the
+workers' CPU a run was:
+
+| Cell | Whole sequence: all, constraints, delay, input power (s) | From snapshots: all, constraints, delay, input power (s) | Saving, all runs |
+|---|---|---|---|
+| sg13g2_dlhq_1 | 0.126, 0.122, 0.144, 0.183 | 0.067, 0.063, 0.079, 0.128 | 1.88 times |
+| sg13g2_dfrbp_2 | 0.283, 0.274, 0.344, 0.278 | 0.143, 0.137, 0.141, 0.175 | 1.98 times |
+| sg13g2_dllrq_1 | 0.097, 0.089, 0.129, 0.182 | 0.078, 0.074, 0.075, 0.137 | 1.24 times |
+| sg13g2_slgcp_1 | 0.140, 0.145, 0.094, 0.102 | 0.137, 0.146, 0.059, 0.109 | 1.02 times |
+| sg13g2_sdfrbpq_1 | 0.324, 0.315, 0.410, 0.349 | 0.184, 0.180, 0.108, 0.220 | 1.76 times |
+| sg13g2_sdfbbp_1 | 0.361, 0.333, 0.401, 0.496 | 0.208, 0.185, 0.174, 0.346 | 1.74 times |
+
+A re-proof's runs cost about what a full audit's do (0.143 and 0.142 s for sg13g2_dfrbp_2). Weighted by each
+cell's runs in the full audit of ss_1p08V_125C (The ss and ff corners, below), a corner of about 112,500 runs takes about 18,500 s
+of CPU from snapshots against 30,700 s before, 1.66 times less. At 95 percent of 8 cores busy that is about
+41 minutes of wall time instead of 67, and at 98 percent of 2 cores about 2.6 hours instead of 4.4. That is an
+estimate for a 1.2 V corner; the time axis is scaled, so a near-threshold corner should cost about the same, and
+none has been run.
+
+The rebuild for the stated-slew pin capacitance (`--keep-constraints`, one cell at a time on 8 workers, from an
+empty cache, while other work shared the machine, before the snapshots) took 1,224 s and 22,810 runs at
+tt_1p20V_25C and 1,108 s at ss_1p08V_125C. At ff_1p32V_m40C the first cells were run at a stated slew of 30 ps
+before it became 40 ps, and the second pass took every run but the capacitance from the cache, so its time is not
+one number.
 
 ### Building a corner one cell at a time
 
@@ -711,10 +743,11 @@ the SCE tables of sg13g2_sdfrbpq_1), its second run is added.
 | sg13g2_sdfbbp_1 | 42,263 | 75.2 + 1.5 | 45,946 | 81.8 + 0.6 |
 | corner | 112,551 | | 111,369 | |
 
-That is about 0.32 s of one core a run, half of the figure above, so a corner takes about 1.25 hours of these 8
+That is about 0.32 s of one core a run before the snapshots, so a corner then took about 1.25 hours of these 8
 cores. A second audit of each corner took all 112,551 and 111,369 runs from the cache in 26 s and wrote libraries
-that differ from the first only in the command they record. sg13g2_sdfrbpq_1 at tt_1p20V_25C was audited again for its SCE tables (28,674 runs, of which 16,629 were
-simulated, in 13 minutes on 7 workers); the other five cells of tt_1p20V_25C are as committed before.
+that differ from the first only in the command they record. Before the snapshots, sg13g2_sdfrbpq_1 at tt_1p20V_25C
+was audited again for its SCE tables (28,674 runs, of which 16,629 were simulated, in 13 minutes on 7 workers).
+All six cells of tt_1p20V_25C have since been made again with the snapshot benches (Set-up snapshots, above).
 
 ## Files
 
