@@ -615,7 +615,7 @@ The busy share is the figure to compare. The CPU time of one and the same set of
 to run here: a second run of 6af79ff on 2 workers took 296.5 s and 514.1 s of CPU, and two runs of commit d3e7ce1,
 whose runs are the same in number, took 480.2 and 492.2 s of CPU on 2 workers and 487.6 and 540.0 s on 8. The
 libraries of every run were identical apart from their command line, before and after the change. With the
-snapshots a run costs a quarter to a third of what it did on this table, whose runs are mostly constraint runs of
+snapshots a run costs 0.26 to 0.36 times what it did on this table, whose runs are mostly constraint runs of
 the latch.
 
 The mean runs a search did not move on this table. Only 8 of its 42 searches have two neighbours on their line of
