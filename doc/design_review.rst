@@ -910,3 +910,45 @@ Found by the findings
        the constraint runs in the cache stay valid.
      - ``KitTableLoads.ACellsOwnLoadsReachPastTheHeader``; ``make findings`` on the committed libraries.
 
+
+Review of the state histories of constraint benches
+---------------------------------------------------
+
+Constraint tables taken from one state history were optimistic where a node floats in the held state. One
+reviewer was given the specification and the plan of the fix (a margin passes only under every history of its
+bench) and asked to break it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - SH-1
+     - Tables from one state history: sg13g2_dlhq_1 latch setup 5.6 ps optimistic from a settled state,
+       sg13g2_sdfbbp_1 SCE hold 6.7 ps after SCE selected SCD.
+     - serious
+     - Each table is the worst of its bench's histories.
+     - ``StateHistory`` tests, kit corners audited again.
+   * - R39-1
+     - A pulse after the recent write misses a pulse after the settled state: sg13g2_dlhq_1 setup_falling
+       fall_constraint at 18.6 ps slews needs 78.37 ps at ss_1p08V_125C against 76.39 ps from the plan's worst
+       history.
+     - serious
+     - Pulses start from the settled state, and each input is also held at its other level until the state
+       settles, then returned; the recent write keeps its own history.
+     - ``StateHistory.HistoriesOfALatchBench``; the gate reports list the histories near each table.
+   * - R39-2
+     - A pulse one settle time before a timed ramp of 4.18 ns would overlap it.
+     - minor
+     - None needed: the earliest timed edge starts one settle time after the last set-up edge, whatever its ramp,
+       and a waveform whose times do not increase is refused.
+     - ``StateHistory.SettledHoldMovesTheStepsAfterIt``.
+   * - R39-3
+     - The plan undercounted histories (up to 14 a bench) and gave no figure for a corner or the sample.
+     - minor
+     - Budgets restated from measured runs.
+     - CI's printed stage times; the README's Budgets.

@@ -286,6 +286,26 @@ TEST(Band, JustPastEachLimit) {
   EXPECT_TRUE(band.misses(std::nan(""), 0));
 }
 
+TEST(Band, AroundAnInterpolatedValueIsTakenAtTheDirectValue) {
+  Band band{5, 2 * ps};
+  // 100 ps lies within 5 percent of every value from 95.238 to 105.263 ps, and so does -100 ps of their negatives
+  for (double sign : {1.0, -1.0}) {
+    auto [low, high] = band.around(sign * 100 * ps);
+    EXPECT_NEAR(sign > 0 ? low : -high, 100 / 1.05 * ps, 1e-6 * ps);
+    EXPECT_NEAR(sign > 0 ? high : -low, 100 / 0.95 * ps, 1e-6 * ps);
+    for (double end : {low, high}) {
+      double outward = end < sign * 100 * ps ? -1 : 1;
+      EXPECT_FALSE(band.misses(end - outward * 0.01 * ps, sign * 100 * ps));
+      EXPECT_TRUE(band.misses(end + outward * 0.01 * ps, sign * 100 * ps));
+    }
+  }
+  // near zero the floor gives the ends
+  auto [low, high] = band.around(10 * ps);
+  EXPECT_NEAR(low, 8 * ps, 1e-6 * ps);
+  EXPECT_NEAR(high, 12 * ps, 1e-6 * ps);
+  EXPECT_THROW(band.around(std::nan("")), Error);
+}
+
 // Constraint tables: probes on the index lines, and the gate (R2-1, R3-5, R3-6)
 
 namespace {
@@ -389,9 +409,11 @@ TEST(ConstraintGrid, GateJustPastFivePercentFails) {
   double value = reference.table().at(point.first, point.second);
   double band = (Band{5, 2 * ps}).at(value);
   ASSERT_GT(band, 2 * ps);
+  // a cell that needs d, with |d - value| the given share of 5 percent of d, above and below the table
+  auto needing = [&](double share, double sign) { return value / (1 - sign * share * 0.05); };
   for (double sign : {1.0, -1.0}) {
-    EXPECT_TRUE(gate_with({{point, value + sign * 0.99 * band}}, 4).passed_gate());
-    auto missed = gate_with({{point, value + sign * 1.01 * band}}, 4);
+    EXPECT_TRUE(gate_with({{point, needing(0.99, sign)}}, 4).passed_gate());
+    auto missed = gate_with({{point, needing(1.01, sign)}}, 4);
     EXPECT_FALSE(missed.passed_gate());
     ASSERT_EQ(missed.misses().size(), 1u);
     EXPECT_NEAR(missed.worst_miss(), 1.01 * band, 0.3 * band);
@@ -533,17 +555,24 @@ TEST(ConstraintGrid, SurfaceThatKeepsMissingIsLeftOutAfterTwoRounds) {
   EXPECT_NE(table.misses().front().find("against a band of"), std::string::npos) << table.misses().front();
 }
 
-TEST(ConstraintGrid, BandAtAGatePointIsTakenAtTheInterpolatedValue) {
-  // the centre of a cell at 100 ps whose cell needs 108 ps: the band is 5 ps at the table's 100 ps, not 5.4 ps at
-  // the cell's 108 ps, in the verdict and in the report
-  Truth truth = [](const Coordinate& point) {
-    return point.first == 500 * ps && point.second == 500 * ps ? 105.3 * ps : 100 * ps;
+TEST(ConstraintGrid, BandAtAGatePointIsTakenAtTheDirectValue) {
+  // the centre of a cell whose corners read 100 ps: a cell that needs 95.1 ps there is 5.15 percent of it away, and
+  // one that needs 105.2 ps 4.94 percent, so the first misses and the second passes, the other way round from a
+  // band taken at the table's 100 ps
+  auto needing = [](double centre) {
+    return Truth([centre](const Coordinate& point) {
+      return point.first == 500 * ps && point.second == 500 * ps ? centre : 100 * ps;
+    });
   };
-  auto table = one_cell({0, 0});
-  drive(table, truth);
-  ASSERT_FALSE(table.passed_gate());
-  ASSERT_EQ(table.misses().size(), 1u);
-  EXPECT_NE(table.misses().front().find("against a band of 5 ps"), std::string::npos) << table.misses().front();
+  auto pessimistic = one_cell({0, 0});
+  drive(pessimistic, needing(95.1 * ps));
+  ASSERT_FALSE(pessimistic.passed_gate());
+  ASSERT_EQ(pessimistic.misses().size(), 1u);
+  EXPECT_NE(pessimistic.misses().front().find("at the direct value"), std::string::npos) << pessimistic.misses().front();
+
+  auto optimistic = one_cell({0, 0});
+  drive(optimistic, needing(105.2 * ps));
+  EXPECT_TRUE(optimistic.passed_gate()) << (optimistic.misses().empty() ? optimistic.error() : optimistic.misses().front());
 }
 
 // Re-proving a committed table (R7-4)

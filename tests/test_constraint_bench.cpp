@@ -35,6 +35,9 @@ Coordinate corner_point(const Setting& setting, bool pulse) {
   return {setting.header.constraint_slews(0).front(), pulse ? 0.0 : setting.header.constraint_slews(1).front()};
 }
 
+// Every bench here runs its sequence as written, the history that the hand-written decks repeat; the other histories
+// are tested in test_state_history.cpp.
+//
 // The product's search at one point; a direct run 2 percent of the time unit past the value passes and one 2 percent
 // short of it fails; then the search again with half the maximum time step moves by less than its resolution (R3-4).
 // The second search starts warm from the first one's value, which saves runs and cannot move its result, because
@@ -50,8 +53,8 @@ void check_kind(const std::string& folder_name, Setting& setting, const TableCho
   double resolution = setting.limits.resolution * band.at(found.margin);
   ASSERT_LT(resolution, step);
 
-  auto past = verdict_at(simulator, cell, choice, point, found.margin + step, found.reference);
-  auto short_of = verdict_at(simulator, cell, choice, point, found.margin - step, found.reference);
+  auto past = verdict_at(simulator, cell, choice, point, found.margin + step, found.references);
+  auto short_of = verdict_at(simulator, cell, choice, point, found.margin - step, found.references);
   EXPECT_TRUE(past.pass) << past.reason;
   EXPECT_FALSE(short_of.pass);
 
@@ -100,58 +103,58 @@ bool within(const std::string& output, const std::string& far, const std::string
 
 TEST(ConstraintBench, SetupOfDfrbp2) {
   Setting setting("sg13g2_dfrbp_2");
-  check_kind("setup_dfrbp2", setting, {&setting.arc("setup_rising", "D"), nullptr, true});
+  check_kind("setup_dfrbp2", setting, {&setting.arc("setup_rising", "D"), nullptr, true, 0});
 }
 
 TEST(ConstraintBench, HoldOfDfrbp2) {
   Setting setting("sg13g2_dfrbp_2");
-  check_kind("hold_dfrbp2", setting, {&setting.arc("hold_rising", "D"), nullptr, true});
+  check_kind("hold_dfrbp2", setting, {&setting.arc("hold_rising", "D"), nullptr, true, 0});
 }
 
 TEST(ConstraintBench, RecoveryOfDfrbp2) {
   Setting setting("sg13g2_dfrbp_2");
-  check_kind("recovery_dfrbp2", setting, {&setting.arc("recovery_rising", "RESET_B"), nullptr, true});
+  check_kind("recovery_dfrbp2", setting, {&setting.arc("recovery_rising", "RESET_B"), nullptr, true, 0});
 }
 
 TEST(ConstraintBench, RemovalOfDfrbp2) {
   Setting setting("sg13g2_dfrbp_2");
-  check_kind("removal_dfrbp2", setting, {&setting.arc("removal_rising", "RESET_B"), nullptr, true});
+  check_kind("removal_dfrbp2", setting, {&setting.arc("removal_rising", "RESET_B"), nullptr, true, 0});
 }
 
 TEST(ConstraintBench, ClockPulseOfDfrbp2) {
   Setting setting("sg13g2_dfrbp_2");
-  check_kind("pulse_dfrbp2", setting, {nullptr, &setting.cell.pulses.at(0), false});
+  check_kind("pulse_dfrbp2", setting, {nullptr, &setting.cell.pulses.at(0), false, 0});
 }
 
 TEST(ConstraintBench, LatchSetupOfDlhq1) {
   Setting setting("sg13g2_dlhq_1");
-  check_kind("setup_dlhq1", setting, {&setting.arc("setup_falling", "D"), nullptr, true});
+  check_kind("setup_dlhq1", setting, {&setting.arc("setup_falling", "D"), nullptr, true, 0});
 }
 
 TEST(ConstraintBench, LatchHoldOfDlhq1) {
   Setting setting("sg13g2_dlhq_1");
-  check_kind("hold_dlhq1", setting, {&setting.arc("hold_falling", "D"), nullptr, false});
+  check_kind("hold_dlhq1", setting, {&setting.arc("hold_falling", "D"), nullptr, false, 0});
 }
 
 TEST(ConstraintBench, ClockGateEnablingOfSlgcp1) {
   Setting setting("sg13g2_slgcp_1");
-  check_kind("gate_enable_slgcp1", setting, {&setting.arc("setup_rising", "GATE"), nullptr, true});
+  check_kind("gate_enable_slgcp1", setting, {&setting.arc("setup_rising", "GATE"), nullptr, true, 0});
 }
 
 TEST(ConstraintBench, ClockGateDisablingOfSlgcp1) {
   Setting setting("sg13g2_slgcp_1");
-  check_kind("gate_disable_slgcp1", setting, {&setting.arc("hold_rising", "GATE"), nullptr, true});
+  check_kind("gate_disable_slgcp1", setting, {&setting.arc("hold_rising", "GATE"), nullptr, true, 0});
 }
 
 TEST(ConstraintBench, GatedClockPulseOfSlgcp1) {
   Setting setting("sg13g2_slgcp_1");
-  check_kind("pulse_slgcp1", setting, {nullptr, &setting.cell.pulses.at(0), true});
+  check_kind("pulse_slgcp1", setting, {nullptr, &setting.cell.pulses.at(0), true, 0});
 }
 
 TEST(ConstraintBench, ReleaseOrderOfSdfbbp1) {
   Setting setting("sg13g2_sdfbbp_1");
-  check_kind("non_seq_setup_sdfbbp1", setting, {&setting.arc("non_seq_setup_rising", "SET_B"), nullptr, true});
-  check_kind("non_seq_hold_sdfbbp1", setting, {&setting.arc("non_seq_hold_rising", "SET_B"), nullptr, true});
+  check_kind("non_seq_setup_sdfbbp1", setting, {&setting.arc("non_seq_setup_rising", "SET_B"), nullptr, true, 0});
+  check_kind("non_seq_hold_sdfbbp1", setting, {&setting.arc("non_seq_hold_rising", "SET_B"), nullptr, true, 0});
 }
 
 // Setup and hold against hand-written decks, whose edges are placed without the product's bench, so a margin
@@ -164,7 +167,7 @@ TEST(ConstraintBench, SetupAndHoldAgainstHandWrittenDecks) {
   auto point = corner_point(setting, false);
   double step = 0.02 * setting.axis.unit;
 
-  auto setup = search_point(simulator, cell, {&setting.arc("setup_rising", "D"), nullptr, true}, point);
+  auto setup = search_point(simulator, cell, {&setting.arc("setup_rising", "D"), nullptr, true, 0}, point);
   auto setup_far = direct_run("direct_setup.sp", 1000 * ps, folder);
   auto setup_passes = [&](double margin) {
     auto output = direct_run("direct_setup.sp", margin, folder);
@@ -176,7 +179,7 @@ TEST(ConstraintBench, SetupAndHoldAgainstHandWrittenDecks) {
   EXPECT_TRUE(setup_passes(setup.margin + step));
   EXPECT_FALSE(setup_passes(setup.margin - step));
 
-  auto hold = search_point(simulator, cell, {&setting.arc("hold_rising", "D"), nullptr, true}, point);
+  auto hold = search_point(simulator, cell, {&setting.arc("hold_rising", "D"), nullptr, true, 0}, point);
   auto hold_far = direct_run("direct_hold.sp", 1000 * ps, folder);
   auto hold_passes = [&](double margin) {
     auto output = direct_run("direct_hold.sp", margin, folder);
@@ -199,7 +202,7 @@ TEST(ConstraintBench, ReleaseOrderAndGatedPulseAgainstHandWrittenDecks) {
   spice::Simulator scan_simulator(scan.kit, folder / "scan", 1, scan.limits.max_points);
   auto scan_cell = scan.constraints();
   double step = 0.02 * scan.axis.unit;
-  auto release = search_point(scan_simulator, scan_cell, {&scan.arc("non_seq_setup_rising", "SET_B"), nullptr, true},
+  auto release = search_point(scan_simulator, scan_cell, {&scan.arc("non_seq_setup_rising", "SET_B"), nullptr, true, 0},
                               corner_point(scan, false));
   auto release_far = direct_run("direct_release_order.sp", 1000 * ps, folder);
   auto release_passes = [&](double margin) {
@@ -215,7 +218,7 @@ TEST(ConstraintBench, ReleaseOrderAndGatedPulseAgainstHandWrittenDecks) {
   Setting gate("sg13g2_slgcp_1");
   spice::Simulator gate_simulator(gate.kit, folder / "gate", 1, gate.limits.max_points);
   auto gate_cell = gate.constraints();
-  auto pulse = search_point(gate_simulator, gate_cell, {nullptr, &gate.cell.pulses.at(0), true}, corner_point(gate, true));
+  auto pulse = search_point(gate_simulator, gate_cell, {nullptr, &gate.cell.pulses.at(0), true, 0}, corner_point(gate, true));
   auto pulse_far = direct_run("direct_gated_pulse.sp", 1000 * ps, folder);
   auto pulse_passes = [&](double width) {
     auto output = direct_run("direct_gated_pulse.sp", width, folder);

@@ -53,6 +53,39 @@ TEST(Snapshot, AnInternalNodeStillDriftingDoesNotFailIt) {
   EXPECT_EQ(spice::unsettled(swings({{"q", 0.9e-3}, {"xdut.net9", 2e-3}}), {"q"}, 1e-3), "");
 }
 
+// A settled history holds every node, not the outputs alone, to the bound over the last stretch of its hold
+TEST(Snapshot, EveryNodeOfASettledStateIsHeldToTheBound) {
+  auto run = swings({{"q", 0.1e-3}});
+  run.state = {{"q", 1.2}, {"xdut.net9", 0.05}};
+  run.state_swing = {{"q", 0.1e-3}, {"xdut.net9", 0.9e-3}};
+  EXPECT_EQ(spice::unsettled(run, {"q"}, 1e-3, true), "");
+  run.state_swing["xdut.net9"] = 1.1e-3;
+  auto moved = spice::unsettled(run, {"q"}, 1e-3, true);
+  EXPECT_NE(moved.find("xdut.net9 moved 1.1 mV"), std::string::npos) << moved;
+  EXPECT_EQ(spice::unsettled(run, {"q"}, 1e-3, false), "");
+  // a node that has no swing recorded, or a run with no state, is never taken as settled
+  run.state_swing.erase("xdut.net9");
+  EXPECT_NE(spice::unsettled(run, {"q"}, 1e-3, true).find("no swing"), std::string::npos);
+  run.state.clear();
+  EXPECT_NE(spice::unsettled(run, {"q"}, 1e-3, true), "");
+}
+
+// Two snapshots are as far apart as their farthest node, whichever is given first, and a node that one lacks
+// keeps them apart
+TEST(Snapshot, StateDistanceIsTheFarthestNode) {
+  std::map<std::string, double> first = {{"q", 1.2}, {"xdut.net9", 0.05}, {"xdut.net7", 0.9}};
+  std::map<std::string, double> second = {{"q", 1.2004}, {"xdut.net9", -0.16}, {"xdut.net7", 0.91}};
+  EXPECT_NEAR(spice::state_distance(first, second), 0.21, 1e-12);
+  EXPECT_NEAR(spice::state_distance(second, first), 0.21, 1e-12);
+  EXPECT_EQ(spice::state_distance(first, first), 0);
+  auto fewer = first;
+  fewer.erase("xdut.net7");
+  EXPECT_TRUE(std::isinf(spice::state_distance(first, fewer)));
+  EXPECT_TRUE(std::isinf(spice::state_distance(fewer, first)));
+  fewer["xdut.net7"] = std::nan("");
+  EXPECT_TRUE(std::isinf(spice::state_distance(first, fewer)));
+}
+
 TEST(Snapshot, AMissingOutputOrAStateWithoutFiniteValuesFails) {
   EXPECT_THROW(spice::unsettled(swings({{"q_n", 0.1e-3}}), {"q"}, 1e-3), Error);
   auto undecided = swings({{"q", 0.1e-3}});
@@ -131,23 +164,28 @@ void compare(const std::string& folder_name, const std::string& cell_name, bool 
   whole.whole_sequence = true;
   auto snapshot_cell = bench.constraints(snapshot);
   auto whole_cell = bench.constraints(whole);
-  TableChoice choice{&bench.arc(timing_type, pin), nullptr, rising};
+  // the bench's sequence as written, which a whole-sequence run can repeat
+  TableChoice choice{&bench.arc(timing_type, pin), nullptr, rising, 0};
   Coordinate point{bench.header.constraint_slews(0).front(), bench.header.constraint_slews(1).front()};
 
   auto from_snapshot = search_point(simulator, snapshot_cell, choice, point);
   auto from_whole = search_point(simulator, whole_cell, choice, point);
   double past = from_whole.margin + 0.02 * bench.axis.unit;
-  auto verdict_snapshot = verdict_at(simulator, snapshot_cell, choice, point, past, from_snapshot.reference);
-  auto verdict_whole = verdict_at(simulator, whole_cell, choice, point, past, from_whole.reference);
+  auto verdict_snapshot = verdict_at(simulator, snapshot_cell, choice, point, past, from_snapshot.references);
+  auto verdict_whole = verdict_at(simulator, whole_cell, choice, point, past, from_whole.references);
   std::cout << folder_name << ": " << from_snapshot.margin / ps << " ps from the snapshot, " << from_whole.margin / ps
             << " ps whole\n";
   EXPECT_NEAR(from_snapshot.margin, from_whole.margin, 0.1 * ps);
-  ASSERT_EQ(from_snapshot.reference.size(), from_whole.reference.size());
-  for (size_t k = 0; k < from_whole.reference.size(); ++k) {
-    std::cout << "  reference " << k << ": " << from_snapshot.reference[k].delay / ps << " ps and "
-              << from_whole.reference[k].delay / ps << " ps\n";
-    EXPECT_NEAR(from_snapshot.reference[k].delay, from_whole.reference[k].delay, 0.1 * ps);
-    EXPECT_NEAR(from_snapshot.reference[k].width, from_whole.reference[k].width, 0.1 * ps);
+  ASSERT_EQ(from_snapshot.references.size(), 1u);
+  ASSERT_EQ(from_whole.references.size(), 1u);
+  auto& snapshot_reference = from_snapshot.references.front();
+  auto& whole_reference = from_whole.references.front();
+  ASSERT_EQ(snapshot_reference.size(), whole_reference.size());
+  for (size_t k = 0; k < whole_reference.size(); ++k) {
+    std::cout << "  reference " << k << ": " << snapshot_reference[k].delay / ps << " ps and "
+              << whole_reference[k].delay / ps << " ps\n";
+    EXPECT_NEAR(snapshot_reference[k].delay, whole_reference[k].delay, 0.1 * ps);
+    EXPECT_NEAR(snapshot_reference[k].width, whole_reference[k].width, 0.1 * ps);
   }
   ASSERT_EQ(verdict_snapshot.delays.size(), verdict_whole.delays.size());
   EXPECT_TRUE(verdict_snapshot.pass);
@@ -224,8 +262,8 @@ TEST(Snapshot, APointIsNeverRunFromAStaleSnapshot) {
   auto folder = fresh("snapshot_stale");
   SnapshotBench bench;
   auto cell = bench.constraints(bench.context);
-  // removal needs no reference run
-  TableChoice choice{&bench.arc("removal_rising", "RESET_B"), nullptr, true};
+  // removal needs no reference run; the bench's sequence as written alone
+  TableChoice choice{&bench.arc("removal_rising", "RESET_B"), nullptr, true, 0};
   Coordinate point{bench.header.constraint_slews(0).front(), bench.header.constraint_slews(1).front()};
   double far = 200 * ps;
   {

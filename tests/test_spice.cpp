@@ -256,6 +256,27 @@ TEST(Session, StateHoldsEveryNodeAtTheEnd) {
   EXPECT_FALSE(replies[0]["results"][0]["observations"].contains("state"));
 }
 
+// With a swing asked for, each node's highest less lowest voltage from the window start on: a node held still has
+// none, and the RC node still charging has the rise it made in the window
+TEST(Session, StateSwingCoversTheWindowAlone) {
+  auto folder = fresh("state_swing");
+  spice::Pool pool(1, folder, spice::Kit::open("ihp-sg13g2"));
+  std::string deck = "* rc\nvdd_supply s 0 1.2\nv_a a 0 pwl(0 0 1n 0 1.001n 1.2)\nr1 a b 1k\nc_b b 0 1p\n.end\n";
+  auto run = point({}, 3e-9, 1e-11, 100000, {"b"}, {0.6});
+  run["observe"]["window_start"] = 2e-9;
+  run["observe"]["state"] = true;
+  run["observe"]["state_swing"] = true;
+  auto replies = pool.run({{{"deck", deck}, {"points", {run}}}});
+  auto& result = replies[0]["results"][0];
+  ASSERT_TRUE(result["ok"].get<bool>()) << result.dump();
+  auto observations = measure::observations_from_json(result["observations"]);
+  ASSERT_EQ(observations.state_swing.count("a"), 1u);
+  ASSERT_EQ(observations.state_swing.count("b"), 1u);
+  EXPECT_LT(observations.state_swing.at("a"), 1e-9);
+  // 1.2 V (exp(-1) - exp(-2)) from 2 ns to 3 ns with a 1 ns time constant
+  EXPECT_NEAR(observations.state_swing.at("b"), 1.2 * (std::exp(-1.0) - std::exp(-2.0)), 0.01);
+}
+
 // The workers' CPU is counted for runs simulated, and none for a run from the cache. One worker on one thread
 // can't spend more CPU on a run than the time it took.
 TEST(Simulator, WorkerCpuIsCountedForSimulatedRunsAlone) {

@@ -6,6 +6,7 @@
 #include <set>
 #include <sstream>
 
+#include "characterise/leakage.h"
 #include "core/error.h"
 #include "core/text.h"
 #include "core/toml_util.h"
@@ -200,6 +201,7 @@ ConstraintArc read_constraint(const toml::table& entry, const std::string& at, c
     if (!rules->second.count(bench.rule))
       fail(here + ": rule " + measure::rule_name(bench.rule) + " does not judge a " + kind + " constraint");
     bench.sequence = read_sequence(bench_table, here, cell, false);
+    bench.histories = state_histories(cell, bench.sequence, here);
     bench.outputs = read_watches(bench_table, here, cell, bench.rule);
     auto levels = levels_after(bench.sequence);
     if (levels.at(arc.pin) == (rising ? 1 : 0))
@@ -246,6 +248,7 @@ PulseArc read_pulse(const toml::table& entry, const std::string& at, const CellD
     bench.from_rising = from == "rise";
     bench_table.erase("from");
     bench.sequence = read_sequence(bench_table, here, cell, false);
+    bench.histories = state_histories(cell, bench.sequence, here);
     bench.outputs = read_watches(bench_table, here, cell, measure::Rule::pulse);
     if (levels_after(bench.sequence).at(arc.pin) == (high ? 1 : 0))
       fail(here + ": the steps must leave " + arc.pin + (high ? " low" : " high") + " before the pulse");

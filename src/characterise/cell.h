@@ -39,10 +39,20 @@ struct CapacitanceBench {
   Sequence fall;
 };
 
+// One way a bench's stored state is reached before its timed edges: the bench's own sequence; that sequence held
+// until the nodes that float in the state have settled; the settled state and then a short pulse of one input that
+// leaves the stored value where it was; or that input held at its other level until the state settles, then returned
+struct History {
+  std::string name;                 // such as "as written", "settled" or "settled, then SCE pulsed"
+  Sequence sequence;                // a pulse is its last two steps
+  std::optional<size_t> held_after; // the long hold follows this many steps
+};
+
 // One direction of a constrained pin: the sequence writes the state, then the constrained and related edges
-// follow at a set margin, and the rule judges the watched outputs
+// follow at a set margin, and the rule judges the watched outputs. Every history must pass at a margin.
 struct ConstraintBench {
   Sequence sequence;
+  std::vector<History> histories;  // the first is the sequence as written
   std::vector<measure::Watch> outputs;
   measure::Rule rule = measure::Rule::flop_setup;
 };
@@ -63,6 +73,7 @@ struct ConstraintArc {
 // A pulse of set width on one pin; the watched outputs follow the pulse edge 'from_rising'
 struct PulseBench {
   Sequence sequence;
+  std::vector<History> histories;
   std::vector<measure::Watch> outputs;
   bool from_rising = true;
 };

@@ -820,7 +820,13 @@ std::string constraint_criterion(const Limits& limits, const CellDescription& ce
          "level within the same pushout and never turns back across the glitch bound (10 percent of VDD from the rail); "
          "removal and latch hold pass when Q stays within the glitch bound; latch setup passes when Q takes the new D with "
          "D-to-Q at most " + pushout + " over its transparent value; a pulse passes when the output changes within the "
-         "same pushout and stays changed. Setup is searched with hold generous and hold with setup generous.";
+         "same pushout and stays changed. Setup is searched with hold generous and hold with setup generous. A margin "
+         "passes only when it passes under every state history of its bench: the bench's sequence as written, the same "
+         "held " + format_number(limits.history_hold_units, 3) + " time units so that nodes floating in the state settle, "
+         "and either followed by a pulse of one input that leaves the stored value where it was; a history whose state "
+         "lies within " + format_number(limits.history_same * 1e3, 3) + " mV of an earlier one's at every node is not run. "
+         "Each value is therefore the worst of its histories, so it may be pessimistic for a cell whose state came "
+         "about one particular way.";
   bool gate = false, release = false;
   for (auto& arc : cell.constraints) {
     gate = gate || arc.related_pulses();

@@ -163,6 +163,16 @@ liberty::Table ConstraintGrid::table() const {
 
 double ConstraintGrid::interpolated(const Coordinate& point) const { return table().at(point.first, point.second); }
 
+std::map<Coordinate, double> ConstraintGrid::grid_values() const {
+  std::map<Coordinate, double> values;
+  for (double x : first_)
+    for (double y : second_) {
+      auto found = values_.find({x, y});
+      if (found != values_.end()) values.insert(*found);
+    }
+  return values;
+}
+
 std::vector<std::pair<Coordinate, int>> ConstraintGrid::probe_points() const {
   std::vector<std::pair<Coordinate, int>> points;
   for (double y : second_)
@@ -195,9 +205,8 @@ std::vector<Coordinate> ConstraintGrid::gate_points(std::set<Coordinate>* centre
 }
 
 std::vector<Trial> ConstraintGrid::pair_of(const Coordinate& point) const {
-  double value = interpolated(point);
-  double band = limits_.band.at(value);
-  return {{point, value + band}, {point, value - band}};
+  auto [low, high] = limits_.band.around(interpolated(point));
+  return {{point, high}, {point, low}};
 }
 
 // The cell must pass above the band and fail below it
@@ -426,9 +435,13 @@ std::vector<Trial> ConstraintGrid::wanted() {
           auto [cold_fail, cold_pass] = cold_(point);
           gate_interpolated_[point] = value;
           measures_.emplace(point, Search(cold_fail, cold_pass, value, limits_));
-        } else if (limits_.band.at(value) > stats_.worst_gate_band) {
-          stats_.worst_gate_band = limits_.band.at(value);
-          stats_.worst_gate_where = where(point);
+        } else {
+          auto [low, high] = limits_.band.around(value);
+          double band = std::max(high - value, value - low);
+          if (band > stats_.worst_gate_band) {
+            stats_.worst_gate_band = band;
+            stats_.worst_gate_where = where(point);
+          }
         }
       }
       stage_ = measures_.empty() ? Stage::done : Stage::measure;
@@ -444,12 +457,43 @@ std::vector<Trial> ConstraintGrid::wanted() {
         double error = std::abs(table_value - direct);
         add_miss(error, "at " + where(point) + " the table gives " + picoseconds(table_value) + " and a direct search " +
                             picoseconds(direct) + ", " + picoseconds(error) + " apart against a band of " +
-                            picoseconds(limits_.band.at(table_value)));
+                            picoseconds(limits_.band.at(direct)) + " at the direct value");
       }
       stage_ = Stage::done;
     }
   }
   return {};
+}
+
+std::vector<size_t> histories_between(const std::map<Coordinate, std::vector<size_t>>& near_at, const Coordinate& point,
+                                      const std::vector<size_t>& running) {
+  std::set<double> firsts, seconds;
+  std::map<size_t, long> count;
+  for (auto& [at, histories] : near_at) {
+    firsts.insert(at.first);
+    seconds.insert(at.second);
+    for (size_t history : histories) ++count[history];
+  }
+  if (firsts.empty()) fail("internal: no grid point was checked for the histories near the table");
+  auto bracket = [](const std::set<double>& axis, double x) {
+    auto above = axis.lower_bound(x);
+    if (above == axis.end()) return std::vector<double>{*axis.rbegin()};
+    if (*above == x || above == axis.begin()) return std::vector<double>{*above};
+    return std::vector<double>{*std::prev(above), *above};
+  };
+  std::set<size_t> chosen;
+  for (double x : bracket(firsts, point.first))
+    for (double y : bracket(seconds, point.second)) {
+      auto found = near_at.find({x, y});
+      if (found != near_at.end()) chosen.insert(found->second.begin(), found->second.end());
+    }
+  std::vector<size_t> order;
+  for (size_t history : running)
+    if (chosen.count(history)) order.push_back(history);
+  // where no history was near at any corner, as a cell whose verdicts are not monotonic can give, every one runs
+  if (order.empty()) order = running;
+  std::stable_sort(order.begin(), order.end(), [&](size_t a, size_t b) { return count[a] > count[b]; });
+  return order;
 }
 
 void TrialFeed::pump() {

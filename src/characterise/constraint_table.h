@@ -49,6 +49,10 @@ class TrialSource {
   virtual void abandon(const std::string& error) = 0;
   virtual bool done() const = 0;
   virtual std::string stage() const = 0;
+  // A trial that is half of a verdict pair between grid points (a probe or gate point), not a search
+  virtual bool between(const Trial& trial) const { return false; }
+  // The value at every grid point searched so far
+  virtual std::map<Coordinate, double> grid_values() const { return {}; }
 };
 
 // One table's runs kept in flight. Every trial the source wants that is not already out is sent once; a verdict that
@@ -95,6 +99,13 @@ SearchStart start_on_line(const std::vector<double>& at, const std::vector<doubl
 // straight line through the two nearest, the search starts warm, four bands wide, around the straight line.
 SearchStart start_between(const std::vector<double>& lines, const std::vector<double>& values, double x, const SearchLimits& limits);
 
+// The histories of a constraint bench to run at a point between grid points: those that failed a band below the
+// table at a corner of the point's grid cell (at an end of its interval on an index line), ordered by the number of
+// grid points at which each did, most first, ties in the order given. 'near_at' holds every checked grid point, with
+// the histories near the table there.
+std::vector<size_t> histories_between(const std::map<Coordinate, std::vector<size_t>>& near_at, const Coordinate& point,
+                                      const std::vector<size_t>& running);
+
 struct GridRounds {
   long probe = 3;  // rounds of midpoints added where a probe on an index line misses
   long gate = 2;   // rounds of index lines added through the gate points that miss
@@ -102,8 +113,8 @@ struct GridRounds {
 
 // A constraint table built by bisection at its grid points, refined where a verdict at the midpoint of an interval
 // on an index line misses the band, and then gated at points that no table run used. A probe or gate point is a
-// verdict of two runs: the cell must pass at the interpolated margin plus the band and fail at it less the band,
-// the band being taken at the interpolated margin. A gate point that misses adds its coordinates to the index, and
+// verdict of two runs: the cell must pass at the greatest margin that the interpolated one lies within the band of,
+// and fail at the least, the band being taken at that margin. A gate point that misses adds its coordinates to the index, and
 // the table is searched, probed and gated again, for a set number of rounds; only a table that still misses is left
 // out. A second axis of one point makes a one-axis table (pulse widths).
 class ConstraintGrid : public TrialSource {
@@ -124,6 +135,8 @@ class ConstraintGrid : public TrialSource {
 
   bool done() const override { return stage_ == Stage::done; }
   std::string stage() const override;  // grid, probes, gate, measure or done, with the index size
+  bool between(const Trial& trial) const override { return verdicts_asked_.count(trial) != 0; }
+  std::map<Coordinate, double> grid_values() const override;
   bool failed() const { return !error_.empty(); }
   const std::string& error() const { return error_; }
   bool passed_gate() const { return done() && !failed() && misses_.empty(); }

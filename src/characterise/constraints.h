@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <memory>
 #include <optional>
 #include <string>
@@ -26,6 +27,10 @@ struct ConstraintResult {
   std::vector<std::string> misses;      // gate points that missed the band
   double worst_miss = 0;
   ConstraintStats stats;
+  long runs = 0;                           // every run of the table, each history's runs and references counted
+  std::vector<std::string> histories;      // every history of the bench
+  std::vector<std::string> repeated;       // those whose state repeats an earlier one's, so were not run
+  std::vector<std::string> near;           // those a band or less below the table at some grid point
   bool kept = false;      // taken from a committed library after a verdict pair at each of its index points
   bool reproved = false;  // searched again at a committed index and gated at its gate points
   bool absent = false;    // kept or re-proved, but the committed library lacks it, so it was left out before
@@ -61,9 +66,14 @@ class ConstraintRuns {
 
  private:
   struct Table;
+  using Then = std::function<void(bool pass)>;
+  using Failed = std::function<void(const std::string& error)>;
+  void start(Table& table);
   void send(Table& table, const Trial& trial);
-  void reference_back(Table& table, double slew, const spice::Outcome& outcome);
-  void trial_back(Table& table, const Trial& trial, const spice::Outcome& outcome);
+  void chain(Table& table, const Trial& trial, const std::vector<size_t>& order, size_t at);
+  void run_history(Table& table, size_t history, const Trial& trial, Then then, Failed failed);
+  void check_near(Table& table);
+  void near_back(Table& table);
   void progress();
 
   spice::Simulator& simulator_;
@@ -75,24 +85,30 @@ class ConstraintRuns {
 
 // One constraint or pulse table of one cell, named for a search or a verdict outside any grid
 struct TableChoice {
+  TableChoice(const ConstraintArc* arc, const PulseArc* pulse, bool rising, std::optional<size_t> history = std::nullopt)
+      : arc(arc), pulse(pulse), rising(rising), history(history) {}
   const ConstraintArc* arc = nullptr;
   const PulseArc* pulse = nullptr;
   bool rising = true;  // constrained pin rising, or a high pulse
+  std::optional<size_t> history;  // one history of the bench alone, or every one that does not repeat another
 };
 
-// A full search at one point with its own reference run, cold or warm from a guess; throws where a run fails or the
-// search does
+// A full search at one point with a reference run per history, cold or warm from a guess; a margin passes where every
+// history passes. Throws where a run fails or the search does.
 struct PointSearch {
   double margin = 0;
-  long runs = 0;
-  std::vector<measure::Reference> reference;  // one per watched output
+  long runs = 0;  // margins tried
+  std::vector<std::string> histories;  // those run, in turn
+  std::vector<std::vector<measure::Reference>> references;  // per history run, one per watched output
 };
 PointSearch search_point(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
                          const Coordinate& point, std::optional<double> guess = std::nullopt);
 
-// The verdict of one run at a margin, judged against the reference delays from search_point
+// The verdict at a margin, judged against the reference delays from search_point: the first history that fails, or a
+// pass. Rules with no pushout take no references.
 measure::Verdict verdict_at(spice::Simulator& simulator, const ConstraintCell& cell, const TableChoice& choice,
-                            const Coordinate& point, double margin, const std::vector<measure::Reference>& reference);
+                            const Coordinate& point, double margin,
+                            const std::vector<std::vector<measure::Reference>>& references);
 
 // Per constraint kind: tables, searches, runs, probe and gate points, misses and the worst error
 std::string gate_report(const std::vector<ConstraintCell>& cells, const std::string& corner);

@@ -67,8 +67,8 @@ Corners read_corners(const std::filesystem::path& path) {
 Limits read_limits(const std::filesystem::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
-  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "snapshot", "capacitance", "simulator", "constraint", "leakage",
-                            "paths"},
+  reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "snapshot", "history", "capacitance", "simulator", "constraint",
+                            "leakage", "paths"},
                      where);
   Limits limits;
   auto& transient = get_table(table, "transient", where);
@@ -95,6 +95,16 @@ Limits read_limits(const std::filesystem::path& path) {
   // the window must lie after the last set-up edge, which comes a settle time before the timed edges
   if (!(limits.lead_in_units + limits.snapshot_window_units < limits.settle_units))
     fail(inside + ": lead_in_units and window_units together must be shorter than [bench] settle_units");
+  auto& history = get_table(table, "history", where);
+  auto held = where + " [history]";
+  reject_unknown_keys(history, {"settled_units", "settled_window", "settled_mv", "same_state_mv"}, held);
+  limits.history_hold_units = get_number(history, "settled_units", held);
+  limits.history_window = get_number(history, "settled_window", held);
+  limits.history_settled = get_number(history, "settled_mv", held) * 1e-3;
+  limits.history_same = get_number(history, "same_state_mv", held) * 1e-3;
+  if (!(limits.history_hold_units > limits.settle_units) || !(limits.history_window > 0) || !(limits.history_window < 1) ||
+      !(limits.history_settled > 0) || !(limits.history_same > 0))
+    fail(held + ": a limit is out of range");
   auto& capacitance = get_table(table, "capacitance", where);
   reject_unknown_keys(capacitance, {"guess_ff", "slew_pct", "runs", "slow_ramp_units"}, where + " [capacitance]");
   limits.cap_guess = get_number(capacitance, "guess_ff", where + " [capacitance]") * 1e-15;

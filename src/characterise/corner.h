@@ -42,6 +42,10 @@ struct Limits {
   double lead_in_units = 0;          // a point from a snapshot starts this long before its first timed edge
   double snapshot_window_units = 0;  // the snapshot's outputs must have settled over this last stretch
   double snapshot_settled = 0;       // volts
+  double history_hold_units = 0;     // a settled history's hold
+  double history_window = 0;         // share of that hold over which every node must have settled
+  double history_settled = 0;        // volts
+  double history_same = 0;           // volts; histories whose states lie this close repeat each other
   double cap_guess = 0;      // farads, to size the first ramp current
   double cap_slew_pct = 0;   // the pin's time between thresholds may differ from the stated slew by this much
   long cap_runs = 0;         // of one pin and edge, each at a current sized from the runs before

@@ -108,6 +108,37 @@ std::vector<StoredState> passive_states(const CellDescription& cell, const std::
   return passive;
 }
 
+std::vector<History> state_histories(const CellDescription& cell, const Sequence& sequence, const std::string& where) {
+  auto levels = sequence.start;
+  int stored = stored_after(cell, levels, levels, 0);
+  if (stored_after(cell, levels, levels, 1) != stored)
+    fail(where + ": the start leaves the stored value free, so the histories of the bench can't be checked; start with a "
+         "clear or preset asserted or the latch open");
+  for (auto& step : sequence.steps) {
+    auto after = levels;
+    for (auto& [pin, level] : step.levels) after[pin] = level;
+    stored = stored_after(cell, levels, after, stored);
+    levels = after;
+  }
+
+  std::vector<History> histories = {{"as written", sequence, std::nullopt}};
+  bool written = !sequence.steps.empty();
+  if (written) histories.push_back({"settled", sequence, sequence.steps.size()});
+  for (auto& pin : cell.inputs) {
+    auto moved = levels;
+    moved[pin] = !levels.at(pin);
+    int during = stored_after(cell, levels, moved, stored);
+    if (stored_after(cell, moved, levels, during) != stored) continue;
+    auto pulsed = sequence;
+    pulsed.steps.push_back(Step{{{pin, moved.at(pin)}}});
+    pulsed.steps.push_back(Step{{{pin, levels.at(pin)}}});
+    // a sequence with no steps starts from the operating point, which is settled already
+    histories.push_back({"settled, then " + pin + " pulsed", pulsed, written ? std::optional<size_t>(sequence.steps.size()) : std::nullopt});
+    histories.push_back({pin + " held at its other level, then returned", pulsed, sequence.steps.size() + 1});
+  }
+  return histories;
+}
+
 Sequence own_edge(const StoredState& state, const std::string& pin, bool rising) {
   auto sequence = state.sequence;
   sequence.steps.push_back(Step{{{pin, 1}}});

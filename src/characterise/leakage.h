@@ -35,6 +35,12 @@ std::vector<StoredState> passive_states(const CellDescription& cell, const std::
 // or rising as one more set-up step and then falling
 Sequence own_edge(const StoredState& state, const std::string& pin, bool rising);
 
+// Every history of a constraint or pulse bench's sequence: as written; held until it settles, where the sequence
+// has steps; and for each input whose pulse leaves the stored value where it was by the state group, the settled
+// state followed by a pulse of it one settle time long, and the input held at its other level until the state
+// settles there, then returned. The start must fix the stored value.
+std::vector<History> state_histories(const CellDescription& cell, const Sequence& sequence, const std::string& where);
+
 // A when that names every pin of 'levels' in the order given, such as "!CLK & D & RESET_B & Q & !Q_N"
 std::string when_of(const std::vector<std::string>& order, const std::map<std::string, int>& levels);
 

@@ -15,6 +15,18 @@ bool Tolerance::misses(double direct, double interpolated) const {
   return std::abs(interpolated - direct) > at(direct);
 }
 
+// Both ends solve |d - i| = max(pct |d|, floor) for d; d - pct |d| and d + pct |d| rise with d, so each end is the
+// farther of the relative and the floor's solution
+std::pair<double, double> Tolerance::around(double interpolated) const {
+  if (!std::isfinite(interpolated)) fail("a tolerance around a value that is not finite");
+  double share = pct / 100;
+  if (!(share < 1)) fail("a tolerance of 100 percent or more has no upper end");
+  double i = interpolated;
+  double high = i >= 0 ? i / (1 - share) : i / (1 + share);
+  double low = i >= 0 ? i / (1 + share) : i / (1 - share);
+  return {std::min(low, i - floor), std::max(high, i + floor)};
+}
+
 Refinement::Refinement(std::vector<double> slews, std::vector<double> loads, size_t quantities, Tolerance tolerance,
                        long rounds, bool probes)
     : slews_(std::move(slews)),

@@ -18,6 +18,9 @@ struct Tolerance {
   double floor = 0;
   double at(double value) const;  // the larger of pct of the value and the floor
   bool misses(double direct, double interpolated) const;
+  // The least and the greatest direct value that an interpolated value lies within the tolerance of, the tolerance
+  // being taken at the direct value
+  std::pair<double, double> around(double interpolated) const;
 };
 
 // Adds index points to a slew by load grid until every cell centre interpolates within the tolerance, or the

@@ -71,7 +71,8 @@ std::map<std::string, Waveform> setup_waveforms(const CellDescription& cell, con
     for (size_t k = 0; k < steps; ++k) {
       auto found = sequence.steps[k].levels.find(pin);
       if (found == sequence.steps[k].levels.end() || found->second == level) continue;
-      add_edge(wave, timing.settle * static_cast<double>(k + 1), axis.quick, found->second == 1, vdd);
+      double held = timing.hold > 0 && k >= timing.held_after ? timing.hold : 0;
+      add_edge(wave, timing.settle * static_cast<double>(k + 1) + held, axis.quick, found->second == 1, vdd);
       level = found->second;
     }
     waves[pin] = wave;
@@ -97,40 +98,66 @@ std::string waveform_parameter(const std::string& pin) { return "@" + source_nam
 namespace {
 
 // A bench deck from its whole-sequence waveforms. With a snapshot, the set-up runs to half a time unit
-// (lead_in_units) before the earliest timed edge, and each point's deck holds the state it leaves.
+// (lead_in_units) before the earliest timed edge, and each point's deck holds the state it leaves. A settled
+// history's set-up lets its step grow through the hold; where the hold comes last, every node must have settled over
+// its last stretch.
 std::unique_ptr<spice::SnapshotDeck> bench_of(const DeckContext& context, const spice::DeckTemplate& deck,
                                               std::map<std::string, std::string> fields,
-                                              const std::map<std::string, Waveform>& waves, double timed_start,
-                                              double max_step, const TimeAxis& axis) {
+                                              const std::map<std::string, Waveform>& waves, const BenchTiming& timing,
+                                              size_t steps, double max_step, const TimeAxis& axis,
+                                              spice::SnapshotDeck* base = nullptr) {
   auto& cell = *context.cell;
   auto& limits = *context.limits;
-  if (context.whole_sequence) {
+  double timed_start = timing.timed_start;
+  bool held = timing.hold > 0;
+  if (held && timing.held_after < steps && !base) fail("internal: steps after a hold need the snapshot of the hold as a base");
+  if (context.whole_sequence && !held) {
     fields["sources"] = source_lines(cell, waves);
     fields["state"] = "";
     return spice::SnapshotDeck::whole(deck.fill(fields));
   }
 
+  // Steps after a hold start from the held state's own snapshot, taken half a time unit before the first of them,
+  // because a transient cannot resolve picosecond edges a tenth of a second in
   spice::SnapshotPlan plan;
   plan.start = timed_start - limits.lead_in_units * axis.unit;
+  double from = 0;
+  if (held && timing.held_after < steps) {
+    from = timing.settle * static_cast<double>(timing.held_after + 1) + timing.hold - limits.lead_in_units * axis.unit;
+    plan.base = base;
+  }
   std::map<std::string, Waveform> setup, moved;
   for (auto& [pin, wave] : waves) {
-    setup[pin] = spice::waveform_until(wave, plan.start);
+    setup[pin] = from > 0 ? spice::waveform_until(spice::shifted_waveform(wave, from), plan.start - from)
+                          : spice::waveform_until(wave, plan.start);
     moved[pin] = spice::shifted_waveform(wave, plan.start);
   }
   fields["sources"] = source_lines(cell, setup);
   fields["state"] = "";
   plan.setup_deck = deck.fill(fields);
+  if (plan.base)
+    plan.setup_from = [deck, fields](const std::string& state) {
+      auto filled = fields;
+      filled["state"] = state;
+      return deck.fill(filled);
+    };
 
-  plan.setup.stop = plan.start;
-  plan.setup.max_step = max_step;
+  bool long_setup = held && !plan.base;
+  plan.setup.stop = plan.start - from;
+  plan.setup.max_step = long_setup ? std::max(max_step, timing.hold / 50) : max_step;
   plan.setup.step = max_step / 10;
-  plan.setup.observe.window_start = std::max(0.0, plan.start - limits.snapshot_window_units * axis.unit);
+  plan.setup.observe.window_start = std::max(0.0, plan.setup.stop - limits.snapshot_window_units * axis.unit);
   plan.setup.observe.state = true;
+  if (long_setup) {
+    plan.setup.observe.window_start = plan.start - limits.history_window * timing.hold;
+    plan.setup.observe.state_swing = true;
+    plan.every_node = true;
+  }
   for (auto& output : cell.outputs) {
     plan.setup.observe.nodes.push_back(node_name(output));
     plan.outputs.push_back(node_name(output));
   }
-  plan.settle_bound = limits.snapshot_settled;
+  plan.settle_bound = plan.every_node ? limits.history_settled : limits.snapshot_settled;
   plan.driven = {"vdd", "vss"};
   for (auto& pin : cell.inputs) plan.driven.push_back(node_name(pin));
 
@@ -176,7 +203,7 @@ std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, con
   waves[sequence.timed_pin()] = timed_waveform(context, sequence, timing, axis, first_ramp);
   fields["loads"] = loads_of(*context.cell, spice::spice_number(first_load));
   fields["timed"] = source_name(sequence.timed_pin());
-  return bench_of(context, deck, fields, waves, timing.timed_start, axis.unit * context.limits->step_units, axis);
+  return bench_of(context, deck, fields, waves, timing, sequence.steps.size(), axis.unit * context.limits->step_units, axis);
 }
 
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
@@ -309,10 +336,10 @@ double crossing_share(const liberty::Thresholds& pct, bool rising) {
 
 // Every input of a constraint bench at one point: the set-up steps, then the constrained and related edges with
 // the earliest of them starting at timed_start. Returns the time the later edge ends.
-double constraint_waves(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
-                        const TimeAxis& axis, double constrained_slew, double related_slew, double margin,
-                        std::map<std::string, Waveform>& waves) {
-  auto& bench = rising ? *arc.rise : *arc.fall;
+double constraint_waves(const DeckContext& context, const ConstraintArc& arc, bool rising, const History& history,
+                        const PairTiming& timing, const TimeAxis& axis, double constrained_slew, double related_slew,
+                        double margin, std::map<std::string, Waveform>& waves) {
+  auto& sequence = history.sequence;
   auto& header = *context.header;
   auto& pct = header.thresholds;
   double vdd = context.corner->vdd;
@@ -323,7 +350,7 @@ double constraint_waves(const DeckContext& context, const ConstraintArc& arc, bo
 
   double related_at = timing.timing.timed_start + std::max(related_share * related_ramp, lead + constrained_share * constrained_ramp);
   double constrained_at = related_at - lead;
-  waves = setup_waveforms(*context.cell, bench.sequence, bench.sequence.steps.size(), timing.timing, axis, vdd);
+  waves = setup_waveforms(*context.cell, sequence, sequence.steps.size(), timing.timing, axis, vdd);
   add_edge(waves.at(arc.pin), constrained_at - constrained_share * constrained_ramp, constrained_ramp, rising, vdd);
   double related_start = related_at - related_share * related_ramp;
   add_edge(waves.at(arc.related_pin), related_start, related_ramp, arc.related_rising, vdd);
@@ -347,9 +374,9 @@ double constraint_waves(const DeckContext& context, const ConstraintArc& arc, bo
 
 // The pulsed pin at one point. A pulse narrower than its ramp is a triangle whose peak lies where the two ramps
 // meet. Returns the time the pulse ends.
-double pulse_wave(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing, const TimeAxis& axis,
-                  double slew, double width, std::map<std::string, Waveform>& waves) {
-  auto& bench = high ? *arc.high : *arc.low;
+double pulse_wave(const DeckContext& context, const PulseArc& arc, bool high, const History& history, const PairTiming& timing,
+                  const TimeAxis& axis, double slew, double width, std::map<std::string, Waveform>& waves) {
+  auto& sequence = history.sequence;
   auto& header = *context.header;
   auto& pct = header.thresholds;
   double vdd = context.corner->vdd;
@@ -362,7 +389,7 @@ double pulse_wave(const DeckContext& context, const PulseArc& arc, bool high, co
   double swing = vdd * std::min(1.0, (second - first + ramp) / (2 * ramp));
   double rest = high ? 0 : vdd, peak = high ? swing : vdd - swing;
   double top_start = std::min(first + ramp, meet), top_end = std::max(second, top_start + 1e-3 * ramp);
-  waves = setup_waveforms(*context.cell, bench.sequence, bench.sequence.steps.size(), timing.timing, axis, vdd);
+  waves = setup_waveforms(*context.cell, sequence, sequence.steps.size(), timing.timing, axis, vdd);
   waves.at(arc.pin).insert(waves.at(arc.pin).end(), {first, rest, top_start, peak, top_end, peak, top_end + (top_start - first), rest});
   return top_end + (top_start - first);
 }
@@ -385,52 +412,67 @@ spice::Point pair_point(const DeckContext& context, const PairTiming& timing, do
 
 }  // namespace
 
-PairTiming pair_timing(const Sequence& sequence, const TimeAxis& axis, const Limits& limits, double load) {
+PairTiming pair_timing(const History& history, const TimeAxis& axis, const Limits& limits, double load) {
+  auto& sequence = history.sequence;
   PairTiming timing;
   timing.load = load;
   timing.timing = bench_timing(sequence, axis, limits, load);
-  timing.timing.timed_start = timing.timing.settle * static_cast<double>(sequence.steps.size() + 1);
+  if (history.held_after) {
+    if (*history.held_after > sequence.steps.size()) fail("internal: a history's hold follows more steps than it has");
+    timing.timing.hold = limits.history_hold_units * axis.unit;
+    timing.timing.held_after = *history.held_after;
+  }
+  timing.timing.timed_start = timing.timing.settle * static_cast<double>(sequence.steps.size() + 1) + timing.timing.hold;
   timing.max_step = axis.unit * limits.constraint_step_units;
   return timing;
 }
 
 std::unique_ptr<spice::SnapshotDeck> constraint_bench(const DeckContext& context, const ConstraintArc& arc, bool rising,
-                                                      const PairTiming& timing, const TimeAxis& axis, double constrained_slew,
-                                                      double related_slew, double margin) {
+                                                      const History& history, const PairTiming& timing, const TimeAxis& axis,
+                                                      double constrained_slew, double related_slew, double margin,
+                                                      spice::SnapshotDeck* base, bool state_only) {
   std::map<std::string, Waveform> waves;
-  constraint_waves(context, arc, rising, timing, axis, constrained_slew, related_slew, margin, waves);
+  if (state_only)
+    waves = setup_waveforms(*context.cell, history.sequence, history.sequence.steps.size(), timing.timing, axis, context.corner->vdd);
+  else
+    constraint_waves(context, arc, rising, history, timing, axis, constrained_slew, related_slew, margin, waves);
   auto deck = spice::DeckTemplate::read(context.decks / "constraint.sp");
   auto fields = common_fields(context);
   fields["loads"] = loads_of(*context.cell, spice::spice_number(timing.load));
   fields["pin"] = arc.pin;
   fields["related_pin"] = arc.related_pin;
-  return bench_of(context, deck, fields, waves, timing.timing.timed_start, timing.max_step, axis);
+  return bench_of(context, deck, fields, waves, timing.timing, history.sequence.steps.size(), timing.max_step, axis, base);
 }
 
-spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
-                              const TimeAxis& axis, double constrained_slew, double related_slew, double margin) {
+spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const History& history,
+                              const PairTiming& timing, const TimeAxis& axis, double constrained_slew, double related_slew,
+                              double margin) {
   std::map<std::string, Waveform> waves;
-  double end = constraint_waves(context, arc, rising, timing, axis, constrained_slew, related_slew, margin, waves);
+  double end = constraint_waves(context, arc, rising, history, timing, axis, constrained_slew, related_slew, margin, waves);
   std::vector<std::string> nodes = {node_name(arc.pin), node_name(arc.related_pin)};
   for (auto& watch : (rising ? *arc.rise : *arc.fall).outputs) nodes.push_back(node_name(watch.node));
   return pair_point(context, timing, end, waves, {arc.pin, arc.related_pin}, nodes);
 }
 
 std::unique_ptr<spice::SnapshotDeck> pulse_bench(const DeckContext& context, const PulseArc& arc, bool high,
-                                                 const PairTiming& timing, const TimeAxis& axis, double slew, double width) {
+                                                 const History& history, const PairTiming& timing, const TimeAxis& axis,
+                                                 double slew, double width, spice::SnapshotDeck* base, bool state_only) {
   std::map<std::string, Waveform> waves;
-  pulse_wave(context, arc, high, timing, axis, slew, width, waves);
+  if (state_only)
+    waves = setup_waveforms(*context.cell, history.sequence, history.sequence.steps.size(), timing.timing, axis, context.corner->vdd);
+  else
+    pulse_wave(context, arc, high, history, timing, axis, slew, width, waves);
   auto deck = spice::DeckTemplate::read(context.decks / "pulse_width.sp");
   auto fields = common_fields(context);
   fields["loads"] = loads_of(*context.cell, spice::spice_number(timing.load));
   fields["pin"] = arc.pin;
-  return bench_of(context, deck, fields, waves, timing.timing.timed_start, timing.max_step, axis);
+  return bench_of(context, deck, fields, waves, timing.timing, history.sequence.steps.size(), timing.max_step, axis, base);
 }
 
-spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
-                         const TimeAxis& axis, double slew, double width) {
+spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const History& history,
+                         const PairTiming& timing, const TimeAxis& axis, double slew, double width) {
   std::map<std::string, Waveform> waves;
-  double end = pulse_wave(context, arc, high, timing, axis, slew, width, waves);
+  double end = pulse_wave(context, arc, high, history, timing, axis, slew, width, waves);
   std::vector<std::string> nodes = {node_name(arc.pin)};
   for (auto& watch : (high ? *arc.high : *arc.low).outputs) nodes.push_back(node_name(watch.node));
   return pair_point(context, timing, end, waves, {arc.pin}, nodes);

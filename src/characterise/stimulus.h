@@ -24,6 +24,8 @@ struct TimeAxis {
 struct BenchTiming {
   double settle = 0;      // between set-up edges
   double timed_start = 0; // start of the timed edge
+  double hold = 0;        // a settled history's hold, after the first 'held_after' steps
+  size_t held_after = 0;
 };
 
 BenchTiming bench_timing(const Sequence& sequence, const TimeAxis& axis, const Limits& limits, double heaviest_load);
@@ -31,7 +33,7 @@ BenchTiming bench_timing(const Sequence& sequence, const TimeAxis& axis, const L
 using Waveform = std::vector<double>;  // PWL time and value pairs
 
 // Every input's waveform through the first 'steps' set-up steps, each edge 'axis.quick' long and 'timing.settle'
-// after the last
+// after the last, and the hold of a settled history before the steps that follow it
 std::map<std::string, Waveform> setup_waveforms(const CellDescription& cell, const Sequence& sequence, size_t steps,
                                                 const BenchTiming& timing, const TimeAxis& axis, double vdd);
 
@@ -97,29 +99,38 @@ std::string capacitance_deck(const DeckContext& context, const CapacitanceBench&
 spice::Point capacitance_point(const DeckContext& context, const CapacitanceBench& bench, const CapacitanceSetup& setup,
                                double current);
 
-// Times of a constraint or pulse deck. The set-up steps end by 'timing.timed_start'. Each point then places the
-// related edge, or a pulse's first edge, so that the earliest timed edge starts there, and stops once the outputs
-// have had 'timing.settle' after the last one, so a run is no longer than its own slews and margin need.
+// Times of a constraint or pulse deck under one history. The set-up steps, and a settled history's hold, end by
+// 'timing.timed_start'. Each point then places the related edge, or a pulse's first edge, so that the earliest timed
+// edge starts there, and stops once the outputs have had 'timing.settle' after the last one, so a run is no longer
+// than its own slews and margin need.
 struct PairTiming {
   BenchTiming timing;
   double load = 0;
   double max_step = 0;
 };
-PairTiming pair_timing(const Sequence& sequence, const TimeAxis& axis, const Limits& limits, double load);
+PairTiming pair_timing(const History& history, const TimeAxis& axis, const Limits& limits, double load);
 
-// constraint.sp for one direction of a constrained pin, its sources at the given point; each point alters the
-// waveforms of the constrained and related pins
+// constraint.sp for one direction of a constrained pin under one history, its sources at the given point; each point
+// alters the waveforms of the constrained and related pins. A settled history always starts its points from a
+// snapshot, because its timed edges lie past the hold, further out than nine digits can place them. Steps after the
+// hold start from 'base', the snapshot of the steps before it held. With 'state_only' the deck has no timed edges,
+// because it serves as such a base alone and runs no point.
 std::unique_ptr<spice::SnapshotDeck> constraint_bench(const DeckContext& context, const ConstraintArc& arc, bool rising,
-                                                      const PairTiming& timing, const TimeAxis& axis, double constrained_slew,
-                                                      double related_slew, double margin);
-spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const PairTiming& timing,
-                              const TimeAxis& axis, double constrained_slew, double related_slew, double margin);
+                                                      const History& history, const PairTiming& timing, const TimeAxis& axis,
+                                                      double constrained_slew, double related_slew, double margin,
+                                                      spice::SnapshotDeck* base = nullptr, bool state_only = false);
+spice::Point constraint_point(const DeckContext& context, const ConstraintArc& arc, bool rising, const History& history,
+                              const PairTiming& timing, const TimeAxis& axis, double constrained_slew, double related_slew,
+                              double margin);
 
-// pulse_width.sp for one pulse, its sources at the given slew and width; each point alters the pulsed pin
+// pulse_width.sp for one pulse under one history, its sources at the given slew and width; each point alters the
+// pulsed pin
 std::unique_ptr<spice::SnapshotDeck> pulse_bench(const DeckContext& context, const PulseArc& arc, bool high,
-                                                 const PairTiming& timing, const TimeAxis& axis, double slew, double width);
-spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const PairTiming& timing,
-                         const TimeAxis& axis, double slew, double width);
+                                                 const History& history, const PairTiming& timing, const TimeAxis& axis,
+                                                 double slew, double width, spice::SnapshotDeck* base = nullptr,
+                                                 bool state_only = false);
+spice::Point pulse_point(const DeckContext& context, const PulseArc& arc, bool high, const History& history,
+                         const PairTiming& timing, const TimeAxis& axis, double slew, double width);
 
 // The edge a pushout is measured from and the watched outputs, as node names
 measure::RuleBench rule_bench(const ConstraintArc& arc, bool rising);

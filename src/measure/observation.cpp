@@ -92,6 +92,7 @@ nlohmann::json to_json(const ObserveRequest& request) {
                           {"supplies", request.supplies},
                           {"levels", request.levels}};
   if (request.state) value["state"] = true;
+  if (request.state_swing) value["state_swing"] = true;
   return value;
 }
 
@@ -103,6 +104,7 @@ ObserveRequest request_from_json(const nlohmann::json& value) {
     request.supplies = value.at("supplies").get<std::vector<std::string>>();
     request.levels = value.at("levels").get<std::vector<double>>();
     request.state = value.value("state", false);
+    request.state_swing = value.value("state_swing", false);
     return request;
   } catch (const nlohmann::json::exception& error) {
     fail(std::string("garbled observe request: ") + error.what());
@@ -131,6 +133,7 @@ nlohmann::json to_json(const Observations& observations) {
                           {"end_time", observations.end_time},
                           {"points", observations.points}};
   if (!observations.state.empty()) value["state"] = observations.state;
+  if (!observations.state_swing.empty()) value["state_swing"] = observations.state_swing;
   return value;
 }
 
@@ -157,6 +160,7 @@ Observations observations_from_json(const nlohmann::json& value) {
     result.end_time = value.at("end_time").get<double>();
     result.points = value.at("points").get<long>();
     if (value.contains("state")) result.state = value.at("state").get<std::map<std::string, double>>();
+    if (value.contains("state_swing")) result.state_swing = value.at("state_swing").get<std::map<std::string, double>>();
     return result;
   } catch (const nlohmann::json::exception& error) {
     fail(std::string("garbled observation record: ") + error.what());

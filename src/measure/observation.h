@@ -15,6 +15,7 @@ struct ObserveRequest {
   std::vector<std::string> supplies;
   std::vector<double> levels;  // volts
   bool state = false;          // the last value of every circuit node, for a snapshot
+  bool state_swing = false;    // and how far each moved from the window start on
 };
 
 struct Crossing {
@@ -39,6 +40,7 @@ struct Observations {
   double end_time = 0;
   long points = 0;
   std::map<std::string, double> state;  // node voltages at the end, when asked for
+  std::map<std::string, double> state_swing;  // each node's highest less its lowest voltage in the window, when asked for
 
 
   const NodeObservation& node(const std::string& name) const;

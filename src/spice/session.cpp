@@ -5,6 +5,7 @@
 #include <cctype>
 #include <cmath>
 #include <condition_variable>
+#include <limits>
 #include <memory>
 #include <mutex>
 #include <sstream>
@@ -35,6 +36,7 @@ struct State {
   std::vector<int> supply_index;
   std::vector<std::pair<int, std::string>> state_index;  // every node voltage, for a snapshot
   std::vector<double> state_values;
+  std::vector<double> state_lowest, state_highest;  // from the window start on
   bool mapped = false;
   std::string map_error;
   std::string status;
@@ -104,6 +106,8 @@ int on_init(pvecinfoall info, int, void*) {
       state->state_index.emplace_back(k, name);
     }
   state->state_values.assign(state->state_index.size(), 0.0);
+  state->state_lowest.assign(state->state_index.size(), std::numeric_limits<double>::infinity());
+  state->state_highest.assign(state->state_index.size(), -std::numeric_limits<double>::infinity());
   state->mapped = true;
   state->map_error.clear();
   for (size_t n = 0; n < request.nodes.size(); ++n)
@@ -124,7 +128,15 @@ int on_data(pvecvaluesall values, int, int, void*) {
   for (int index : state->node_index) nodes.push_back(values->vecsa[index]->creal);
   for (int index : state->supply_index) currents.push_back(values->vecsa[index]->creal);
   state->recorder->add(values->vecsa[time_index]->creal, nodes, currents);
-  for (size_t k = 0; k < state->state_index.size(); ++k) state->state_values[k] = values->vecsa[state->state_index[k].first]->creal;
+  double time = values->vecsa[time_index]->creal;
+  bool swing = state->recorder->request().state_swing && time >= state->recorder->request().window_start;
+  for (size_t k = 0; k < state->state_index.size(); ++k) {
+    double value = values->vecsa[state->state_index[k].first]->creal;
+    state->state_values[k] = value;
+    if (!swing) continue;
+    state->state_lowest[k] = std::min(state->state_lowest[k], value);
+    state->state_highest[k] = std::max(state->state_highest[k], value);
+  }
   if (state->recorder->points() > state->max_points) {
     state->over_limit = true;
     state->changed.notify_all();
@@ -315,6 +327,11 @@ RunResult Session::transient(const TransientRequest& request) {
     end.end_time = result.observations.end_time;
     for (size_t k = 0; k < state->state_index.size(); ++k)
       result.observations.state[state->state_index[k].second] = state->state_values[k];
+    // a node that no time point of the window reached has no swing, which the snapshot refuses
+    if (request.observe.state_swing)
+      for (size_t k = 0; k < state->state_index.size(); ++k)
+        if (state->state_highest[k] >= state->state_lowest[k])
+          result.observations.state_swing[state->state_index[k].second] = state->state_highest[k] - state->state_lowest[k];
   }
   result.error = run_failure(end);
   result.ok = result.error.empty();

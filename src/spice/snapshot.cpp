@@ -67,7 +67,8 @@ void shift_back(measure::Observations& observations, double start) {
   observations.end_time += start;
 }
 
-std::string unsettled(const measure::Observations& run, const std::vector<std::string>& outputs, double bound) {
+std::string unsettled(const measure::Observations& run, const std::vector<std::string>& outputs, double bound,
+                      bool every_node) {
   std::string moved;
   for (auto& output : outputs) {
     auto& node = run.node(output);
@@ -75,8 +76,31 @@ std::string unsettled(const measure::Observations& run, const std::vector<std::s
     if (swing <= bound && std::isfinite(node.final_value)) continue;
     moved += (moved.empty() ? "" : ", ") + output + " moved " + format_number(swing * 1e3) + " mV";
   }
+  if (every_node) {
+    if (run.state.empty()) return "the set-up recorded no node voltages";
+    for (auto& [node, volts] : run.state) {
+      auto found = run.state_swing.find(node);
+      if (found == run.state_swing.end()) {
+        moved += (moved.empty() ? "" : ", ") + node + " has no swing recorded";
+        continue;
+      }
+      if (!(found->second <= bound)) moved += (moved.empty() ? "" : ", ") + node + " moved " + format_number(found->second * 1e3) + " mV";
+    }
+  }
   if (moved.empty()) return "";
   return moved + " over the snapshot's settle window, more than " + format_number(bound * 1e3) + " mV";
+}
+
+double state_distance(const std::map<std::string, double>& first, const std::map<std::string, double>& second) {
+  double largest = 0;
+  for (auto& [node, volts] : first) {
+    auto found = second.find(node);
+    if (found == second.end() || !std::isfinite(volts) || !std::isfinite(found->second)) return INFINITY;
+    largest = std::max(largest, std::abs(volts - found->second));
+  }
+  for (auto& [node, volts] : second)
+    if (!first.count(node)) return INFINITY;
+  return largest;
 }
 
 std::string state_lines(const std::map<std::string, double>& state, const std::vector<std::string>& driven) {
@@ -109,7 +133,8 @@ std::unique_ptr<SnapshotDeck> SnapshotDeck::whole(std::string deck) {
 std::unique_ptr<SnapshotDeck> SnapshotDeck::snapshot(SnapshotPlan plan) {
   if (!plan.deck) fail("internal: a snapshot plan without its points' deck");
   if (!plan.setup.observe.state) fail("internal: a snapshot's set-up run must record the state");
-  if (plan.setup.stop != plan.start) fail("internal: a snapshot's set-up run must end at its start time");
+  if (plan.base && !plan.setup_from) fail("internal: a snapshot plan with a base but no set-up deck to fill");
+  if (!plan.base && plan.setup.stop != plan.start) fail("internal: a snapshot's set-up run must end at its start time");
   auto result = std::unique_ptr<SnapshotDeck>(new SnapshotDeck);
   result->snapshot_ = true;
   result->plan_ = std::move(plan);
@@ -128,21 +153,61 @@ void SnapshotDeck::submit(Simulator& simulator, const Point& point, Simulator::D
       return;
     case Stage::idle:
       stage_ = Stage::running;
-      simulator.submit(plan_.setup_deck, plan_.setup, [this, &simulator](const Outcome& outcome) { setup_back(simulator, outcome); },
-                       tally);
+      start_setup(simulator, tally);
       break;
     case Stage::running:
       break;
   }
-  held_.push_back({point, std::move(done), tally});
+  held_.push_back({point, std::move(done), tally, nullptr});
+}
+
+// A set-up from a base waits for the base's snapshot and starts with its state held
+void SnapshotDeck::start_setup(Simulator& simulator, Tally* tally) {
+  if (!plan_.base) {
+    simulator.submit(plan_.setup_deck, plan_.setup, [this, &simulator](const Outcome& outcome) { setup_back(simulator, outcome); },
+                     tally);
+    return;
+  }
+  plan_.base->prepare(simulator, [this, &simulator, tally]() {
+    if (plan_.base->failed()) {
+      Outcome outcome;
+      outcome.error = "its base: " + plan_.base->failure();
+      setup_back(simulator, outcome);
+      return;
+    }
+    std::string deck;
+    try {
+      deck = plan_.setup_from(state_lines(plan_.base->state(), plan_.driven));
+    } catch (const Error& error) {
+      Outcome outcome;
+      outcome.error = error.what();
+      setup_back(simulator, outcome);
+      return;
+    }
+    simulator.submit(deck, plan_.setup, [this, &simulator](const Outcome& outcome) { setup_back(simulator, outcome); }, tally);
+  }, tally);
+}
+
+void SnapshotDeck::prepare(Simulator& simulator, std::function<void()> ready, Tally* tally) {
+  if (stage_ == Stage::ready || stage_ == Stage::failed) {
+    // handed back in turn, as a refused point is, so the caller never re-enters itself
+    simulator.refuse("", [ready = std::move(ready)](const Outcome&) { ready(); });
+    return;
+  }
+  if (stage_ == Stage::idle) {
+    stage_ = Stage::running;
+    start_setup(simulator, tally);
+  }
+  held_.push_back({Point{}, nullptr, tally, std::move(ready)});
 }
 
 void SnapshotDeck::setup_back(Simulator& simulator, const Outcome& outcome) {
   try {
     if (!outcome.ok) fail(outcome.error);
-    auto moved = unsettled(outcome.observations, plan_.outputs, plan_.settle_bound);
+    auto moved = unsettled(outcome.observations, plan_.outputs, plan_.settle_bound, plan_.every_node);
     if (!moved.empty()) fail(moved);
     deck_ = plan_.deck(state_lines(outcome.observations.state, plan_.driven));
+    state_ = outcome.observations.state;
     stage_ = Stage::ready;
   } catch (const Error& error) {
     failure_ = std::string("the snapshot of the set-up sequence failed: ") + error.what();
@@ -151,7 +216,9 @@ void SnapshotDeck::setup_back(Simulator& simulator, const Outcome& outcome) {
   auto held = std::move(held_);
   held_.clear();
   for (auto& item : held) {
-    if (stage_ == Stage::ready)
+    if (item.ready)
+      item.ready();
+    else if (stage_ == Stage::ready)
       send(simulator, item.point, std::move(item.done), item.tally);
     else
       simulator.refuse(failure_, std::move(item.done));

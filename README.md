@@ -242,8 +242,9 @@ where a probe splits an interval, the start around the straight line took 7.51 r
 parabola 6.85.
 
 Between grid points the tables are held to the band. A probe at the midpoint of every interval on the index lines
-is a verdict of two runs (the cell must pass at the interpolated value plus the band and fail at it less the band,
-the band being taken at the interpolated value), and a probe that misses adds its midpoint to its axis, for at most
+is a verdict pair: the cell must pass at the largest margin that the interpolated value lies within the band of and
+fail at the least, the band being taken at that margin, because an error is measured against the direct value (for
+an interpolated 100 ps the pair runs at 105.26 and 95.24 ps). A probe that misses adds its midpoint to its axis, for at most
 3 rounds. The gate then takes the same verdict at points that no table run used: one third and two thirds along
 every interval on the index lines, and inside every cell its centre and the points one quarter and three quarters
 along the two axes. The centre is there because where both slews bend the same way, bilinear error peaks at the
@@ -253,6 +254,53 @@ and the table is probed and gated again at the points of the new index, for at m
 that still misses is left out of the library and listed, with a direct search at each missed point giving its
 error, and the audit then ends with status 1. Every audit prints the gate table, per constraint kind and per table,
 with the runs that the centre points and the rounds took, and writes it to `build/reports/constraint_gate_CORNER.md`.
+
+### State histories
+
+A node that floats in the held state, between two off transistors or in the leg of a scan mux that is not
+selected, keeps the charge that the last edge touching it left, and leaks toward its own level over microseconds
+to milliseconds. That charge moves the capture boundary by several picoseconds. At ss_1p08V_125C, with D held high
+through the open latch of sg13g2_dlhq_1 long enough for net9 and net7 to settle, D-to-Q at a setup margin of
+23.17 ps is 1.23 times its transparent value, where 3 ns after D rose it is 1.09 times. At tt_1p20V_25C, SCE
+hold of sg13g2_sdfbbp_1 pushes CLK-to-Q_N to 1.17 times its reference when SCE selected SCD until two settle times
+before, and 1.10 times when the flop was written by its reset.
+
+Every constraint and pulse-width bench therefore runs under several histories of its held state, and a margin
+passes only when it passes under every one, so each table value is the worst of them. Each history has its own
+reference runs for the pushout.
+
+| History | Before the timed edges |
+|---|---|
+| as written | the description's sequence, the timed edges one settle time after its last step |
+| settled | the same sequence, then held 10^9 time units (0.2 s at tt_1p20V_25C) |
+| settled, then P pulsed | the settled state, then input P to its other level and back, one settle time each |
+| P held at its other level, then returned | the sequence, P to its other level, held 10^9 time units, then P back one settle time before the timed edges |
+
+An input P gets its two histories where its pulse leaves the stored value where it was, by the state group: a clock
+edge that captures the value already held, a clear while the value is 0, data moving through an open latch or
+master, the other leg of a scan mux. A sequence with no steps starts from the operating point, which is settled
+already. The pulses of sg13g2_sdfbbp_1 give up to 14 histories for one bench. A history whose snapshot lies within
+1 mV of an earlier one's at every node would repeat its runs and is not run (`same_state_mv` in `grids/limits.toml`).
+
+net9 of sg13g2_dlhq_1 at ff_1p32V_m40C settles between 100 us and 10 ms, and held 10 ms and 1 s it reads the same
+as the operating point, so the hold is long and its set-up run lets the time step grow to a fiftieth of it. Every
+node of the state must then have moved by less than 1 mV over the last half of the hold, or the bench fails with
+the node named. A transient can't place picosecond edges a tenth of a second in, so steps after a hold start from a
+snapshot of the held state, a set-up run of its own, and a settled history always starts its points from a
+snapshot, also with `--whole-sequence`.
+
+A gate or probe pair does not run every history. Before the first pair after a grid stage, each history is tried
+at every grid point a band below the table. One that passes there at all four corners of a grid cell (both ends of
+an interval on an index line) lies more than a band below the table around it, as a side state of a delay arc may,
+and is not run at the pairs inside it. The gate report lists, per table, the histories run and those that came
+within a band of the table at some grid point. Runs of one margin go one history after another, the one near the
+table at the most grid points first, and the first that fails ends the verdict.
+
+The histories cover one input moved at a time. Two inputs moved together, pulses of other widths and a pulse right
+after the recent write are not run; the tests `StateHistory.LatchSetupOfDlhq1FromTheSettledState` and
+`StateHistory.ScanEnableHoldOfSdfbbp1AfterAClockEdgeThroughScd` hold the committed tables against hand-written
+decks of the two cases above. Because each value is the worst of its histories, it can be pessimistic for a cell
+whose state came about one particular way, by as much as the histories differ.
 
 ### Internal power and leakage
 
