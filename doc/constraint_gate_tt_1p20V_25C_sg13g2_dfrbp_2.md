@@ -1,35 +1,35 @@
 # Constraint gate at tt_1p20V_25C
 
-Every gate point must pass at the interpolated value plus the band of 5 percent or 2 ps, taken at the interpolated value, and fail at it less the band. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
+Every gate point must pass at the greatest margin that the interpolated value lies within 5 percent or 2 ps of, and fail at the least, the band being taken at that margin, as an error is taken against the direct value. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
 
 | Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points (centres) | Verdict runs (at centres) | Tables refined after a gate miss (rounds, runs) | Worst miss |
 |---|---|---|---|---|---|---|---|---|---|
-| hold | 2 | 0 | 162 | 6.97, 18 | 371 | 994 (140) | 2794 (280) | 1 (1, 534) | none |
-| pulse width | 3 | 0 | 13 | 10.2, 12 | 11 | 20 (0) | 62 (0) | 0 (0, 0) | none |
-| recovery | 1 | 0 | 54 | 7.3, 17 | 110 | 306 (40) | 832 (80) | 0 (0, 0) | none |
-| removal | 1 | 0 | 36 | 7.94, 17 | 78 | 195 (25) | 546 (50) | 0 (0, 0) | none |
-| setup | 2 | 0 | 144 | 7.01, 19 | 330 | 844 (112) | 2348 (224) | 0 (0, 0) | none |
+| hold | 2 | 0 | 0 | 0, 0 | 0 | 0 (0) | 324 (0) | 0 (0, 0) | none |
+| pulse width | 3 | 0 | 0 | 0, 0 | 0 | 0 (0) | 26 (0) | 0 (0, 0) | none |
+| recovery | 1 | 0 | 54 | 7.5, 17 | 110 | 306 (40) | 832 (80) | 0 (0, 0) | none |
+| removal | 1 | 0 | 36 | 8, 17 | 78 | 195 (25) | 546 (50) | 0 (0, 0) | none |
+| setup | 2 | 0 | 144 | 6.85, 19 | 333 | 891 (121) | 2448 (242) | 1 (1, 315) | none |
 
 A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
 
-- hold: 15.87 ps (sg13g2_dfrbp_2 hold_rising D to CLK, fall_constraint at constrained slew 2507 ps, related slew 350.4 ps)
-- pulse width: 29.38 ps (sg13g2_dfrbp_2 min_pulse_width of RESET_B low at slew 2093 ps)
-- recovery: 30.51 ps (sg13g2_dfrbp_2 recovery_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
-- removal: 26.41 ps (sg13g2_dfrbp_2 removal_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
-- setup: 30.86 ps (sg13g2_dfrbp_2 setup_rising D to CLK, fall_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- recovery: 32.22 ps (sg13g2_dfrbp_2 recovery_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
+- removal: 27.61 ps (sg13g2_dfrbp_2 removal_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- setup: 32.48 ps (sg13g2_dfrbp_2 setup_rising D to CLK, fall_constraint at constrained slew 2507 ps, related slew 60.08 ps)
 
-| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |
-|---|---|---|---|---|---|---|
-| sg13g2_dfrbp_2 setup_rising D to CLK, rise_constraint | 6x9 | 421 | 832 | 50 | 0 | written |
-| sg13g2_dfrbp_2 setup_rising D to CLK, fall_constraint | 9x10 | 588 | 1516 | 58 | 0 | written |
-| sg13g2_dfrbp_2 hold_rising D to CLK, rise_constraint | 9x8 | 518 | 1330 | 46 | 1 | written |
-| sg13g2_dfrbp_2 hold_rising D to CLK, fall_constraint | 10x9 | 611 | 1464 | 50 | 0 | written |
-| sg13g2_dfrbp_2 recovery_rising RESET_B to CLK, rise_constraint | 6x9 | 394 | 832 | 50 | 0 | written |
-| sg13g2_dfrbp_2 removal_rising RESET_B to CLK, rise_constraint | 6x6 | 286 | 546 | 0 | 0 | written |
-| sg13g2_dfrbp_2 min_pulse_width of CLK high | 4x1 | 42 | 18 | 13 | 0 | written |
-| sg13g2_dfrbp_2 min_pulse_width of CLK low | 4x1 | 39 | 18 | 13 | 0 | written |
-| sg13g2_dfrbp_2 min_pulse_width of RESET_B low | 5x1 | 52 | 26 | 18 | 0 | written |
+A margin passes when every history of the bench passes: the sequence as written, the same held until the nodes floating in the state have settled, and either followed by a pulse of one input that leaves the stored value where it was. A history whose state lies within the same-state bound of an earlier one's is not run. At probe and gate points only the histories that fail a band below the table at some grid point run. Search, verdict and reference counts below are margins, each costing a run of every history that it reaches; the runs column counts every run of the table.
 
-9831 constraint runs in all.
+| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Runs | Histories run of all | Near the table | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dfrbp_2 setup_rising D to CLK, rise_constraint | 6x9 | 423 | 832 | 300 | 0 | 5151 | 6 of 8 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; settled, then RESET_B pulsed | written |
+| sg13g2_dfrbp_2 setup_rising D to CLK, fall_constraint | 9x10 | 564 | 1616 | 290 | 1 | 7084 | 5 of 6 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed | written |
+| sg13g2_dfrbp_2 hold_rising D to CLK, rise_constraint | 9x8 | 0 | 144 | 24 | 0 | 312 | 3 of 4 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_dfrbp_2 hold_rising D to CLK, fall_constraint | 10x9 | 0 | 180 | 18 | 0 | 288 | 2 of 6 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_dfrbp_2 recovery_rising RESET_B to CLK, rise_constraint | 6x9 | 405 | 832 | 250 | 0 | 4330 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; D held at its other level, then returned; settled, then RESET_B pulsed | written |
+| sg13g2_dfrbp_2 removal_rising RESET_B to CLK, rise_constraint | 6x6 | 288 | 546 | 0 | 0 | 2792 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; D held at its other level, then returned; settled, then RESET_B pulsed | written |
+| sg13g2_dfrbp_2 min_pulse_width of CLK high | 4x1 | 0 | 8 | 8 | 0 | 20 | 2 of 6 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_dfrbp_2 min_pulse_width of CLK low | 4x1 | 0 | 8 | 16 | 0 | 36 | 4 of 6 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_dfrbp_2 min_pulse_width of RESET_B low | 5x1 | 0 | 10 | 25 | 0 | 55 | 5 of 6 | not checked | kept, a verdict pair at each of its index points |
 
-Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --root /work/runs/root --out /work/runs/after/lib --build /work/runs/after/build` with ngspice-45; each library's header gives its run.
+20068 constraint runs in all.
+
+Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_dfrbp_2 --constraints recovery_rising/rise,removal_rising/rise,setup_rising/fall,setup_rising/rise --keep-from lib --out lib --build build/runs/tt_1p20V_25C_sg13g2_dfrbp_2` with ngspice-45; each library's header gives its run.
