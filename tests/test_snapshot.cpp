@@ -86,6 +86,32 @@ TEST(Snapshot, StateDistanceIsTheFarthestNode) {
   EXPECT_TRUE(std::isinf(spice::state_distance(first, fewer)));
 }
 
+// A snapshot within the same-state bound of an earlier kept one repeats it, and is compared with kept ones alone
+TEST(Snapshot, ASnapshotWithinTheBoundRepeatsAnEarlierOne) {
+  std::map<std::string, double> base = {{"q", 1.2}, {"xdut.net9", 0.05}};
+  auto near = base, far = base, farther = base;
+  near["xdut.net9"] += 0.9e-3;
+  far["xdut.net9"] += 1.1e-3;
+  farther["xdut.net9"] += 2.0e-3;
+  auto found = spice::repeats({&base, &near, &far, &farther}, 1e-3);
+  EXPECT_FALSE(found[0]);
+  EXPECT_EQ(found[1], 0u);
+  EXPECT_FALSE(found[2]);
+  // 0.9 mV from the kept 'far' and 2 mV from 'base': it repeats the one it lies within the bound of
+  EXPECT_EQ(found[3], 2u);
+  // in the other order the first is kept and the second repeats it
+  found = spice::repeats({&far, &base}, 1e-3);
+  EXPECT_FALSE(found[0]);
+  EXPECT_FALSE(found[1]);
+  found = spice::repeats({&near, &base}, 1e-3);
+  EXPECT_EQ(found[1], 0u);
+  // a deck without a snapshot never repeats and is never repeated
+  found = spice::repeats({nullptr, nullptr, &base}, 1e-3);
+  EXPECT_FALSE(found[0]);
+  EXPECT_FALSE(found[1]);
+  EXPECT_FALSE(found[2]);
+}
+
 TEST(Snapshot, AMissingOutputOrAStateWithoutFiniteValuesFails) {
   EXPECT_THROW(spice::unsettled(swings({{"q_n", 0.1e-3}}), {"q"}, 1e-3), Error);
   auto undecided = swings({{"q", 0.1e-3}});

@@ -153,6 +153,24 @@ TEST(Pool, RepliesComeBackAsWorkersFinishAndAFailureStaysWithItsJob) {
   EXPECT_TRUE(replies[1]["results"][0]["ok"].get<bool>());
 }
 
+// A worker that has loaded its share of decks is started afresh, and the next job of its deck loads it again
+TEST(Pool, AWorkerStartsAfreshAfterItsShareOfLoads) {
+  auto folder = fresh("pool_restart");
+  spice::Pool pool(1, folder, spice::Kit::open("ihp-sg13g2"), 2);
+  std::string first = "* first\nvdd_supply a 0 1.2\nr1 a 0 1k\n.end\n";
+  std::string second = "* second\nvdd_supply a 0 1.2\nr1 a 0 2k\n.end\n";
+  auto job = [&](const std::string& deck) {
+    return nlohmann::json{{"deck", deck}, {"points", {point({}, 1e-9, 1e-10, 1000, {"a"}, {0.6})}}};
+  };
+  auto replies = pool.run({job(first), job(second), job(second), job(first), job(second)});
+  for (auto& reply : replies) EXPECT_TRUE(reply["results"][0]["ok"].get<bool>()) << reply.dump();
+  // the worker keeps its deck where a job of it waits: first is loaded and serves both its jobs, second is loaded
+  // and spends the worker's share, and the fresh worker loads second again for its other two jobs
+  EXPECT_EQ(pool.loads(), 3);
+  EXPECT_EQ(pool.restarts(), 1);
+  EXPECT_THROW(spice::Pool(1, folder, spice::Kit::open("ihp-sg13g2"), 0), Error);
+}
+
 TEST(Session, TemperatureHoldsAcrossReset) {
   auto folder = fresh("reset_temperature");
   spice::Pool pool(1, folder, spice::Kit::open("ihp-sg13g2"));

@@ -95,19 +95,12 @@ struct TableWork {
       running = {*only};
       return;
     }
+    std::vector<const std::map<std::string, double>*> states;
+    for (auto& item : histories) states.push_back(item.deck->from_snapshot() ? &item.deck->state() : nullptr);
+    auto repeated = spice::repeats(states, same);
     for (size_t h = 0; h < histories.size(); ++h) {
-      auto& item = histories[h];
-      item.repeats.clear();
-      if (item.deck->from_snapshot())
-        for (size_t earlier : running) {
-          auto& other = histories[earlier];
-          if (!other.deck->from_snapshot()) continue;
-          if (spice::state_distance(item.deck->state(), other.deck->state()) <= same) {
-            item.repeats = other.history->name;
-            break;
-          }
-        }
-      if (item.repeats.empty()) running.push_back(h);
+      histories[h].repeats = repeated[h] ? histories[*repeated[h]].history->name : "";
+      if (!repeated[h]) running.push_back(h);
     }
   }
 };

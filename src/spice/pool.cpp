@@ -53,7 +53,7 @@ bool read_line_blocking(int fd, std::string& buffer, std::string& line) {
   }
 }
 
-[[noreturn]] void worker_main(int input, int output, const fs::path& folder, const Kit& kit) {
+[[noreturn]] void worker_main(int input, int output, const fs::path& folder, const Kit& kit, long loads_before_restart) {
   int status = 0;
   try {
     fs::create_directories(folder);
@@ -71,12 +71,17 @@ bool read_line_blocking(int fd, std::string& buffer, std::string& line) {
     Session session;
     write_all(output, nlohmann::json{{"hello", session.version()}}.dump() + "\n");
     std::string buffer, line, loaded;
+    long loads = 0;
     while (read_line_blocking(input, buffer, line)) {
       auto job = nlohmann::json::parse(line);
       auto reply = run_job(job, session, loaded);
+      loads += reply.value("loads", 0L);
+      bool spent = loads >= loads_before_restart;
+      if (spent) reply["spent"] = true;
       write_all(output, reply.dump() + "\n");
-      // ngspice can't be used after it asked to exit, so this worker ends and the pool starts another
-      if (session.broken()) break;
+      // ngspice can't be used after it asked to exit, so this worker ends and the pool starts another, as it does
+      // once the worker has loaded its share of decks
+      if (session.broken() || spent) break;
     }
   } catch (const std::exception& error) {
     try {
@@ -150,8 +155,10 @@ nlohmann::json run_job(const nlohmann::json& job, Session& session, std::string&
   return {{"id", job.at("id")}, {"results", results}, {"broken", session.broken()}, {"loads", loads}};
 }
 
-Pool::Pool(int workers, fs::path run_root, Kit kit) : run_root_(std::move(run_root)), kit_(std::move(kit)) {
+Pool::Pool(int workers, fs::path run_root, Kit kit, long loads_before_restart)
+    : run_root_(std::move(run_root)), kit_(std::move(kit)), loads_before_restart_(loads_before_restart) {
   if (workers < 1) fail("--jobs must be at least 1");
+  if (loads_before_restart < 1) fail("internal: a worker must be allowed at least one deck load");
   std::signal(SIGPIPE, SIG_IGN);
   workers_.resize(static_cast<size_t>(workers));
   for (size_t slot = 0; slot < workers_.size(); ++slot) start(slot);
@@ -177,7 +184,7 @@ void Pool::start(size_t slot) {
       if (other.to_worker >= 0) ::close(other.to_worker);
       if (other.from_worker >= 0) ::close(other.from_worker);
     }
-    worker_main(down[0], up[1], folder, kit_);
+    worker_main(down[0], up[1], folder, kit_, loads_before_restart_);
   }
   ::close(down[0]);
   ::close(up[1]);
@@ -279,12 +286,14 @@ std::pair<long, nlohmann::json> Pool::next() {
       std::string line;
       if (read_line(worker, line)) {
         auto reply = nlohmann::json::parse(line);
-        bool restart = reply.contains("fatal") || reply.value("broken", false);
+        bool spent = reply.value("spent", false);
+        bool restart = reply.contains("fatal") || reply.value("broken", false) || spent;
         if (reply.contains("fatal")) reply = failed_reply(id, worker.points, "worker failed: " + reply["fatal"].get<std::string>());
         loads_ += reply.value("loads", 0L);
+        restarts_ += spent;
         returned_.push_back({id, reply});
         worker.job = -1;
-        // a worker whose ngspice exited ends after replying
+        // a worker whose ngspice exited, or that has loaded its share of decks, ends after replying
         if (restart) {
           stop(slot);
           start(slot);

@@ -18,7 +18,11 @@ namespace overdrive::spice {
 // already holds, or else the oldest waiting job, because loading the kit's models costs as much as a run or two.
 class Pool {
  public:
-  Pool(int workers, std::filesystem::path run_root, Kit kit);
+  // ngspice's time to load a deck grows with every circuit a session has loaded (0.23 s a load over the first 50
+  // loads of a sg13g2_sdfbbp_1 constraint deck, 1.4 s after 300), so a worker starts afresh after this many loads
+  static constexpr long loads_per_worker = 40;
+
+  Pool(int workers, std::filesystem::path run_root, Kit kit, long loads_before_restart = loads_per_worker);
   Pool(const Pool&) = delete;
   Pool& operator=(const Pool&) = delete;
   ~Pool();
@@ -31,6 +35,7 @@ class Pool {
   const std::string& ngspice_version() const { return version_; }
   int size() const { return static_cast<int>(workers_.size()); }
   long loads() const { return loads_; }            // decks loaded by the workers so far
+  long restarts() const { return restarts_; }      // workers started afresh after their share of loads
 
  private:
   struct Worker {
@@ -64,6 +69,8 @@ class Pool {
   long next_id_ = 0;
   long owed_ = 0;
   long loads_ = 0;
+  long loads_before_restart_;
+  long restarts_ = 0;
 };
 
 // The worker's side: run one job on the process's session

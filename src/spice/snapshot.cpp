@@ -116,6 +116,21 @@ std::string state_lines(const std::map<std::string, double>& state, const std::v
   return lines;
 }
 
+std::vector<std::optional<size_t>> repeats(const std::vector<const std::map<std::string, double>*>& states, double same) {
+  std::vector<std::optional<size_t>> result(states.size());
+  std::vector<size_t> kept;
+  for (size_t k = 0; k < states.size(); ++k) {
+    if (states[k])
+      for (size_t earlier : kept)
+        if (states[earlier] && state_distance(*states[k], *states[earlier]) <= same) {
+          result[k] = earlier;
+          break;
+        }
+    if (!result[k]) kept.push_back(k);
+  }
+  return result;
+}
+
 Outcome run_point(Simulator& simulator, SnapshotDeck& deck, const Point& point) {
   Outcome result;
   deck.submit(simulator, point, [&result](const Outcome& outcome) { result = outcome; });

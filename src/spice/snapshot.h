@@ -3,6 +3,7 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -90,6 +91,9 @@ std::string unsettled(const measure::Observations& run, const std::vector<std::s
 // The largest difference between two snapshots' node voltages, over the nodes of either; a node that one of them lacks
 // counts as infinitely far
 double state_distance(const std::map<std::string, double>& first, const std::map<std::string, double>& second);
+// Of several snapshots in turn, the index of the earlier kept one that each repeats (within 'same' volts at every
+// node), or nothing where it is kept itself. A deck without a snapshot (null) is always kept and never repeated.
+std::vector<std::optional<size_t>> repeats(const std::vector<const std::map<std::string, double>*>& states, double same);
 // .ic lines for every node of the state that no source holds
 std::string state_lines(const std::map<std::string, double>& state, const std::vector<std::string>& driven);
 

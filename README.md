@@ -37,7 +37,8 @@ committed index and gated at the committed gate points, with no probes or rounds
 further than one search resolution from the committed value, or a gate point that misses, leaves the table out and
 fails the sample, with a message that names the table and the point. Every other constraint and pulse-width table
 is kept after the cell passes at the kept value plus the search resolution and fails at it less, at each of the
-table's index points, which is two runs where a search takes about eight. `tests/stale_table.sh` then moves one
+table's index points, which is two margins where a search takes about eight, each margin a run of every history
+of the bench that it reaches (State histories, below). `tests/stale_table.sh` then moves one
 grid value of the committed hold table by twice its band and checks that the re-proof fails on it. The other four
 cells are not rebuilt in CI; signoff judges their committed libraries. A full audit of all six cells is far past
 CI's hour on 2 cores (Budgets, below).
@@ -229,7 +230,8 @@ bands from the straight line through the nearest two, where it starts at the nod
 straight line. A point where two added lines cross starts at the node four bands wide around the value of the
 table it splits.
 A re-proof starts every search with the verdict pair on the node whose passing end is the committed value, so a
-point that has not moved costs two runs.
+point that has not moved costs two margins. Runs and margins are one and the same for a bench of one history; each
+margin of a bench with several histories runs them in turn (State histories, below).
 
 We chose these starts by replaying searches on the 75 committed tables at tt_1p20V_25C against a stand-in cell
 that passes just below each committed value (`bench/replay_starts.cpp`, built with `cmake --build build/cmake
@@ -386,23 +388,8 @@ is the same.
 
 Several audit processes can share one cache, each with its own `--build` folder holding a `cache` link to it,
 because an entry is written whole under its key and renamed into place. A corner can therefore be split by cell and
-by `--constraints` across processes, each with `--keep-from` a copy of the library stripped of its constraint tables,
-so that the tables a process does not own cost it no runs. A whole `make audit` afterwards takes every run from the
-cache and writes the libraries and the gate report in one piece. The first libraries of tt_1p20V_25C were made
-that way on 8 cores, and `doc/constraint_gate_tt_1p20V_25C.md` is their report. Those of ss_1p08V_125C and
-ff_1p32V_m40C were made one cell at a time, two cells at once on 4 workers each, every cell committed once signoff
-passed it. One audit per corner then took every run from the cache (`overdrive-audit audit --corner CORNER --cells`
-with all six, 26 s each) and wrote the libraries and `doc/constraint_gate_CORNER.md`, which is the command each
-library records (Budgets, below). The libraries of tt_1p20V_25C were made again with the set-up snapshots (below),
-and each now has a report of its own, `doc/constraint_gate_tt_1p20V_25C_CELL.md`.
-
-When pin capacitance moved to the stated slew, every committed library was rebuilt one cell at a time with
-`overdrive-audit audit --corner CORNER --cells CELL --keep-constraints --keep-from lib --out lib`. That runs the
-delay, transition, power, leakage and capacitance tables afresh, refined as in a whole audit, and keeps every
-constraint and pulse-width table of the committed library once the cell passes at the kept value plus the search
-resolution and fails at it less, at each index point. Each library's header lists the tables it kept, and the gate
-reports in `doc/` are still those of the audits that made them. The rebuild started from an empty cache, so every
-delay and energy of the committed libraries now comes from nine-digit decks.
+by `--constraints` across processes, and an audit run again with every run in the cache writes the same libraries
+in seconds. The committed libraries were made that way (How the committed libraries were made, under Budgets).
 
 ### Set-up snapshots
 
@@ -449,32 +436,11 @@ can still end a search one bisection step away where a trial falls between the t
 resolution of 1.56 ps, setup of sg13g2_dfrbp_2 above ended at 124.475 ps from the snapshot and 125.707 ps with
 the whole sequence, both correct within their resolution.
 
-The libraries of tt_1p20V_25C were proved again with the snapshot benches, one cell at a time on 4 workers from an
-empty cache (`--reprove --keep-from lib`), and compared table by table with the libraries made before
-(`bench/compare_libraries.py`). Every constraint point landed within one search resolution of its committed value
-and every gate point passed, except one point of one table. The hold_rising fall_constraint of D of
-sg13g2_dfrbp_2 at constrained slew 18.6 ps and related slew 2507 ps was 216.0 ps and searched 213.3 ps, just past
-its resolution of 2.7 ps, so that table was left out of the re-proof. The full audit of
-sg13g2_dfrbp_2 from an empty cache (Budgets, below) refined it afresh and found 213.3 ps, and its library is the one
-committed. Pin capacitance and leakage, whose benches did not change, came out the same. Energies moved by at most
-0.06 fJ.
-
-| Cell | Runs | Constraint tables re-proved | Worst constraint move (resolutions) | Worst delay change | Worst transition change |
-|---|---|---|---|---|---|
-| sg13g2_dlhq_1 | 4,066 | 5 of 5 | 0.76 | 0.042 % | 0.37 % |
-| sg13g2_dfrbp_2 | 5,549 | 8 of 9 (audited whole instead) | 1.00 (whole audit) | 0.020 % | 0.39 % |
-| sg13g2_dllrq_1 | 6,923 | 8 of 8 | 0.88 | 0.035 % | 0.59 % |
-| sg13g2_slgcp_1 | 6,858 | 10 of 10 | 0.92 | 0.040 % | 0.54 % |
-| sg13g2_sdfrbpq_1 | 17,193 | 21 of 21 | 0.94 | 0.033 % | 0.22 % |
-| sg13g2_sdfbbp_1 | 26,616 | 26 of 26 | 1.00 | 0.023 % | 0.49 % |
-
-Two transition tables moved by more than 0.5 percent: the preset arc of sg13g2_dllrq_1 (44.35 to 44.61 ps at
-640.8 ps and 3.8 fF) and the GCLK fall of sg13g2_slgcp_1 (40.81 to 40.59 ps at 951.9 ps and 1 fF). Both move
-either way from point to point. At the first of them, on the fixed time axis of the tests, the snapshot gave
-44.62 ps and the whole sequence 44.51 ps, while both benches at reltol 1e-6 and a twentieth of the time step gave
-44.02 ps. There the two benches differ by less than either differs from the tighter run, so the change is of the
-size of the integration's own error at the committed tolerances, which stay as they are
-(`Snapshot.DelayAndTransitionAgainstTheWholeSequence` holds the two within 0.5 percent at that point).
+Delays and transitions from the snapshot and from the whole sequence differ by about the integration's own error
+at the committed tolerances. At the preset arc of sg13g2_dllrq_1 (640.8 ps and 3.8 fF), on the fixed time axis of
+the tests, the snapshot gives a transition of 44.62 ps and the whole sequence 44.51 ps, while both benches at
+reltol 1e-6 and a twentieth of the time step give 44.02 ps, so the tolerances stay as they are
+(`Snapshot.DelayAndTransitionAgainstTheWholeSequence` holds the two within 0.5 percent there).
 
 An audit prints a progress line every 500 runs: the cells and constraint tables done of all, the runs so far with
 those from the cache, and the stage of each open table. Because every result is in the cache the moment it comes
