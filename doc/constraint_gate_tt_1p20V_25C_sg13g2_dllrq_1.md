@@ -1,34 +1,36 @@
 # Constraint gate at tt_1p20V_25C
 
-Every gate point must pass at the interpolated value plus the band of 5 percent or 2 ps, taken at the interpolated value, and fail at it less the band. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
+Every gate point must pass at the greatest margin that the interpolated value lies within 5 percent or 2 ps of, and fail at the least, the band being taken at that margin, as an error is taken against the direct value. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
 
 | Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points (centres) | Verdict runs (at centres) | Tables refined after a gate miss (rounds, runs) | Worst miss |
 |---|---|---|---|---|---|---|---|---|---|
-| hold | 2 | 0 | 136 | 2.03, 5 | 0 | 798 (106) | 1596 (212) | 0 (0, 0) | none |
-| pulse width | 2 | 0 | 10 | 2, 2 | 0 | 16 (0) | 32 (0) | 0 (0, 0) | none |
-| recovery | 1 | 0 | 77 | 2.09, 5 | 0 | 452 (60) | 904 (120) | 0 (0, 0) | none |
-| removal | 1 | 0 | 81 | 2.01, 3 | 0 | 480 (64) | 960 (128) | 0 (0, 0) | none |
-| setup | 2 | 0 | 130 | 2.06, 7 | 0 | 756 (100) | 1512 (200) | 0 (0, 0) | none |
+| hold | 2 | 0 | 136 | 7.99, 18 | 330 | 845 (115) | 2350 (230) | 1 (1, 459) | none |
+| pulse width | 2 | 0 | 10 | 10.1, 13 | 10 | 16 (0) | 52 (0) | 0 (0, 0) | none |
+| recovery | 1 | 0 | 88 | 7.66, 18 | 168 | 524 (70) | 1384 (140) | 0 (0, 0) | none |
+| removal | 1 | 0 | 81 | 7.83, 18 | 201 | 522 (72) | 1446 (144) | 1 (1, 384) | none |
+| setup | 2 | 0 | 88 | 7.77, 17 | 168 | 524 (70) | 1468 (140) | 0 (0, 0) | none |
 
 A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
 
-- hold: 16.98 ps (sg13g2_dllrq_1 hold_rising D to GATE_N, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
-- pulse width: 22.17 ps (sg13g2_dllrq_1 min_pulse_width of RESET_B low at slew 2093 ps)
-- recovery: 11.74 ps (sg13g2_dllrq_1 recovery_rising RESET_B to GATE_N, rise_constraint at constrained slew 39.34 ps, related slew 2507 ps)
-- removal: 13.12 ps (sg13g2_dllrq_1 removal_rising RESET_B to GATE_N, rise_constraint at constrained slew 39.34 ps, related slew 2507 ps)
-- setup: 17.42 ps (sg13g2_dllrq_1 setup_rising D to GATE_N, fall_constraint at constrained slew 2093 ps, related slew 2507 ps)
+- hold: 17.46 ps (sg13g2_dllrq_1 hold_rising D to GATE_N, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
+- pulse width: 23.57 ps (sg13g2_dllrq_1 min_pulse_width of RESET_B low at slew 2093 ps)
+- recovery: 12.35 ps (sg13g2_dllrq_1 recovery_rising RESET_B to GATE_N, rise_constraint at constrained slew 39.34 ps, related slew 2507 ps)
+- removal: 14.09 ps (sg13g2_dllrq_1 removal_rising RESET_B to GATE_N, rise_constraint at constrained slew 39.34 ps, related slew 2507 ps)
+- setup: 18.51 ps (sg13g2_dllrq_1 setup_rising D to GATE_N, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
 
-| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |
-|---|---|---|---|---|---|---|
-| sg13g2_dllrq_1 setup_rising D to GATE_N, rise_constraint | 8x11 | 183 | 1048 | 43 | 0 | re-proved at the committed index and gate points |
-| sg13g2_dllrq_1 setup_rising D to GATE_N, fall_constraint | 6x7 | 85 | 464 | 31 | 0 | re-proved at the committed index and gate points |
-| sg13g2_dllrq_1 hold_rising D to GATE_N, rise_constraint | 10x10 | 204 | 1206 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_dllrq_1 hold_rising D to GATE_N, fall_constraint | 6x6 | 72 | 390 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_dllrq_1 recovery_rising RESET_B to GATE_N, rise_constraint | 7x11 | 161 | 904 | 37 | 0 | re-proved at the committed index and gate points |
-| sg13g2_dllrq_1 removal_rising RESET_B to GATE_N, rise_constraint | 9x9 | 163 | 960 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_dllrq_1 min_pulse_width of GATE_N low | 4x1 | 8 | 12 | 10 | 0 | re-proved at the committed index and gate points |
-| sg13g2_dllrq_1 min_pulse_width of RESET_B low | 6x1 | 12 | 20 | 16 | 0 | re-proved at the committed index and gate points |
+A margin passes when every history of the bench passes: the sequence as written, the same held until the nodes floating in the state have settled, and either followed by a pulse of one input that leaves the stored value where it was. A history whose state lies within the same-state bound of an earlier one's is not run. At probe and gate points only the histories that fail a band below the table at some grid point run. Search, verdict and reference counts below are margins, each costing a run of every history that it reaches; the runs column counts every run of the table.
 
-6029 constraint runs in all.
+| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Runs | Histories run of all | Near the table | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_dllrq_1 setup_rising D to GATE_N, rise_constraint | 8x11 | 684 | 1384 | 168 | 0 | 5027 | 4 of 8 | as written; settled, then D pulsed; settled, then GATE_N pulsed; GATE_N held at its other level, then returned | written |
+| sg13g2_dllrq_1 setup_rising D to GATE_N, fall_constraint | 6x7 | 0 | 84 | 30 | 0 | 282 | 5 of 8 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_dllrq_1 hold_rising D to GATE_N, rise_constraint | 10x10 | 760 | 1804 | 0 | 1 | 5694 | 4 of 8 | as written; settled, then D pulsed; settled, then GATE_N pulsed; GATE_N held at its other level, then returned | written |
+| sg13g2_dllrq_1 hold_rising D to GATE_N, fall_constraint | 6x6 | 326 | 546 | 0 | 0 | 2748 | 5 of 8 | as written; settled; settled, then D pulsed; settled, then GATE_N pulsed; GATE_N held at its other level, then returned | written |
+| sg13g2_dllrq_1 recovery_rising RESET_B to GATE_N, rise_constraint | 8x11 | 674 | 1384 | 244 | 0 | 6029 | 6 of 7 | as written; settled, then D pulsed; D held at its other level, then returned; settled, then GATE_N pulsed; GATE_N held at its other level, then returned; settled, then RESET_B pulsed | written |
+| sg13g2_dllrq_1 removal_rising RESET_B to GATE_N, rise_constraint | 9x9 | 634 | 1446 | 0 | 1 | 6380 | 6 of 7 | as written; settled, then D pulsed; D held at its other level, then returned; settled, then GATE_N pulsed; GATE_N held at its other level, then returned; settled, then RESET_B pulsed | written |
+| sg13g2_dllrq_1 min_pulse_width of GATE_N low | 4x1 | 39 | 18 | 26 | 0 | 125 | 2 of 6 | as written; settled | written |
+| sg13g2_dllrq_1 min_pulse_width of RESET_B low | 6x1 | 62 | 34 | 85 | 0 | 338 | 4 of 6 | as written; settled; settled, then D pulsed; settled, then GATE_N pulsed | written |
 
-Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_dllrq_1 --reprove --keep-from lib --out /work/runs/reprove/lib --build /work/runs/reprove/build` with ngspice-45; each library's header gives its run.
+26623 constraint runs in all.
+
+Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_dllrq_1 --constraints hold_rising/fall,hold_rising/rise,min_pulse_width/fall,recovery_rising/rise,removal_rising/rise,setup_rising/rise --keep-from lib --out lib --build build/runs/tt_1p20V_25C_sg13g2_dllrq_1` with ngspice-45; each library's header gives its run.

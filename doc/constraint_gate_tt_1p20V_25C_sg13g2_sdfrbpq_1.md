@@ -1,47 +1,48 @@
 # Constraint gate at tt_1p20V_25C
 
-Every gate point must pass at the interpolated value plus the band of 5 percent or 2 ps, taken at the interpolated value, and fail at it less the band. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
+Every gate point must pass at the greatest margin that the interpolated value lies within 5 percent or 2 ps of, and fail at the least, the band being taken at that margin, as an error is taken against the direct value. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
 
 | Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points (centres) | Verdict runs (at centres) | Tables refined after a gate miss (rounds, runs) | Worst miss |
 |---|---|---|---|---|---|---|---|---|---|
-| hold | 8 | 0 | 480 | 2.05, 6 | 0 | 2789 (369) | 5578 (738) | 0 (0, 0) | none |
-| pulse width | 3 | 0 | 15 | 2, 2 | 0 | 24 (0) | 48 (0) | 0 (0, 0) | none |
-| recovery | 1 | 0 | 56 | 2, 2 | 0 | 320 (42) | 640 (84) | 0 (0, 0) | none |
-| removal | 1 | 0 | 36 | 2.03, 3 | 0 | 195 (25) | 390 (50) | 0 (0, 0) | none |
-| setup | 8 | 0 | 452 | 2.06, 6 | 0 | 2603 (343) | 5206 (686) | 0 (0, 0) | none |
+| hold | 8 | 0 | 468 | 7.32, 19 | 1060 | 2853 (391) | 7898 (782) | 3 (3, 2203) | none |
+| pulse width | 3 | 0 | 0 | 0, 0 | 0 | 0 (0) | 30 (0) | 0 (0, 0) | none |
+| recovery | 1 | 0 | 63 | 7.84, 17 | 128 | 364 (48) | 984 (96) | 0 (0, 0) | none |
+| removal | 1 | 0 | 36 | 8.14, 18 | 78 | 195 (25) | 546 (50) | 0 (0, 0) | none |
+| setup | 8 | 0 | 419 | 7.52, 17 | 929 | 2561 (351) | 7060 (702) | 2 (2, 2590) | none |
 
 A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
 
-- hold: 22.71 ps (sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint at constrained slew 2507 ps, related slew 60.08 ps)
-- pulse width: 36.26 ps (sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low at slew 2093 ps)
-- recovery: 63.3 ps (sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
-- removal: 25.69 ps (sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
-- setup: 27.23 ps (sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, fall_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- hold: 23.36 ps (sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- recovery: 66.63 ps (sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
+- removal: 26.87 ps (sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- setup: 28.66 ps (sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, fall_constraint at constrained slew 2507 ps, related slew 60.08 ps)
 
-| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |
-|---|---|---|---|---|---|---|
-| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, rise_constraint | 6x6 | 72 | 390 | 31 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, fall_constraint | 10x11 | 225 | 1336 | 61 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, rise_constraint | 6x5 | 60 | 316 | 25 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint | 11x11 | 250 | 1480 | 61 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, rise_constraint | 6x6 | 77 | 390 | 31 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, fall_constraint | 10x10 | 213 | 1206 | 55 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, rise_constraint | 6x5 | 60 | 316 | 25 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, fall_constraint | 11x10 | 225 | 1336 | 55 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 7x8 | 114 | 640 | 43 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 6x6 | 72 | 390 | 31 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 9x7 | 126 | 728 | 37 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 6x4 | 48 | 242 | 19 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 5x6 | 60 | 316 | 31 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 6x8 | 99 | 538 | 43 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 6x5 | 66 | 316 | 25 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 9x8 | 147 | 844 | 43 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint | 7x8 | 112 | 640 | 43 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint | 6x6 | 73 | 390 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 min_pulse_width of CLK high | 6x1 | 12 | 20 | 16 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 min_pulse_width of CLK low | 4x1 | 8 | 12 | 10 | 0 | re-proved at the committed index and gate points |
-| sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low | 5x1 | 10 | 16 | 13 | 0 | re-proved at the committed index and gate points |
+A margin passes when every history of the bench passes: the sequence as written, the same held until the nodes floating in the state have settled, and either followed by a pulse of one input that leaves the stored value where it was. A history whose state lies within the same-state bound of an earlier one's is not run. At probe and gate points only the histories that fail a band below the table at some grid point run. Search, verdict and reference counts below are margins, each costing a run of every history that it reaches; the runs column counts every run of the table.
 
-14689 constraint runs in all.
+| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Runs | Histories run of all | Near the table | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, rise_constraint | 5x6 | 265 | 440 | 330 | 0 | 4495 | 10 of 12 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then RESET_B pulsed; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 setup_rising D to CLK when !SCE, fall_constraint | 9x11 | 667 | 1890 | 528 | 1 | 11586 | 9 of 10 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, rise_constraint | 6x5 | 257 | 440 | 189 | 0 | 3160 | 7 of 8 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising D to CLK when !SCE, fall_constraint | 11x10 | 703 | 2014 | 406 | 1 | 11149 | 7 of 10 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, rise_constraint | 5x6 | 265 | 440 | 330 | 0 | 4511 | 10 of 12 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then RESET_B pulsed; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 setup_rising SCD to CLK when SCE, fall_constraint | 9x10 | 627 | 1686 | 466 | 1 | 10653 | 9 of 10 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, rise_constraint | 6x5 | 258 | 440 | 189 | 0 | 3197 | 7 of 8 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising SCD to CLK when SCE, fall_constraint | 11x10 | 704 | 2014 | 406 | 1 | 11169 | 7 of 10 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, rise_constraint | 7x8 | 425 | 860 | 405 | 0 | 6732 | 9 of 10 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when D*!SCD, fall_constraint | 6x6 | 278 | 546 | 330 | 0 | 5258 | 10 of 12 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then RESET_B pulsed; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, rise_constraint | 8x7 | 463 | 862 | 273 | 0 | 5986 | 7 of 10 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when D*!SCD, fall_constraint | 6x5 | 263 | 496 | 196 | 1 | 3505 | 7 of 8 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, rise_constraint | 5x6 | 262 | 440 | 330 | 0 | 4505 | 10 of 12 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then RESET_B pulsed; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 setup_rising SCE to CLK when !D*SCD, fall_constraint | 6x8 | 363 | 758 | 405 | 0 | 6086 | 9 of 10 | as written; settled; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, rise_constraint | 6x5 | 264 | 440 | 189 | 0 | 3220 | 7 of 8 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 hold_rising SCE to CLK when !D*SCD, fall_constraint | 9x8 | 514 | 1192 | 315 | 0 | 7538 | 7 of 10 | as written; settled; settled, then D pulsed; D held at its other level, then returned; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed | written |
+| sg13g2_sdfrbpq_1 recovery_rising RESET_B to CLK, rise_constraint | 7x9 | 494 | 984 | 500 | 0 | 9311 | 10 of 11 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then RESET_B pulsed; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed; SCE held at its other level, then returned | written |
+| sg13g2_sdfrbpq_1 removal_rising RESET_B to CLK, rise_constraint | 6x6 | 293 | 546 | 0 | 0 | 4977 | 10 of 11 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then D pulsed; D held at its other level, then returned; settled, then RESET_B pulsed; settled, then SCD pulsed; SCD held at its other level, then returned; settled, then SCE pulsed; SCE held at its other level, then returned | written |
+| sg13g2_sdfrbpq_1 min_pulse_width of CLK high | 6x1 | 0 | 12 | 42 | 0 | 90 | 7 of 10 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_sdfrbpq_1 min_pulse_width of CLK low | 4x1 | 0 | 8 | 36 | 0 | 76 | 9 of 10 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_sdfrbpq_1 min_pulse_width of RESET_B low | 5x1 | 0 | 10 | 45 | 0 | 95 | 9 of 10 | not checked | kept, a verdict pair at each of its index points |
 
-Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_sdfrbpq_1 --reprove --keep-from lib --out /work/runs/reprove/lib --build /work/runs/reprove/build` with ngspice-45; each library's header gives its run.
+117299 constraint runs in all.
+
+Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_sdfrbpq_1 --constraints hold_rising/fall,hold_rising/rise,recovery_rising/rise,removal_rising/rise,setup_rising/fall,setup_rising/rise --keep-from lib --out lib --build build/runs/tt_1p20V_25C_sg13g2_sdfrbpq_1` with ngspice-45; each library's header gives its run.
