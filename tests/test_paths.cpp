@@ -639,8 +639,17 @@ TEST(PathTools, ArrivalThroughTheClockGateFromTheTables) {
   EXPECT_NE(check.entries[2].what.find("RESET_B"), std::string::npos);
   EXPECT_EQ(check.entries[3].what.substr(0, 5), "SETUP");
   EXPECT_GT(std::abs(check.entries[0].table - check.entries[1].table) / check.entries[1].table, 0.05);
-  // setup of D rising and falling differ by about 1 percent here, ten times the SDF check's 0.1 percent
-  EXPECT_GT(std::abs(check.entries[3].table - check.entries[4].table) / check.entries[4].table, 0.005);
+  // setup of D rising and falling differ by 0.12 percent here, just above the SDF check's 0.1 percent, so a swap of
+  // the two shows, if only just
+  auto swapped_setup = design.sdf;
+  auto setup_instance = check.entries[3].what.substr(6, check.entries[3].what.find(' ', 6) - 6);
+  std::vector<Check*> setups;
+  for (auto& entry : swapped_setup.checks)
+    if (entry.kind == "SETUP" && entry.instance == setup_instance && entry.data == "D") setups.push_back(&entry);
+  ASSERT_EQ(setups.size(), 2u) << setup_instance;
+  std::swap(setups[0]->values, setups[1]->values);
+  auto swapped_setup_check = check_sdf(swapped_setup, netlist, library, design.units, design.bench);
+  EXPECT_GT(swapped_setup_check.entries[swapped_setup_check.worst].error_pct, 0.1);
   auto instance = check.entries[0].what.substr(7, check.entries[0].what.find(' ', 7) - 7);
   auto swapped = design.sdf;
   for (auto& entry : swapped.iopaths)

@@ -1,32 +1,74 @@
-# Constraint gate at tt_1p20V_25C
+# Constraint gates of sg13g2_slgcp_1 at tt_1p20V_25C
 
-Every gate point must pass at the interpolated value plus the band of 5 percent or 2 ps, taken at the interpolated value, and fail at it less the band. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
+The gate reports of the runs that made this library, in the order they ran, each as the run wrote it.
+
+## The audit of the tables that moved under the state histories (the rest kept after their verdict pairs)
+
+
+Every gate point must pass at the greatest margin that the interpolated value lies within 5 percent or 2 ps of, and fail at the least, the band being taken at that margin, as an error is taken against the direct value. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
 
 | Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points (centres) | Verdict runs (at centres) | Tables refined after a gate miss (rounds, runs) | Worst miss |
 |---|---|---|---|---|---|---|---|---|---|
-| hold | 4 | 0 | 218 | 2.1, 10 | 0 | 1248 (164) | 2496 (328) | 0 (0, 0) | none |
-| pulse width | 2 | 0 | 13 | 2, 2 | 0 | 22 (0) | 44 (0) | 0 (0, 0) | none |
-| setup | 4 | 0 | 205 | 2.09, 6 | 0 | 1162 (152) | 2324 (304) | 0 (0, 0) | none |
+| hold | 4 | 0 | 218 | 7.48, 18 | 514 | 1329 (184) | 3744 (368) | 1 (1, 835) | none |
+| pulse width | 2 | 0 | 0 | 0, 0 | 0 | 0 (0) | 26 (0) | 0 (0, 0) | none |
+| setup | 4 | 0 | 205 | 8, 18 | 446 | 1204 (160) | 3300 (320) | 1 (1, 347) | none |
 
 A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
 
-- hold: 21.83 ps (sg13g2_slgcp_1 hold_rising SCE to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
-- pulse width: 23.69 ps (sg13g2_slgcp_1 min_pulse_width of CLK low at slew 2093 ps)
-- setup: 25.64 ps (sg13g2_slgcp_1 setup_rising SCE to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
+- hold: 22.98 ps (sg13g2_slgcp_1 hold_rising SCE to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- setup: 27.23 ps (sg13g2_slgcp_1 setup_rising SCE to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
 
-| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Result |
-|---|---|---|---|---|---|---|
-| sg13g2_slgcp_1 setup_rising GATE to CLK, rise_constraint | 6x7 | 86 | 464 | 37 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 setup_rising GATE to CLK, fall_constraint | 8x8 | 134 | 742 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 hold_rising GATE to CLK, rise_constraint | 6x6 | 77 | 390 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 hold_rising GATE to CLK, fall_constraint | 10x9 | 195 | 1076 | 49 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 setup_rising SCE to CLK, rise_constraint | 5x7 | 71 | 376 | 37 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 setup_rising SCE to CLK, fall_constraint | 8x8 | 138 | 742 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 hold_rising SCE to CLK, rise_constraint | 6x6 | 72 | 390 | 0 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 hold_rising SCE to CLK, fall_constraint | 8x7 | 114 | 640 | 37 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 min_pulse_width of CLK high | 6x1 | 12 | 20 | 16 | 0 | re-proved at the committed index and gate points |
-| sg13g2_slgcp_1 min_pulse_width of CLK low | 7x1 | 14 | 24 | 19 | 0 | re-proved at the committed index and gate points |
+A margin passes when every history of the bench passes: the sequence as written, the same held until the nodes floating in the state have settled, and either followed by a pulse of one input that leaves the stored value where it was. A history whose state lies within the same-state bound of an earlier one's is not run. At probe and gate points only the histories that fail a band below the table at some grid point run. Search, verdict and reference counts below are margins, each costing a run of every history that it reaches; the runs column counts every run of the table.
 
-5972 constraint runs in all.
+| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Runs | Histories run of all | Near the table | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_slgcp_1 setup_rising GATE to CLK, rise_constraint | 6x7 | 357 | 620 | 190 | 0 | 3394 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | written |
+| sg13g2_slgcp_1 setup_rising GATE to CLK, fall_constraint | 8x9 | 525 | 1280 | 0 | 1 | 5865 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | written |
+| sg13g2_slgcp_1 hold_rising GATE to CLK, rise_constraint | 6x6 | 319 | 546 | 0 | 0 | 2833 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | written |
+| sg13g2_slgcp_1 hold_rising GATE to CLK, fall_constraint | 10x9 | 571 | 1750 | 265 | 1 | 7100 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | written |
+| sg13g2_slgcp_1 setup_rising SCE to CLK, rise_constraint | 5x7 | 309 | 500 | 190 | 0 | 2849 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | written |
+| sg13g2_slgcp_1 setup_rising SCE to CLK, fall_constraint | 7x8 | 449 | 900 | 0 | 0 | 4822 | 6 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; GATE held at its other level, then returned; settled, then SCE pulsed; SCE held at its other level, then returned | written |
+| sg13g2_slgcp_1 hold_rising SCE to CLK, rise_constraint | 6x6 | 308 | 546 | 0 | 0 | 2768 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | written |
+| sg13g2_slgcp_1 hold_rising SCE to CLK, fall_constraint | 8x7 | 433 | 902 | 234 | 0 | 4738 | 6 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; GATE held at its other level, then returned; settled, then SCE pulsed; SCE held at its other level, then returned | written |
+| sg13g2_slgcp_1 min_pulse_width of CLK high | 6x1 | 0 | 12 | 30 | 0 | 66 | 5 of 7 | not checked | kept, a verdict pair at each of its index points |
+| sg13g2_slgcp_1 min_pulse_width of CLK low | 7x1 | 0 | 14 | 14 | 0 | 35 | 2 of 6 | not checked | kept, a verdict pair at each of its index points |
 
-Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_slgcp_1 --reprove --keep-from lib --out /work/runs/reprove/lib --build /work/runs/reprove/build` with ngspice-45; each library's header gives its run.
+34470 constraint runs in all.
+
+Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_slgcp_1 --constraints hold_rising/fall,hold_rising/rise,setup_rising/fall,setup_rising/rise --keep-from lib --out lib --build build/runs/tt_1p20V_25C_sg13g2_slgcp_1` with ngspice-45; each library's header gives its run.
+
+## The re-proof of every table of that library: a search at each index point and verdict pairs at each gate point
+
+
+Every gate point must pass at the greatest margin that the interpolated value lies within 5 percent or 2 ps of, and fail at the least, the band being taken at that margin, as an error is taken against the direct value. A gate point that misses joins the index, and the table is searched, probed and gated again, for at most 2 rounds.
+
+| Kind | Tables | Left out | Searches | Runs a search (mean, most) | Probe points | Gate points (centres) | Verdict runs (at centres) | Tables refined after a gate miss (rounds, runs) | Worst miss |
+|---|---|---|---|---|---|---|---|---|---|
+| hold | 4 | 0 | 218 | 2, 3 | 0 | 1248 (164) | 2496 (328) | 0 (0, 0) | none |
+| pulse width | 2 | 0 | 13 | 2.15, 3 | 0 | 22 (0) | 44 (0) | 0 (0, 0) | none |
+| setup | 4 | 0 | 205 | 2, 2 | 0 | 1162 (152) | 2324 (304) | 0 (0, 0) | none |
+
+A passing gate point bounds the error by its band without measuring it. The widest band held, per kind:
+
+- hold: 22.98 ps (sg13g2_slgcp_1 hold_rising SCE to CLK, rise_constraint at constrained slew 2507 ps, related slew 60.08 ps)
+- pulse width: 24.98 ps (sg13g2_slgcp_1 min_pulse_width of CLK low at slew 2093 ps)
+- setup: 27.23 ps (sg13g2_slgcp_1 setup_rising SCE to CLK, rise_constraint at constrained slew 2507 ps, related slew 39.34 ps)
+
+A margin passes when every history of the bench passes: the sequence as written, the same held until the nodes floating in the state have settled, and either followed by a pulse of one input that leaves the stored value where it was. A history whose state lies within the same-state bound of an earlier one's is not run. At probe and gate points only the histories that fail a band below the table at some grid point run. Search, verdict and reference counts below are margins, each costing a run of every history that it reaches; the runs column counts every run of the table.
+
+| Table | Index | Search runs | Verdict runs | Reference runs | Gate rounds | Runs | Histories run of all | Near the table | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_slgcp_1 setup_rising GATE to CLK, rise_constraint | 6x7 | 84 | 464 | 185 | 0 | 2106 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 setup_rising GATE to CLK, fall_constraint | 8x9 | 144 | 844 | 0 | 0 | 3350 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 hold_rising GATE to CLK, rise_constraint | 6x6 | 73 | 390 | 0 | 0 | 1630 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 hold_rising GATE to CLK, fall_constraint | 10x9 | 180 | 1076 | 245 | 0 | 4313 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 setup_rising SCE to CLK, rise_constraint | 5x7 | 70 | 376 | 185 | 0 | 1763 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 setup_rising SCE to CLK, fall_constraint | 7x8 | 112 | 640 | 0 | 0 | 2771 | 6 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; GATE held at its other level, then returned; settled, then SCE pulsed; SCE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 hold_rising SCE to CLK, rise_constraint | 6x6 | 72 | 390 | 0 | 0 | 1637 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 hold_rising SCE to CLK, fall_constraint | 8x7 | 112 | 640 | 222 | 0 | 2928 | 6 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; GATE held at its other level, then returned; settled, then SCE pulsed; SCE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 min_pulse_width of CLK high | 6x1 | 12 | 20 | 80 | 0 | 206 | 5 of 7 | as written; settled, then CLK pulsed; CLK held at its other level, then returned; settled, then GATE pulsed; GATE held at its other level, then returned | re-proved at the committed index and gate points |
+| sg13g2_slgcp_1 min_pulse_width of CLK low | 7x1 | 16 | 24 | 38 | 0 | 113 | 2 of 6 | as written; settled | re-proved at the committed index and gate points |
+
+20817 constraint runs in all.
+
+Generated by `overdrive-audit audit --corner tt_1p20V_25C --cells sg13g2_slgcp_1 --reprove --keep-from lib --out build/runs/reprove_tt_1p20V_25C_sg13g2_slgcp_1/lib --build build/runs/reprove_tt_1p20V_25C_sg13g2_slgcp_1` with ngspice-45; each library's header gives its run.
