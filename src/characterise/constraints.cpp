@@ -362,8 +362,8 @@ void ConstraintRuns::start(Table& table) {
 void ConstraintRuns::send(Table& table, const Trial& trial) {
   auto& work = *table.work;
   if (!work.source->between(trial)) {
-    // the history that has failed the table's searches most often goes first; the order changes which runs are
-    // made, never a verdict
+    // the history that has failed the most margins of the table goes first; the order changes which runs are made,
+    // never a verdict
     auto order = work.running;
     std::stable_sort(order.begin(), order.end(),
                      [&](size_t a, size_t b) { return work.histories[a].failed > work.histories[b].failed; });
