@@ -63,7 +63,7 @@ First review
        lopsided with absolute floors.
      - ``Tolerance.JustPastEachLimit``, ``Band.JustPastEachLimit`` and the ``Refinement`` and ``ConstraintGrid``
        tests; ``make audit`` on sg13g2_dfrbp_2 and sg13g2_dlhq_1 ends for every table
-       (``doc/constraint_gate_tt_1p20V_25C.md``).
+       (``doc/constraint_gate_tt_1p20V_25C_CELL.md``, one per cell).
        Findings are not built yet.
    * - DR-6
      - Budgets were undercounted, and low-voltage runs were costed at 16 times the nominal cost.
@@ -125,7 +125,7 @@ row here.
        two rounds of added index lines is left out of the library and listed.
      - ``ConstraintGrid.*`` unit cases; CI re-proves the hold_rising rise_constraint table of sg13g2_dfrbp_2 at its
        committed gate points and fails when it misses (R7-4); the full gate of the six cells is in
-       ``doc/constraint_gate_tt_1p20V_25C.md``.
+       ``doc/constraint_gate_tt_1p20V_25C_CELL.md``, one per cell.
    * - R2-3
      - The capture search is timed by the prediction under test. At -40 C and 0.30 V the measured CLK-to-Q of
        sg13g2_dfrbp_2 is 4.9 us, 10 times the 27 C value, so a prediction ten times low would read as no capture
@@ -179,9 +179,8 @@ tables) wait for their parts.
      - Full searches at probe and gate points would cost 61 searches for a 4x4 table.
      - minor
      - Probe and gate points are verdicts of two runs. The constraint budget is measured and printed.
-     - Every audit prints the gate table with its run counts; ``doc/constraint_gate_tt_1p20V_25C.md`` gives them for
-       the full
-       run of both cells.
+     - Every audit prints the gate table with its run counts; ``doc/constraint_gate_tt_1p20V_25C_CELL.md`` gives them
+       for each cell.
    * - R3-7
      - A search resolution scaled by the time unit (7.8 ps at tt_0p60V_m40C) can never resolve the 2 ps band.
      - major
@@ -524,8 +523,8 @@ R7-6 (device tables) wait for their part.
      - ``ConstraintGrid.SameBendInBothSlewsMissesAtTheCentreOnly``, ``ConstraintGrid.OppositeBendsAreCaughtOnTheIndexLines``,
        ``ConstraintGrid.MissPassesAfterARoundWithTheAddedLines``,
        ``ConstraintGrid.SurfaceThatKeepsMissingIsLeftOutAfterTwoRounds``; ``make audit`` at tt_1p20V_25C
-       (``doc/constraint_gate_tt_1p20V_25C.md``), where all 75 tables pass, 13 of them after one round of added
-       lines.
+       (``doc/constraint_gate_tt_1p20V_25C_CELL.md``, one per cell), where all 79 tables pass, some after one round
+       of added lines.
 
 Found by the constraint gate work
 ---------------------------------

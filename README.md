@@ -78,8 +78,9 @@ cb1ffe1, `SIGNOFF PASS`). Its median error of delays and slews against the kit's
 netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.77 percent at ss_1p08V_125C and 2.34 percent at
 ff_1p32V_m40C; constraints, which it notes and does not judge, are 9.86, 8.83 and 12.03 percent from the kit's. The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
-releases, and to one pin capacitance kept on the slow ramp (D of sg13g2_sdfbbp_1 at ss_1p08V_125C, Pin
-capacitance, below).
+releases, to one pin capacitance kept on the slow ramp (D of sg13g2_sdfbbp_1 at ss_1p08V_125C, Pin
+capacitance, below), and to the constraint tables of sg13g2_sdfbbp_1 at ff_1p32V_m40C that its check under the
+state histories left out and whose audit is not finished (How the committed libraries were made, below).
 
 Mapping a design, whole timed paths and SDF are not among signoff's checks (`signoff help models`, "Yours to
 test"), so they are ours, in `make paths` (Timed paths, mapping and SDF, below). The timed-path gate never stands on
@@ -264,8 +265,10 @@ selected, keeps the charge that the last edge touching it left, and leaks toward
 to milliseconds. That charge moves the capture boundary by several picoseconds. At ss_1p08V_125C, with D held high
 through the open latch of sg13g2_dlhq_1 long enough for net9 and net7 to settle, D-to-Q at a setup margin of
 23.17 ps is 1.23 times its transparent value, where 3 ns after D rose it is 1.09 times. At tt_1p20V_25C, SCE
-hold of sg13g2_sdfbbp_1 pushes CLK-to-Q_N to 1.17 times its reference when SCE selected SCD until two settle times
-before, and 1.10 times when the flop was written by its reset.
+hold of sg13g2_sdfbbp_1 at -135.69 ps pushes CLK-to-Q_N to 1.17 times its reference when SCE selected SCD until two
+settle times before, and 1.10 times when the flop was written by its reset. Made from the histories below, the
+committed tables hold 29.29 ps and -128.9 ps there, where the settled latch gives 1.088 times and the scan flop
+1.097 times.
 
 Every constraint and pulse-width bench therefore runs under several histories of its held state, and a margin
 passes only when it passes under every one, so each table value is the worst of them. Each history has its own
@@ -295,8 +298,9 @@ A gate or probe pair does not run every history. Before the first pair after a g
 at every grid point a band below the table. One that passes there at all four corners of a grid cell (both ends of
 an interval on an index line) lies more than a band below the table around it, as a side state of a delay arc may,
 and is not run at the pairs inside it. The gate report lists, per table, the histories run and those that came
-within a band of the table at some grid point. Runs of one margin go one history after another, the one near the
-table at the most grid points first, and the first that fails ends the verdict.
+within a band of the table at some grid point. Runs of one margin go one history after another, and the first that
+fails ends the verdict: in a search the history that has failed the most margins of the table goes first, at a pair
+the one near the table at the most grid points.
 
 The histories cover one input moved at a time. Two inputs moved together, pulses of other widths and a pulse right
 after the recent write are not run; the tests `StateHistory.LatchSetupOfDlhq1FromTheSettledState` and
@@ -714,12 +718,14 @@ workers' CPU a run was:
 | sg13g2_sdfrbpq_1 | 0.324, 0.315, 0.410, 0.349 | 0.184, 0.180, 0.108, 0.220 | 1.76 times |
 | sg13g2_sdfbbp_1 | 0.361, 0.333, 0.401, 0.496 | 0.208, 0.185, 0.174, 0.346 | 1.74 times |
 
-A re-proof's runs cost about what a full audit's do (0.143 and 0.142 s for sg13g2_dfrbp_2). Weighted by each
-cell's runs in the full audit of ss_1p08V_125C (The ss and ff corners, below), a corner of about 112,500 runs takes about 18,500 s
-of CPU from snapshots against 30,700 s before, 1.66 times less. At 95 percent of 8 cores busy that is about
-41 minutes of wall time instead of 67, and at 98 percent of 2 cores about 2.6 hours instead of 4.4. That is an
-estimate for a 1.2 V corner; the time axis is scaled, so a near-threshold corner should cost about the same, and
-none has been run.
+A re-proof's runs cost about what a full audit's do (0.143 and 0.142 s for sg13g2_dfrbp_2). Those figures are for
+benches of one history. A margin now runs each history of its bench that it reaches (State histories, above), so
+a table costs several times the runs it did: the three steps that brought tt_1p20V_25C to the histories, which
+built 61 of its 79 constraint tables afresh, simulated 350,394 runs in 59,975 s of the workers' CPU (How the
+committed libraries were made, below), where the whole corner had taken about 112,000 runs from the sequences as
+written. At 95 percent of 8 cores busy that CPU is about 2.2 hours of wall time, and at 98 percent of 2 cores about
+8.5 hours. No corner has been audited whole under the histories from an empty cache. The time axis is scaled, so a
+near-threshold corner should cost about the same as a 1.2 V one, and none has been run.
 
 The rebuild for the stated-slew pin capacitance (`--keep-constraints`, one cell at a time on 8 workers, from an
 empty cache, while other work shared the machine, before the snapshots) took 1,224 s and 22,810 runs at
@@ -741,29 +747,62 @@ across sessions by the cells each one names, and across machines the same way: e
 its own `build/` cache and commits only their libraries, and `make libs` merges whatever `lib/CORNER` holds. An
 audit that stops is started again with the same command, and the cache gives back every run that had come back.
 
-### The ss and ff corners
+### How the committed libraries were made
 
-Both corners were audited from an empty cache on this 8-core machine from 19:47 to 22:18 on 2026-12-21 (2 hours
-31 minutes), two cells at a time on 4 workers each (3 for the first cells at ff_1p32V_m40C), while signoff, the unit
-tests and one CI run on 2 cores ran beside them. The times below are each cell's own wall time, and the runs are
-those of the written library. Where a cell was run again after a fix (the coincident edges of sg13g2_sdfbbp_1 and
-the SCE tables of sg13g2_sdfrbpq_1), its second run is added.
+Every committed library was first audited whole from the sequences as written (a corner then took about 112,000
+runs: 112,551 at ss_1p08V_125C and 111,369 at ff_1p32V_m40C on 2026-12-21) and rebuilt for the stated-slew pin
+capacitance with `--keep-constraints`. Its constraint tables were then brought to the state histories (State
+histories, above) one cell at a time, in three steps that share one cache:
 
-| Cell | Runs at ss_1p08V_125C | Minutes | Runs at ff_1p32V_m40C | Minutes |
-|---|---|---|---|---|
-| sg13g2_dlhq_1 | 7,356 | 4.7 | 6,565 | 3.3 |
-| sg13g2_dfrbp_2 | 9,266 | 11.2 | 9,772 | 18 (3 workers) |
-| sg13g2_dllrq_1 | 12,243 | 5.5 | 11,097 | 3.9 |
-| sg13g2_slgcp_1 | 14,558 | 10.2 | 11,847 | 8.3 |
-| sg13g2_sdfrbpq_1 | 26,865 | 30.9 + 6.2 | 26,142 | 30.4 + 7.2 |
-| sg13g2_sdfbbp_1 | 42,263 | 75.2 + 1.5 | 45,946 | 81.8 + 0.6 |
-| corner | 112,551 | | 111,369 | |
+1. a check, `--keep-constraints --keep-from lib` into a scratch folder: the verdict pair of every kept constraint
+   table at each of its index points, under every history; a table that no longer reproduces is left out and listed;
+2. an audit into `lib/` of the constraint types (`--constraints`) that hold a table the check left out, every
+   table of those types searched, probed and gated afresh under every history, the cell's other constraint tables
+   kept after their verdict pairs, and the delay, power and capacitance tables made as in any audit;
+3. a re-proof of the whole library (`--reprove`), each constraint table searched again at its index and gated at its
+   gate points, with the band taken at the direct value; the types of a table it failed were audited again as in
+   step 2.
 
-That is about 0.32 s of one core a run before the snapshots, so a corner then took about 1.25 hours of these 8
-cores. A second audit of each corner took all 112,551 and 111,369 runs from the cache in 26 s and wrote libraries
-that differ from the first only in the command they record. Before the snapshots, sg13g2_sdfrbpq_1 at tt_1p20V_25C
-was audited again for its SCE tables (28,674 runs, of which 16,629 were simulated, in 13 minutes on 7 workers).
-All six cells of tt_1p20V_25C have since been made again with the snapshot benches (Set-up snapshots, above).
+At tt_1p20V_25C the delay, power and capacitance tables came back from the cache unchanged. At ss_1p08V_125C and
+ff_1p32V_m40C, whose libraries were made before the set-up snapshots, step 2 made them from snapshots for the first
+time. Against the libraries before (commit c4a154d), at the index points that both share, their delays moved by
+at most 0.052 percent and their transitions by at most 0.69 percent (a fall_transition of sg13g2_dfrbp_2 at
+ss_1p08V_125C), and a few refined tables took a different index point. Internal power moved too and was not
+compared.
+
+Each library's header records the command of the last audit that wrote it and the tables it kept, and
+`doc/constraint_gate_CORNER_CELL.md` joins the gate reports of steps 2 and 3 and of any second audit. The table
+gives, per cell, the constraint tables (pulse widths among them), those that the check left out, those that step 2
+built afresh, the types that the re-proof failed, and the runs simulated, the workers' CPU and the wall time of all
+steps together. Two to four cells ran at once on 2 to 4 workers each, 8 to 14 workers on this machine's 8 cores.
+The checks of sg13g2_dlhq_1, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 at tt_1p20V_25C took every run from the cache of
+an earlier check, and a step that was stopped and started again took the runs of its first attempt from the cache;
+those runs and that time are not counted.
+
+| Corner | Cell | Tables | Left out by the check | Built afresh | Failed at the re-proof | Runs simulated | CPU (s) | Wall (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_25C | sg13g2_dlhq_1 | 5 | 2 | 2 | none | 2,864 | 171 | 1.4 |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | 9 | 4 | 4 | none | 25,368 | 5,750 | 28.5 |
+| tt_1p20V_25C | sg13g2_dllrq_1 | 8 | 6 | 7 | none | 32,976 | 2,527 | 13.0 |
+| tt_1p20V_25C | sg13g2_slgcp_1 | 10 | 8 | 8 | none | 39,403 | 5,669 | 31.6 |
+| tt_1p20V_25C | sg13g2_sdfrbpq_1 | 21 | 10 | 18 | min_pulse_width/fall | 110,542 | 18,894 | 93.6 |
+| tt_1p20V_25C | sg13g2_sdfbbp_1 | 26 | 17 | 22 | min_pulse_width/fall | 139,241 | 26,964 | 138.7 |
+| ss_1p08V_125C | sg13g2_dlhq_1 | 5 | 2 | 2 | none | 14,710 | 1,093 | 7.2 |
+| ss_1p08V_125C | sg13g2_dfrbp_2 | 9 | 4 | 4 | none | 21,375 | 2,846 | 20.9 |
+| ss_1p08V_125C | sg13g2_dllrq_1 | 8 | 6 | 7 | none | 33,153 | 2,258 | 18.6 |
+| ss_1p08V_125C | sg13g2_slgcp_1 | 10 | 8 | 8 | min_pulse_width/fall | 50,384 | 5,971 | 45.9 |
+| ss_1p08V_125C | sg13g2_sdfrbpq_1 | 21 | 11 | 20 | none | 50,694 | 7,966 | 85.7 |
+| ss_1p08V_125C | sg13g2_sdfbbp_1 | not finished | | | | | | |
+| ff_1p32V_m40C | sg13g2_dlhq_1 | 5 | 2 | 2 | none | 13,805 | 907 | 7.3 |
+| ff_1p32V_m40C | sg13g2_dfrbp_2 | 9 | 1 | 1 | recovery_rising/rise, setup_rising/fall, setup_rising/rise | 24,462 | 3,195 | 24.0 |
+| ff_1p32V_m40C | sg13g2_dllrq_1 | 8 | 5 | 5 | min_pulse_width/fall | 32,474 | 2,402 | 20.9 |
+| ff_1p32V_m40C | sg13g2_slgcp_1 | 10 | 7 | 8 | none | 40,643 | 6,665 | 60.9 |
+| ff_1p32V_m40C | sg13g2_sdfrbpq_1 | not finished | | | | | | |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | not finished | | | | | | |
+
+Every library whose row is complete passed `signoff run signoff/overdrive.toml --only liberty,arcs,reference` before
+it was committed. A cell whose row reads "not finished" keeps the tables made from the sequences as written, and
+stands on `signoff/pending` with the tables its check left out.
 
 ## Files
 
