@@ -74,9 +74,9 @@ signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every ope
 `signoff/pending`, which CI prints.
 
 `signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (CI run of commit
-cb1ffe1, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
+4e00812, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
 netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.77 percent at ss_1p08V_125C and 2.34 percent at
-ff_1p32V_m40C; constraints, which it notes and does not judge, are 9.86, 8.83 and 12.03 percent from the kit's. The
+ff_1p32V_m40C; constraints, which it notes and does not judge, are 10.11, 8.59 and 11.97 percent from the kit's. The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
 releases, to one pin capacitance kept on the slow ramp (D of sg13g2_sdfbbp_1 at ss_1p08V_125C, Pin
 capacitance, below), and to the constraint tables of sg13g2_sdfbbp_1 at ff_1p32V_m40C that its check under the
@@ -483,24 +483,24 @@ flops, under `D*!SCD` and `!D*SCD`), the kit's value at each point meets the lar
 limit a tool that knows no state must meet. The full list is `build/findings/findings.csv` (bulk, not committed).
 `doc/findings.md` gives the counts per action, arc class and corner, the median and 90th percentile of the errors,
 and the worst findings of each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`.
-Both were made by `make findings` on the committed libraries at commit e270235.
+Both were made by `make findings` on the committed libraries at commit 402c2ac.
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
-| keep | 4606 | 4537 | 4657 |
-| shipped optimistic | 1480 | 1499 | 1466 |
-| shipped pessimistic | 694 | 739 | 659 |
-| sign differs | 7 | 12 | 5 |
+| keep | 4553 | 4515 | 4652 |
+| shipped optimistic | 1538 | 1543 | 1475 |
+| shipped pessimistic | 689 | 718 | 655 |
+| sign differs | 7 | 11 | 5 |
 | missing from ours | 703 | 703 | 703 |
 | missing from the kit | 752 | 752 | 752 |
 
-Clock-to-output delays are 2.27, 2.16 and 2.59 percent faster than the kit's at the median at tt, ss and ff, as
+Clock-to-output delays are 2.28, 2.17 and 2.59 percent faster than the kit's at the median at tt, ss and ff, as
 expected without wiring. Our pin capacitances, taken at the stated slews, are -4.65, -2.83 and +0.57 percent from
 the kit's at the median, and 9, 12 and 16 of the 66 shipped values at tt, ss and ff are now called optimistic
 (against 47, 47 and 46 with the slow ramp, commit 58fbb4f). Most of them are on GATE and GATE_N of the latches and
 GATE of the clock gate, whose fall value the kit gives well below its rise, and three at ss are on D of
 sg13g2_sdfbbp_1, which keeps the slow ramp. The kit's minimum pulse widths grow with the slew (4.14 ns at
-2.5 ns slew at every corner) where ours reach at most 0.80, 1.10 and 0.58 ns at tt, ss and ff, because a pulse of
+2.5 ns slew at every corner) where ours reach at most 0.81, 1.11 and 0.59 ns at tt, ss and ff, because a pulse of
 ours may be a triangle. Every "missing" row is internal power or leakage, whose groups the kit and we split by
 different states.
 
@@ -560,52 +560,28 @@ falling of the first flop of the chain, and the release-order SETUP and HOLD of 
 to Q differ by 13.6 percent there, and the release-order setup is positive where its hold is negative, so a swapped
 edge or check, or a doubled value, shows (`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
 
-At tt_1p20V_25C (`make paths` on commit e270235, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+At tt_1p20V_25C (`make paths` on commit 402c2ac, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
 6 percent, and all but the two with Q_N open into 47 fF within 4.7 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
 |---|---|---|---|---|
-| _07_/D | chain flop 1, CLK to Q | 248.31 / 215.38 | 251.45 / 218.05 | -1.25 / -1.23 |
-| _12_/D | chain flop 2, CLK to Q | 251.62 / 218.34 | 256.87 / 222.71 | -2.05 / -1.96 |
-| _06_/D | chain flop 3, CLK to Q | 249.66 / 216.49 | 253.46 / 219.64 | -1.5 / -1.44 |
-| latch_q | chain flop 3, then the open latch D to Q | 445 / 383.78 | 452.58 / 392.07 | -1.68 / -2.11 |
-| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 350.85 / 318.84 | 367.97 / 332.04 | -4.65 / -3.98 |
-| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.75 / 317.27 | 365.78 / 330.3 | -4.38 / -3.95 |
-| q_open | CLK to Q into 47 fF, Q_N open | 300.77 / 264.88 | 319.66 / 276.23 | -5.91 / -4.11 |
-| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.77 / 264.88 | 301.33 / 265.33 | -0.185 / -0.167 |
-| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 240.1 / 268.98 | 240.59 / 269.53 | -0.205 / -0.205 |
-| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.37 / 203.45 | 200.2 / 205.25 | -1.41 / -0.876 |
-| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.79 / 280.2 | 336.5 / 286.34 | -2.59 / -2.14 |
-| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.04 | -2.06 / -2.02 |
-
-The seven SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the
-same commit, `doc/paths_CORNER.md`) agree as closely, and the Q_N-open path is again the worst:
-
-| Corner | Worst end and edge | Worst error | Worst of the other ends | Worst SDF entry |
-|---|---|---|---|---|
-| tt_1p20V_25C | q_open rise | -5.91 % | -4.65 % (gated_q[0] rise) | 0.0004 % |
-| ss_1p08V_125C | q_open rise | -5.76 % | -4.76 % (gated_q[0] rise) | 0.0002 % |
-| ff_1p32V_m40C | q_open rise | -5.89 % | -3.74 % (gated_q[0] rise) | 0.0006 % |
-
-With the slow-ramp capacitances (commit 5386048) the clock gate's paths agreed within 0.77 percent and the chain
-within 1.24 percent, and they now read 2.8 to 4.8 and 1.1 to 2.6 percent optimistic. The loads were too large then,
-and they hid part of the Q_N-open error of these flops, which `dfflibmap` maps with Q_N unconnected. At tt, ngspice
-puts GCLK 108.2 ps after the clock with a 38.4 ps slew, and OpenSTA 111.4 ps and 37.1 ps with the new CLK
-capacitances, so the clock gate's own stage is now close, and the rest of the gated paths' error is the flops'
-CLK-to-Q with Q_N open (Known limits, below). lockup/D, whose flop has no Q_N, moved from 2.06 and 2.66 percent
-pessimistic to 1.41 and 0.88 percent optimistic.
-
-A corner that lacks a cell of `ci/committed.toml` is not timed, and `make paths` checks that each missing cell and
-each kit corner without libraries stands on `signoff/pending`.
+| _07_/D | chain flop 1, CLK to Q | 248.32 / 215.38 | 251.46 / 218.05 | -1.25 / -1.22 |
+| _12_/D | chain flop 2, CLK to Q | 251.62 / 218.35 | 256.87 / 222.71 | -2.05 / -1.96 |
+| _06_/D | chain flop 3, CLK to Q | 249.66 / 216.49 | 253.46 / 219.64 | -1.5 / -1.43 |
+| latch_q | chain flop 3, then the open latch D to Q | 445 / 383.79 | 452.57 / 392.07 | -1.67 / -2.11 |
+| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 350.86 / 318.84 | 367.96 / 332.04 | -4.65 / -3.98 |
+| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.75 / 317.27 | 365.79 / 330.29 | -4.38 / -3.94 |
+| q_open | CLK to Q into 47 fF, Q_N open | 300.78 / 264.88 | 319.66 / 276.24 | -5.91 / -4.11 |
+| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.78 / 264.88 | 301.33 / 265.32 | -0.184 / -0.165 |
 
 ### Known limits
 
 Liberty cannot say that Q's delay depends on Q_N's load, and it does (Design review, R3-1). The tables are made with
 both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open, CLK-to-Q of sg13g2_dfrbp_2 at
-80 ps clock slew takes 319.66 ps to rise and 276.23 ps to fall in ngspice, against 301.33 and 265.33 ps with Q_N
-loaded alike (6.1 and 4.1 percent slower) and 300.77 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
+80 ps clock slew takes 319.66 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
+loaded alike (6.1 and 4.1 percent slower) and 300.78 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
 optimistic on that path at tt_1p20V_25C, 5.76 percent at ss_1p08V_125C and 5.89 percent at ff_1p32V_m40C
-(`make paths` on commit e270235). The flops that `dfflibmap` maps leave Q_N open too, so the same effect makes the
+(`make paths` on commit 402c2ac). The flops that `dfflibmap` maps leave Q_N open too, so the same effect makes the
 chain and the gated flops 1 to 5 percent optimistic with their light loads.
 
 The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need
@@ -647,36 +623,34 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit 68e3809 with an empty HOME,
-pinned to cores 0 and 1 with taskset, where the packages were already installed. Audits for the throughput tables
-below ran on cores 4 to 7 meanwhile. Earlier runs of older commits on the same machine varied by 10 percent or more
-in total time, so a stage's time here is good to about that.
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit 4e00812 with an empty HOME,
+pinned to cores 0 and 1 with taskset, where the packages were already installed, while audits ran on cores 2 to 7.
+The column before it is the same on commit 68e3809, before the state histories. Runs of one commit on this machine
+have varied by 10 percent or more in total time, so a stage's time here is good to about that.
 
-| Stage | Measured on 2 cores | Before the snapshots (commit cb1ffe1) | Budget |
+| Stage | Measured on 2 cores | Before the state histories (commit 68e3809) | Budget |
 |---|---|---|---|
 | packages | 0 s | 0 s | 1 min |
-| build, unit and bench tests | 318 s | 435 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 199 s | 516 s | 15 min |
-| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 20 s | 47 s | with the sample |
-| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 63 s | 72 s | 3 min |
-| signoff, kit corners (logic once, arcs per corner, faults) | 284 s | 369 s | 11 min |
+| build, unit and bench tests | 405 s | 318 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 387 s | 199 s | 15 min |
+| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 45 s | 20 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 64 s | 63 s | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 266 s | 284 s | 11 min |
 | device sweep, playback, two device faults | not built | | 6 min |
 | method at three VDDs for one flop | not built | | 3 min |
 | signoff, low-voltage corners | not built | | 8 min |
-| total | 884 s (14.7 min) | 1,439 s (24.0 min) | 57 min |
+| total | 1,167 s (19.5 min) | 884 s (14.7 min) | 57 min |
 
-Of signoff's 284 s, logic took 136 s, the arcs of the three corners 204 s and the two faults 79 s (161 s before),
-partly at once. Each fault's build now compiles only the unity unit that its patch touches, at the flags of
-`make build`, and takes the rest from ccache, which the main build filled. Configured, built and run from the
-sample's cache, a fault took 17 s before its signoff run, where a fresh build alone took 127 s.
+Of signoff's 266 s, logic took 129 s, the arcs of the three corners 190 s and the two faults 76 s, partly at once.
+Each fault's build compiles only the unity unit that its patch touches, at the flags of `make build`, and takes the
+rest from ccache, which the main build filled.
 
-The sample's 3,525 runs are 849 of delay and transition, 288 of input power, 36 of leakage, 21 of pin capacitance,
-4 of the probe and 2,327 of constraints, the snapshot runs (one per deck) among them. The workers took 0.109 s of
-CPU a run (385 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can shorten it.
-Before the snapshots the same sample took 3,461 runs in 516 s here, and 955 to 1,134 s in earlier measurements
-while other audits shared the machine. Of the 2,313 constraint runs besides the 14 snapshots, the re-proof of the
-hold table took 72 searches of 2 runs each, 844 gate verdict runs and 43 reference runs, and the 13 kept tables
-the other 1,282.
+The sample's 7,201 runs are 857 of delay and transition, 288 of input power, 36 of leakage, 21 of pin capacitance,
+4 of the probe and 5,995 of constraints, the snapshot runs (one per deck and held state) among them. The workers took
+0.104 s of CPU a run (748 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can
+shorten it. Of the 5,882 constraint runs that the gate table counts, the re-proof of the hold table took 2,061 (144
+search margins, 844 gate verdict margins and 119 reference margins, each a run of every history it reached), and
+the 13 kept tables the other 3,821; before the state histories the whole sample took 3,525 runs.
 
 A full audit of sg13g2_dfrbp_2 at tt_1p20V_25C from an empty cache, with every table built afresh, gives the cost
 of a whole cell. The three runs below were made on 4 workers pinned to cores 4 to 7 of this machine, while other
@@ -761,7 +735,7 @@ histories, above) one cell at a time, in three steps that share one cache:
    kept after their verdict pairs, and the delay, power and capacitance tables made as in any audit;
 3. a re-proof of the whole library (`--reprove`), each constraint table searched again at its index and gated at its
    gate points, with the band taken at the direct value; the types of a table it failed were audited again as in
-   step 2.
+   step 2, and those were not re-proved a second time.
 
 At tt_1p20V_25C the delay, power and capacitance tables came back from the cache unchanged. At ss_1p08V_125C and
 ff_1p32V_m40C, whose libraries were made before the set-up snapshots, step 2 made them from snapshots for the first
@@ -792,13 +766,18 @@ those runs and that time are not counted.
 | ss_1p08V_125C | sg13g2_dllrq_1 | 8 | 6 | 7 | none | 33,153 | 2,258 | 18.6 |
 | ss_1p08V_125C | sg13g2_slgcp_1 | 10 | 8 | 8 | min_pulse_width/fall | 50,384 | 5,971 | 45.9 |
 | ss_1p08V_125C | sg13g2_sdfrbpq_1 | 21 | 11 | 20 | none | 50,694 | 7,966 | 85.7 |
-| ss_1p08V_125C | sg13g2_sdfbbp_1 | not finished | | | | | | |
+| ss_1p08V_125C | sg13g2_sdfbbp_1 | 26 | 17 | 22 | none | 153,116 | 27,894 | 211.0 |
 | ff_1p32V_m40C | sg13g2_dlhq_1 | 5 | 2 | 2 | none | 13,805 | 907 | 7.3 |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | 9 | 1 | 1 | recovery_rising/rise, setup_rising/fall, setup_rising/rise | 24,462 | 3,195 | 24.0 |
 | ff_1p32V_m40C | sg13g2_dllrq_1 | 8 | 5 | 5 | min_pulse_width/fall | 32,474 | 2,402 | 20.9 |
 | ff_1p32V_m40C | sg13g2_slgcp_1 | 10 | 7 | 8 | none | 40,643 | 6,665 | 60.9 |
-| ff_1p32V_m40C | sg13g2_sdfrbpq_1 | not finished | | | | | | |
+| ff_1p32V_m40C | sg13g2_sdfrbpq_1 | 21 | 8 | 14 | min_pulse_width/fall, setup_rising/fall | 103,425 | 18,862 | 107.2 |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | not finished | | | | | | |
+
+The re-proof also failed tables that step 2 had just built, such as the four setup_rising fall_constraint tables
+of sg13g2_sdfrbpq_1 at ff_1p32V_m40C, by 0.53 to 1.21 ps at one to four grid points each. A search started from
+the committed value there ends elsewhere, so the verdicts of the cell are not monotonic in the margin at those
+points, and the search's claim to reproduce its value from any start does not hold there.
 
 Every library whose row is complete passed `signoff run signoff/overdrive.toml --only liberty,arcs,reference` before
 it was committed. A cell whose row reads "not finished" keeps the tables made from the sequences as written, and
