@@ -17,7 +17,7 @@ CMAKE_FLAGS := -DCMAKE_BUILD_TYPE=Release "-DCMAKE_CXX_FLAGS_RELEASE=-O2 -DNDEBU
   $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE))
 TARGET ?= all
 
-.PHONY: all deps build test audit libs sample paths findings clean
+.PHONY: all deps build test audit reaudit libs sample paths findings clean
 
 all: build
 
@@ -53,6 +53,17 @@ audit: build
 	$(BINARY) audit --sample $(COMMITTED) --out lib --jobs $(JOBS); status=$$?; \
 	  for report in $(BUILD)/reports/constraint_gate_*.md; do cp $$report doc/; done; \
 	  $(MAKE) libs && exit $$status
+
+# Committed libraries of one corner brought to the state histories, one cell at a time (flow/reaudit.sh): each
+# cell's library goes to lib/ and its gate reports to doc/, and each step's runs and times to build/runs/CORNER_CELL
+reaudit: build
+	@[ -n "$(CORNER)" ] && [ -n "$(CELLS)" ] || { echo "reaudit: give CORNER and CELLS"; exit 2; }; \
+	status=0; \
+	for cell in $$(echo "$(CELLS)" | tr ',' ' '); do \
+	  BINARY=$(BINARY) flow/reaudit.sh $(CORNER) $$cell $(JOBS); code=$$?; \
+	  [ $$code -ge 2 ] && exit $$code; [ $$code -ne 0 ] && status=1; \
+	done; \
+	exit $$status
 
 # The CI sample rebuilt under build/lib, which signoff's rebuilt check compares with lib/; constraint tables
 # that the sample does not name are kept from lib/

@@ -16,14 +16,15 @@ and the method under test) stands in `signoff/pending`.
 ## Set-up
 
 On a fresh Debian 13 machine with ngspice's shared library (libngspice, with `ngspice/sharedspice.h`), the
-ihp-sg13g2 kit under `$PDK_ROOT`, Yosys, OpenSTA (`sta`) and the `signoff` command, four commands cover everything.
+ihp-sg13g2 kit under `$PDK_ROOT`, Yosys, OpenSTA (`sta`) and the `signoff` command, these commands cover everything.
 Each installs any missing Debian package first (through sudo when not run as root).
 
 | Command | What it does |
 |---|---|
 | `make audit` | builds, characterises the six cells at the three kit corners (`ci/committed.toml`) whole into `lib/CORNER/CELL.lib` on `JOBS` workers (default: every core), and merges each corner into `build/lib/overdrive_CORNER.lib`; with `CORNER` and `CELLS`, only those cells of one corner, one at a time (Budgets, below) |
+| `make reaudit` | with `CORNER` and `CELLS`, brings those committed libraries to the current constraint benches in three steps, check, audit of what moved and re-proof, one cell at a time (Building a corner one cell at a time, below) |
 | `make sample` | proves the CI sample (`ci/sample.toml`) again against `lib/` and writes it to `build/lib/CORNER/CELL.lib` |
-| `make test` | builds and runs the unit tests (GoogleTest), the bad-input test and the test of `make paths` with a cell missing, through ctest |
+| `make test` | builds and runs the unit tests (GoogleTest), the bad-input test, the test of `make paths` with a cell missing and that of the re-audit's miss reader, through ctest |
 | `make findings` | compares every table that the kit ships for our cells with ours, at each kit corner with libraries under `LIBS` (default `lib`), and writes `build/findings/findings.csv`, `findings.md` and a histogram PNG per corner (Findings, below) |
 | `make paths` | maps the test design with each corner's merged library, times it with OpenSTA, writes and reads back SDF, and compares every path end with ngspice (Timed paths, below) |
 
@@ -721,21 +722,38 @@ across sessions by the cells each one names, and across machines the same way: e
 its own `build/` cache and commits only their libraries, and `make libs` merges whatever `lib/CORNER` holds. An
 audit that stops is started again with the same command, and the cache gives back every run that had come back.
 
+A library that is already committed is brought up to a change of the constraint benches, such as the state
+histories, without building its other tables again:
+
+    make reaudit CORNER=ff_1p32V_m40C CELLS=sg13g2_sdfbbp_1 JOBS=8
+
+`flow/reaudit.sh` runs three steps per cell, each an audit of its own, in `build/runs/CORNER_CELL/`, which shares
+`build/cache`:
+
+1. a check, `--keep-constraints --keep-from lib` into the run folder: the verdict pair of every kept constraint
+   table at each of its index points, under every history; a table that no longer reproduces is left out and listed;
+2. an audit into `lib/` of the constraint types (`--constraints`, such as `setup_rising/rise`) that hold a table
+   the check left out, every table of those types searched, probed and gated afresh, the cell's other constraint
+   tables kept after their verdict pairs, and the delay, power and capacitance tables made as in any audit;
+3. a re-proof of the whole library (`--reprove`) into the run folder, each constraint table searched again at its
+   index and gated at its gate points, with the band taken at the direct value. The types of a table it fails are
+   audited again as in step 2, and those are not re-proved a second time.
+
+The types come from the misses that each step prints, and a miss that names no constraint table stops the run
+(`tests/reaudit_types.sh`). An audit of step 2 that leaves a table out stops it too, with the table listed. The gate
+reports of steps 2 and 3 and of any second audit are joined into `doc/constraint_gate_CORNER_CELL.md`, and each
+step's status, runs, runs from the cache, workers' CPU and wall time go to `build/runs/CORNER_CELL/summary.txt`. A
+stopped run is started again with the same command and takes every run that came back from the cache.
+
 ### How the committed libraries were made
 
 Every committed library was first audited whole from the sequences as written (a corner then took about 112,000
 runs: 112,551 at ss_1p08V_125C and 111,369 at ff_1p32V_m40C on 2026-12-21) and rebuilt for the stated-slew pin
 capacitance with `--keep-constraints`. Its constraint tables were then brought to the state histories (State
-histories, above) one cell at a time, in three steps that share one cache:
-
-1. a check, `--keep-constraints --keep-from lib` into a scratch folder: the verdict pair of every kept constraint
-   table at each of its index points, under every history; a table that no longer reproduces is left out and listed;
-2. an audit into `lib/` of the constraint types (`--constraints`) that hold a table the check left out, every
-   table of those types searched, probed and gated afresh under every history, the cell's other constraint tables
-   kept after their verdict pairs, and the delay, power and capacitance tables made as in any audit;
-3. a re-proof of the whole library (`--reprove`), each constraint table searched again at its index and gated at its
-   gate points, with the band taken at the direct value; the types of a table it failed were audited again as in
-   step 2, and those were not re-proved a second time.
+histories, above) by the three steps of `make reaudit`. The 17 libraries of the table below that are complete were
+made before `flow/reaudit.sh` was written, each step a call of the program by hand with the same options (the
+reports' "Generated by" lines give each call), and their re-proofs ran in folders of their own,
+`build/runs/reprove_CORNER_CELL`.
 
 At tt_1p20V_25C the delay, power and capacitance tables came back from the cache unchanged. At ss_1p08V_125C and
 ff_1p32V_m40C, whose libraries were made before the set-up snapshots, step 2 made them from snapshots for the first
@@ -744,14 +762,13 @@ at most 0.052 percent and their transitions by at most 0.69 percent (a fall_tran
 ss_1p08V_125C), and a few refined tables took a different index point. Internal power moved too and was not
 compared.
 
-Each library's header records the command of the last audit that wrote it and the tables it kept, and
-`doc/constraint_gate_CORNER_CELL.md` joins the gate reports of steps 2 and 3 and of any second audit. The table
+Each library's header records the command of the last audit that wrote it and the tables it kept. The table
 gives, per cell, the constraint tables (pulse widths among them), those that the check left out, those that step 2
 built afresh, the types that the re-proof failed, and the runs simulated, the workers' CPU and the wall time of all
-steps together. Two to four cells ran at once on 2 to 4 workers each, 8 to 14 workers on this machine's 8 cores.
-The checks of sg13g2_dlhq_1, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 at tt_1p20V_25C took every run from the cache of
-an earlier check, and a step that was stopped and started again took the runs of its first attempt from the cache;
-those runs and that time are not counted.
+steps together. At the first 17 libraries, two to four cells ran at once on 2 to 4 workers each, 8 to 14 workers on
+this machine's 8 cores. The checks of sg13g2_dlhq_1, sg13g2_sdfrbpq_1 and sg13g2_sdfbbp_1 at tt_1p20V_25C took every
+run from the cache of an earlier check, and a step that was stopped and started again took the runs of its first
+attempt from the cache; those runs and that time are not counted.
 
 | Corner | Cell | Tables | Left out by the check | Built afresh | Failed at the re-proof | Runs simulated | CPU (s) | Wall (min) |
 |---|---|---|---|---|---|---|---|---|
@@ -796,4 +813,5 @@ stands on `signoff/pending` with the tables its check left out.
 | `tests/` | unit tests, `cases/` for inputs we write, `fixtures/` for files from elsewhere, `faults/` for planted bugs |
 | `doc/` | the design review table, the constraint gate report of each committed library (`constraint_gate_CORNER_CELL.md`), the timed-path report per corner, and the findings with their histograms |
 | `ci/` | the CI sample, the list of committed fragments and the package installer |
+| `flow/` | `reaudit.sh`, the three steps of `make reaudit` |
 | `bench/` | the throughput benchmark and the replay of search starts, neither run by CI |
