@@ -76,8 +76,9 @@ signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every ope
 
 `signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (CI run of commit
 4e00812, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
-netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.77 percent at ss_1p08V_125C and 2.34 percent at
-ff_1p32V_m40C; constraints, which it notes and does not judge, are 10.11, 8.59 and 11.97 percent from the kit's. The
+netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.80 percent at ss_1p08V_125C and 2.33 percent at
+ff_1p32V_m40C; constraints, which it notes and does not judge, are 10.11, 8.59 and 11.89 percent from the kit's
+(signoff run on the libraries of commit 95728ae). The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
 releases, and to one pin capacitance kept on the slow ramp (D of sg13g2_sdfbbp_1 at ss_1p08V_125C, Pin
 capacitance, below).
@@ -483,18 +484,18 @@ flops, under `D*!SCD` and `!D*SCD`), the kit's value at each point meets the lar
 limit a tool that knows no state must meet. The full list is `build/findings/findings.csv` (bulk, not committed).
 `doc/findings.md` gives the counts per action, arc class and corner, the median and 90th percentile of the errors,
 and the worst findings of each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`.
-Both were made by `make findings` on the committed libraries at commit 402c2ac.
+Both were made by `make findings` on the committed libraries at commit 95728ae.
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
-| keep | 4553 | 4515 | 4652 |
-| shipped optimistic | 1538 | 1543 | 1475 |
+| keep | 4553 | 4515 | 4633 |
+| shipped optimistic | 1538 | 1543 | 1494 |
 | shipped pessimistic | 689 | 718 | 655 |
 | sign differs | 7 | 11 | 5 |
 | missing from ours | 703 | 703 | 703 |
 | missing from the kit | 752 | 752 | 752 |
 
-Clock-to-output delays are 2.28, 2.17 and 2.59 percent faster than the kit's at the median at tt, ss and ff, as
+Clock-to-output delays are 2.28, 2.17 and 2.60 percent faster than the kit's at the median at tt, ss and ff, as
 expected without wiring. Our pin capacitances, taken at the stated slews, are -4.65, -2.83 and +0.57 percent from
 the kit's at the median, and 9, 12 and 16 of the 66 shipped values at tt, ss and ff are now called optimistic
 (against 47, 47 and 46 with the slow ramp, commit 58fbb4f). Most of them are on GATE and GATE_N of the latches and
@@ -560,7 +561,7 @@ falling of the first flop of the chain, and the release-order SETUP and HOLD of 
 to Q differ by 13.6 percent there, and the release-order setup is positive where its hold is negative, so a swapped
 edge or check, or a doubled value, shows (`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
 
-At tt_1p20V_25C (`make paths` on commit 402c2ac, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+At tt_1p20V_25C (`make paths` on commit 95728ae, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
 6 percent, and all but the two with Q_N open into 47 fF within 4.7 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
@@ -573,6 +574,28 @@ At tt_1p20V_25C (`make paths` on commit 402c2ac, `doc/paths_tt_1p20V_25C.md`), t
 | gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.75 / 317.27 | 365.79 / 330.29 | -4.38 / -3.94 |
 | q_open | CLK to Q into 47 fF, Q_N open | 300.78 / 264.88 | 319.66 / 276.24 | -5.91 / -4.11 |
 | q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.78 / 264.88 | 301.33 / 265.32 | -0.184 / -0.165 |
+| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 240.1 / 268.98 | 240.59 / 269.54 | -0.203 / -0.207 |
+| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.38 / 203.45 | 200.2 / 205.25 | -1.41 / -0.874 |
+| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.8 / 280.2 | 336.5 / 286.35 | -2.58 / -2.15 |
+| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.02 |
+
+The seven SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the
+same commit, `doc/paths_CORNER.md`) agree as closely, and the Q_N-open path is again the worst:
+
+| Corner | Worst end and edge | Worst error | Worst of the other ends | Worst SDF entry |
+|---|---|---|---|---|
+| tt_1p20V_25C | q_open rise | -5.91 % | -4.65 % (gated_q[0] rise) | 0.0004 % |
+| ss_1p08V_125C | q_open rise | -5.76 % | -4.76 % (gated_q[0] rise) | 0.0002 % |
+| ff_1p32V_m40C | q_open rise | -5.89 % | -3.73 % (gated_q[0] rise) | 0.0005 % |
+
+With the slow-ramp capacitances (commit 5386048) the clock gate's paths agreed within 0.77 percent and the chain
+within 1.24 percent, and at tt they now read 3.9 to 4.7 and 1.2 to 2.1 percent optimistic. The loads were too large
+then, and they hid part of the Q_N-open error of these flops, which `dfflibmap` maps with Q_N unconnected, so the
+rest of the gated paths' error is the flops' CLK-to-Q with Q_N open (Known limits, below). lockup/D, whose flop has
+no Q_N, moved from 2.06 and 2.66 percent pessimistic to 1.41 and 0.87 percent optimistic.
+
+A corner that lacks a cell of `ci/committed.toml` is not timed, and `make paths` checks that each missing cell and
+each kit corner without libraries stands on `signoff/pending`.
 
 ### Known limits
 
@@ -581,7 +604,7 @@ both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open
 80 ps clock slew takes 319.66 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
 loaded alike (6.1 and 4.1 percent slower) and 300.78 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
 optimistic on that path at tt_1p20V_25C, 5.76 percent at ss_1p08V_125C and 5.89 percent at ff_1p32V_m40C
-(`make paths` on commit 402c2ac). The flops that `dfflibmap` maps leave Q_N open too, so the same effect makes the
+(`make paths` on commit 95728ae). The flops that `dfflibmap` maps leave Q_N open too, so the same effect makes the
 chain and the gated flops 1 to 5 percent optimistic with their light loads.
 
 The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need

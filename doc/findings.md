@@ -1,6 +1,6 @@
 # Findings against the shipped tables
 
-Written by overdrive-audit findings from make findings on the committed libraries at commit 402c2ac. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
+Written by overdrive-audit findings from make findings on the committed libraries at commit 95728ae. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
 
 | Corner | Cells compared |
 |---|---|
@@ -12,8 +12,8 @@ Written by overdrive-audit findings from make findings on the committed librarie
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
-| keep | 4553 | 4515 | 4652 |
-| shipped optimistic | 1538 | 1543 | 1475 |
+| keep | 4553 | 4515 | 4633 |
+| shipped optimistic | 1538 | 1543 | 1494 |
 | shipped pessimistic | 689 | 718 | 655 |
 | sign differs | 7 | 11 | 5 |
 | missing from ours | 703 | 703 | 703 |
@@ -47,14 +47,14 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 | ss_1p08V_125C | pin capacitance | 66 | -2.83 % | 26 % | 12 | 4 | 0 | 0 | 0 |
 | ss_1p08V_125C | internal power | 2065 | 28.3 % | 164 % | 1106 | 577 | 0 | 699 | 652 |
 | ss_1p08V_125C | leakage | 74 | -1.1 % | 3.13 % | 1 | 0 | 0 | 4 | 100 |
-| ff_1p32V_m40C | clock to output | 2156 | -2.59 % | 6.04 % | 0 | 0 | 0 | 0 | 0 |
+| ff_1p32V_m40C | clock to output | 2156 | -2.6 % | 6.04 % | 0 | 0 | 0 | 0 | 0 |
 | ff_1p32V_m40C | data to output | 588 | -1.32 % | 4.46 % | 0 | 0 | 0 | 0 | 0 |
-| ff_1p32V_m40C | reset and set to output | 882 | -1.85 % | 5.54 % | 12 | 0 | 0 | 0 | 0 |
-| ff_1p32V_m40C | setup | 368 | 12.3 ps | 45.7 ps | 206 | 2 | 3 | 0 | 0 |
-| ff_1p32V_m40C | hold | 368 | -0.0435 ps | 42.3 ps | 63 | 23 | 2 | 0 | 0 |
-| ff_1p32V_m40C | recovery | 80 | 12 ps | 56.3 ps | 45 | 2 | 0 | 0 | 0 |
-| ff_1p32V_m40C | removal | 80 | -6.64 ps | 16.3 ps | 1 | 0 | 0 | 0 | 0 |
-| ff_1p32V_m40C | pulse width | 60 | -1.17e+03 ps | 3.8e+03 ps | 0 | 47 | 0 | 0 | 0 |
+| ff_1p32V_m40C | reset and set to output | 882 | -1.85 % | 5.55 % | 12 | 0 | 0 | 0 | 0 |
+| ff_1p32V_m40C | setup | 368 | 13.4 ps | 46.4 ps | 210 | 2 | 3 | 0 | 0 |
+| ff_1p32V_m40C | hold | 368 | 0.133 ps | 44 ps | 63 | 23 | 2 | 0 | 0 |
+| ff_1p32V_m40C | recovery | 80 | 13 ps | 67.2 ps | 51 | 2 | 0 | 0 | 0 |
+| ff_1p32V_m40C | removal | 80 | -5.14 ps | 17.4 ps | 10 | 0 | 0 | 0 | 0 |
+| ff_1p32V_m40C | pulse width | 60 | -1.17e+03 ps | 3.79e+03 ps | 0 | 47 | 0 | 0 | 0 |
 | ff_1p32V_m40C | pin capacitance | 66 | 0.572 % | 27.1 % | 16 | 3 | 0 | 0 | 0 |
 | ff_1p32V_m40C | internal power | 2065 | 25.8 % | 244 % | 1132 | 578 | 0 | 699 | 652 |
 | ff_1p32V_m40C | leakage | 74 | -3.83 % | 4.62 % | 0 | 0 | 0 | 4 | 100 |
@@ -117,16 +117,18 @@ The three largest errors of each arc class that are not kept, at each corner.
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 18.357 ps | 24.626 ps | 34.15 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 18.382 ps | 24.642 ps | 34.05 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 18.462 ps | 24.613 ps | 33.31 % | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 284.16 ps | 649.64 ps | 365.5 ps | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 1263 ps | 158.45 ps | 339.38 ps | 180.9 ps | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 284.16 ps | 675.63 ps | 391.5 ps | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 1263 ps | 158.45 ps | 352.06 ps | 193.6 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dlhq_1 | D against GATE setup_falling rise_constraint | 18.6 ps, 2507 ps | 114.16 ps | 237.8 ps | 123.6 ps | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SCE against CLK hold_rising rise_constraint | 2507 ps, 2507 ps | -271.54 ps | -82.075 ps | 189.5 ps | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SCE against CLK hold_rising rise_constraint | 2507 ps, 2507 ps | -271.54 ps | -81.497 ps | 190 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | SCE against CLK hold_rising rise_constraint | 2507 ps, 1263 ps | -303.56 ps | -139.03 ps | 164.5 ps | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SCE against CLK hold_rising rise_constraint | 1263 ps, 2507 ps | -165.38 ps | -20.765 ps | 144.6 ps | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | SCE against CLK hold_rising rise_constraint | 1263 ps, 2507 ps | -165.38 ps | -19.411 ps | 146 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against CLK recovery_rising rise_constraint | 2507 ps, 18.6 ps | 862.65 ps | 1039.4 ps | 176.8 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against CLK recovery_rising rise_constraint | 2507 ps, 516.4 ps | 569.64 ps | 708.86 ps | 139.2 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_sdfrbpq_1 | RESET_B against CLK recovery_rising rise_constraint | 2507 ps, 18.6 ps | 1102.8 ps | 1226.7 ps | 123.9 ps | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_sdfbbp_1 | RESET_B against CLK removal_rising rise_constraint | 2507 ps, 18.6 ps | -279.8 ps | -267.65 ps | 12.15 ps | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | RESET_B against CLK removal_rising rise_constraint | 2507 ps, 18.6 ps | -279.8 ps | -257.26 ps | 22.54 ps | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | RESET_B against CLK removal_rising rise_constraint | 2507 ps, 1263 ps | -139.71 ps | -120.07 ps | 19.64 ps | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_sdfbbp_1 | RESET_B against CLK removal_rising rise_constraint | 2507 ps, 516.4 ps | -190.28 ps | -174.21 ps | 16.07 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_sdfrbpq_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 272.69 ps | -3865 ps | shipped pessimistic |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 273.02 ps | -3865 ps | shipped pessimistic |
 | ff_1p32V_m40C | sg13g2_dfrbp_2 | CLK against CLK min_pulse_width fall_constraint | 2507 ps | 4138.2 ps | 275.25 ps | -3863 ps | shipped pessimistic |

@@ -1,8 +1,8 @@
 # Timed paths at ff_1p32V_m40C
 
-Written by overdrive-audit paths from make paths on commit 402c2ac.
+Written by overdrive-audit paths from make paths on commit 95728ae.
 
-OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_ff_1p32V_m40C.lib, 12 cells, clock slew 80 ps, half period 1192 ps, ngspice run from the cache.
+OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_ff_1p32V_m40C.lib, 12 cells, clock slew 80 ps, half period 1192 ps, ngspice run afresh.
 Delays are from the launching clock edge at the clock port; slews are printed and not gated.
 
 | End | Edge | Launch | Start | STA delay (ps) | ngspice delay (ps) | Error (%) | Crossings | STA slew (ps) | ngspice slew (ps) |
@@ -29,7 +29,7 @@ Delays are from the launching clock edge at the clock port; slews are printed an
 | qn_both | fall | rise | both/Q_N | 183.58 | 184.6 | -0.554 | 2 | 73.407 | 73.363 |
 | lockup/D | rise | rise | scan_first/Q | 140.93 | 141.63 | -0.492 | 2 | 26.515 | 27.559 |
 | lockup/D | fall | rise | scan_first/Q | 142.69 | 143.72 | -0.717 | 2 | 22.331 | 22.689 |
-| scan_q | rise | rise | scan_second/Q | 222.36 | 228.8 | -2.81 | 2 | 33.074 | 32.863 |
+| scan_q | rise | rise | scan_second/Q | 222.36 | 228.8 | -2.82 | 2 | 33.075 | 32.863 |
 | scan_q | fall | rise | scan_second/Q | 193.65 | 198.22 | -2.31 | 1 | 27.799 | 27.587 |
 
 Worst error -5.89 % at q_open rise, against a limit of 10 %: pass.
@@ -43,7 +43,7 @@ SDF entries against the library tables at the stated slews and the net's load (l
 | IOPATH _09_ RESET_B Q fall | 243.96 | 243.96 | 1.51e-05 |
 | SETUP _10_ (posedge D) (posedge CLK) | 85.791 | 85.791 | 0.000406 |
 | SETUP _10_ (negedge D) (posedge CLK) | 73.851 | 73.851 | 0.000521 |
-| SETUP scan_second (posedge SET_B) (posedge RESET_B) | 80.165 | 80.165 | 5.61e-08 |
-| HOLD scan_second (posedge SET_B) (posedge RESET_B) | -49.783 | -49.783 | 9.12e-08 |
+| SETUP scan_second (posedge SET_B) (posedge RESET_B) | 80.83 | 80.83 | 4.98e-08 |
+| HOLD scan_second (posedge SET_B) (posedge RESET_B) | -47.893 | -47.893 | 3.97e-08 |
 
 Worst SDF entry SETUP _10_ (negedge D) (posedge CLK): pass.

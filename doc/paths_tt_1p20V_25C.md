@@ -1,8 +1,8 @@
 # Timed paths at tt_1p20V_25C
 
-Written by overdrive-audit paths from make paths on commit 402c2ac.
+Written by overdrive-audit paths from make paths on commit 95728ae.
 
-OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_tt_1p20V_25C.lib, 12 cells, clock slew 80 ps, half period 1780 ps, ngspice run from the cache.
+OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_tt_1p20V_25C.lib, 12 cells, clock slew 80 ps, half period 1780 ps, ngspice run afresh.
 Delays are from the launching clock edge at the clock port; slews are printed and not gated.
 
 | End | Edge | Launch | Start | STA delay (ps) | ngspice delay (ps) | Error (%) | Crossings | STA slew (ps) | ngspice slew (ps) |
