@@ -75,10 +75,10 @@ signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every ope
 `signoff/pending`, which CI prints.
 
 `signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (CI run of commit
-4e00812, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
+3508575, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
 netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.80 percent at ss_1p08V_125C and 2.33 percent at
 ff_1p32V_m40C; constraints, which it notes and does not judge, are 10.11, 8.59 and 11.89 percent from the kit's
-(signoff run on the libraries of commit 95728ae). The
+(a signoff run on the same libraries, those of commit 95728ae). The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
 releases, and to one pin capacitance kept on the slow ramp (D of sg13g2_sdfbbp_1 at ss_1p08V_125C, Pin
 capacitance, below).
@@ -646,31 +646,31 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit 4e00812 with an empty HOME,
-pinned to cores 0 and 1 with taskset, where the packages were already installed, while audits ran on cores 2 to 7.
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit 3508575 with an empty HOME,
+pinned to cores 0 and 1 with taskset, where the packages were already installed, while the other cores were idle.
 The column before it is the same on commit 68e3809, before the state histories. Runs of one commit on this machine
 have varied by 10 percent or more in total time, so a stage's time here is good to about that.
 
 | Stage | Measured on 2 cores | Before the state histories (commit 68e3809) | Budget |
 |---|---|---|---|
 | packages | 0 s | 0 s | 1 min |
-| build, unit and bench tests | 405 s | 318 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 387 s | 199 s | 15 min |
-| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 45 s | 20 s | with the sample |
-| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 64 s | 63 s | 3 min |
-| signoff, kit corners (logic once, arcs per corner, faults) | 266 s | 284 s | 11 min |
+| build, unit and bench tests | 386 s | 318 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 396 s | 199 s | 15 min |
+| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 50 s | 20 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 66 s | 63 s | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 286 s | 284 s | 11 min |
 | device sweep, playback, two device faults | not built | | 6 min |
 | method at three VDDs for one flop | not built | | 3 min |
 | signoff, low-voltage corners | not built | | 8 min |
-| total | 1,167 s (19.5 min) | 884 s (14.7 min) | 57 min |
+| total | 1,184 s (19.7 min) | 884 s (14.7 min) | 57 min |
 
-Of signoff's 266 s, logic took 129 s, the arcs of the three corners 190 s and the two faults 76 s, partly at once.
+Of signoff's 286 s, logic took 136 s, the arcs of the three corners 204 s and the two faults 81 s, partly at once.
 Each fault's build compiles only the unity unit that its patch touches, at the flags of `make build`, and takes the
 rest from ccache, which the main build filled.
 
 The sample's 7,201 runs are 857 of delay and transition, 288 of input power, 36 of leakage, 21 of pin capacitance,
 4 of the probe and 5,995 of constraints, the snapshot runs (one per deck and held state) among them. The workers took
-0.104 s of CPU a run (748 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can
+0.107 s of CPU a run (771 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can
 shorten it. Of the 5,882 constraint runs that the gate table counts, the re-proof of the hold table took 2,061 (144
 search margins, 844 gate verdict margins and 119 reference margins, each a run of every history it reached), and
 the 13 kept tables the other 3,821; before the state histories the whole sample took 3,525 runs.
