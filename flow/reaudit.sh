@@ -2,32 +2,24 @@
 # Brings one committed library to the state histories: a check of its kept constraint tables, an audit into lib/
 # of the constraint types that hold a table the check left out, and a re-proof of the whole library, whose failed
 # types are audited again. Usage: flow/reaudit.sh CORNER CELL [JOBS]; flow/reaudit.sh --types FILE prints the
-# --constraints list that the misses in FILE (an audit's stderr) name.
+# --constraints list of the tables that the audit whose stderr is FILE left out.
 set -u
 
-# type/rise or type/fall of each constraint table that a miss line leaves out
+# The --constraints entries of the constraint tables that an audit's log (its stderr) leaves out. Parts other
+# than constraint tables can't be audited again by type, so a log that leaves any out fails, as does a cell
+# that left parts out without saying which.
 types_of() {
-  local specs
-  specs=$(
-    status=0
-    while IFS= read -r line; do
-      case "$line" in
-        "overdrive-audit: miss: "*) ;;
-        *) continue ;;
-      esac
-      spec=$(sed -nE \
-        -e 's/^overdrive-audit: miss: [^ ]+ (setup|hold|recovery|removal|non_seq_setup|non_seq_hold)_(rising|falling) .*, (rise|fall)_constraint left out: .*/\1_\2\/\3/p' \
-        -e 's/^overdrive-audit: miss: [^ ]+ min_pulse_width of [^ ]+ high left out: .*/min_pulse_width\/rise/p' \
-        -e 's/^overdrive-audit: miss: [^ ]+ min_pulse_width of [^ ]+ low left out: .*/min_pulse_width\/fall/p' <<< "$line")
-      if [ -z "$spec" ]; then
-        echo "reaudit: not a constraint table miss: $line" >&2
-        status=1
-      fi
-      echo "$spec"
-    done < "$1"
-    exit $status
-  ) || return 1
-  grep -v '^$' <<< "$specs" | sort -u | paste -sd, -
+  local log=$1 summary parsed
+  [ -r "$log" ] || { echo "reaudit: no log $log" >&2; return 1; }
+  grep -q '^overdrive-audit: [^ ]* at [^ ]* has [0-9]* parts left out' "$log" || return 0
+  summary=$(grep '^overdrive-audit: [^ ]* at [^ ]* left out [0-9]* constraint tables, to audit again with' "$log")
+  parsed=$(sed -nE 's/^overdrive-audit: [^ ]+ at [^ ]+ left out ([0-9]+) constraint tables, to audit again with --constraints ([^ ]+), and ([0-9]+) other parts$/\1 \2 \3/p' <<< "$summary")
+  [ -n "$parsed" ] && [ "$(wc -l <<< "$parsed")" -eq 1 ] ||
+    { echo "reaudit: $log leaves parts out without one line that names their types" >&2; return 1; }
+  set -- $parsed
+  [ "$3" -eq 0 ] || { echo "reaudit: $log leaves $3 parts out that are not constraint tables" >&2; return 1; }
+  [ "$1" -gt 0 ] || { echo "reaudit: $log names no constraint table to audit again" >&2; return 1; }
+  echo "$2"
 }
 
 if [ "${1:-}" = "--types" ]; then
@@ -75,7 +67,9 @@ step() {
 }
 
 step check --keep-constraints --keep-from lib --out "$run/check"
+code=$?
 moved=$(types_of "$run/check.log") || exit 2
+[ $code -eq 0 ] || [ -n "$moved" ] || { echo "reaudit: the check of $cell failed with no table to audit (see $run/check.log)" >&2; exit 2; }
 sections=()
 if [ -n "$moved" ]; then
   step audit --constraints "$moved" --keep-from lib --out lib ||
@@ -84,7 +78,9 @@ if [ -n "$moved" ]; then
 fi
 
 step reprove --reprove --keep-from lib --out "$run/reprove"
+code=$?
 failed=$(types_of "$run/reprove.log") || exit 2
+[ $code -eq 0 ] || [ -n "$failed" ] || { echo "reaudit: the re-proof of $cell failed with no table to audit (see $run/reprove.log)" >&2; exit 2; }
 sections+=("reprove:The re-proof of every table of that library: a search at each index point and verdict pairs at each gate point")
 status=0
 if [ -n "$failed" ]; then

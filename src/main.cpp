@@ -207,6 +207,12 @@ int main(int argc, char** argv) {
             complete = false;
             std::cerr << "overdrive-audit: " << result.cell << " at " << options.corner << " has " << result.left_out
                       << " parts left out (listed above as misses)\n";
+            std::string selectors;
+            for (auto& selector : result.constraints_left_out) selectors += (selectors.empty() ? "" : ",") + selector;
+            std::cerr << "overdrive-audit: " << result.cell << " at " << options.corner << " left out "
+                      << result.constraint_tables_left_out << " constraint tables, to audit again with --constraints "
+                      << (selectors.empty() ? "(none)" : selectors) << ", and "
+                      << result.left_out - result.constraint_tables_left_out << " other parts\n";
           }
         }
       }

@@ -1,41 +1,40 @@
 #!/usr/bin/env bash
-# flow/reaudit.sh takes the constraint types to audit from the misses of a check or re-proof, and fails on a miss
-# that names no constraint table
+# flow/reaudit.sh takes the constraint types to audit again from the line an audit prints of the tables it left
+# out, and fails on a log that leaves out other parts or does not say which types
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 types() { bash "$root/flow/reaudit.sh" --types "$1"; }
+misses="overdrive-audit: miss: sg13g2_sdfbbp_1 setup_rising D to CLK when !SCE, rise_constraint left out: the kept table no longer reproduces at 2 of its index points
+overdrive-audit: miss: sg13g2_sdfbbp_1 min_pulse_width of CLK high left out: re-proved against the committed table, 1 point misses
+overdrive-audit: sg13g2_sdfbbp_1 at ff_1p32V_m40C has 2 parts left out (listed above as misses)"
+summary="overdrive-audit: sg13g2_sdfbbp_1 at ff_1p32V_m40C left out 2 constraint tables, to audit again with --constraints min_pulse_width/rise,setup_rising/rise"
+fails() {
+  printf '%s\n' "$2" > "$work/bad.log"
+  if types "$work/bad.log" > "$work/out.txt" 2>&1; then echo "FAIL: $1 passed"; cat "$work/out.txt"; exit 1; fi
+  grep -q '^reaudit: ' "$work/out.txt" || { echo "FAIL: no error for $1"; cat "$work/out.txt"; exit 1; }
+}
 
-cat > "$work/check.log" <<'LOG'
-overdrive-audit: probe: 2 runs simulated, 0 from the cache, 1 s
-overdrive-audit: miss: sg13g2_sdfbbp_1 setup_rising SCE to CLK when D*!SCD, rise_constraint left out: the kept table no longer reproduces at 2 of its index points; at constrained slew 2507 ps, related slew 60.08 ps
-overdrive-audit: miss: sg13g2_sdfbbp_1 hold_rising D to CLK when !SCE, fall_constraint left out: the kept table no longer reproduces at 1 of its index points; at constrained slew 30 ps, related slew 60.08 ps
-overdrive-audit: miss: sg13g2_sdfbbp_1 setup_rising D to CLK when !SCE, rise_constraint left out: re-proved against the committed table, 1 point misses; the worst is 1.2 ps, at constrained slew 30 ps, related slew 60.08 ps
-overdrive-audit: miss: sg13g2_sdfbbp_1 non_seq_hold_rising SET_B to RESET_B, rise_constraint left out: the kept table no longer reproduces at 1 of its index points; at constrained slew 30 ps, related slew 30 ps
-overdrive-audit: miss: sg13g2_dlhq_1 setup_falling D to GATE, fall_constraint left out: the kept table no longer reproduces at 1 of its index points; at constrained slew 30 ps, related slew 30 ps
-overdrive-audit: miss: sg13g2_sdfbbp_1 min_pulse_width of CLK low left out: the kept table no longer reproduces at 1 of its index points; at slew 30 ps
-overdrive-audit: miss: sg13g2_sdfbbp_1 min_pulse_width of RESET_B low left out: the kept table no longer reproduces at 1 of its index points; at slew 30 ps
-overdrive-audit: miss: sg13g2_slgcp_1 min_pulse_width of CLK high left out: the kept table no longer reproduces at 1 of its index points; at slew 30 ps
-overdrive-audit: sg13g2_sdfbbp_1 at ff_1p32V_m40C has 7 parts left out (listed above as misses)
-LOG
-expected="hold_rising/fall,min_pulse_width/fall,min_pulse_width/rise,non_seq_hold_rising/rise,setup_falling/fall,setup_rising/rise"
-got=$(types "$work/check.log") || { echo "FAIL: the misses of a check did not parse"; exit 1; }
-[ "$got" = "$expected" ] || { echo "FAIL: types $got, expected $expected"; exit 1; }
+# the types of the tables left out
+printf '%s\n%s\n' "$misses" "$summary, and 0 other parts" > "$work/check.log"
+got=$(types "$work/check.log") || { echo "FAIL: the log of a check did not parse"; exit 1; }
+[ "$got" = "min_pulse_width/rise,setup_rising/rise" ] || { echo "FAIL: types $got"; exit 1; }
 
-# no miss, no type
-grep -v 'miss:' "$work/check.log" > "$work/clean.log"
-got=$(types "$work/clean.log") || { echo "FAIL: a log without misses did not parse"; exit 1; }
-[ -z "$got" ] || { echo "FAIL: a log without misses gave types $got"; exit 1; }
+# nothing left out, no type
+echo "overdrive-audit: 19323 runs simulated, 64 taken from the cache" > "$work/clean.log"
+got=$(types "$work/clean.log") || { echo "FAIL: a log with nothing left out did not parse"; exit 1; }
+[ -z "$got" ] || { echo "FAIL: a log with nothing left out gave types $got"; exit 1; }
 
-# a miss that is not a constraint table, and one cut short
-for line in "overdrive-audit: miss: sg13g2_sdfbbp_1 leakage left out: state RESET_B & SET_B left the glitch bound" \
-            "overdrive-audit: miss: sg13g2_sdfbbp_1 setup_rising D to CLK when !SCE, rise_constra"; do
-  { cat "$work/check.log"; echo "$line"; } > "$work/bad.log"
-  if types "$work/bad.log" > "$work/out.txt" 2>&1; then echo "FAIL: a miss that names no table passed: $line"; exit 1; fi
-  grep -q "not a constraint table miss" "$work/out.txt" || { echo "FAIL: no error for: $line"; cat "$work/out.txt"; exit 1; }
-done
-
-# a missing log
+fails "a part other than a constraint table" "$misses
+$summary, and 1 other parts"
+fails "a log that leaves parts out and names no type" "$misses"
+fails "a line cut short" "$misses
+$summary, and 0 oth"
+fails "two lines of types" "$misses
+$summary, and 0 other parts
+$summary, and 0 other parts"
+fails "no constraint table among the parts" "overdrive-audit: sg13g2_sdfbbp_1 at ff_1p32V_m40C has 1 parts left out (listed above as misses)
+overdrive-audit: sg13g2_sdfbbp_1 at ff_1p32V_m40C left out 0 constraint tables, to audit again with --constraints (none), and 0 other parts"
 if types "$work/none.log" 2> /dev/null; then echo "FAIL: a missing log passed"; exit 1; fi
-echo "ok   the re-audit takes its constraint types from the misses and fails on one it cannot read"
+echo "ok   the re-audit takes its types from the audit's line of tables left out and fails on one it cannot read"

@@ -45,5 +45,8 @@ if [ "$status" -ne 1 ]; then
 elif ! grep -qF "$want" "$work/stderr" || ! grep -F "$want" "$work/stderr" | grep -qF "$point"; then
   echo "FAIL: no line naming the table and $point in:"; cat "$work/stderr"; exit 1
 fi
+# the line that flow/reaudit.sh takes the types to audit again from
+types="$cell at $corner left out 1 constraint tables, to audit again with --constraints hold_rising/rise, and 0 other parts"
+grep -qF "$types" "$work/stderr" || { echo "FAIL: no line naming the type to audit again in:"; cat "$work/stderr"; exit 1; }
 grep -F "$want" "$work/stderr"
 echo "ok   a committed table moved at $constrained ps, $related ps fails its re-proof"

@@ -142,6 +142,20 @@ TEST(ConstraintNames, ConditionAndEdgeAreNamed) {
   EXPECT_EQ(table.name(), "min_pulse_width of SCE low");
 }
 
+// the selector a left-out table is audited again with is the one --constraints takes for that table alone
+TEST(ConstraintNames, SelectorOfEachEdgeAndPulse) {
+  ConstraintResult table;
+  table.timing_type = "hold_rising";
+  EXPECT_EQ(table.selector(), "hold_rising/rise");
+  table.rising = false;
+  EXPECT_EQ(table.selector(), "hold_rising/fall");
+  table.timing_type = "min_pulse_width";
+  EXPECT_EQ(table.selector(), "min_pulse_width/fall");
+  table.rising = true;
+  EXPECT_EQ(table.selector(), "min_pulse_width/rise");
+  EXPECT_EQ(table.selector(), constraint_selector("min_pulse_width", true));
+}
+
 TEST(Corners, EveryCornerAndAnUnknownOne) {
   auto corners = read_corners(root() / "grids/corners.toml");
   EXPECT_EQ(corners.corners.size(), 6u);

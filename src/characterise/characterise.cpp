@@ -94,6 +94,8 @@ struct CellWork {
   std::vector<InputPowerWork> input_power;
   const liberty::Group* committed = nullptr;  // the cell in a committed library, proved again at its index
   long absent = 0;  // of the misses, tables the committed library lacks, which were left out and listed before
+  std::set<std::string> constraints_left_out;  // selectors of the other constraint tables among the misses
+  long constraint_tables_left_out = 0;
 
   double mean_leakage() const {
     double total = 0;
@@ -669,6 +671,10 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
                     picoseconds(result.worst_miss) + ", " + result.misses.front();
             item.misses.push_back(cell.name + " " + result.name() + " left out: " + why);
             item.absent += result.absent;
+            if (!result.absent) {
+              item.constraints_left_out.insert(result.selector());
+              ++item.constraint_tables_left_out;
+            }
             continue;
           }
           auto group = std::find_if(pin.timing.begin(), pin.timing.end(), [&](const liberty::TimingGroup& candidate) {
@@ -1096,6 +1102,8 @@ std::vector<CellResult> audit(const AuditOptions& options) {
       item.decks.insert(item.decks.end(), cell_constraints->decks.begin(), cell_constraints->decks.end());
     auto model = model_of(item, cell_constraints, inputs.areas[c]);
     result.left_out = static_cast<long>(item.misses.size()) - item.absent;
+    result.constraints_left_out.assign(item.constraints_left_out.begin(), item.constraints_left_out.end());
+    result.constraint_tables_left_out = item.constraint_tables_left_out;
     std::vector<std::string> kept_names, reproved_names;
     if (cell_constraints)
       for (auto& constraint : cell_constraints->results) {

@@ -48,6 +48,9 @@ struct CellResult {
   // tables left out, other than those a committed library already lacked: a gate miss, a kept or re-proved table
   // that no longer reproduces, a failed run or search
   long left_out = 0;
+  // of those, the constraint tables, and the --constraints entries that name them, each once and sorted
+  long constraint_tables_left_out = 0;
+  std::vector<std::string> constraints_left_out;
 };
 
 // Reads and checks every input before the first run, so that a bad input ends with nothing written

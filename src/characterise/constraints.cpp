@@ -285,6 +285,12 @@ std::string ConstraintResult::kind() const {
   return timing_type.substr(0, timing_type.rfind('_'));
 }
 
+std::string constraint_selector(const std::string& timing_type, bool rising) {
+  return timing_type + (rising ? "/rise" : "/fall");
+}
+
+std::string ConstraintResult::selector() const { return constraint_selector(timing_type, rising); }
+
 std::string ConstraintResult::name() const {
   if (timing_type == "min_pulse_width") return "min_pulse_width of " + pin + (rising ? " high" : " low");
   return timing_type + " " + pin + " to " + related_pin + (when.empty() ? "" : " when " + when) + ", " +
@@ -308,7 +314,7 @@ ConstraintRuns::ConstraintRuns(spice::Simulator& simulator, std::vector<Constrai
       if (cell.keep_all) return false;
       if (cell.only.empty()) return true;
       for (auto& entry : cell.only)
-        if (entry == type || entry == type + (rising ? "/rise" : "/fall")) return true;
+        if (entry == type || entry == constraint_selector(type, rising)) return true;
       return false;
     };
     // a table not chosen is kept from the committed library, after a check, and a chosen one is built afresh or

@@ -37,7 +37,11 @@ struct ConstraintResult {
 
   std::string kind() const;  // setup, hold, recovery, removal, non_seq_setup, non_seq_hold or pulse width
   std::string name() const;  // such as setup_rising SCE to CLK when D*!SCD, rise_constraint
+  std::string selector() const;  // the --constraints entry that names it, such as setup_rising/rise
 };
+
+// type/rise or type/fall, as --constraints names one table of a type; a pulse's high width is its rise
+std::string constraint_selector(const std::string& timing_type, bool rising);
 
 struct ConstraintCell {
   const CellDescription* cell = nullptr;
