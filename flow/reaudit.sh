@@ -88,8 +88,14 @@ if [ -n "$failed" ]; then
   sections+=("audit_again:The audit of the tables that the re-proof failed, the rest kept after their verdict pairs")
 fi
 
-# the gate reports of the steps that wrote or proved the library, in the order they ran
+# the gate reports of the steps that wrote or proved the library, in the order they ran; a library that no
+# step wrote keeps the report of the audit that made it
 report=doc/constraint_gate_${corner}_$cell.md
+if [ ${#sections[@]} -eq 1 ]; then
+  echo "reaudit: $cell at $corner passed its check and re-proof, so lib/ and $report are left as they were"
+  cat "$summary"
+  exit 0
+fi
 {
   echo "# Constraint gates of $cell at $corner"
   echo

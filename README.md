@@ -768,7 +768,9 @@ the constraint tables among them and the count of the other parts. Other parts l
 that line, stop the run (`tests/reaudit_types.sh`, and `tests/stale_table.sh` for the line itself). An audit of step 2 that leaves a table out stops it too, with the table listed. The gate
 reports of steps 2 and 3 and of any second audit are joined into `doc/constraint_gate_CORNER_CELL.md`, and each
 step's status, runs, runs from the cache, workers' CPU and wall time go to `build/runs/CORNER_CELL/summary.txt`. A
-stopped run is started again with the same command and takes every run that came back from the cache.
+library that passes both its check and its re-proof is left as it was, with the report of the audit that made it.
+On commit 81fbebc with this rule added, `make reaudit` of sg13g2_dlhq_1 at tt_1p20V_25C, from an empty cache on 6
+workers, passed both (2,155 and 9,358 runs, 3 minutes) and changed no file. A stopped run is started again with the same command and takes every run that came back from the cache.
 
 ### How the committed libraries were made
 
