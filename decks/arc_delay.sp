@@ -1,4 +1,4 @@
-* arc_delay: a timed edge into {cell}, every output into the same load
+* arc_delay: a timed edge into {cell}, each output into its own load
 .lib cornerMOSlv.lib {section}
 .include sg13g2_stdcell.spice
 .temp {temperature}

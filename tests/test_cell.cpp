@@ -8,6 +8,7 @@
 #include "characterise/characterise.h"
 #include "characterise/constraints.h"
 #include "characterise/corner.h"
+#include "characterise/stimulus.h"
 #include "core/error.h"
 #include "support.h"
 #include "spice/kit.h"
@@ -33,6 +34,49 @@ TEST(CellDescription, ReadsTheCommittedCells) {
   auto latch = read_cell(root() / "cells/sg13g2_dlhq_1.toml");
   EXPECT_EQ(latch.group.attributes.at("enable"), "GATE");
   EXPECT_EQ(latch.capacitance.size(), 2u);
+  ASSERT_TRUE(flop.other_output_load.has_value());
+  EXPECT_DOUBLE_EQ(*flop.other_output_load, 10e-15);
+  EXPECT_FALSE(latch.other_output_load.has_value());
+}
+
+// The timed output takes the table's load and the other output the description's, in both orders; without the key,
+// or with no output named, every output takes the table's load
+TEST(CellDescription, OtherOutputLoadGoesToTheOutputNotTimed) {
+  auto flop = read_cell(root() / "cells/sg13g2_dfrbp_2.toml");
+  auto q = output_loads(flop, 46.8e-15, "Q");
+  EXPECT_DOUBLE_EQ(q.at("Q"), 46.8e-15);
+  EXPECT_DOUBLE_EQ(q.at("Q_N"), 10e-15);
+  auto q_n = output_loads(flop, 46.8e-15, "Q_N");
+  EXPECT_DOUBLE_EQ(q_n.at("Q"), 10e-15);
+  EXPECT_DOUBLE_EQ(q_n.at("Q_N"), 46.8e-15);
+  auto alike = output_loads(flop, 46.8e-15, "");
+  EXPECT_DOUBLE_EQ(alike.at("Q"), 46.8e-15);
+  EXPECT_DOUBLE_EQ(alike.at("Q_N"), 46.8e-15);
+  auto plain = read_cell(root() / "cells/sg13g2_sdfbbp_1.toml");
+  auto same = output_loads(plain, 46.8e-15, "Q");
+  EXPECT_DOUBLE_EQ(same.at("Q"), 46.8e-15);
+  EXPECT_DOUBLE_EQ(same.at("Q_N"), 46.8e-15);
+  auto text = message_of([&] { output_loads(flop, 46.8e-15, "X"); });
+  EXPECT_NE(text.find("no output X"), std::string::npos) << text;
+}
+
+// A load that is not a positive number, or one on a cell with a single output, is a clear error
+TEST(CellDescription, GarbledOtherOutputLoadIsAClearError) {
+  auto folder = fs::temp_directory_path() / ("overdrive_other_load_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  auto read = [](const fs::path& path) { read_cell(path); };
+  for (auto* value : {"0", "-1", "nan"}) {
+    auto text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "other_output_load_ff = 10",
+                             std::string("other_output_load_ff = ") + value, read);
+    EXPECT_NE(text.find("must be a positive number"), std::string::npos) << value << ": " << text;
+  }
+  auto text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "other_output_load_ff = 10",
+                           "other_output_load_ff = \"ten\"", read);
+  EXPECT_NE(text.find("other_output_load_ff"), std::string::npos) << text;
+  text = edited_error(root() / "cells/sg13g2_dlhq_1.toml", folder, "outputs = [\"Q\"]",
+                      "outputs = [\"Q\"]\nother_output_load_ff = 10", read);
+  EXPECT_NE(text.find("needs a second output"), std::string::npos) << text;
+  fs::remove_all(folder);
 }
 
 TEST(CellDescription, ReadsConstraintsAndPulses) {

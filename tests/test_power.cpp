@@ -88,13 +88,25 @@ TEST(InternalEnergy, HandCalculation) {
   EXPECT_THROW(measure::internal_energy(1e-15, 1.2, 1e-9, -1e-9, 0), Error);
 }
 
-// Only an output that rose through VDD/2 counts as charged; one just short of it does not
+// Only an output that rose through VDD/2 counts as charged, with its own load; one just short of it does not
 TEST(InternalEnergy, ChargedLoadCountsRisingOutputsOnly) {
   auto run = run_with({{"q", 0.0, 1.2, 0.0, 1.2}, {"q_n", 1.2, 0.0, 0.0, 1.2}, {"x", 0.0, 0.599, 0.0, 0.599}});
-  EXPECT_DOUBLE_EQ(measure::charged_load(run, {"q", "q_n", "x"}, 3e-15, 1.2), 3e-15);
+  EXPECT_DOUBLE_EQ(measure::charged_load(run, {{"q", 3e-15}, {"q_n", 10e-15}, {"x", 20e-15}}, 1.2), 3e-15);
   auto both = run_with({{"q", 0.0, 1.2, 0.0, 1.2}, {"q_n", 0.0, 0.601, 0.0, 0.601}});
-  EXPECT_DOUBLE_EQ(measure::charged_load(both, {"q", "q_n"}, 3e-15, 1.2), 6e-15);
-  EXPECT_THROW(measure::charged_load(run, {"missing"}, 3e-15, 1.2), Error);
+  EXPECT_DOUBLE_EQ(measure::charged_load(both, {{"q", 3e-15}, {"q_n", 3e-15}}, 1.2), 6e-15);
+  EXPECT_THROW(measure::charged_load(run, {{"missing", 3e-15}}, 1.2), Error);
+  EXPECT_THROW(measure::charged_load(run, {{"q", -1e-15}}, 1.2), Error);
+  EXPECT_THROW(measure::charged_load(run, {{"q", std::nan("")}}, 1.2), Error);
+}
+
+// Unequal loads on the two outputs, each rising alone: the load counted is the one that rose, in both orders
+TEST(InternalEnergy, ChargedLoadTakesTheRisingOutputsOwnLoad) {
+  auto q_rises = run_with({{"q", 0.0, 1.2, 0.0, 1.2}, {"q_n", 1.2, 0.0, 0.0, 1.2}});
+  auto q_n_rises = run_with({{"q", 1.2, 0.0, 0.0, 1.2}, {"q_n", 0.0, 1.2, 0.0, 1.2}});
+  EXPECT_DOUBLE_EQ(measure::charged_load(q_rises, {{"q", 3e-15}, {"q_n", 10e-15}}, 1.2), 3e-15);
+  EXPECT_DOUBLE_EQ(measure::charged_load(q_n_rises, {{"q", 3e-15}, {"q_n", 10e-15}}, 1.2), 10e-15);
+  EXPECT_DOUBLE_EQ(measure::charged_load(q_rises, {{"q", 10e-15}, {"q_n", 3e-15}}, 1.2), 10e-15);
+  EXPECT_DOUBLE_EQ(measure::charged_load(q_n_rises, {{"q", 10e-15}, {"q_n", 3e-15}}, 1.2), 3e-15);
 }
 
 // An output held within the glitch bound passes; one just past it fails, high and low

@@ -346,6 +346,26 @@ TEST(Characterise, ClockToQAgainstADirectDeck) {
   EXPECT_NEAR(values[0] / direct, 1.0, 0.01) << "product " << values[0] << " s, direct deck " << direct << " s";
 }
 
+// The timed output takes the point's load and the other output the description's 10 fF, in both orders, in the
+// points' alters and in the deck's first loads
+TEST(Characterise, DelayRunsLoadTheOtherOutputWithItsOwnLoad) {
+  Bench bench;
+  auto& sequence = bench.cell.arcs[0].sequences[0];
+  auto timing = bench_timing(sequence, bench.axis, bench.limits, bench.header.delay_loads().back());
+  double load = 46.8e-15;
+  auto q = delay_point(bench.context, sequence, timing, bench.axis, 96.6e-12, load, "Q");
+  EXPECT_DOUBLE_EQ(q.alters.at("@c_q[capacitance]").at(0), load);
+  EXPECT_DOUBLE_EQ(q.alters.at("@c_q_n[capacitance]").at(0), 10e-15);
+  auto q_n = delay_point(bench.context, sequence, timing, bench.axis, 96.6e-12, load, "Q_N");
+  EXPECT_DOUBLE_EQ(q_n.alters.at("@c_q[capacitance]").at(0), 10e-15);
+  EXPECT_DOUBLE_EQ(q_n.alters.at("@c_q_n[capacitance]").at(0), load);
+  auto alike = delay_point(bench.context, sequence, timing, bench.axis, 96.6e-12, load);
+  EXPECT_DOUBLE_EQ(alike.alters.at("@c_q_n[capacitance]").at(0), load);
+  auto text = delay_bench(bench.context, sequence, timing, bench.axis, 1e-10, 1e-15, "Q")->text();
+  EXPECT_NE(text.find("c_q Q 0 1e-15\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("c_q_n Q_N 0 1e-14\n"), std::string::npos) << text;
+}
+
 TEST(Characterise, PinCapacitanceAgainstIntegratedCharge) {
   // the same 40 ps between the slew thresholds as the constant current, by a voltage ramp in a hand-written deck
   auto folder = fresh("pin_charge");

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <set>
 #include <sstream>
@@ -335,7 +336,7 @@ CellDescription read_cell(const fs::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
   reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance", "constraint", "pulse",
-                              "clock_gating_integrated_cell"},
+                              "clock_gating_integrated_cell", "other_output_load_ff"},
                       where);
   CellDescription cell;
   cell.source = where;
@@ -349,6 +350,13 @@ CellDescription read_cell(const fs::path& path) {
   std::vector<std::string> all = cell.inputs;
   all.insert(all.end(), cell.outputs.begin(), cell.outputs.end());
   if (std::set<std::string>(all.begin(), all.end()).size() != all.size()) fail(where + ": a pin is listed twice");
+  if (table.contains("other_output_load_ff")) {
+    double femtofarads = get_number(table, "other_output_load_ff", where);
+    if (!(femtofarads > 0) || !std::isfinite(femtofarads))
+      fail(where + ": other_output_load_ff must be a positive number of femtofarads");
+    if (cell.outputs.size() < 2) fail(where + ": other_output_load_ff needs a second output to load");
+    cell.other_output_load = femtofarads * 1e-15;
+  }
 
   // pins
   auto& pins = get_table(table, "pin", where);

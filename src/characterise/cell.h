@@ -122,6 +122,9 @@ struct CellDescription {
   std::vector<CapacitanceBench> capacitance;
   std::vector<ConstraintArc> constraints;
   std::vector<PulseArc> pulses;
+  // farads: while one output's delay, transition and internal power are measured, every other output takes this
+  // load; unset, every output takes the table's load
+  std::optional<double> other_output_load;
 
   const PinInfo& pin(const std::string& name) const;
 };

@@ -35,11 +35,12 @@ struct SupplyCharge {
   }
 };
 
-SupplyCharge charge_of(const measure::Observations& run, const DeckContext& context, double window_start, double load) {
-  std::vector<std::string> nodes;
-  for (auto& output : context.cell->outputs) nodes.push_back(node_name(output));
-  return {run.charge.at("vdd_supply"), run.end_time - window_start,
-          measure::charged_load(run, nodes, load, context.corner->vdd)};
+// The run's outputs are loaded as output_loads gives for `measured`
+SupplyCharge charge_of(const measure::Observations& run, const DeckContext& context, double window_start, double load,
+                       const std::string& measured) {
+  std::map<std::string, double> loads;
+  for (auto& [output, farads] : output_loads(*context.cell, load, measured)) loads[node_name(output)] = farads;
+  return {run.charge.at("vdd_supply"), run.end_time - window_start, measure::charged_load(run, loads, context.corner->vdd)};
 }
 
 // One table set of an arc: the side states that give the same output edges, run at every point, which give each
@@ -47,6 +48,10 @@ SupplyCharge charge_of(const measure::Observations& run, const DeckContext& cont
 struct SequenceWork {
   size_t arc = 0;
   std::vector<size_t> indices;
+  // The output whose tables these runs make, at the table's load, with every other output at the cell's
+  // other-output load; empty where the cell sets none, and then every expected output's tables come from the same
+  // runs with every output at the table's load
+  std::string measured;
   std::vector<std::unique_ptr<spice::SnapshotDeck>> decks;
   std::vector<BenchTiming> timings;
   std::unique_ptr<Refinement> refinement;
@@ -137,6 +142,32 @@ std::vector<double> quantities_or_throw(const spice::Outcome& outcome, const Seq
   if (!outcome.ok) fail(outcome.error);
   measure::Levels levels{context.corner->vdd, context.header->thresholds};
   return sequence_quantities(outcome.observations, sequence, levels, context.header->slew_derate);
+}
+
+// The outputs whose delay and transition a table set keeps from each run, in the order of its quantities
+std::vector<std::string> kept_outputs(const SequenceWork& work, const Sequence& sequence) {
+  if (!work.measured.empty()) return {work.measured};
+  std::vector<std::string> outputs;
+  for (auto& [output, rises] : sequence.expect) outputs.push_back(output);
+  return outputs;
+}
+
+// Of a run's delay and transition of every expected output, those of the kept outputs
+std::vector<double> kept_quantities(const std::vector<double>& all, const SequenceWork& work, const Sequence& sequence) {
+  if (work.measured.empty()) return all;
+  size_t q = 0;
+  for (auto& [output, rises] : sequence.expect) {
+    if (output == work.measured) return {all.at(q), all.at(q + 1)};
+    q += 2;
+  }
+  fail("the sequence has no expected edge of " + work.measured);
+}
+
+// Whether a table set makes the tables of one output edge
+bool makes(const SequenceWork& work, const Arc& arc, const std::string& output, bool rising) {
+  auto& expect = arc.sequences[work.indices.front()].expect;
+  auto edge = expect.find(output);
+  return edge != expect.end() && edge->second == rising && (work.measured.empty() || work.measured == output);
 }
 
 std::string describe(const CellDescription& cell, const Arc& arc, const std::string& output) {
@@ -341,7 +372,7 @@ void finish_input_power(InputPowerStage& stage) {
         if (!outcome.ok) fail(outcome.error);
         measure::check_held(outcome.observations, held, levels);
         (owner.rising ? power.rise_charge : power.fall_charge)[p] =
-            charge_of(outcome.observations, item.context, timing.timed_start, item.context.header->delay_loads().front());
+            charge_of(outcome.observations, item.context, timing.timed_start, item.context.header->delay_loads().front(), "");
       }
     } catch (const Error& error) {
       power.failure = std::string(owner.rising ? "rise" : "fall") + ": " + error.what();
@@ -354,11 +385,13 @@ struct Absent : Error {
   using Error::Error;
 };
 
-// The index of the committed delay table of one output edge group, in seconds and farads; every output of the group
-// shares it
+// The index of the committed delay table of one table set, in seconds and farads: its measured output's, or where
+// every expected output comes from the same runs, the first one's, which every output of the set shares
 std::pair<std::vector<double>, std::vector<double>> committed_index(const CellWork& item, const Arc& arc,
-                                                                    const std::map<std::string, bool>& expect) {
-  auto& [output, rising] = *expect.begin();
+                                                                    const std::map<std::string, bool>& expect,
+                                                                    const std::string& measured) {
+  auto& output = measured.empty() ? expect.begin()->first : measured;
+  bool rising = expect.at(output);
   auto& header = *item.context.header;
   std::string what = (rising ? "cell_rise" : "cell_fall") + std::string(" of ") + arc.related_pin + " to " + output;
   auto* pin = item.committed->find("pin", output);
@@ -382,7 +415,7 @@ std::pair<std::vector<double>, std::vector<double>> committed_index(const CellWo
 void take_round(CellWork& item, SequenceWork& sequence_work) {
   auto& arc = item.cell->arcs[sequence_work.arc];
   auto& points = sequence_work.round;
-  size_t outputs = arc.sequences[sequence_work.indices.front()].expect.size();
+  size_t outputs = kept_outputs(sequence_work, arc.sequences[sequence_work.indices.front()]).size();
   std::vector<std::vector<std::vector<double>>> round(points.size());  // point, side state, quantity
   for (size_t p = 0; p < points.size(); ++p) {
     try {
@@ -394,10 +427,11 @@ void take_round(CellWork& item, SequenceWork& sequence_work) {
         auto& sequence = arc.sequences[sequence_work.indices[k]];
         try {
           auto& outcome = sequence_work.outcomes[p][k];
-          round[p][k] = quantities_or_throw(outcome, sequence, item.context);
+          round[p][k] = kept_quantities(quantities_or_throw(outcome, sequence, item.context), sequence_work, sequence);
           auto& slot = sequence_work.charges[points[p]];
           slot.resize(sequence_work.indices.size());
-          slot[k] = charge_of(outcome.observations, item.context, sequence_work.timings[k].timed_start, points[p].second);
+          slot[k] = charge_of(outcome.observations, item.context, sequence_work.timings[k].timed_start, points[p].second,
+                              sequence_work.measured);
         } catch (const Error& error) {
           failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
         }
@@ -466,7 +500,9 @@ void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequen
     auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
     for (size_t p = 0; p < wanted.size(); ++p) {
       auto [slew, load] = wanted[p];
-      sequence_work.decks[k]->submit(simulator, delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load),
+      sequence_work.decks[k]->submit(simulator,
+                                     delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load,
+                                                 sequence_work.measured),
                        [&simulator, &item, &sequence_work, tally, p, k](const spice::Outcome& outcome) {
                          sequence_work.outcomes[p][k] = outcome;
                          if (--sequence_work.owed > 0) return;
@@ -490,34 +526,43 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
       auto& arc = item.cell->arcs[a];
       for (size_t s = 0; s < arc.sequences.size(); ++s) groups[arc.sequences[s].expect].push_back(s);
       for (auto& [expect, indices] : groups) {
-        SequenceWork sequence_work;
-        sequence_work.arc = a;
-        sequence_work.indices = indices;
-        for (size_t s : indices) {
-          auto& sequence = arc.sequences[s];
-          auto timing = bench_timing(sequence, item.axis, limits, loads.back());
-          double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, sequence.timed_rising(),
-                                           item.context.header->slew_derate);
-          sequence_work.timings.push_back(timing);
-          sequence_work.decks.push_back(delay_bench(item.context, sequence, timing, item.axis, ramp, loads.front()));
-          item.decks.push_back(sequence_work.decks.back()->text());
+        // With an other-output load, each expected output's tables come from runs of their own
+        std::vector<std::string> measured(1);
+        if (item.cell->other_output_load) {
+          measured.clear();
+          for (auto& [output, rises] : expect) measured.push_back(output);
         }
-        if (item.committed) {
-          // CI proves the committed table again at its own index, without refinement
-          try {
-            auto [first, second] = committed_index(item, arc, expect);
-            sequence_work.refinement = std::make_unique<Refinement>(first, second, 2 * expect.size(), tolerance, 0, false);
-          } catch (const Absent& error) {
-            sequence_work.failure = error.what();
-            sequence_work.absent = true;
-            sequence_work.refinement = std::make_unique<Refinement>(slews, loads, 2 * expect.size(), tolerance, 0, false);
+        for (auto& output : measured) {
+          SequenceWork sequence_work;
+          sequence_work.arc = a;
+          sequence_work.indices = indices;
+          sequence_work.measured = output;
+          size_t quantities = output.empty() ? 2 * expect.size() : 2;
+          for (size_t s : indices) {
+            auto& sequence = arc.sequences[s];
+            auto timing = bench_timing(sequence, item.axis, limits, loads.back());
+            double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, sequence.timed_rising(),
+                                             item.context.header->slew_derate);
+            sequence_work.timings.push_back(timing);
+            sequence_work.decks.push_back(delay_bench(item.context, sequence, timing, item.axis, ramp, loads.front(), output));
+            item.decks.push_back(sequence_work.decks.back()->text());
           }
-        } else {
-          sequence_work.refinement =
-              std::make_unique<Refinement>(slews, loads, 2 * expect.size(), tolerance, limits.refine_rounds);
+          if (item.committed) {
+            // CI proves the committed table again at its own index, without refinement
+            try {
+              auto [first, second] = committed_index(item, arc, expect, output);
+              sequence_work.refinement = std::make_unique<Refinement>(first, second, quantities, tolerance, 0, false);
+            } catch (const Absent& error) {
+              sequence_work.failure = error.what();
+              sequence_work.absent = true;
+              sequence_work.refinement = std::make_unique<Refinement>(slews, loads, quantities, tolerance, 0, false);
+            }
+          } else {
+            sequence_work.refinement = std::make_unique<Refinement>(slews, loads, quantities, tolerance, limits.refine_rounds);
+          }
+          sequence_work.active.assign(indices.size(), true);
+          item.sequences.push_back(std::move(sequence_work));
         }
-        sequence_work.active.assign(indices.size(), true);
-        item.sequences.push_back(std::move(sequence_work));
       }
     }
   }
@@ -705,12 +750,8 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
         std::string problem;
         for (bool rising : {true, false}) {
           SequenceWork* found = nullptr;
-          for (auto& sequence_work : item.sequences) {
-            if (sequence_work.arc != a) continue;
-            auto& expect = arc.sequences[sequence_work.indices.front()].expect;
-            auto edge = expect.find(info.name);
-            if (edge != expect.end() && edge->second == rising) found = &sequence_work;
-          }
+          for (auto& sequence_work : item.sequences)
+            if (sequence_work.arc == a && makes(sequence_work, arc, info.name, rising)) found = &sequence_work;
           if (!found) continue;
           if (!found->failure.empty()) {
             problem = found->failure;
@@ -721,12 +762,8 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
             problem = "interpolation still misses after refinement, " + found->refinement->misses().front();
             break;
           }
-          auto& sequence = arc.sequences[found->indices.front()];
-          size_t q = 0;
-          for (auto& [output, edge] : sequence.expect) {
-            if (output == info.name) break;
-            q += 2;
-          }
+          auto kept = kept_outputs(*found, arc.sequences[found->indices.front()]);
+          size_t q = 2 * static_cast<size_t>(std::find(kept.begin(), kept.end(), info.name) - kept.begin());
           (rising ? group.cell_rise : group.cell_fall) = table_of(*found->refinement, q);
           (rising ? group.rise_transition : group.fall_transition) = table_of(*found->refinement, q + 1);
         }
@@ -739,7 +776,8 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
         // the side states at the middle point, as the marked choice was checked there
         for (auto& sequence_work : item.sequences) {
           if (sequence_work.arc != a || sequence_work.indices.size() < 2 ||
-              !arc.sequences[sequence_work.indices.front()].expect.count(info.name))
+              !arc.sequences[sequence_work.indices.front()].expect.count(info.name) ||
+              !(sequence_work.measured.empty() || sequence_work.measured == info.name))
             continue;
           std::string list;
           for (size_t k = 0; k < sequence_work.middle_delays.size(); ++k)
@@ -758,14 +796,10 @@ liberty::CellModel model_of(CellWork& item, const ConstraintCell* constraints, d
         power.when = arc.when;
         try {
           for (bool rising : {true, false})
-            for (auto& sequence_work : item.sequences) {
-              if (sequence_work.arc != a) continue;
-              auto& expect = arc.sequences[sequence_work.indices.front()].expect;
-              auto edge = expect.find(info.name);
-              if (edge != expect.end() && edge->second == rising)
+            for (auto& sequence_work : item.sequences)
+              if (sequence_work.arc == a && makes(sequence_work, arc, info.name, rising))
                 (rising ? power.rise_power : power.fall_power) =
                     energy_table(item, sequence_work, arc, *item.context.limits, item.notes);
-            }
           // Two arcs from one pin (clear and preset from RESET_B) share a group, so a tool that averages a group's
           // rise and fall sees both
           auto same = std::find_if(pin.power.begin(), pin.power.end(), [&](const liberty::PowerGroup& group) {
@@ -887,8 +921,8 @@ double state_leakage(const measure::Observations& first, const measure::Observat
 }
 
 double run_energy(const measure::Observations& run, const DeckContext& context, double window_start, double load,
-                  double leakage_power) {
-  return charge_of(run, context, window_start, load).energy(context.corner->vdd, leakage_power);
+                  double leakage_power, const std::string& measured) {
+  return charge_of(run, context, window_start, load, measured).energy(context.corner->vdd, leakage_power);
 }
 
 size_t slowest(const std::vector<double>& delays) {
@@ -1125,6 +1159,13 @@ std::vector<CellResult> audit(const AuditOptions& options) {
             " percent or " + picoseconds(inputs.limits.refine_seconds) + " between index points.",
         constraint_criterion(inputs.limits, *item.cell),
         capacitance_note(inputs.corner, inputs.limits, *item.cell, item.axis)};
+    if (item.cell->other_output_load)
+      library.comments.push_back(
+          "Each output's delay, transition and internal power tables come from runs of their own, with every other "
+          "output loaded with " + femtofarads(*item.cell->other_output_load) +
+          ", because a table is indexed by its own output's load alone and this cell's outputs are not independent of "
+          "each other's load. The probe run, which sets the time unit, and the input-power runs load every output "
+          "alike.");
     library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
     auto joined = [](const std::vector<std::string>& names) {

@@ -21,8 +21,9 @@ std::string ports_line(const DeckContext& context) {
 
 std::string load_name(const std::string& output) { return "c_" + lower(output); }
 
-void alter_loads(spice::Point& point, const CellDescription& cell, double load) {
-  for (auto& output : cell.outputs) point.alters["@" + load_name(output) + "[capacitance]"].assign(1, load);
+void alter_loads(spice::Point& point, const CellDescription& cell, double load, const std::string& measured) {
+  for (auto& [output, farads] : output_loads(cell, load, measured))
+    point.alters["@" + load_name(output) + "[capacitance]"].assign(1, farads);
 }
 
 void add_edge(Waveform& wave, double start, double ramp, bool rising, double vdd) {
@@ -40,6 +41,15 @@ std::string loads_of(const CellDescription& cell, const std::string& value) {
   std::string lines;
   for (auto& output : cell.outputs) lines += load_name(output) + " " + output + " 0 " + value + "\n";
   return lines;
+}
+
+std::map<std::string, double> output_loads(const CellDescription& cell, double load, const std::string& measured) {
+  if (!measured.empty() && std::find(cell.outputs.begin(), cell.outputs.end(), measured) == cell.outputs.end())
+    fail(cell.name + " has no output " + measured + " to time");
+  std::map<std::string, double> loads;
+  for (auto& output : cell.outputs)
+    loads[output] = measured.empty() || output == measured || !cell.other_output_load ? load : *cell.other_output_load;
+  return loads;
 }
 
 std::map<std::string, std::string> common_fields(const DeckContext& context) {
@@ -196,23 +206,28 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
 }
 
 std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
-                                                 const TimeAxis& axis, double first_ramp, double first_load) {
+                                                 const TimeAxis& axis, double first_ramp, double first_load,
+                                                 const std::string& measured) {
   auto deck = spice::DeckTemplate::read(context.decks / "arc_delay.sp");
   auto fields = common_fields(context);
   auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size() - 1, timing, axis, context.corner->vdd);
   waves[sequence.timed_pin()] = timed_waveform(context, sequence, timing, axis, first_ramp);
-  fields["loads"] = loads_of(*context.cell, spice::spice_number(first_load));
+  auto farads = output_loads(*context.cell, first_load, measured);
+  std::string loads;
+  for (auto& output : context.cell->outputs)
+    loads += load_name(output) + " " + output + " 0 " + spice::spice_number(farads.at(output)) + "\n";
+  fields["loads"] = loads;
   fields["timed"] = source_name(sequence.timed_pin());
   return bench_of(context, deck, fields, waves, timing, sequence.steps.size(), axis.unit * context.limits->step_units, axis);
 }
 
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
-                         const TimeAxis& axis, double slew, double load) {
+                         const TimeAxis& axis, double slew, double load, const std::string& measured) {
   auto& header = *context.header;
   double ramp = measure::full_ramp(slew, header.thresholds, sequence.timed_rising(), header.slew_derate);
   spice::Point point;
   point.alters[waveform_parameter(sequence.timed_pin())] = timed_waveform(context, sequence, timing, axis, ramp);
-  alter_loads(point, *context.cell, load);
+  alter_loads(point, *context.cell, load, measured);
   auto& limits = *context.limits;
   double tail = limits.settle_units * axis.unit + limits.settle_rc * axis.load_slope * load;
   point.stop = timing.timed_start + ramp + tail;
@@ -399,7 +414,7 @@ spice::Point pair_point(const DeckContext& context, const PairTiming& timing, do
                         std::vector<std::string> nodes) {
   spice::Point point;
   for (auto& pin : moving) point.alters[waveform_parameter(pin)] = waves.at(pin);
-  alter_loads(point, *context.cell, timing.load);
+  alter_loads(point, *context.cell, timing.load, "");
   point.stop = end + timing.timing.settle;
   point.max_step = timing.max_step;
   point.step = point.max_step / 10;

@@ -64,18 +64,26 @@ std::map<std::string, std::string> common_fields(const DeckContext& context);
 // Every output into the same load: a number that points alter, or the deck parameter 'cload'
 std::string loads_of(const CellDescription& cell, const std::string& value);
 
+// Each output's load, in farads, in a delay run whose table output `measured` takes `load`: where the cell's
+// description sets an other-output load, every other output takes that, else every output takes `load`. An empty
+// `measured` gives every output `load` (the probe and the input-power runs). A `measured` that is not an output of
+// the cell fails.
+std::map<std::string, double> output_loads(const CellDescription& cell, double load, const std::string& measured);
+
 // arc_delay.sp filled for one sequence; each point alters the timed pin's waveform and the loads
 std::string delay_deck(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                        const TimeAxis& axis, double first_ramp, double first_load);
 
 // The same deck as a bench whose points start from the snapshot of its set-up (or run it whole, where the context
-// says so). The probe, whose time unit is only a guess, keeps the whole deck.
+// says so), with the outputs loaded as output_loads gives for `measured`. The probe, whose time unit is only a
+// guess, keeps the whole deck.
 std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
-                                                 const TimeAxis& axis, double first_ramp, double first_load);
+                                                 const TimeAxis& axis, double first_ramp, double first_load,
+                                                 const std::string& measured = "");
 
-// One point of a delay deck
+// One point of a delay deck, with the outputs loaded as output_loads gives for `measured`
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
-                         const TimeAxis& axis, double slew, double load);
+                         const TimeAxis& axis, double slew, double load, const std::string& measured = "");
 
 // leakage.sp filled for one stored state, whose sources write the state and then hold their levels. A point
 // integrates every source over window 0 or window 1 of leakage_window_units each, after leakage_hold_units.

@@ -12,9 +12,10 @@ double internal_energy(double charge, double vdd, double window, double leakage_
   return charge * vdd - leakage_power * window - charged_load * vdd * vdd;
 }
 
-double charged_load(const Observations& run, const std::vector<std::string>& outputs, double load, double vdd) {
+double charged_load(const Observations& run, const std::map<std::string, double>& loads, double vdd) {
   double total = 0;
-  for (auto& output : outputs) {
+  for (auto& [output, load] : loads) {
+    if (!(load >= 0) || !std::isfinite(load)) fail("the load of " + output + " is not a capacitance: " + format_number(load, 4));
     auto& node = run.node(output);
     if (node.start_value < vdd / 2 && node.final_value > vdd / 2) total += load;
   }

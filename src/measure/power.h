@@ -13,8 +13,9 @@ namespace overdrive::measure {
 // the window and less C VDD^2 for every output load that the edge charges
 double internal_energy(double charge, double vdd, double window, double leakage_power, double charged_load);
 
-// The loads one run charged: 'load' for every output that rose from below VDD/2 to above it
-double charged_load(const Observations& run, const std::vector<std::string>& outputs, double load, double vdd);
+// The loads one run charged: each output's own load (node name to farads) where the output rose from below VDD/2
+// to above it
+double charged_load(const Observations& run, const std::map<std::string, double>& loads, double vdd);
 
 // Every output held its level (within the glitch bound of its rail) through the run's window
 void check_held(const Observations& run, const std::map<std::string, int>& levels, const Levels& bounds);
