@@ -1,5 +1,6 @@
 #include <filesystem>
 #include <fstream>
+#include <set>
 
 #include <gtest/gtest.h>
 #include <unistd.h>
@@ -37,6 +38,8 @@ TEST(CellDescription, ReadsTheCommittedCells) {
   ASSERT_TRUE(flop.other_output_load.has_value());
   EXPECT_DOUBLE_EQ(*flop.other_output_load, 10e-15);
   EXPECT_FALSE(latch.other_output_load.has_value());
+  EXPECT_EQ(flop.moved_by_other_load, (std::set<std::string>{"Q"}));
+  EXPECT_TRUE(latch.moved_by_other_load.empty());
 }
 
 // The timed output takes the table's load and the other output the description's, in both orders; without the key,
@@ -76,6 +79,11 @@ TEST(CellDescription, GarbledOtherOutputLoadIsAClearError) {
   text = edited_error(root() / "cells/sg13g2_dlhq_1.toml", folder, "outputs = [\"Q\"]",
                       "outputs = [\"Q\"]\nother_output_load_ff = 10", read);
   EXPECT_NE(text.find("needs a second output"), std::string::npos) << text;
+  text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "moved_by_other_load = [\"Q\"]",
+                      "moved_by_other_load = [\"QX\"]", read);
+  EXPECT_NE(text.find("names QX, which is not an output"), std::string::npos) << text;
+  text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "other_output_load_ff = 10\n", "", read);
+  EXPECT_NE(text.find("moved_by_other_load needs other_output_load_ff"), std::string::npos) << text;
   fs::remove_all(folder);
 }
 
@@ -208,6 +216,23 @@ TEST(Corners, EveryCornerAndAnUnknownOne) {
   EXPECT_THROW(corners.find("tt_9p99V_25C"), Error);
   auto limits = read_limits(root() / "grids/limits.toml");
   EXPECT_GT(limits.max_points, 0);
+  EXPECT_DOUBLE_EQ(limits.refine_other_pct, 0.5);
+}
+
+// The other-output tolerance must be positive and no looser than the tables' own
+TEST(Corners, OtherOutputToleranceOutOfRangeIsAClearError) {
+  auto folder = fs::temp_directory_path() / ("overdrive_limits_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  auto read = [](const fs::path& path) { read_limits(path); };
+  for (auto* value : {"0", "2.51"}) {
+    auto text = edited_error(root() / "grids/limits.toml", folder, "other_output_tolerance_pct = 0.5",
+                             std::string("other_output_tolerance_pct = ") + value, read);
+    EXPECT_NE(text.find("other_output_tolerance_pct must be positive"), std::string::npos) << value << ": " << text;
+  }
+  auto text = edited_error(root() / "grids/limits.toml", folder, "other_output_tolerance_pct = 0.5", "", read);
+  EXPECT_NE(text.find("other_output_tolerance_pct"), std::string::npos) << text;
+  EXPECT_NO_THROW(read_limits(root() / "grids/limits.toml"));
+  fs::remove_all(folder);
 }
 
 TEST(Corners, EachKitCornerTakesTheHeaderOfItsOwnLiberty) {

@@ -1,4 +1,4 @@
-// CLK to Q of sg13g2_dfrbp_2 against direct runs with Q_N open and at its max_capacitance
+// CLK and RESET_B to Q of sg13g2_dfrbp_2 against direct runs with Q_N open and at its max_capacitance
 
 #include <algorithm>
 #include <cmath>
@@ -61,13 +61,30 @@ size_t worst_of(const std::vector<Comparison>& comparisons, const characterise::
   return worst;
 }
 
-struct ClockToQ {
-  liberty::Table rise, fall;
+// The slowest of a point's side states, as the table keeps it
+double slowest(const std::vector<double>& delays) {
+  if (delays.empty()) fail("no side state to take the slowest of");
+  double result = delays.front();
+  for (double delay : delays) result = std::max(result, delay);
+  return result;
+}
+
+struct QTables {
+  liberty::Table rise, fall;       // CLK rising_edge
+  liberty::Table clear;            // RESET_B clear, Q falling
   double q_n_max_capacitance = 0;  // farads
 };
 
-// The CLK rising_edge cell_rise and cell_fall tables of Q, and the max_capacitance of Q_N, from one library
-ClockToQ clock_to_q(const fs::path& path) {
+const liberty::Group& timing_of(const liberty::Group& pin, const std::string& related, const std::string& type) {
+  const liberty::Group* found = nullptr;
+  for (auto* timing : pin.all("timing"))
+    if (timing->text("related_pin") == related && timing->text("timing_type") == type) found = timing;
+  if (!found) fail(pin.where() + ": Q has no " + type + " timing from " + related);
+  return *found;
+}
+
+// Q's CLK-to-Q and clear tables, and the max_capacitance of Q_N, from one library
+QTables q_tables(const fs::path& path) {
   auto header = liberty::read_header(path);
   auto library = liberty::read(path);
   auto* cell = library.find("cell", "sg13g2_dfrbp_2");
@@ -76,14 +93,12 @@ ClockToQ clock_to_q(const fs::path& path) {
   auto* q_n = cell->find("pin", "Q_N");
   if (!q || !q_n) fail(path.string() + ": sg13g2_dfrbp_2 lacks pin Q or Q_N");
   if (!q_n->attribute("max_capacitance")) fail(q_n->where() + ": Q_N has no max_capacitance");
-  ClockToQ result;
+  QTables result;
   result.q_n_max_capacitance = q_n->number("max_capacitance") * header.load_unit;
-  const liberty::Group* found = nullptr;
-  for (auto* timing : q->all("timing"))
-    if (timing->text("related_pin") == "CLK" && timing->text("timing_type") == "rising_edge") found = timing;
-  if (!found) fail(q->where() + ": Q has no rising_edge timing from CLK");
-  result.rise = paths::timing_table(*found, "cell_rise", library, header);
-  result.fall = paths::timing_table(*found, "cell_fall", library, header);
+  auto& clock = timing_of(*q, "CLK", "rising_edge");
+  result.rise = paths::timing_table(clock, "cell_rise", library, header);
+  result.fall = paths::timing_table(clock, "cell_fall", library, header);
+  result.clear = paths::timing_table(timing_of(*q, "RESET_B", "clear"), "cell_fall", library, header);
   auto& t = header.thresholds;
   if (t.input_rise != 50 || t.output_rise != 50 || t.output_fall != 50 || t.slew_lower_rise != 20 ||
       t.slew_upper_rise != 80 || header.slew_derate != 1)
@@ -92,63 +107,103 @@ ClockToQ clock_to_q(const fs::path& path) {
 }
 
 struct Point {
-  double slew;     // seconds between 20 and 80 percent of the clock edge
+  double slew;     // seconds between 20 and 80 percent of the timed edge
   double q_load;   // farads
   bool q_n_open;   // else Q_N at its max_capacitance
   std::string why;
 };
 
-// Issue 40's points, the fastest clock edge at the lightest loads, where Q_N moves Q most, and two points between
-// index lines in both axes
-const std::vector<Point> points = {
-    {96.6e-12, 46.8e-15, true, "issue 40"},        {96.6e-12, 1e-15, false, "issue 40"},
-    {329.4e-12, 46.8e-15, true, "issue 40"},       {329.4e-12, 1e-15, false, "issue 40"},
-    {18.6e-12, 1e-15, true, "fastest edge"},       {18.6e-12, 1e-15, false, "fastest edge"},
-    {18.6e-12, 6.725e-15, false, "fastest edge"},  {18.6e-12, 12.45e-15, false, "fastest edge"},
+// Issue 40's points, the fastest edge at the lightest loads, where Q_N moves Q most, and points between index
+// lines, where the table's interpolation adds to it
+const std::vector<Point> clock_points = {
+    {96.6e-12, 46.8e-15, true, "issue 40"},          {96.6e-12, 1e-15, false, "issue 40"},
+    {329.4e-12, 46.8e-15, true, "issue 40"},         {329.4e-12, 1e-15, false, "issue 40"},
+    {18.6e-12, 1e-15, true, "fastest edge"},         {18.6e-12, 1e-15, false, "fastest edge"},
+    {18.6e-12, 6e-15, true, "fastest edge"},         {18.6e-12, 6.725e-15, false, "fastest edge"},
+    {18.6e-12, 12.45e-15, false, "fastest edge"},    {18.6e-12, 23.9e-15, false, "fastest edge"},
     {57.6e-12, 30e-15, true, "between index lines"}, {57.6e-12, 3e-15, false, "between index lines"},
+    {57.6e-12, 6e-15, true, "between index lines"},  {57.6e-12, 10e-15, true, "between index lines"},
+    {40e-12, 6e-15, true, "between index lines"},    {40e-12, 8e-15, true, "between index lines"},
+    {40e-12, 11.3e-15, true, "between index lines"}, {96.6e-12, 10e-15, true, "between load lines"},
+};
+const std::vector<Point> reset_points = {
+    {18.6e-12, 1e-15, true, "fastest edge"},         {18.6e-12, 1e-15, false, "fastest edge"},
+    {40e-12, 6e-15, true, "between index lines"},    {40e-12, 12e-15, true, "between index lines"},
+    {57.6e-12, 12e-15, true, "between index lines"},
 };
 
-std::string clock_wave(double ramp, double vdd) {
-  char text[512];
-  std::snprintf(text, sizeof text, "0 0 %.6g 0 %.6g %.6g 5n %.6g %.6g 0 %.6g 0 %.6g %.6g", 2e-9 - ramp / 2, 2e-9 + ramp / 2, vdd,
-                vdd, 5e-9 + ramp, 10e-9 - ramp / 2, 10e-9 + ramp / 2, vdd);
+std::string number(double value) { return spice::spice_number(value); }
+
+// PWL pairs of a signal that starts at `level` and makes each edge a straight ramp of `ramp` centred on its time
+std::string wave(int level, const std::vector<std::pair<double, int>>& edges, double ramp, double vdd) {
+  std::string text = "0 " + number(level * vdd);
+  for (auto& [time, to] : edges) {
+    text += " " + number(time - ramp / 2) + " " + number(level * vdd) + " " + number(time + ramp / 2) + " " + number(to * vdd);
+    level = to;
+  }
   return text;
 }
 
-// One deck run a point gives the rise and the fall
+std::string run_deck(const fs::path& folder, const std::string& name, const std::string& text) {
+  auto path = folder / (name + ".sp");
+  std::ofstream(path) << text;
+  if (!fs::is_regular_file(path)) fail("cannot write " + path.string());
+  return run_ngspice(path, folder);
+}
+
+// Every point of both arcs at one corner. A clock point is one run that gives the rise and the fall; a reset point
+// is one run of each of the clear arc's four side states, whose slowest the table holds.
 std::vector<Comparison> compare_corner(const std::string& corner_name) {
   auto corners = characterise::read_corners(root() / "grids/corners.toml");
   auto& corner = corners.find(corner_name);
-  auto tables = clock_to_q(root() / "lib" / corner_name / "sg13g2_dfrbp_2.lib");
-  auto deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output.sp");
+  double vdd = corner.vdd;
+  auto tables = q_tables(root() / "lib" / corner_name / "sg13g2_dfrbp_2.lib");
+  auto clock_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output.sp");
+  auto reset_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_reset.sp");
   auto folder = fresh("other_output_" + corner_name);
+  auto fields = [&](const Point& point) {
+    return std::map<std::string, std::string>{
+        {"section", corner.section},        {"temperature", number(corner.temperature)},
+        {"vdd", number(vdd)},               {"half", number(vdd / 2)},
+        {"ramp", number(point.slew / 0.6)}, {"q_load", number(point.q_load)},
+        {"q_n_load", point.q_n_open ? std::string("* Q_N open") : "cqn Q_N 0 " + number(tables.q_n_max_capacitance)}};
+  };
   std::vector<Comparison> result;
-  for (size_t p = 0; p < points.size(); ++p) {
-    auto& point = points[p];
-    double ramp = point.slew / 0.6;
-    auto text = deck.fill({{"section", corner.section},
-                           {"temperature", spice::spice_number(corner.temperature)},
-                           {"vdd", spice::spice_number(corner.vdd)},
-                           {"half", spice::spice_number(corner.vdd / 2)},
-                           {"ramp", spice::spice_number(ramp)},
-                           {"clock", clock_wave(ramp, corner.vdd)},
-                           {"q_load", spice::spice_number(point.q_load)},
-                           {"q_n_load", point.q_n_open ? std::string("* Q_N open")
-                                                       : "cqn Q_N 0 " + spice::spice_number(tables.q_n_max_capacitance)}});
-    auto path = folder / ("point" + std::to_string(p) + ".sp");
-    std::ofstream(path) << text;
-    if (!fs::is_regular_file(path)) fail("cannot write " + path.string());
-    auto output = run_ngspice(path, folder);
-    char what[256];
-    std::snprintf(what, sizeof what, "%s, slew %.4g ps, Q %.4g fF, Q_N %s (%s)", corner_name.c_str(), point.slew * 1e12,
-                  point.q_load * 1e15, point.q_n_open ? "open" : "at max_capacitance", point.why.c_str());
-    char at[128];
-    std::snprintf(at, sizeof at, "%s, slew %.4g ps, Q %.4g fF", corner_name.c_str(), point.slew * 1e12, point.q_load * 1e15);
-    std::string end = point.q_n_open ? "open" : "max";
-    result.push_back({std::string(what) + ", Q rise", tables.rise.at(point.slew, point.q_load), measured(output, "rise_delay"),
-                      std::string(at) + ", Q rise|" + end});
-    result.push_back({std::string(what) + ", Q fall", tables.fall.at(point.slew, point.q_load), measured(output, "fall_delay"),
-                      std::string(at) + ", Q fall|" + end});
+  auto add = [&](const Point& point, const std::string& arc, double table, double direct) {
+    char at[256];
+    std::snprintf(at, sizeof at, "%s, %s, slew %.4g ps, Q %.4g fF", corner_name.c_str(), arc.c_str(), point.slew * 1e12,
+                  point.q_load * 1e15);
+    std::string end = point.q_n_open ? "open" : "at max_capacitance";
+    result.push_back({std::string(at) + ", Q_N " + end + " (" + point.why + ")", table, direct,
+                      std::string(at) + "|" + (point.q_n_open ? "open" : "max")});
+  };
+
+  for (size_t p = 0; p < clock_points.size(); ++p) {
+    auto& point = clock_points[p];
+    auto values = fields(point);
+    values["clock"] = wave(0, {{2e-9, 1}, {5e-9, 0}, {10e-9, 1}}, point.slew / 0.6, vdd);
+    auto output = run_deck(folder, "clock" + std::to_string(p), clock_deck.fill(values));
+    add(point, "CLK to Q rise", tables.rise.at(point.slew, point.q_load), measured(output, "rise_delay"));
+    add(point, "CLK to Q fall", tables.fall.at(point.slew, point.q_load), measured(output, "fall_delay"));
+  }
+
+  // side states: CLK and D each high or low when RESET_B falls, set by 50 ps edges
+  for (size_t p = 0; p < reset_points.size(); ++p) {
+    auto& point = reset_points[p];
+    std::vector<double> delays;
+    for (int clock_low : {0, 1})
+      for (int data_low : {0, 1}) {
+        auto values = fields(point);
+        std::vector<std::pair<double, int>> clock = {{2e-9, 1}}, data;
+        if (clock_low) clock.push_back({4e-9, 0});
+        if (data_low) data.push_back({5e-9, 0});
+        values["clock"] = wave(0, clock, 50e-12, vdd);
+        values["data"] = wave(1, data, 50e-12, vdd);
+        values["reset"] = wave(0, {{0.55e-9, 1}, {8e-9, 0}}, point.slew / 0.6, vdd);
+        auto name = "reset" + std::to_string(p) + "_" + std::to_string(2 * clock_low + data_low);
+        delays.push_back(measured(run_deck(folder, name, reset_deck.fill(values)), "fall_delay"));
+      }
+    add(point, "RESET_B to Q fall", tables.clear.at(point.slew, point.q_load), slowest(delays));
   }
   return result;
 }
@@ -168,30 +223,38 @@ TEST(OtherOutputLoad, ClassBandJustPastEachLimit) {
 
 // Unequal errors in both orders, of both signs, and a comparison that can't be judged
 TEST(OtherOutputLoad, WorstOfUnequalComparisonsInBothOrders) {
-  Comparison small{"small", 102e-12, 100e-12}, large{"large", 300e-12, 315e-12};
+  Comparison small{"small", 102e-12, 100e-12, ""}, large{"large", 300e-12, 315e-12, ""};
   EXPECT_EQ(worst_of({small, large}, class_band), 1u);
   EXPECT_EQ(worst_of({large, small}, class_band), 0u);
   // 1.5 ps on 20 ps uses 75 percent of the 2 ps floor; 4 ps on 100 ps uses 67 percent of 6 ps
-  Comparison floor{"floor", 21.5e-12, 20e-12}, relative{"relative", 96e-12, 100e-12};
+  Comparison floor{"floor", 21.5e-12, 20e-12, ""}, relative{"relative", 96e-12, 100e-12, ""};
   EXPECT_EQ(worst_of({floor, relative}, class_band), 0u);
   EXPECT_EQ(worst_of({relative, floor}, class_band), 1u);
   EXPECT_THROW(worst_of({}, class_band), Error);
-  EXPECT_THROW(worst_of({{"nan", std::nan(""), 1e-10}}, class_band), Error);
-  EXPECT_THROW(worst_of({{"zero", 1e-10, 0}}, class_band), Error);
+  EXPECT_THROW(worst_of({{"nan", std::nan(""), 1e-10, ""}}, class_band), Error);
+  EXPECT_THROW(worst_of({{"zero", 1e-10, 0, ""}}, class_band), Error);
+}
+
+// The slowest side state, whichever order the states come in
+TEST(OtherOutputLoad, SlowestOfUnequalSideStatesInBothOrders) {
+  EXPECT_DOUBLE_EQ(slowest({300e-12, 320e-12, 310e-12}), 320e-12);
+  EXPECT_DOUBLE_EQ(slowest({320e-12, 300e-12}), 320e-12);
+  EXPECT_DOUBLE_EQ(slowest({300e-12, 320e-12}), 320e-12);
+  EXPECT_THROW(slowest({}), Error);
 }
 
 // A missing library, one without the cell, and a measurement that ngspice did not print all fail
 TEST(OtherOutputLoad, MissingOrGarbledInputFails) {
-  EXPECT_THROW(clock_to_q(root() / "lib/tt_1p20V_25C/sg13g2_nosuch.lib"), Error);
-  auto text = message_of([] { clock_to_q(root() / "lib/tt_1p20V_25C/sg13g2_dlhq_1.lib"); });
+  EXPECT_THROW(q_tables(root() / "lib/tt_1p20V_25C/sg13g2_nosuch.lib"), Error);
+  auto text = message_of([] { q_tables(root() / "lib/tt_1p20V_25C/sg13g2_dlhq_1.lib"); });
   EXPECT_NE(text.find("has no cell sg13g2_dfrbp_2"), std::string::npos) << text;
   EXPECT_THROW(measured("\nfall_delay = 1e-10\n", "rise_delay"), Error);
-  auto tables = clock_to_q(root() / "lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib");
+  auto tables = q_tables(root() / "lib/tt_1p20V_25C/sg13g2_dfrbp_2.lib");
   EXPECT_DOUBLE_EQ(tables.q_n_max_capacitance, 0.6e-12);
 }
 
 // The class at every kit corner: each point within 6 percent or 2 ps of its direct run
-TEST(OtherOutputLoad, ClockToQWithinTheClassBandFromQnOpenToItsMaxCapacitance) {
+TEST(OtherOutputLoad, QWithinTheClassBandFromQnOpenToItsMaxCapacitance) {
   std::vector<std::future<std::vector<Comparison>>> runs;
   for (auto* corner : {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"})
     runs.push_back(std::async(std::launch::async, compare_corner, std::string(corner)));

@@ -336,7 +336,8 @@ CellDescription read_cell(const fs::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
   reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance", "constraint", "pulse",
-                              "clock_gating_integrated_cell", "other_output_load_ff"},
+                              "clock_gating_integrated_cell", "other_output_load_ff",
+                              "moved_by_other_load"},
                       where);
   CellDescription cell;
   cell.source = where;
@@ -356,6 +357,14 @@ CellDescription read_cell(const fs::path& path) {
       fail(where + ": other_output_load_ff must be a positive number of femtofarads");
     if (cell.outputs.size() < 2) fail(where + ": other_output_load_ff needs a second output to load");
     cell.other_output_load = femtofarads * 1e-15;
+  }
+  if (table.contains("moved_by_other_load")) {
+    if (!cell.other_output_load) fail(where + ": moved_by_other_load needs other_output_load_ff");
+    for (auto& output : get_strings(table, "moved_by_other_load", where)) {
+      if (std::find(cell.outputs.begin(), cell.outputs.end(), output) == cell.outputs.end())
+        fail(where + ": moved_by_other_load names " + output + ", which is not an output");
+      cell.moved_by_other_load.insert(output);
+    }
   }
 
   // pins

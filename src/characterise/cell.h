@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -125,6 +126,8 @@ struct CellDescription {
   // farads: while one output's delay, transition and internal power are measured, every other output takes this
   // load; unset, every output takes the table's load
   std::optional<double> other_output_load;
+  // outputs whose delay moves with the other output's load, whose tables are refined to the tighter tolerance
+  std::set<std::string> moved_by_other_load;
 
   const PinInfo& pin(const std::string& name) const;
 };

@@ -170,6 +170,11 @@ bool makes(const SequenceWork& work, const Arc& arc, const std::string& output, 
   return edge != expect.end() && edge->second == rising && (work.measured.empty() || work.measured == output);
 }
 
+// The tolerance of one output's tables
+double refine_pct(const CellDescription& cell, const std::string& output, const Limits& limits) {
+  return cell.moved_by_other_load.count(output) ? limits.refine_other_pct : limits.refine_pct;
+}
+
 std::string describe(const CellDescription& cell, const Arc& arc, const std::string& output) {
   return cell.name + " " + arc.related_pin + " to " + output + " (" + arc.timing_type + ")";
 }
@@ -515,7 +520,6 @@ void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequen
 }
 
 void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits, spice::Tally* tally) {
-  Tolerance tolerance{limits.refine_pct, limits.refine_seconds};
   for (auto& item : work) {
     if (!item.failure.empty()) continue;
     auto slews = item.context.header->delay_slews();
@@ -538,6 +542,7 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
           sequence_work.indices = indices;
           sequence_work.measured = output;
           size_t quantities = output.empty() ? 2 * expect.size() : 2;
+          Tolerance tolerance{refine_pct(*item.cell, output, limits), limits.refine_seconds};
           for (size_t s : indices) {
             auto& sequence = arc.sequences[s];
             auto timing = bench_timing(sequence, item.axis, limits, loads.back());
@@ -1159,13 +1164,19 @@ std::vector<CellResult> audit(const AuditOptions& options) {
             " percent or " + picoseconds(inputs.limits.refine_seconds) + " between index points.",
         constraint_criterion(inputs.limits, *item.cell),
         capacitance_note(inputs.corner, inputs.limits, *item.cell, item.axis)};
-    if (item.cell->other_output_load)
+    if (item.cell->other_output_load) {
+      std::string moved;
+      for (auto& output : item.cell->moved_by_other_load) moved += (moved.empty() ? "" : " and ") + output;
       library.comments.push_back(
           "Each output's delay, transition and internal power tables come from runs of their own, with every other "
           "output loaded with " + femtofarads(*item.cell->other_output_load) +
-          ", because a table is indexed by its own output's load alone and this cell's outputs are not independent of "
-          "each other's load. The probe run, which sets the time unit, and the input-power runs load every output "
-          "alike.");
+          ", because a table is indexed by its own output's load alone. The probe run, which sets the time unit, and "
+          "the input-power runs load every output alike." +
+          (moved.empty() ? std::string()
+                         : " The tables of " + moved + ", whose delay moves with the other output's load, are refined to " +
+                               format_number(inputs.limits.refine_other_pct) + " percent or " +
+                               picoseconds(inputs.limits.refine_seconds) + "."));
+    }
     library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);
     auto joined = [](const std::vector<std::string>& names) {

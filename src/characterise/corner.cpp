@@ -80,6 +80,9 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.refine_rounds = get_integer(refine, "rounds", where + " [refine]");
   limits.refine_pct = get_number(refine, "tolerance_pct", where + " [refine]");
   limits.refine_seconds = get_number(refine, "tolerance_ps", where + " [refine]") * 1e-12;
+  limits.refine_other_pct = get_number(refine, "other_output_tolerance_pct", where + " [refine]");
+  if (!(limits.refine_other_pct > 0 && limits.refine_other_pct <= limits.refine_pct))
+    fail(where + " [refine]: other_output_tolerance_pct must be positive and no more than tolerance_pct");
   auto& bench = get_table(table, "bench", where);
   limits.settle_units = get_number(bench, "settle_units", where + " [bench]");
   limits.settle_rc = get_number(bench, "settle_load_constants", where + " [bench]");

@@ -35,6 +35,7 @@ struct Limits {
   double first_guess = 0;    // seconds
   long refine_rounds = 0;
   double refine_pct = 0;
+  double refine_other_pct = 0;  // for a cell with an other-output load
   double refine_seconds = 0;
   double settle_units = 0;   // time units an output gets to settle after an edge
   double settle_rc = 0;      // load time constants on top of that

@@ -1,0 +1,21 @@
+* RESET_B to Q of sg13g2_dfrbp_2 with a load of its own on each output
+* The clock edge at 2 ns captures D high. CLK and D then take the side state's levels, and RESET_B falls at 8 ns on
+* a straight ramp of {ramp} s centred on {half} V.
+.lib cornerMOSlv.lib {section}
+.include sg13g2_stdcell.spice
+.temp {temperature}
+.option method=gear reltol=1e-4 trtol=0.15
+
+vdd_supply VDD 0 {vdd}
+vss_supply VSS 0 0
+vreset RESET_B 0 pwl({reset})
+vd D 0 pwl({data})
+vclk CLK 0 pwl({clock})
+
+xdut Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2
+cq Q 0 {q_load}
+{q_n_load}
+
+.tran 10p 14n 0 20p
+.meas tran fall_delay trig v(reset_b) val={half} fall=1 targ v(q) val={half} fall=1
+.end
