@@ -664,7 +664,7 @@ A fresh reviewer was given only the specification, the plan and a change to it: 
 mapping, the OpenSTA scripts, the transistor-level deck made from the mapped netlist, the comparison of path delays
 and one SDF entry against its table. The reviewer ran OpenSTA, Yosys and ngspice on a prototype of the design at
 tt_1p20V_25C while the build went on, and the findings were taken in before the change was committed. R3-1 comes
-from the earlier review and is built here.
+from the earlier review, and its fix is the one that stands now.
 
 .. list-table::
    :header-rows: 1
@@ -676,13 +676,14 @@ from the earlier review and is built here.
      - Fix
      - Test or run
    * - R3-1
-     - With Q_N unloaded, CLK-to-Q rise of sg13g2_dfrbp_2 is up to 6 percent slower than the table, which is made
-       with both outputs loaded alike. Liberty cannot express the dependence.
-     - minor
-     - The tables keep signoff's loading. The test design holds one flop with Q into 47 fF and Q_N open, and one with
-       both outputs into 47 fF, and the README states the effect with its size.
-     - ``make paths`` at tt_1p20V_25C on commit 9b3846e: CLK-to-Q rise into 47 fF is 319.65 ps in ngspice with Q_N
-       open and 301.33 ps with Q_N loaded alike, against 300.77 ps from the table (-5.91 and -0.19 percent).
+     - CLK-to-Q of sg13g2_dfrbp_2 moves with Q_N's load, which a table indexed by Q's load cannot follow. With both
+       outputs loaded alike, the table was 6.1 percent optimistic with Q_N open and 10.0 percent pessimistic with
+       Q_N at 0.6 pF.
+     - major
+     - Q_N is held at 10 fF while Q is timed, and Q's tables are refined to 0.5 percent. No value lies within 5
+       percent of both ends (ratio 1.1059), so this class takes a 6 percent bound.
+     - ``OtherOutputLoad.QWithinTheClassBandFromQnOpenToItsMaxCapacitance`` at three corners, commit 1e457cb: worst
+       +5.40 percent.
    * - R9-1
      - ``report_checks -to X -fall_to X`` reports the worse of the two edges, and the JSON report does not say which
        edge it holds, so q_both fall was read as its rise (+13.5 percent) and lockup_q fall +22.5 percent.

@@ -76,11 +76,11 @@ own for anything it checks. It is configured in `signoff/overdrive.toml`, which 
 signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every open part is a row of
 `signoff/pending`, which CI prints.
 
-`signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (CI run of commit
-3508575, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose bar for plain
-netlists is 25 percent, is 2.10 percent at tt_1p20V_25C, 1.80 percent at ss_1p08V_125C and 2.33 percent at
-ff_1p32V_m40C; constraints, which it notes and does not judge, are 10.11, 8.59 and 11.89 percent from the kit's
-(a signoff run on the same libraries, those of commit 95728ae). The
+`signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (a run on the
+libraries of commit 1e457cb, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose
+bar for plain netlists is 25 percent, is 2.24 percent at tt_1p20V_25C, 1.91 percent at ss_1p08V_125C and 2.45
+percent at ff_1p32V_m40C. Constraints, which it notes and does not judge, are 10.11, 8.59 and 11.89 percent from the
+kit's. The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
 releases, and to one pin capacitance kept on the slow ramp (D of sg13g2_sdfbbp_1 at ss_1p08V_125C, Pin
 capacitance, below).
@@ -122,11 +122,16 @@ here, as much as a run. The capacitance bench, whose current is a B-source expre
 | Delay | Input threshold crossing of the timed pin to the output's last crossing of the output threshold in its expected direction. |
 | Transition | Time between the output's slew thresholds, divided by the derate. |
 | Side states | Where an arc has several sequences for one output edge (the four CLK and D states of a reset arc), every point runs them all, because the slowest state changes across the grid. The delay is the slowest state's and the transition the largest of any state's. A state more than 10 percent or 5 ps below both at every grid point is not run between grid points. The description marks one of them `slowest = true`: the state with the largest delay at the kit grid's middle slew and load at tt_1p20V_25C. Its energy makes the arc's power table while it is within 2.5 percent or 1 ps of the slowest state there, so that a near tie does not flip the choice. Otherwise the slowest state's energy is taken and the library's header says so, because the order of the states can change with the corner (RESET_B to Q of sg13g2_dfrbp_2 at ss_1p08V_125C: 806.2 ps in the fourth state against 780.7 ps in the marked third). |
-| Index | The kit's own 7 x 7 index of the cell, read from the kit's Liberty of the corner (the header's template where the corner has none), plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). A table that still misses is left out and listed. The loads of sg13g2_dfrbp_2 reach 0.6 pF, twice the template's. The probe run and the point where the slowest side state is checked stay on the template. |
+| Index | The kit's own 7 x 7 index of the cell, read from the kit's Liberty of the corner (the header's template where the corner has none), plus points where a direct run at a cell centre misses bilinear interpolation by more than 2.5 percent or 1 ps (4 rounds at most). Q of sg13g2_dfrbp_2 is refined to 0.5 percent or 1 ps (Known limits, below). A table that still misses is left out and listed. The loads of sg13g2_dfrbp_2 reach 0.6 pF, twice the template's. The probe run and the point where the slowest side state is checked stay on the template. |
 | Pin capacitance | A constant current into the pin, C = I t / V, with t the time between the slew thresholds and V that voltage step, sized so that the pin takes the corner's stated slew (Pin capacitance, below). Rise and fall come from a charging and a discharging current. |
 
-Every output is loaded with the same capacitance during a delay run, as signoff loads them. Times are held in
-seconds inside the program and converted to the library's `time_unit` only when Liberty is written.
+Every output is loaded with the same capacitance during a delay run, as signoff loads them, except where a cell's
+description sets `other_output_load_ff`. Then each output's delay, transition and internal-power tables come from
+runs of their own, with that output on the table's load and every other output on the fixed load. Only
+sg13g2_dfrbp_2 sets it, at 10 fF, because its CLK-to-Q moves with Q_N's load (Known limits, below). The probe run
+and the input-power runs still load every output alike, so the time unit and the constraint benches do not depend
+on it. Times are held in seconds inside the program and converted to the library's `time_unit` only when Liberty
+is written.
 
 ### Pin capacitance
 
@@ -336,7 +341,11 @@ value, because that energy is in the output's group.
 
 Where one edge moves two outputs (Q and Q_N of sg13g2_dfrbp_2 on a CLK edge, or on RESET_B), each output's group
 holds the energy of the whole run, as signoff reads each group against the whole run. A tool that adds both
-groups, as OpenSTA's `report_power` does, counts that edge's internal energy twice for this cell.
+groups, as OpenSTA's `report_power` does, counts that edge's internal energy twice for this cell. The two groups of
+sg13g2_dfrbp_2 come from different runs, each with the other output on 10 fF, and each run takes out the C VDD^2 of
+every output it charges on that output's own load. At tt_1p20V_25C their rise plus fall from CLK at 18.6 ps and
+1 fF is 62.21 fJ for Q and 62.61 fJ for Q_N, where signoff's run with both outputs on 1 fF gives 62.16 fJ (signoff
+run on the libraries of commit 36ee7c6).
 
 An energy of a femtojoule or less is set by the window more than by the edge. Floating nodes keep drawing charge
 for microseconds after an edge, and our window ends 12 time units after it, so the SCD pin of sg13g2_sdfrbpq_1
@@ -486,7 +495,7 @@ flops, under `D*!SCD` and `!D*SCD`), the kit's value at each point meets the lar
 limit a tool that knows no state must meet. The full list is `build/findings/findings.csv` (bulk, not committed).
 `doc/findings.md` gives the counts per action, arc class and corner, the median and 90th percentile of the errors,
 and the worst findings of each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`.
-Both were made by `make findings` on the committed libraries at commit 95728ae.
+Both were made by `make findings` on the committed libraries at commit 1e457cb.
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
@@ -497,7 +506,7 @@ Both were made by `make findings` on the committed libraries at commit 95728ae.
 | missing from ours | 703 | 703 | 703 |
 | missing from the kit | 752 | 752 | 752 |
 
-Clock-to-output delays are 2.28, 2.17 and 2.60 percent faster than the kit's at the median at tt, ss and ff, as
+Clock-to-output delays are 2.22, 2.07 and 2.52 percent faster than the kit's at the median at tt, ss and ff, as
 expected without wiring. Our pin capacitances, taken at the stated slews, are -4.65, -2.83 and +0.57 percent from
 the kit's at the median, and 9, 12 and 16 of the 66 shipped values at tt, ss and ff are now called optimistic
 (against 47, 47 and 46 with the slow ramp, commit 58fbb4f). Most of them are on GATE and GATE_N of the latches and
@@ -560,54 +569,73 @@ with its annotation and value, and the run fails unless both are annotated with 
 Seven SDF entries are compared with the tables they came from, within 0.1 percent: CLK to Q rise and fall and
 RESET_B to Q fall of the flop with Q_N open, at the 80 ps port slew and the 47 fF load, SETUP of D rising and
 falling of the first flop of the chain, and the release-order SETUP and HOLD of the scan flop. Rise and fall of CLK
-to Q differ by 13.6 percent there, and the release-order setup is positive where its hold is negative, so a swapped
-edge or check, or a doubled value, shows (`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
+to Q differ by 14.9 percent there (commit 1e457cb), and the release-order setup is positive where its hold is
+negative, so a swapped edge or check, or a doubled value, shows
+(`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
 
-At tt_1p20V_25C (`make paths` on commit 95728ae, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
-6 percent, and all but the two with Q_N open into 47 fF within 4.7 percent:
+At tt_1p20V_25C (`make paths` on commit 1e457cb, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+4.5 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
 |---|---|---|---|---|
-| _07_/D | chain flop 1, CLK to Q | 248.32 / 215.38 | 251.46 / 218.05 | -1.25 / -1.22 |
-| _12_/D | chain flop 2, CLK to Q | 251.62 / 218.35 | 256.87 / 222.71 | -2.05 / -1.96 |
-| _06_/D | chain flop 3, CLK to Q | 249.66 / 216.49 | 253.46 / 219.64 | -1.5 / -1.43 |
-| latch_q | chain flop 3, then the open latch D to Q | 445 / 383.79 | 452.57 / 392.07 | -1.67 / -2.11 |
-| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 350.86 / 318.84 | 367.96 / 332.04 | -4.65 / -3.98 |
-| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.75 / 317.27 | 365.79 / 330.29 | -4.38 / -3.94 |
-| q_open | CLK to Q into 47 fF, Q_N open | 300.78 / 264.88 | 319.66 / 276.24 | -5.91 / -4.11 |
-| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 300.78 / 264.88 | 301.33 / 265.32 | -0.184 / -0.165 |
-| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 240.1 / 268.98 | 240.59 / 269.54 | -0.203 / -0.207 |
-| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.38 / 203.45 | 200.2 / 205.25 | -1.41 / -0.874 |
-| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.8 / 280.2 | 336.5 / 286.35 | -2.58 / -2.15 |
-| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.02 |
+| _07_/D | chain flop 1, CLK to Q | 240.72 / 211.28 | 251.45 / 218.05 | -4.27 / -3.11 |
+| _12_/D | chain flop 2, CLK to Q | 247.17 / 216.46 | 256.87 / 222.71 | -3.78 / -2.81 |
+| _06_/D | chain flop 3, CLK to Q | 243.67 / 213.44 | 253.46 / 219.64 | -3.86 / -2.82 |
+| latch_q | chain flop 3, then the open latch D to Q | 439.57 / 381.08 | 452.58 / 392.06 | -2.87 / -2.8 |
+| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 351.81 / 319.56 | 367.96 / 332.04 | -4.39 / -3.76 |
+| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.62 / 317.56 | 365.79 / 330.29 | -4.42 / -3.85 |
+| q_open | CLK to Q into 47 fF, Q_N open | 310.29 / 269.96 | 319.66 / 276.23 | -2.93 / -2.27 |
+| q_both | CLK to Q into 47 fF, Q_N into 47 fF | 310.29 / 269.96 | 301.32 / 265.32 | 2.98 / 1.75 |
+| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 239.83 / 268.6 | 240.59 / 269.53 | -0.316 / -0.344 |
+| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.38 / 203.45 | 200.2 / 205.24 | -1.41 / -0.874 |
+| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.8 / 280.2 | 336.5 / 286.34 | -2.58 / -2.14 |
+| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.03 |
 
 The seven SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the
-same commit, `doc/paths_CORNER.md`) agree as closely, and the Q_N-open path is again the worst:
+same commit, `doc/paths_CORNER.md`) agree as closely:
 
-| Corner | Worst end and edge | Worst error | Worst of the other ends | Worst SDF entry |
-|---|---|---|---|---|
-| tt_1p20V_25C | q_open rise | -5.91 % | -4.65 % (gated_q[0] rise) | 0.0004 % |
-| ss_1p08V_125C | q_open rise | -5.76 % | -4.76 % (gated_q[0] rise) | 0.0002 % |
-| ff_1p32V_m40C | q_open rise | -5.89 % | -3.73 % (gated_q[0] rise) | 0.0005 % |
+| Corner | Worst end and edge | Worst error | Worst SDF entry |
+|---|---|---|---|
+| tt_1p20V_25C | gated_q[1] rise | -4.42 % | 0.0004 % |
+| ss_1p08V_125C | gated_q[1] rise | -4.57 % | 0.0002 % |
+| ff_1p32V_m40C | _07_/D rise | -3.97 % | 0.0005 % |
 
-With the slow-ramp capacitances (commit 5386048) the clock gate's paths agreed within 0.77 percent and the chain
-within 1.24 percent, and at tt they now read 3.9 to 4.7 and 1.2 to 2.1 percent optimistic. The loads were too large
-then, and they hid part of the Q_N-open error of these flops, which `dfflibmap` maps with Q_N unconnected, so the
-rest of the gated paths' error is the flops' CLK-to-Q with Q_N open (Known limits, below). lockup/D, whose flop has
-no Q_N, moved from 2.06 and 2.66 percent pessimistic to 1.41 and 0.87 percent optimistic.
+q_open and q_both are the same table read at the same point, so their two errors show the class's spread at
+80 ps and 47 fF (Known limits, below). The flops of the chain and the gated flops, which `dfflibmap` maps with Q_N
+open, drive light loads, where the table with Q_N on 10 fF is up to 5 percent fast, and most of their paths' error
+is that.
 
 A corner that lacks a cell of `ci/committed.toml` is not timed, and `make paths` checks that each missing cell and
 each kit corner without libraries stands on `signoff/pending`.
 
 ### Known limits
 
-Liberty cannot say that Q's delay depends on Q_N's load, and it does (Design review, R3-1). The tables are made with
-both outputs loaded alike, as signoff loads them. With Q into 47 fF and Q_N open, CLK-to-Q of sg13g2_dfrbp_2 at
-80 ps clock slew takes 319.66 ps to rise and 276.24 ps to fall in ngspice, against 301.33 and 265.32 ps with Q_N
-loaded alike (6.1 and 4.1 percent slower) and 300.78 and 264.88 ps from the table. OpenSTA is thus 5.91 percent
-optimistic on that path at tt_1p20V_25C, 5.76 percent at ss_1p08V_125C and 5.89 percent at ff_1p32V_m40C
-(`make paths` on commit 95728ae). The flops that `dfflibmap` maps leave Q_N open too, so the same effect makes the
-chain and the gated flops 1 to 5 percent optimistic with their light loads.
+Liberty indexes a delay table by its own output's load, and CLK-to-Q of sg13g2_dfrbp_2 moves with Q_N's load: a
+lightly loaded Q_N swings fast, and its Miller charge loads the node it shares with Q. At tt_1p20V_25C with an
+18.6 ps clock edge and Q on 1 fF, Q rises in 221.27 ps with Q_N open and in 200.08 ps with Q_N on its
+max_capacitance of 0.6 pF. Their ratio, 1.1059, is above 1.05 / 0.95 = 1.1053, so no one table value lies within
+5 percent of both ends. This class of arcs, the delay of Q against direct runs with Q_N anywhere from open to its
+max_capacitance, is therefore held to the specification's wider bound, at 6 percent or 2 ps. With both outputs
+loaded alike, as the tables were made before, the same test found CLK-to-Q up to 10.04 percent pessimistic and
+6.13 percent optimistic (commit dc09bf3).
+
+The tables are made with Q_N on 10 fF, the load that splits the two ends at that point (-5.02 and +5.04 percent),
+and Q's tables are refined to 0.5 percent or 1 ps, so that interpolation takes little of the bound (How a cell is
+characterised, above). `OtherOutputLoad.QWithinTheClassBandFromQnOpenToItsMaxCapacitance` runs our own decks at
+every kit corner, 18 CLK-to-Q points and 5 RESET_B-to-Q points a corner with Q_N open or at 0.6 pF, and holds each
+to the bound. RESET_B to Q is the slowest of the clear arc's four side states. On the libraries of commit 1e457cb
+the worst of its 123 comparisons is +5.40 percent (tt_1p20V_25C, 18.6 ps, Q on 12.45 fF, Q_N at 0.6 pF, rise), the
+most optimistic -5.02 percent, and 9 are past 5 percent, all with Q_N at 0.6 pF at the 18.6 ps edge. RESET_B to Q
+lies within -4.58 and +4.03 percent. A light Q_N load makes every table slightly optimistic and a heavy one
+pessimistic, by up to these figures.
+
+signoff loads both outputs alike and holds each table to 5 percent, which these tables meet. At the grid point of
+the widest spread (18.6 ps, 1 fF) the table is 4.6 percent faster than a run with both outputs on 1 fF, so that
+check has little margin there. Q_N's own tables moved by less than 0.5 percent with Q's load in a sweep of 576
+runs of a scratch deck outside the tree, which also chose the 10 fF. The test does not cover Q_N.
+sg13g2_sdfbbp_1, the other cell with two outputs, keeps both alike, and no test loads its Q_N open or at its
+max_capacitance. The load was chosen at the kit corners only. No low-voltage library has been made, and the
+10 fF has not been checked there.
 
 The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need
 slews of their own in the bench, because their index is scaled by the corner's slower edges.
@@ -826,6 +854,12 @@ the committed value there ends elsewhere, so the verdicts of the cell are not mo
 points, and the search's claim to reproduce its value from any start does not hold there. Tables that passed the
 check's verdict pairs fail it the same way: the CLK pulse widths of sg13g2_sdfbbp_1 at ff_1p32V_m40C, by 5.17 ps at
 2507 ps slew (high, against a resolution of 4.35 ps) and 1.11 ps at 18.6 ps (low).
+
+The delay, transition, internal-power, capacitance and leakage tables of sg13g2_dfrbp_2 were then made again at
+every kit corner for the fixed Q_N load (Known limits, above), with `--keep-constraints` on 8 workers, in one to
+two and a half minutes a pass. Every constraint table was kept after its verdict pairs, so the table above still
+describes them, and so does each corner's gate report. The passes of commits 36ee7c6 and 1e457cb simulated 11,331
+runs at tt_1p20V_25C, 9,081 at ss_1p08V_125C and 10,901 at ff_1p32V_m40C, and took the rest from the cache.
 
 Every library passed `signoff run signoff/overdrive.toml --only liberty,arcs,reference` before it was committed.
 

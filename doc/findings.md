@@ -1,6 +1,6 @@
 # Findings against the shipped tables
 
-Written by overdrive-audit findings from make findings on the committed libraries at commit 95728ae. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
+Written by overdrive-audit findings from make findings on the committed libraries at commit 1e457cb. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
 
 | Corner | Cells compared |
 |---|---|
@@ -25,9 +25,9 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 
 | Corner | Class | Points | Median error | 90th percentile of abs error | Optimistic | Pessimistic | Sign differs | Missing from ours | Missing from the kit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | clock to output | 2156 | -2.28 % | 5.82 % | 0 | 0 | 0 | 0 | 0 |
+| tt_1p20V_25C | clock to output | 2156 | -2.22 % | 5.7 % | 0 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | data to output | 588 | -1.12 % | 4.56 % | 0 | 0 | 0 | 0 | 0 |
-| tt_1p20V_25C | reset and set to output | 882 | -1.63 % | 5.96 % | 11 | 0 | 0 | 0 | 0 |
+| tt_1p20V_25C | reset and set to output | 882 | -1.57 % | 5.96 % | 11 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | setup | 368 | 13.5 ps | 58.7 ps | 217 | 4 | 4 | 0 | 0 |
 | tt_1p20V_25C | hold | 368 | 3.54 ps | 58.5 ps | 112 | 28 | 3 | 0 | 0 |
 | tt_1p20V_25C | recovery | 80 | 17.8 ps | 49.9 ps | 53 | 1 | 0 | 0 | 0 |
@@ -36,9 +36,9 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 | tt_1p20V_25C | pin capacitance | 66 | -4.65 % | 24.8 % | 9 | 3 | 0 | 0 | 0 |
 | tt_1p20V_25C | internal power | 2065 | 27.2 % | 212 % | 1123 | 606 | 0 | 699 | 652 |
 | tt_1p20V_25C | leakage | 74 | -6.29 % | 7.14 % | 0 | 0 | 0 | 4 | 100 |
-| ss_1p08V_125C | clock to output | 2156 | -2.17 % | 5.94 % | 0 | 0 | 0 | 0 | 0 |
+| ss_1p08V_125C | clock to output | 2156 | -2.07 % | 5.78 % | 0 | 0 | 0 | 0 | 0 |
 | ss_1p08V_125C | data to output | 588 | -0.899 % | 4.01 % | 0 | 0 | 0 | 0 | 0 |
-| ss_1p08V_125C | reset and set to output | 882 | -1.08 % | 5.71 % | 14 | 0 | 0 | 0 | 0 |
+| ss_1p08V_125C | reset and set to output | 882 | -1.03 % | 5.82 % | 14 | 0 | 0 | 0 | 0 |
 | ss_1p08V_125C | setup | 368 | 16.6 ps | 72.8 ps | 232 | 10 | 4 | 0 | 0 |
 | ss_1p08V_125C | hold | 368 | -0.424 ps | 75.8 ps | 115 | 63 | 6 | 0 | 0 |
 | ss_1p08V_125C | recovery | 80 | 13.8 ps | 58.3 ps | 45 | 6 | 1 | 0 | 0 |
@@ -47,16 +47,16 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 | ss_1p08V_125C | pin capacitance | 66 | -2.83 % | 26 % | 12 | 4 | 0 | 0 | 0 |
 | ss_1p08V_125C | internal power | 2065 | 28.3 % | 164 % | 1106 | 577 | 0 | 699 | 652 |
 | ss_1p08V_125C | leakage | 74 | -1.1 % | 3.13 % | 1 | 0 | 0 | 4 | 100 |
-| ff_1p32V_m40C | clock to output | 2156 | -2.6 % | 6.04 % | 0 | 0 | 0 | 0 | 0 |
+| ff_1p32V_m40C | clock to output | 2156 | -2.52 % | 5.92 % | 0 | 0 | 0 | 0 | 0 |
 | ff_1p32V_m40C | data to output | 588 | -1.32 % | 4.46 % | 0 | 0 | 0 | 0 | 0 |
-| ff_1p32V_m40C | reset and set to output | 882 | -1.85 % | 5.55 % | 12 | 0 | 0 | 0 | 0 |
+| ff_1p32V_m40C | reset and set to output | 882 | -1.75 % | 5.62 % | 12 | 0 | 0 | 0 | 0 |
 | ff_1p32V_m40C | setup | 368 | 13.4 ps | 46.4 ps | 210 | 2 | 3 | 0 | 0 |
 | ff_1p32V_m40C | hold | 368 | 0.133 ps | 44 ps | 63 | 23 | 2 | 0 | 0 |
 | ff_1p32V_m40C | recovery | 80 | 13 ps | 67.2 ps | 51 | 2 | 0 | 0 | 0 |
 | ff_1p32V_m40C | removal | 80 | -5.14 ps | 17.4 ps | 10 | 0 | 0 | 0 | 0 |
 | ff_1p32V_m40C | pulse width | 60 | -1.17e+03 ps | 3.79e+03 ps | 0 | 47 | 0 | 0 | 0 |
 | ff_1p32V_m40C | pin capacitance | 66 | 0.572 % | 27.1 % | 16 | 3 | 0 | 0 | 0 |
-| ff_1p32V_m40C | internal power | 2065 | 25.8 % | 244 % | 1132 | 578 | 0 | 699 | 652 |
+| ff_1p32V_m40C | internal power | 2065 | 25.7 % | 244 % | 1132 | 578 | 0 | 699 | 652 |
 | ff_1p32V_m40C | leakage | 74 | -3.83 % | 4.62 % | 0 | 0 | 0 | 4 | 100 |
 
 ## Worst findings
@@ -65,9 +65,9 @@ The three largest errors of each arc class that are not kept, at each corner.
 
 | Corner | Cell | Arc | Point | Shipped | Ours | Error | Action |
 |---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 26.142 ps | 35.859 ps | 37.17 % | shipped optimistic |
-| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 26.151 ps | 35.805 ps | 36.92 % | shipped optimistic |
-| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 26.152 ps | 35.78 ps | 36.81 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 26.142 ps | 35.822 ps | 37.03 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 26.151 ps | 35.823 ps | 36.98 % | shipped optimistic |
+| tt_1p20V_25C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 26.152 ps | 35.775 ps | 36.8 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 316.54 ps | 821.8 ps | 505.3 ps | shipped optimistic |
 | tt_1p20V_25C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 1263 ps | 181.6 ps | 431.69 ps | 250.1 ps | shipped optimistic |
 | tt_1p20V_25C | sg13g2_sdfrbpq_1 | SCE against CLK setup_rising fall_constraint | 18.6 ps, 2507 ps | -58.536 ps | 89.169 ps | 147.7 ps | sign differs |
@@ -89,9 +89,9 @@ The three largest errors of each arc class that are not kept, at each corner.
 | tt_1p20V_25C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 108 fF | -0.019401 fJ | 26.065 fJ | 2608 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 64.8 fF | 0.0016 fJ | 26.038 fJ | 2604 % | shipped optimistic |
 | tt_1p20V_25C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 39 fF | -0.028102 fJ | 26.005 fJ | 2603 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 41.076 ps | 58.514 ps | 42.45 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 41.106 ps | 58.528 ps | 42.38 % | shipped optimistic |
-| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 41.108 ps | 58.511 ps | 42.34 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 41.076 ps | 58.508 ps | 42.44 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 41.106 ps | 58.527 ps | 42.38 % | shipped optimistic |
+| ss_1p08V_125C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 41.108 ps | 58.505 ps | 42.32 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 394.79 ps | 910.56 ps | 515.8 ps | shipped optimistic |
 | ss_1p08V_125C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 1263 ps | 233.03 ps | 485.67 ps | 252.6 ps | shipped optimistic |
 | ss_1p08V_125C | sg13g2_sdfrbpq_1 | SCE against CLK setup_rising fall_constraint | 18.6 ps, 2507 ps | -39.647 ps | 184.12 ps | 223.8 ps | sign differs |
@@ -114,9 +114,9 @@ The three largest errors of each arc class that are not kept, at each corner.
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 64.8 fF | 0.1615 fJ | 17.705 fJ | 1754 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_dllrq_1 | D to Q internal_power fall_power | 2507 ps, 39 fF | 0.1421 fJ | 17.678 fJ | 1754 % | shipped optimistic |
 | ss_1p08V_125C | sg13g2_sdfbbp_1 | leakage_power value when !Q & !SCE & CLK & D & Q_N & RESET_B & SCD & SET_B | - | 3731.1 pW | 4110.7 pW | 10.18 % | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 18.357 ps | 24.626 ps | 34.15 % | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 18.382 ps | 24.642 ps | 34.05 % | shipped optimistic |
-| ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 18.462 ps | 24.613 ps | 33.31 % | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 18.6 ps, 1 fF | 18.357 ps | 24.625 ps | 34.15 % | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 96.6 ps, 1 fF | 18.382 ps | 24.639 ps | 34.04 % | shipped optimistic |
+| ff_1p32V_m40C | sg13g2_dfrbp_2 | RESET_B to Q_N preset rise_transition | 174 ps, 1 fF | 18.462 ps | 24.611 ps | 33.3 % | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 2507 ps | 284.16 ps | 675.63 ps | 391.5 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_sdfbbp_1 | SET_B against RESET_B non_seq_setup_rising rise_constraint | 18.6 ps, 1263 ps | 158.45 ps | 352.06 ps | 193.6 ps | shipped optimistic |
 | ff_1p32V_m40C | sg13g2_dlhq_1 | D against GATE setup_falling rise_constraint | 18.6 ps, 2507 ps | 114.16 ps | 237.8 ps | 123.6 ps | shipped optimistic |

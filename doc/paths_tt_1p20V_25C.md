@@ -1,46 +1,46 @@
 # Timed paths at tt_1p20V_25C
 
-Written by overdrive-audit paths from make paths on commit 95728ae.
+Written by overdrive-audit paths from make paths on commit 1e457cb.
 
-OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_tt_1p20V_25C.lib, 12 cells, clock slew 80 ps, half period 1780 ps, ngspice run afresh.
+OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_tt_1p20V_25C.lib, 12 cells, clock slew 80 ps, half period 1759 ps, ngspice run afresh.
 Delays are from the launching clock edge at the clock port; slews are printed and not gated.
 
 | End | Edge | Launch | Start | STA delay (ps) | ngspice delay (ps) | Error (%) | Crossings | STA slew (ps) | ngspice slew (ps) |
 |---|---|---|---|---|---|---|---|---|---|
-| _07_/D | rise | rise | _10_/Q | 248.32 | 251.46 | -1.25 | 2 | 23.582 | 22.928 |
-| _07_/D | fall | rise | _10_/Q | 215.38 | 218.05 | -1.22 | 3 | 19.428 | 19.638 |
-| _12_/D | rise | rise | _11_/Q | 251.62 | 256.87 | -2.05 | 3 | 28.478 | 27.139 |
-| _12_/D | fall | rise | _11_/Q | 218.35 | 222.71 | -1.96 | 2 | 22.912 | 23.002 |
-| _06_/D | rise | rise | _12_/Q | 249.66 | 253.46 | -1.5 | 2 | 25.575 | 24.597 |
-| _06_/D | fall | rise | _12_/Q | 216.49 | 219.64 | -1.43 | 2 | 20.731 | 20.773 |
-| gated_q[0] | rise | rise | _07_/Q | 350.86 | 367.96 | -4.65 | 3 | 38.597 | 36.642 |
-| gated_q[0] | fall | rise | _07_/Q | 318.84 | 332.04 | -3.98 | 2 | 31.655 | 31.076 |
-| gated_q[1] | rise | rise | _08_/Q | 349.75 | 365.79 | -4.38 | 2 | 36.675 | 34.359 |
-| gated_q[1] | fall | rise | _08_/Q | 317.27 | 330.29 | -3.94 | 2 | 29.818 | 29.196 |
-| latch_q | rise | rise | _06_/Q | 445 | 452.57 | -1.67 | 2 | 49.556 | 49.423 |
-| latch_q | fall | rise | _06_/Q | 383.79 | 392.07 | -2.11 | 2 | 40.305 | 39.526 |
-| lockup_q | rise | fall | lockup/Q | 250.07 | 255.34 | -2.06 | 2 | 54.87 | 53.439 |
-| lockup_q | fall | fall | lockup/Q | 199.92 | 204.05 | -2.02 | 2 | 41.512 | 40.871 |
-| q_both | rise | rise | both/Q | 300.78 | 301.33 | -0.184 | 2 | 103.46 | 103.4 |
-| q_both | fall | rise | both/Q | 264.88 | 265.32 | -0.165 | 2 | 80.646 | 80.578 |
-| q_open | rise | rise | _09_/Q | 300.78 | 319.66 | -5.91 | 2 | 103.46 | 103.17 |
-| q_open | fall | rise | _09_/Q | 264.88 | 276.24 | -4.11 | 1 | 80.646 | 80.447 |
-| qn_both | rise | rise | both/Q_N | 240.1 | 240.59 | -0.203 | 2 | 113.52 | 113.41 |
-| qn_both | fall | rise | both/Q_N | 268.98 | 269.54 | -0.207 | 2 | 108.73 | 108.67 |
-| lockup/D | rise | rise | scan_first/Q | 197.38 | 200.2 | -1.41 | 2 | 37.122 | 38.502 |
-| lockup/D | fall | rise | scan_first/Q | 203.45 | 205.25 | -0.874 | 2 | 31.617 | 32.519 |
+| _07_/D | rise | rise | _10_/Q | 240.72 | 251.45 | -4.27 | 2 | 25.254 | 22.948 |
+| _07_/D | fall | rise | _10_/Q | 211.28 | 218.05 | -3.11 | 3 | 20.263 | 19.638 |
+| _12_/D | rise | rise | _11_/Q | 247.17 | 256.87 | -3.78 | 3 | 29.301 | 27.14 |
+| _12_/D | fall | rise | _11_/Q | 216.46 | 222.71 | -2.81 | 2 | 23.663 | 22.988 |
+| _06_/D | rise | rise | _12_/Q | 243.67 | 253.46 | -3.86 | 2 | 26.966 | 24.602 |
+| _06_/D | fall | rise | _12_/Q | 213.44 | 219.64 | -2.82 | 2 | 21.579 | 20.772 |
+| gated_q[0] | rise | rise | _07_/Q | 351.81 | 367.96 | -4.39 | 3 | 38.728 | 36.641 |
+| gated_q[0] | fall | rise | _07_/Q | 319.56 | 332.04 | -3.76 | 2 | 31.842 | 31.069 |
+| gated_q[1] | rise | rise | _08_/Q | 349.62 | 365.79 | -4.42 | 2 | 36.812 | 34.401 |
+| gated_q[1] | fall | rise | _08_/Q | 317.56 | 330.29 | -3.85 | 2 | 30.128 | 29.196 |
+| latch_q | rise | rise | _06_/Q | 439.57 | 452.58 | -2.87 | 2 | 49.556 | 49.454 |
+| latch_q | fall | rise | _06_/Q | 381.08 | 392.06 | -2.8 | 2 | 40.305 | 39.525 |
+| lockup_q | rise | fall | lockup/Q | 250.07 | 255.34 | -2.06 | 2 | 54.87 | 53.435 |
+| lockup_q | fall | fall | lockup/Q | 199.92 | 204.05 | -2.03 | 2 | 41.512 | 40.888 |
+| q_both | rise | rise | both/Q | 310.29 | 301.32 | 2.98 | 2 | 103.99 | 103.4 |
+| q_both | fall | rise | both/Q | 269.96 | 265.32 | 1.75 | 2 | 80.984 | 80.578 |
+| q_open | rise | rise | _09_/Q | 310.29 | 319.66 | -2.93 | 2 | 103.99 | 103.17 |
+| q_open | fall | rise | _09_/Q | 269.96 | 276.23 | -2.27 | 1 | 80.984 | 80.446 |
+| qn_both | rise | rise | both/Q_N | 239.83 | 240.59 | -0.316 | 2 | 113.51 | 113.41 |
+| qn_both | fall | rise | both/Q_N | 268.6 | 269.53 | -0.344 | 2 | 108.56 | 108.67 |
+| lockup/D | rise | rise | scan_first/Q | 197.38 | 200.2 | -1.41 | 2 | 37.122 | 38.512 |
+| lockup/D | fall | rise | scan_first/Q | 203.45 | 205.24 | -0.874 | 2 | 31.617 | 32.518 |
 | scan_q | rise | rise | scan_second/Q | 327.8 | 336.5 | -2.58 | 2 | 50.839 | 50.483 |
-| scan_q | fall | rise | scan_second/Q | 280.2 | 286.35 | -2.15 | 1 | 41.478 | 40.411 |
+| scan_q | fall | rise | scan_second/Q | 280.2 | 286.34 | -2.14 | 1 | 41.478 | 40.405 |
 
-Worst error -5.91 % at q_open rise, against a limit of 10 %: pass.
+Worst error -4.42 % at gated_q[1] rise, against a limit of 10 %: pass.
 
 SDF entries against the library tables at the stated slews and the net's load (limit 0.1 %):
 
 | Entry | SDF (ps) | Table (ps) | Error (%) |
 |---|---|---|---|
-| IOPATH _09_ CLK Q rise | 300.78 | 300.78 | 0.000112 |
-| IOPATH _09_ CLK Q fall | 264.88 | 264.89 | 0.000142 |
-| IOPATH _09_ RESET_B Q fall | 354.26 | 354.26 | 3.7e-05 |
+| IOPATH _09_ CLK Q rise | 310.29 | 310.29 | 9.57e-05 |
+| IOPATH _09_ CLK Q fall | 269.96 | 269.96 | 0.000145 |
+| IOPATH _09_ RESET_B Q fall | 363.44 | 363.44 | 3.74e-05 |
 | SETUP _10_ (posedge D) (posedge CLK) | 124.84 | 124.84 | 0.000354 |
 | SETUP _10_ (negedge D) (posedge CLK) | 124.69 | 124.69 | 0.000156 |
 | SETUP scan_second (posedge SET_B) (posedge RESET_B) | 114.15 | 114.15 | 1.28e-07 |
