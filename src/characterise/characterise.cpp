@@ -926,8 +926,8 @@ double state_leakage(const measure::Observations& first, const measure::Observat
 }
 
 double run_energy(const measure::Observations& run, const DeckContext& context, double window_start, double load,
-                  double leakage_power, const std::string& measured) {
-  return charge_of(run, context, window_start, load, measured).energy(context.corner->vdd, leakage_power);
+                  double leakage_power) {
+  return charge_of(run, context, window_start, load, "").energy(context.corner->vdd, leakage_power);
 }
 
 size_t slowest(const std::vector<double>& delays) {

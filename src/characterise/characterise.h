@@ -106,8 +106,8 @@ double state_leakage(const measure::Observations& first, const measure::Observat
                      const DeckContext& context, const TimeAxis& axis);
 
 // Internal energy of one delay run from its window start on: VDD's energy less the leakage over the window and the
-// C VDD^2 of every output load the run charged, the outputs loaded as output_loads gives for `measured`
+// C VDD^2 of every output load the run charged, every output on `load`
 double run_energy(const measure::Observations& run, const DeckContext& context, double window_start, double load,
-                  double leakage_power, const std::string& measured = "");
+                  double leakage_power);
 
 }  // namespace overdrive::characterise
