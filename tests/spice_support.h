@@ -3,6 +3,7 @@
 #include <array>
 #include <cstdio>
 #include <filesystem>
+#include <fstream>
 #include <regex>
 #include <string>
 
@@ -27,7 +28,13 @@ inline std::filesystem::path fresh(const std::string& name) {
 // Runs a hand-written deck in the ngspice program and returns its printed output
 inline std::string run_ngspice(const std::filesystem::path& deck, const std::filesystem::path& folder) {
   auto kit = overdrive::spice::Kit::open("ihp-sg13g2");
-  std::filesystem::copy_file(kit.spiceinit, folder / ".spiceinit", std::filesystem::copy_options::overwrite_existing);
+  // The kit's .spiceinit, then one thread: ngspice's default of two has a second thread spin beside the first
+  {
+    std::ifstream from(kit.spiceinit);
+    std::ofstream to(folder / ".spiceinit");
+    to << from.rdbuf() << "\nset num_threads=1\n";
+    if (!from || !to) overdrive::fail("cannot write " + (folder / ".spiceinit").string());
+  }
   auto command = "cd '" + folder.string() + "' && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b '" + deck.string() + "' 2>&1";
   std::string output;
   FILE* pipe = ::popen(command.c_str(), "r");
