@@ -345,7 +345,7 @@ groups, as OpenSTA's `report_power` does, counts that edge's internal energy twi
 sg13g2_dfrbp_2 come from different runs, each with the other output on 10 fF, and each run takes out the C VDD^2 of
 every output it charges on that output's own load. At tt_1p20V_25C their rise plus fall from CLK at 18.6 ps and
 1 fF is 62.21 fJ for Q and 62.61 fJ for Q_N, where signoff's run with both outputs on 1 fF gives 62.16 fJ (signoff
-run on the libraries of commit 36ee7c6).
+run on the libraries of commit 1e457cb).
 
 An energy of a femtojoule or less is set by the window more than by the edge. Floating nodes keep drawing charge
 for microseconds after an edge, and our window ends 12 time units after it, so the SCD pin of sg13g2_sdfrbpq_1
@@ -610,14 +610,14 @@ each kit corner without libraries stands on `signoff/pending`.
 
 ### Known limits
 
-Liberty indexes a delay table by its own output's load, and CLK-to-Q of sg13g2_dfrbp_2 moves with Q_N's load: a
-lightly loaded Q_N swings fast, and its Miller charge loads the node it shares with Q. At tt_1p20V_25C with an
-18.6 ps clock edge and Q on 1 fF, Q rises in 221.27 ps with Q_N open and in 200.08 ps with Q_N on its
-max_capacitance of 0.6 pF. Their ratio, 1.1059, is above 1.05 / 0.95 = 1.1053, so no one table value lies within
-5 percent of both ends. This class of arcs, the delay of Q against direct runs with Q_N anywhere from open to its
-max_capacitance, is therefore held to the specification's wider bound, at 6 percent or 2 ps. With both outputs
-loaded alike, as the tables were made before, the same test found CLK-to-Q up to 10.04 percent pessimistic and
-6.13 percent optimistic (commit dc09bf3).
+Liberty indexes a delay table by its own output's load, and CLK-to-Q of sg13g2_dfrbp_2 moves with Q_N's load (Design
+review, R3-1): a lightly loaded Q_N swings fast, and its Miller charge loads the node it shares with Q. At
+tt_1p20V_25C with an 18.6 ps clock edge and Q on 1 fF, Q rises in 221.27 ps with Q_N open and in 200.08 ps with Q_N
+on its max_capacitance of 0.6 pF. Their ratio, 1.1059, is above 1.05 / 0.95 = 1.1053, so no one table value lies
+within 5 percent of both ends. This class of arcs, the delay of Q against direct runs with Q_N anywhere from open to
+its max_capacitance, is therefore held to the specification's wider bound, at 6 percent or 2 ps. With both outputs
+loaded alike, as the tables were made before, the same test found CLK-to-Q up to 10.04 percent pessimistic and 6.13
+percent optimistic (commit dc09bf3).
 
 The tables are made with Q_N on 10 fF, the load that splits the two ends at that point (-5.02 and +5.04 percent),
 and Q's tables are refined to 0.5 percent or 1 ps, so that interpolation takes little of the bound (How a cell is
@@ -631,11 +631,11 @@ pessimistic, by up to these figures.
 
 signoff loads both outputs alike and holds each table to 5 percent, which these tables meet. At the grid point of
 the widest spread (18.6 ps, 1 fF) a Q_N on 1 fF is near the open end, so that check has little margin there: the
-fresh review of this change put the table 4.61 percent below such a run, in a probe of its own outside the tree. Q_N's own tables moved by less than 0.5 percent with Q's load in a sweep of 576
-runs of a scratch deck outside the tree, which also chose the 10 fF. The test does not cover Q_N.
-sg13g2_sdfbbp_1, the other cell with two outputs, keeps both alike, and no test loads its Q_N open or at its
-max_capacitance. The load was chosen at the kit corners only. No low-voltage library has been made, and the
-10 fF has not been checked there.
+fresh review of this change put the table 4.61 percent below such a run, in a probe of its own outside the tree.
+Q_N's own tables moved by less than 0.5 percent with Q's load in a sweep of 576 runs of a scratch deck outside the
+tree, which also chose the 10 fF. The test does not cover Q_N. sg13g2_sdfbbp_1, the other cell with two outputs,
+keeps both alike, and no test loads its Q_N open or at its max_capacitance. The load was chosen at the kit corners
+only. No low-voltage library has been made, and the 10 fF has not been checked there.
 
 The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need
 slews of their own in the bench, because their index is scaled by the corner's slower edges.
@@ -694,11 +694,11 @@ have varied by 10 percent or more in total time, so a stage's time here is good 
 | signoff, low-voltage corners | not built | | 8 min |
 | total | 1,061 s (17.7 min) | 884 s (14.7 min) | 57 min |
 
-The tests took 386 s on commit 3508575 and 474 s on commit 5e5b950. Every hand-written deck now runs ngspice on
-one thread where it ran two, which we take to be most of the difference, though it was not timed alone. Of signoff's 257 s, logic took 116 s, the arcs of the three corners 184 s and the two faults
-72 s, partly at once.
-Each fault's build compiles only the unity unit that its patch touches, at the flags of `make build`, and takes the
-rest from ccache, which the main build filled.
+The tests took 386 s on commit 3508575 and 474 s on commit 5e5b950. Every hand-written deck now runs ngspice on one
+thread where it ran two, which we take to be most of the difference, though it was not timed alone. Of signoff's 257
+s, logic took 116 s, the arcs of the three corners 184 s and the two faults 72 s, partly at once. Each fault's build
+compiles only the unity unit that its patch touches, at the flags of `make build`, and takes the rest from ccache,
+which the main build filled.
 
 The sample's 8,230 runs are 1,886 of delay and transition, 288 of input power, 36 of leakage, 21 of pin
 capacitance, 4 of the probe and 5,995 of constraints, the snapshot runs (one per deck and held state) among them.
