@@ -176,12 +176,13 @@ up most of the delay, and 1 fF moves it by only about 3 percent. The same check 
 ff (40 ps), run once outside CI with a small driver program, gave 0.61 to 0.72 and 1.19 to 1.70 percent for the new
 values and 3.34 to 3.97 and 3.73 to 4.67 percent for the old ones.
 
-D of sg13g2_sdfbbp_1 at ss_1p08V_125C has no stated slew that meets both checks. It reads 1.465 fF rise and
-1.395 fF fall at 70 ps, and signoff's charge over the whole swing (2.021 fF) needs at least 1.497 fF, which the
-rise reaches only near 105 ps and the fall not by 125 ps, past the 101.4 ps that buf_1 can give the pin. It keeps the slow ramp of 10 time
-units (`slow_ramp_pins` in `grids/corners.toml`, 2.396 fF), which passes signoff and loads the buffer 2.90 and
-2.97 percent slower than the real pin at 70 ps, and it stands on `signoff/pending` with both figures. No `rise_capacitance_range` or `fall_capacitance_range`
-is written, because OpenSTA 3.1 takes the range's maximum in its late analysis in place of `rise_capacitance`.
+D of sg13g2_sdfbbp_1 at ss_1p08V_125C has no stated slew that meets both checks. It reads 1.465 fF rise and 1.395 fF
+fall at 70 ps, and signoff's charge over the whole swing (2.021 fF) needs at least 1.497 fF, which the rise reaches
+only near 105 ps and the fall not by 125 ps, past the 101.4 ps that buf_1 can give the pin. It keeps the slow ramp
+of 10 time units (`slow_ramp_pins` in `grids/corners.toml`, 2.396 fF), which passes signoff and loads the buffer
+2.90 and 2.97 percent slower than the real pin, with the buffer's input ramp set so that the pin moves in 70 ps, and
+it stands on `signoff/pending` with both figures. No `rise_capacitance_range` or `fall_capacitance_range` is
+written, because OpenSTA 3.1 takes the range's maximum in its late analysis in place of `rise_capacitance`.
 
 ### Constraints and pulse widths
 
@@ -327,7 +328,8 @@ the end of its settle time,
 where Q(VDD) is the charge the VDD source delivered and P(leakage) the cell's mean leakage (cell_leakage_power).
 Only an output that rose through VDD/2 had its load charged from VDD. The C VDD^2 is taken out whole, so the
 library's internal energy plus the tool's switching energy (half C VDD^2 a transition) adds up to what the supply
-delivered over a cycle.
+delivered over a cycle when the data changes only while CLK is low. A falling CLK edge in a state whose next state
+differs from Q has no group, so a design whose data changes while CLK is high is under-counted.
 
 | Group | Runs | Table |
 |---|---|---|
@@ -337,7 +339,8 @@ delivered over a cycle.
 
 An input's groups carry the levels of every other pin in their `when`, so a power tool weighs each state's energy
 by how often the cell sits in it. A clock pin of a flop gets no group for a state in which its edge captures a new
-value, because that energy is in the output's group.
+value, because that energy is in the output's group. Its falling edge in such a state captures nothing and still
+draws energy, which the library does not hold.
 
 Where one edge moves two outputs (Q and Q_N of sg13g2_dfrbp_2 on a CLK edge, or on RESET_B), each output's group
 holds the energy of the whole run, as signoff reads each group against the whole run. A tool that adds both
