@@ -5,14 +5,13 @@
 #include <cstdio>
 #include <fstream>
 #include <future>
-#include <iostream>
 #include <map>
-#include <optional>
 #include <string>
 #include <vector>
 
 #include <gtest/gtest.h>
 
+#include "characterise/characterise.h"
 #include "characterise/corner.h"
 #include "characterise/refine.h"
 #include "core/error.h"
@@ -20,7 +19,6 @@
 #include "liberty/parser.h"
 #include "paths/paths.h"
 #include "spice/deck.h"
-#include "spice/simulator.h"
 #include "spice_support.h"
 #include "support.h"
 
@@ -39,7 +37,8 @@ struct Comparison {
   std::string what;
   double table = 0;
   double direct = 0;
-  std::string at;  // corner, slew, Q load and edge, shared by the Q_N-open and Q_N-at-max runs of one point
+  std::string point;  // corner, arc, slew and Q load, shared by the Q_N-open and Q_N-at-max runs
+  bool q_n_open = false;
   double error_pct() const { return 100 * (table - direct) / direct; }
 };
 
@@ -59,14 +58,6 @@ size_t worst_of(const std::vector<Comparison>& comparisons, const characterise::
     }
   }
   return worst;
-}
-
-// The slowest of a point's side states, as the table keeps it
-double slowest(const std::vector<double>& delays) {
-  if (delays.empty()) fail("no side state to take the slowest of");
-  double result = delays.front();
-  for (double delay : delays) result = std::max(result, delay);
-  return result;
 }
 
 struct QTables {
@@ -174,8 +165,7 @@ std::vector<Comparison> compare_corner(const std::string& corner_name) {
     std::snprintf(at, sizeof at, "%s, %s, slew %.4g ps, Q %.4g fF", corner_name.c_str(), arc.c_str(), point.slew * 1e12,
                   point.q_load * 1e15);
     std::string end = point.q_n_open ? "open" : "at max_capacitance";
-    result.push_back({std::string(at) + ", Q_N " + end + " (" + point.why + ")", table, direct,
-                      std::string(at) + "|" + (point.q_n_open ? "open" : "max")});
+    result.push_back({std::string(at) + ", Q_N " + end + " (" + point.why + ")", table, direct, at, point.q_n_open});
   };
 
   for (size_t p = 0; p < clock_points.size(); ++p) {
@@ -203,7 +193,7 @@ std::vector<Comparison> compare_corner(const std::string& corner_name) {
         auto name = "reset" + std::to_string(p) + "_" + std::to_string(2 * clock_low + data_low);
         delays.push_back(measured(run_deck(folder, name, reset_deck.fill(values)), "fall_delay"));
       }
-    add(point, "RESET_B to Q fall", tables.clear.at(point.slew, point.q_load), slowest(delays));
+    add(point, "RESET_B to Q fall", tables.clear.at(point.slew, point.q_load), delays[characterise::slowest(delays)]);
   }
   return result;
 }
@@ -223,24 +213,16 @@ TEST(OtherOutputLoad, ClassBandJustPastEachLimit) {
 
 // Unequal errors in both orders, of both signs, and a comparison that can't be judged
 TEST(OtherOutputLoad, WorstOfUnequalComparisonsInBothOrders) {
-  Comparison small{"small", 102e-12, 100e-12, ""}, large{"large", 300e-12, 315e-12, ""};
+  Comparison small{"small", 102e-12, 100e-12, "", false}, large{"large", 300e-12, 315e-12, "", false};
   EXPECT_EQ(worst_of({small, large}, class_band), 1u);
   EXPECT_EQ(worst_of({large, small}, class_band), 0u);
   // 1.5 ps on 20 ps uses 75 percent of the 2 ps floor; 4 ps on 100 ps uses 67 percent of 6 ps
-  Comparison floor{"floor", 21.5e-12, 20e-12, ""}, relative{"relative", 96e-12, 100e-12, ""};
+  Comparison floor{"floor", 21.5e-12, 20e-12, "", false}, relative{"relative", 96e-12, 100e-12, "", false};
   EXPECT_EQ(worst_of({floor, relative}, class_band), 0u);
   EXPECT_EQ(worst_of({relative, floor}, class_band), 1u);
   EXPECT_THROW(worst_of({}, class_band), Error);
-  EXPECT_THROW(worst_of({{"nan", std::nan(""), 1e-10, ""}}, class_band), Error);
-  EXPECT_THROW(worst_of({{"zero", 1e-10, 0, ""}}, class_band), Error);
-}
-
-// The slowest side state, whichever order the states come in
-TEST(OtherOutputLoad, SlowestOfUnequalSideStatesInBothOrders) {
-  EXPECT_DOUBLE_EQ(slowest({300e-12, 320e-12, 310e-12}), 320e-12);
-  EXPECT_DOUBLE_EQ(slowest({320e-12, 300e-12}), 320e-12);
-  EXPECT_DOUBLE_EQ(slowest({300e-12, 320e-12}), 320e-12);
-  EXPECT_THROW(slowest({}), Error);
+  EXPECT_THROW(worst_of({{"nan", std::nan(""), 1e-10, "", false}}, class_band), Error);
+  EXPECT_THROW(worst_of({{"zero", 1e-10, 0, "", false}}, class_band), Error);
 }
 
 // A missing library, one without the cell, and a measurement that ngspice did not print all fail
@@ -276,17 +258,14 @@ TEST(OtherOutputLoad, QWithinTheClassBandFromQnOpenToItsMaxCapacitance) {
               past_brief, all.size());
   // Where Q_N open over Q_N at max_capacitance exceeds 1.05 / 0.95, no one table value lies within 5 percent of
   // both ends. That is the wider bound's reason, printed and not judged.
-  std::map<std::string, std::map<std::string, double>> ends;
-  for (auto& item : all) {
-    auto bar = item.at.find('|');
-    ends[item.at.substr(0, bar)][item.at.substr(bar + 1)] = item.direct;
-  }
+  std::map<std::string, std::map<bool, double>> ends;  // point, then Q_N open or not
+  for (auto& item : all) ends[item.point][item.q_n_open] = item.direct;
   std::string widest;
   double ratio = 0;
-  for (auto& [at, pair] : ends)
-    if (pair.count("open") && pair.count("max") && pair.at("open") / pair.at("max") > ratio) {
-      ratio = pair.at("open") / pair.at("max");
-      widest = at;
+  for (auto& [point, pair] : ends)
+    if (pair.size() == 2 && pair.at(true) / pair.at(false) > ratio) {
+      ratio = pair.at(true) / pair.at(false);
+      widest = point;
     }
   std::printf("widest: %s, Q_N open over Q_N at max_capacitance %.4f; one value within 5 percent of both needs at most "
               "%.4f\n", widest.c_str(), ratio, 1.05 / 0.95);
