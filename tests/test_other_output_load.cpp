@@ -6,6 +6,7 @@
 #include <fstream>
 #include <future>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -63,6 +64,7 @@ size_t worst_of(const std::vector<Comparison>& comparisons, const characterise::
 struct QTables {
   liberty::Table rise, fall;       // CLK rising_edge
   liberty::Table clear;            // RESET_B clear, Q falling
+  liberty::Table rise_transition, fall_transition, clear_transition;
   double q_n_max_capacitance = 0;  // farads
 };
 
@@ -89,10 +91,14 @@ QTables q_tables(const fs::path& path) {
   auto& clock = timing_of(*q, "CLK", "rising_edge");
   result.rise = paths::timing_table(clock, "cell_rise", library, header);
   result.fall = paths::timing_table(clock, "cell_fall", library, header);
-  result.clear = paths::timing_table(timing_of(*q, "RESET_B", "clear"), "cell_fall", library, header);
+  auto& clear = timing_of(*q, "RESET_B", "clear");
+  result.clear = paths::timing_table(clear, "cell_fall", library, header);
+  result.rise_transition = paths::timing_table(clock, "rise_transition", library, header);
+  result.fall_transition = paths::timing_table(clock, "fall_transition", library, header);
+  result.clear_transition = paths::timing_table(clear, "fall_transition", library, header);
   auto& t = header.thresholds;
   if (t.input_rise != 50 || t.output_rise != 50 || t.output_fall != 50 || t.slew_lower_rise != 20 ||
-      t.slew_upper_rise != 80 || header.slew_derate != 1)
+      t.slew_upper_rise != 80 || t.slew_lower_fall != 20 || t.slew_upper_fall != 80 || header.slew_derate != 1)
     fail(path.string() + ": the deck takes thresholds of 50 percent, slews from 20 to 80 percent and a derate of 1");
   return result;
 }
@@ -125,14 +131,64 @@ const std::vector<Point> reset_points = {
 
 std::string number(double value) { return spice::spice_number(value); }
 
-// PWL pairs of a signal that starts at `level` and makes each edge a straight ramp of `ramp` centred on its time
-std::string wave(int level, const std::vector<std::pair<double, int>>& edges, double ramp, double vdd) {
+struct Edge {
+  double time;  // centre of the ramp
+  int to;
+  double ramp;
+};
+
+// PWL pairs of a signal that starts at `level` and makes each edge a straight ramp centred on its time
+std::string wave(int level, const std::vector<Edge>& edges, double vdd) {
   std::string text = "0 " + number(level * vdd);
-  for (auto& [time, to] : edges) {
-    text += " " + number(time - ramp / 2) + " " + number(level * vdd) + " " + number(time + ramp / 2) + " " + number(to * vdd);
-    level = to;
+  for (auto& edge : edges) {
+    text += " " + number(edge.time - edge.ramp / 2) + " " + number(level * vdd) + " " + number(edge.time + edge.ramp / 2) +
+            " " + number(edge.to * vdd);
+    level = edge.to;
   }
   return text;
+}
+
+// Untimed edges take 50 ps. Each timed ramp starts at least 1 ns after the edge before it, so a 2.5 ns slew has room.
+const double quick = 50e-12;
+
+// The deck's fields for one corner, ramp and pair of loads; a Q_N load of nullopt leaves Q_N open
+std::map<std::string, std::string> deck_fields(const characterise::Corner& corner, double slew, double q_load,
+                                               std::optional<double> q_n_load) {
+  double vdd = corner.vdd;
+  return {{"section", corner.section},
+          {"temperature", number(corner.temperature)},
+          {"vdd", number(vdd)},
+          {"half", number(vdd / 2)},
+          {"low", number(0.2 * vdd)},
+          {"high", number(0.8 * vdd)},
+          {"ramp", number(slew / 0.6)},
+          {"q_load", number(q_load)},
+          {"q_n_load", q_n_load ? "cqn Q_N 0 " + number(*q_n_load) : std::string("* Q_N open")}};
+}
+
+// CLK rising to capture D high, then falling, D falling, and CLK rising again to capture D low
+std::map<std::string, std::string> clock_waves(double slew, double vdd) {
+  double ramp = slew / 0.6;
+  double capture_high = 2e-9 + ramp / 2;
+  double fall = capture_high + ramp / 2 + 1.5e-9;
+  double capture_low = fall + 1.5e-9 + ramp / 2;
+  return {{"clock", wave(0, {{capture_high, 1, ramp}, {fall, 0, quick}, {capture_low, 1, ramp}}, vdd)},
+          {"data", wave(1, {{fall + 0.5e-9, 0, quick}}, vdd)},
+          {"end", number(capture_low + ramp / 2 + 2e-9)}};
+}
+
+// RESET_B falling in one of the clear arc's four side states, CLK and D each high or low, after a clock edge that
+// captured D high
+std::map<std::string, std::string> reset_waves(int clock_low, int data_low, double slew, double vdd) {
+  double ramp = slew / 0.6;
+  std::vector<Edge> clock = {{2e-9, 1, quick}}, data;
+  if (clock_low) clock.push_back({3e-9, 0, quick});
+  if (data_low) data.push_back({3.5e-9, 0, quick});
+  double fall = 5e-9 + ramp / 2;
+  return {{"clock", wave(0, clock, vdd)},
+          {"data", wave(1, data, vdd)},
+          {"reset", wave(0, {{0.5e-9, 1, quick}, {fall, 0, ramp}}, vdd)},
+          {"end", number(fall + ramp / 2 + 2e-9)}};
 }
 
 std::string run_deck(const fs::path& folder, const std::string& name, const std::string& text) {
@@ -153,11 +209,8 @@ std::vector<Comparison> compare_corner(const std::string& corner_name) {
   auto reset_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_reset.sp");
   auto folder = fresh("other_output_" + corner_name);
   auto fields = [&](const Point& point) {
-    return std::map<std::string, std::string>{
-        {"section", corner.section},        {"temperature", number(corner.temperature)},
-        {"vdd", number(vdd)},               {"half", number(vdd / 2)},
-        {"ramp", number(point.slew / 0.6)}, {"q_load", number(point.q_load)},
-        {"q_n_load", point.q_n_open ? std::string("* Q_N open") : "cqn Q_N 0 " + number(tables.q_n_max_capacitance)}};
+    return deck_fields(corner, point.slew, point.q_load,
+                       point.q_n_open ? std::nullopt : std::optional<double>(tables.q_n_max_capacitance));
   };
   std::vector<Comparison> result;
   auto add = [&](const Point& point, const std::string& arc, double table, double direct) {
@@ -171,30 +224,114 @@ std::vector<Comparison> compare_corner(const std::string& corner_name) {
   for (size_t p = 0; p < clock_points.size(); ++p) {
     auto& point = clock_points[p];
     auto values = fields(point);
-    values["clock"] = wave(0, {{2e-9, 1}, {5e-9, 0}, {10e-9, 1}}, point.slew / 0.6, vdd);
+    values.merge(clock_waves(point.slew, vdd));
     auto output = run_deck(folder, "clock" + std::to_string(p), clock_deck.fill(values));
     add(point, "CLK to Q rise", tables.rise.at(point.slew, point.q_load), measured(output, "rise_delay"));
     add(point, "CLK to Q fall", tables.fall.at(point.slew, point.q_load), measured(output, "fall_delay"));
   }
 
-  // side states: CLK and D each high or low when RESET_B falls, set by 50 ps edges
   for (size_t p = 0; p < reset_points.size(); ++p) {
     auto& point = reset_points[p];
     std::vector<double> delays;
     for (int clock_low : {0, 1})
       for (int data_low : {0, 1}) {
         auto values = fields(point);
-        std::vector<std::pair<double, int>> clock = {{2e-9, 1}}, data;
-        if (clock_low) clock.push_back({4e-9, 0});
-        if (data_low) data.push_back({5e-9, 0});
-        values["clock"] = wave(0, clock, 50e-12, vdd);
-        values["data"] = wave(1, data, 50e-12, vdd);
-        values["reset"] = wave(0, {{0.55e-9, 1}, {8e-9, 0}}, point.slew / 0.6, vdd);
+        values.merge(reset_waves(clock_low, data_low, point.slew, vdd));
         auto name = "reset" + std::to_string(p) + "_" + std::to_string(2 * clock_low + data_low);
         delays.push_back(measured(run_deck(folder, name, reset_deck.fill(values)), "fall_delay"));
       }
     add(point, "RESET_B to Q fall", tables.clear.at(point.slew, point.q_load), delays[characterise::slowest(delays)]);
   }
+  return result;
+}
+
+// Q's transition against Q_N's load, a class of its own with a wider bound (README, Known limits). With Q_N
+// loaded like Q, as signoff runs the cell, the transition is held to the brief's bound as well.
+const characterise::Tolerance transition_band{10, 2e-12};
+
+// Q_N open, loaded like Q, near the load where Q's transition peaks (one the characterisation does not run), and at
+// its max_capacitance, where Q's transition is least
+enum class QnLoad { open, alike, peak, most };
+const std::vector<QnLoad> qn_loads = {QnLoad::open, QnLoad::alike, QnLoad::peak, QnLoad::most};
+const double peak_load = 7.5e-15;
+
+std::string qn_name(QnLoad load) {
+  switch (load) {
+    case QnLoad::open: return "Q_N open";
+    case QnLoad::alike: return "Q_N like Q";
+    case QnLoad::peak: return "Q_N on 7.5 fF";
+    case QnLoad::most: return "Q_N at max_capacitance";
+  }
+  fail("unknown Q_N load");
+}
+
+// Issue 47's slews and Q loads: on the grid (18.6 ps, 2.507 ns; 1 and 46.8 fF) and between index lines
+const std::vector<double> transition_slews = {18.6e-12, 38.1e-12, 2507.4e-12};
+const std::vector<double> transition_loads = {1e-15, 2.4e-15, 6.8e-15, 46.8e-15};
+
+struct TransitionComparison {
+  std::string what;
+  std::string point;  // corner, arc, slew and Q load, shared by every Q_N load
+  QnLoad q_n = QnLoad::open;
+  double table = 0;
+  double direct = 0;
+  double error_pct() const { return 100 * (table - direct) / direct; }
+};
+
+// The comparison that uses the largest share of the band, the band taken at the direct value
+size_t worst_transition(const std::vector<TransitionComparison>& comparisons, const characterise::Tolerance& band) {
+  std::vector<Comparison> plain;
+  for (auto& item : comparisons) plain.push_back({item.what, item.table, item.direct, item.point, false});
+  return worst_of(plain, band);
+}
+
+// Every transition point of both arcs at one corner under every Q_N load
+std::vector<TransitionComparison> compare_transitions(const std::string& corner_name) {
+  auto corners = characterise::read_corners(root() / "grids/corners.toml");
+  auto& corner = corners.find(corner_name);
+  double vdd = corner.vdd;
+  auto tables = q_tables(root() / "lib" / corner_name / "sg13g2_dfrbp_2.lib");
+  auto clock_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output.sp");
+  auto reset_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_reset.sp");
+  auto folder = fresh("other_output_transition_" + corner_name);
+  auto q_n_farads = [&](QnLoad load, double q_load) -> std::optional<double> {
+    switch (load) {
+      case QnLoad::open: return std::nullopt;
+      case QnLoad::alike: return q_load;
+      case QnLoad::peak: return peak_load;
+      case QnLoad::most: return tables.q_n_max_capacitance;
+    }
+    fail("unknown Q_N load");
+  };
+
+  std::vector<TransitionComparison> result;
+  auto add = [&](const std::string& arc, double slew, double q_load, QnLoad q_n, double table, double direct) {
+    char at[256];
+    std::snprintf(at, sizeof at, "%s, %s, slew %.4g ps, Q %.4g fF", corner_name.c_str(), arc.c_str(), slew * 1e12,
+                  q_load * 1e15);
+    result.push_back({std::string(at) + ", " + qn_name(q_n), at, q_n, table, direct});
+  };
+  int run = 0;
+  for (double slew : transition_slews)
+    for (double q_load : transition_loads)
+      for (auto q_n : qn_loads) {
+        auto values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load));
+        values.merge(clock_waves(slew, vdd));
+        auto output = run_deck(folder, "clock" + std::to_string(run++), clock_deck.fill(values));
+        add("CLK to Q rise", slew, q_load, q_n, tables.rise_transition.at(slew, q_load), measured(output, "rise_transition"));
+        add("CLK to Q fall", slew, q_load, q_n, tables.fall_transition.at(slew, q_load), measured(output, "fall_transition"));
+
+        // the largest transition of the four side states
+        double largest = 0;
+        for (int clock_low : {0, 1})
+          for (int data_low : {0, 1}) {
+            auto reset_values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load));
+            reset_values.merge(reset_waves(clock_low, data_low, slew, vdd));
+            auto text = run_deck(folder, "reset" + std::to_string(run++), reset_deck.fill(reset_values));
+            largest = std::max(largest, measured(text, "fall_transition"));
+          }
+        add("RESET_B to Q fall", slew, q_load, q_n, tables.clear_transition.at(slew, q_load), largest);
+      }
   return result;
 }
 
@@ -269,4 +406,65 @@ TEST(OtherOutputLoad, QWithinTheClassBandFromQnOpenToItsMaxCapacitance) {
     }
   std::printf("widest: %s, Q_N open over Q_N at max_capacitance %.4f; one value within 5 percent of both needs at most "
               "%.4f\n", widest.c_str(), ratio, 1.05 / 0.95);
+}
+
+// Unequal shares in both orders, and a comparison that can't be judged
+TEST(OtherOutputLoad, WorstTransitionOfUnequalComparisonsInBothOrders) {
+  // 2.5 ps on 30 ps uses 83 percent of 3 ps; 1.5 ps on 14 ps uses 75 percent of the 2 ps floor
+  TransitionComparison wide{"wide", "", QnLoad::most, 32.5e-12, 30e-12}, floor{"floor", "", QnLoad::open, 12.5e-12, 14e-12};
+  EXPECT_EQ(worst_transition({wide, floor}, transition_band), 0u);
+  EXPECT_EQ(worst_transition({floor, wide}, transition_band), 1u);
+  EXPECT_FALSE(transition_band.misses(30e-12, 32.99e-12));
+  EXPECT_TRUE(transition_band.misses(30e-12, 33.01e-12));
+  EXPECT_FALSE(transition_band.misses(14e-12, 12.01e-12));
+  EXPECT_TRUE(transition_band.misses(14e-12, 11.99e-12));
+  EXPECT_THROW(worst_transition({{"zero", "", QnLoad::open, 1e-11, 0}}, transition_band), Error);
+  EXPECT_THROW(worst_transition({}, transition_band), Error);
+}
+
+// Q's transition at every kit corner against direct runs with Q_N open, like Q, near its peak and at its
+// max_capacitance: each within the class's 10 percent or 2 ps, and with Q_N like Q within 5 percent or 2 ps
+TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
+  std::vector<std::future<std::vector<TransitionComparison>>> runs;
+  for (auto* corner : {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"})
+    runs.push_back(std::async(std::launch::async, compare_transitions, std::string(corner)));
+  std::vector<TransitionComparison> all, alike;
+  for (auto& run : runs) {
+    auto part = run.get();
+    all.insert(all.end(), part.begin(), part.end());
+  }
+  size_t past_brief = 0;
+  for (auto& item : all) {
+    bool past = brief_band.misses(item.direct, item.table);
+    past_brief += past;
+    std::printf("%s: table %.2f ps, direct %.2f ps, %+.2f percent%s\n", item.what.c_str(), item.table * 1e12,
+                item.direct * 1e12, item.error_pct(), past ? " (past 5 percent or 2 ps)" : "");
+    EXPECT_FALSE(transition_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
+    if (item.q_n == QnLoad::alike) {
+      alike.push_back(item);
+      EXPECT_FALSE(brief_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
+    }
+  }
+  auto& worst = all[worst_transition(all, transition_band)];
+  auto& worst_alike = alike[worst_transition(alike, brief_band)];
+  std::printf("worst: %s, %+.2f percent; with Q_N like Q: %s, %+.2f percent; %zu of %zu past 5 percent or 2 ps\n",
+              worst.what.c_str(), worst.error_pct(), worst_alike.what.c_str(), worst_alike.error_pct(), past_brief,
+              all.size());
+
+  // The class's reason, printed and not judged: at the widest point no one value lies within p of the least and
+  // the greatest direct transition unless p is at least (r - 1) / (r + 1), r their ratio
+  std::map<std::string, std::pair<double, double>> spread;  // point, then least and greatest
+  for (auto& item : all) {
+    auto [at, fresh] = spread.try_emplace(item.point, item.direct, item.direct);
+    at->second = {std::min(at->second.first, item.direct), std::max(at->second.second, item.direct)};
+  }
+  std::string widest;
+  double ratio = 0;
+  for (auto& [point, ends] : spread)
+    if (ends.second / ends.first > ratio) {
+      ratio = ends.second / ends.first;
+      widest = point;
+    }
+  std::printf("widest: %s, greatest over least %.4f; one value within p of both needs p of %.2f percent\n",
+              widest.c_str(), ratio, 100 * (ratio - 1) / (ratio + 1));
 }

@@ -1,6 +1,6 @@
 * RESET_B to Q of sg13g2_dfrbp_2 with a load of its own on each output
-* The clock edge at 2 ns captures D high. CLK and D then take the side state's levels, and RESET_B falls at 8 ns on
-* a straight ramp of {ramp} s centred on {half} V.
+* A clock edge captures D high. CLK and D then take the side state's levels, and RESET_B falls on a straight ramp
+* of {ramp} s centred on {half} V. Q's fall is timed between {high} and {low} V.
 .lib cornerMOSlv.lib {section}
 .include sg13g2_stdcell.spice
 .temp {temperature}
@@ -16,6 +16,7 @@ xdut Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2
 cq Q 0 {q_load}
 {q_n_load}
 
-.tran 10p 14n 0 20p
+.tran 10p {end} 0 20p
 .meas tran fall_delay trig v(reset_b) val={half} fall=1 targ v(q) val={half} fall=1
+.meas tran fall_transition trig v(q) val={high} fall=1 targ v(q) val={low} fall=1
 .end
