@@ -40,6 +40,10 @@ TEST(CellDescription, ReadsTheCommittedCells) {
   EXPECT_FALSE(latch.other_output_load.has_value());
   EXPECT_EQ(flop.moved_by_other_load, (std::set<std::string>{"Q"}));
   EXPECT_TRUE(latch.moved_by_other_load.empty());
+  ASSERT_EQ(flop.transition_other_loads.size(), 2u);
+  EXPECT_DOUBLE_EQ(flop.transition_other_loads[0], 6.8e-15);
+  EXPECT_DOUBLE_EQ(flop.transition_other_loads[1], 600e-15);
+  EXPECT_TRUE(latch.transition_other_loads.empty());
 }
 
 // The timed output takes the table's load and the other output the description's, in both orders; without the key,
@@ -61,6 +65,18 @@ TEST(CellDescription, OtherOutputLoadGoesToTheOutputNotTimed) {
   EXPECT_DOUBLE_EQ(same.at("Q_N"), 46.8e-15);
   auto text = message_of([&] { output_loads(flop, 46.8e-15, "X"); });
   EXPECT_NE(text.find("no output X"), std::string::npos) << text;
+
+  // another load for the output not timed, in both orders, and none where every output takes the table's load
+  auto peak = output_loads(flop, 1e-15, "Q", 6.8e-15);
+  EXPECT_DOUBLE_EQ(peak.at("Q"), 1e-15);
+  EXPECT_DOUBLE_EQ(peak.at("Q_N"), 6.8e-15);
+  auto other_way = output_loads(flop, 6.8e-15, "Q_N", 1e-15);
+  EXPECT_DOUBLE_EQ(other_way.at("Q"), 1e-15);
+  EXPECT_DOUBLE_EQ(other_way.at("Q_N"), 6.8e-15);
+  text = message_of([&] { output_loads(flop, 1e-15, "", 6.8e-15); });
+  EXPECT_NE(text.find("no output is timed alone"), std::string::npos) << text;
+  text = message_of([&] { output_loads(plain, 1e-15, "Q", 6.8e-15); });
+  EXPECT_NE(text.find("no output is timed alone"), std::string::npos) << text;
 }
 
 // A load that is not a positive number, or one on a cell with a single output, is a clear error
@@ -83,7 +99,22 @@ TEST(CellDescription, GarbledOtherOutputLoadIsAClearError) {
                       "moved_by_other_load = [\"QX\"]", read);
   EXPECT_NE(text.find("names QX, which is not an output"), std::string::npos) << text;
   text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "other_output_load_ff = 10\n", "", read);
-  EXPECT_NE(text.find("moved_by_other_load needs other_output_load_ff"), std::string::npos) << text;
+  EXPECT_NE(text.find("needs other_output_load_ff"), std::string::npos) << text;
+
+  // further transition loads: positive numbers, at least one, and only for an output named as moved
+  for (auto* value : {"[6.8, 0]", "[-1]", "[nan]"}) {
+    text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "transition_other_loads_ff = [6.8, 600]",
+                        std::string("transition_other_loads_ff = ") + value, read);
+    EXPECT_NE(text.find("must hold positive numbers"), std::string::npos) << value << ": " << text;
+  }
+  text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "transition_other_loads_ff = [6.8, 600]",
+                      "transition_other_loads_ff = []", read);
+  EXPECT_NE(text.find("transition_other_loads_ff is empty"), std::string::npos) << text;
+  text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "transition_other_loads_ff = [6.8, 600]",
+                      "transition_other_loads_ff = [\"six\"]", read);
+  EXPECT_NE(text.find("transition_other_loads_ff"), std::string::npos) << text;
+  text = edited_error(root() / "cells/sg13g2_dfrbp_2.toml", folder, "moved_by_other_load = [\"Q\"]\n", "", read);
+  EXPECT_NE(text.find("transition_other_loads_ff needs moved_by_other_load"), std::string::npos) << text;
   fs::remove_all(folder);
 }
 
@@ -217,6 +248,33 @@ TEST(Corners, EveryCornerAndAnUnknownOne) {
   auto limits = read_limits(root() / "grids/limits.toml");
   EXPECT_GT(limits.max_points, 0);
   EXPECT_DOUBLE_EQ(limits.refine_other_pct, 0.5);
+  EXPECT_DOUBLE_EQ(limits.transition_class_pct, 10);
+  EXPECT_DOUBLE_EQ(limits.transition_class_seconds, 2e-12);
+  EXPECT_DOUBLE_EQ(limits.alike_pct, 5);
+  EXPECT_DOUBLE_EQ(limits.alike_seconds, 2e-12);
+}
+
+// A class's bound no tighter than the bound with outputs alike and at most twice it, just past each end
+TEST(Corners, TransitionClassBoundOutOfRangeIsAClearError) {
+  auto folder = fs::temp_directory_path() / ("overdrive_class_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  auto read = [](const fs::path& path) { read_limits(path); };
+  auto limits = root() / "grids/limits.toml";
+  for (auto* value : {"4.99", "10.01"}) {
+    auto text = edited_error(limits, folder, "transition_class_pct = 10", std::string("transition_class_pct = ") + value, read);
+    EXPECT_NE(text.find("[other_output]"), std::string::npos) << value << ": " << text;
+  }
+  for (auto* value : {"1.99", "4.01"}) {
+    auto text = edited_error(limits, folder, "transition_class_ps = 2", std::string("transition_class_ps = ") + value, read);
+    EXPECT_NE(text.find("[other_output]"), std::string::npos) << value << ": " << text;
+  }
+  auto text = edited_error(limits, folder, "alike_pct = 5", "alike_pct = 0", read);
+  EXPECT_NE(text.find("must be positive"), std::string::npos) << text;
+  text = edited_error(limits, folder, "alike_ps = 2", "alike_ps = \"two\"", read);
+  EXPECT_NE(text.find("alike_ps"), std::string::npos) << text;
+  text = edited_error(limits, folder, "alike_ps = 2\n", "", read);
+  EXPECT_NE(text.find("alike_ps"), std::string::npos) << text;
+  fs::remove_all(folder);
 }
 
 // The other-output tolerance must be positive and no looser than the tables' own

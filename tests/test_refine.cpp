@@ -6,6 +6,7 @@
 
 #include "characterise/characterise.h"
 #include "characterise/refine.h"
+#include "characterise/transition_window.h"
 #include "core/error.h"
 #include "support.h"
 
@@ -119,4 +120,44 @@ TEST(SideState, FailedCandidateLeavesTheArcOut) {
   auto text = message_of([&] { slowest_side_state(candidates); });
   EXPECT_NE(text.find("side state 2 failed to measure: Q ended at 0.6 V"), std::string::npos) << text;
   EXPECT_THROW(slowest_side_state({}), Error);
+}
+
+// The window's middle, worked by hand: 10 percent or 2 ps of 30 and 35.4 ps gives 31.86 to 33 ps, and 5 percent or
+// 2 ps of 32 ps gives 30 to 34 ps, so the value is 32.43 ps
+TEST(TransitionWindow, MiddleOfTheValuesEveryRunAllows) {
+  Tolerance wide{10, 2e-12}, alike{5, 2e-12};
+  EXPECT_NEAR(transition_window({30e-12, 35.4e-12, 32e-12}, 32e-12, wide, alike), 32.43e-12, 1e-16);
+  EXPECT_NEAR(transition_window({35.4e-12, 32e-12, 30e-12}, 32e-12, wide, alike), 32.43e-12, 1e-16);
+
+  // the 2 ps floor where it is the larger: 11 to 12 ps
+  EXPECT_NEAR(transition_window({10e-12, 13e-12}, 11e-12, wide, alike), 11.5e-12, 1e-16);
+  EXPECT_NEAR(transition_window({13e-12, 10e-12}, 11e-12, wide, alike), 11.5e-12, 1e-16);
+
+  // the run with the outputs alike narrows the window: 109.25 to 110 ps
+  Tolerance relative{10, 0}, alike_relative{5, 0};
+  EXPECT_NEAR(transition_window({100e-12, 120e-12}, 115e-12, relative, alike_relative), 109.625e-12, 1e-16);
+}
+
+// 100 and 122.2 ps leave 109.98 to 110 ps within 10 percent of both; 122.3 ps leaves none. Of 100 and 120 ps, 108 to
+// 110 ps, an alike run's 5 percent must reach in from either side.
+TEST(TransitionWindow, JustPastTheClassBoundOrTheAlikeBoundFails) {
+  Tolerance relative{10, 0}, alike{5, 0};
+  EXPECT_NO_THROW(transition_window({100e-12, 122.2e-12}, 110e-12, relative, alike));
+  auto text = message_of([&] { transition_window({100e-12, 122.3e-12}, 110e-12, relative, alike); });
+  EXPECT_NE(text.find("100 ps to 122.3 ps"), std::string::npos) << text;
+  EXPECT_NO_THROW(transition_window({100e-12, 120e-12}, 115.7e-12, relative, alike));
+  EXPECT_NO_THROW(transition_window({100e-12, 120e-12}, 102.9e-12, relative, alike));
+  text = message_of([&] { transition_window({100e-12, 120e-12}, 115.8e-12, relative, alike); });
+  EXPECT_NE(text.find("loaded alike, 115.8 ps"), std::string::npos) << text;
+  text = message_of([&] { transition_window({100e-12, 120e-12}, 102.8e-12, relative, alike); });
+  EXPECT_NE(text.find("loaded alike, 102.8 ps"), std::string::npos) << text;
+}
+
+TEST(TransitionWindow, MissingOrGarbledRunsFail) {
+  Tolerance wide{10, 2e-12}, alike{5, 2e-12};
+  EXPECT_THROW(transition_window({}, 30e-12, wide, alike), Error);
+  EXPECT_THROW(transition_window({30e-12, std::nan("")}, 30e-12, wide, alike), Error);
+  EXPECT_THROW(transition_window({30e-12, 0}, 30e-12, wide, alike), Error);
+  EXPECT_THROW(transition_window({30e-12, -1e-12}, 30e-12, wide, alike), Error);
+  EXPECT_THROW(transition_window({30e-12}, std::numeric_limits<double>::infinity(), wide, alike), Error);
 }

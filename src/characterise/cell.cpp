@@ -337,7 +337,7 @@ CellDescription read_cell(const fs::path& path) {
   auto where = path.string();
   reject_unknown_keys(table, {"name", "inputs", "outputs", "pin", "group", "arc", "capacitance", "constraint", "pulse",
                               "clock_gating_integrated_cell", "other_output_load_ff",
-                              "moved_by_other_load"},
+                              "moved_by_other_load", "transition_other_loads_ff"},
                       where);
   CellDescription cell;
   cell.source = where;
@@ -365,6 +365,15 @@ CellDescription read_cell(const fs::path& path) {
         fail(where + ": moved_by_other_load names " + output + ", which is not an output");
       cell.moved_by_other_load.insert(output);
     }
+  }
+  if (table.contains("transition_other_loads_ff")) {
+    if (cell.moved_by_other_load.empty()) fail(where + ": transition_other_loads_ff needs moved_by_other_load");
+    for (double femtofarads : get_numbers(table, "transition_other_loads_ff", where)) {
+      if (!(femtofarads > 0) || !std::isfinite(femtofarads))
+        fail(where + ": transition_other_loads_ff must hold positive numbers of femtofarads");
+      cell.transition_other_loads.push_back(femtofarads * 1e-15);
+    }
+    if (cell.transition_other_loads.empty()) fail(where + ": transition_other_loads_ff is empty");
   }
 
   // pins

@@ -128,6 +128,10 @@ struct CellDescription {
   std::optional<double> other_output_load;
   // outputs whose delay moves with the other output's load, whose tables are refined to the tighter tolerance
   std::set<std::string> moved_by_other_load;
+  // farads: further loads of the other output under which those outputs' transitions are also run; each point's
+  // transition is then the middle of the values that every such run and the run with the other output loaded alike
+  // allow (transition_window)
+  std::vector<double> transition_other_loads;
 
   const PinInfo& pin(const std::string& name) const;
 };

@@ -13,6 +13,7 @@
 #include "characterise/leakage.h"
 #include "characterise/pin_capacitance.h"
 #include "characterise/refine.h"
+#include "characterise/transition_window.h"
 #include "core/error.h"
 #include "liberty/parser.h"
 #include "measure/power.h"
@@ -43,6 +44,14 @@ SupplyCharge charge_of(const measure::Observations& run, const DeckContext& cont
   return {run.charge.at("vdd_supply"), run.end_time - window_start, measure::charged_load(run, loads, context.corner->vdd)};
 }
 
+// How the other outputs are loaded in one run of a table set whose output is timed alone: the cell's fixed
+// other-output load, another fixed load, or the table's own load
+struct OtherLoad {
+  std::optional<double> farads;
+  bool alike = false;
+  std::optional<double> at(double load) const { return alike ? std::optional<double>(load) : farads; }
+};
+
 // One table set of an arc: the side states that give the same output edges, run at every point, which give each
 // output the slowest state's delay and the largest transition at that point
 struct SequenceWork {
@@ -57,10 +66,13 @@ struct SequenceWork {
   std::unique_ptr<Refinement> refinement;
   std::string failure;
   std::vector<bool> active;  // side states still run
+  // Every side state runs under each of these. The first gives the delay and the energy. Where there are more, the
+  // last loads the other output alike, and the transition is the middle of their window (transition_window).
+  std::vector<OtherLoad> conditions{OtherLoad{}};
   bool pruned = false;
   bool absent = false;  // the committed library has no table for it
 
-  // the refinement round in flight: its points, and each side state's outcome at each of them
+  // the refinement round in flight: its points, and each run's outcome at each of them, by condition, then side state
   std::vector<Coordinate> round;
   std::vector<std::vector<spice::Outcome>> outcomes;
   long owed = 0;
@@ -417,44 +429,61 @@ std::pair<std::vector<double>, std::vector<double>> committed_index(const CellWo
   throw Absent("the committed library has no " + what);
 }
 
-void take_round(CellWork& item, SequenceWork& sequence_work) {
+void take_round(CellWork& item, SequenceWork& sequence_work, const Limits& limits) {
   auto& arc = item.cell->arcs[sequence_work.arc];
   auto& points = sequence_work.round;
   size_t outputs = kept_outputs(sequence_work, arc.sequences[sequence_work.indices.front()]).size();
+  size_t states = sequence_work.indices.size();
   std::vector<std::vector<std::vector<double>>> round(points.size());  // point, side state, quantity
   for (size_t p = 0; p < points.size(); ++p) {
     try {
-      // every side state still run at this point, then the slowest of them for each output
-      std::vector<SideCandidate> failed;
-      for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
-        round[p].push_back({});
-        if (!sequence_work.active[k]) continue;
-        auto& sequence = arc.sequences[sequence_work.indices[k]];
-        try {
-          auto& outcome = sequence_work.outcomes[p][k];
-          round[p][k] = kept_quantities(quantities_or_throw(outcome, sequence, item.context), sequence_work, sequence);
-          auto& slot = sequence_work.charges[points[p]];
-          slot.resize(sequence_work.indices.size());
-          slot[k] = charge_of(outcome.observations, item.context, sequence_work.timings[k].timed_start, points[p].second,
-                              sequence_work.measured);
-        } catch (const Error& error) {
-          failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
+      // under each condition, every side state still run at this point, then the slowest of them for each output
+      std::vector<Quantities> by_condition;
+      for (size_t c = 0; c < sequence_work.conditions.size(); ++c) {
+        std::vector<std::vector<double>> by_state(states);
+        std::vector<SideCandidate> failed;
+        for (size_t k = 0; k < states; ++k) {
+          if (!sequence_work.active[k]) continue;
+          auto& sequence = arc.sequences[sequence_work.indices[k]];
+          try {
+            auto& outcome = sequence_work.outcomes[p][c * states + k];
+            by_state[k] = kept_quantities(quantities_or_throw(outcome, sequence, item.context), sequence_work, sequence);
+            if (c > 0) continue;
+            auto& slot = sequence_work.charges[points[p]];
+            slot.resize(states);
+            slot[k] = charge_of(outcome.observations, item.context, sequence_work.timings[k].timed_start, points[p].second,
+                                sequence_work.measured);
+          } catch (const Error& error) {
+            failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
+          }
         }
+        // The delay is the slowest state's, and the transition the largest of any state's. Taking the slowest
+        // state's transition instead would step where the slowest state changes, which no index can interpolate.
+        Quantities chosen(2 * outputs);
+        for (size_t q = 0; q < 2 * outputs; ++q) {
+          std::vector<SideCandidate> edge = failed;
+          std::vector<size_t> kept;
+          if (edge.empty())
+            for (size_t k = 0; k < states; ++k)
+              if (!by_state[k].empty()) {
+                edge.push_back({kept.size(), true, by_state[k][q], ""});
+                kept.push_back(k);
+              }
+          chosen[q] = by_state[kept.at(slowest_side_state(edge))][q];
+        }
+        if (c == 0) round[p] = by_state;
+        by_condition.push_back(chosen);
       }
-      // The delay is the slowest state's, and the transition the largest of any state's. Taking the slowest
-      // state's transition instead would step where the slowest state changes, which no index can interpolate.
-      Quantities chosen(2 * outputs);
-      for (size_t q = 0; q < 2 * outputs; ++q) {
-        std::vector<SideCandidate> edge = failed;
-        std::vector<size_t> states;
-        if (edge.empty())
-          for (size_t k = 0; k < round[p].size(); ++k)
-            if (!round[p][k].empty()) {
-              edge.push_back({states.size(), true, round[p][k][q], ""});
-              states.push_back(k);
-            }
-        chosen[q] = round[p][states.at(slowest_side_state(edge))][q];
-      }
+
+      // a transition that moves with the other output's load takes the middle of its runs' window
+      Quantities chosen = by_condition.front();
+      if (by_condition.size() > 1)
+        for (size_t q = 1; q < 2 * outputs; q += 2) {
+          std::vector<double> runs;
+          for (auto& values : by_condition) runs.push_back(values[q]);
+          chosen[q] = transition_window(runs, runs.back(), Tolerance{limits.transition_class_pct, limits.transition_class_seconds},
+                                        Tolerance{limits.alike_pct, limits.alike_seconds});
+        }
       sequence_work.refinement->supply(points[p], chosen);
       if (points[p] == middle_point(item)) {
         sequence_work.middle_delays.clear();
@@ -475,48 +504,54 @@ void take_round(CellWork& item, SequenceWork& sequence_work) {
   // After the grid, a side state well below the largest delay and transition at every point (by 10 percent or
   // 5 ps, four times the refinement's band) is not run between the points, to save runs. We take it that
   // curvature between points does not close a gap that wide; signoff's check of the slowest side state would
-  // show it if it did.
+  // show it if it did. The fixed other-output load's runs decide it for every condition.
   if (sequence_work.pruned || !sequence_work.failure.empty()) return;
   sequence_work.pruned = true;
-  for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
+  for (size_t k = 0; k < states; ++k) {
     bool below = true;
     for (size_t p = 0; p < round.size() && below; ++p)
       for (size_t q = 0; q < 2 * outputs && below; ++q) {
         double largest = 0;
-        for (auto& state : round[p]) largest = std::max(largest, state[q]);
+        for (auto& state : round[p])
+          if (!state.empty()) largest = std::max(largest, state[q]);
         below = largest - round[p][k][q] > std::max(0.10 * largest, 5e-12);
       }
     if (below) sequence_work.active[k] = false;
   }
 }
 
-// A table set asks for its next refinement round once every side state's run of the round before is back
-void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, spice::Tally* tally) {
+// A table set asks for its next refinement round once every run of the round before is back
+void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
+               spice::Tally* tally) {
   if (!sequence_work.failure.empty()) return;
   auto wanted = sequence_work.refinement->wanted();
   if (wanted.empty()) return;
+  size_t states = sequence_work.indices.size();
+  size_t conditions = sequence_work.conditions.size();
   sequence_work.round = wanted;
-  sequence_work.outcomes.assign(wanted.size(), std::vector<spice::Outcome>(sequence_work.indices.size()));
+  sequence_work.outcomes.assign(wanted.size(), std::vector<spice::Outcome>(conditions * states));
   sequence_work.owed = 0;
-  for (size_t k = 0; k < sequence_work.indices.size(); ++k)
-    if (sequence_work.active[k]) sequence_work.owed += static_cast<long>(wanted.size());
-  for (size_t k = 0; k < sequence_work.indices.size(); ++k) {
-    if (!sequence_work.active[k]) continue;
-    auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
-    for (size_t p = 0; p < wanted.size(); ++p) {
-      auto [slew, load] = wanted[p];
-      sequence_work.decks[k]->submit(simulator,
-                                     delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load,
-                                                 sequence_work.measured),
-                       [&simulator, &item, &sequence_work, tally, p, k](const spice::Outcome& outcome) {
-                         sequence_work.outcomes[p][k] = outcome;
-                         if (--sequence_work.owed > 0) return;
-                         take_round(item, sequence_work);
-                         ask_round(simulator, item, sequence_work, tally);
-                       },
-                       tally);
+  for (size_t k = 0; k < states; ++k)
+    if (sequence_work.active[k]) sequence_work.owed += static_cast<long>(wanted.size() * conditions);
+  for (size_t c = 0; c < conditions; ++c)
+    for (size_t k = 0; k < states; ++k) {
+      if (!sequence_work.active[k]) continue;
+      auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
+      for (size_t p = 0; p < wanted.size(); ++p) {
+        auto [slew, load] = wanted[p];
+        auto point = delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load,
+                                 sequence_work.measured, sequence_work.conditions[c].at(load));
+        sequence_work.decks[k]->submit(
+            simulator, point,
+            [&simulator, &item, &sequence_work, &limits, tally, p, slot = c * states + k](const spice::Outcome& outcome) {
+              sequence_work.outcomes[p][slot] = outcome;
+              if (--sequence_work.owed > 0) return;
+              take_round(item, sequence_work, limits);
+              ask_round(simulator, item, sequence_work, limits, tally);
+            },
+            tally);
+      }
     }
-  }
 }
 
 void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits, spice::Tally* tally) {
@@ -566,6 +601,10 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
             sequence_work.refinement = std::make_unique<Refinement>(slews, loads, quantities, tolerance, limits.refine_rounds);
           }
           sequence_work.active.assign(indices.size(), true);
+          if (item.cell->moved_by_other_load.count(output) && !item.cell->transition_other_loads.empty()) {
+            for (double farads : item.cell->transition_other_loads) sequence_work.conditions.push_back(OtherLoad{farads, false});
+            sequence_work.conditions.push_back(OtherLoad{std::nullopt, true});
+          }
           item.sequences.push_back(std::move(sequence_work));
         }
       }
@@ -573,7 +612,7 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
   }
 
   for (auto& item : work)
-    for (auto& sequence_work : item.sequences) ask_round(simulator, item, sequence_work, tally);
+    for (auto& sequence_work : item.sequences) ask_round(simulator, item, sequence_work, limits, tally);
 }
 
 // Each pin's rise and fall capacitance; a pin that cannot be measured leaves its cell out
@@ -1176,6 +1215,18 @@ std::vector<CellResult> audit(const AuditOptions& options) {
                          : " The tables of " + moved + ", whose delay moves with the other output's load, are refined to " +
                                format_number(inputs.limits.refine_other_pct) + " percent or " +
                                picoseconds(inputs.limits.refine_seconds) + "."));
+      auto& further = item.cell->transition_other_loads;
+      if (!further.empty()) {
+        std::string loads;
+        for (double farads : further) loads += (loads.empty() ? "" : ", ") + femtofarads(farads);
+        library.comments.push_back(
+            "The transition of " + moved + " is also run with the other output on " + loads +
+            " and on the table's own load. Each value is the middle of the values that lie within " +
+            format_number(inputs.limits.transition_class_pct) + " percent or " +
+            picoseconds(inputs.limits.transition_class_seconds) + " of every such run and within " +
+            format_number(inputs.limits.alike_pct) + " percent or " + picoseconds(inputs.limits.alike_seconds) +
+            " of the run with the outputs loaded alike.");
+      }
     }
     library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());
     for (auto& miss : item.misses) library.comments.push_back("Left out: " + miss);

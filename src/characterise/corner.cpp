@@ -68,7 +68,7 @@ Limits read_limits(const std::filesystem::path& path) {
   auto table = read_toml(path);
   auto where = path.string();
   reject_unknown_keys(table, {"transient", "probe", "refine", "bench", "snapshot", "history", "capacitance", "simulator", "constraint",
-                            "leakage", "paths"},
+                            "leakage", "paths", "other_output"},
                      where);
   Limits limits;
   auto& transient = get_table(table, "transient", where);
@@ -154,6 +154,18 @@ Limits read_limits(const std::filesystem::path& path) {
   limits.path_error_pct = get_number(paths, "error_pct", there);
   limits.sdf_pct = get_number(paths, "sdf_pct", there);
   if (!(limits.path_error_pct > 0) || !(limits.sdf_pct > 0)) fail(there + ": a limit is out of range");
+  auto& other = get_table(table, "other_output", where);
+  auto beside = where + " [other_output]";
+  reject_unknown_keys(other, {"transition_class_pct", "transition_class_ps", "alike_pct", "alike_ps"}, beside);
+  limits.transition_class_pct = get_number(other, "transition_class_pct", beside);
+  limits.transition_class_seconds = get_number(other, "transition_class_ps", beside) * 1e-12;
+  limits.alike_pct = get_number(other, "alike_pct", beside);
+  limits.alike_seconds = get_number(other, "alike_ps", beside) * 1e-12;
+  if (!(limits.alike_pct > 0) || !(limits.alike_seconds > 0) || !(limits.transition_class_pct >= limits.alike_pct) ||
+      !(limits.transition_class_seconds >= limits.alike_seconds))
+    fail(beside + ": the bounds must be positive, and the class's no tighter than the bound with outputs alike");
+  if (limits.transition_class_pct > 2 * limits.alike_pct || limits.transition_class_seconds > 2 * limits.alike_seconds)
+    fail(beside + ": a class's bound may be at most twice the bound with outputs alike");
   if (limits.max_points < 100 || limits.probe_tries < 1 || limits.refine_rounds < 0 || limits.first_guess <= 0 ||
       limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_guess <= 0)
     fail(where + ": a limit is out of range");

@@ -36,6 +36,11 @@ struct Limits {
   long refine_rounds = 0;
   double refine_pct = 0;
   double refine_other_pct = 0;  // for a cell with an other-output load
+  // transition against the other output's load: the class's bound, and the bound with every output alike
+  double transition_class_pct = 0;
+  double transition_class_seconds = 0;
+  double alike_pct = 0;
+  double alike_seconds = 0;
   double refine_seconds = 0;
   double settle_units = 0;   // time units an output gets to settle after an edge
   double settle_rc = 0;      // load time constants on top of that

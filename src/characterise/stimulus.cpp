@@ -21,8 +21,9 @@ std::string ports_line(const DeckContext& context) {
 
 std::string load_name(const std::string& output) { return "c_" + lower(output); }
 
-void alter_loads(spice::Point& point, const CellDescription& cell, double load, const std::string& measured) {
-  for (auto& [output, farads] : output_loads(cell, load, measured))
+void alter_loads(spice::Point& point, const CellDescription& cell, double load, const std::string& measured,
+                 std::optional<double> other) {
+  for (auto& [output, farads] : output_loads(cell, load, measured, other))
     point.alters["@" + load_name(output) + "[capacitance]"].assign(1, farads);
 }
 
@@ -43,12 +44,15 @@ std::string loads_of(const CellDescription& cell, const std::string& value) {
   return lines;
 }
 
-std::map<std::string, double> output_loads(const CellDescription& cell, double load, const std::string& measured) {
+std::map<std::string, double> output_loads(const CellDescription& cell, double load, const std::string& measured,
+                                           std::optional<double> other) {
   if (!measured.empty() && std::find(cell.outputs.begin(), cell.outputs.end(), measured) == cell.outputs.end())
     fail(cell.name + " has no output " + measured + " to time");
+  if (other && (measured.empty() || !cell.other_output_load))
+    fail(cell.name + ": another output's load is given where no output is timed alone");
   std::map<std::string, double> loads;
   for (auto& output : cell.outputs)
-    loads[output] = measured.empty() || output == measured || !cell.other_output_load ? load : *cell.other_output_load;
+    loads[output] = measured.empty() || output == measured || !cell.other_output_load ? load : other.value_or(*cell.other_output_load);
   return loads;
 }
 
@@ -222,12 +226,13 @@ std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, con
 }
 
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
-                         const TimeAxis& axis, double slew, double load, const std::string& measured) {
+                         const TimeAxis& axis, double slew, double load, const std::string& measured,
+                         std::optional<double> other) {
   auto& header = *context.header;
   double ramp = measure::full_ramp(slew, header.thresholds, sequence.timed_rising(), header.slew_derate);
   spice::Point point;
   point.alters[waveform_parameter(sequence.timed_pin())] = timed_waveform(context, sequence, timing, axis, ramp);
-  alter_loads(point, *context.cell, load, measured);
+  alter_loads(point, *context.cell, load, measured, other);
   auto& limits = *context.limits;
   double tail = limits.settle_units * axis.unit + limits.settle_rc * axis.load_slope * load;
   point.stop = timing.timed_start + ramp + tail;
@@ -414,7 +419,7 @@ spice::Point pair_point(const DeckContext& context, const PairTiming& timing, do
                         std::vector<std::string> nodes) {
   spice::Point point;
   for (auto& pin : moving) point.alters[waveform_parameter(pin)] = waves.at(pin);
-  alter_loads(point, *context.cell, timing.load, "");
+  alter_loads(point, *context.cell, timing.load, "", std::nullopt);
   point.stop = end + timing.timing.settle;
   point.max_step = timing.max_step;
   point.step = point.max_step / 10;

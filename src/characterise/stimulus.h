@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -65,10 +66,11 @@ std::map<std::string, std::string> common_fields(const DeckContext& context);
 std::string loads_of(const CellDescription& cell, const std::string& value);
 
 // Each output's load, in farads, in a delay run whose table output `measured` takes `load`: where the cell's
-// description sets an other-output load, every other output takes that, else every output takes `load`. An empty
-// `measured` gives every output `load` (the probe and the input-power runs). A `measured` that is not an output of
-// the cell fails.
-std::map<std::string, double> output_loads(const CellDescription& cell, double load, const std::string& measured);
+// description sets an other-output load, every other output takes `other` or, without it, that load, else every
+// output takes `load`. An empty `measured` gives every output `load` (the probe and the input-power runs). A
+// `measured` that is not an output of the cell fails, and so does an `other` where no output is timed alone.
+std::map<std::string, double> output_loads(const CellDescription& cell, double load, const std::string& measured,
+                                           std::optional<double> other = std::nullopt);
 
 // arc_delay.sp filled for one sequence; each point alters the timed pin's waveform and the loads
 std::string delay_deck(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
@@ -81,9 +83,10 @@ std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, con
                                                  const TimeAxis& axis, double first_ramp, double first_load,
                                                  const std::string& measured = "");
 
-// One point of a delay deck, with the outputs loaded as output_loads gives for `measured`
+// One point of a delay deck, with the outputs loaded as output_loads gives for `measured` and `other`
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
-                         const TimeAxis& axis, double slew, double load, const std::string& measured = "");
+                         const TimeAxis& axis, double slew, double load, const std::string& measured = "",
+                         std::optional<double> other = std::nullopt);
 
 // leakage.sp filled for one stored state, whose sources write the state and then hold their levels. A point
 // integrates every source over window 0 or window 1 of leakage_window_units each, after leakage_hold_units.
