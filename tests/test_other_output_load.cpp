@@ -7,6 +7,7 @@
 #include <future>
 #include <map>
 #include <optional>
+#include <tuple>
 #include <string>
 #include <vector>
 
@@ -285,6 +286,19 @@ size_t worst_transition(const std::vector<TransitionComparison>& comparisons, co
   return worst_of(plain, band);
 }
 
+// The least percentage p for which one value lies within p, or `floor` where that is larger, of both `least` and
+// `greatest`, found by halving
+double needed_pct(double least, double greatest, double floor) {
+  if (!(least > 0) || !(greatest >= least)) fail("a spread that is not two ordered positive times");
+  auto fits = [&](double pct) {
+    return greatest - std::max(pct / 100 * greatest, floor) <= least + std::max(pct / 100 * least, floor);
+  };
+  if (fits(0)) return 0;
+  double low = 0, high = 100;
+  for (int step = 0; step < 60; ++step) (fits((low + high) / 2) ? high : low) = (low + high) / 2;
+  return high;
+}
+
 // Every transition point of both arcs at one corner under every Q_N load
 std::vector<TransitionComparison> compare_transitions(const std::string& corner_name) {
   auto corners = characterise::read_corners(root() / "grids/corners.toml");
@@ -422,6 +436,18 @@ TEST(OtherOutputLoad, WorstTransitionOfUnequalComparisonsInBothOrders) {
   EXPECT_THROW(worst_transition({}, transition_band), Error);
 }
 
+// By hand: 29.51 and 35.40 ps need (35.40 - 29.51) / (35.40 + 29.51) = 9.07 percent and 10 and 16 ps 6 / 26 =
+// 23.08 percent; 19 and 22 ps lie within 2 ps of 20.5 ps; 10 and 14.5 ps need 14.5 (1 - p) = 12, so p = 17.24
+// percent, where 10 ps still takes the floor
+TEST(OtherOutputLoad, NeededBoundOfTwoTransitions) {
+  EXPECT_NEAR(needed_pct(29.51e-12, 35.40e-12, 2e-12), 9.075, 0.01);
+  EXPECT_DOUBLE_EQ(needed_pct(19e-12, 22e-12, 2e-12), 0);
+  EXPECT_NEAR(needed_pct(10e-12, 16e-12, 2e-12), 23.077, 0.01);
+  EXPECT_NEAR(needed_pct(10e-12, 14.5e-12, 2e-12), 17.241, 0.01);
+  EXPECT_THROW(needed_pct(16e-12, 10e-12, 2e-12), Error);
+  EXPECT_THROW(needed_pct(0, 10e-12, 2e-12), Error);
+}
+
 // Q's transition at every kit corner against direct runs with Q_N open, like Q, near its peak and at its
 // max_capacitance: each within the class's 10 percent or 2 ps, and with Q_N like Q within 5 percent or 2 ps
 TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
@@ -447,24 +473,31 @@ TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
   }
   auto& worst = all[worst_transition(all, transition_band)];
   auto& worst_alike = alike[worst_transition(alike, brief_band)];
-  std::printf("worst: %s, %+.2f percent; with Q_N like Q: %s, %+.2f percent; %zu of %zu past 5 percent or 2 ps\n",
-              worst.what.c_str(), worst.error_pct(), worst_alike.what.c_str(), worst_alike.error_pct(), past_brief,
-              all.size());
+  auto share = [](const TransitionComparison& item, const characterise::Tolerance& band) {
+    return std::abs(item.table - item.direct) / band.at(item.direct);
+  };
+  std::printf("worst: %s, %+.2f percent, %.3f of the class's bound; with Q_N like Q: %s, %+.2f percent, %.3f of 5 "
+              "percent or 2 ps; %zu of %zu past 5 percent or 2 ps\n",
+              worst.what.c_str(), worst.error_pct(), share(worst, transition_band), worst_alike.what.c_str(),
+              worst_alike.error_pct(), share(worst_alike, brief_band), past_brief, all.size());
 
-  // The class's reason, printed and not judged: at the widest point no one value lies within p of the least and
-  // the greatest direct transition unless p is at least (r - 1) / (r + 1), r their ratio
+  // The class's reason, printed and not judged: the point whose least and greatest direct transitions need the
+  // largest percentage, with the 2 ps floor, for one value to lie within it of both
   std::map<std::string, std::pair<double, double>> spread;  // point, then least and greatest
   for (auto& item : all) {
     auto [at, fresh] = spread.try_emplace(item.point, item.direct, item.direct);
     at->second = {std::min(at->second.first, item.direct), std::max(at->second.second, item.direct)};
   }
   std::string widest;
-  double ratio = 0;
-  for (auto& [point, ends] : spread)
-    if (ends.second / ends.first > ratio) {
-      ratio = ends.second / ends.first;
+  double needed = -1, least = 0, greatest = 0;
+  for (auto& [point, ends] : spread) {
+    double pct = needed_pct(ends.first, ends.second, brief_band.floor);
+    if (pct > needed) {
+      needed = pct;
       widest = point;
+      std::tie(least, greatest) = ends;
     }
-  std::printf("widest: %s, greatest over least %.4f; one value within p of both needs p of %.2f percent\n",
-              widest.c_str(), ratio, 100 * (ratio - 1) / (ratio + 1));
+  }
+  std::printf("widest: %s, %.2f to %.2f ps; one value within p or 2 ps of both needs p of %.2f percent\n",
+              widest.c_str(), least * 1e12, greatest * 1e12, needed);
 }
