@@ -952,3 +952,66 @@ bench) and asked to break it.
      - minor
      - Budgets restated from measured runs.
      - CI's printed stage times; the README's Budgets.
+
+
+Review of Q's transition against Q_N's load
+-------------------------------------------
+
+Q's transition tables of sg13g2_dfrbp_2, made with Q_N on 10 fF, sat near the top of Q's transition over Q_N's
+loads. A fresh reviewer was given the specification, the plan and a proposal: a class bound of 10 percent or 2 ps
+for Q's transition against Q_N's load, and each point taken as the middle of the window that four runs allow (Q_N on
+10 fF, 6.8 fF, 0.6 pF and like Q). The proposal went out before any product code was written, the code was written
+while the review ran, and the libraries were made after it came back. The reviewer ran ngspice probes of its own
+outside the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R47-1
+     - At tt 0.6 V the spread of RESET_B to Q's transition over Q_N's load needs 12.2 to 14.2 percent, past the
+       class's cap of 10 percent, and Q's transition peaks with Q_N near 10 to 22 fF instead of 6.8 fF.
+     - major
+     - None yet. The low-voltage corners are not built. When they are, Q's tables of sg13g2_dfrbp_2 that miss will
+       be left out and listed with their measured spread, and the bound stays at 10 percent. The row stands on
+       ``signoff/pending``.
+     - The reviewer's probe alone (200 ps slew, Q on 1 fF, ten Q_N loads).
+   * - R47-2
+     - At tt 0.6 V and -40 C, Q's delay with Q_N on 10 fF is 8.0 percent above the run with Q_N on 0.6 pF (RESET_B
+       to Q) and 6.7 percent (CLK to Q fall), past the delay class's 6 percent.
+     - major
+     - None yet, as for R47-1, on the same row of ``signoff/pending``.
+     - The reviewer's probe alone.
+   * - R47-3
+     - The slack at the worst point is 0.27 ps, and the test's decks (20 ps steps) read the transitions about
+       0.3 ps higher than runs at 1 ps steps.
+     - minor
+     - The test judges the product's tables against its own decks, so that difference is inside the margin it
+       prints. The test prints the worst share of each bound.
+     - ``OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance``.
+   * - R47-4
+     - Refinement judges the combined transition at cell centres to 0.5 percent or 1 ps, and 1 ps is about four
+       times the slack there.
+     - minor
+     - Not changed. The delay's refinement already gives Q's tables their index, and the reviewer's interpolation
+       at index-line midpoints reached 0.85 of the class band and 0.80 of the alike band. The test runs points
+       between index lines at every kit corner.
+     - ``OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance``, slews of 38.1 ps and loads of 2.4 and 6.8 fF.
+   * - R47-5
+     - The stated reason overstated the need: at tt and ff the 2 ps floor covers the spread, and only ss needs
+       more than 5 percent (worst 9.07 percent).
+     - minor
+     - The README's Known limits give the reason from ss, with the floor.
+     - The test prints the widest point and the bound it needs.
+   * - R47-6
+     - The sweep stopped at Q on 46.8 fF and did not run slews between 174 and 1263 ps. sg13g2_sdfbbp_1 has the
+       same output stage, and keeps both outputs alike.
+     - minor
+     - None. The spread falls to 1.4 percent by 46.8 fF. The reviewer's probe of sg13g2_sdfbbp_1 at ss (18.6 ps,
+       Q on 1 fF) found a transition ratio of 1.085, inside 2 ps, and a delay ratio of 1.038.
+     - The reviewer's probe alone; no test loads Q_N of sg13g2_sdfbbp_1 open or at its max_capacitance.

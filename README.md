@@ -77,8 +77,8 @@ signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every ope
 `signoff/pending`, which CI prints.
 
 `signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (a run on the
-libraries of commit 1e457cb, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose
-bar for plain netlists is 25 percent, is 2.24 percent at tt_1p20V_25C, 1.91 percent at ss_1p08V_125C and 2.45
+libraries of commit b27e238, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose
+bar for plain netlists is 25 percent, is 2.28 percent at tt_1p20V_25C, 1.94 percent at ss_1p08V_125C and 2.48
 percent at ff_1p32V_m40C. Constraints, which it notes and does not judge, are 10.11, 8.59 and 11.89 percent from the
 kit's. The
 rows left in `signoff/pending` belong to the near-threshold corners, the device tables, the method and the later
@@ -128,10 +128,16 @@ here, as much as a run. The capacitance bench, whose current is a B-source expre
 Every output is loaded with the same capacitance during a delay run, as signoff loads them, except where a cell's
 description sets `other_output_load_ff`. Then each output's delay, transition and internal-power tables come from
 runs of their own, with that output on the table's load and every other output on the fixed load. Only
-sg13g2_dfrbp_2 sets it, at 10 fF, because its CLK-to-Q moves with Q_N's load (Known limits, below). The probe run
-and the input-power runs still load every output alike, so the time unit and the constraint benches do not depend
-on it. Times are held in seconds inside the program and converted to the library's `time_unit` only when Liberty
-is written.
+sg13g2_dfrbp_2 sets it, at 10 fF, because its CLK-to-Q moves with Q_N's load (Known limits, below). Q's
+transition moves with Q_N's load too, and not monotonically, so `transition_other_loads_ff` runs each point of
+Q's tables three more times: with Q_N on 6.8 fF, where Q's transition peaks, on 0.6 pF, where it is least, and on
+Q's own load, as signoff runs the cell. Q's transition at the point is then the middle of the values that lie
+within 10 percent or 2 ps of all four runs and within 5 percent or 2 ps of the run with Q_N like Q (limits
+`[other_output]`). Where no value does, the table set is left out and listed with the runs' spread. Q's delay and
+internal power still come from the run with Q_N on 10 fF, so Q's delay and transition are taken under different
+Q_N conditions. The probe run and the input-power runs still load every output alike, so the time unit and the
+constraint benches do not depend on it. Times are held in seconds inside the program and converted to the
+library's `time_unit` only when Liberty is written.
 
 ### Pin capacitance
 
@@ -498,7 +504,7 @@ flops, under `D*!SCD` and `!D*SCD`), the kit's value at each point meets the lar
 limit a tool that knows no state must meet. The full list is `build/findings/findings.csv` (bulk, not committed).
 `doc/findings.md` gives the counts per action, arc class and corner, the median and 90th percentile of the errors,
 and the worst findings of each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`.
-Both were made by `make findings` on the committed libraries at commit 1e457cb.
+Both were made by `make findings` on the committed libraries at commit b27e238.
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
@@ -509,7 +515,7 @@ Both were made by `make findings` on the committed libraries at commit 1e457cb.
 | missing from ours | 703 | 703 | 703 |
 | missing from the kit | 752 | 752 | 752 |
 
-Clock-to-output delays are 2.22, 2.07 and 2.52 percent faster than the kit's at the median at tt, ss and ff, as
+Clock-to-output delays are 2.24, 2.12 and 2.56 percent faster than the kit's at the median at tt, ss and ff, as
 expected without wiring. Our pin capacitances, taken at the stated slews, are -4.65, -2.83 and +0.57 percent from
 the kit's at the median, and 9, 12 and 16 of the 66 shipped values at tt, ss and ff are now called optimistic
 (against 47, 47 and 46 with the slow ramp, commit 58fbb4f). Most of them are on GATE and GATE_N of the latches and
@@ -576,23 +582,23 @@ to Q differ by 14.9 percent there (commit 1e457cb), and the release-order setup 
 negative, so a swapped edge or check, or a doubled value, shows
 (`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
 
-At tt_1p20V_25C (`make paths` on commit 1e457cb, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+At tt_1p20V_25C (`make paths` on commit b27e238, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
 4.5 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
 |---|---|---|---|---|
-| _07_/D | chain flop 1, CLK to Q | 240.72 / 211.28 | 251.45 / 218.05 | -4.27 / -3.11 |
-| _12_/D | chain flop 2, CLK to Q | 247.17 / 216.46 | 256.87 / 222.71 | -3.78 / -2.81 |
+| _07_/D | chain flop 1, CLK to Q | 240.72 / 211.28 | 251.46 / 218.05 | -4.27 / -3.11 |
+| _12_/D | chain flop 2, CLK to Q | 247.17 / 216.46 | 256.87 / 222.72 | -3.78 / -2.81 |
 | _06_/D | chain flop 3, CLK to Q | 243.67 / 213.44 | 253.46 / 219.64 | -3.86 / -2.82 |
-| latch_q | chain flop 3, then the open latch D to Q | 439.57 / 381.08 | 452.58 / 392.06 | -2.87 / -2.8 |
-| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 351.81 / 319.56 | 367.96 / 332.04 | -4.39 / -3.76 |
+| latch_q | chain flop 3, then the open latch D to Q | 438.82 / 380.76 | 452.57 / 392.06 | -3.04 / -2.88 |
+| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 351.81 / 319.56 | 367.96 / 332.03 | -4.39 / -3.75 |
 | gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.62 / 317.56 | 365.79 / 330.29 | -4.42 / -3.85 |
-| q_open | CLK to Q into 47 fF, Q_N open | 310.29 / 269.96 | 319.66 / 276.23 | -2.93 / -2.27 |
+| q_open | CLK to Q into 47 fF, Q_N open | 310.29 / 269.96 | 319.66 / 276.24 | -2.93 / -2.27 |
 | q_both | CLK to Q into 47 fF, Q_N into 47 fF | 310.29 / 269.96 | 301.32 / 265.32 | 2.98 / 1.75 |
-| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 239.83 / 268.6 | 240.59 / 269.53 | -0.316 / -0.344 |
-| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.38 / 203.45 | 200.2 / 205.24 | -1.41 / -0.874 |
-| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.8 / 280.2 | 336.5 / 286.34 | -2.58 / -2.14 |
-| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.03 |
+| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 239.83 / 268.6 | 240.59 / 269.54 | -0.316 / -0.347 |
+| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.38 / 203.45 | 200.2 / 205.24 | -1.41 / -0.873 |
+| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.8 / 280.2 | 336.5 / 286.35 | -2.58 / -2.15 |
+| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.35 / 204.05 | -2.07 / -2.02 |
 
 The seven SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the
 same commit, `doc/paths_CORNER.md`) agree as closely:
@@ -600,8 +606,8 @@ same commit, `doc/paths_CORNER.md`) agree as closely:
 | Corner | Worst end and edge | Worst error | Worst SDF entry |
 |---|---|---|---|
 | tt_1p20V_25C | gated_q[1] rise | -4.42 % | 0.0004 % |
-| ss_1p08V_125C | gated_q[1] rise | -4.57 % | 0.0002 % |
-| ff_1p32V_m40C | _07_/D rise | -3.97 % | 0.0005 % |
+| ss_1p08V_125C | gated_q[1] rise | -4.58 % | 0.0002 % |
+| ff_1p32V_m40C | _07_/D rise | -3.98 % | 0.0005 % |
 
 q_open and q_both are the same table read at the same point, so their two errors show the class's spread at
 80 ps and 47 fF (Known limits, below). The flops of the chain and the gated flops, which `dfflibmap` maps with Q_N
@@ -632,13 +638,34 @@ most optimistic -5.02 percent, and 9 are past 5 percent, all with Q_N at 0.6 pF 
 lies within -4.58 and +4.03 percent. A light Q_N load makes every table slightly optimistic and a heavy one
 pessimistic, by up to these figures.
 
-signoff loads both outputs alike and holds each table to 5 percent, which these tables meet. At the grid point of
-the widest spread (18.6 ps, 1 fF) a Q_N on 1 fF is near the open end, so that check has little margin there: the
-fresh review of this change put the table 4.61 percent below such a run, in a probe of its own outside the tree.
-Q_N's own tables moved by less than 0.5 percent with Q's load in a sweep of 576 runs of a scratch deck outside the
-tree, which also chose the 10 fF. The test does not cover Q_N. sg13g2_sdfbbp_1, the other cell with two outputs,
-keeps both alike, and no test loads its Q_N open or at its max_capacitance. The load was chosen at the kit corners
-only. No low-voltage library has been made, and the 10 fF has not been checked there.
+Q's transition moves with Q_N's load as well, and not monotonically. At ss_1p08V_125C, with RESET_B falling on a
+2.507 ns ramp and Q on 1 fF, Q falls in 29.65 ps with Q_N at 0.6 pF and 35.41 ps with Q_N on 7.5 fF, near its peak.
+One value within p percent or 2 ps of both needs p of 8.85, so this second class, Q's transition against direct runs
+with Q_N anywhere from open to its max_capacitance, is held to 10 percent or 2 ps. At tt_1p20V_25C and ff_1p32V_m40C
+the 2 ps floor alone would cover the spread. The tables made with Q_N on 10 fF sat near the peak, so they were up
+to 17.61 percent pessimistic against Q_N at 0.6 pF and 9.95 percent against Q_N like Q (commit 0c172cb). Each point
+is now the middle of the window that four runs allow (How a cell is characterised, above), and the window also
+keeps it within 5 percent or 2 ps of the run with Q_N like Q, which is how signoff runs the cell.
+`OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance` runs our own decks at every kit corner for CLK to Q rise
+and fall and RESET_B to Q (the largest transition of the four side states), at slews of 18.6 ps, 38.1 ps and
+2.507 ns and Q loads of 1, 2.4, 6.8 and 46.8 fF, with Q_N open, like Q, on 7.5 fF (a load the characterisation does
+not run) and at 0.6 pF. On the libraries of commit b27e238 the worst of its 432 comparisons is +8.89 percent,
+0.889 of the bound (ss_1p08V_125C, RESET_B to Q, 38.1 ps, Q on 1 fF, Q_N at 0.6 pF). With Q_N like Q the worst is
+-3.44 percent, 0.687 of 5 percent or 2 ps (the same arc and slew, Q on 6.8 fF), and 41 comparisons lie past 5
+percent or 2 ps, none with Q_N like Q. The fresh reviewer found the interpolation between index lines within 0.85
+of the class bound, in a study of its own on the scratch sweep. Q_N's delay and transition tables are not covered by the test.
+
+signoff loads both outputs alike and holds each table to 5 percent or 2 ps, which Q's delay and transition tables
+meet at the points it runs. At the grid point of the widest delay spread (18.6 ps, 1 fF) a Q_N on 1 fF is near the
+open end, so that check of the delay has little margin there: the fresh review of the 10 fF put the table 4.61
+percent below such a run, in a probe of its own outside the tree. Q_N's own tables moved by less than 0.5 percent
+with Q's load in a sweep of 576 runs of a scratch deck outside the tree, which also chose the 10 fF. sg13g2_sdfbbp_1,
+the other cell with two outputs, keeps both alike, and no test loads its Q_N open or at its max_capacitance. A probe
+of the second review at ss_1p08V_125C (18.6 ps, Q on 1 fF) found its Q's transition spread over Q_N's load inside
+2 ps and its delay spread 3.8 percent. The loads were chosen at the kit corners only, and no low-voltage library
+has been made. There the second review's probe found both classes past their bounds (Design review, R47-1 and
+R47-2), so those tables will be left out and listed when the corners are built, and the row stands on
+`signoff/pending`.
 
 The stated slews must lie within the slews of every delay table of the library, or the run stops. The low-voltage corners will need
 slews of their own in the bench, because their index is scaled by the corner's slower edges.
@@ -703,9 +730,10 @@ s, logic took 116 s, the arcs of the three corners 184 s and the two faults 72 s
 compiles only the unity unit that its patch touches, at the flags of `make build`, and takes the rest from ccache,
 which the main build filled.
 
-The sample's 8,230 runs are 1,886 of delay and transition, 288 of input power, 36 of leakage, 21 of pin
+The sample's 11,899 runs are 5,555 of delay and transition, 288 of input power, 36 of leakage, 21 of pin
 capacitance, 4 of the probe and 5,995 of constraints, the snapshot runs (one per deck and held state) among them.
-The delay runs grew from 857 with the separate runs of Q and Q_N of sg13g2_dfrbp_2 and Q's finer index. The workers
+The delay runs grew from 857 with the separate runs of Q and Q_N of sg13g2_dfrbp_2 and Q's finer index, and from
+1,886 with the three further Q_N loads of Q's transition (Known limits, above). The workers
 took 0.106 s of CPU a run (870 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can
 shorten it. Of the 5,882 constraint runs that the gate table counts, the re-proof of the hold table took 2,061 (144
 search margins, 844 gate verdict margins and 119 reference margins, each a run of every history it reached), and
@@ -866,6 +894,8 @@ every kit corner for the fixed Q_N load (Known limits, above), with `--keep-cons
 two and a half minutes a pass. Every constraint table was kept after its verdict pairs, so the table above still
 describes them, and so does each corner's gate report. The passes of commits 36ee7c6 and 1e457cb simulated 11,331
 runs at tt_1p20V_25C, 9,081 at ss_1p08V_125C and 10,901 at ff_1p32V_m40C, and took the rest from the cache.
+Q's transition from four Q_N loads (Known limits, above) was made the same way for commit b27e238, from an empty
+cache: 15,400, 11,807 and 14,988 runs in 5 to 6 minutes a corner, and only Q's transition tables moved.
 
 Every library passed `signoff run signoff/overdrive.toml --only liberty,arcs,reference` before it was committed.
 

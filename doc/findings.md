@@ -1,6 +1,6 @@
 # Findings against the shipped tables
 
-Written by overdrive-audit findings from make findings on the committed libraries at commit 1e457cb. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
+Written by overdrive-audit findings from make findings on the committed libraries at commit b27e238. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
 
 | Corner | Cells compared |
 |---|---|
@@ -25,9 +25,9 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 
 | Corner | Class | Points | Median error | 90th percentile of abs error | Optimistic | Pessimistic | Sign differs | Missing from ours | Missing from the kit |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1p20V_25C | clock to output | 2156 | -2.22 % | 5.7 % | 0 | 0 | 0 | 0 | 0 |
+| tt_1p20V_25C | clock to output | 2156 | -2.24 % | 5.74 % | 0 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | data to output | 588 | -1.12 % | 4.56 % | 0 | 0 | 0 | 0 | 0 |
-| tt_1p20V_25C | reset and set to output | 882 | -1.57 % | 5.96 % | 11 | 0 | 0 | 0 | 0 |
+| tt_1p20V_25C | reset and set to output | 882 | -1.61 % | 5.95 % | 11 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | setup | 368 | 13.5 ps | 58.7 ps | 217 | 4 | 4 | 0 | 0 |
 | tt_1p20V_25C | hold | 368 | 3.54 ps | 58.5 ps | 112 | 28 | 3 | 0 | 0 |
 | tt_1p20V_25C | recovery | 80 | 17.8 ps | 49.9 ps | 53 | 1 | 0 | 0 | 0 |
@@ -36,9 +36,9 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 | tt_1p20V_25C | pin capacitance | 66 | -4.65 % | 24.8 % | 9 | 3 | 0 | 0 | 0 |
 | tt_1p20V_25C | internal power | 2065 | 27.2 % | 212 % | 1123 | 606 | 0 | 699 | 652 |
 | tt_1p20V_25C | leakage | 74 | -6.29 % | 7.14 % | 0 | 0 | 0 | 4 | 100 |
-| ss_1p08V_125C | clock to output | 2156 | -2.07 % | 5.78 % | 0 | 0 | 0 | 0 | 0 |
+| ss_1p08V_125C | clock to output | 2156 | -2.12 % | 5.85 % | 0 | 0 | 0 | 0 | 0 |
 | ss_1p08V_125C | data to output | 588 | -0.899 % | 4.01 % | 0 | 0 | 0 | 0 | 0 |
-| ss_1p08V_125C | reset and set to output | 882 | -1.03 % | 5.82 % | 14 | 0 | 0 | 0 | 0 |
+| ss_1p08V_125C | reset and set to output | 882 | -1.06 % | 5.82 % | 14 | 0 | 0 | 0 | 0 |
 | ss_1p08V_125C | setup | 368 | 16.6 ps | 72.8 ps | 232 | 10 | 4 | 0 | 0 |
 | ss_1p08V_125C | hold | 368 | -0.424 ps | 75.8 ps | 115 | 63 | 6 | 0 | 0 |
 | ss_1p08V_125C | recovery | 80 | 13.8 ps | 58.3 ps | 45 | 6 | 1 | 0 | 0 |
@@ -47,9 +47,9 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 | ss_1p08V_125C | pin capacitance | 66 | -2.83 % | 26 % | 12 | 4 | 0 | 0 | 0 |
 | ss_1p08V_125C | internal power | 2065 | 28.3 % | 164 % | 1106 | 577 | 0 | 699 | 652 |
 | ss_1p08V_125C | leakage | 74 | -1.1 % | 3.13 % | 1 | 0 | 0 | 4 | 100 |
-| ff_1p32V_m40C | clock to output | 2156 | -2.52 % | 5.92 % | 0 | 0 | 0 | 0 | 0 |
+| ff_1p32V_m40C | clock to output | 2156 | -2.56 % | 5.97 % | 0 | 0 | 0 | 0 | 0 |
 | ff_1p32V_m40C | data to output | 588 | -1.32 % | 4.46 % | 0 | 0 | 0 | 0 | 0 |
-| ff_1p32V_m40C | reset and set to output | 882 | -1.75 % | 5.62 % | 12 | 0 | 0 | 0 | 0 |
+| ff_1p32V_m40C | reset and set to output | 882 | -1.79 % | 5.62 % | 12 | 0 | 0 | 0 | 0 |
 | ff_1p32V_m40C | setup | 368 | 13.4 ps | 46.4 ps | 210 | 2 | 3 | 0 | 0 |
 | ff_1p32V_m40C | hold | 368 | 0.133 ps | 44 ps | 63 | 23 | 2 | 0 | 0 |
 | ff_1p32V_m40C | recovery | 80 | 13 ps | 67.2 ps | 51 | 2 | 0 | 0 | 0 |
