@@ -641,19 +641,21 @@ pessimistic, by up to these figures.
 Q's transition moves with Q_N's load as well, and not monotonically. At ss_1p08V_125C, with RESET_B falling on a
 2.507 ns ramp and Q on 1 fF, Q falls in 29.65 ps with Q_N at 0.6 pF and 35.41 ps with Q_N on 7.5 fF, near its peak.
 One value within p percent or 2 ps of both needs p of 8.85, so this second class, Q's transition against direct runs
-with Q_N anywhere from open to its max_capacitance, is held to 10 percent or 2 ps. At tt_1p20V_25C and ff_1p32V_m40C
-the 2 ps floor alone would cover the spread. The tables made with Q_N on 10 fF sat near the peak, so they were up
-to 17.61 percent pessimistic against Q_N at 0.6 pF and 9.95 percent against Q_N like Q (commit 0c172cb). Each point
-is now the middle of the window that four runs allow (How a cell is characterised, above), and the window also
-keeps it within 5 percent or 2 ps of the run with Q_N like Q, which is how signoff runs the cell.
+with Q_N anywhere from open to its max_capacitance, is held to 10 percent or 2 ps. In the test's runs at tt_1p20V_25C
+and ff_1p32V_m40C the 2 ps floor alone covers the spread. The tables made with Q_N on 10 fF sat near the peak, so
+they were up to 17.61 percent pessimistic against Q_N at 0.6 pF and 9.95 percent against Q_N like Q (commit 0c172cb).
+Each point is now the middle of the window that four runs allow (How a cell is characterised, above), and the window
+also keeps it within 5 percent or 2 ps of the run with Q_N like Q, which is how signoff runs the cell.
 `OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance` runs our own decks at every kit corner for CLK to Q rise
-and fall and RESET_B to Q (the largest transition of the four side states), at slews of 18.6 ps, 38.1 ps and
-2.507 ns and Q loads of 1, 2.4, 6.8 and 46.8 fF, with Q_N open, like Q, on 7.5 fF (a load the characterisation does
-not run) and at 0.6 pF. On the libraries of commit b27e238 the worst of its 432 comparisons is +8.89 percent,
-0.889 of the bound (ss_1p08V_125C, RESET_B to Q, 38.1 ps, Q on 1 fF, Q_N at 0.6 pF). With Q_N like Q the worst is
--3.44 percent, 0.687 of 5 percent or 2 ps (the same arc and slew, Q on 6.8 fF), and 41 comparisons lie past 5
-percent or 2 ps, none with Q_N like Q. The fresh reviewer found the interpolation between index lines within 0.85
-of the class bound, in a study of its own on the scratch sweep. Q_N's delay and transition tables are not covered by the test.
+and fall and RESET_B to Q (the largest transition of the four side states), at slews of 18.6 ps, 38.1 ps and 2.507 ns
+and Q loads of 1, 2.4, 6.8 and 46.8 fF, with Q_N open, like Q, on 7.5 fF (a load the characterisation does not run)
+and at 0.6 pF. On the libraries of commit b27e238 the worst of its 432 comparisons is +8.89 percent, 0.889 of the
+bound (ss_1p08V_125C, RESET_B to Q, 38.1 ps, Q on 1 fF, Q_N at 0.6 pF). With Q_N like Q the worst is -3.44 percent,
+0.687 of 5 percent or 2 ps (the same arc and slew, Q on 6.8 fF), and 41 comparisons lie past 5 percent or 2 ps, none
+with Q_N like Q. The fresh reviewer found the interpolation between index lines within 0.85 of the class bound, in a
+study of its own on the scratch sweep. The 6.8 fF was chosen from a sweep of 7,380 runs of a scratch deck outside the
+tree (Q_N open, like Q and on 12 loads up to 0.6 pF, then finer from 4.5 to 12 fF), which put the peak between 6.8
+and 9 fF. The test does not cover Q_N's own tables.
 
 signoff loads both outputs alike and holds each table to 5 percent or 2 ps, which Q's delay and transition tables
 meet at the points it runs. At the grid point of the widest delay spread (18.6 ps, 1 fF) a Q_N on 1 fF is near the
