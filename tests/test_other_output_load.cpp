@@ -35,12 +35,28 @@ namespace {
 const characterise::Tolerance class_band{6, 2e-12};
 const characterise::Tolerance brief_band{5, 2e-12};
 
+// Q_N open, loaded like Q, near the load where Q's transition peaks (one the characterisation does not run), and at
+// its max_capacitance, where Q's transition is least
+enum class QnLoad { open, alike, peak, most };
+const std::vector<QnLoad> qn_loads = {QnLoad::open, QnLoad::alike, QnLoad::peak, QnLoad::most};
+const double peak_load = 7.5e-15;
+
+std::string qn_name(QnLoad load) {
+  switch (load) {
+    case QnLoad::open: return "Q_N open";
+    case QnLoad::alike: return "Q_N like Q";
+    case QnLoad::peak: return "Q_N on 7.5 fF";
+    case QnLoad::most: return "Q_N at max_capacitance";
+  }
+  fail("unknown Q_N load");
+}
+
 struct Comparison {
   std::string what;
   double table = 0;
   double direct = 0;
-  std::string point;  // corner, arc, slew and Q load, shared by the Q_N-open and Q_N-at-max runs
-  bool q_n_open = false;
+  std::string point;  // corner, arc, slew and Q load, shared by every Q_N load's run
+  QnLoad q_n = QnLoad::open;
   double error_pct() const { return 100 * (table - direct) / direct; }
 };
 
@@ -52,7 +68,7 @@ size_t worst_of(const std::vector<Comparison>& comparisons, const characterise::
   for (size_t k = 0; k < comparisons.size(); ++k) {
     auto& item = comparisons[k];
     if (!std::isfinite(item.table) || !std::isfinite(item.direct) || !(item.direct > 0))
-      fail(item.what + ": a table or direct value that is not a positive delay");
+      fail(item.what + ": a table or direct value that is not a positive time");
     double used = std::abs(item.table - item.direct) / band.at(item.direct);
     if (used > share) {
       share = used;
@@ -219,7 +235,8 @@ std::vector<Comparison> compare_corner(const std::string& corner_name) {
     std::snprintf(at, sizeof at, "%s, %s, slew %.4g ps, Q %.4g fF", corner_name.c_str(), arc.c_str(), point.slew * 1e12,
                   point.q_load * 1e15);
     std::string end = point.q_n_open ? "open" : "at max_capacitance";
-    result.push_back({std::string(at) + ", Q_N " + end + " (" + point.why + ")", table, direct, at, point.q_n_open});
+    result.push_back({std::string(at) + ", Q_N " + end + " (" + point.why + ")", table, direct, at,
+                      point.q_n_open ? QnLoad::open : QnLoad::most});
   };
 
   for (size_t p = 0; p < clock_points.size(); ++p) {
@@ -247,44 +264,12 @@ std::vector<Comparison> compare_corner(const std::string& corner_name) {
 }
 
 // Q's transition against Q_N's load, a class of its own with a wider bound (README, Known limits). With Q_N
-// loaded like Q, as signoff runs the cell, the transition is held to the brief's bound as well.
+// loaded like Q, as signoff runs the cell, the transition is held to 5 percent or 2 ps as well.
 const characterise::Tolerance transition_band{10, 2e-12};
-
-// Q_N open, loaded like Q, near the load where Q's transition peaks (one the characterisation does not run), and at
-// its max_capacitance, where Q's transition is least
-enum class QnLoad { open, alike, peak, most };
-const std::vector<QnLoad> qn_loads = {QnLoad::open, QnLoad::alike, QnLoad::peak, QnLoad::most};
-const double peak_load = 7.5e-15;
-
-std::string qn_name(QnLoad load) {
-  switch (load) {
-    case QnLoad::open: return "Q_N open";
-    case QnLoad::alike: return "Q_N like Q";
-    case QnLoad::peak: return "Q_N on 7.5 fF";
-    case QnLoad::most: return "Q_N at max_capacitance";
-  }
-  fail("unknown Q_N load");
-}
 
 // Issue 47's slews and Q loads: on the grid (18.6 ps, 2.507 ns; 1 and 46.8 fF) and between index lines
 const std::vector<double> transition_slews = {18.6e-12, 38.1e-12, 2507.4e-12};
 const std::vector<double> transition_loads = {1e-15, 2.4e-15, 6.8e-15, 46.8e-15};
-
-struct TransitionComparison {
-  std::string what;
-  std::string point;  // corner, arc, slew and Q load, shared by every Q_N load
-  QnLoad q_n = QnLoad::open;
-  double table = 0;
-  double direct = 0;
-  double error_pct() const { return 100 * (table - direct) / direct; }
-};
-
-// The comparison that uses the largest share of the band, the band taken at the direct value
-size_t worst_transition(const std::vector<TransitionComparison>& comparisons, const characterise::Tolerance& band) {
-  std::vector<Comparison> plain;
-  for (auto& item : comparisons) plain.push_back({item.what, item.table, item.direct, item.point, false});
-  return worst_of(plain, band);
-}
 
 // The least percentage p for which one value lies within p, or `floor` where that is larger, of both `least` and
 // `greatest`, found by halving
@@ -300,7 +285,7 @@ double needed_pct(double least, double greatest, double floor) {
 }
 
 // Every transition point of both arcs at one corner under every Q_N load
-std::vector<TransitionComparison> compare_transitions(const std::string& corner_name) {
+std::vector<Comparison> compare_transitions(const std::string& corner_name) {
   auto corners = characterise::read_corners(root() / "grids/corners.toml");
   auto& corner = corners.find(corner_name);
   double vdd = corner.vdd;
@@ -318,12 +303,12 @@ std::vector<TransitionComparison> compare_transitions(const std::string& corner_
     fail("unknown Q_N load");
   };
 
-  std::vector<TransitionComparison> result;
+  std::vector<Comparison> result;
   auto add = [&](const std::string& arc, double slew, double q_load, QnLoad q_n, double table, double direct) {
     char at[256];
     std::snprintf(at, sizeof at, "%s, %s, slew %.4g ps, Q %.4g fF", corner_name.c_str(), arc.c_str(), slew * 1e12,
                   q_load * 1e15);
-    result.push_back({std::string(at) + ", " + qn_name(q_n), at, q_n, table, direct});
+    result.push_back({std::string(at) + ", " + qn_name(q_n), table, direct, at, q_n});
   };
   int run = 0;
   for (double slew : transition_slews)
@@ -349,6 +334,31 @@ std::vector<TransitionComparison> compare_transitions(const std::string& corner_
   return result;
 }
 
+// One comparison function's results at the three kit corners, run side by side
+std::vector<Comparison> at_every_kit_corner(std::vector<Comparison> (*compare)(const std::string&)) {
+  std::vector<std::future<std::vector<Comparison>>> runs;
+  for (auto* corner : {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"})
+    runs.push_back(std::async(std::launch::async, compare, std::string(corner)));
+  std::vector<Comparison> all;
+  for (auto& run : runs) {
+    auto part = run.get();
+    all.insert(all.end(), part.begin(), part.end());
+  }
+  return all;
+}
+
+// Prints every comparison and counts those past 5 percent or 2 ps
+size_t print_each(const std::vector<Comparison>& all) {
+  size_t past_brief = 0;
+  for (auto& item : all) {
+    bool past = brief_band.misses(item.direct, item.table);
+    past_brief += past;
+    std::printf("%s: table %.2f ps, direct %.2f ps, %+.2f percent%s\n", item.what.c_str(), item.table * 1e12,
+                item.direct * 1e12, item.error_pct(), past ? " (past 5 percent or 2 ps)" : "");
+  }
+  return past_brief;
+}
+
 }  // namespace
 
 // Just inside and just past the class's 6 percent, and past its 2 ps floor where that is the larger
@@ -364,16 +374,16 @@ TEST(OtherOutputLoad, ClassBandJustPastEachLimit) {
 
 // Unequal errors in both orders, of both signs, and a comparison that can't be judged
 TEST(OtherOutputLoad, WorstOfUnequalComparisonsInBothOrders) {
-  Comparison small{"small", 102e-12, 100e-12, "", false}, large{"large", 300e-12, 315e-12, "", false};
+  Comparison small{"small", 102e-12, 100e-12}, large{"large", 300e-12, 315e-12};
   EXPECT_EQ(worst_of({small, large}, class_band), 1u);
   EXPECT_EQ(worst_of({large, small}, class_band), 0u);
   // 1.5 ps on 20 ps uses 75 percent of the 2 ps floor; 4 ps on 100 ps uses 67 percent of 6 ps
-  Comparison floor{"floor", 21.5e-12, 20e-12, "", false}, relative{"relative", 96e-12, 100e-12, "", false};
+  Comparison floor{"floor", 21.5e-12, 20e-12}, relative{"relative", 96e-12, 100e-12};
   EXPECT_EQ(worst_of({floor, relative}, class_band), 0u);
   EXPECT_EQ(worst_of({relative, floor}, class_band), 1u);
   EXPECT_THROW(worst_of({}, class_band), Error);
-  EXPECT_THROW(worst_of({{"nan", std::nan(""), 1e-10, "", false}}, class_band), Error);
-  EXPECT_THROW(worst_of({{"zero", 1e-10, 0, "", false}}, class_band), Error);
+  EXPECT_THROW(worst_of({{"nan", std::nan(""), 1e-10}}, class_band), Error);
+  EXPECT_THROW(worst_of({{"zero", 1e-10, 0}}, class_band), Error);
 }
 
 // A missing library, one without the cell, and a measurement that ngspice did not print all fail
@@ -388,29 +398,17 @@ TEST(OtherOutputLoad, MissingOrGarbledInputFails) {
 
 // The class at every kit corner: each point within 6 percent or 2 ps of its direct run
 TEST(OtherOutputLoad, QWithinTheClassBandFromQnOpenToItsMaxCapacitance) {
-  std::vector<std::future<std::vector<Comparison>>> runs;
-  for (auto* corner : {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"})
-    runs.push_back(std::async(std::launch::async, compare_corner, std::string(corner)));
-  std::vector<Comparison> all;
-  for (auto& run : runs) {
-    auto part = run.get();
-    all.insert(all.end(), part.begin(), part.end());
-  }
-  size_t past_brief = 0;
-  for (auto& item : all) {
-    bool past = brief_band.misses(item.direct, item.table);
-    past_brief += past;
-    std::printf("%s: table %.2f ps, direct %.2f ps, %+.2f percent%s\n", item.what.c_str(), item.table * 1e12,
-                item.direct * 1e12, item.error_pct(), past ? " (past 5 percent)" : "");
+  auto all = at_every_kit_corner(compare_corner);
+  size_t past_brief = print_each(all);
+  for (auto& item : all)
     EXPECT_FALSE(class_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
-  }
   auto& worst = all[worst_of(all, class_band)];
   std::printf("worst: %s, %+.2f percent; %zu of %zu past 5 percent or 2 ps\n", worst.what.c_str(), worst.error_pct(),
               past_brief, all.size());
   // Where Q_N open over Q_N at max_capacitance exceeds 1.05 / 0.95, no one table value lies within 5 percent of
   // both ends. That is the wider bound's reason, printed and not judged.
   std::map<std::string, std::map<bool, double>> ends;  // point, then Q_N open or not
-  for (auto& item : all) ends[item.point][item.q_n_open] = item.direct;
+  for (auto& item : all) ends[item.point][item.q_n == QnLoad::open] = item.direct;
   std::string widest;
   double ratio = 0;
   for (auto& [point, pair] : ends)
@@ -422,21 +420,19 @@ TEST(OtherOutputLoad, QWithinTheClassBandFromQnOpenToItsMaxCapacitance) {
               "%.4f\n", widest.c_str(), ratio, 1.05 / 0.95);
 }
 
-// Unequal shares in both orders, and a comparison that can't be judged
+// Unequal shares of the transition class's bound in both orders, and its limits
 TEST(OtherOutputLoad, WorstTransitionOfUnequalComparisonsInBothOrders) {
   // 2.5 ps on 30 ps uses 83 percent of 3 ps; 1.5 ps on 14 ps uses 75 percent of the 2 ps floor
-  TransitionComparison wide{"wide", "", QnLoad::most, 32.5e-12, 30e-12}, floor{"floor", "", QnLoad::open, 12.5e-12, 14e-12};
-  EXPECT_EQ(worst_transition({wide, floor}, transition_band), 0u);
-  EXPECT_EQ(worst_transition({floor, wide}, transition_band), 1u);
+  Comparison wide{"wide", 32.5e-12, 30e-12, "", QnLoad::most}, floor{"floor", 12.5e-12, 14e-12, "", QnLoad::open};
+  EXPECT_EQ(worst_of({wide, floor}, transition_band), 0u);
+  EXPECT_EQ(worst_of({floor, wide}, transition_band), 1u);
   EXPECT_FALSE(transition_band.misses(30e-12, 32.99e-12));
   EXPECT_TRUE(transition_band.misses(30e-12, 33.01e-12));
   EXPECT_FALSE(transition_band.misses(14e-12, 12.01e-12));
   EXPECT_TRUE(transition_band.misses(14e-12, 11.99e-12));
-  EXPECT_THROW(worst_transition({{"zero", "", QnLoad::open, 1e-11, 0}}, transition_band), Error);
-  EXPECT_THROW(worst_transition({}, transition_band), Error);
 }
 
-// By hand: 29.51 and 35.40 ps need (35.40 - 29.51) / (35.40 + 29.51) = 9.07 percent and 10 and 16 ps 6 / 26 =
+// From the closed form: 29.51 and 35.40 ps need (35.40 - 29.51) / (35.40 + 29.51) = 9.07 percent and 10 and 16 ps 6 / 26 =
 // 23.08 percent; 19 and 22 ps lie within 2 ps of 20.5 ps; 10 and 14.5 ps need 14.5 (1 - p) = 12, so p = 17.24
 // percent, where 10 ps still takes the floor
 TEST(OtherOutputLoad, NeededBoundOfTwoTransitions) {
@@ -451,29 +447,18 @@ TEST(OtherOutputLoad, NeededBoundOfTwoTransitions) {
 // Q's transition at every kit corner against direct runs with Q_N open, like Q, near its peak and at its
 // max_capacitance: each within the class's 10 percent or 2 ps, and with Q_N like Q within 5 percent or 2 ps
 TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
-  std::vector<std::future<std::vector<TransitionComparison>>> runs;
-  for (auto* corner : {"tt_1p20V_25C", "ss_1p08V_125C", "ff_1p32V_m40C"})
-    runs.push_back(std::async(std::launch::async, compare_transitions, std::string(corner)));
-  std::vector<TransitionComparison> all, alike;
-  for (auto& run : runs) {
-    auto part = run.get();
-    all.insert(all.end(), part.begin(), part.end());
-  }
-  size_t past_brief = 0;
+  auto all = at_every_kit_corner(compare_transitions);
+  size_t past_brief = print_each(all);
+  std::vector<Comparison> alike;
   for (auto& item : all) {
-    bool past = brief_band.misses(item.direct, item.table);
-    past_brief += past;
-    std::printf("%s: table %.2f ps, direct %.2f ps, %+.2f percent%s\n", item.what.c_str(), item.table * 1e12,
-                item.direct * 1e12, item.error_pct(), past ? " (past 5 percent or 2 ps)" : "");
     EXPECT_FALSE(transition_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
-    if (item.q_n == QnLoad::alike) {
-      alike.push_back(item);
-      EXPECT_FALSE(brief_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
-    }
+    if (item.q_n != QnLoad::alike) continue;
+    alike.push_back(item);
+    EXPECT_FALSE(brief_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
   }
-  auto& worst = all[worst_transition(all, transition_band)];
-  auto& worst_alike = alike[worst_transition(alike, brief_band)];
-  auto share = [](const TransitionComparison& item, const characterise::Tolerance& band) {
+  auto& worst = all[worst_of(all, transition_band)];
+  auto& worst_alike = alike[worst_of(alike, brief_band)];
+  auto share = [](const Comparison& item, const characterise::Tolerance& band) {
     return std::abs(item.table - item.direct) / band.at(item.direct);
   };
   std::printf("worst: %s, %+.2f percent, %.3f of the class's bound; with Q_N like Q: %s, %+.2f percent, %.3f of 5 "

@@ -122,7 +122,7 @@ TEST(SideState, FailedCandidateLeavesTheArcOut) {
   EXPECT_THROW(slowest_side_state({}), Error);
 }
 
-// The window's middle, worked by hand: 10 percent or 2 ps of 30 and 35.4 ps gives 31.86 to 33 ps, and 5 percent or
+// The window's middle from the bands' ends: 10 percent or 2 ps of 30 and 35.4 ps gives 31.86 to 33 ps, and 5 percent or
 // 2 ps of 32 ps gives 30 to 34 ps, so the value is 32.43 ps
 TEST(TransitionWindow, MiddleOfTheValuesEveryRunAllows) {
   Tolerance wide{10, 2e-12}, alike{5, 2e-12};
