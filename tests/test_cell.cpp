@@ -261,11 +261,13 @@ TEST(Corners, TransitionClassBoundOutOfRangeIsAClearError) {
   auto read = [](const fs::path& path) { read_limits(path); };
   auto limits = root() / "grids/limits.toml";
   for (auto* value : {"4.99", "10.01"}) {
-    auto text = edited_error(limits, folder, "transition_class_pct = 10", std::string("transition_class_pct = ") + value, read);
+    auto text = edited_error(limits, folder, "transition_class_pct = 10", std::string("transition_class_pct = ") + value,
+                             read);
     EXPECT_NE(text.find("[other_output]"), std::string::npos) << value << ": " << text;
   }
   for (auto* value : {"1.99", "4.01"}) {
-    auto text = edited_error(limits, folder, "transition_class_ps = 2", std::string("transition_class_ps = ") + value, read);
+    auto text = edited_error(limits, folder, "transition_class_ps = 2", std::string("transition_class_ps = ") + value,
+                             read);
     EXPECT_NE(text.find("[other_output]"), std::string::npos) << value << ": " << text;
   }
   auto text = edited_error(limits, folder, "alike_pct = 5", "alike_pct = 0", read);

@@ -158,8 +158,8 @@ struct Edge {
 std::string wave(int level, const std::vector<Edge>& edges, double vdd) {
   std::string text = "0 " + number(level * vdd);
   for (auto& edge : edges) {
-    text += " " + number(edge.time - edge.ramp / 2) + " " + number(level * vdd) + " " + number(edge.time + edge.ramp / 2) +
-            " " + number(edge.to * vdd);
+    text += " " + number(edge.time - edge.ramp / 2) + " " + number(level * vdd);
+    text += " " + number(edge.time + edge.ramp / 2) + " " + number(edge.to * vdd);
     level = edge.to;
   }
   return text;
@@ -215,16 +215,31 @@ std::string run_deck(const fs::path& folder, const std::string& name, const std:
   return run_ngspice(path, folder);
 }
 
+// One corner's committed tables of Q, its two decks and a fresh run folder
+struct CornerBench {
+  characterise::Corners corners = characterise::read_corners(root() / "grids/corners.toml");
+  const characterise::Corner& corner;
+  QTables tables;
+  spice::DeckTemplate clock_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output.sp");
+  spice::DeckTemplate reset_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_reset.sp");
+  fs::path folder;
+
+  CornerBench(const std::string& name, const std::string& folder_name)
+      : corner(corners.find(name)),
+        tables(q_tables(root() / "lib" / name / "sg13g2_dfrbp_2.lib")),
+        folder(fresh(folder_name + "_" + name)) {}
+};
+
 // Every point of both arcs at one corner. A clock point is one run that gives the rise and the fall; a reset point
 // is one run of each of the clear arc's four side states, whose slowest the table holds.
 std::vector<Comparison> compare_corner(const std::string& corner_name) {
-  auto corners = characterise::read_corners(root() / "grids/corners.toml");
-  auto& corner = corners.find(corner_name);
+  CornerBench bench(corner_name, "other_output");
+  auto& corner = bench.corner;
   double vdd = corner.vdd;
-  auto tables = q_tables(root() / "lib" / corner_name / "sg13g2_dfrbp_2.lib");
-  auto clock_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output.sp");
-  auto reset_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_reset.sp");
-  auto folder = fresh("other_output_" + corner_name);
+  auto& tables = bench.tables;
+  auto& clock_deck = bench.clock_deck;
+  auto& reset_deck = bench.reset_deck;
+  auto& folder = bench.folder;
   auto fields = [&](const Point& point) {
     return deck_fields(corner, point.slew, point.q_load,
                        point.q_n_open ? std::nullopt : std::optional<double>(tables.q_n_max_capacitance));
@@ -286,13 +301,13 @@ double needed_pct(double least, double greatest, double floor) {
 
 // Every transition point of both arcs at one corner under every Q_N load
 std::vector<Comparison> compare_transitions(const std::string& corner_name) {
-  auto corners = characterise::read_corners(root() / "grids/corners.toml");
-  auto& corner = corners.find(corner_name);
+  CornerBench bench(corner_name, "other_output_transition");
+  auto& corner = bench.corner;
   double vdd = corner.vdd;
-  auto tables = q_tables(root() / "lib" / corner_name / "sg13g2_dfrbp_2.lib");
-  auto clock_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output.sp");
-  auto reset_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_reset.sp");
-  auto folder = fresh("other_output_transition_" + corner_name);
+  auto& tables = bench.tables;
+  auto& clock_deck = bench.clock_deck;
+  auto& reset_deck = bench.reset_deck;
+  auto& folder = bench.folder;
   auto q_n_farads = [&](QnLoad load, double q_load) -> std::optional<double> {
     switch (load) {
       case QnLoad::open: return std::nullopt;
@@ -317,8 +332,10 @@ std::vector<Comparison> compare_transitions(const std::string& corner_name) {
         auto values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load));
         values.merge(clock_waves(slew, vdd));
         auto output = run_deck(folder, "clock" + std::to_string(run++), clock_deck.fill(values));
-        add("CLK to Q rise", slew, q_load, q_n, tables.rise_transition.at(slew, q_load), measured(output, "rise_transition"));
-        add("CLK to Q fall", slew, q_load, q_n, tables.fall_transition.at(slew, q_load), measured(output, "fall_transition"));
+        add("CLK to Q rise", slew, q_load, q_n, tables.rise_transition.at(slew, q_load),
+            measured(output, "rise_transition"));
+        add("CLK to Q fall", slew, q_load, q_n, tables.fall_transition.at(slew, q_load),
+            measured(output, "fall_transition"));
 
         // the largest transition of the four side states
         double largest = 0;
@@ -432,9 +449,9 @@ TEST(OtherOutputLoad, WorstTransitionOfUnequalComparisonsInBothOrders) {
   EXPECT_TRUE(transition_band.misses(14e-12, 11.99e-12));
 }
 
-// From the closed form: 29.51 and 35.40 ps need (35.40 - 29.51) / (35.40 + 29.51) = 9.07 percent and 10 and 16 ps 6 / 26 =
-// 23.08 percent; 19 and 22 ps lie within 2 ps of 20.5 ps; 10 and 14.5 ps need 14.5 (1 - p) = 12, so p = 17.24
-// percent, where 10 ps still takes the floor
+// From the closed form: 29.51 and 35.40 ps need (35.40 - 29.51) / (35.40 + 29.51) = 9.07 percent, and 10 and 16 ps
+// need 6 / 26 = 23.08 percent; 19 and 22 ps lie within 2 ps of 20.5 ps; 10 and 14.5 ps need 14.5 (1 - p) = 12, so
+// p = 17.24 percent, where 10 ps still takes the floor
 TEST(OtherOutputLoad, NeededBoundOfTwoTransitions) {
   EXPECT_NEAR(needed_pct(29.51e-12, 35.40e-12, 2e-12), 9.075, 0.01);
   EXPECT_DOUBLE_EQ(needed_pct(19e-12, 22e-12, 2e-12), 0);
@@ -451,7 +468,8 @@ TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
   size_t past_brief = print_each(all);
   std::vector<Comparison> alike;
   for (auto& item : all) {
-    EXPECT_FALSE(transition_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
+    EXPECT_FALSE(transition_band.misses(item.direct, item.table))
+        << item.what << ": " << item.error_pct() << " percent";
     if (item.q_n != QnLoad::alike) continue;
     alike.push_back(item);
     EXPECT_FALSE(brief_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
