@@ -168,11 +168,22 @@ std::string wave(int level, const std::vector<Edge>& edges, double vdd) {
 // Untimed edges take 50 ps. Each timed ramp starts at least 1 ns after the edge before it, so a 2.5 ns slew has room.
 const double quick = 50e-12;
 
+// A deck's simulator options and largest time step. The tests of the class bounds run the characterisation's
+// options at 20 ps steps.
+struct Accuracy {
+  std::string options;
+  double max_step;
+};
+const Accuracy coarse{"method=gear reltol=1e-4 trtol=0.15", 20e-12};
+
 // The deck's fields for one corner, ramp and pair of loads; a Q_N load of nullopt leaves Q_N open
 std::map<std::string, std::string> deck_fields(const characterise::Corner& corner, double slew, double q_load,
-                                               std::optional<double> q_n_load) {
+                                               std::optional<double> q_n_load, const Accuracy& accuracy = coarse) {
   double vdd = corner.vdd;
-  return {{"section", corner.section},
+  return {{"options", accuracy.options},
+          {"step", number(accuracy.max_step / 2)},
+          {"max_step", number(accuracy.max_step)},
+          {"section", corner.section},
           {"temperature", number(corner.temperature)},
           {"vdd", number(vdd)},
           {"half", number(vdd / 2)},
@@ -503,4 +514,41 @@ TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
   }
   std::printf("widest: %s, %.2f to %.2f ps; one value within p or 2 ps of both needs p of %.2f percent\n",
               widest.c_str(), least * 1e12, greatest * 1e12, needed);
+}
+
+// Issue 51's point: at ss_1p08V_125C, RESET_B to Q with Q on 1 fF, the table's own load, and Q_N at its
+// max_capacitance, where the window of Q's transition is narrowest. The direct runs here are converged in their
+// time step: each side state runs at a largest step of 0.5 ps, and the largest of the four again at 0.25 ps, which
+// must move it by less than 0.005 ps. The table is held to the class's 10 percent or 2 ps of the finer run.
+TEST(OtherOutputLoad, QClearTransitionAtSsAgainstConvergedRuns) {
+  CornerBench bench("ss_1p08V_125C", "other_output_converged");
+  const double q_load = 1e-15;
+  const Accuracy fine{coarse.options, 0.5e-12}, finer{coarse.options, 0.25e-12};
+  const double moved_at_most = 0.005e-12;
+  auto run = [&](double slew, int state, const Accuracy& accuracy, const std::string& name) {
+    auto values = deck_fields(bench.corner, slew, q_load, bench.tables.q_n_max_capacitance, accuracy);
+    values.merge(reset_waves(state / 2, state % 2, slew, bench.corner.vdd));
+    return measured(run_deck(bench.folder, name, bench.reset_deck.fill(values)), "fall_transition");
+  };
+  std::vector<Comparison> all;
+  for (double slew : {18.6e-12, 38.1e-12}) {
+    char at[128];
+    std::snprintf(at, sizeof at, "ss_1p08V_125C, RESET_B to Q fall, slew %.4g ps, Q 1 fF, Q_N at max_capacitance",
+                  slew * 1e12);
+    std::vector<std::future<double>> states;
+    for (int state = 0; state < 4; ++state)
+      states.push_back(std::async(std::launch::async, run, slew, state, fine,
+                                  "fine_" + std::to_string(slew * 1e12) + "_" + std::to_string(state)));
+    std::vector<double> transitions;
+    for (auto& state : states) transitions.push_back(state.get());
+    size_t largest = characterise::slowest(transitions);
+    double halved = run(slew, static_cast<int>(largest), finer, "finer_" + std::to_string(slew * 1e12));
+    std::printf("%s: side state %zu (twice CLK low plus D low); %.4f ps at 0.5 ps steps, %.4f ps at 0.25 ps\n", at,
+                largest, transitions[largest] * 1e12, halved * 1e12);
+    ASSERT_LT(std::abs(halved - transitions[largest]), moved_at_most) << at << ": the run is not converged in its step";
+    all.push_back({at, bench.tables.clear_transition.at(slew, q_load), halved, at, QnLoad::most});
+  }
+  print_each(all);
+  for (auto& item : all)
+    EXPECT_FALSE(transition_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
 }

@@ -4,7 +4,7 @@
 .lib cornerMOSlv.lib {section}
 .include sg13g2_stdcell.spice
 .temp {temperature}
-.option method=gear reltol=1e-4 trtol=0.15
+.option {options}
 
 vdd_supply VDD 0 {vdd}
 vss_supply VSS 0 0
@@ -16,7 +16,7 @@ xdut Q Q_N CLK D RESET_B VDD VSS sg13g2_dfrbp_2
 cq Q 0 {q_load}
 {q_n_load}
 
-.tran 10p {end} 0 20p
+.tran {step} {end} 0 {max_step}
 .meas tran fall_delay trig v(reset_b) val={half} fall=1 targ v(q) val={half} fall=1
 .meas tran fall_transition trig v(q) val={high} fall=1 targ v(q) val={low} fall=1
 .end
