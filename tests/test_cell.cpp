@@ -252,6 +252,29 @@ TEST(Corners, EveryCornerAndAnUnknownOne) {
   EXPECT_DOUBLE_EQ(limits.transition_class_seconds, 2e-12);
   EXPECT_DOUBLE_EQ(limits.alike_pct, 5);
   EXPECT_DOUBLE_EQ(limits.alike_seconds, 2e-12);
+  EXPECT_DOUBLE_EQ(limits.converge_window_seconds, 1.5e-12);
+  EXPECT_EQ(limits.converged_options, "method=gear reltol=1e-4 trtol=0.001 noinit");
+}
+
+// The width below which a window's runs are made again must be a positive time, and the converged runs must name
+// their options
+TEST(Corners, ConvergedRunsOutOfRangeIsAClearError) {
+  auto folder = fs::temp_directory_path() / ("overdrive_converged_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  auto read = [](const fs::path& path) { read_limits(path); };
+  auto limits = root() / "grids/limits.toml";
+  for (auto* value : {"0", "-0.01", "\"two\""}) {
+    auto text = edited_error(limits, folder, "converge_below_ps = 1.5", std::string("converge_below_ps = ") + value, read);
+    EXPECT_NE(text.find("converge_below_ps"), std::string::npos) << value << ": " << text;
+  }
+  auto text = edited_error(limits, folder, "converge_below_ps = 1.5\n", "", read);
+  EXPECT_NE(text.find("converge_below_ps"), std::string::npos) << text;
+  text = edited_error(limits, folder, "converged_options = \"method=gear reltol=1e-4 trtol=0.001 noinit\"",
+                      "converged_options = \" \"", read);
+  EXPECT_NE(text.find("converged_options must name"), std::string::npos) << text;
+  text = edited_error(limits, folder, "converged_options = \"method=gear reltol=1e-4 trtol=0.001 noinit\"\n", "", read);
+  EXPECT_NE(text.find("converged_options"), std::string::npos) << text;
+  fs::remove_all(folder);
 }
 
 // A class's bound no tighter than the bound with outputs alike and at most twice it, just past each end

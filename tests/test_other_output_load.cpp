@@ -57,6 +57,8 @@ struct Comparison {
   double direct = 0;
   std::string point;  // corner, arc, slew and Q load, shared by every Q_N load's run
   QnLoad q_n = QnLoad::open;
+  bool converged = false;  // judged by a run at the converged options, made after first_run
+  double first_run = 0;
   double error_pct() const { return 100 * (table - direct) / direct; }
 };
 
@@ -310,15 +312,31 @@ double needed_pct(double least, double greatest, double floor) {
   return high;
 }
 
-// Every transition point of both arcs at one corner under every Q_N load
+// The characterisation's runs at converged_options, here at 20 ps steps
+Accuracy converged() {
+  return {characterise::read_limits(root() / "grids/limits.toml").converged_options, coarse.max_step};
+}
+
+// A comparison whose share of its bound, from the decks at the characterisation's options, is above this runs again
+// at the converged options, and the converged run judges it. The rest keep the first run, which must then read within
+// the rest of the bound of a converged run: QTransitionFromQnOpenToItsMaxCapacitance checks that on every run made
+// again.
+const double converge_above_share = 0.8;
+
+// The share of its bound that a comparison uses: the class's, and with Q_N like Q, 5 percent or 2 ps if larger
+double share_of(const Comparison& item) {
+  double share = std::abs(item.table - item.direct) / transition_band.at(item.direct);
+  if (item.q_n == QnLoad::alike) share = std::max(share, std::abs(item.table - item.direct) / brief_band.at(item.direct));
+  return share;
+}
+
+// Every transition point of both arcs at one corner under every Q_N load. Each clock run gives the rise and the
+// fall; each reset comparison takes the largest transition of the clear arc's four side states.
 std::vector<Comparison> compare_transitions(const std::string& corner_name) {
   CornerBench bench(corner_name, "other_output_transition");
   auto& corner = bench.corner;
   double vdd = corner.vdd;
   auto& tables = bench.tables;
-  auto& clock_deck = bench.clock_deck;
-  auto& reset_deck = bench.reset_deck;
-  auto& folder = bench.folder;
   auto q_n_farads = [&](QnLoad load, double q_load) -> std::optional<double> {
     switch (load) {
       case QnLoad::open: return std::nullopt;
@@ -328,6 +346,24 @@ std::vector<Comparison> compare_transitions(const std::string& corner_name) {
     }
     fail("unknown Q_N load");
   };
+  int run = 0;
+  auto clock_runs = [&](double slew, double q_load, QnLoad q_n, const Accuracy& accuracy) {
+    auto values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load), accuracy);
+    values.merge(clock_waves(slew, vdd));
+    auto output = run_deck(bench.folder, "clock" + std::to_string(run++), bench.clock_deck.fill(values));
+    return std::make_pair(measured(output, "rise_transition"), measured(output, "fall_transition"));
+  };
+  auto reset_runs = [&](double slew, double q_load, QnLoad q_n, const Accuracy& accuracy) {
+    double largest = 0;
+    for (int clock_low : {0, 1})
+      for (int data_low : {0, 1}) {
+        auto values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load), accuracy);
+        values.merge(reset_waves(clock_low, data_low, slew, vdd));
+        auto text = run_deck(bench.folder, "reset" + std::to_string(run++), bench.reset_deck.fill(values));
+        largest = std::max(largest, measured(text, "fall_transition"));
+      }
+    return largest;
+  };
 
   std::vector<Comparison> result;
   auto add = [&](const std::string& arc, double slew, double q_load, QnLoad q_n, double table, double direct) {
@@ -336,29 +372,38 @@ std::vector<Comparison> compare_transitions(const std::string& corner_name) {
                   q_load * 1e15);
     result.push_back({std::string(at) + ", " + qn_name(q_n), table, direct, at, q_n});
   };
-  int run = 0;
+  struct Set {
+    double slew, q_load;
+    QnLoad q_n;
+    size_t first;  // its rise, fall and clear comparisons follow in that order
+  };
+  std::vector<Set> sets;
   for (double slew : transition_slews)
     for (double q_load : transition_loads)
       for (auto q_n : qn_loads) {
-        auto values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load));
-        values.merge(clock_waves(slew, vdd));
-        auto output = run_deck(folder, "clock" + std::to_string(run++), clock_deck.fill(values));
-        add("CLK to Q rise", slew, q_load, q_n, tables.rise_transition.at(slew, q_load),
-            measured(output, "rise_transition"));
-        add("CLK to Q fall", slew, q_load, q_n, tables.fall_transition.at(slew, q_load),
-            measured(output, "fall_transition"));
-
-        // the largest transition of the four side states
-        double largest = 0;
-        for (int clock_low : {0, 1})
-          for (int data_low : {0, 1}) {
-            auto reset_values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load));
-            reset_values.merge(reset_waves(clock_low, data_low, slew, vdd));
-            auto text = run_deck(folder, "reset" + std::to_string(run++), reset_deck.fill(reset_values));
-            largest = std::max(largest, measured(text, "fall_transition"));
-          }
-        add("RESET_B to Q fall", slew, q_load, q_n, tables.clear_transition.at(slew, q_load), largest);
+        sets.push_back({slew, q_load, q_n, result.size()});
+        auto [rise, fall] = clock_runs(slew, q_load, q_n, coarse);
+        add("CLK to Q rise", slew, q_load, q_n, tables.rise_transition.at(slew, q_load), rise);
+        add("CLK to Q fall", slew, q_load, q_n, tables.fall_transition.at(slew, q_load), fall);
+        add("RESET_B to Q fall", slew, q_load, q_n, tables.clear_transition.at(slew, q_load),
+            reset_runs(slew, q_load, q_n, coarse));
       }
+
+  auto again = converged();
+  auto rerun = [&](Comparison& item, double value) {
+    item.first_run = item.direct;
+    item.direct = value;
+    item.converged = true;
+  };
+  for (auto& set : sets) {
+    auto* items = &result[set.first];
+    if (share_of(items[0]) > converge_above_share || share_of(items[1]) > converge_above_share) {
+      auto [rise, fall] = clock_runs(set.slew, set.q_load, set.q_n, again);
+      rerun(items[0], rise);
+      rerun(items[1], fall);
+    }
+    if (share_of(items[2]) > converge_above_share) rerun(items[2], reset_runs(set.slew, set.q_load, set.q_n, again));
+  }
   return result;
 }
 
@@ -381,8 +426,10 @@ size_t print_each(const std::vector<Comparison>& all) {
   for (auto& item : all) {
     bool past = brief_band.misses(item.direct, item.table);
     past_brief += past;
-    std::printf("%s: table %.2f ps, direct %.2f ps, %+.2f percent%s\n", item.what.c_str(), item.table * 1e12,
-                item.direct * 1e12, item.error_pct(), past ? " (past 5 percent or 2 ps)" : "");
+    char first[64] = "";
+    if (item.converged) std::snprintf(first, sizeof first, " (converged; first run %.3f ps)", item.first_run * 1e12);
+    std::printf("%s: table %.3f ps, direct %.3f ps%s, %+.2f percent%s\n", item.what.c_str(), item.table * 1e12,
+                item.direct * 1e12, first, item.error_pct(), past ? " (past 5 percent or 2 ps)" : "");
   }
   return past_brief;
 }
@@ -473,10 +520,24 @@ TEST(OtherOutputLoad, NeededBoundOfTwoTransitions) {
 }
 
 // Q's transition at every kit corner against direct runs with Q_N open, like Q, near its peak and at its
-// max_capacitance: each within the class's 10 percent or 2 ps, and with Q_N like Q within 5 percent or 2 ps
+// max_capacitance: each within the class's 10 percent or 2 ps, and with Q_N like Q within 5 percent or 2 ps. A
+// comparison above 0.8 of its bound at the characterisation's options is judged by a run at the converged options,
+// and each such pair of runs must agree within the 0.2 of the bound that a comparison left at its first run keeps.
 TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
   auto all = at_every_kit_corner(compare_transitions);
   size_t past_brief = print_each(all);
+  size_t again = 0;
+  double moved = 0;
+  for (auto& item : all) {
+    if (!item.converged) continue;
+    ++again;
+    moved = std::max(moved, std::abs(item.first_run - item.direct));
+    auto& band = item.q_n == QnLoad::alike ? brief_band : transition_band;
+    EXPECT_LT(std::abs(item.first_run - item.direct), (1 - converge_above_share) * band.at(item.direct))
+        << item.what << ": the first run is too far from the converged one to leave any comparison to it";
+  }
+  std::printf("%zu of %zu comparisons judged by runs at the converged options; the first runs read up to %.3f ps from "
+              "them\n", again, all.size(), moved * 1e12);
   std::vector<Comparison> alike;
   for (auto& item : all) {
     EXPECT_FALSE(transition_band.misses(item.direct, item.table))
@@ -517,14 +578,15 @@ TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
 }
 
 // Issue 51's point: at ss_1p08V_125C, RESET_B to Q with Q on 1 fF, the table's own load, and Q_N at its
-// max_capacitance, where the window of Q's transition is narrowest. The direct runs here are converged in their
-// time step: each side state runs at a largest step of 0.5 ps, and the largest of the four again at 0.25 ps, which
-// must move it by less than 0.005 ps. The table is held to the class's 10 percent or 2 ps of the finer run.
+// max_capacitance, where the window of Q's transition is narrowest. The direct run here is converged in its time
+// step: the largest of the clear arc's four side states, run at the converged options, runs again at a largest step
+// of 0.5 ps and at 0.25 ps, and the halving must move it by less than 0.005 ps. The table is held to the class's 10
+// percent or 2 ps of the finer run, and the run at the converged options must lie within 0.02 ps of it.
 TEST(OtherOutputLoad, QClearTransitionAtSsAgainstConvergedRuns) {
   CornerBench bench("ss_1p08V_125C", "other_output_converged");
   const double q_load = 1e-15;
-  const Accuracy fine{coarse.options, 0.5e-12}, finer{coarse.options, 0.25e-12};
-  const double moved_at_most = 0.005e-12;
+  const Accuracy options = converged(), fine{coarse.options, 0.5e-12}, finer{coarse.options, 0.25e-12};
+  const double moved_at_most = 0.005e-12, options_within = 0.02e-12;
   auto run = [&](double slew, int state, const Accuracy& accuracy, const std::string& name) {
     auto values = deck_fields(bench.corner, slew, q_load, bench.tables.q_n_max_capacitance, accuracy);
     values.merge(reset_waves(state / 2, state % 2, slew, bench.corner.vdd));
@@ -535,18 +597,24 @@ TEST(OtherOutputLoad, QClearTransitionAtSsAgainstConvergedRuns) {
     char at[128];
     std::snprintf(at, sizeof at, "ss_1p08V_125C, RESET_B to Q fall, slew %.4g ps, Q 1 fF, Q_N at max_capacitance",
                   slew * 1e12);
+    auto name = std::to_string(static_cast<int>(slew * 1e13));
     std::vector<std::future<double>> states;
     for (int state = 0; state < 4; ++state)
-      states.push_back(std::async(std::launch::async, run, slew, state, fine,
-                                  "fine_" + std::to_string(slew * 1e12) + "_" + std::to_string(state)));
+      states.push_back(std::async(std::launch::async, run, slew, state, options, "options_" + name + "_" +
+                                                                                 std::to_string(state)));
     std::vector<double> transitions;
     for (auto& state : states) transitions.push_back(state.get());
-    size_t largest = characterise::slowest(transitions);
-    double halved = run(slew, static_cast<int>(largest), finer, "finer_" + std::to_string(slew * 1e12));
-    std::printf("%s: side state %zu (twice CLK low plus D low); %.4f ps at 0.5 ps steps, %.4f ps at 0.25 ps\n", at,
-                largest, transitions[largest] * 1e12, halved * 1e12);
-    ASSERT_LT(std::abs(halved - transitions[largest]), moved_at_most) << at << ": the run is not converged in its step";
-    all.push_back({at, bench.tables.clear_transition.at(slew, q_load), halved, at, QnLoad::most});
+    int largest = static_cast<int>(characterise::slowest(transitions));
+    auto halved = std::async(std::launch::async, run, slew, largest, finer, "finer_" + name);
+    double stepped = run(slew, largest, fine, "fine_" + name);
+    double converged_run = halved.get();
+    std::printf("%s: side state %d (twice CLK low plus D low); %.4f ps at the converged options, %.4f ps at 0.5 ps "
+                "steps, %.4f ps at 0.25 ps\n", at, largest, transitions[largest] * 1e12, stepped * 1e12,
+                converged_run * 1e12);
+    ASSERT_LT(std::abs(converged_run - stepped), moved_at_most) << at << ": the run is not converged in its step";
+    EXPECT_LT(std::abs(transitions[largest] - converged_run), options_within)
+        << at << ": the converged options read the transition too far from the converged run";
+    all.push_back({at, bench.tables.clear_transition.at(slew, q_load), converged_run, at, QnLoad::most});
   }
   print_each(all);
   for (auto& item : all)

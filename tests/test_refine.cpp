@@ -153,6 +153,36 @@ TEST(TransitionWindow, JustPastTheClassBoundOrTheAlikeBoundFails) {
   EXPECT_NE(text.find("loaded alike, 102.8 ps"), std::string::npos) << text;
 }
 
+// The window's ends themselves: 31.86 to 33 ps as above, and none where 122.3 ps leaves 110.07 to 110 ps
+TEST(TransitionWindow, EndsOfTheWindowAndAnEmptyOne) {
+  Tolerance wide{10, 2e-12}, alike{5, 2e-12};
+  auto window = window_of({30e-12, 35.4e-12, 32e-12}, 32e-12, wide, alike);
+  EXPECT_NEAR(window.low, 31.86e-12, 1e-16);
+  EXPECT_NEAR(window.high, 33e-12, 1e-16);
+  EXPECT_NEAR(window.width(), 1.14e-12, 1e-16);
+  auto reversed = window_of({35.4e-12, 32e-12, 30e-12}, 32e-12, wide, alike);
+  EXPECT_DOUBLE_EQ(reversed.low, window.low);
+  EXPECT_DOUBLE_EQ(reversed.high, window.high);
+  Tolerance relative{10, 0}, alike_relative{5, 0};
+  auto empty = window_of({100e-12, 122.3e-12}, 110e-12, relative, alike_relative);
+  EXPECT_NEAR(empty.low, 110.07e-12, 1e-16);
+  EXPECT_NEAR(empty.high, 110e-12, 1e-16);
+  EXPECT_LT(empty.width(), 0);
+  EXPECT_THROW(window_of({}, 30e-12, wide, alike), Error);
+  EXPECT_THROW(window_of({30e-12, std::nan("")}, 30e-12, wide, alike), Error);
+  EXPECT_THROW(window_of({30e-12}, -1e-12, wide, alike), Error);
+}
+
+// Just inside and just past the width below which a point's runs are made again, an empty window among them
+TEST(TransitionWindow, NarrowerThanJustPastItsWidth) {
+  EXPECT_TRUE(narrower_than({31e-12, 32.99e-12}, 2e-12));
+  EXPECT_FALSE(narrower_than({31e-12, 33.01e-12}, 2e-12));
+  EXPECT_TRUE(narrower_than({33e-12, 32e-12}, 2e-12));
+  EXPECT_FALSE(narrower_than({30e-12, 33e-12}, 2e-12));
+  EXPECT_THROW(narrower_than({std::nan(""), 33e-12}, 2e-12), Error);
+  EXPECT_THROW(narrower_than({31e-12, 33e-12}, 0), Error);
+}
+
 TEST(TransitionWindow, MissingOrGarbledRunsFail) {
   Tolerance wide{10, 2e-12}, alike{5, 2e-12};
   EXPECT_THROW(transition_window({}, 30e-12, wide, alike), Error);

@@ -66,9 +66,20 @@ struct SequenceWork {
   std::unique_ptr<Refinement> refinement;
   std::string failure;
   std::vector<bool> active;  // side states still run
+  std::vector<bool> round_active;  // those the round in flight runs
   // Every side state runs under each of these. The first gives the delay and the energy. Where there are more, the
   // last loads the other output alike, and the transition is the middle of their window (transition_window).
   std::vector<OtherLoad> conditions{OtherLoad{}};
+  // With more than one condition, the same decks at the converged options, for the points of a round where a
+  // transition's window is narrow: each such point with the quantities its first condition gave, and the outcomes
+  // of its runs again, indexed as `outcomes`
+  std::vector<std::unique_ptr<spice::SnapshotDeck>> converged_decks;
+  struct Converging {
+    size_t point = 0;  // in `round`
+    Quantities chosen;
+  };
+  std::vector<Converging> converging;
+  std::vector<std::vector<spice::Outcome>> converged_outcomes;
   bool pruned = false;
   bool absent = false;  // the committed library has no table for it
 
@@ -429,62 +440,97 @@ std::pair<std::vector<double>, std::vector<double>> committed_index(const CellWo
   throw Absent("the committed library has no " + what);
 }
 
-void take_round(CellWork& item, SequenceWork& sequence_work, const Limits& limits) {
+// Under each condition at one point: every side state's quantities from its outcome, then for each output the
+// slowest state's delay and the largest transition of any state. The first condition's states come back in `first`,
+// and where `charged` their supply charges are kept for the energy.
+std::vector<Quantities> condition_quantities(CellWork& item, SequenceWork& sequence_work, const Coordinate& point,
+                                             const std::vector<spice::Outcome>& outcomes, bool charged,
+                                             std::vector<std::vector<double>>& first) {
+  auto& arc = item.cell->arcs[sequence_work.arc];
+  size_t outputs = kept_outputs(sequence_work, arc.sequences[sequence_work.indices.front()]).size();
+  size_t states = sequence_work.indices.size();
+  std::vector<Quantities> by_condition;
+  for (size_t c = 0; c < sequence_work.conditions.size(); ++c) {
+    std::vector<std::vector<double>> by_state(states);
+    std::vector<SideCandidate> failed;
+    for (size_t k = 0; k < states; ++k) {
+      if (!sequence_work.round_active[k]) continue;
+      auto& sequence = arc.sequences[sequence_work.indices[k]];
+      try {
+        auto& outcome = outcomes.at(c * states + k);
+        by_state[k] = kept_quantities(quantities_or_throw(outcome, sequence, item.context), sequence_work, sequence);
+        if (c > 0 || !charged) continue;
+        auto& slot = sequence_work.charges[point];
+        slot.resize(states);
+        slot[k] = charge_of(outcome.observations, item.context, sequence_work.timings[k].timed_start, point.second,
+                            sequence_work.measured);
+      } catch (const Error& error) {
+        failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
+      }
+    }
+    // The delay is the slowest state's, and the transition the largest of any state's. Taking the slowest
+    // state's transition instead would step where the slowest state changes, which no index can interpolate.
+    Quantities chosen(2 * outputs);
+    for (size_t q = 0; q < 2 * outputs; ++q) {
+      std::vector<SideCandidate> edge = failed;
+      std::vector<size_t> kept;
+      if (edge.empty())
+        for (size_t k = 0; k < states; ++k)
+          if (!by_state[k].empty()) {
+            edge.push_back({kept.size(), true, by_state[k][q], ""});
+            kept.push_back(k);
+          }
+      chosen[q] = by_state[kept.at(slowest_side_state(edge))][q];
+    }
+    if (c == 0) first = by_state;
+    by_condition.push_back(chosen);
+  }
+  return by_condition;
+}
+
+// Each condition's transition of one output at a point, the run with the outputs alike last
+std::vector<double> transitions_of(const std::vector<Quantities>& by_condition, size_t q) {
+  std::vector<double> runs;
+  for (auto& values : by_condition) runs.push_back(values.at(q));
+  return runs;
+}
+
+void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
+               spice::Tally* tally);
+void ask_converged(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
+                   spice::Tally* tally);
+
+// A round's runs are back: each point's quantities go to the refinement, except where a transition's window is
+// narrower than the limits' converge_below_ps, whose point runs again at the converged options first
+void take_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
+                spice::Tally* tally) {
   auto& arc = item.cell->arcs[sequence_work.arc];
   auto& points = sequence_work.round;
   size_t outputs = kept_outputs(sequence_work, arc.sequences[sequence_work.indices.front()]).size();
   size_t states = sequence_work.indices.size();
+  Tolerance class_band{limits.transition_class_pct, limits.transition_class_seconds};
+  Tolerance alike_band{limits.alike_pct, limits.alike_seconds};
   std::vector<std::vector<std::vector<double>>> round(points.size());  // point, side state, quantity
+  sequence_work.converging.clear();
   for (size_t p = 0; p < points.size(); ++p) {
     try {
-      // under each condition, every side state still run at this point, then the slowest of them for each output
-      std::vector<Quantities> by_condition;
-      for (size_t c = 0; c < sequence_work.conditions.size(); ++c) {
-        std::vector<std::vector<double>> by_state(states);
-        std::vector<SideCandidate> failed;
-        for (size_t k = 0; k < states; ++k) {
-          if (!sequence_work.active[k]) continue;
-          auto& sequence = arc.sequences[sequence_work.indices[k]];
-          try {
-            auto& outcome = sequence_work.outcomes[p][c * states + k];
-            by_state[k] = kept_quantities(quantities_or_throw(outcome, sequence, item.context), sequence_work, sequence);
-            if (c > 0) continue;
-            auto& slot = sequence_work.charges[points[p]];
-            slot.resize(states);
-            slot[k] = charge_of(outcome.observations, item.context, sequence_work.timings[k].timed_start, points[p].second,
-                                sequence_work.measured);
-          } catch (const Error& error) {
-            failed.push_back({sequence_work.indices[k], false, 0.0, error.what()});
-          }
-        }
-        // The delay is the slowest state's, and the transition the largest of any state's. Taking the slowest
-        // state's transition instead would step where the slowest state changes, which no index can interpolate.
-        Quantities chosen(2 * outputs);
-        for (size_t q = 0; q < 2 * outputs; ++q) {
-          std::vector<SideCandidate> edge = failed;
-          std::vector<size_t> kept;
-          if (edge.empty())
-            for (size_t k = 0; k < states; ++k)
-              if (!by_state[k].empty()) {
-                edge.push_back({kept.size(), true, by_state[k][q], ""});
-                kept.push_back(k);
-              }
-          chosen[q] = by_state[kept.at(slowest_side_state(edge))][q];
-        }
-        if (c == 0) round[p] = by_state;
-        by_condition.push_back(chosen);
-      }
-
+      auto by_condition = condition_quantities(item, sequence_work, points[p], sequence_work.outcomes[p], true, round[p]);
       // a transition that moves with the other output's load takes the middle of its runs' window
       Quantities chosen = by_condition.front();
+      bool narrow = false;
       if (by_condition.size() > 1)
         for (size_t q = 1; q < 2 * outputs; q += 2) {
-          std::vector<double> runs;
-          for (auto& values : by_condition) runs.push_back(values[q]);
-          chosen[q] = transition_window(runs, runs.back(), Tolerance{limits.transition_class_pct, limits.transition_class_seconds},
-                                        Tolerance{limits.alike_pct, limits.alike_seconds});
+          auto runs = transitions_of(by_condition, q);
+          if (narrower_than(window_of(runs, runs.back(), class_band, alike_band), limits.converge_window_seconds))
+            narrow = true;
+          else
+            chosen[q] = transition_window(runs, runs.back(), class_band, alike_band);
         }
-      sequence_work.refinement->supply(points[p], chosen);
+      // the delays stay those of the first condition's runs
+      if (narrow)
+        sequence_work.converging.push_back({p, chosen});
+      else
+        sequence_work.refinement->supply(points[p], chosen);
       if (points[p] == middle_point(item)) {
         sequence_work.middle_delays.clear();
         for (auto& state : round[p]) {
@@ -500,24 +546,88 @@ void take_round(CellWork& item, SequenceWork& sequence_work, const Limits& limit
     }
   }
   sequence_work.outcomes.clear();
+  if (!sequence_work.failure.empty()) return;
 
   // After the grid, a side state well below the largest delay and transition at every point (by 10 percent or
   // 5 ps, four times the refinement's band) is not run between the points, to save runs. We take it that
   // curvature between points does not close a gap that wide; signoff's check of the slowest side state would
   // show it if it did. The fixed other-output load's runs decide it for every condition.
-  if (sequence_work.pruned || !sequence_work.failure.empty()) return;
-  sequence_work.pruned = true;
-  for (size_t k = 0; k < states; ++k) {
-    bool below = true;
-    for (size_t p = 0; p < round.size() && below; ++p)
-      for (size_t q = 0; q < 2 * outputs && below; ++q) {
-        double largest = 0;
-        for (auto& state : round[p])
-          if (!state.empty()) largest = std::max(largest, state[q]);
-        below = largest - round[p][k][q] > std::max(0.10 * largest, 5e-12);
-      }
-    if (below) sequence_work.active[k] = false;
+  if (!sequence_work.pruned) {
+    sequence_work.pruned = true;
+    for (size_t k = 0; k < states; ++k) {
+      bool below = true;
+      for (size_t p = 0; p < round.size() && below; ++p)
+        for (size_t q = 0; q < 2 * outputs && below; ++q) {
+          double largest = 0;
+          for (auto& state : round[p])
+            if (!state.empty()) largest = std::max(largest, state[q]);
+          below = largest - round[p][k][q] > std::max(0.10 * largest, 5e-12);
+        }
+      if (below) sequence_work.active[k] = false;
+    }
   }
+  if (sequence_work.converging.empty())
+    ask_round(simulator, item, sequence_work, limits, tally);
+  else
+    ask_converged(simulator, item, sequence_work, limits, tally);
+}
+
+// The converged runs of a round's narrow points are back: the transition is the middle of their window
+void take_converged(CellWork& item, SequenceWork& sequence_work, const Limits& limits) {
+  Tolerance class_band{limits.transition_class_pct, limits.transition_class_seconds};
+  Tolerance alike_band{limits.alike_pct, limits.alike_seconds};
+  for (size_t i = 0; i < sequence_work.converging.size(); ++i) {
+    auto& [p, chosen] = sequence_work.converging[i];
+    auto& point = sequence_work.round.at(p);
+    try {
+      std::vector<std::vector<double>> first;
+      auto by_condition = condition_quantities(item, sequence_work, point, sequence_work.converged_outcomes[i], false, first);
+      Quantities values = chosen;
+      for (size_t q = 1; q < values.size(); q += 2) {
+        auto runs = transitions_of(by_condition, q);
+        values[q] = transition_window(runs, runs.back(), class_band, alike_band);
+      }
+      sequence_work.refinement->supply(point, values);
+    } catch (const Error& error) {
+      sequence_work.failure = "at slew " + picoseconds(point.first) + ", load " + femtofarads(point.second) +
+                              ", in the runs at the converged options: " + error.what();
+      break;
+    }
+  }
+  sequence_work.converging.clear();
+  sequence_work.converged_outcomes.clear();
+}
+
+// Every condition and side state of the round's narrow points, again on the decks at the converged options
+void ask_converged(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
+                   spice::Tally* tally) {
+  size_t states = sequence_work.indices.size();
+  size_t conditions = sequence_work.conditions.size();
+  auto& converging = sequence_work.converging;
+  if (sequence_work.converged_decks.size() != states) fail("internal: a table set without its converged decks");
+  sequence_work.converged_outcomes.assign(converging.size(), std::vector<spice::Outcome>(conditions * states));
+  sequence_work.owed = 0;
+  for (size_t k = 0; k < states; ++k)
+    if (sequence_work.round_active[k]) sequence_work.owed += static_cast<long>(converging.size() * conditions);
+  for (size_t c = 0; c < conditions; ++c)
+    for (size_t k = 0; k < states; ++k) {
+      if (!sequence_work.round_active[k]) continue;
+      auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
+      for (size_t i = 0; i < converging.size(); ++i) {
+        auto [slew, load] = sequence_work.round.at(converging[i].point);
+        auto point = delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load,
+                                 sequence_work.measured, sequence_work.conditions[c].at(load));
+        sequence_work.converged_decks[k]->submit(
+            simulator, point,
+            [&simulator, &item, &sequence_work, &limits, tally, i, slot = c * states + k](const spice::Outcome& outcome) {
+              sequence_work.converged_outcomes[i][slot] = outcome;
+              if (--sequence_work.owed > 0) return;
+              take_converged(item, sequence_work, limits);
+              ask_round(simulator, item, sequence_work, limits, tally);
+            },
+            tally);
+      }
+    }
 }
 
 // A table set asks for its next refinement round once every run of the round before is back
@@ -529,6 +639,7 @@ void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequen
   size_t states = sequence_work.indices.size();
   size_t conditions = sequence_work.conditions.size();
   sequence_work.round = wanted;
+  sequence_work.round_active = sequence_work.active;
   sequence_work.outcomes.assign(wanted.size(), std::vector<spice::Outcome>(conditions * states));
   sequence_work.owed = 0;
   for (size_t k = 0; k < states; ++k)
@@ -546,8 +657,7 @@ void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequen
             [&simulator, &item, &sequence_work, &limits, tally, p, slot = c * states + k](const spice::Outcome& outcome) {
               sequence_work.outcomes[p][slot] = outcome;
               if (--sequence_work.owed > 0) return;
-              take_round(item, sequence_work, limits);
-              ask_round(simulator, item, sequence_work, limits, tally);
+              take_round(simulator, item, sequence_work, limits, tally);
             },
             tally);
       }
@@ -604,6 +714,15 @@ void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, cons
           if (item.cell->moved_by_other_load.count(output) && !item.cell->transition_other_loads.empty()) {
             for (double farads : item.cell->transition_other_loads) sequence_work.conditions.push_back(OtherLoad{farads, false});
             sequence_work.conditions.push_back(OtherLoad{std::nullopt, true});
+            for (size_t k = 0; k < indices.size(); ++k) {
+              auto& sequence = arc.sequences[indices[k]];
+              double ramp = measure::full_ramp(slews.front(), item.context.header->thresholds, sequence.timed_rising(),
+                                               item.context.header->slew_derate);
+              sequence_work.converged_decks.push_back(delay_bench(item.context, sequence, sequence_work.timings[k],
+                                                                  item.axis, ramp, loads.front(), output,
+                                                                  limits.converged_options));
+              item.decks.push_back(sequence_work.converged_decks.back()->text());
+            }
           }
           item.sequences.push_back(std::move(sequence_work));
         }
@@ -1225,7 +1344,9 @@ std::vector<CellResult> audit(const AuditOptions& options) {
             format_number(inputs.limits.transition_class_pct) + " percent or " +
             picoseconds(inputs.limits.transition_class_seconds) + " of every such run and within " +
             format_number(inputs.limits.alike_pct) + " percent or " + picoseconds(inputs.limits.alike_seconds) +
-            " of the run with the outputs loaded alike.");
+            " of the run with the outputs loaded alike. Where those values span less than " +
+            picoseconds(inputs.limits.converge_window_seconds) + ", every run of the point is made again with .option " +
+            inputs.limits.converged_options + ", and the value is taken from those runs.");
       }
     }
     library.comments.insert(library.comments.end(), item.notes.begin(), item.notes.end());

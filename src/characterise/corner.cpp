@@ -156,7 +156,10 @@ Limits read_limits(const std::filesystem::path& path) {
   if (!(limits.path_error_pct > 0) || !(limits.sdf_pct > 0)) fail(there + ": a limit is out of range");
   auto& other = get_table(table, "other_output", where);
   auto beside = where + " [other_output]";
-  reject_unknown_keys(other, {"transition_class_pct", "transition_class_ps", "alike_pct", "alike_ps"}, beside);
+  reject_unknown_keys(other,
+                      {"transition_class_pct", "transition_class_ps", "alike_pct", "alike_ps", "converge_below_ps",
+                       "converged_options"},
+                      beside);
   limits.transition_class_pct = get_number(other, "transition_class_pct", beside);
   limits.transition_class_seconds = get_number(other, "transition_class_ps", beside) * 1e-12;
   limits.alike_pct = get_number(other, "alike_pct", beside);
@@ -166,6 +169,11 @@ Limits read_limits(const std::filesystem::path& path) {
     fail(beside + ": the bounds must be positive, and the class's no tighter than the bound with outputs alike");
   if (limits.transition_class_pct > 2 * limits.alike_pct || limits.transition_class_seconds > 2 * limits.alike_seconds)
     fail(beside + ": a class's bound may be at most twice the bound with outputs alike");
+  limits.converge_window_seconds = get_number(other, "converge_below_ps", beside) * 1e-12;
+  limits.converged_options = get_string(other, "converged_options", beside);
+  if (!(limits.converge_window_seconds > 0)) fail(beside + ": converge_below_ps must be positive");
+  if (limits.converged_options.find_first_not_of(" \t") == std::string::npos)
+    fail(beside + ": converged_options must name the options of the converged runs");
   if (limits.max_points < 100 || limits.probe_tries < 1 || limits.refine_rounds < 0 || limits.first_guess <= 0 ||
       limits.refine_pct <= 0 || limits.settle_units <= 0 || limits.step_units <= 0 || limits.cap_guess <= 0)
     fail(where + ": a limit is out of range");

@@ -41,6 +41,9 @@ struct Limits {
   double transition_class_seconds = 0;
   double alike_pct = 0;
   double alike_seconds = 0;
+  // A window of that transition narrower than this is taken again from runs at the converged options
+  double converge_window_seconds = 0;
+  std::string converged_options;  // .option line of those runs' decks
   double refine_seconds = 0;
   double settle_units = 0;   // time units an output gets to settle after an edge
   double settle_rc = 0;      // load time constants on top of that

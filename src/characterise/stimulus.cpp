@@ -211,9 +211,10 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
 
 std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                                                  const TimeAxis& axis, double first_ramp, double first_load,
-                                                 const std::string& measured) {
+                                                 const std::string& measured, const std::optional<std::string>& options) {
   auto deck = spice::DeckTemplate::read(context.decks / "arc_delay.sp");
   auto fields = common_fields(context);
+  if (options) fields["options"] = *options;
   auto waves = setup_waveforms(*context.cell, sequence, sequence.steps.size() - 1, timing, axis, context.corner->vdd);
   waves[sequence.timed_pin()] = timed_waveform(context, sequence, timing, axis, first_ramp);
   auto farads = output_loads(*context.cell, first_load, measured);

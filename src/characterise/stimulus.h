@@ -78,10 +78,11 @@ std::string delay_deck(const DeckContext& context, const Sequence& sequence, con
 
 // The same deck as a bench whose points start from the snapshot of its set-up (or run it whole, where the context
 // says so), with the outputs loaded as output_loads gives for `measured`. The probe, whose time unit is only a
-// guess, keeps the whole deck.
+// guess, keeps the whole deck. Its .option line is the limits' options unless `options` names others.
 std::unique_ptr<spice::SnapshotDeck> delay_bench(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
                                                  const TimeAxis& axis, double first_ramp, double first_load,
-                                                 const std::string& measured = "");
+                                                 const std::string& measured = "",
+                                                 const std::optional<std::string>& options = std::nullopt);
 
 // One point of a delay deck, with the outputs loaded as output_loads gives for `measured` and `other`
 spice::Point delay_point(const DeckContext& context, const Sequence& sequence, const BenchTiming& timing,
