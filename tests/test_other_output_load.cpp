@@ -507,11 +507,11 @@ TEST(OtherOutputLoad, WorstTransitionOfUnequalComparisonsInBothOrders) {
   EXPECT_TRUE(transition_band.misses(14e-12, 11.99e-12));
 }
 
-// From the closed form: 29.51 and 35.40 ps need (35.40 - 29.51) / (35.40 + 29.51) = 9.07 percent, and 10 and 16 ps
+// From the closed form: 29.21 and 34.97 ps need (34.97 - 29.21) / (34.97 + 29.21) = 8.975 percent, and 10 and 16 ps
 // need 6 / 26 = 23.08 percent; 19 and 22 ps lie within 2 ps of 20.5 ps; 10 and 14.5 ps need 14.5 (1 - p) = 12, so
 // p = 17.24 percent, where 10 ps still takes the floor
 TEST(OtherOutputLoad, NeededBoundOfTwoTransitions) {
-  EXPECT_NEAR(needed_pct(29.51e-12, 35.40e-12, 2e-12), 9.075, 0.01);
+  EXPECT_NEAR(needed_pct(29.21e-12, 34.97e-12, 2e-12), 8.975, 0.01);
   EXPECT_DOUBLE_EQ(needed_pct(19e-12, 22e-12, 2e-12), 0);
   EXPECT_NEAR(needed_pct(10e-12, 16e-12, 2e-12), 23.077, 0.01);
   EXPECT_NEAR(needed_pct(10e-12, 14.5e-12, 2e-12), 17.241, 0.01);
@@ -557,11 +557,13 @@ TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
               worst_alike.error_pct(), share(worst_alike, brief_band), past_brief, all.size());
 
   // The class's reason, printed and not judged: the point whose least and greatest direct transitions need the
-  // largest percentage, with the 2 ps floor, for one value to lie within it of both
+  // largest percentage, with the 2 ps floor, for one value to lie within it of both. Every comparison's first run
+  // counts, so that both ends come from runs at the same options.
   std::map<std::string, std::pair<double, double>> spread;  // point, then least and greatest
   for (auto& item : all) {
-    auto [at, fresh] = spread.try_emplace(item.point, item.direct, item.direct);
-    at->second = {std::min(at->second.first, item.direct), std::max(at->second.second, item.direct)};
+    double first = item.converged ? item.first_run : item.direct;
+    auto [at, fresh] = spread.try_emplace(item.point, first, first);
+    at->second = {std::min(at->second.first, first), std::max(at->second.second, first)};
   }
   std::string widest;
   double needed = -1, least = 0, greatest = 0;
@@ -573,7 +575,8 @@ TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
       std::tie(least, greatest) = ends;
     }
   }
-  std::printf("widest: %s, %.2f to %.2f ps; one value within p or 2 ps of both needs p of %.2f percent\n",
+  std::printf("widest in the first runs: %s, %.2f to %.2f ps; one value within p or 2 ps of both needs p of %.2f "
+              "percent\n",
               widest.c_str(), least * 1e12, greatest * 1e12, needed);
 }
 
