@@ -988,12 +988,13 @@ outside the tree.
      - None yet, as for R47-1, on the same row of ``signoff/pending``.
      - The reviewer's probe alone.
    * - R47-3
-     - The slack at the worst point is 0.27 ps, and the test's decks (20 ps steps) read the transitions about
-       0.3 ps higher than runs at 1 ps steps.
-     - minor
-     - The test judges the product's tables against its own decks, so that difference is inside the margin it
-       prints. The test prints the worst share of each bound.
-     - ``OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance``.
+     - Runs at trtol 0.15 read Q's transition up to 0.49 ps long. At ss, RESET_B to Q, Q on 1 fF, a window
+       from such runs put the table 10.11 percent above a run converged in its step (issue 51).
+     - major
+     - A window narrower than 1.5 ps comes from runs at trtol 0.001. The test judges each comparison above 0.8
+       of its bound by such a run.
+     - ``OtherOutputLoad.QClearTransitionAtSsAgainstConvergedRuns`` and
+       ``OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance``.
    * - R47-4
      - Refinement judges the combined transition at cell centres to 0.5 percent or 1 ps, and 1 ps is about four
        times the slack there.

@@ -77,7 +77,7 @@ signed off. While parts are missing the verdict is `SIGNOFF OPEN`, and every ope
 `signoff/pending`, which CI prints.
 
 `signoff run signoff/overdrive.toml` passes whole on the six cells at the three kit corners (a run on the
-libraries of commit b27e238, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose
+libraries of commit c3cc20b, `SIGNOFF PASS`). Its median error of delays and slews against the kit's tables, whose
 bar for plain netlists is 25 percent, is 2.28 percent at tt_1p20V_25C, 1.94 percent at ss_1p08V_125C and 2.48
 percent at ff_1p32V_m40C. Constraints, which it notes and does not judge, are 10.11, 8.59 and 11.89 percent from the
 kit's. The
@@ -128,16 +128,23 @@ here, as much as a run. The capacitance bench, whose current is a B-source expre
 Every output is loaded with the same capacitance during a delay run, as signoff loads them, except where a cell's
 description sets `other_output_load_ff`. Then each output's delay, transition and internal-power tables come from
 runs of their own, with that output on the table's load and every other output on the fixed load. Only
-sg13g2_dfrbp_2 sets it, at 10 fF, because its CLK-to-Q moves with Q_N's load (Known limits, below). Q's
-transition moves with Q_N's load too, and not monotonically, so `transition_other_loads_ff` runs each point of
-Q's tables three more times: with Q_N on 6.8 fF, where Q's transition peaks, on 0.6 pF, where it is least, and on
-Q's own load, as signoff runs the cell. Q's transition at the point is then the middle of the values that lie
-within 10 percent or 2 ps of all four runs and within 5 percent or 2 ps of the run with Q_N like Q (limits
-`[other_output]`). Where no value does, the table set is left out and listed with the runs' spread. Q's delay and
-internal power still come from the run with Q_N on 10 fF, so Q's delay and transition are taken under different
-Q_N conditions. The probe run and the input-power runs still load every output alike, so the time unit and the
-constraint benches do not depend on it. Times are held in seconds inside the program and converted to the
-library's `time_unit` only when Liberty is written.
+sg13g2_dfrbp_2 sets it, at 10 fF, because its CLK-to-Q moves with Q_N's load (Known limits, below). Q's transition
+moves with Q_N's load too, and not monotonically, so `transition_other_loads_ff` runs each point of Q's tables
+three more times: with Q_N on 6.8 fF, where Q's transition peaks, on 0.6 pF, where it is least, and on Q's own
+load, as signoff runs the cell. Q's transition at the point is then the middle of the values that lie within 10
+percent or 2 ps of all four runs and within 5 percent or 2 ps of the run with Q_N like Q (limits `[other_output]`).
+Where no value does, the table set is left out and listed with the runs' spread. The runs at the limits'
+`[simulator]` options read Q's transition long, by up to 0.49 ps (1.55 percent at ss_1p08V_125C, Q on 1 fF) against
+runs at the converged options below. So where the four runs leave a window narrower than 1.5 ps, or none, all four
+are made again with `.option method=gear reltol=1e-4 trtol=0.001` (`converged_options`), and the window is taken
+from those runs. At those options our own test deck reads that transition within 0.011 ps of a run at a largest
+step of 0.25 ps (`OtherOutputLoad.QClearTransitionAtSsAgainstConvergedRuns`). In a run of the audit outside the
+tree that made every point of Q's tables again at the three kit corners (1,652 points), the middle of every window
+of 1.5 ps or more lay at least 0.59 ps inside the window of the converged runs, and the middles of 10 narrower
+windows at ss_1p08V_125C lay outside it. Q's delay and internal power still come from the first run with Q_N on
+10 fF, so Q's delay and transition are taken under different Q_N conditions. The probe run and the input-power runs
+still load every output alike, so the time unit and the constraint benches do not depend on it. Times are held in
+seconds inside the program and converted to the library's `time_unit` only when Liberty is written.
 
 ### Pin capacitance
 
@@ -504,7 +511,7 @@ flops, under `D*!SCD` and `!D*SCD`), the kit's value at each point meets the lar
 limit a tool that knows no state must meet. The full list is `build/findings/findings.csv` (bulk, not committed).
 `doc/findings.md` gives the counts per action, arc class and corner, the median and 90th percentile of the errors,
 and the worst findings of each class, and `doc/findings_CORNER.png` draws the histograms with `gnuplot/findings.gp`.
-Both were made by `make findings` on the committed libraries at commit b27e238.
+Both were made by `make findings` on the committed libraries at commit c3cc20b.
 
 | Action | tt_1p20V_25C | ss_1p08V_125C | ff_1p32V_m40C |
 |---|---|---|---|
@@ -582,23 +589,23 @@ to Q differ by 14.9 percent there (commit 1e457cb), and the release-order setup 
 negative, so a swapped edge or check, or a doubled value, shows
 (`PathTools.ReleaseOrderChecksOfTheScanFlopReachTheSdfAndOpenSta`).
 
-At tt_1p20V_25C (`make paths` on commit b27e238, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
+At tt_1p20V_25C (`make paths` on commit c3cc20b, `doc/paths_tt_1p20V_25C.md`), the 24 ends and edges agree within
 4.5 percent:
 
 | End | Path | STA (ps) rise / fall | ngspice (ps) rise / fall | Error (%) rise / fall |
 |---|---|---|---|---|
-| _07_/D | chain flop 1, CLK to Q | 240.72 / 211.28 | 251.46 / 218.05 | -4.27 / -3.11 |
-| _12_/D | chain flop 2, CLK to Q | 247.17 / 216.46 | 256.87 / 222.72 | -3.78 / -2.81 |
+| _07_/D | chain flop 1, CLK to Q | 240.72 / 211.28 | 251.45 / 218.05 | -4.27 / -3.11 |
+| _12_/D | chain flop 2, CLK to Q | 247.17 / 216.46 | 256.87 / 222.71 | -3.78 / -2.81 |
 | _06_/D | chain flop 3, CLK to Q | 243.67 / 213.44 | 253.46 / 219.64 | -3.86 / -2.82 |
-| latch_q | chain flop 3, then the open latch D to Q | 438.82 / 380.76 | 452.57 / 392.06 | -3.04 / -2.88 |
-| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 351.81 / 319.56 | 367.96 / 332.03 | -4.39 / -3.75 |
-| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.62 / 317.56 | 365.79 / 330.29 | -4.42 / -3.85 |
+| latch_q | chain flop 3, then the open latch D to Q | 438.81 / 380.76 | 452.57 / 392.06 | -3.04 / -2.88 |
+| gated_q[0] | clock gate CLK to GCLK, then gated flop 1 CLK to Q | 351.81 / 319.56 | 367.96 / 332.04 | -4.39 / -3.76 |
+| gated_q[1] | clock gate CLK to GCLK, then gated flop 2 CLK to Q | 349.62 / 317.56 | 365.79 / 330.3 | -4.42 / -3.86 |
 | q_open | CLK to Q into 47 fF, Q_N open | 310.29 / 269.96 | 319.66 / 276.24 | -2.93 / -2.27 |
 | q_both | CLK to Q into 47 fF, Q_N into 47 fF | 310.29 / 269.96 | 301.32 / 265.32 | 2.98 / 1.75 |
-| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 239.83 / 268.6 | 240.59 / 269.54 | -0.316 / -0.347 |
-| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.38 / 203.45 | 200.2 / 205.24 | -1.41 / -0.873 |
-| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.8 / 280.2 | 336.5 / 286.35 | -2.58 / -2.15 |
-| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.35 / 204.05 | -2.07 / -2.02 |
+| qn_both | CLK to Q_N into 47 fF, Q into 47 fF | 239.83 / 268.6 | 240.59 / 269.53 | -0.316 / -0.345 |
+| lockup/D | scan flop 1 (sg13g2_sdfrbpq_1), CLK to Q | 197.38 / 203.45 | 200.2 / 205.25 | -1.41 / -0.875 |
+| scan_q | scan flop 2 (sg13g2_sdfbbp_1), CLK to Q | 327.8 / 280.2 | 336.5 / 286.35 | -2.59 / -2.14 |
+| lockup_q | CLK falling, GATE_N to Q of sg13g2_dllrq_1 | 250.07 / 199.92 | 255.34 / 204.05 | -2.06 / -2.03 |
 
 The seven SDF entries agree with their tables within 0.0004 percent. The other two corners (`make paths` on the
 same commit, `doc/paths_CORNER.md`) agree as closely:
@@ -639,23 +646,31 @@ lies within -4.58 and +4.03 percent. A light Q_N load makes every table slightly
 pessimistic, by up to these figures.
 
 Q's transition moves with Q_N's load as well, and not monotonically. At ss_1p08V_125C, with RESET_B falling on a
-2.507 ns ramp and Q on 1 fF, Q falls in 29.65 ps with Q_N at 0.6 pF and 35.41 ps with Q_N on 7.5 fF, near its peak.
-One value within p percent or 2 ps of both needs p of 8.85, so this second class, Q's transition against direct runs
-with Q_N anywhere from open to its max_capacitance, is held to 10 percent or 2 ps. In the test's runs at tt_1p20V_25C
-and ff_1p32V_m40C the 2 ps floor alone covers the spread. The tables made with Q_N on 10 fF sat near the peak, so
-they were up to 17.61 percent pessimistic against Q_N at 0.6 pF and 9.95 percent against Q_N like Q (commit 0c172cb).
-Each point is now the middle of the window that four runs allow (How a cell is characterised, above), and the window
-also keeps it within 5 percent or 2 ps of the run with Q_N like Q, which is how signoff runs the cell.
+38.1 ps ramp and Q on 1 fF, converged runs put Q's fall at 29.21 ps with Q_N at 0.6 pF and 34.97 ps with Q_N on
+7.5 fF, near its peak (the two tests below). One value within p percent or 2 ps of both needs p of 8.97, so this
+second class, Q's transition against direct runs with Q_N anywhere from open to its max_capacitance, is held to 10
+percent or 2 ps. In the test's runs at tt_1p20V_25C and ff_1p32V_m40C the 2 ps floor alone covers the spread. The
+tables made with Q_N on 10 fF sat near the peak, so they were up to 17.61 percent pessimistic against Q_N at 0.6 pF
+and 9.95 percent against Q_N like Q (commit 0c172cb). Each point is now the middle of the window that four runs
+allow, from converged runs where that window is narrow (How a cell is characterised, above), and the window also
+keeps it within 5 percent or 2 ps of the run with Q_N like Q, which is how signoff runs the cell.
 `OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance` runs our own decks at every kit corner for CLK to Q rise
 and fall and RESET_B to Q (the largest transition of the four side states), at slews of 18.6 ps, 38.1 ps and 2.507 ns
 and Q loads of 1, 2.4, 6.8 and 46.8 fF, with Q_N open, like Q, on 7.5 fF (a load the characterisation does not run)
-and at 0.6 pF. On the libraries of commit b27e238 the worst of its 432 comparisons is +8.89 percent, 0.889 of the
-bound (ss_1p08V_125C, RESET_B to Q, 38.1 ps, Q on 1 fF, Q_N at 0.6 pF). With Q_N like Q the worst is -3.44 percent,
-0.687 of 5 percent or 2 ps (the same arc and slew, Q on 6.8 fF), and 41 comparisons lie past 5 percent or 2 ps, none
-with Q_N like Q. The fresh reviewer found the interpolation between index lines within 0.85 of the class bound, in a
-study of its own on the scratch sweep. The 6.8 fF was chosen from a sweep of 7,380 runs of a scratch deck outside the
-tree (Q_N open, like Q and on 12 loads up to 0.6 pF, then finer from 4.5 to 12 fF), which put the peak between 6.8
-and 9 fF. The test does not cover Q_N's own tables.
+and at 0.6 pF. Its decks first run at the characterisation's options with 20 ps steps, and each comparison above 0.8
+of its bound there runs again at the converged options, which judge it; each such pair must agree within the 0.2 of
+the bound that the other comparisons keep. On the libraries of commit c3cc20b, 36 of its 432 comparisons ran again,
+and their first runs read up to 0.31 ps long. The worst comparison is -9.00 percent, 0.900 of the bound
+(ss_1p08V_125C, CLK to Q rise, 38.1 ps, Q on 1 fF, Q_N on 7.5 fF, a converged run). With Q_N like Q the worst is -3.83
+percent, 0.767 of 5 percent or 2 ps (ss_1p08V_125C, RESET_B to Q, 38.1 ps, Q on 6.8 fF), and 41 comparisons lie past
+5 percent or 2 ps, none with Q_N like Q. `OtherOutputLoad.QClearTransitionAtSsAgainstConvergedRuns` holds the point
+of issue 51 (ss_1p08V_125C, RESET_B to Q, Q on 1 fF, Q_N at 0.6 pF, RESET_B at 18.6 and 38.1 ps) against runs
+converged in their step, which a halving of the 0.5 ps step moves by 0.003 ps: the table's 31.86 ps is +9.07
+percent, 0.907 of the bound, where the libraries of commit b27e238 were +10.11 percent, past it. On those earlier
+libraries the fresh reviewer found the interpolation between index lines within 0.85 of the class bound, in a study
+of its own on the scratch sweep; it was not run again. The 6.8 fF was chosen from a sweep of 7,380 runs of a scratch
+deck outside the tree (Q_N open, like Q and on 12 loads up to 0.6 pF, then finer from 4.5 to 12 fF), which put the
+peak between 6.8 and 9 fF. The test does not cover Q_N's own tables.
 
 signoff loads both outputs alike and holds each table to 5 percent or 2 ps, which Q's delay and transition tables
 meet at the points it runs. At the grid point of the widest delay spread (18.6 ps, 1 fF) a Q_N on 1 fF is near the
@@ -896,7 +911,11 @@ two and a half minutes a pass. Every constraint table was kept after its verdict
 describes them, and so does each corner's gate report. The passes of commits 36ee7c6 and 1e457cb simulated 11,331
 runs at tt_1p20V_25C, 9,081 at ss_1p08V_125C and 10,901 at ff_1p32V_m40C, and took the rest from the cache.
 Q's transition from four Q_N loads (Known limits, above) was made the same way for commit b27e238, from an empty
-cache: 15,400, 11,807 and 14,988 runs in 5 to 6 minutes a corner, and only Q's transition tables moved.
+cache: 15,400, 11,807 and 14,988 runs in 5 to 6 minutes a corner, and only Q's transition tables moved. With its
+narrow windows from converged runs it was made again for commit c3cc20b on 6 workers from an empty cache: 13,248
+runs at ss_1p08V_125C, 16,389 at tt_1p20V_25C and 15,056 at ff_1p32V_m40C, in 6 to 8 minutes a corner. Only Q's
+rise transition of CLK to Q and fall transition of RESET_B to Q moved, at the points whose window was narrower than
+1.5 ps, and no index moved.
 
 Every library passed `signoff run signoff/overdrive.toml --only liberty,arcs,reference` before it was committed.
 

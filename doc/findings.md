@@ -1,6 +1,6 @@
 # Findings against the shipped tables
 
-Written by overdrive-audit findings from make findings on the committed libraries at commit b27e238. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
+Written by overdrive-audit findings from make findings on the committed libraries at commit c3cc20b. Each finding compares one index point of a table that the kit ships for our cells with our table interpolated there. Our plain netlists have no wiring, so ours are expected to be faster, and the bands are lopsided (grids/findings.toml). The full list is build/findings/findings.csv.
 
 | Corner | Cells compared |
 |---|---|
@@ -27,7 +27,7 @@ Errors are ours against shipped, in percent, and in picoseconds for constraints.
 |---|---|---|---|---|---|---|---|---|---|
 | tt_1p20V_25C | clock to output | 2156 | -2.24 % | 5.74 % | 0 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | data to output | 588 | -1.12 % | 4.56 % | 0 | 0 | 0 | 0 | 0 |
-| tt_1p20V_25C | reset and set to output | 882 | -1.61 % | 5.95 % | 11 | 0 | 0 | 0 | 0 |
+| tt_1p20V_25C | reset and set to output | 882 | -1.61 % | 5.79 % | 11 | 0 | 0 | 0 | 0 |
 | tt_1p20V_25C | setup | 368 | 13.5 ps | 58.7 ps | 217 | 4 | 4 | 0 | 0 |
 | tt_1p20V_25C | hold | 368 | 3.54 ps | 58.5 ps | 112 | 28 | 3 | 0 | 0 |
 | tt_1p20V_25C | recovery | 80 | 17.8 ps | 49.9 ps | 53 | 1 | 0 | 0 | 0 |

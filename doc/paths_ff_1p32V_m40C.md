@@ -1,6 +1,6 @@
 # Timed paths at ff_1p32V_m40C
 
-Written by overdrive-audit paths from make paths on commit b27e238.
+Written by overdrive-audit paths from make paths on commit c3cc20b.
 
 OpenSTA against ngspice on tests/cases/paths/paths.v mapped with build/lib/overdrive_ff_1p32V_m40C.lib, 12 cells, clock slew 80 ps, half period 1182 ps, ngspice run afresh.
 Delays are from the launching clock edge at the clock port; slews are printed and not gated.
