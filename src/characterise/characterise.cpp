@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <memory>
 #include <set>
@@ -598,36 +599,51 @@ void take_converged(CellWork& item, SequenceWork& sequence_work, const Limits& l
   sequence_work.converged_outcomes.clear();
 }
 
-// Every condition and side state of the round's narrow points, again on the decks at the converged options
-void ask_converged(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
+// Every condition and side state that the round runs, at each of `coordinates` on `decks`, each outcome into
+// `outcomes` by point and then by condition and side state; `back` runs once the last is in
+void submit_points(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work,
+                   std::vector<std::unique_ptr<spice::SnapshotDeck>>& decks, const std::vector<Coordinate>& coordinates,
+                   std::vector<std::vector<spice::Outcome>>& outcomes, const std::function<void()>& back,
                    spice::Tally* tally) {
   size_t states = sequence_work.indices.size();
   size_t conditions = sequence_work.conditions.size();
-  auto& converging = sequence_work.converging;
-  if (sequence_work.converged_decks.size() != states) fail("internal: a table set without its converged decks");
-  sequence_work.converged_outcomes.assign(converging.size(), std::vector<spice::Outcome>(conditions * states));
+  if (decks.size() != states) fail("internal: a table set without a deck for each side state");
+  outcomes.assign(coordinates.size(), std::vector<spice::Outcome>(conditions * states));
   sequence_work.owed = 0;
   for (size_t k = 0; k < states; ++k)
-    if (sequence_work.round_active[k]) sequence_work.owed += static_cast<long>(converging.size() * conditions);
+    if (sequence_work.round_active[k]) sequence_work.owed += static_cast<long>(coordinates.size() * conditions);
   for (size_t c = 0; c < conditions; ++c)
     for (size_t k = 0; k < states; ++k) {
       if (!sequence_work.round_active[k]) continue;
       auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
-      for (size_t i = 0; i < converging.size(); ++i) {
-        auto [slew, load] = sequence_work.round.at(converging[i].point);
+      for (size_t p = 0; p < coordinates.size(); ++p) {
+        auto [slew, load] = coordinates[p];
         auto point = delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load,
                                  sequence_work.measured, sequence_work.conditions[c].at(load));
-        sequence_work.converged_decks[k]->submit(
+        decks[k]->submit(
             simulator, point,
-            [&simulator, &item, &sequence_work, &limits, tally, i, slot = c * states + k](const spice::Outcome& outcome) {
-              sequence_work.converged_outcomes[i][slot] = outcome;
+            [&sequence_work, &outcomes, back, p, slot = c * states + k](const spice::Outcome& outcome) {
+              outcomes[p][slot] = outcome;
               if (--sequence_work.owed > 0) return;
-              take_converged(item, sequence_work, limits);
-              ask_round(simulator, item, sequence_work, limits, tally);
+              back();
             },
             tally);
       }
     }
+}
+
+// Every condition and side state of the round's narrow points, again on the decks at the converged options
+void ask_converged(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
+                   spice::Tally* tally) {
+  std::vector<Coordinate> coordinates;
+  for (auto& narrow : sequence_work.converging) coordinates.push_back(sequence_work.round.at(narrow.point));
+  submit_points(simulator, item, sequence_work, sequence_work.converged_decks, coordinates,
+                sequence_work.converged_outcomes,
+                [&simulator, &item, &sequence_work, &limits, tally] {
+                  take_converged(item, sequence_work, limits);
+                  ask_round(simulator, item, sequence_work, limits, tally);
+                },
+                tally);
 }
 
 // A table set asks for its next refinement round once every run of the round before is back
@@ -636,32 +652,13 @@ void ask_round(spice::Simulator& simulator, CellWork& item, SequenceWork& sequen
   if (!sequence_work.failure.empty()) return;
   auto wanted = sequence_work.refinement->wanted();
   if (wanted.empty()) return;
-  size_t states = sequence_work.indices.size();
-  size_t conditions = sequence_work.conditions.size();
   sequence_work.round = wanted;
   sequence_work.round_active = sequence_work.active;
-  sequence_work.outcomes.assign(wanted.size(), std::vector<spice::Outcome>(conditions * states));
-  sequence_work.owed = 0;
-  for (size_t k = 0; k < states; ++k)
-    if (sequence_work.active[k]) sequence_work.owed += static_cast<long>(wanted.size() * conditions);
-  for (size_t c = 0; c < conditions; ++c)
-    for (size_t k = 0; k < states; ++k) {
-      if (!sequence_work.active[k]) continue;
-      auto& sequence = item.cell->arcs[sequence_work.arc].sequences[sequence_work.indices[k]];
-      for (size_t p = 0; p < wanted.size(); ++p) {
-        auto [slew, load] = wanted[p];
-        auto point = delay_point(item.context, sequence, sequence_work.timings[k], item.axis, slew, load,
-                                 sequence_work.measured, sequence_work.conditions[c].at(load));
-        sequence_work.decks[k]->submit(
-            simulator, point,
-            [&simulator, &item, &sequence_work, &limits, tally, p, slot = c * states + k](const spice::Outcome& outcome) {
-              sequence_work.outcomes[p][slot] = outcome;
-              if (--sequence_work.owed > 0) return;
-              take_round(simulator, item, sequence_work, limits, tally);
-            },
-            tally);
-      }
-    }
+  submit_points(simulator, item, sequence_work, sequence_work.decks, wanted, sequence_work.outcomes,
+                [&simulator, &item, &sequence_work, &limits, tally] {
+                  take_round(simulator, item, sequence_work, limits, tally);
+                },
+                tally);
 }
 
 void start_tables(spice::Simulator& simulator, std::vector<CellWork>& work, const Limits& limits, spice::Tally* tally) {
