@@ -326,7 +326,8 @@ const double converge_above_share = 0.8;
 // The share of its bound that a comparison uses: the class's, and with Q_N like Q, 5 percent or 2 ps if larger
 double share_of(const Comparison& item) {
   double share = std::abs(item.table - item.direct) / transition_band.at(item.direct);
-  if (item.q_n == QnLoad::alike) share = std::max(share, std::abs(item.table - item.direct) / brief_band.at(item.direct));
+  if (item.q_n == QnLoad::alike)
+    share = std::max(share, std::abs(item.table - item.direct) / brief_band.at(item.direct));
   return share;
 }
 
@@ -581,10 +582,11 @@ TEST(OtherOutputLoad, QTransitionFromQnOpenToItsMaxCapacitance) {
 }
 
 // Issue 51's point: at ss_1p08V_125C, RESET_B to Q with Q on 1 fF, the table's own load, and Q_N at its
-// max_capacitance, where the window of Q's transition is narrowest. The direct run here is converged in its time
-// step: the largest of the clear arc's four side states, run at the converged options, runs again at a largest step
-// of 0.5 ps and at 0.25 ps, and the halving must move it by less than 0.005 ps. The table is held to the class's 10
-// percent or 2 ps of the finer run, and the run at the converged options must lie within 0.02 ps of it.
+// max_capacitance, where the window of Q's transition is less than a picosecond wide. The direct run is converged
+// in its time step: the largest of the clear arc's four side states, run at the converged options, runs again at a
+// largest step of 0.5 ps and at 0.25 ps, and the halving must move it by less than 0.005 ps. The table is held to
+// the class's 10 percent or 2 ps of the finer run, and the run at the converged options must lie within 0.02 ps of
+// it.
 TEST(OtherOutputLoad, QClearTransitionAtSsAgainstConvergedRuns) {
   CornerBench bench("ss_1p08V_125C", "other_output_converged");
   const double q_load = 1e-15;
@@ -621,5 +623,6 @@ TEST(OtherOutputLoad, QClearTransitionAtSsAgainstConvergedRuns) {
   }
   print_each(all);
   for (auto& item : all)
-    EXPECT_FALSE(transition_band.misses(item.direct, item.table)) << item.what << ": " << item.error_pct() << " percent";
+    EXPECT_FALSE(transition_band.misses(item.direct, item.table))
+        << item.what << ": " << item.error_pct() << " percent";
 }
