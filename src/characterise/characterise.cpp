@@ -80,6 +80,7 @@ struct SequenceWork {
     Quantities chosen;
   };
   std::vector<Converging> converging;
+  std::vector<bool> converged_states;  // the side states those runs take
   std::vector<std::vector<spice::Outcome>> converged_outcomes;
   bool pruned = false;
   bool absent = false;  // the committed library has no table for it
@@ -442,15 +443,16 @@ std::pair<std::vector<double>, std::vector<double>> committed_index(const CellWo
 }
 
 // Under each condition at one point: every side state's quantities from its outcome, then for each output the
-// slowest state's delay and the largest transition of any state. The first condition's states come back in `first`,
-// and where `charged` their supply charges are kept for the energy.
+// slowest state's delay and the largest transition of any state. Each condition's states come back in `each`, by
+// condition, state and quantity, and where `charged` the first condition's supply charges are kept for the energy.
 std::vector<Quantities> condition_quantities(CellWork& item, SequenceWork& sequence_work, const Coordinate& point,
                                              const std::vector<spice::Outcome>& outcomes, bool charged,
-                                             std::vector<std::vector<double>>& first) {
+                                             std::vector<std::vector<std::vector<double>>>& each) {
   auto& arc = item.cell->arcs[sequence_work.arc];
   size_t outputs = kept_outputs(sequence_work, arc.sequences[sequence_work.indices.front()]).size();
   size_t states = sequence_work.indices.size();
   std::vector<Quantities> by_condition;
+  each.clear();
   for (size_t c = 0; c < sequence_work.conditions.size(); ++c) {
     std::vector<std::vector<double>> by_state(states);
     std::vector<SideCandidate> failed;
@@ -483,7 +485,7 @@ std::vector<Quantities> condition_quantities(CellWork& item, SequenceWork& seque
           }
       chosen[q] = by_state[kept.at(slowest_side_state(edge))][q];
     }
-    if (c == 0) first = by_state;
+    each.push_back(by_state);
     by_condition.push_back(chosen);
   }
   return by_condition;
@@ -513,9 +515,12 @@ void take_round(spice::Simulator& simulator, CellWork& item, SequenceWork& seque
   Tolerance alike_band{limits.alike_pct, limits.alike_seconds};
   std::vector<std::vector<std::vector<double>>> round(points.size());  // point, side state, quantity
   sequence_work.converging.clear();
+  sequence_work.converged_states.assign(states, false);
   for (size_t p = 0; p < points.size(); ++p) {
     try {
-      auto by_condition = condition_quantities(item, sequence_work, points[p], sequence_work.outcomes[p], true, round[p]);
+      std::vector<std::vector<std::vector<double>>> each;
+      auto by_condition = condition_quantities(item, sequence_work, points[p], sequence_work.outcomes[p], true, each);
+      round[p] = each.front();
       // a transition that moves with the other output's load takes the middle of its runs' window
       Quantities chosen = by_condition.front();
       bool narrow = false;
@@ -527,10 +532,17 @@ void take_round(spice::Simulator& simulator, CellWork& item, SequenceWork& seque
           else
             chosen[q] = transition_window(runs, runs.back(), class_band, alike_band);
         }
-      // the delays stay those of the first condition's runs
-      if (narrow)
+      // The delays stay those of the first condition's runs. Of the side states, the converged runs take those whose
+      // transition lies within converge_below_ps of the largest under some condition: the first runs read it long
+      // by up to 0.49 ps (limits), too little for a state further below to become the largest.
+      if (narrow) {
         sequence_work.converging.push_back({p, chosen});
-      else
+        for (size_t c = 0; c < each.size(); ++c)
+          for (size_t k = 0; k < states; ++k)
+            for (size_t q = 1; q < 2 * outputs && !each[c][k].empty(); q += 2)
+              if (each[c][k][q] >= by_condition[c][q] - limits.converge_window_seconds)
+                sequence_work.converged_states[k] = true;
+      } else
         sequence_work.refinement->supply(points[p], chosen);
       if (points[p] == middle_point(item)) {
         sequence_work.middle_delays.clear();
@@ -581,8 +593,8 @@ void take_converged(CellWork& item, SequenceWork& sequence_work, const Limits& l
     auto& [p, chosen] = sequence_work.converging[i];
     auto& point = sequence_work.round.at(p);
     try {
-      std::vector<std::vector<double>> first;
-      auto by_condition = condition_quantities(item, sequence_work, point, sequence_work.converged_outcomes[i], false, first);
+      std::vector<std::vector<std::vector<double>>> each;
+      auto by_condition = condition_quantities(item, sequence_work, point, sequence_work.converged_outcomes[i], false, each);
       Quantities values = chosen;
       for (size_t q = 1; q < values.size(); q += 2) {
         auto runs = transitions_of(by_condition, q);
@@ -632,9 +644,11 @@ void submit_points(spice::Simulator& simulator, CellWork& item, SequenceWork& se
     }
 }
 
-// Every condition and side state of the round's narrow points, again on the decks at the converged options
+// Every condition of the round's narrow points, in the side states that converged_states names, again on the decks
+// at the converged options
 void ask_converged(spice::Simulator& simulator, CellWork& item, SequenceWork& sequence_work, const Limits& limits,
                    spice::Tally* tally) {
+  sequence_work.round_active = sequence_work.converged_states;
   std::vector<Coordinate> coordinates;
   for (auto& narrow : sequence_work.converging) coordinates.push_back(sequence_work.round.at(narrow.point));
   submit_points(simulator, item, sequence_work, sequence_work.converged_decks, coordinates,
