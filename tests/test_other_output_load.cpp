@@ -228,12 +228,75 @@ std::string run_deck(const fs::path& folder, const std::string& name, const std:
   return run_ngspice(path, folder);
 }
 
-// One corner's committed tables of Q, its two decks and a fresh run folder
+// One transient of the batch deck: each source's PWL pairs, both loads (0 F leaves Q_N open), the stop time, and
+// the measurements, each a name with the rest of its .meas line
+struct BatchRun {
+  std::map<std::string, std::string> waves;  // by source name
+  double q_load = 0;
+  double q_n_load = 0;
+  std::string end;
+  std::vector<std::pair<std::string, std::string>> measures;
+};
+
+// Every run in one ngspice process, which loads the models once; each run's measurements by name
+std::vector<std::map<std::string, double>> run_batch(const spice::DeckTemplate& deck, const fs::path& folder,
+                                                     const std::string& name, const characterise::Corner& corner,
+                                                     const Accuracy& accuracy, const std::vector<BatchRun>& runs) {
+  if (runs.empty()) return {};
+  std::string lines;
+  for (size_t k = 0; k < runs.size(); ++k) {
+    auto& run = runs[k];
+    for (auto& [source, pairs] : run.waves) lines += "alter @" + source + "[pwl] = [ " + pairs + " ]\n";
+    lines += "alter cq = " + number(run.q_load) + "\nalter cqn = " + number(run.q_n_load) + "\n";
+    lines += "tran " + number(accuracy.max_step / 2) + " " + run.end + " 0 " + number(accuracy.max_step) + "\n";
+    for (auto& [what, line] : run.measures) lines += "meas tran r" + std::to_string(k) + "_" + what + " " + line + "\n";
+    lines += "destroy all\n";
+  }
+  auto output = run_deck(folder, name, deck.fill({{"section", corner.section},
+                                                   {"temperature", number(corner.temperature)},
+                                                   {"options", accuracy.options},
+                                                   {"vdd", number(corner.vdd)},
+                                                   {"runs", lines}}));
+  std::vector<std::map<std::string, double>> result(runs.size());
+  for (size_t k = 0; k < runs.size(); ++k)
+    for (auto& [what, line] : runs[k].measures) result[k][what] = measured(output, "r" + std::to_string(k) + "_" + what);
+  return result;
+}
+
+// The measurements of Q's edges at one corner's supply, each the rest of its .meas line
+struct Measures {
+  std::string rise_delay, fall_delay, clear_delay, rise_transition, fall_transition;
+  explicit Measures(double vdd) {
+    auto half = number(vdd / 2), low = number(0.2 * vdd), high = number(0.8 * vdd);
+    rise_delay = "trig v(clk) val=" + half + " rise=1 targ v(q) val=" + half + " rise=1";
+    fall_delay = "trig v(clk) val=" + half + " rise=2 targ v(q) val=" + half + " fall=1";
+    clear_delay = "trig v(reset_b) val=" + half + " fall=1 targ v(q) val=" + half + " fall=1";
+    rise_transition = "trig v(q) val=" + low + " rise=1 targ v(q) val=" + high + " rise=1";
+    fall_transition = "trig v(q) val=" + high + " fall=1 targ v(q) val=" + low + " fall=1";
+  }
+};
+
+// A clock run of the batch deck (clock_waves, RESET_B released at 0.5 ns) and a run of one of the clear arc's side
+// states (reset_waves, twice CLK low plus D low), with Q_N on `q_n_load` (0 leaves it open)
+BatchRun clock_run(double vdd, double slew, double q_load, double q_n_load,
+                   std::vector<std::pair<std::string, std::string>> measures) {
+  auto waves = clock_waves(slew, vdd);
+  return {{{"vclk", waves.at("clock")}, {"vd", waves.at("data")}, {"vreset", wave(0, {{0.5e-9, 1, quick}}, vdd)}},
+          q_load, q_n_load, waves.at("end"), std::move(measures)};
+}
+BatchRun reset_run(double vdd, double slew, double q_load, double q_n_load, int state,
+                   std::vector<std::pair<std::string, std::string>> measures) {
+  auto waves = reset_waves(state / 2, state % 2, slew, vdd);
+  return {{{"vclk", waves.at("clock")}, {"vd", waves.at("data")}, {"vreset", waves.at("reset")}},
+          q_load, q_n_load, waves.at("end"), std::move(measures)};
+}
+
+// One corner's committed tables of Q, its decks and a fresh run folder
 struct CornerBench {
   characterise::Corners corners = characterise::read_corners(root() / "grids/corners.toml");
   const characterise::Corner& corner;
   QTables tables;
-  spice::DeckTemplate clock_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output.sp");
+  spice::DeckTemplate batch_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_batch.sp");
   spice::DeckTemplate reset_deck = spice::DeckTemplate::read(root() / "tests/cases/dfrbp_2_other_output_reset.sp");
   fs::path folder;
 
@@ -243,20 +306,25 @@ struct CornerBench {
         folder(fresh(folder_name + "_" + name)) {}
 };
 
-// Every point of both arcs at one corner. A clock point is one run that gives the rise and the fall; a reset point
-// is one run of each of the clear arc's four side states, whose slowest the table holds.
+// Every point of both arcs at one corner, in one ngspice process. A clock point is one run that gives the rise and
+// the fall; a reset point is one run of each of the clear arc's four side states, whose slowest the table holds.
 std::vector<Comparison> compare_corner(const std::string& corner_name) {
   CornerBench bench(corner_name, "other_output");
   auto& corner = bench.corner;
   double vdd = corner.vdd;
   auto& tables = bench.tables;
-  auto& clock_deck = bench.clock_deck;
-  auto& reset_deck = bench.reset_deck;
-  auto& folder = bench.folder;
-  auto fields = [&](const Point& point) {
-    return deck_fields(corner, point.slew, point.q_load,
-                       point.q_n_open ? std::nullopt : std::optional<double>(tables.q_n_max_capacitance));
-  };
+  Measures measures(vdd);
+  auto q_n_farads = [&](const Point& point) { return point.q_n_open ? 0.0 : tables.q_n_max_capacitance; };
+  std::vector<BatchRun> runs;
+  for (auto& point : clock_points)
+    runs.push_back(clock_run(vdd, point.slew, point.q_load, q_n_farads(point),
+                             {{"rise_delay", measures.rise_delay}, {"fall_delay", measures.fall_delay}}));
+  for (auto& point : reset_points)
+    for (int state = 0; state < 4; ++state)
+      runs.push_back(reset_run(vdd, point.slew, point.q_load, q_n_farads(point), state,
+                               {{"fall_delay", measures.clear_delay}}));
+  auto measured_runs = run_batch(bench.batch_deck, bench.folder, "delays", corner, coarse, runs);
+
   std::vector<Comparison> result;
   auto add = [&](const Point& point, const std::string& arc, double table, double direct) {
     char at[256];
@@ -266,26 +334,16 @@ std::vector<Comparison> compare_corner(const std::string& corner_name) {
     result.push_back({std::string(at) + ", Q_N " + end + " (" + point.why + ")", table, direct, at,
                       point.q_n_open ? QnLoad::open : QnLoad::most});
   };
-
   for (size_t p = 0; p < clock_points.size(); ++p) {
     auto& point = clock_points[p];
-    auto values = fields(point);
-    values.merge(clock_waves(point.slew, vdd));
-    auto output = run_deck(folder, "clock" + std::to_string(p), clock_deck.fill(values));
-    add(point, "CLK to Q rise", tables.rise.at(point.slew, point.q_load), measured(output, "rise_delay"));
-    add(point, "CLK to Q fall", tables.fall.at(point.slew, point.q_load), measured(output, "fall_delay"));
+    add(point, "CLK to Q rise", tables.rise.at(point.slew, point.q_load), measured_runs[p].at("rise_delay"));
+    add(point, "CLK to Q fall", tables.fall.at(point.slew, point.q_load), measured_runs[p].at("fall_delay"));
   }
-
   for (size_t p = 0; p < reset_points.size(); ++p) {
     auto& point = reset_points[p];
     std::vector<double> delays;
-    for (int clock_low : {0, 1})
-      for (int data_low : {0, 1}) {
-        auto values = fields(point);
-        values.merge(reset_waves(clock_low, data_low, point.slew, vdd));
-        auto name = "reset" + std::to_string(p) + "_" + std::to_string(2 * clock_low + data_low);
-        delays.push_back(measured(run_deck(folder, name, reset_deck.fill(values)), "fall_delay"));
-      }
+    for (int state = 0; state < 4; ++state)
+      delays.push_back(measured_runs[clock_points.size() + 4 * p + state].at("fall_delay"));
     add(point, "RESET_B to Q fall", tables.clear.at(point.slew, point.q_load), delays[characterise::slowest(delays)]);
   }
   return result;
@@ -331,39 +389,30 @@ double share_of(const Comparison& item) {
   return share;
 }
 
-// Every transition point of both arcs at one corner under every Q_N load. Each clock run gives the rise and the
-// fall; each reset comparison takes the largest transition of the clear arc's four side states.
+// Every transition point of both arcs at one corner under every Q_N load, all runs of one options in one ngspice
+// process. Each clock run gives the rise and the fall; each reset comparison takes the largest transition of the
+// clear arc's four side states.
 std::vector<Comparison> compare_transitions(const std::string& corner_name) {
   CornerBench bench(corner_name, "other_output_transition");
   auto& corner = bench.corner;
   double vdd = corner.vdd;
   auto& tables = bench.tables;
-  auto q_n_farads = [&](QnLoad load, double q_load) -> std::optional<double> {
+  auto q_n_farads = [&](QnLoad load, double q_load) {
     switch (load) {
-      case QnLoad::open: return std::nullopt;
+      case QnLoad::open: return 0.0;
       case QnLoad::alike: return q_load;
       case QnLoad::peak: return peak_load;
       case QnLoad::most: return tables.q_n_max_capacitance;
     }
     fail("unknown Q_N load");
   };
-  int run = 0;
-  auto clock_runs = [&](double slew, double q_load, QnLoad q_n, const Accuracy& accuracy) {
-    auto values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load), accuracy);
-    values.merge(clock_waves(slew, vdd));
-    auto output = run_deck(bench.folder, "clock" + std::to_string(run++), bench.clock_deck.fill(values));
-    return std::make_pair(measured(output, "rise_transition"), measured(output, "fall_transition"));
+  Measures measures(vdd);
+  auto clock_runs = [&](double slew, double q_load, QnLoad q_n) {
+    return clock_run(vdd, slew, q_load, q_n_farads(q_n, q_load),
+                     {{"rise_transition", measures.rise_transition}, {"fall_transition", measures.fall_transition}});
   };
-  auto reset_runs = [&](double slew, double q_load, QnLoad q_n, const Accuracy& accuracy) {
-    double largest = 0;
-    for (int clock_low : {0, 1})
-      for (int data_low : {0, 1}) {
-        auto values = deck_fields(corner, slew, q_load, q_n_farads(q_n, q_load), accuracy);
-        values.merge(reset_waves(clock_low, data_low, slew, vdd));
-        auto text = run_deck(bench.folder, "reset" + std::to_string(run++), bench.reset_deck.fill(values));
-        largest = std::max(largest, measured(text, "fall_transition"));
-      }
-    return largest;
+  auto reset_runs = [&](double slew, double q_load, QnLoad q_n, int state) {
+    return reset_run(vdd, slew, q_load, q_n_farads(q_n, q_load), state, {{"fall_transition", measures.fall_transition}});
   };
 
   std::vector<Comparison> result;
@@ -376,34 +425,72 @@ std::vector<Comparison> compare_transitions(const std::string& corner_name) {
   struct Set {
     double slew, q_load;
     QnLoad q_n;
-    size_t first;  // its rise, fall and clear comparisons follow in that order
+    size_t first;               // its rise, fall and clear comparisons follow in that order
+    std::vector<double> states;  // the first run of each side state of the clear arc
   };
   std::vector<Set> sets;
+  std::vector<BatchRun> runs;  // each set's clock run, then its four side states
   for (double slew : transition_slews)
     for (double q_load : transition_loads)
       for (auto q_n : qn_loads) {
-        sets.push_back({slew, q_load, q_n, result.size()});
-        auto [rise, fall] = clock_runs(slew, q_load, q_n, coarse);
-        add("CLK to Q rise", slew, q_load, q_n, tables.rise_transition.at(slew, q_load), rise);
-        add("CLK to Q fall", slew, q_load, q_n, tables.fall_transition.at(slew, q_load), fall);
-        add("RESET_B to Q fall", slew, q_load, q_n, tables.clear_transition.at(slew, q_load),
-            reset_runs(slew, q_load, q_n, coarse));
+        sets.push_back({slew, q_load, q_n, 0, {}});
+        runs.push_back(clock_runs(slew, q_load, q_n));
+        for (int state = 0; state < 4; ++state) runs.push_back(reset_runs(slew, q_load, q_n, state));
       }
+  auto first = run_batch(bench.batch_deck, bench.folder, "first", corner, coarse, runs);
+  for (size_t i = 0; i < sets.size(); ++i) {
+    auto& set = sets[i];
+    set.first = result.size();
+    for (int state = 0; state < 4; ++state) set.states.push_back(first[5 * i + 1 + state].at("fall_transition"));
+    add("CLK to Q rise", set.slew, set.q_load, set.q_n, tables.rise_transition.at(set.slew, set.q_load),
+        first[5 * i].at("rise_transition"));
+    add("CLK to Q fall", set.slew, set.q_load, set.q_n, tables.fall_transition.at(set.slew, set.q_load),
+        first[5 * i].at("fall_transition"));
+    add("RESET_B to Q fall", set.slew, set.q_load, set.q_n, tables.clear_transition.at(set.slew, set.q_load),
+        *std::max_element(set.states.begin(), set.states.end()));
+  }
 
-  auto again = converged();
+  // Comparisons above converge_above_share of their bound, again at the converged options. Of the clear arc, only
+  // the side states whose first run lies within twice the rest of the bound of the largest first run: each
+  // comparison made again must agree with its first run within that rest, and a state further below could pass the
+  // largest only by moving more than that.
+  std::vector<BatchRun> again;
+  std::vector<std::pair<size_t, size_t>> clock_again;                // set, first of its runs in `again`
+  std::vector<std::pair<size_t, std::vector<size_t>>> reset_again;  // set, its runs in `again`
+  for (size_t i = 0; i < sets.size(); ++i) {
+    auto& set = sets[i];
+    auto* items = &result[set.first];
+    if (share_of(items[0]) > converge_above_share || share_of(items[1]) > converge_above_share) {
+      clock_again.push_back({i, again.size()});
+      again.push_back(clock_runs(set.slew, set.q_load, set.q_n));
+    }
+    if (share_of(items[2]) > converge_above_share) {
+      double largest = items[2].direct;
+      auto& band = set.q_n == QnLoad::alike ? brief_band : transition_band;
+      double reach = 2 * (1 - converge_above_share) * band.at(largest);
+      std::vector<size_t> made;
+      for (int state = 0; state < 4; ++state)
+        if (set.states[state] >= largest - reach) {
+          made.push_back(again.size());
+          again.push_back(reset_runs(set.slew, set.q_load, set.q_n, state));
+        }
+      reset_again.push_back({i, made});
+    }
+  }
+  auto converged_runs = run_batch(bench.batch_deck, bench.folder, "again", corner, converged(), again);
   auto rerun = [&](Comparison& item, double value) {
     item.first_run = item.direct;
     item.direct = value;
     item.converged = true;
   };
-  for (auto& set : sets) {
-    auto* items = &result[set.first];
-    if (share_of(items[0]) > converge_above_share || share_of(items[1]) > converge_above_share) {
-      auto [rise, fall] = clock_runs(set.slew, set.q_load, set.q_n, again);
-      rerun(items[0], rise);
-      rerun(items[1], fall);
-    }
-    if (share_of(items[2]) > converge_above_share) rerun(items[2], reset_runs(set.slew, set.q_load, set.q_n, again));
+  for (auto& [i, k] : clock_again) {
+    rerun(result[sets[i].first], converged_runs[k].at("rise_transition"));
+    rerun(result[sets[i].first + 1], converged_runs[k].at("fall_transition"));
+  }
+  for (auto& [i, made] : reset_again) {
+    double largest = 0;
+    for (size_t k : made) largest = std::max(largest, converged_runs[k].at("fall_transition"));
+    rerun(result[sets[i].first + 2], largest);
   }
   return result;
 }
