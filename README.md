@@ -136,15 +136,16 @@ percent or 2 ps of all four runs and within 5 percent or 2 ps of the run with Q_
 Where no value does, the table set is left out and listed with the runs' spread. The runs at the limits'
 `[simulator]` options read Q's transition long, by up to 0.49 ps (1.55 percent at ss_1p08V_125C, Q on 1 fF) against
 runs at the converged options below. So where the four runs leave a window narrower than 1.5 ps, or none, all four
-are made again with `.option method=gear reltol=1e-4 trtol=0.001` (`converged_options`), and the window is taken
-from those runs. At those options our own test deck reads that transition within 0.011 ps of a run at a largest
-step of 0.25 ps (`OtherOutputLoad.QClearTransitionAtSsAgainstConvergedRuns`). In a run of the audit outside the
-tree that made every point of Q's tables again at the three kit corners (1,652 points), the middle of every window
-of 1.5 ps or more lay at least 0.59 ps inside the window of the converged runs, and the middles of 10 narrower
-windows at ss_1p08V_125C lay outside it. Q's delay and internal power still come from the first run with Q_N on
-10 fF, so Q's delay and transition are taken under different Q_N conditions. The probe run and the input-power runs
-still load every output alike, so the time unit and the constraint benches do not depend on it. Times are held in
-seconds inside the program and converted to the library's `time_unit` only when Liberty is written.
+are made again with `.option method=gear reltol=1e-4 trtol=0.001` (`converged_options`), in the side states whose
+transition lies within 1.5 ps of the largest under some Q_N load, and the window is taken from those runs. At those
+options our own test deck reads that transition within 0.011 ps of a run at a largest step of 0.25 ps
+(`OtherOutputLoad.QClearTransitionAtSsAgainstConvergedRuns`). In a run of the audit outside the tree that made
+every point of Q's tables again at the three kit corners (1,652 points), the middle of every window of 1.5 ps or
+more lay at least 0.59 ps inside the window of the converged runs, and the middles of 10 narrower windows at
+ss_1p08V_125C lay outside it. Q's delay and internal power still come from the first run with Q_N on 10 fF, so Q's
+delay and transition are taken under different Q_N conditions. The probe run and the input-power runs still load
+every output alike, so the time unit and the constraint benches do not depend on it. Times are held in seconds
+inside the program and converted to the library's `time_unit` only when Liberty is written.
 
 ### Pin capacitance
 
@@ -646,31 +647,33 @@ lies within -4.58 and +4.03 percent. A light Q_N load makes every table slightly
 pessimistic, by up to these figures.
 
 Q's transition moves with Q_N's load as well, and not monotonically. At ss_1p08V_125C, with RESET_B falling on a
-38.1 ps ramp and Q on 1 fF, converged runs put Q's fall at 29.21 ps with Q_N at 0.6 pF and 34.97 ps with Q_N on
-7.5 fF, near its peak (the two tests below). One value within p percent or 2 ps of both needs p of 8.97, so this
-second class, Q's transition against direct runs with Q_N anywhere from open to its max_capacitance, is held to 10
-percent or 2 ps. In the test's runs at tt_1p20V_25C and ff_1p32V_m40C the 2 ps floor alone covers the spread. The
-tables made with Q_N on 10 fF sat near the peak, so they were up to 17.61 percent pessimistic against Q_N at 0.6 pF
-and 9.95 percent against Q_N like Q (commit 0c172cb). Each point is now the middle of the window that four runs
-allow, from converged runs where that window is narrow (How a cell is characterised, above), and the window also
-keeps it within 5 percent or 2 ps of the run with Q_N like Q, which is how signoff runs the cell.
+38.1 ps ramp and Q on 1 fF, converged runs put Q's fall at 29.21 ps with Q_N at 0.6 pF and 34.97 ps with Q_N on 7.5
+fF, near its peak (the two tests below). One value within p percent or 2 ps of both needs p of 8.97, so this second
+class, Q's transition against direct runs with Q_N anywhere from open to its max_capacitance, is held to 10 percent
+or 2 ps. In the test's runs at tt_1p20V_25C and ff_1p32V_m40C the 2 ps floor alone covers the spread. The tables made
+with Q_N on 10 fF sat near the peak, so they were up to 17.61 percent pessimistic against Q_N at 0.6 pF and 9.95
+percent against Q_N like Q (commit 0c172cb). Each point is now the middle of the window that four runs allow, from
+converged runs where that window is narrow (How a cell is characterised, above), and the window also keeps it within
+5 percent or 2 ps of the run with Q_N like Q, which is how signoff runs the cell.
 `OtherOutputLoad.QTransitionFromQnOpenToItsMaxCapacitance` runs our own decks at every kit corner for CLK to Q rise
 and fall and RESET_B to Q (the largest transition of the four side states), at slews of 18.6 ps, 38.1 ps and 2.507 ns
 and Q loads of 1, 2.4, 6.8 and 46.8 fF, with Q_N open, like Q, on 7.5 fF (a load the characterisation does not run)
-and at 0.6 pF. Its decks first run at the characterisation's options with 20 ps steps, and each comparison above 0.8
-of its bound there runs again at the converged options, which judge it; each such pair must agree within the 0.2 of
-the bound that the other comparisons keep. On the libraries of commit c3cc20b, 36 of its 432 comparisons ran again,
-and their first runs read up to 0.31 ps long. The worst comparison is -9.00 percent, 0.900 of the bound
-(ss_1p08V_125C, CLK to Q rise, 38.1 ps, Q on 1 fF, Q_N on 7.5 fF, a converged run). With Q_N like Q the worst is -3.83
-percent, 0.767 of 5 percent or 2 ps (ss_1p08V_125C, RESET_B to Q, 38.1 ps, Q on 6.8 fF), and 41 comparisons lie past
-5 percent or 2 ps, none with Q_N like Q. `OtherOutputLoad.QClearTransitionAtSsAgainstConvergedRuns` holds the point
-of issue 51 (ss_1p08V_125C, RESET_B to Q, Q on 1 fF, Q_N at 0.6 pF, RESET_B at 18.6 and 38.1 ps) against runs
-converged in their step, which a halving of the 0.5 ps step moves by 0.003 ps: the table's 31.86 ps is +9.07
-percent, 0.907 of the bound, where the libraries of commit b27e238 were +10.11 percent, past it. On those earlier
-libraries the fresh reviewer found the interpolation between index lines within 0.85 of the class bound, in a study
-of its own on the scratch sweep; it was not run again. The 6.8 fF was chosen from a sweep of 7,380 runs of a scratch
-deck outside the tree (Q_N open, like Q and on 12 loads up to 0.6 pF, then finer from 4.5 to 12 fF), which put the
-peak between 6.8 and 9 fF. The test does not cover Q_N's own tables.
+and at 0.6 pF. Each corner's runs go through one ngspice process, first at the characterisation's options with 20 ps
+steps. Each comparison above 0.8 of its bound there runs again at the converged options, which judge it, and each
+such pair must agree within the 0.2 of the bound that the other comparisons keep. Of the clear arc, a comparison run
+again takes the side states whose first run lies within twice that 0.2 of the largest. On the libraries of commit
+c3cc20b, 36 of its 432 comparisons ran again, and their first runs read up to 0.31 ps long. The worst comparison is
+-9.00 percent, 0.900 of the bound (ss_1p08V_125C, CLK to Q rise, 38.1 ps, Q on 1 fF, Q_N on 7.5 fF, a converged run).
+With Q_N like Q the worst is -3.83 percent, 0.767 of 5 percent or 2 ps (ss_1p08V_125C, RESET_B to Q, 38.1 ps, Q on
+6.8 fF), and 41 comparisons lie past 5 percent or 2 ps, none with Q_N like Q.
+`OtherOutputLoad.QClearTransitionAtSsAgainstConvergedRuns` holds the point of issue 51 (ss_1p08V_125C, RESET_B to Q,
+Q on 1 fF, Q_N at 0.6 pF, RESET_B at 18.6 and 38.1 ps) against runs converged in their step, which a halving of the
+0.5 ps step moves by 0.003 ps: the table's 31.86 ps is +9.07 percent, 0.907 of the bound, where the libraries of
+commit b27e238 were +10.11 percent, past it. On those earlier libraries the fresh reviewer found the interpolation
+between index lines within 0.85 of the class bound, in a study of its own on the scratch sweep; it was not run again.
+The 6.8 fF was chosen from a sweep of 7,380 runs of a scratch deck outside the tree (Q_N open, like Q and on 12 loads
+up to 0.6 pF, then finer from 4.5 to 12 fF), which put the peak between 6.8 and 9 fF. The test does not cover Q_N's
+own tables.
 
 signoff loads both outputs alike and holds each table to 5 percent or 2 ps, which Q's delay and transition tables
 meet at the points it runs. At the grid point of the widest delay spread (18.6 ps, 1 fF) a Q_N on 1 fF is near the
