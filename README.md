@@ -726,7 +726,7 @@ costs a run where the upper end fails. Over the 409 searches of a whole cell the
 ## Budgets
 
 CI must end within 60 minutes on a 2-core machine, and each stage within its share below once every part of the
-project has joined it. The measured column is one `.ci/run` on a clean clone of commit e07d55a with an empty HOME,
+project has joined it. The measured column is one `.ci/run` on a clean clone of commit 2f43840 with an empty HOME,
 pinned to cores 0 and 1 with taskset, where the packages were already installed, while the other cores were idle.
 The column before it is the same on commit 68e3809, before the state histories. Runs of one commit on this machine
 have varied by 10 percent or more in total time, so a stage's time here is good to about that.
@@ -734,27 +734,31 @@ have varied by 10 percent or more in total time, so a stage's time here is good 
 | Stage | Measured on 2 cores | Before the state histories (commit 68e3809) | Budget |
 |---|---|---|---|
 | packages | 0 s | 0 s | 1 min |
-| build, unit and bench tests | 540 s | 318 s | 10 min |
-| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 774 s | 199 s | 15 min |
-| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 67 s | 20 s | with the sample |
-| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 82 s | 63 s | 3 min |
-| signoff, kit corners (logic once, arcs per corner, faults) | 337 s | 284 s | 11 min |
+| build, unit and bench tests | 530 s | 318 s | 10 min |
+| sample, proved again: sg13g2_dfrbp_2 and sg13g2_dlhq_1 at tt_1p20V_25C | 877 s | 199 s | 15 min |
+| moved committed table (`tests/stale_table.sh`), killed and resumed audit (`tests/resume.sh`), merged libraries | 95 s | 20 s | with the sample |
+| timed paths, Yosys, SDF (`make paths`) and findings, three kit corners | 100 s | 63 s | 3 min |
+| signoff, kit corners (logic once, arcs per corner, faults) | 326 s | 284 s | 11 min |
 | device sweep, playback, two device faults | not built | | 6 min |
 | method at three VDDs for one flop | not built | | 3 min |
 | signoff, low-voltage corners | not built | | 8 min |
-| total | 1,800 s (30.0 min) | 884 s (14.7 min) | 57 min |
+| total | 1,928 s (32.1 min) | 884 s (14.7 min) | 57 min |
 
-The tests took 252 s on commit 0422df8. Of the 540 s now, the test of Q's transition against Q_N's load took 269 s
-of ctest's 402 s, the build the rest, so the tests and the sample each sit within a minute of their shares. Of
+The sample with the stale table, the resume and the merge took 972 s, past its share of 900 s. It was 841 s on
+commit e07d55a. The runs at the converged options of Q's narrow windows add 211 delay runs (5,766 against 5,555)
+and about 60 s of CPU, and the rest is the spread between runs: the same stage took 911 s on commit 5e90263, which
+ran 349 such runs. The tests took 252 s on commit 0422df8. Of the 530 s now, the test of Q's transition against
+Q_N's load took 264 s of ctest's 377 s and the test of issue 51's point 67 s, beside the others, and the build the
+rest. Of
 signoff's 337 s, logic took 154 s, the arcs of the three corners 236 s and the two faults 100 s, partly at once. Each fault's build
 compiles only the unity unit that its patch touches, at the flags of `make build`, and takes the rest from ccache,
 which the main build filled.
 
-The sample's 11,899 runs are 5,555 of delay and transition, 288 of input power, 36 of leakage, 21 of pin
+The sample's 12,110 runs are 5,766 of delay and transition, 288 of input power, 36 of leakage, 21 of pin
 capacitance, 4 of the probe and 5,995 of constraints, the snapshot runs (one per deck and held state) among them.
 The delay runs grew from 857 with the separate runs of Q and Q_N of sg13g2_dfrbp_2 and Q's finer index, and from
-1,886 with the three further Q_N loads of Q's transition (Known limits, above). The workers took 0.129 s of CPU a
-run (1,532 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can shorten it. Of the 5,882 constraint runs that the gate table counts, the re-proof of the hold table took 2,061 (144
+1,886 with the three further Q_N loads of Q's transition (Known limits, above), and 211 of them are the runs at the
+converged options of Q's narrow windows. The workers took 0.143 s of CPU a run (1,733 s in all), and the two workers are busy throughout, so only fewer or cheaper runs can shorten it. Of the 5,882 constraint runs that the gate table counts, the re-proof of the hold table took 2,061 (144
 search margins, 844 gate verdict margins and 119 reference margins, each a run of every history it reached), and
 the 13 kept tables the other 3,821; before the state histories the whole sample took 3,525 runs.
 
